@@ -1,0 +1,56 @@
+// Common types
+#pragma once
+
+#include <cmath>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace zulu {
+
+// Every failure the user must see goes through this type, so the CLI can
+// print it and exit non-zero.
+class Error : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+enum class Edge { rise, fall };
+
+inline const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+inline Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
+Edge parse_edge(const std::string& text);
+
+// Input transition in seconds (library slew definition) and load in farads
+struct Point {
+  double transition = 0;
+  double load = 0;
+};
+
+// One characterisation run at one point of one arc and output edge.
+// Times are seconds from the input crossing its threshold.
+struct Measurement {
+  Point point;
+  std::string set;  // fit, region, heldout, grid, check
+  bool ok = false;
+  std::string reason;
+  std::vector<double> tcp;  // one per threshold of the arc
+  std::optional<double> overshoot_time;
+  std::optional<double> overshoot_peak;  // volts past the start rail
+  std::optional<double> bump;            // stack node excursion, volts
+  int attempts = 0;
+};
+
+// Accuracy bound of a time: max(5% of |reference|, 2 ps)
+struct Bound {
+  double fraction = 0.05;
+  double floor = 2e-12;
+
+  double of(double reference) const { return std::max(fraction * std::fabs(reference), floor); }
+  double ratio(double model, double reference) const {
+    return std::fabs(model - reference) / of(reference);
+  }
+};
+
+}  // namespace zulu
