@@ -1,0 +1,60 @@
+// Arc measurements in ngspice
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+
+namespace zulu {
+
+// Where the runs take their models and how they are run
+struct SimulationSetup {
+  std::string models;       // lines that load the device models and set .temp
+  std::string netlist;      // file holding the cell subcircuit
+  std::string spiceinit;    // copied into every run folder as .spiceinit
+  std::string deck_folder;  // decks/ of the project
+  std::string run_root;     // build/runs/...
+  double vdd = 1.8;
+  double settle = 100e-12;  // time before the input edge starts
+  double ramp_factor = 1 / 0.6;  // full input swing over the transition
+  int workers = 1;
+  int retries = 3;          // stop-time doublings of a run that did not settle
+};
+
+// One arc of one cell as the deck sees it
+struct ArcDrive {
+  std::string cell;
+  std::vector<std::string> ports;  // subcircuit order
+  std::vector<std::string> inputs;
+  std::string output;
+  std::string pin;
+  Edge input_edge = Edge::rise;
+  Edge output_edge = Edge::fall;
+  std::map<std::string, bool> side_states;
+  std::vector<std::string> inner_nodes;  // probed for settling and the stack bump
+  double resistance = 5e3;   // estimate of the pulling path, ohms
+  double self_load = 5e-15;  // estimate of the cell's own output load, farads
+  std::string name() const;  // e.g. A-Y-fall
+};
+
+struct ArcRequest {
+  ArcDrive drive;
+  std::vector<double> thresholds;  // fractions of VDD
+  std::vector<Point> points;
+  std::string set;
+};
+
+// Simulate every point of every request; one measurement a point, in order
+std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
+                                                   const std::vector<ArcRequest>& requests,
+                                                   const std::string& batch_name);
+
+// Pieces kept apart for the unit tests
+double stop_time(const SimulationSetup& setup, const ArcDrive& drive, const Point& point, int attempt);
+std::map<int, std::map<std::string, std::string>> parse_values(const std::string& log);
+Measurement read_measurement(const SimulationSetup& setup, const ArcRequest& request, const Point& point,
+                             const std::map<std::string, std::string>& values);
+
+}  // namespace zulu
