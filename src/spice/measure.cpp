@@ -101,7 +101,7 @@ std::string point_lines(const SimulationSetup& setup, const std::string& point_t
       {"stop", spice_number(stop)},
       {"max_step", spice_number(std::min(stop / 1000, std::max(ramp / 20, 0.2e-12)))},
       {"pin", drive.pin},
-      {"input_level", spice_number(0.5 * setup.vdd)},
+      {"input_level", spice_number((drive.input_edge == Edge::rise ? setup.input_threshold_rise : setup.input_threshold_fall) * setup.vdd)},
       {"input_edge", edge_name(drive.input_edge)},
       {"crossings", crossings},
       {"early", spice_number(setup.settle / 2)},
@@ -324,6 +324,55 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
     pending = again;
   }
   return results;
+}
+
+}  // namespace zulu
+
+namespace zulu {
+
+PinCapacitance measure_pin_capacitance(const SimulationSetup& setup, const ArcDrive& drive, double transition,
+                                       double load, const std::string& name) {
+  // hold each level long enough for the output to settle before the next edge
+  double ramp = transition * setup.ramp_factor;
+  double hold = 2.0 * (2.3 + 2 * 1.4) * drive.resistance * (load + drive.self_load) + 200e-12;
+  double rise_start = setup.settle, rise_end = rise_start + ramp;
+  double fall_start = rise_end + hold, fall_end = fall_start + ramp;
+  double stop = fall_end + hold;
+
+  std::string sides;
+  for (const auto& input : drive.inputs) {
+    if (input == drive.pin) continue;
+    auto state = drive.side_states.find(input);
+    if (state == drive.side_states.end()) throw Error(drive.cell + ": no side state for input " + input);
+    sides += "v_" + input + " " + input + " 0 " + spice_number(state->second ? setup.vdd : 0.0) + "\n";
+  }
+  std::string ports;
+  for (const auto& port : drive.ports)
+    ports += (port == "VPWR" || port == "VPB" ? "vpwr" : port == "VGND" || port == "VNB" ? "vgnd" : port) + " ";
+
+  std::map<std::string, std::string> values{
+      {"cell", drive.cell},          {"pin", drive.pin},
+      {"models", setup.models},      {"netlist", setup.netlist},
+      {"vdd", spice_number(setup.vdd)},
+      {"rise_start", spice_number(rise_start)}, {"rise_end", spice_number(rise_end)},
+      {"fall_start", spice_number(fall_start)}, {"fall_end", spice_number(fall_end)},
+      {"side_sources", sides},       {"ports", ports},
+      {"output", drive.output},      {"load", spice_number(load)},
+      {"step", spice_number(stop / 4000)}, {"stop", spice_number(stop)},
+      {"max_step", spice_number(std::min(stop / 1000, std::max(ramp / 20, 0.2e-12)))},
+  };
+  std::string deck = fill_template(read_text(setup.deck_folder + "/pincap.sp"), values, "decks/pincap.sp");
+  auto outputs = run_ngspice({{name, deck}}, setup.run_root, setup.spiceinit, 1);
+  auto parsed = parse_values(outputs[0].log);
+  auto found = parsed.find(0);
+  if (outputs[0].exit_code != 0 || found == parsed.end())
+    throw Error("pin capacitance run " + name + " failed (ngspice exit " + std::to_string(outputs[0].exit_code) + ")");
+  auto rise = number(found->second, "charge_rise");
+  auto fall = number(found->second, "charge_fall");
+  if (!rise || !fall) throw Error("pin capacitance run " + name + ": charge not measured");
+
+  // the source delivers the charge, so its branch current is negative while charging
+  return {std::fabs(*rise) / setup.vdd, std::fabs(*fall) / setup.vdd};
 }
 
 }  // namespace zulu

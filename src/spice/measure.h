@@ -17,6 +17,8 @@ struct SimulationSetup {
   std::string deck_folder;  // decks/ of the project
   std::string run_root;     // build/runs/...
   double vdd = 1.8;
+  double input_threshold_rise = 0.5;  // fractions of VDD
+  double input_threshold_fall = 0.5;
   double settle = 100e-12;  // time before the input edge starts
   double ramp_factor = 1 / 0.6;  // full input swing over the transition
   int workers = 1;
@@ -56,5 +58,17 @@ double stop_time(const SimulationSetup& setup, const ArcDrive& drive, const Poin
 std::map<int, std::map<std::string, std::string>> parse_values(const std::string& log);
 Measurement read_measurement(const SimulationSetup& setup, const ArcRequest& request, const Point& point,
                              const std::map<std::string, std::string>& values);
+
+}  // namespace zulu
+
+namespace zulu {
+
+// Charge into an input over each swing divided by the swing, farads
+struct PinCapacitance {
+  double rise = 0;
+  double fall = 0;
+};
+PinCapacitance measure_pin_capacitance(const SimulationSetup& setup, const ArcDrive& drive, double transition,
+                                       double load, const std::string& name);
 
 }  // namespace zulu

@@ -1,0 +1,26 @@
+# zulu-crossings
+JOBS ?= $(shell nproc)
+BUILD := build
+
+.PHONY: setup build characterise test unit flow-test clean
+
+setup:
+	@bash scripts/setup.sh
+
+build: setup
+	@cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@cmake --build $(BUILD) -j$(JOBS)
+
+characterise: build
+	@$(BUILD)/zulu characterise --jobs $(JOBS)
+
+unit: build
+	@cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
+
+flow-test: characterise
+	@bash tests/flow/run.sh
+
+test: unit flow-test
+
+clean:
+	rm -rf $(BUILD)
