@@ -1,0 +1,186 @@
+// Timing arcs and stacks
+#include "cell/arcs.h"
+
+#include <algorithm>
+#include <set>
+
+namespace zulu {
+
+namespace {
+
+constexpr std::size_t kPathLimit = 4096;
+
+struct Path {
+  std::vector<std::size_t> devices;
+  std::vector<std::string> nodes;  // between output and rail
+};
+
+std::string describe_state(const std::string& pin, Edge edge, const std::map<std::string, bool>& side) {
+  std::string text = pin + " " + edge_name(edge);
+  for (const auto& [name, value] : side) text += " " + name + "=" + (value ? "1" : "0");
+  return text;
+}
+
+bool is_port(const CellNetlist& cell, const std::string& node) {
+  return node == cell.output || node == cell.power || node == cell.ground || node == cell.nwell ||
+         node == cell.pwell || std::find(cell.inputs.begin(), cell.inputs.end(), node) != cell.inputs.end();
+}
+
+// Every simple path of conducting devices from the output to the rail that
+// passes through no other port.
+std::vector<Path> conducting_paths(const CellNetlist& cell, Channel channel, const std::string& rail,
+                                   const std::map<std::string, bool>& nodes, const std::string& label) {
+  std::vector<bool> conducting;
+  for (const auto& device : cell.devices) {
+    auto gate = nodes.find(device.gate);
+    conducting.push_back(device.channel == channel && gate != nodes.end() &&
+                         gate->second == (channel == Channel::n));
+  }
+
+  std::vector<Path> paths;
+  Path current;
+  std::set<std::string> visited = {cell.output};
+  auto walk = [&](auto&& self, const std::string& node) -> void {
+    for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+      if (!conducting[i]) continue;
+      const auto& device = cell.devices[i];
+      std::string other;
+      if (device.diffusion_a == node) other = device.diffusion_b;
+      else if (device.diffusion_b == node) other = device.diffusion_a;
+      else continue;
+
+      current.devices.push_back(i);
+      if (other == rail) {
+        paths.push_back(current);
+        if (paths.size() > kPathLimit)
+          throw Error("cell " + cell.name + " has too many conducting paths for " + label);
+      } else if (!is_port(cell, other) && visited.insert(other).second) {
+        current.nodes.push_back(other);
+        self(self, other);
+        current.nodes.pop_back();
+        visited.erase(other);
+      }
+      current.devices.pop_back();
+    }
+  };
+  walk(walk, cell.output);
+  return paths;
+}
+
+// Position, depth and driver of the one device on the path whose gate changed
+ArcStage stage_on_path(const CellNetlist& cell, const Path& path, const std::string& pin,
+                       const std::map<std::string, bool>& before, const std::map<std::string, bool>& after,
+                       const std::string& label) {
+  ArcStage stage;
+  std::vector<std::size_t> switched;
+  for (std::size_t k = 0; k < path.devices.size(); ++k) {
+    const auto& gate = cell.devices[path.devices[k]].gate;
+    auto old_value = before.find(gate);
+    if (old_value == before.end() || old_value->second != after.at(gate)) switched.push_back(k);
+  }
+  std::string names;
+  for (auto index : path.devices) names += " " + cell.devices[index].name;
+  if (switched.size() != 1)
+    throw Error("cell " + cell.name + ", " + label + ": path" + names + " has " +
+                std::to_string(switched.size()) + " switching devices, expected exactly one");
+
+  // place the switching device
+  const std::size_t index = switched.front();
+  stage.depth = static_cast<int>(path.devices.size());
+  if (stage.depth == 1)
+    stage.position = StackPosition::single;
+  else if (index == 0)
+    stage.position = StackPosition::upper;
+  else if (index + 1 == path.devices.size())
+    stage.position = StackPosition::lower;
+  else
+    throw Error("cell " + cell.name + ", " + label + ": switching device sits inside a stack of " +
+                std::to_string(stage.depth) + " (" + names.substr(1) + ")");
+
+  // find what drives its gate
+  const auto& device = cell.devices[path.devices[index]];
+  if (device.gate != pin) {
+    bool inner = std::find(cell.inner_nodes.begin(), cell.inner_nodes.end(), device.gate) !=
+                 cell.inner_nodes.end();
+    bool driven_by_pin = std::any_of(cell.devices.begin(), cell.devices.end(), [&](const Device& driver) {
+      return driver.gate == pin && (driver.diffusion_a == device.gate || driver.diffusion_b == device.gate);
+    });
+    if (!inner || !driven_by_pin)
+      throw Error("cell " + cell.name + ", " + label + ": device " + device.name + " switches through " +
+                  device.gate + ", which " + pin + " does not drive directly");
+    stage.stages = 2;
+    stage.inner_input = device.gate;
+  }
+
+  for (auto k : path.devices) stage.path.push_back(cell.devices[k].name);
+  stage.stack_nodes = path.nodes;
+  return stage;
+}
+
+ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge input_edge,
+                      const std::map<std::string, bool>& side, bool output_after,
+                      const std::map<std::string, bool>& before, const std::map<std::string, bool>& after) {
+  const std::string label = describe_state(pin, input_edge, side);
+  const Edge output_edge = output_after ? Edge::rise : Edge::fall;
+  const Channel pulling = output_after ? Channel::p : Channel::n;
+  const std::string& rail = output_after ? cell.power : cell.ground;
+
+  auto paths = conducting_paths(cell, pulling, rail, after, label);
+  if (paths.empty())
+    throw Error("cell " + cell.name + ", " + label + ": no " + channel_name(pulling) + " path from " +
+                cell.output + " to " + rail);
+
+  // check that parallel paths agree
+  ArcStage stage = stage_on_path(cell, paths.front(), pin, before, after, label);
+  for (std::size_t i = 1; i < paths.size(); ++i) {
+    ArcStage other = stage_on_path(cell, paths[i], pin, before, after, label);
+    if (other.position != stage.position || other.depth != stage.depth || other.stages != stage.stages ||
+        other.inner_input != stage.inner_input)
+      throw Error("cell " + cell.name + ", " + label + ": parallel paths differ (" +
+                  position_name(stage.position) + " of " + std::to_string(stage.depth) + " against " +
+                  position_name(other.position) + " of " + std::to_string(other.depth) + ")");
+  }
+
+  stage.pin = pin;
+  stage.input_edge = input_edge;
+  stage.output_edge = output_edge;
+  stage.side_states = side;
+  stage.pulling = pulling;
+  return stage;
+}
+
+}  // namespace
+
+std::vector<ArcStage> timing_arcs(const CellNetlist& cell) {
+  std::vector<ArcStage> arcs;
+  for (const auto& pin : cell.inputs) {
+    std::vector<std::string> others;
+    for (const auto& input : cell.inputs)
+      if (input != pin) others.push_back(input);
+
+    // try every side state
+    for (unsigned vector = 0; vector < (1u << others.size()); ++vector) {
+      std::map<std::string, bool> side;
+      for (std::size_t k = 0; k < others.size(); ++k) side[others[k]] = vector & (1u << (others.size() - 1 - k));
+
+      std::map<std::string, bool> low_nodes, high_nodes;
+      auto low_inputs = side, high_inputs = side;
+      low_inputs[pin] = false;
+      high_inputs[pin] = true;
+      auto low = evaluate(cell, low_inputs, &low_nodes);
+      auto high = evaluate(cell, high_inputs, &high_nodes);
+      if (!low || !high) {
+        std::string state = pin + "=" + (low ? "1" : "0");
+        for (const auto& [name, value] : side) state += " " + name + "=" + (value ? "1" : "0");
+        throw Error("output " + cell.output + " of " + cell.name + " floats or fights with " + state);
+      }
+      if (*low == *high) continue;
+
+      arcs.push_back(describe_arc(cell, pin, Edge::rise, side, *high, low_nodes, high_nodes));
+      arcs.push_back(describe_arc(cell, pin, Edge::fall, side, *low, high_nodes, low_nodes));
+    }
+  }
+  return arcs;
+}
+
+}  // namespace zulu

@@ -1,0 +1,42 @@
+// Timing arcs and stacks
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/netlist.h"
+#include "core/types.h"
+
+namespace zulu {
+
+// Position of the switching device on the conducting path, counted from the
+// output towards the rail. Parallel devices may sit beside a single device.
+enum class StackPosition { single, upper, lower };
+
+inline const char* position_name(StackPosition position) {
+  switch (position) {
+    case StackPosition::single: return "single";
+    case StackPosition::upper: return "upper";
+    default: return "lower";
+  }
+}
+
+struct ArcStage {
+  std::string pin;
+  Edge input_edge = Edge::rise, output_edge = Edge::fall;
+  std::map<std::string, bool> side_states;  // other inputs
+  Channel pulling = Channel::n;             // n pulls the output down
+  StackPosition position = StackPosition::single;
+  int depth = 1;                            // series devices on the path
+  std::vector<std::string> path;            // devices, output to rail
+  std::vector<std::string> stack_nodes;     // nodes inside the path
+  // With two stages the pin first drives an inner inverter whose output
+  // (inner_input) gates the switching device described above.
+  int stages = 1;
+  std::string inner_input;
+};
+
+std::vector<ArcStage> timing_arcs(const CellNetlist& cell);
+
+}  // namespace zulu

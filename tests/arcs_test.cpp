@@ -1,0 +1,205 @@
+// Timing arcs and stacks
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <iostream>
+#include <set>
+
+#include "cell/arcs.h"
+
+namespace {
+
+using zulu::ArcStage;
+using zulu::CellNetlist;
+using zulu::Channel;
+using zulu::Edge;
+using zulu::StackPosition;
+
+const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kKit = kSource + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
+const std::string kSmall = kSource + "/tests/cases/netlist/small_cells.spice";
+
+CellNetlist kit_cell(const std::string& short_name) {
+  return zulu::make_cell(zulu::read_subcircuit(kKit, "sky130_fd_sc_hd__" + short_name));
+}
+
+std::vector<ArcStage> arcs_of(const CellNetlist& cell) {
+  auto arcs = zulu::timing_arcs(cell);
+  std::cout << "  " << cell.name << ": " << arcs.size() << " arcs\n";
+  for (const auto& arc : arcs) {
+    std::cout << "    " << arc.pin << " " << zulu::edge_name(arc.input_edge) << " -> "
+              << zulu::edge_name(arc.output_edge);
+    for (const auto& [name, value] : arc.side_states) std::cout << " " << name << "=" << value;
+    std::cout << "  " << zulu::position_name(arc.position) << " of " << arc.depth << ", path";
+    for (const auto& device : arc.path) std::cout << " " << device;
+    if (arc.stages == 2) std::cout << ", through " << arc.inner_input;
+    std::cout << "\n";
+  }
+  return arcs;
+}
+
+std::vector<ArcStage> select(const std::vector<ArcStage>& arcs, const std::string& pin, Edge output_edge) {
+  std::vector<ArcStage> chosen;
+  for (const auto& arc : arcs)
+    if (arc.pin == pin && arc.output_edge == output_edge) chosen.push_back(arc);
+  return chosen;
+}
+
+// Checks every arc of pin and output edge against one position and depth
+void expect_stack(const std::vector<ArcStage>& arcs, const std::string& pin, Edge output_edge,
+                  StackPosition position, int depth, std::size_t side_states) {
+  auto chosen = select(arcs, pin, output_edge);
+  ASSERT_EQ(chosen.size(), side_states) << pin << " " << zulu::edge_name(output_edge);
+  for (const auto& arc : chosen) {
+    EXPECT_EQ(arc.position, position) << pin << " " << zulu::edge_name(output_edge);
+    EXPECT_EQ(arc.depth, depth) << pin;
+    EXPECT_EQ(arc.path.size(), static_cast<std::size_t>(depth)) << pin;
+    EXPECT_EQ(arc.stack_nodes.size(), static_cast<std::size_t>(depth - 1)) << pin;
+    EXPECT_EQ(arc.pulling, output_edge == Edge::rise ? Channel::p : Channel::n) << pin;
+    EXPECT_EQ(arc.stages, 1) << pin;
+    EXPECT_EQ(arc.input_edge, zulu::opposite(output_edge)) << pin;
+  }
+}
+
+void expect_error(const std::function<void()>& action, const std::string& fragment) {
+  try {
+    action();
+    ADD_FAILURE() << "no zulu::Error, expected one containing '" << fragment << "'";
+  } catch (const zulu::Error& error) {
+    std::cout << "  refused: " << error.what() << "\n";
+    EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+TEST(KitArcs, ArcCounts) {
+  const std::map<std::string, std::size_t> counts = {{"inv_2", 2},  {"nand2_1", 4},  {"nand2_8", 4},
+                                                     {"nor2_4", 4}, {"a21oi_2", 10}, {"mux2i_1", 12}};
+  for (const auto& [name, count] : counts) EXPECT_EQ(arcs_of(kit_cell(name)).size(), count) << name;
+}
+
+TEST(KitArcs, Inverter) {
+  auto arcs = arcs_of(kit_cell("inv_2"));
+  expect_stack(arcs, "A", Edge::fall, StackPosition::single, 1, 1);
+  expect_stack(arcs, "A", Edge::rise, StackPosition::single, 1, 1);
+  EXPECT_TRUE(arcs[0].side_states.empty());
+}
+
+TEST(KitArcs, NandStacks) {
+  for (const std::string name : {"nand2_1", "nand2_8"}) {
+    SCOPED_TRACE(name);
+    auto arcs = arcs_of(kit_cell(name));
+    expect_stack(arcs, "A", Edge::fall, StackPosition::upper, 2, 1);
+    expect_stack(arcs, "B", Edge::fall, StackPosition::lower, 2, 1);
+    expect_stack(arcs, "A", Edge::rise, StackPosition::single, 1, 1);
+    expect_stack(arcs, "B", Edge::rise, StackPosition::single, 1, 1);
+    EXPECT_EQ(select(arcs, "A", Edge::fall)[0].side_states, (std::map<std::string, bool>{{"B", true}}));
+  }
+
+  auto nand = arcs_of(kit_cell("nand2_1"));
+  auto a_fall = select(nand, "A", Edge::fall)[0];
+  EXPECT_EQ(a_fall.path, (std::vector<std::string>{"X3", "X2"}));
+  EXPECT_EQ(a_fall.stack_nodes, (std::vector<std::string>{"a_113_47#"}));
+  EXPECT_EQ(select(nand, "B", Edge::rise)[0].path, (std::vector<std::string>{"X1"}));
+}
+
+TEST(KitArcs, NorStacks) {
+  auto arcs = arcs_of(kit_cell("nor2_4"));
+  expect_stack(arcs, "B", Edge::rise, StackPosition::upper, 2, 1);
+  expect_stack(arcs, "A", Edge::rise, StackPosition::lower, 2, 1);
+  expect_stack(arcs, "A", Edge::fall, StackPosition::single, 1, 1);
+  expect_stack(arcs, "B", Edge::fall, StackPosition::single, 1, 1);
+  auto a_rise = select(arcs, "A", Edge::rise)[0];
+  EXPECT_EQ(a_rise.side_states, (std::map<std::string, bool>{{"B", false}}));
+  EXPECT_EQ(a_rise.path, (std::vector<std::string>{"X0", "X2"}));
+  EXPECT_EQ(a_rise.stack_nodes, (std::vector<std::string>{"a_27_297#"}));
+}
+
+TEST(KitArcs, AndOrInvertStacks) {
+  auto arcs = arcs_of(kit_cell("a21oi_2"));
+  expect_stack(arcs, "A1", Edge::fall, StackPosition::upper, 2, 1);
+  expect_stack(arcs, "A2", Edge::fall, StackPosition::lower, 2, 1);
+  expect_stack(arcs, "A1", Edge::rise, StackPosition::lower, 2, 1);
+  expect_stack(arcs, "A2", Edge::rise, StackPosition::lower, 2, 1);
+  expect_stack(arcs, "B1", Edge::rise, StackPosition::upper, 2, 3);
+  expect_stack(arcs, "B1", Edge::fall, StackPosition::single, 1, 3);
+
+  EXPECT_EQ(select(arcs, "A1", Edge::fall)[0].side_states,
+            (std::map<std::string, bool>{{"A2", true}, {"B1", false}}));
+  EXPECT_EQ(select(arcs, "A2", Edge::fall)[0].side_states,
+            (std::map<std::string, bool>{{"A1", true}, {"B1", false}}));
+
+  // B1 rises with A1 and A2 in 00, 01 and 10
+  std::set<std::pair<bool, bool>> sides;
+  for (const auto& arc : select(arcs, "B1", Edge::rise)) {
+    sides.insert({arc.side_states.at("A1"), arc.side_states.at("A2")});
+    EXPECT_EQ(arc.path.front(), "X4");
+    EXPECT_EQ(arc.stack_nodes, (std::vector<std::string>{"a_27_297#"}));
+  }
+  EXPECT_EQ(sides, (std::set<std::pair<bool, bool>>{{false, false}, {false, true}, {true, false}}));
+}
+
+TEST(KitArcs, MuxDataPins) {
+  auto arcs = arcs_of(kit_cell("mux2i_1"));
+  for (const std::string pin : {"A0", "A1"})
+    for (Edge edge : {Edge::rise, Edge::fall}) expect_stack(arcs, pin, edge, StackPosition::upper, 2, 2);
+  for (const auto& arc : select(arcs, "A0", Edge::fall)) EXPECT_FALSE(arc.side_states.at("S"));
+  for (const auto& arc : select(arcs, "A1", Edge::fall)) EXPECT_TRUE(arc.side_states.at("S"));
+}
+
+TEST(KitArcs, MuxSelectDirectAndThroughInverter) {
+  auto arcs = arcs_of(kit_cell("mux2i_1"));
+  auto select_arcs = select(arcs, "S", Edge::rise);
+  auto falls = select(arcs, "S", Edge::fall);
+  select_arcs.insert(select_arcs.end(), falls.begin(), falls.end());
+  ASSERT_EQ(select_arcs.size(), 4u);
+
+  for (const auto& arc : select_arcs) {
+    bool a0 = arc.side_states.at("A0"), a1 = arc.side_states.at("A1");
+    ASSERT_NE(a0, a1);
+    EXPECT_EQ(arc.position, StackPosition::lower);
+    EXPECT_EQ(arc.depth, 2);
+
+    // S rising selects A1, so the output goes to !A1
+    Edge expected_output = (arc.input_edge == Edge::rise) == a1 ? Edge::fall : Edge::rise;
+    EXPECT_EQ(arc.output_edge, expected_output);
+
+    // S drives the lower device of the A1 n branch and the A0 p branch
+    bool direct = !a0;
+    if (direct) {
+      EXPECT_EQ(arc.stages, 1);
+      EXPECT_TRUE(arc.inner_input.empty());
+      EXPECT_EQ(arc.path.back(), arc.output_edge == Edge::fall ? "X3" : "X1");
+    } else {
+      EXPECT_EQ(arc.stages, 2);
+      EXPECT_EQ(arc.inner_input, "a_283_205#");
+      EXPECT_EQ(arc.path.back(), arc.output_edge == Edge::fall ? "X5" : "X4");
+    }
+  }
+}
+
+TEST(SmallArcs, BufferIsTwoStagePositiveUnate) {
+  auto arcs = arcs_of(zulu::make_cell(zulu::read_subcircuit(kSmall, "buffer")));
+  ASSERT_EQ(arcs.size(), 2u);
+  for (const auto& arc : arcs) {
+    EXPECT_EQ(arc.input_edge, arc.output_edge);
+    EXPECT_EQ(arc.stages, 2);
+    EXPECT_EQ(arc.inner_input, "a_1#");
+    EXPECT_EQ(arc.position, StackPosition::single);
+  }
+}
+
+TEST(SmallArcs, RefusesWhatCannotBeDescribed) {
+  auto middle = zulu::make_cell(zulu::read_subcircuit(kSmall, "middle_of_three"));
+  expect_error([&] { zulu::timing_arcs(middle); }, "inside a stack of 3");
+
+  auto swapped = zulu::make_cell(zulu::read_subcircuit(kSmall, "swapped_stacks"));
+  expect_error([&] { zulu::timing_arcs(swapped); }, "parallel paths differ (upper of 2 against lower of 2)");
+
+  auto three = zulu::make_cell(zulu::read_subcircuit(kSmall, "three_stages"));
+  expect_error([&] { zulu::timing_arcs(three); }, "which A does not drive directly");
+
+  auto pull_down = zulu::make_cell(zulu::read_subcircuit(kSmall, "pull_down_only"));
+  expect_error([&] { zulu::timing_arcs(pull_down); }, "floats or fights with A=0");
+}

@@ -1,0 +1,67 @@
+* Hand-written cells for the switch-level and stack tests
+
+.subckt zero_capacitor A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+C0 Y VGND 0
+.ends
+
+.subckt pull_down_only A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt fighting A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt middle_of_three A B C VGND VNB VPB VPWR Y
+X0 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# B a_2# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 a_2# C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt swapped_stacks A B VGND VNB VPB VPWR Y
+X0 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y B a_2# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_2# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt three_stages A VGND VNB VPB VPWR Y
+X0 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 a_2# a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_2# a_1# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 Y a_2# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 Y a_2# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt counted_fingers A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2
+X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=1
+.ends
+
+.subckt buffer A VGND VNB VPB VPWR Y
+X0 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 Y a_1# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt and_or A1 A2 B1 VGND VNB VPB VPWR X
+X0 a_y# A1 a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 a_y# B1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_y# B1 a_2# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 a_2# A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 a_2# A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X6 X a_y# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X7 X a_y# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
