@@ -259,24 +259,60 @@ double measured_slew(const StageConditions& conditions, const std::vector<double
 
 }  // namespace
 
+std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
+                                  const std::vector<double>& tcp, double slew, const std::optional<double>& overshoot) {
+  if (!measured.ok) throw Error("no figures of a failed run");
+  if (tcp.size() != measured.tcp.size()) throw Error("model and measurement differ in thresholds");
+  std::vector<double> ratios;
+  for (size_t k = 0; k < tcp.size(); ++k) ratios.push_back(bound.ratio(tcp[k], measured.tcp[k]));
+  ratios.push_back(bound.ratio(slew, measured_slew(conditions, measured.tcp)));
+
+  // a measured overshoot that the model lacks is a miss
+  double overshoot_ratio = 0;
+  if (measured.overshoot_time)
+    overshoot_ratio = overshoot ? bound.ratio(*overshoot, *measured.overshoot_time) : std::numeric_limits<double>::infinity();
+  ratios.push_back(overshoot_ratio);
+  return ratios;
+}
+
 double point_ratio(const InverterModel& model, const StageConditions& conditions, const Measurement& measured,
                    std::vector<double>* per_figure) {
   if (!measured.ok) return std::nan("");
-  auto predicted = model.tcp(measured.point);
-  if (predicted.size() != measured.tcp.size()) throw Error("model and measurement differ in thresholds");
-  std::vector<double> ratios;
-  for (size_t k = 0; k < predicted.size(); ++k) ratios.push_back(bound.ratio(predicted[k], measured.tcp[k]));
-  ratios.push_back(bound.ratio(model.slew(measured.point), measured_slew(conditions, measured.tcp)));
-
-  // a measured overshoot that the model lacks is a miss
-  double overshoot = 0;
-  if (measured.overshoot_time) {
-    auto time = model.overshoot_time(measured.point);
-    overshoot = time ? bound.ratio(*time, *measured.overshoot_time) : std::numeric_limits<double>::infinity();
-  }
-  ratios.push_back(overshoot);
+  auto ratios = figure_ratios(conditions, measured, model.tcp(measured.point), model.slew(measured.point),
+                              model.overshoot_time(measured.point));
   if (per_figure) *per_figure = ratios;
   return *std::max_element(ratios.begin(), ratios.end());
+}
+
+HeldoutVerdict judge_heldout(const StageConditions& conditions, double delay_threshold,
+                             const std::vector<std::vector<double>>& figures, size_t failed_runs, double coverage) {
+  HeldoutVerdict verdict;
+  size_t delay = threshold_index(conditions.thresholds, delay_threshold);
+  size_t slew = conditions.thresholds.size();
+  if (figures.empty() && failed_runs == 0) throw Error("no held-out point to judge");
+  std::vector<double> worst, table;
+  for (const auto& point : figures) {
+    if (point.size() != conditions.thresholds.size() + 2) throw Error("held-out figures of the wrong size");
+    worst.push_back(*std::max_element(point.begin(), point.end()));
+    table.push_back(std::max(point[delay], point[slew]));
+  }
+  if (!worst.empty()) {
+    Worst picked = worst_of(worst);
+    verdict.worst = picked.value;
+    verdict.where = picked.index;
+    verdict.table_worst = worst_of(table).value;
+  }
+  verdict.failed_runs = failed_runs;
+  verdict.coverage = coverage;
+  std::vector<std::string> reasons;
+  if (failed_runs) reasons.push_back(std::to_string(failed_runs) + " held-out runs failed");
+  if (!(verdict.worst <= 1.0)) reasons.push_back("worst ratio " + format(verdict.worst, 3) + " over 1");
+  if (!(verdict.table_worst <= table_limit))
+    reasons.push_back("delay or slew ratio " + format(verdict.table_worst, 3) + " over " + format(table_limit, 2));
+  if (!(coverage >= least_coverage)) reasons.push_back("coverage " + format(coverage, 3) + " under " + format(least_coverage, 2));
+  verdict.passed = reasons.empty();
+  for (const auto& reason : reasons) verdict.reason += (verdict.reason.empty() ? "" : ", ") + reason;
+  return verdict;
 }
 
 std::string write_model_file(const ArcModel& arc) {
@@ -374,14 +410,46 @@ std::vector<double> refine_axis(std::vector<double> axis, const std::vector<doub
   return axis;
 }
 
-struct ArcTables {
-  Table delay, slew;
-  EcsmSet ecsm;
-  int model_entries = 0;
-  int direct_entries = 0;
-};
-
 }  // namespace
+
+std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
+                                     const std::string& cell, std::vector<std::string>& misses) {
+  std::map<std::string, TimingArc> groups;
+  std::vector<std::string> order;
+  for (const auto& arc : arcs) {
+    if (!arc.passed) continue;
+    auto table = tables.find(arc.name);
+    if (table == tables.end()) throw Error(cell + " " + arc.name + ": passed but has no tables");
+    std::string key = arc.stage.pin;
+    for (const auto& [input, value] : arc.stage.side_states) key += "," + input + (value ? "1" : "0");
+    if (!groups.count(key)) order.push_back(key);
+    TimingArc& group = groups[key];
+    group.related_pin = arc.stage.pin;
+    group.sense = arc.stage.input_edge == arc.stage.output_edge ? "positive_unate" : "negative_unate";
+    if (arc.stage.output_edge == Edge::rise) {
+      group.cell_rise = table->second.delay;
+      group.rise_transition = table->second.slew;
+      group.ecsm_rise = table->second.ecsm;
+    } else {
+      group.cell_fall = table->second.delay;
+      group.fall_transition = table->second.slew;
+      group.ecsm_fall = table->second.ecsm;
+    }
+  }
+
+  // keep only groups with both output edges
+  std::vector<TimingArc> written;
+  for (const auto& key : order) {
+    const TimingArc& group = groups[key];
+    if (!group.cell_rise || !group.cell_fall) {
+      misses.push_back("zulu:arc:" + short_cell(cell) + "/" + group.related_pin +
+                       "  one output edge missed, its timing group is left out");
+      continue;
+    }
+    written.push_back(group);
+  }
+  return written;
+}
 
 int characterise(const FlowOptions& options) {
   Corner corner = open_corner(options);
@@ -424,8 +492,8 @@ int characterise(const FlowOptions& options) {
                          std::string(position_name(stage.position)) + " stack stage: model not built yet");
         continue;
       }
-      ArcModel arc{cell_name, stage, name, stage_conditions(corner, stage.output_edge),
-                   InverterModel(stage_conditions(corner, stage.output_edge)), Region(), domain};
+      ArcModel arc(cell_name, stage, name, stage_conditions(corner, stage.output_edge), domain);
+      arc.delay_threshold = stage.output_edge == Edge::rise ? header.output_threshold_rise : header.output_threshold_fall;
       ArcDrive drive = arc_drive(subcircuit, cell, stage);
       requests.push_back({drive, corner.thresholds, fit_points(domain), "fit"});
       requests.push_back({drive, corner.thresholds, region_points(domain), "region"});
@@ -492,31 +560,34 @@ int characterise(const FlowOptions& options) {
       ArcModel& arc = arcs[heldout_arcs[h]];
       write_text(cell_folder(corner, "heldout", cell_name) + "/" + arc.name + ".csv",
                  write_measurements(corner.thresholds, heldout[h]));
-      std::vector<double> worst;
-      bool failed = false;
+      std::vector<std::vector<double>> figures;
+      std::vector<Point> points;
+      size_t failed = 0;
       for (const auto& row : heldout[h]) {
         runs[row.set].runs += row.attempts;
         runs[row.set].failed += !row.ok;
         if (!row.ok) {
-          failed = true;
-          worst.push_back(std::numeric_limits<double>::infinity());
+          failed++;
           continue;
         }
-        std::vector<double> figures;
-        worst.push_back(point_ratio(arc.model, arc.conditions, row, &figures));
-        for (size_t k = 0; k < figures.size(); ++k) heldout_by_threshold[threshold_labels[k]].push_back(figures[k]);
+        std::vector<double> ratios;
+        point_ratio(arc.model, arc.conditions, row, &ratios);
+        for (size_t k = 0; k < ratios.size(); ++k) heldout_by_threshold[threshold_labels[k]].push_back(ratios[k]);
+        figures.push_back(ratios);
+        points.push_back(row.point);
       }
-      Worst picked = worst_of(worst);
-      arc.heldout_worst = picked.value;
-      const Point& at = heldout[h][picked.index].point;
-      arc.heldout_where = "TR " + format(at.transition * 1e12) + " ps, Cl " + format(at.load * 1e15) + " fF";
-      arc.passed = !failed && arc.heldout_worst <= 1.0 && arc.region.coverage() >= 0.5;
-      std::cerr << "held-out: " << arc.name << " worst ratio " << format(arc.heldout_worst, 3) << " at "
-                << arc.heldout_where << (arc.passed ? " pass" : " MISS") << "\n";
+      arc.verdict = judge_heldout(arc.conditions, arc.delay_threshold, figures, failed, arc.region.coverage());
+      arc.passed = arc.verdict.passed;
+      if (!points.empty()) {
+        const Point& at = points[arc.verdict.where];
+        arc.heldout_where = "TR " + format(at.transition * 1e12) + " ps, Cl " + format(at.load * 1e15) + " fF";
+      }
+      std::cerr << "held-out: " << arc.name << " worst ratio " << format(arc.verdict.worst, 3) << " at "
+                << arc.heldout_where << ", delay and slew " << format(arc.verdict.table_worst, 3)
+                << (arc.passed ? " pass" : " MISS: " + arc.verdict.reason) << "\n";
       if (!arc.passed)
-        misses.push_back("zulu:arc:" + short_cell(cell_name) + "/" + arc.name + "  held-out worst ratio " +
-                         format(arc.heldout_worst, 3) + " at " + arc.heldout_where + ", coverage " +
-                         format(arc.region.coverage(), 3) + (failed ? ", a held-out run failed" : ""));
+        misses.push_back("zulu:arc:" + short_cell(cell_name) + "/" + arc.name + "  held-out " + arc.verdict.reason +
+                         " (worst at " + arc.heldout_where + ")");
     }
 
     // build the Liberty tables of the arcs that passed
@@ -626,37 +697,7 @@ int characterise(const FlowOptions& options) {
     output.direction = "output";
     output.function = liberty_function(cell);
     output.max_capacitance = domain.load_max;
-    std::map<std::string, TimingArc> groups;
-    std::vector<std::string> order;
-    for (size_t a : table_arcs) {
-      const ArcModel& arc = arcs[a];
-      if (!arc.passed) continue;
-      std::string key = arc.stage.pin;
-      for (const auto& [input, value] : arc.stage.side_states) key += "," + input + (value ? "1" : "0");
-      if (!groups.count(key)) order.push_back(key);
-      TimingArc& group = groups[key];
-      group.related_pin = arc.stage.pin;
-      group.sense = arc.stage.input_edge == arc.stage.output_edge ? "positive_unate" : "negative_unate";
-      const ArcTables& table = tables[arc.name];
-      if (arc.stage.output_edge == Edge::rise) {
-        group.cell_rise = table.delay;
-        group.rise_transition = table.slew;
-        group.ecsm_rise = table.ecsm;
-      } else {
-        group.cell_fall = table.delay;
-        group.fall_transition = table.slew;
-        group.ecsm_fall = table.ecsm;
-      }
-    }
-    for (const auto& key : order) {
-      const TimingArc& group = groups[key];
-      if (!group.cell_rise || !group.cell_fall) {
-        misses.push_back("zulu:arc:" + short_cell(cell_name) + "/" + group.related_pin +
-                         "  only one output edge passed, timing group left out");
-        continue;
-      }
-      output.timing.push_back(group);
-    }
+    output.timing = timing_groups(arcs, tables, cell_name, misses);
     if (output.timing.empty()) {
       misses.push_back("zulu:liberty:" + cell_name + "  no timing group passed, cell left out of the Liberty");
     } else {
@@ -670,7 +711,7 @@ int characterise(const FlowOptions& options) {
     for (const auto& arc : arcs)
       report << "  " << std::left << std::setw(14) << arc.name << " " << std::setw(13)
              << format(arc.model.fit_residual(), 3) << " " << std::setw(9) << format(arc.region.coverage(), 3) << " "
-             << std::setw(15) << format(arc.heldout_worst, 3) << " " << arc.heldout_where
+             << std::setw(15) << format(arc.verdict.worst, 3) << " " << arc.heldout_where
              << (arc.passed ? "" : "  (left out)") << "\n";
     report << "  ngspice runs: ";
     for (const auto& [set, figures] : runs) report << set << " " << figures.runs << " (" << figures.failed << " failed)  ";
@@ -757,23 +798,32 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
     auto measured = measure_arcs(corner.setup, requests, short_cell(cell_name) + "_bench");
     std::vector<double> all;
     for (size_t a = 0; a < requests.size(); ++a) {
-      std::vector<double> worst;
+      std::vector<std::vector<double>> figures;
+      size_t failed_runs = 0;
       for (const auto& row : measured[a]) {
         if (!row.ok) {
           std::cerr << "held-out run failed: " << names[a] << " at TR " << row.point.transition << " Cl "
                     << row.point.load << ": " << row.reason << "\n";
-          failed = true;
+          failed_runs++;
           continue;
         }
-        std::vector<double> figures;
-        worst.push_back(point_ratio(loaded[a].model, loaded[a].file.conditions, row, &figures));
-        all.insert(all.end(), figures.begin(), figures.end());
+        std::vector<double> ratios;
+        point_ratio(loaded[a].model, loaded[a].file.conditions, row, &ratios);
+        all.insert(all.end(), ratios.begin(), ratios.end());
+        figures.push_back(ratios);
       }
-      if (worst.empty()) continue;
+      if (failed_runs) failed = true;
+      if (figures.empty()) continue;
+      double delay_threshold = requests[a].drive.output_edge == Edge::rise ? corner.header.output_threshold_rise
+                                                                           : corner.header.output_threshold_fall;
+      auto verdict = judge_heldout(loaded[a].file.conditions, delay_threshold, figures, failed_runs,
+                                   loaded[a].region.coverage());
       std::string figure = names[a];
       std::replace(figure.begin(), figure.end(), '-', '_');
-      std::cout << figure << "_worst_ratio = " << format(worst_of(worst).value, 4) << "\n";
-      std::cout << figure << "_coverage = " << format(loaded[a].region.coverage(), 4) << "\n";
+      std::cout << figure << "_worst_ratio = " << format(verdict.worst, 4) << "\n";
+      std::cout << figure << "_table_ratio = " << format(verdict.table_worst, 4) << "\n";
+      std::cout << figure << "_coverage = " << format(verdict.coverage, 4) << "\n";
+      std::cerr << names[a] << ": " << (verdict.passed ? "pass" : verdict.reason) << "\n";
     }
     std::cerr << histogram("held-out error ratio, " + cell_name, all);
   }

@@ -2,6 +2,9 @@
 #pragma once
 
 #include <cstdint>
+#include <map>
+#include <optional>
+#include <utility>
 #include <string>
 #include <vector>
 
@@ -9,6 +12,7 @@
 #include "cell/netlist.h"
 #include "core/types.h"
 #include "liberty/header.h"
+#include "liberty/writer.h"
 #include "model/inverter.h"
 #include "region/region.h"
 #include "spice/measure.h"
@@ -36,13 +40,34 @@ struct Corner {
   SimulationSetup setup;
   std::string kit_liberty;
   std::string kit_netlist;
-  std::string out;  // build/zulu/VARIANT/CORNER
+  std::string out;  // build/work/VARIANT/CORNER
 };
 
 Corner open_corner(const FlowOptions& options);
 
+// Held-out limits: every figure within the bound, and delay and slew within
+// table_limit of it, so that interpolation between Liberty entries keeps the
+// remaining 0.2
+constexpr double table_limit = 0.8;
+constexpr double least_coverage = 0.5;
+
+struct HeldoutVerdict {
+  double worst = 0;        // every TCP, slew and overshoot time
+  double table_worst = 0;  // delay and slew only
+  size_t where = 0;        // index of the worst point
+  size_t failed_runs = 0;
+  double coverage = 0;
+  bool passed = false;
+  std::string reason;
+};
+
 // One arc of a cell with the data the steps share
 struct ArcModel {
+  ArcModel(std::string cell_name, ArcStage arc_stage, std::string arc_name, StageConditions stage_conditions,
+           Domain arc_domain)
+      : cell(std::move(cell_name)), stage(std::move(arc_stage)), name(std::move(arc_name)),
+        conditions(stage_conditions), model(stage_conditions), domain(arc_domain) {}
+
   std::string cell;
   ArcStage stage;
   std::string name;  // A-Y-fall, with side states when the pin has several
@@ -50,7 +75,8 @@ struct ArcModel {
   InverterModel model;
   Region region;
   Domain domain;
-  double heldout_worst = 0;
+  double delay_threshold = 0.5;  // output threshold of the header for this edge
+  HeldoutVerdict verdict;
   std::string heldout_where;
   bool passed = false;
 };
@@ -58,6 +84,26 @@ struct ArcModel {
 std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
 ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
 StageConditions stage_conditions(const Corner& corner, Edge output_edge);
+
+// figures of each held-out point: TCPs in threshold order, slew, overshoot time
+HeldoutVerdict judge_heldout(const StageConditions& conditions, double delay_threshold,
+                             const std::vector<std::vector<double>>& figures, size_t failed_runs, double coverage);
+
+// Error ratios of every TCP, the slew and the overshoot time at one run
+std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
+                                  const std::vector<double>& tcp, double slew, const std::optional<double>& overshoot);
+
+struct ArcTables {
+  Table delay, slew;
+  EcsmSet ecsm;
+  int model_entries = 0;
+  int direct_entries = 0;
+};
+
+// One timing group a pin and side state with both output edges; an arc that
+// did not pass, or a group missing an edge, is left out and named in misses
+std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
+                                     const std::string& cell, std::vector<std::string>& misses);
 
 // Worst error ratio of a model at one measured point over every TCP, the
 // slew and the overshoot time; a failed run gives NaN

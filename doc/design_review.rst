@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below is a failing case that was shown, the fix that the plan and the code now carry, and the test or run that covers it. A finding whose part is not built yet names the part that will bring its test, and that part stands on ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - The stop time was taken from TCP(0.1), the first crossing of a rising edge. inv_2 rising at TR 10 ps and Cl 331 fF crosses 90 % at 2.79 ns and settles at 4.46 ns, so the run ended early and every heavy-load rising point failed.
+     - high
+     - The stop time is the end of the ramp plus twice an upper estimate of the last crossing and of two 20 % to 80 % slews, from an RC estimate of the pulling path. A run whose output is not within 1 % of its final rail at the stop time is repeated with the time doubled, at most three times.
+     - ``Spice.HeavyLoadCornerSettlesOnBothEdges`` (inv_2, TR 2.5 ps, Cl 331 fF, both edges, settled on the first attempt) and ``Spice.MissingAndUnsettledValuesFail``. nand2_1 joins the test with the NAND2 stack model.
+   * - 2
+     - Upper and lower devices were read from drain and source order, which the kit writes both ways (nand2_1 ``X3 a_113_47# A Y``, nand2_8 A fingers four each way). nand2_1's two cases would have been swapped in the clean product.
+     - high
+     - Diffusions are an unordered pair, parallel fingers are merged, and the stack order comes from walking the conducting path from the output to the rail.
+     - ``tests/netlist_test.cpp`` and ``tests/arcs_test.cpp`` on the exact kit lines of all six cells, including a copy of nand2_1 with every drain and source swapped. Extracted kit lines come with the extracted variant (``zulu:part:extracted_fixtures``).
+   * - 3
+     - Fit points sat on the domain's edges and region points were offset from them, so the region could never reach the edges (lowest TR 18.7 ps), while inv_2 driving inv_2 gives 15 ps slews.
+     - high
+     - Region points lie on the edges (fractions 0, 1/3, 2/3, 1), fit points inside (1/6, 1/2, 5/6), and the TR domain starts at 2.5 ps. Stages outside the region are to be integrated by the own solver and named in the path report.
+     - ``Region.ValidCornerCellReachesTheDomainCorner`` and ``PointSets.FitPointsInsideRegionPointsOnTheEdges``. The path run comes with the small netlist (``zulu:part:paths_netlist``).
+   * - 4
+     - Refining the Liberty grid until interpolation was within 1 % of the bound needed about ten times finer spacing and about 880 direct runs per edge-arc.
+     - high
+     - Interpolation may use 0.2 of the bound, which the region's 0.8 cell limit leaves free. Each axis is refined on its own by inserting the geometric mid-point of an interval where linear interpolation of delay or slew misses by more than that share.
+     - The characterisation report gives the table size and its model and direct entries per edge-arc. The hand count of the savings report comes with the recomputed claims (``zulu:report:reference_claims``).
+   * - 5
+     - Held-out points were drawn inside a region that the model under test had set, so dropping CX or swapping the cases shrank the region instead of failing, and coverage was not gated.
+     - high
+     - Coverage is a figure of every arc and edge, held to at least 0.5 by a ``[[spec]]`` row. The CX and case-swap fault builds will keep the clean region and coefficients.
+     - ``[[spec]]`` rows ``inv_2_*_coverage`` in ``signoff/plain.toml`` and ``Region.CoverageJustUnderHalf``. The two faults come with the NAND2 stack model (``zulu:fault:drop_cx``, ``zulu:fault:swap_stack_cases``).
+   * - 6
+     - The CI budget left out model loads and used 0.2 s a run, and counted no benches, fault rebuilds or signoff runs.
+     - medium
+     - Runs are batched per cell and worker so that a model load (about 8 s) serves many points, and each point costs about 0.15 s after it. ``.ci/run`` prints the time of each stage.
+     - The stage times in the CI log.
+   * - 7
+     - ss and ff corners in the main configurations would have failed four cells at every landing, because signoff judges every cell at every corner.
+     - medium
+     - The main configuration holds tt alone. The sample cells at the further corners will take ``signoff/corners.toml``.
+     - ``signoff run signoff/plain.toml`` in CI. The corners stand on the list (``zulu:corner:*``).
+   * - 8
+     - Junction charge scaled from unit sweeps came out 20 % high or 27 % low, because ``permod = 1`` counts only the perimeter beyond the gate edge.
+     - medium
+     - The solver's junction charge will be composed from three sweeps and checked at two extracted geometries.
+     - Comes with the own solver (``zulu:part:solver``).
+   * - 9
+     - The held-out check ran only after the Liberty was written, so a failing arc could not be left out, and a bench without ``.temp`` runs at 27 C.
+     - medium
+     - The held-out step runs inside ``zulu characterise`` before the Liberty is written, and an arc that misses is left out and written to the misses file. The bench includes ``SIGNOFF_HEADER`` and sets ``.temp`` from ``SIGNOFF_TEMP``.
+     - ``Characterise.MissedArcLeftOutOfTheLiberty`` and the bench log, which prints the temperature of the runs.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. They are entered here as they bear on the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 10
+     - A fault build that refits after dropping CX or swapping the cases lets K, VT and the per-threshold correction absorb the change, so the held-out ratio can stay under 1 and the fault is missed.
+     - high
+     - The fault builds will judge the patched model with the clean build's coefficients and region, without refitting. The swap exchanges the fitted upper and lower models, and the arcs are chosen by the measured TCP shift.
+     - Not built yet. The rule stands in the rows ``zulu:fault:drop_cx`` and ``zulu:fault:swap_stack_cases``.
+   * - 11
+     - The SDF delays are compared with nothing. A writer that swaps rise and fall or writes a wrong timescale still reads without a warning in OpenSTA.
+     - high
+     - After ``read_sdf``, the annotated rise and fall delays of one cell arc and one net will be compared with independently known unequal values.
+     - Not built yet. The rule stands in the row ``zulu:format:sdf``.
+   * - 12
+     - Slew was not a judged figure. Two TCPs each inside the region's limit can give a slew 12 % off, and interpolation adds up to 0.2 of the bound again.
+     - high
+     - Slew is judged like a TCP in the fit residual, the region's cell rule and the held-out check. The held-out check also holds delay and slew to 0.8 of the bound, so that a Liberty entry plus interpolation stays within the bound.
+     - ``Characterise.SlewJudgedInTheRegion`` and the held-out bench figures.

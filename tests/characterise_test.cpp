@@ -1,0 +1,122 @@
+// Held-out verdicts and the written timing groups
+#include <gtest/gtest.h>
+
+#include <algorithm>
+
+#include "flow/flow.h"
+
+namespace {
+
+zulu::StageConditions conditions(zulu::Edge edge) {
+  zulu::StageConditions result;
+  result.thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
+  result.output_edge = edge;
+  return result;
+}
+
+// figures of one point: nine TCPs, slew, overshoot time
+std::vector<double> point(double others, double delay = 0.1, double slew = 0.1) {
+  std::vector<double> figures(11, others);
+  figures[4] = delay;
+  figures[9] = slew;
+  return figures;
+}
+
+zulu::Measurement falling_run(const std::vector<double>& tcp) {
+  zulu::Measurement run;
+  run.ok = true;
+  run.point = {100e-12, 50e-15};
+  run.tcp = tcp;
+  return run;
+}
+
+zulu::ArcStage stage(const std::string& pin, zulu::Edge output) {
+  zulu::ArcStage result;
+  result.pin = pin;
+  result.output_edge = output;
+  result.input_edge = zulu::opposite(output);
+  return result;
+}
+
+zulu::ArcTables tables() {
+  zulu::ArcTables result;
+  result.delay = {{1e-11, 1e-10}, {1e-15, 1e-14}, {{1e-11, 2e-11}, {3e-11, 4e-11}}};
+  result.slew = result.delay;
+  return result;
+}
+
+}  // namespace
+
+TEST(Characterise, HeldoutLimitsJustPast) {
+  auto edge = conditions(zulu::Edge::fall);
+  EXPECT_TRUE(zulu::judge_heldout(edge, 0.5, {point(1.0)}, 0, 1.0).passed);
+  EXPECT_FALSE(zulu::judge_heldout(edge, 0.5, {point(1.0001)}, 0, 1.0).passed);
+  EXPECT_TRUE(zulu::judge_heldout(edge, 0.5, {point(0.5, 0.8)}, 0, 1.0).passed);
+  EXPECT_FALSE(zulu::judge_heldout(edge, 0.5, {point(0.5, 0.8001)}, 0, 1.0).passed);
+  EXPECT_FALSE(zulu::judge_heldout(edge, 0.5, {point(0.5, 0.1, 0.8001)}, 0, 1.0).passed);
+  EXPECT_TRUE(zulu::judge_heldout(edge, 0.5, {point(0.5)}, 0, 0.5).passed);
+  EXPECT_FALSE(zulu::judge_heldout(edge, 0.5, {point(0.5)}, 0, 0.4999).passed);
+  auto failed = zulu::judge_heldout(edge, 0.5, {point(0.5)}, 1, 1.0);
+  EXPECT_FALSE(failed.passed);
+  EXPECT_NE(failed.reason.find("failed"), std::string::npos);
+}
+
+TEST(Characterise, HeldoutWorstInBothOrders) {
+  auto edge = conditions(zulu::Edge::rise);
+  auto up = zulu::judge_heldout(edge, 0.5, {point(0.2), point(0.9)}, 0, 1.0);
+  auto down = zulu::judge_heldout(edge, 0.5, {point(0.9), point(0.2)}, 0, 1.0);
+  EXPECT_DOUBLE_EQ(up.worst, 0.9);
+  EXPECT_EQ(up.where, 1u);
+  EXPECT_DOUBLE_EQ(down.worst, 0.9);
+  EXPECT_EQ(down.where, 0u);
+  EXPECT_THROW(zulu::judge_heldout(edge, 0.5, {}, 0, 1.0), zulu::Error);
+  EXPECT_THROW(zulu::judge_heldout(edge, 0.5, {{0.1, 0.2}}, 0, 1.0), zulu::Error);
+}
+
+// A falling edge with TCP(0.8) = 200 ps and TCP(0.2) = 400 ps. Model errors
+// of -8 ps and +16 ps are each at 0.8 of their bound, but the slew is 224 ps
+// against 200 ps, 2.4 times its bound, so the point fails the cell rule.
+TEST(Characterise, SlewJudgedInTheRegion) {
+  auto edge = conditions(zulu::Edge::fall);
+  std::vector<double> measured{500e-12, 400e-12, 350e-12, 300e-12, 280e-12, 250e-12, 230e-12, 200e-12, 150e-12};
+  std::vector<double> model = measured;
+  model[1] += 16e-12;
+  model[7] -= 8e-12;
+  auto run = falling_run(measured);
+  auto ratios = zulu::figure_ratios(edge, run, model, 224e-12, std::nullopt);
+  EXPECT_NEAR(ratios[1], 0.8, 1e-9);
+  EXPECT_NEAR(ratios[7], 0.8, 1e-9);
+  EXPECT_NEAR(ratios[9], 2.4, 1e-9);
+
+  // an overshoot that the run shows and the model lacks is a miss
+  run.overshoot_time = 5e-12;
+  EXPECT_TRUE(std::isinf(zulu::figure_ratios(edge, run, measured, 200e-12, std::nullopt).back()));
+  EXPECT_NEAR(zulu::figure_ratios(edge, run, measured, 200e-12, 6e-12).back(), 0.5, 1e-9);
+}
+
+TEST(Characterise, MissedArcLeftOutOfTheLiberty) {
+  zulu::Domain domain{2.5e-12, 1.5e-9, 0.5e-15, 331e-15};
+  std::vector<zulu::ArcModel> arcs;
+  arcs.emplace_back("sky130_fd_sc_hd__inv_2", stage("A", zulu::Edge::rise), "A-Y-rise", conditions(zulu::Edge::rise), domain);
+  arcs.emplace_back("sky130_fd_sc_hd__inv_2", stage("A", zulu::Edge::fall), "A-Y-fall", conditions(zulu::Edge::fall), domain);
+  arcs[0].verdict = zulu::judge_heldout(arcs[0].conditions, 0.5, {point(0.6)}, 0, 1.0);
+  arcs[1].verdict = zulu::judge_heldout(arcs[1].conditions, 0.5, {point(1.0001)}, 0, 1.0);
+  for (auto& arc : arcs) arc.passed = arc.verdict.passed;
+  std::map<std::string, zulu::ArcTables> built{{"A-Y-rise", tables()}, {"A-Y-fall", tables()}};
+
+  // the falling edge missed, so the pin's group is not written
+  std::vector<std::string> misses;
+  auto groups = zulu::timing_groups(arcs, built, "sky130_fd_sc_hd__inv_2", misses);
+  EXPECT_TRUE(groups.empty());
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_NE(misses[0].find("inv_2/A"), std::string::npos);
+
+  // both edges passing give one negative-unate group
+  arcs[1].passed = true;
+  misses.clear();
+  groups = zulu::timing_groups(arcs, built, "sky130_fd_sc_hd__inv_2", misses);
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_TRUE(misses.empty());
+  EXPECT_EQ(groups[0].sense, "negative_unate");
+  EXPECT_TRUE(groups[0].cell_rise && groups[0].cell_fall);
+}
