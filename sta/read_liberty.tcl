@@ -1,5 +1,5 @@
-# Read every Liberty named on the command line and list its cells
-foreach path $argv {
+# Read every Liberty named in ZULU_LIBERTY and list its cells
+foreach path $::env(ZULU_LIBERTY) {
   puts "read_liberty $path"
   read_liberty $path
 }

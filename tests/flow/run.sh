@@ -13,7 +13,7 @@ check() {
 # OpenSTA reads the Liberty with no warning or error
 [ -s "$lib" ]; check $? "Liberty written"
 sta_log=build/flow_sta.log
-sta -no_init -exit sta/read_liberty.tcl "$lib" > "$sta_log" 2>&1 < /dev/null
+ZULU_LIBERTY="$lib" sta -no_init -exit sta/read_liberty.tcl > "$sta_log" 2>&1 < /dev/null
 status=$?
 ! grep -qiE 'warning|error' "$sta_log" && [ $status = 0 ] && grep -q 'sky130_fd_sc_hd__inv_2' "$sta_log"
 check $? "OpenSTA reads $lib with no warning"

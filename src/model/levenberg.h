@@ -1,0 +1,34 @@
+// Levenberg-Marquardt least squares
+#pragma once
+
+#include <functional>
+
+#include <Eigen/Dense>
+
+namespace zulu {
+
+// Residual function: fills residuals for parameters, returns false when the
+// parameters cannot be evaluated (the step is then rejected).
+using ResidualFunction = std::function<bool(const Eigen::VectorXd&, Eigen::VectorXd&)>;
+
+struct LevenbergSettings {
+  int iterations = 100;          // accepted or rejected steps, counted
+  double difference_step = 1e-6; // forward difference, relative to max(|p|, scale)
+  double initial_damping = 1e-3;
+  double stop_gain = 1e-6;       // stop once an accepted step gains less than this share of the cost
+  std::function<void(int iteration, double cost)> progress;  // called after each accepted step
+};
+
+struct LevenbergResult {
+  Eigen::VectorXd parameters;
+  Eigen::VectorXd residuals;
+  double cost = 0;               // sum of squared residuals
+  int iterations = 0;
+};
+
+// Minimise |r(p)|^2 from start. scale gives the size of each parameter for
+// the difference step. Throws zulu::Error when the start cannot be evaluated.
+LevenbergResult levenberg_marquardt(const ResidualFunction& residual, const Eigen::VectorXd& start,
+                                    const Eigen::VectorXd& scale, const LevenbergSettings& settings = {});
+
+}  // namespace zulu

@@ -1,0 +1,322 @@
+// Inverter TCP model
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <sstream>
+
+#include "core/types.h"
+#include "model/device.h"
+#include "model/inverter.h"
+#include "model/levenberg.h"
+
+namespace {
+
+using zulu::Edge;
+using zulu::InverterModel;
+using zulu::Measurement;
+
+const std::vector<double> thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
+
+// Read a case CSV: transition, load, one crossing per threshold, overshoot
+std::vector<Measurement> read_case(const std::string& name) {
+  std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/model/" + name;
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot open " + path);
+  std::vector<Measurement> points;
+  std::string line;
+  bool header = true;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    if (header) {
+      header = false;
+      continue;
+    }
+    std::vector<std::string> fields;
+    std::stringstream stream(line);
+    std::string field;
+    while (std::getline(stream, field, ',')) fields.push_back(field);
+    fields.resize(3 + thresholds.size());
+    Measurement point;
+    point.set = "fit";
+    point.point.transition = std::stod(fields[0]);
+    point.point.load = std::stod(fields[1]);
+    point.ok = true;
+    for (size_t index = 0; index < thresholds.size(); ++index) {
+      if (fields[2 + index].empty()) point.ok = false;
+      else point.tcp.push_back(std::stod(fields[2 + index]));
+    }
+    if (!fields[2 + thresholds.size()].empty()) point.overshoot_time = std::stod(fields[2 + thresholds.size()]);
+    points.push_back(point);
+  }
+  return points;
+}
+
+zulu::StageConditions conditions(Edge edge) {
+  zulu::StageConditions result;
+  result.thresholds = thresholds;
+  result.output_edge = edge;
+  return result;
+}
+
+zulu::InverterFitSettings verbose_settings() {
+  zulu::InverterFitSettings settings;
+  settings.progress = [](const std::string& line) { std::printf("  %s\n", line.c_str()); };
+  return settings;
+}
+
+double measured_slew(const Measurement& point, Edge edge) {
+  double span = point.tcp[7] - point.tcp[1];
+  return edge == Edge::fall ? -span : span;
+}
+
+// One fitted model per edge, shared by the tests
+class FittedModel : public ::testing::TestWithParam<Edge> {
+ protected:
+  static const InverterModel& model(Edge edge) {
+    static std::map<Edge, std::unique_ptr<InverterModel>> models;
+    auto& slot = models[edge];
+    if (!slot) {
+      std::printf("fitting %s edge\n", zulu::edge_name(edge));
+      slot = std::make_unique<InverterModel>(conditions(edge), verbose_settings());
+      slot->fit(read_case(std::string("inv2_tt_fit_") + zulu::edge_name(edge) + ".csv"));
+      std::printf("fit residual %.3f\n", slot->fit_residual());
+    }
+    return *slot;
+  }
+};
+
+TEST_P(FittedModel, FitPointsWithinBound) {
+  EXPECT_LE(model(GetParam()).fit_residual(), 0.8);
+}
+
+TEST_P(FittedModel, RegionPointsWithinBound) {
+  Edge edge = GetParam();
+  const InverterModel& fitted = model(edge);
+  zulu::Bound bound;
+  auto points = read_case(std::string("inv2_tt_region_") + zulu::edge_name(edge) + ".csv");
+  ASSERT_EQ(points.size(), 12u);
+  for (const Measurement& point : points) {
+    auto prediction = fitted.predict(point.point);
+    double worst = 0;
+    for (size_t index = 0; index < thresholds.size(); ++index) {
+      double ratio = bound.ratio(prediction.tcp[index], point.tcp[index]);
+      EXPECT_LE(ratio, 1.0) << "tcp " << thresholds[index] << " at " << point.point.transition << " s, "
+                            << point.point.load << " F";
+      worst = std::max(worst, ratio);
+    }
+    double slew_ratio = bound.ratio(prediction.slew, measured_slew(point, edge));
+    EXPECT_LE(slew_ratio, 1.0) << "slew at " << point.point.transition << " s, " << point.point.load << " F";
+    ASSERT_TRUE(point.overshoot_time.has_value());
+    ASSERT_TRUE(prediction.overshoot.has_value());
+    double overshoot_ratio = bound.ratio(*prediction.overshoot, *point.overshoot_time);
+    EXPECT_LE(overshoot_ratio, 1.0) << "overshoot at " << point.point.transition << " s, " << point.point.load
+                                    << " F";
+    std::printf("  %s %9.3g s %9.3g F: tcp %.2f slew %.2f overshoot %.2f\n", zulu::edge_name(edge),
+                point.point.transition, point.point.load, worst, slew_ratio, overshoot_ratio);
+  }
+}
+
+TEST_P(FittedModel, SlewFollowsEdge) {
+  Edge edge = GetParam();
+  const InverterModel& fitted = model(edge);
+  zulu::Point point{50e-12, 10e-15};
+  auto tcp = fitted.tcp(point);
+  double expected = edge == Edge::fall ? tcp[1] - tcp[7] : tcp[7] - tcp[1];
+  EXPECT_GT(expected, 0);
+  EXPECT_DOUBLE_EQ(fitted.slew(point), expected);
+}
+
+TEST_P(FittedModel, CoefficientsRoundTrip) {
+  Edge edge = GetParam();
+  const InverterModel& fitted = model(edge);
+  InverterModel loaded(conditions(edge));
+  loaded.set_coefficients(fitted.coefficients());
+  for (zulu::Point point : {zulu::Point{3e-12, 1e-15}, zulu::Point{200e-12, 40e-15}, zulu::Point{1e-9, 300e-15}}) {
+    auto original = fitted.predict(point);
+    auto copy = loaded.predict(point);
+    for (size_t index = 0; index < thresholds.size(); ++index) EXPECT_DOUBLE_EQ(copy.tcp[index], original.tcp[index]);
+    EXPECT_DOUBLE_EQ(copy.slew, original.slew);
+    ASSERT_TRUE(copy.overshoot && original.overshoot);
+    EXPECT_DOUBLE_EQ(*copy.overshoot, *original.overshoot);
+  }
+  EXPECT_THROW(loaded.fit_residual(), zulu::Error);
+}
+
+TEST_P(FittedModel, MissingCoefficientFails) {
+  Edge edge = GetParam();
+  auto values = model(edge).coefficients();
+  values.erase(values.begin() + 3);
+  InverterModel loaded(conditions(edge));
+  EXPECT_THROW(loaded.set_coefficients(values), zulu::Error);
+}
+
+TEST_P(FittedModel, UnknownOrRepeatedCoefficientFails) {
+  Edge edge = GetParam();
+  auto values = model(edge).coefficients();
+  InverterModel loaded(conditions(edge));
+
+  auto unknown = values;
+  unknown.emplace_back("pull_mobility", 1.0);
+  EXPECT_THROW(loaded.set_coefficients(unknown), zulu::Error);
+
+  auto repeated = values;
+  repeated.push_back(values.front());
+  EXPECT_THROW(loaded.set_coefficients(repeated), zulu::Error);
+
+  auto garbled = values;
+  garbled[0].second = NAN;
+  EXPECT_THROW(loaded.set_coefficients(garbled), zulu::Error);
+}
+
+INSTANTIATE_TEST_SUITE_P(Edges, FittedModel, ::testing::Values(Edge::fall, Edge::rise),
+                         [](const auto& info) { return std::string(zulu::edge_name(info.param)); });
+
+// Corners of the 3x3 fit set: index 0, 2, 6, 8
+std::vector<Measurement> corners(Edge edge) {
+  auto points = read_case(std::string("inv2_tt_fit_") + zulu::edge_name(edge) + ".csv");
+  return {points[0], points[2], points[6], points[8]};
+}
+
+TEST(InverterFit, FourPointsFit) {
+  InverterModel model(conditions(Edge::rise));
+  EXPECT_NO_THROW(model.fit(corners(Edge::rise)));
+}
+
+TEST(InverterFit, PointOrderDoesNotMatter) {
+  auto points = read_case("inv2_tt_fit_rise.csv");
+  InverterModel forward(conditions(Edge::rise));
+  forward.fit(points);
+  std::reverse(points.begin(), points.end());
+  InverterModel reversed(conditions(Edge::rise));
+  reversed.fit(points);
+  zulu::Point point{100e-12, 20e-15};
+  auto forward_tcp = forward.tcp(point);
+  auto reversed_tcp = reversed.tcp(point);
+  for (size_t index = 0; index < thresholds.size(); ++index)
+    EXPECT_NEAR(reversed_tcp[index], forward_tcp[index], 1e-3 * std::fabs(forward_tcp[index]) + 1e-14);
+}
+
+TEST(InverterFit, ThreePointsFail) {
+  auto points = corners(Edge::rise);
+  points.pop_back();
+  InverterModel model(conditions(Edge::rise));
+  EXPECT_THROW(model.fit(points), zulu::Error);
+}
+
+TEST(InverterFit, PointsNotOkAreLeftOut) {
+  auto points = read_case("inv2_tt_fit_rise.csv");
+  for (size_t index = 3; index < points.size(); ++index) points[index].ok = false;
+  InverterModel model(conditions(Edge::rise));
+  EXPECT_THROW(model.fit(points), zulu::Error);
+}
+
+TEST(InverterFit, GarbledPointsFail) {
+  InverterModel model(conditions(Edge::fall));
+
+  auto short_row = read_case("inv2_tt_fit_fall.csv");
+  short_row[4].tcp.pop_back();
+  EXPECT_THROW(model.fit(short_row), zulu::Error);
+
+  auto not_a_number = read_case("inv2_tt_fit_fall.csv");
+  not_a_number[4].tcp[2] = NAN;
+  EXPECT_THROW(model.fit(not_a_number), zulu::Error);
+
+  auto zero_transition = read_case("inv2_tt_fit_fall.csv");
+  zero_transition[0].point.transition = 0;
+  EXPECT_THROW(model.fit(zero_transition), zulu::Error);
+}
+
+TEST(InverterFit, SingleLoadFails) {
+  auto points = read_case("inv2_tt_fit_fall.csv");
+  for (auto& point : points) point.point.load = 10e-15;
+  InverterModel model(conditions(Edge::fall));
+  EXPECT_THROW(model.fit(points), zulu::Error);
+}
+
+TEST(InverterModel, UseBeforeFitFails) {
+  InverterModel model(conditions(Edge::fall));
+  EXPECT_THROW(model.tcp({10e-12, 1e-15}), zulu::Error);
+  EXPECT_THROW(model.coefficients(), zulu::Error);
+  EXPECT_THROW(model.fit_residual(), zulu::Error);
+}
+
+TEST(InverterModel, BadConditionsFail) {
+  auto missing_slew = conditions(Edge::fall);
+  missing_slew.thresholds = {0.1, 0.5, 0.9};
+  EXPECT_THROW(InverterModel{missing_slew}, zulu::Error);
+
+  auto unordered = conditions(Edge::fall);
+  std::swap(unordered.thresholds[3], unordered.thresholds[4]);
+  EXPECT_THROW(InverterModel{unordered}, zulu::Error);
+
+  auto outside = conditions(Edge::fall);
+  outside.thresholds.push_back(1.0);
+  EXPECT_THROW(InverterModel{outside}, zulu::Error);
+}
+
+TEST(DeviceLaw, ContinuousAtSaturation) {
+  zulu::DeviceLaw device;
+  device.gain = 4e-4;
+  device.threshold = 0.45;
+  device.alpha = 1.3;
+  device.vdsat_gain = 0.5;
+  device.length_modulation = 0.1;
+  device.smoothing = 0.06;
+  device.dibl = 0.04;
+  double vdsat = device.saturation_voltage(1.2);
+  EXPECT_GT(vdsat, 0.1);
+  EXPECT_LT(vdsat, 1.2);
+  double below = device.forward(1.2, vdsat - 1e-9).value;
+  double above = device.forward(1.2, vdsat + 1e-9).value;
+  EXPECT_NEAR(below, above, 1e-6 * above);
+}
+
+TEST(DeviceLaw, ReverseIsMirrored) {
+  zulu::DeviceLaw device;
+  device.gain = 3e-4;
+  device.threshold = 0.5;
+  device.alpha = 1.4;
+  device.vdsat_gain = 0.6;
+  device.length_modulation = 0.05;
+  device.smoothing = 0.05;
+  device.dibl = 0.03;
+  auto reverse = device.conduct(0.4, -0.3);
+  EXPECT_DOUBLE_EQ(reverse.value, -device.forward(0.7, 0.3).value);
+
+  // derivatives against central differences
+  double step = 1e-6;
+  for (double vds : {-0.3, 0.1, 0.9}) {
+    auto current = device.conduct(1.0, vds);
+    double by_vds = (device.conduct(1.0, vds + step).value - device.conduct(1.0, vds - step).value) / (2 * step);
+    double by_vgs = (device.conduct(1.0 + step, vds).value - device.conduct(1.0 - step, vds).value) / (2 * step);
+    EXPECT_NEAR(current.d_vds, by_vds, 1e-4 * std::fabs(by_vds) + 1e-12);
+    EXPECT_NEAR(current.d_vgs, by_vgs, 1e-4 * std::fabs(by_vgs) + 1e-12);
+  }
+}
+
+TEST(Levenberg, FitsExponential) {
+  // y = 2 exp(-0.7 x) sampled at 8 points
+  zulu::ResidualFunction residual = [](const Eigen::VectorXd& p, Eigen::VectorXd& r) {
+    r.resize(8);
+    for (int i = 0; i < 8; ++i) r[i] = p[0] * std::exp(-p[1] * i) - 2 * std::exp(-0.7 * i);
+    return true;
+  };
+  Eigen::VectorXd start(2);
+  start << 1, 0.2;
+  auto result = zulu::levenberg_marquardt(residual, start, Eigen::VectorXd::Ones(2));
+  EXPECT_NEAR(result.parameters[0], 2, 1e-6);
+  EXPECT_NEAR(result.parameters[1], 0.7, 1e-6);
+}
+
+TEST(Levenberg, UnusableStartFails) {
+  zulu::ResidualFunction residual = [](const Eigen::VectorXd&, Eigen::VectorXd&) { return false; };
+  EXPECT_THROW(zulu::levenberg_marquardt(residual, Eigen::VectorXd::Zero(2), Eigen::VectorXd::Ones(2)),
+               zulu::Error);
+}
+
+}  // namespace
