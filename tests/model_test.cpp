@@ -9,7 +9,9 @@
 #include <memory>
 #include <sstream>
 
+#include "core/measurements.h"
 #include "core/types.h"
+#include "spice/template.h"
 #include "model/device.h"
 #include "model/inverter.h"
 #include "model/levenberg.h"
@@ -22,39 +24,17 @@ using zulu::Measurement;
 
 const std::vector<double> thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
 
-// Read a case CSV: transition, load, one crossing per threshold, overshoot
-std::vector<Measurement> read_case(const std::string& name) {
-  std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/model/" + name;
-  std::ifstream file(path);
-  if (!file) throw std::runtime_error("cannot open " + path);
+// Read the runs of one set from a measurement file that zulu characterise wrote
+std::vector<Measurement> read_case(Edge edge, const std::string& set, double most_transition = 1) {
+  std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/model/inv2_tt_plain_" + zulu::edge_name(edge) + ".csv";
   std::vector<Measurement> points;
-  std::string line;
-  bool header = true;
-  while (std::getline(file, line)) {
-    if (line.empty() || line[0] == '#') continue;
-    if (header) {
-      header = false;
-      continue;
-    }
-    std::vector<std::string> fields;
-    std::stringstream stream(line);
-    std::string field;
-    while (std::getline(stream, field, ',')) fields.push_back(field);
-    fields.resize(3 + thresholds.size());
-    Measurement point;
-    point.set = "fit";
-    point.point.transition = std::stod(fields[0]);
-    point.point.load = std::stod(fields[1]);
-    point.ok = true;
-    for (size_t index = 0; index < thresholds.size(); ++index) {
-      if (fields[2 + index].empty()) point.ok = false;
-      else point.tcp.push_back(std::stod(fields[2 + index]));
-    }
-    if (!fields[2 + thresholds.size()].empty()) point.overshoot_time = std::stod(fields[2 + thresholds.size()]);
-    points.push_back(point);
-  }
+  for (const auto& row : zulu::read_measurements(zulu::read_text(path), thresholds, path))
+    if (row.set == set && row.point.transition <= most_transition) points.push_back(row);
+  if (points.empty()) throw std::runtime_error("no " + set + " runs in " + path);
   return points;
 }
+
+std::vector<Measurement> fit_case(Edge edge) { return read_case(edge, "fit"); }
 
 zulu::StageConditions conditions(Edge edge) {
   zulu::StageConditions result;
@@ -83,7 +63,7 @@ class FittedModel : public ::testing::TestWithParam<Edge> {
     if (!slot) {
       std::printf("fitting %s edge\n", zulu::edge_name(edge));
       slot = std::make_unique<InverterModel>(conditions(edge), verbose_settings());
-      slot->fit(read_case(std::string("inv2_tt_fit_") + zulu::edge_name(edge) + ".csv"));
+      slot->fit(fit_case(edge));
       std::printf("fit residual %.3f\n", slot->fit_residual());
     }
     return *slot;
@@ -98,7 +78,7 @@ TEST_P(FittedModel, RegionPointsWithinBound) {
   Edge edge = GetParam();
   const InverterModel& fitted = model(edge);
   zulu::Bound bound;
-  auto points = read_case(std::string("inv2_tt_region_") + zulu::edge_name(edge) + ".csv");
+  auto points = read_case(edge, "region", 200e-12);
   ASSERT_EQ(points.size(), 12u);
   for (const Measurement& point : points) {
     auto prediction = fitted.predict(point.point);
@@ -178,7 +158,7 @@ INSTANTIATE_TEST_SUITE_P(Edges, FittedModel, ::testing::Values(Edge::fall, Edge:
 
 // Corners of the 3x3 fit set: index 0, 2, 6, 8
 std::vector<Measurement> corners(Edge edge) {
-  auto points = read_case(std::string("inv2_tt_fit_") + zulu::edge_name(edge) + ".csv");
+  auto points = fit_case(edge);
   return {points[0], points[2], points[6], points[8]};
 }
 
@@ -188,7 +168,7 @@ TEST(InverterFit, FourPointsFit) {
 }
 
 TEST(InverterFit, PointOrderDoesNotMatter) {
-  auto points = read_case("inv2_tt_fit_rise.csv");
+  auto points = fit_case(Edge::rise);
   InverterModel forward(conditions(Edge::rise));
   forward.fit(points);
   std::reverse(points.begin(), points.end());
@@ -209,7 +189,7 @@ TEST(InverterFit, ThreePointsFail) {
 }
 
 TEST(InverterFit, PointsNotOkAreLeftOut) {
-  auto points = read_case("inv2_tt_fit_rise.csv");
+  auto points = fit_case(Edge::rise);
   for (size_t index = 3; index < points.size(); ++index) points[index].ok = false;
   InverterModel model(conditions(Edge::rise));
   EXPECT_THROW(model.fit(points), zulu::Error);
@@ -218,21 +198,21 @@ TEST(InverterFit, PointsNotOkAreLeftOut) {
 TEST(InverterFit, GarbledPointsFail) {
   InverterModel model(conditions(Edge::fall));
 
-  auto short_row = read_case("inv2_tt_fit_fall.csv");
+  auto short_row = fit_case(Edge::fall);
   short_row[4].tcp.pop_back();
   EXPECT_THROW(model.fit(short_row), zulu::Error);
 
-  auto not_a_number = read_case("inv2_tt_fit_fall.csv");
+  auto not_a_number = fit_case(Edge::fall);
   not_a_number[4].tcp[2] = NAN;
   EXPECT_THROW(model.fit(not_a_number), zulu::Error);
 
-  auto zero_transition = read_case("inv2_tt_fit_fall.csv");
+  auto zero_transition = fit_case(Edge::fall);
   zero_transition[0].point.transition = 0;
   EXPECT_THROW(model.fit(zero_transition), zulu::Error);
 }
 
 TEST(InverterFit, SingleLoadFails) {
-  auto points = read_case("inv2_tt_fit_fall.csv");
+  auto points = fit_case(Edge::fall);
   for (auto& point : points) point.point.load = 10e-15;
   InverterModel model(conditions(Edge::fall));
   EXPECT_THROW(model.fit(points), zulu::Error);
