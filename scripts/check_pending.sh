@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# Print signoff/pending and fail when a row names an accuracy check
+# Print signoff/pending and fail when a row names an accuracy check, or when
+# a miss of the characterisation run is not on the list
 set -u
 file=${1:-signoff/pending}
+shift || true
 if [ ! -f "$file" ]; then
   echo "pending: $file is missing" >&2
   exit 1
@@ -20,4 +22,20 @@ if [ -n "$bad" ]; then
   printf '  %s\n' $bad >&2
   exit 1
 fi
-exit 0
+
+# every miss that a run wrote must stand on the list by its key
+status=0
+for misses in "$@"; do
+  if [ ! -f "$misses" ]; then
+    echo "pending: misses file $misses is missing" >&2
+    exit 1
+  fi
+  while read -r key _; do
+    [ -n "$key" ] || continue
+    if ! printf '%s\n' "$rows" | awk '{print $1}' | grep -qxF -- "$key"; then
+      echo "pending: $key missed in $misses but is not on the list" >&2
+      status=1
+    fi
+  done < "$misses"
+done
+exit $status

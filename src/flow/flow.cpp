@@ -716,10 +716,16 @@ int characterise(const FlowOptions& options) {
     report << "  ngspice runs: ";
     for (const auto& [set, figures] : runs) report << set << " " << figures.runs << " (" << figures.failed << " failed)  ";
     report << "\n";
-    for (const auto& [name, table] : tables)
+    int full_grid = 0, method = 0;
+    for (const auto& [name, table] : tables) {
       report << "  table " << name << ": " << table.delay.transition.size() << " x " << table.delay.load.size()
              << " entries, " << table.model_entries << " from the model, " << table.direct_entries
              << " from direct runs\n";
+      full_grid += static_cast<int>(table.delay.transition.size() * table.delay.load.size());
+    }
+    for (const auto& [set, figures] : runs) method += figures.runs;
+    report << "  runs of the method " << method << " against " << full_grid
+           << " for a direct run at every entry of the same tables\n";
   }
 
   // write the library of the arcs that passed

@@ -6,7 +6,8 @@ cases=$here/tests/cases/pending
 failures=0
 expect() {
   local want=$1 file=$2
-  bash "$here/scripts/check_pending.sh" "$file" >/dev/null 2>&1
+  shift 2
+  bash "$here/scripts/check_pending.sh" "$file" "$@" >/dev/null 2>&1
   local got=$?
   if { [ "$want" = pass ] && [ $got -eq 0 ]; } || { [ "$want" = fail ] && [ $got -ne 0 ]; }; then
     echo "pending check: $(basename "$file") $want as expected"
@@ -21,4 +22,7 @@ expect fail "$cases/spec_row.pending"
 expect fail "$cases/reference_row.pending"
 expect fail "$cases/accuracy_row.pending"
 expect fail "$cases/missing.pending"
+expect pass "$cases/clean.pending" "$cases/listed.misses"
+expect fail "$cases/clean.pending" "$cases/unlisted.misses"
+expect fail "$cases/clean.pending" "$cases/absent.misses"
 exit $failures
