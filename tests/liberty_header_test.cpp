@@ -1,6 +1,8 @@
 // Liberty header tests
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -48,16 +50,6 @@ std::string edited(const std::string& from, const std::string& to) {
 
 Header header_of(const std::string& text) { return zulu::read_header(zulu::liberty::parse(text, "small.lib")); }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const zulu::Error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no zulu::Error thrown";
-  return "";
-}
 
 std::string header_error(const std::string& text) {
   std::string message = error_of([&] { header_of(text); });

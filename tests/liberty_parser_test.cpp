@@ -1,6 +1,8 @@
 // Liberty parser tests
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <chrono>
 #include <cstdlib>
 #include <iostream>
@@ -15,17 +17,6 @@ using zulu::liberty::parse;
 
 namespace {
 
-// Message of the zulu::Error thrown by a call, or a failure
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const zulu::Error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no zulu::Error thrown";
-  return "";
-}
 
 std::string parse_error(const std::string& text) {
   return error_of([&] { parse(text, "deck.lib"); });

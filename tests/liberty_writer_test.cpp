@@ -1,6 +1,8 @@
 // Liberty writer tests
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -108,16 +110,6 @@ std::string written(const Header& header, const std::vector<CellSpec>& cells) {
   return out.str();
 }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const zulu::Error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no zulu::Error thrown";
-  return "";
-}
 
 std::string write_error(const Header& header, const CellSpec& cell) {
   std::ostringstream out;

@@ -1,0 +1,137 @@
+Method
+======
+
+zulu characterises each timing arc of a cell from a few ngspice runs. It fits a model of the output node to them, marks the part of the input transition and load plane (TR, Cl) where the model holds, checks it at points that neither the fit nor the region ever saw, and writes the Liberty from the model inside that region and from direct runs outside it. This page describes the method as built for single-device stages, which is what the inverter sky130_fd_sc_hd__inv_2 needs. The stack stages of NAND2 and NOR2, the own solver and the other cells stand on ``signoff/pending``.
+
+The method follows the reference *Thesis abstract: analytical timing models of the CMOS inverter and the 2-input NAND gate for ECSM characterisation* (abstract). Only the abstract is available, so its equations cannot be cited and the model below is built from its description.
+
+Steps of a run
+--------------
+
+``zulu characterise`` runs these steps for one corner and the plain kit netlists, and writes every result under ``build/work/plain/CORNER/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reads
+     - Writes
+   * - header
+     - the kit Liberty of the corner
+     - thresholds, slew derate, units, operating conditions, voltage map, driver waveform, the cell's index values
+   * - netlist
+     - the kit SPICE netlist
+     - merged devices, inputs, output, function, arcs with their stack position
+   * - plan and simulate
+     - ``decks/arc.sp`` and ``decks/point.sp``
+     - ``measurements/CELL/ARC.csv`` (fit and region runs)
+   * - fit and region
+     - the fit and region runs
+     - ``models/CELL/ARC.model``, ``regions/CELL/ARC.region``
+   * - held-out
+     - the region and seed 1
+     - ``heldout/CELL/ARC.csv``, the verdict of each arc
+   * - tables and liberty
+     - models, regions, direct runs outside the regions, ``decks/pincap.sp``, the kit LEF
+     - ``build/lib/plain/CORNER/zulu_CORNER.lib``, ``misses.txt``, ``report.txt``
+
+An arc is named ``PIN-OUTPUT-EDGE`` by its output edge, for example ``A-Y-fall``.
+
+Measurements
+------------
+
+One ngspice process serves one batch, which holds every point of one cell and step for one worker, so that the device models (``libs.tech/combined``, about 8 s to load) are read once a batch. Each point sets its parameters with ``alterparam`` and ``reset`` and runs one transient with one thread. The input is the header's driver waveform, a straight ramp whose full swing lasts TR / (slew upper − slew lower) × slew derate, after a settling time of 100 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - TCP(v)
+     - time at which the output crosses v × VDD on its edge, from the input crossing its threshold, for v from 0.1 to 0.9 in steps of 0.1 and every threshold of the header
+   * - delay
+     - TCP at the header's output threshold
+   * - slew
+     - TCP(upper) − TCP(lower) of the header's slew thresholds, made positive for either edge and divided by the slew derate
+   * - overshoot time
+     - time at which the output, pushed past its start rail by the Miller coupling, crosses that rail again. An excursion under 1 mV counts as none
+   * - overshoot peak
+     - largest excursion past the start rail, reported and not gated
+   * - pin capacitance
+     - charge into the input over one swing divided by VDD, at the middle index transition and the least index load
+
+A run fails, with its reason and no value, when a crossing is missing, when the output or an inner node is still moving before the edge (levels at 50 ps and 100 ps differ by more than 1 % of VDD), or when the output is not within 1 % of its final rail at the stop time. The stop time is the end of the ramp plus 2 × (2.3 + 2 × 1.4) RC + 20 ps, where R is a per-micrometre estimate of the pulling path and C the load plus about 1 fF/µm of the cell's device width. A run that has not settled is repeated with the tail doubled, at most three times.
+
+Inverter stage model
+--------------------
+
+The output node obeys
+
+   (Cl + CO + CM) dV/dt = CM dVin/dt − Ipull(Vin, V) + Ioppose(VDD − Vin, VDD − V)
+
+where CM is the Miller capacitance from input to output, which gives the overshoot, CO the cell's own output capacitance, Ipull the device that switches on and Ioppose the device that switches off (its short-circuit current while the input crosses its range, and its reverse conduction during the overshoot). A rising output is the same equation with every voltage mirrored about VDD / 2.
+
+Both devices follow the alpha-power law I = K Vov^α (1 + λ Vds) in saturation, with VDSAT = Kv Vov^(α/2) and the usual parabolic linear region below it. The overdrive Vov is a softplus of Vgs − VT + η Vds with width S, so that the current falls off smoothly below threshold and the threshold drops with drain voltage. Each edge has its own K, VT, α, Kv, λ, S and η for both devices, and CO and CM.
+
+The node equation has no closed form while the ramp, the saturated pull current and the Miller current overlap, so it is integrated: 200 fixed TR-BDF2 steps across the ramp, with crossings found by cubic Hermite interpolation, and after the ramp a fixed Gauss-Legendre quadrature of C / I over the output voltage. The physical form alone left fit residuals near 1 and misses of up to 11 times the bound on a dense grid, so each TCP and the overshoot time also carry a correction a + b ln(TR / 1 ps) + c ln(Cl / 1 fF). The corrections are fitted on the same points and written with the other coefficients.
+
+The fit is Levenberg-Marquardt on Eigen, at most 60 steps, minimising the signed error ratios of every TCP, the slew and the overshoot time at the 9 fit points. It starts from device parameters estimated at the middle fit point (drive current from its slew) and from the slew against load of the fastest points (own capacitance), and holds the shape parameters loosely near that start, because 9 points cannot fix them alone. The corrections are solved by linear least squares at each step.
+
+Point sets and the validity region
+----------------------------------
+
+The domain of an arc is a rectangle in log TR and log Cl. TR runs from 2.5 ps to the kit's largest index of the cell, and Cl over the kit's index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Size
+     - Placement (fractions of each log range)
+   * - fit
+     - 9
+     - 3 × 3 at 1/6, 1/2 and 5/6
+   * - region
+     - 16
+     - 4 × 4 at 0, 1/3, 2/3 and 1
+   * - held-out
+     - 12
+     - 8 uniform over the valid cells and 4 in valid cells that touch the region's edge, drawn from seed 1 and the region alone
+
+The error ratio of a figure is |model − ngspice| / max(5 % of |ngspice|, 2 ps). A cell of the 3 × 3 grid between region points is valid when every TCP, the slew and the overshoot time have ratio at most 0.8 at all four of its corners. The region is the union of valid cells, and its coverage is their share of the domain's log area. ``zulu query`` answers inside the region, boundary included, and exits with status 3 outside it, naming the nearest point of the region.
+
+An arc passes when every held-out run succeeded, every figure at every held-out point has ratio at most 1, the delay and slew have ratio at most 0.8, and the coverage is at least 0.5. The tighter limit on delay and slew leaves 0.2 of the bound for interpolation between Liberty entries. An arc that misses is left out of the Liberty and written to ``misses.txt``, and CI fails unless every miss stands on ``signoff/pending``. ``zulu heldout --seed N`` draws another set, which is a score and gates nothing.
+
+Liberty tables
+--------------
+
+Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. Each axis is refined on its own: where linear interpolation of the model's delay or slew at the geometric middle of an interval misses the model by more than 0.2 of the bound, at any value of the other axis, the middle point is inserted. Refinement stops after 6 rounds or at 24 points. Entries inside the region come from the model, and entries outside it from direct ngspice runs. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
+
+Results
+-------
+
+The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the commit that added this page, and by the bench of ``signoff run signoff/plain.toml`` that reran the same held-out points under signoff's header at 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Fit residual
+     - Coverage
+     - Held-out worst ratio
+     - Held-out delay and slew
+     - Table entries (model, direct)
+   * - inv_2 A-Y-fall
+     - 0.281
+     - 0.667
+     - 0.513
+     - 0.353
+     - 18 × 23 (184, 230)
+   * - inv_2 A-Y-rise
+     - 0.267
+     - 0.556
+     - 0.690
+     - 0.479
+     - 13 × 12 (76, 80)
+
+The run took 18 fit, 32 region, 24 held-out and 310 direct grid runs, 384 in all, against 570 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current. The signoff run gave a median error of 4.2 % against the kit's tt tables.
