@@ -120,3 +120,15 @@ TEST(Characterise, MissedArcLeftOutOfTheLiberty) {
   EXPECT_EQ(groups[0].sense, "negative_unate");
   EXPECT_TRUE(groups[0].cell_rise && groups[0].cell_fall);
 }
+
+// Bins counted for a short list: 0 and 0.1 in the first bin, 1.0 still in
+// the last bin under 1, and only values over 1 past it
+TEST(Characterise, HistogramBinsAgainstAHandCount) {
+  auto bins = zulu::histogram_bins({0.0, 0.1, 0.1001, 0.35, 0.95, 1.0, 1.0001, 7.0});
+  std::vector<int> expected{2, 1, 0, 1, 0, 0, 0, 0, 0, 2, 2};
+  EXPECT_EQ(bins, expected);
+  EXPECT_THROW(zulu::histogram_bins({0.2, std::nan("")}), zulu::Error);
+  EXPECT_THROW(zulu::histogram_bins({-0.1}), zulu::Error);
+  auto text = zulu::histogram("test", {0.05, 1.2});
+  EXPECT_NE(text.find("(2 values)"), std::string::npos);
+}

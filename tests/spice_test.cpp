@@ -83,6 +83,10 @@ TEST(Spice, TcpAgreesWithASecondSimulation) {
                      "meas tran low_f when v(yr)=0.36 fall=1\n"
                      "meas tran in_f when v(af)=0.9 fall=1\nmeas tran mid_r when v(yf)=0.9 rise=1\n"
                      "meas tran low_r when v(yf)=0.36 rise=1\n"
+                     "meas tran over_f when v(yr)=1.8 fall=1\nmeas tran peak_f max v(yr)\n"
+                     "meas tran over_r when v(yf)=0 rise=1\nmeas tran peak_r min v(yf)\n"
+                     "echo \"VALUE 0 fall_over $&over_f $&in_r\"\necho \"VALUE 0 rise_over $&over_r $&in_f\"\n"
+                     "echo \"VALUE 0 fall_peak $&peak_f\"\necho \"VALUE 0 rise_peak $&peak_r\"\n"
                      "echo \"VALUE 0 fall_mid $&mid_f $&in_r\"\necho \"VALUE 0 fall_low $&low_f $&in_r\"\n"
                      "echo \"VALUE 0 rise_mid $&mid_r $&in_f\"\necho \"VALUE 0 rise_low $&low_r $&in_f\"\n"
                      ".endc\n.end\n";
@@ -108,6 +112,19 @@ TEST(Spice, TcpAgreesWithASecondSimulation) {
     std::cout << item.name << ": batch " << item.batch * 1e12 << " ps, second " << item.second * 1e12 << " ps\n";
     EXPECT_NEAR(item.batch, item.second, std::max(0.01 * std::fabs(item.second), 0.3e-12)) << item.name;
   }
+
+  // overshoot time and peak of both edges
+  ASSERT_TRUE(rise.overshoot_time && fall.overshoot_time && rise.overshoot_peak && fall.overshoot_peak);
+  double fall_peak = std::stod(values.at("fall_peak")) - 1.8;
+  double rise_peak = -std::stod(values.at("rise_peak"));
+  std::cout << "fall overshoot: batch " << *fall.overshoot_time * 1e12 << " ps " << *fall.overshoot_peak
+            << " V, second " << span("fall_over") * 1e12 << " ps " << fall_peak << " V\n";
+  std::cout << "rise overshoot: batch " << *rise.overshoot_time * 1e12 << " ps " << *rise.overshoot_peak
+            << " V, second " << span("rise_over") * 1e12 << " ps " << rise_peak << " V\n";
+  EXPECT_NEAR(*fall.overshoot_time, span("fall_over"), 0.3e-12);
+  EXPECT_NEAR(*rise.overshoot_time, span("rise_over"), 0.3e-12);
+  EXPECT_NEAR(*fall.overshoot_peak, fall_peak, 0.02 * fall_peak + 1e-3);
+  EXPECT_NEAR(*rise.overshoot_peak, rise_peak, 0.02 * rise_peak + 1e-3);
 }
 
 // Gate capacitance of inv_2 from the oxide: Cox = 3.9 e0 / 4.148 nm is

@@ -360,10 +360,20 @@ std::vector<std::string> model_arcs(const Corner& corner, const std::string& cel
   return arcs;
 }
 
-// Text histogram of error ratios in bins of 0.1 up to 1 and one bin past it
-std::string histogram(const std::string& title, const std::vector<double>& ratios) {
+}  // namespace
+
+std::vector<int> histogram_bins(const std::vector<double>& ratios) {
   std::vector<int> bins(11, 0);
-  for (double ratio : ratios) bins[std::min<size_t>(10, static_cast<size_t>(std::max(ratio, 0.0) * 10))]++;
+  for (double ratio : ratios) {
+    if (std::isnan(ratio) || ratio < 0) throw Error("a histogram takes ratios of 0 or more");
+    int bin = ratio > 1.0 ? 10 : std::max(0, static_cast<int>(std::ceil(ratio * 10 - 1e-9)) - 1);
+    bins[std::min(bin, 10)]++;
+  }
+  return bins;
+}
+
+std::string histogram(const std::string& title, const std::vector<double>& ratios) {
+  auto bins = histogram_bins(ratios);
   std::ostringstream out;
   out << title << " (" << ratios.size() << " values)\n";
   for (int k = 0; k < 11; ++k) {
@@ -374,6 +384,8 @@ std::string histogram(const std::string& title, const std::vector<double>& ratio
   }
   return out.str();
 }
+
+namespace {
 
 // Per-axis refinement of a grid until linear interpolation between points is
 // within the interpolation share of the bound of the model's delay and slew

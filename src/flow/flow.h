@@ -118,4 +118,8 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
 
 std::string write_model_file(const ArcModel& arc);
 
+// Error ratios in bins (0, 0.1], (0.1, 0.2] ... (0.9, 1] and past 1; zero goes in the first
+std::vector<int> histogram_bins(const std::vector<double>& ratios);
+std::string histogram(const std::string& title, const std::vector<double>& ratios);
+
 }  // namespace zulu
