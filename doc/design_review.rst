@@ -90,3 +90,38 @@ These cases were found by reading the plan. They are entered here as they bear o
      - high
      - Slew is judged like a TCP in the fit residual, the region's cell rule and the held-out check. The held-out check also holds delay and slew to 0.8 of the bound, so that a Liberty entry plus interpolation stays within the bound.
      - ``Characterise.SlewJudgedInTheRegion`` and the held-out bench figures.
+
+Review of the changed design
+----------------------------
+
+The method as built for single-device stages (``doc/method.rst``) differs from the plan in four ways: the node equation is integrated with a fixed step count instead of solved per phase, each figure carries a correction in ln TR and ln Cl, delay and slew are held to 0.8 of the bound at held-out points, and the Liberty grid is refined on the model outside the region too. One reviewer who saw only the specification, the plan and the method worked inv_2 at tt through it with about 250 ngspice runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 13
+     - The grid was refined one axis at a time on the grid lines. Bilinear error at a cell's centre is about the sum of the two axis errors, so both axes could pass at 0.2 while the centre reached 0.4. For the rising slew in the kit cell TR 53.1 ps to 122.5 ps and Cl 4.36 fF to 12.87 fF, the axis ratios were up to 0.48 and the centre ratio 0.89.
+     - medium
+     - The centre of every cell is checked as well, and a miss there splits both intervals. An arc whose grid still misses 0.2 when the limit of 8 rounds or 40 points stops refinement is left out and listed.
+     - ``Characterise.GridRefinedAtTheCellCentre`` (a surface flat on every grid line), ``Characterise.GridStopsAtItsLimitWithTheMissNamed``, and the interpolation figure of each table in the characterisation report.
+   * - 14
+     - The quoted kit median of 4.2 % cannot hold at the kit's own points, where direct ngspice gives 7.9 % for inv_2. signoff forms it over this library's own grid entries, so it depends on refinement and is no margin for the extracted variant.
+     - low
+     - The method states how the figure is formed, and the kit-point figure of 7.9 % stands beside it. No margin is claimed from it.
+     - ``doc/method.rst``, Results.
+   * - 15
+     - The four edge points were drawn in cells that touch the region's boundary. On a 3 × 3 grid every valid cell but a fully surrounded centre touches it, so they were four more uniform points, and the edge at TR = 178 ps was checked at its corners only, where the falling delay at 0.5 fF turns from 17 ps towards −34 ps.
+     - low
+     - Edge points are drawn along a boundary side, at most 0.05 of the log range inside it.
+     - ``Heldout.EdgePointsLieInTheBandInsideTheBoundary``.
+   * - 16
+     - An overshoot under 1 mV counts as none. At TR = 1.5 ns the rising output's excursion is 1.063 mV at 0.5 fF and 0.845 mV at 331 fF, so the figure switches on and off at the cutoff, and a point where only the model shows one was not judged.
+     - low
+     - A point where only one of ngspice and the model shows an overshoot fails, in the region's cell rule and at held-out points alike.
+     - ``Characterise.SlewJudgedInTheRegion`` (both mismatches give an infinite ratio).

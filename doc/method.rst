@@ -96,21 +96,21 @@ The domain of an arc is a rectangle in log TR and log Cl. TR runs from 2.5 ps to
      - 4 × 4 at 0, 1/3, 2/3 and 1
    * - held-out
      - 12
-     - 8 uniform over the valid cells and 4 in valid cells that touch the region's edge, drawn from seed 1 and the region alone
+     - 8 uniform over the valid cells and 4 within 0.05 of the log range inside a side of the region's boundary, drawn from seed 1 and the region alone
 
-The error ratio of a figure is |model − ngspice| / max(5 % of |ngspice|, 2 ps). A cell of the 3 × 3 grid between region points is valid when every TCP, the slew and the overshoot time have ratio at most 0.8 at all four of its corners. The region is the union of valid cells, and its coverage is their share of the domain's log area. ``zulu query`` answers inside the region, boundary included, and exits with status 3 outside it, naming the nearest point of the region.
+The error ratio of a figure is |model − ngspice| / max(5 % of |ngspice|, 2 ps). A cell of the 3 × 3 grid between region points is valid when every TCP, the slew and the overshoot time have ratio at most 0.8 at all four of its corners. A point where only one of ngspice and the model shows an overshoot fails the cell, so that the figure cannot drop out where it switches on or off. The region is the union of valid cells, and its coverage is their share of the domain's log area. ``zulu query`` answers inside the region, boundary included, and exits with status 3 outside it, naming the nearest point of the region.
 
 An arc passes when every held-out run succeeded, every figure at every held-out point has ratio at most 1, the delay and slew have ratio at most 0.8, and the coverage is at least 0.5. The tighter limit on delay and slew leaves 0.2 of the bound for interpolation between Liberty entries. An arc that misses is left out of the Liberty and written to ``misses.txt``, and CI fails unless every miss stands on ``signoff/pending``. ``zulu heldout --seed N`` draws another set, which is a score and gates nothing.
 
 Liberty tables
 --------------
 
-Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. Each axis is refined on its own: where linear interpolation of the model's delay or slew at the geometric middle of an interval misses the model by more than 0.2 of the bound, at any value of the other axis, the middle point is inserted. Refinement stops after 6 rounds or at 24 points. Entries inside the region come from the model, and entries outside it from direct ngspice runs. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
+Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. The grid is refined until linear interpolation of the model's delay and slew misses the model by at most 0.2 of the bound at the geometric middle of every interval on the grid lines and at the centre of every cell. An interval that misses is split at its geometric middle, and a cell centre that misses splits both of its intervals. Outside the region the model stands in for the direct runs that will fill the entries. Refinement stops after 8 rounds or at 40 points on an axis, and an arc whose grid still misses then is left out and listed with the share it reached. Entries inside the region come from the model, and entries outside it from direct ngspice runs. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
 
 Results
 -------
 
-The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the commit that added this page, and by the bench of ``signoff run signoff/plain.toml`` that reran the same held-out points under signoff's header at 25 C.
+The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the commit that last changed this page, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,22 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
      - Held-out worst ratio
      - Held-out delay and slew
      - Table entries (model, direct)
+     - Interpolation
    * - inv_2 A-Y-fall
      - 0.281
      - 0.667
-     - 0.513
-     - 0.353
-     - 18 × 23 (184, 230)
+     - 0.589
+     - 0.480
+     - 26 × 30 (360, 420)
+     - 0.131
    * - inv_2 A-Y-rise
      - 0.267
      - 0.556
-     - 0.690
-     - 0.479
-     - 13 × 12 (76, 80)
+     - 0.588
+     - 0.502
+     - 21 × 21 (196, 245)
+     - 0.157
 
-The run took 18 fit, 32 region, 24 held-out and 310 direct grid runs, 384 in all, against 570 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current. The signoff run gave a median error of 4.2 % against the kit's tt tables.
+The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
+
+signoff's reference check passed with a median error of 4.2 % against the kit's tt tables. That median is formed over the entries of this library's own grids (1,070 delay and slew values), so it moves with where refinement places points, and it is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.

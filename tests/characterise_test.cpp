@@ -2,6 +2,8 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
+#include <iostream>
 
 #include "flow/flow.h"
 
@@ -84,6 +86,7 @@ TEST(Characterise, SlewJudgedInTheRegion) {
   model[7] -= 8e-12;
   auto run = falling_run(measured);
   auto ratios = zulu::figure_ratios(edge, run, model, 224e-12, std::nullopt);
+  EXPECT_EQ(ratios.back(), 0.0);
   EXPECT_NEAR(ratios[1], 0.8, 1e-9);
   EXPECT_NEAR(ratios[7], 0.8, 1e-9);
   EXPECT_NEAR(ratios[9], 2.4, 1e-9);
@@ -92,6 +95,10 @@ TEST(Characterise, SlewJudgedInTheRegion) {
   run.overshoot_time = 5e-12;
   EXPECT_TRUE(std::isinf(zulu::figure_ratios(edge, run, measured, 200e-12, std::nullopt).back()));
   EXPECT_NEAR(zulu::figure_ratios(edge, run, measured, 200e-12, 6e-12).back(), 0.5, 1e-9);
+
+  // and so is one that the model shows and the run does not
+  run.overshoot_time.reset();
+  EXPECT_TRUE(std::isinf(zulu::figure_ratios(edge, run, measured, 200e-12, 6e-12).back()));
 }
 
 TEST(Characterise, MissedArcLeftOutOfTheLiberty) {
@@ -131,4 +138,44 @@ TEST(Characterise, HistogramBinsAgainstAHandCount) {
   EXPECT_THROW(zulu::histogram_bins({-0.1}), zulu::Error);
   auto text = zulu::histogram("test", {0.05, 1.2});
   EXPECT_NE(text.find("(2 values)"), std::string::npos);
+}
+
+// A bilinear surface needs no point added
+TEST(Characterise, GridOfABilinearSurfaceStays) {
+  auto grid = zulu::refine_grid({1e-11, 1e-10, 1e-9}, {1e-15, 1e-13}, [](const zulu::Point& point) {
+    double value = 1e-11 + 3e2 * point.transition * point.load / 1e-15 * 1e-3 + 2 * point.transition;
+    return std::make_pair(value, 0.5 * value);
+  });
+  EXPECT_EQ(grid.transitions.size(), 3u);
+  EXPECT_EQ(grid.loads.size(), 2u);
+  EXPECT_LT(grid.interpolation_worst, 1e-6);
+}
+
+// A surface flat on every grid line that bulges inside the cell: only the
+// check at the cell's centre sees it, and refining removes it
+TEST(Characterise, GridRefinedAtTheCellCentre) {
+  const double pi = 3.14159265358979;
+  auto bulge = [&](const zulu::Point& point) {
+    double x = std::log(point.transition / 1e-11) / std::log(10.0);
+    double y = std::log(point.load / 1e-15) / std::log(10.0);
+    double value = 100e-12 + 40e-12 * std::sin(pi * x) * std::sin(pi * y);
+    return std::make_pair(value, value);
+  };
+  auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, bulge);
+  std::cout << "refined to " << grid.transitions.size() << " x " << grid.loads.size() << " in " << grid.rounds
+            << " rounds, interpolation " << grid.interpolation_worst << " of the bound\n";
+  EXPECT_GT(grid.transitions.size(), 2u);
+  EXPECT_GT(grid.loads.size(), 2u);
+  EXPECT_LE(grid.interpolation_worst, 0.2);
+}
+
+// A surface too rough for the size limit stops there and says how far it got
+TEST(Characterise, GridStopsAtItsLimitWithTheMissNamed) {
+  auto rough = [](const zulu::Point& point) {
+    double value = 100e-12 * (1 + 0.5 * std::sin(1e12 * point.transition));
+    return std::make_pair(value, value);
+  };
+  auto grid = zulu::refine_grid({1e-11, 1e-9}, {1e-15, 1e-13}, rough);
+  EXPECT_LE(grid.transitions.size(), 40u);
+  EXPECT_GT(grid.interpolation_worst, 0.2);
 }

@@ -119,6 +119,24 @@ TEST(Heldout, SameSeedSamePointsInsideTheRegion) {
   EXPECT_NE(first[0].transition, other[0].transition);
 }
 
+// Each of the last four points leaves the region when moved outwards by just
+// over the band on one axis
+TEST(Heldout, EdgePointsLieInTheBandInsideTheBoundary) {
+  for (zulu::Region region : {notched(), zulu::Region(domain, ratios(0.5))}) {
+    auto points = zulu::heldout_points(region, 1);
+    for (size_t k = 8; k < points.size(); ++k) {
+      double x = domain.transition_fraction(points[k].transition);
+      double y = domain.load_fraction(points[k].load);
+      double step = zulu::edge_band + 1e-6;
+      bool leaves = false;
+      for (auto [dx, dy] : {std::pair{step, 0.0}, {-step, 0.0}, {0.0, step}, {0.0, -step}})
+        if (!region.contains(domain.at(x + dx, y + dy))) leaves = true;
+      EXPECT_TRUE(leaves) << "edge point " << k << " at fractions " << x << ", " << y;
+      EXPECT_TRUE(region.contains(points[k]));
+    }
+  }
+}
+
 TEST(Heldout, EmptyRegionFails) {
   zulu::Region region(domain, ratios(2.0));
   EXPECT_THROW(zulu::heldout_points(region, 1), zulu::Error);

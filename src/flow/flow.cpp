@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
@@ -32,8 +33,8 @@ const Bound bound;
 // Interpolation between Liberty grid points may use this share of the bound,
 // which the region's 0.8 cell limit leaves free.
 constexpr double interpolation_share = 0.2;
-constexpr int refine_levels = 6;
-constexpr size_t most_grid_points = 24;
+constexpr int refine_levels = 8;
+constexpr size_t most_grid_points = 40;
 constexpr double least_transition = 2.5e-12;
 
 std::string format(double value, int digits = 4) {
@@ -267,10 +268,12 @@ std::vector<double> figure_ratios(const StageConditions& conditions, const Measu
   for (size_t k = 0; k < tcp.size(); ++k) ratios.push_back(bound.ratio(tcp[k], measured.tcp[k]));
   ratios.push_back(bound.ratio(slew, measured_slew(conditions, measured.tcp)));
 
-  // a measured overshoot that the model lacks is a miss
+  // an overshoot that only one of the run and the model shows is a miss
   double overshoot_ratio = 0;
-  if (measured.overshoot_time)
-    overshoot_ratio = overshoot ? bound.ratio(*overshoot, *measured.overshoot_time) : std::numeric_limits<double>::infinity();
+  if (measured.overshoot_time && overshoot)
+    overshoot_ratio = bound.ratio(*overshoot, *measured.overshoot_time);
+  else if (measured.overshoot_time || overshoot)
+    overshoot_ratio = std::numeric_limits<double>::infinity();
   ratios.push_back(overshoot_ratio);
   return ratios;
 }
@@ -385,44 +388,79 @@ std::string histogram(const std::string& title, const std::vector<double>& ratio
   return out.str();
 }
 
-namespace {
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
+                 const std::function<std::pair<double, double>(const Point&)>& figures) {
+  std::map<std::pair<double, double>, std::pair<double, double>> cache;
+  auto at = [&](double transition, double load) {
+    auto key = std::make_pair(transition, load);
+    auto found = cache.find(key);
+    if (found != cache.end()) return found->second;
+    return cache[key] = figures({transition, load});
+  };
+  auto miss = [&](std::pair<double, double> line, std::pair<double, double> exact) {
+    return std::max(std::fabs(line.first - exact.first) / bound.of(exact.first),
+                    std::fabs(line.second - exact.second) / bound.of(exact.second));
+  };
 
-// Per-axis refinement of a grid until linear interpolation between points is
-// within the interpolation share of the bound of the model's delay and slew
-std::vector<double> refine_axis(std::vector<double> axis, const std::vector<double>& other, bool transition_axis,
-                                const InverterModel& model, const StageConditions& conditions, size_t delay_index) {
-  for (int level = 0; level < refine_levels && axis.size() < most_grid_points; ++level) {
-    std::vector<double> added;
-    for (size_t k = 0; k + 1 < axis.size(); ++k) {
-      double low = axis[k], high = axis[k + 1], middle = std::sqrt(low * high);
-      bool needed = false;
-      for (double value : other) {
-        auto at = [&](double position) {
-          Point point = transition_axis ? Point{position, value} : Point{value, position};
-          return std::pair<double, double>{model.tcp(point)[delay_index], model.slew(point)};
-        };
-        auto [delay_low, slew_low] = at(low);
-        auto [delay_high, slew_high] = at(high);
-        auto [delay_middle, slew_middle] = at(middle);
-        double t = (middle - low) / (high - low);
-        double delay_line = delay_low + t * (delay_high - delay_low);
-        double slew_line = slew_low + t * (slew_high - slew_low);
-        if (std::fabs(delay_line - delay_middle) > interpolation_share * bound.of(delay_middle) ||
-            std::fabs(slew_line - slew_middle) > interpolation_share * bound.of(slew_middle))
-          needed = true;
+  Grid grid;
+  for (int round = 0;; ++round) {
+    std::set<size_t> split_transition, split_load;
+    grid.interpolation_worst = 0;
+    auto note = [&](double ratio) { grid.interpolation_worst = std::max(grid.interpolation_worst, ratio); };
+
+    // check the middle of every interval on the grid lines, and every cell's centre
+    for (size_t i = 0; i + 1 < transitions.size(); ++i) {
+      double t0 = transitions[i], t1 = transitions[i + 1], tm = std::sqrt(t0 * t1), u = (tm - t0) / (t1 - t0);
+      for (size_t j = 0; j < loads.size(); ++j) {
+        auto a = at(t0, loads[j]), b = at(t1, loads[j]);
+        double ratio = miss({a.first + u * (b.first - a.first), a.second + u * (b.second - a.second)}, at(tm, loads[j]));
+        note(ratio);
+        if (ratio > interpolation_share) split_transition.insert(i);
       }
-      if (needed) added.push_back(middle);
     }
-    (void)conditions;
-    if (added.empty()) break;
-    axis.insert(axis.end(), added.begin(), added.end());
-    std::sort(axis.begin(), axis.end());
-    if (axis.size() > most_grid_points) break;
-  }
-  return axis;
-}
+    for (size_t j = 0; j + 1 < loads.size(); ++j) {
+      double l0 = loads[j], l1 = loads[j + 1], lm = std::sqrt(l0 * l1), v = (lm - l0) / (l1 - l0);
+      for (size_t i = 0; i < transitions.size(); ++i) {
+        auto a = at(transitions[i], l0), b = at(transitions[i], l1);
+        double ratio = miss({a.first + v * (b.first - a.first), a.second + v * (b.second - a.second)}, at(transitions[i], lm));
+        note(ratio);
+        if (ratio > interpolation_share) split_load.insert(j);
+      }
+    }
+    for (size_t i = 0; i + 1 < transitions.size(); ++i)
+      for (size_t j = 0; j + 1 < loads.size(); ++j) {
+        double t0 = transitions[i], t1 = transitions[i + 1], l0 = loads[j], l1 = loads[j + 1];
+        double tm = std::sqrt(t0 * t1), lm = std::sqrt(l0 * l1);
+        double u = (tm - t0) / (t1 - t0), v = (lm - l0) / (l1 - l0);
+        auto p00 = at(t0, l0), p10 = at(t1, l0), p01 = at(t0, l1), p11 = at(t1, l1);
+        auto blend = [&](double a, double b, double c, double d) {
+          return (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d;
+        };
+        double ratio = miss({blend(p00.first, p10.first, p01.first, p11.first),
+                             blend(p00.second, p10.second, p01.second, p11.second)},
+                            at(tm, lm));
+        note(ratio);
+        if (ratio > interpolation_share) {
+          split_transition.insert(i);
+          split_load.insert(j);
+        }
+      }
 
-}  // namespace
+    // stop when every check holds, or at the round or size limit
+    grid.rounds = round;
+    if (split_transition.empty() && split_load.empty()) break;
+    if (round == refine_levels || transitions.size() + split_transition.size() > most_grid_points ||
+        loads.size() + split_load.size() > most_grid_points)
+      break;
+    for (size_t i : split_transition) transitions.push_back(std::sqrt(transitions[i] * transitions[i + 1]));
+    for (size_t j : split_load) loads.push_back(std::sqrt(loads[j] * loads[j + 1]));
+    std::sort(transitions.begin(), transitions.end());
+    std::sort(loads.begin(), loads.end());
+  }
+  grid.transitions = transitions;
+  grid.loads = loads;
+  return grid;
+}
 
 std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
                                      const std::string& cell, std::vector<std::string>& misses) {
@@ -604,6 +642,7 @@ int characterise(const FlowOptions& options) {
 
     // build the Liberty tables of the arcs that passed
     std::map<std::string, ArcTables> tables;
+    std::map<std::string, double> interpolation;
     std::vector<ArcRequest> direct_requests;
     std::vector<std::tuple<size_t, size_t, size_t>> direct_slots;  // arc, i, j
     std::vector<size_t> table_arcs;
@@ -617,9 +656,20 @@ int characterise(const FlowOptions& options) {
       std::vector<double> transitions{least_transition};
       for (double value : index.transition)
         if (value > least_transition * (1 + 1e-9)) transitions.push_back(value);
-      std::vector<double> loads = index.load;
-      transitions = refine_axis(transitions, loads, true, arc.model, arc.conditions, delay_index);
-      loads = refine_axis(loads, transitions, false, arc.model, arc.conditions, delay_index);
+      // refine on the model, which stands in for the direct runs outside the region
+      Grid grid = refine_grid(transitions, index.load, [&](const Point& point) {
+        return std::make_pair(arc.model.tcp(point)[delay_index], arc.model.slew(point));
+      });
+      transitions = grid.transitions;
+      std::vector<double> loads = grid.loads;
+      interpolation[arc.name] = grid.interpolation_worst;
+      if (grid.interpolation_worst > interpolation_share) {
+        misses.push_back("zulu:arc:" + short_cell(cell_name) + "/" + arc.name + "  table interpolation " +
+                         format(grid.interpolation_worst, 3) + " of the bound after " + std::to_string(grid.rounds) +
+                         " rounds, over " + format(interpolation_share, 2));
+        arc.passed = false;
+        continue;
+      }
 
       ArcTables& table = tables[arc.name];
       table.delay = {transitions, loads, std::vector<std::vector<double>>(transitions.size(), std::vector<double>(loads.size()))};
@@ -732,7 +782,7 @@ int characterise(const FlowOptions& options) {
     for (const auto& [name, table] : tables) {
       report << "  table " << name << ": " << table.delay.transition.size() << " x " << table.delay.load.size()
              << " entries, " << table.model_entries << " from the model, " << table.direct_entries
-             << " from direct runs\n";
+             << " from direct runs, interpolation within " << format(interpolation[name], 3) << " of the bound\n";
       full_grid += static_cast<int>(table.delay.transition.size() * table.delay.load.size());
     }
     for (const auto& [set, figures] : runs) method += figures.runs;

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <map>
 #include <optional>
 #include <utility>
@@ -117,6 +118,17 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
             double temperature);
 
 std::string write_model_file(const ArcModel& arc);
+
+// Liberty grid refined until linear interpolation of delay and slew, at the
+// middle of every interval and the centre of every cell, is within 0.2 of
+// the bound; interpolation_worst says what it reached when a limit stopped it
+struct Grid {
+  std::vector<double> transitions, loads;
+  double interpolation_worst = 0;
+  int rounds = 0;
+};
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
+                 const std::function<std::pair<double, double>(const Point&)>& figures);
 
 // Error ratios in bins (0, 0.1], (0.1, 0.2] ... (0.9, 1] and past 1; zero goes in the first
 std::vector<int> histogram_bins(const std::vector<double>& ratios);

@@ -244,30 +244,44 @@ std::vector<Point> heldout_points(const Region& region, std::uint32_t seed, int 
   std::mt19937 generator(seed);
   auto draw = [&] { return generator() / 4294967296.0; };
 
-  std::vector<std::pair<int, int>> valid, border;
+  // list the valid cells and the sides of them that bound the region
+  struct Side {
+    int i, j, di, dj;
+  };
+  std::vector<std::pair<int, int>> valid;
+  std::vector<Side> sides;
   for (int i = 0; i < cells; ++i)
     for (int j = 0; j < cells; ++j) {
       if (!region.valid(i, j)) continue;
       valid.push_back({i, j});
-      bool touches = false;
       for (auto [di, dj] : {std::pair{-1, 0}, {1, 0}, {0, -1}, {0, 1}}) {
         int ni = i + di, nj = j + dj;
-        if (ni < 0 || nj < 0 || ni >= cells || nj >= cells || !region.valid(ni, nj)) touches = true;
+        if (ni < 0 || nj < 0 || ni >= cells || nj >= cells || !region.valid(ni, nj)) sides.push_back({i, j, di, dj});
       }
-      if (touches) border.push_back({i, j});
     }
   if (valid.empty()) throw Error("no valid region to draw held-out points from");
 
   std::vector<Point> points;
-  auto take = [&](const std::vector<std::pair<int, int>>& from, int count) {
-    for (int k = 0; k < count; ++k) {
-      auto [i, j] = from[static_cast<size_t>(draw() * from.size())];
-      double x = (i + draw()) / cells, y = (j + draw()) / cells;
-      points.push_back(region.domain().at(x, y));
+  for (int k = 0; k < uniform; ++k) {
+    auto [i, j] = valid[static_cast<size_t>(draw() * valid.size())];
+    double x = (i + draw()) / cells, y = (j + draw()) / cells;
+    points.push_back(region.domain().at(x, y));
+  }
+
+  // place edge points along a boundary side, at most edge_band inside it
+  for (int k = 0; k < edge; ++k) {
+    const Side& side = sides[static_cast<size_t>(draw() * sides.size())];
+    double along = draw(), depth = draw() * edge_band * cells;
+    double x = side.i, y = side.j;
+    if (side.di != 0) {
+      x += side.di < 0 ? depth : 1 - depth;
+      y += along;
+    } else {
+      x += along;
+      y += side.dj < 0 ? depth : 1 - depth;
     }
-  };
-  take(valid, uniform);
-  take(border, edge);
+    points.push_back(region.domain().at(x / cells, y / cells));
+  }
   return points;
 }
 

@@ -56,7 +56,8 @@ class Region {
 };
 
 // Held-out points drawn from the region alone: `uniform` anywhere in it and
-// `edge` in its cells that touch its boundary
+// `edge` within edge_band of the log range inside its boundary
+constexpr double edge_band = 0.05;
 std::vector<Point> heldout_points(const Region& region, std::uint32_t seed, int uniform = 8, int edge = 4);
 
 // Largest value and its position; an empty list or a NaN is an error
