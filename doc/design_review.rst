@@ -113,7 +113,7 @@ The method as built for single-device stages (``doc/method.rst``) differs from t
    * - 14
      - The quoted kit median of 4.2 % cannot hold at the kit's own points, where direct ngspice gives 7.9 % for inv_2. signoff forms it over this library's own grid entries, so it depends on refinement and is no margin for the extracted variant.
      - low
-     - The method states how the figure is formed, and the kit-point figure of 7.9 % stands beside it. No margin is claimed from it.
+     - The method states how the figure is formed, and the kit-point figure of 7.9 % stands beside it. No margin is claimed from it. With the grid refined at cell centres the same check gave 5.5 %, which shows how the figure moves with the grid.
      - ``doc/method.rst``, Results.
    * - 15
      - The four edge points were drawn in cells that touch the region's boundary. On a 3 × 3 grid every valid cell but a fully surrounded centre touches it, so they were four more uniform points, and the edge at TR = 178 ps was checked at its corners only, where the falling delay at 0.5 fF turns from 17 ps towards −34 ps.

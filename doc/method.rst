@@ -139,4 +139,4 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
-signoff's reference check passed with a median error of 4.2 % against the kit's tt tables. That median is formed over the entries of this library's own grids (1,070 delay and slew values), so it moves with where refinement places points, and it is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.
+signoff's reference check passed with a median error of 5.5 % against the kit's tt tables. That median is formed over the entries of this library's own grids (2,340 delay and slew values in signoff's reference file), so it moves with where refinement places points. The coarser grid of an earlier commit, refined on the grid lines only, gave 4.2 %. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.
