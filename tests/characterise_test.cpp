@@ -179,3 +179,36 @@ TEST(Characterise, GridStopsAtItsLimitWithTheMissNamed) {
   EXPECT_LE(grid.transitions.size(), 40u);
   EXPECT_GT(grid.interpolation_worst, 0.2);
 }
+
+// With a derate of 0.5 the table holds twice the 20-80 % time, and the model
+// and the judge form it alike: a falling edge 200 ps between thresholds
+// becomes 400 ps, and equal crossings give a slew ratio of zero
+TEST(Characterise, SlewDerateDividesTheThresholdSpan) {
+  auto edge = conditions(zulu::Edge::fall);
+  edge.slew_derate = 0.5;
+  std::vector<double> tcp{500e-12, 400e-12, 350e-12, 300e-12, 280e-12, 250e-12, 230e-12, 200e-12, 150e-12};
+  EXPECT_NEAR(zulu::table_slew(edge, tcp), 400e-12, 1e-18);
+  auto rise = conditions(zulu::Edge::rise);
+  std::vector<double> rising{10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 70e-12, 80e-12, 90e-12};
+  EXPECT_NEAR(zulu::table_slew(rise, rising), 60e-12, 1e-18);
+  auto ratios = zulu::figure_ratios(edge, falling_run(tcp), tcp, zulu::table_slew(edge, tcp), std::nullopt);
+  EXPECT_EQ(ratios[9], 0.0);
+  edge.slew_derate = 0;
+  EXPECT_THROW(zulu::table_slew(edge, tcp), zulu::Error);
+}
+
+// Side states join the name only where a pin and edge have several
+TEST(Characterise, ArcNamesCarrySideStatesOnlyWhereNeeded) {
+  zulu::CellNetlist cell;
+  cell.output = "Y";
+  auto single = stage("A", zulu::Edge::rise);
+  auto first = stage("B1", zulu::Edge::rise);
+  first.side_states = {{"A1", false}, {"A2", true}};
+  auto second = stage("B1", zulu::Edge::rise);
+  second.side_states = {{"A1", true}, {"A2", false}};
+  auto names = zulu::arc_names(cell, {single, first, second});
+  ASSERT_EQ(names.size(), 3u);
+  EXPECT_EQ(names[0], "A-Y-rise");
+  EXPECT_EQ(names[1], "B1-Y-rise-A10-A21");
+  EXPECT_EQ(names[2], "B1-Y-rise-A11-A20");
+}

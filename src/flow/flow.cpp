@@ -165,6 +165,16 @@ std::string arc_name(const ArcStage& stage, const std::string& output, bool with
   return name;
 }
 
+std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages) {
+  // add side states to the name only where a pin and edge have several
+  std::map<std::pair<std::string, Edge>, int> states;
+  for (const auto& stage : stages) states[{stage.pin, stage.output_edge}]++;
+  std::vector<std::string> names;
+  for (const auto& stage : stages)
+    names.push_back(arc_name(stage, cell.output, states[{stage.pin, stage.output_edge}] > 1));
+  return names;
+}
+
 ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage) {
   ArcDrive drive;
   drive.cell = cell.name;
@@ -251,13 +261,6 @@ size_t threshold_index(const std::vector<double>& thresholds, double value) {
   throw Error("threshold " + format(value) + " is not measured");
 }
 
-double measured_slew(const StageConditions& conditions, const std::vector<double>& tcp) {
-  size_t lower = threshold_index(conditions.thresholds, conditions.slew_lower);
-  size_t upper = threshold_index(conditions.thresholds, conditions.slew_upper);
-  double span = conditions.output_edge == Edge::rise ? tcp[upper] - tcp[lower] : tcp[lower] - tcp[upper];
-  return span / conditions.slew_derate;
-}
-
 }  // namespace
 
 std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
@@ -266,7 +269,7 @@ std::vector<double> figure_ratios(const StageConditions& conditions, const Measu
   if (tcp.size() != measured.tcp.size()) throw Error("model and measurement differ in thresholds");
   std::vector<double> ratios;
   for (size_t k = 0; k < tcp.size(); ++k) ratios.push_back(bound.ratio(tcp[k], measured.tcp[k]));
-  ratios.push_back(bound.ratio(slew, measured_slew(conditions, measured.tcp)));
+  ratios.push_back(bound.ratio(slew, table_slew(conditions, measured.tcp)));
 
   // an overshoot that only one of the run and the model shows is a miss
   double overshoot_ratio = 0;
@@ -528,15 +531,13 @@ int characterise(const FlowOptions& options) {
     CellIndex index = read_cell_index(library, cell_name);
     Domain domain{least_transition, index.transition.back(), index.load.front(), index.load.back()};
 
-    // name each arc; side states only where a pin and edge have several
-    std::map<std::pair<std::string, Edge>, int> states;
-    for (const auto& stage : stages) states[{stage.pin, stage.output_edge}]++;
-
     // plan fit and region points of every arc this release models
+    auto names = arc_names(cell, stages);
     std::vector<ArcModel> arcs;
     std::vector<ArcRequest> requests;
-    for (const auto& stage : stages) {
-      std::string name = arc_name(stage, cell.output, states[{stage.pin, stage.output_edge}] > 1);
+    for (size_t a = 0; a < stages.size(); ++a) {
+      const ArcStage& stage = stages[a];
+      const std::string& name = names[a];
       if (stage.stages != 1 || stage.position != StackPosition::single) {
         misses.push_back("zulu:arc:" + short_cell(cell_name) + "/" + name + "  " +
                          std::string(position_name(stage.position)) + " stack stage: model not built yet");
@@ -719,7 +720,7 @@ int characterise(const FlowOptions& options) {
                                                                    : header.output_threshold_fall);
       ArcTables& table = tables[arc.name];
       table.delay.values[i][j] = flat[k].tcp[delay_index];
-      table.slew.values[i][j] = measured_slew(arc.conditions, flat[k].tcp);
+      table.slew.values[i][j] = table_slew(arc.conditions, flat[k].tcp);
       table.ecsm.times[i][j] = flat[k].tcp;
       table.direct_entries++;
     }
@@ -848,15 +849,15 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
     Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
     CellNetlist cell = make_cell(subcircuit);
     auto stages = timing_arcs(cell);
-    std::map<std::pair<std::string, Edge>, int> states;
-    for (const auto& stage : stages) states[{stage.pin, stage.output_edge}]++;
+    auto all_names = arc_names(cell, stages);
 
     std::vector<ArcRequest> requests;
     std::vector<LoadedArc> loaded;
     std::vector<std::string> names;
     auto built = model_arcs(corner, cell_name);
-    for (const auto& stage : stages) {
-      std::string name = arc_name(stage, cell.output, states[{stage.pin, stage.output_edge}] > 1);
+    for (size_t a = 0; a < stages.size(); ++a) {
+      const ArcStage& stage = stages[a];
+      const std::string& name = all_names[a];
       if (std::find(built.begin(), built.end(), name) == built.end()) continue;
       loaded.push_back(load_arc(corner, cell_name, name));
       names.push_back(name);

@@ -83,6 +83,8 @@ struct ArcModel {
 };
 
 std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
+// one name a stage, in the same order, shared by characterise and the bench
+std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
 ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
 StageConditions stage_conditions(const Corner& corner, Edge output_edge);
 

@@ -192,11 +192,20 @@ InverterModel::Raw InverterModel::simulate(const RampStage& stage, const Point& 
   return raw;
 }
 
-double InverterModel::slew_of(const std::vector<double>& tcp) const {
-  double span = tcp[upper_index_] - tcp[lower_index_];
-  if (conditions_.output_edge == Edge::fall) span = -span;
-  return span * conditions_.slew_derate;
+double table_slew(const StageConditions& conditions, const std::vector<double>& tcp) {
+  if (tcp.size() != conditions.thresholds.size()) throw Error("slew: crossings and thresholds differ in count");
+  auto locate = [&](double fraction) {
+    for (size_t index = 0; index < conditions.thresholds.size(); ++index)
+      if (std::fabs(conditions.thresholds[index] - fraction) < 1e-9) return index;
+    throw Error("slew threshold " + std::to_string(fraction) + " is not among the output thresholds");
+  };
+  if (!(conditions.slew_derate > 0)) throw Error("slew derate must be positive");
+  double span = tcp[locate(conditions.slew_upper)] - tcp[locate(conditions.slew_lower)];
+  if (conditions.output_edge == Edge::fall) span = -span;
+  return span / conditions.slew_derate;
 }
+
+double InverterModel::slew_of(const std::vector<double>& tcp) const { return table_slew(conditions_, tcp); }
 
 InverterModel::Prediction InverterModel::corrected(const Raw& raw, const Point& point,
                                                    const std::vector<double>& corrections) const {
@@ -280,7 +289,7 @@ void InverterModel::fit(const std::vector<Measurement>& points) {
   }
 
   // estimate the self capacitance from slew against load at the fastest transition
-  auto swing_time = [&](const Measurement& point) { return slew_of(point.tcp) / conditions_.slew_derate; };
+  auto swing_time = [&](const Measurement& point) { return slew_of(point.tcp) * conditions_.slew_derate; };
   double fastest = INFINITY;
   for (const Measurement* point : usable) fastest = std::min(fastest, point->point.transition);
   const Measurement* lightest = nullptr;
@@ -352,7 +361,7 @@ void InverterModel::fit(const std::vector<Measurement>& points) {
     }
     Eigen::VectorXd base(rows.size());
     Eigen::MatrixXd design = Eigen::MatrixXd::Zero(rows.size(), correction_count);
-    double slew_sign = (conditions_.output_edge == Edge::fall ? -1 : 1) * conditions_.slew_derate;
+    double slew_sign = (conditions_.output_edge == Edge::fall ? -1 : 1) / conditions_.slew_derate;
     for (size_t r = 0; r < rows.size(); ++r) {
       const Row& row = rows[r];
       const Raw& raw = raws[row.point];

@@ -23,6 +23,10 @@ struct StageConditions {
   Edge output_edge = Edge::fall;
 };
 
+// Liberty transition from the crossings: the time between the slew
+// thresholds, positive on either edge, divided by the slew derate
+double table_slew(const StageConditions& conditions, const std::vector<double>& tcp);
+
 struct InverterFitSettings {
   RampSettings ramp;
   int iterations = 60;              // Levenberg-Marquardt steps
