@@ -2,10 +2,7 @@
 #include "spice/template.h"
 
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <set>
-#include <sstream>
 
 #include "core/types.h"
 
@@ -37,23 +34,6 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
   for (const auto& [name, value] : values)
     if (!used.count(name)) throw Error(source + ": value '" + name + "' is not a field of the template");
   return out;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::path target(path);
-  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-  std::ofstream out(path, std::ios::binary);
-  if (!out) throw Error("cannot write " + path);
-  out << text;
-  if (!out) throw Error("write failed: " + path);
 }
 
 std::string spice_number(double value) {
