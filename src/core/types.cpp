@@ -1,7 +1,26 @@
 // Common types
 #include "core/types.h"
 
+#include <csignal>
+
 namespace zulu {
+
+namespace {
+
+std::string signal_name(int signal_number) {
+  switch (signal_number) {
+    case SIGINT: return "SIGINT";
+    case SIGTERM: return "SIGTERM";
+    case SIGHUP: return "SIGHUP";
+    case SIGQUIT: return "SIGQUIT";
+    default: return "signal " + std::to_string(signal_number);
+  }
+}
+
+}  // namespace
+
+Interrupted::Interrupted(int signal_number)
+    : Error("interrupted by " + signal_name(signal_number)), signal_number_(signal_number) {}
 
 Edge parse_edge(const std::string& text) {
   if (text == "rise") return Edge::rise;

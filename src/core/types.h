@@ -16,6 +16,16 @@ class Error : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A run stopped by SIGINT or SIGTERM
+class Interrupted : public Error {
+ public:
+  explicit Interrupted(int signal_number);
+  int signal_number() const { return signal_number_; }
+
+ private:
+  int signal_number_;
+};
+
 enum class Edge { rise, fall };
 
 inline const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }

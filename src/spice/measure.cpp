@@ -258,6 +258,11 @@ Measurement read_measurement(const SimulationSetup& setup, const ArcRequest& req
   return result;
 }
 
+std::string progress_line(const std::string& batch_name, size_t done, size_t planned, size_t failed) {
+  return "  " + batch_name + ": " + std::to_string(done) + " of " + std::to_string(planned) + " runs, " +
+         std::to_string(failed) + " failed";
+}
+
 std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
                                                    const std::vector<ArcRequest>& requests,
                                                    const std::string& batch_name) {
@@ -278,6 +283,7 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
   std::vector<std::pair<size_t, size_t>> pending;
   for (size_t r = 0; r < requests.size(); ++r)
     for (size_t p = 0; p < requests[r].points.size(); ++p) pending.push_back({r, p});
+  size_t planned = 0, done = 0, failed = 0;
 
   for (int attempt = 0; attempt <= setup.retries && !pending.empty(); ++attempt) {
     // split the points over the workers, one deck a worker
@@ -295,31 +301,40 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
       std::string name = batch_name + "_a" + std::to_string(attempt) + "_d" + std::to_string(d);
       jobs.push_back({name, batch_deck(setup, deck_template, point_template, name, pointers, points, indices, attempt)});
     }
-    auto outputs = run_ngspice(jobs, setup.run_root, setup.spiceinit, setup.workers);
+    planned += pending.size();
 
-    // read every point back; an unsettled run goes round again
-    std::vector<std::pair<size_t, size_t>> again;
-    for (int d = 0; d < decks; ++d) {
-      auto values = parse_values(outputs[d].log);
+    // read each deck back as soon as it finishes; an unsettled run goes round again
+    std::vector<std::vector<std::pair<size_t, size_t>>> unsettled(decks);
+    auto read_deck = [&](size_t d, const SpiceOutput& output) {
+      auto values = parse_values(output.log);
       for (size_t k : members[d]) {
         auto [r, p] = pending[k];
         const ArcRequest& request = requests[r];
         Measurement& measurement = results[r][p];
-        if (outputs[d].exit_code != 0 && values.find(static_cast<int>(k)) == values.end()) {
+        if (output.exit_code != 0 && values.find(static_cast<int>(k)) == values.end()) {
           measurement = Measurement{};
           measurement.point = request.points[p];
           measurement.set = request.set;
-          measurement.reason = "ngspice exit " + std::to_string(outputs[d].exit_code);
+          measurement.reason = "ngspice exit " + std::to_string(output.exit_code);
         } else {
           auto found = values.find(static_cast<int>(k));
           static const std::map<std::string, std::string> none;
           measurement = read_measurement(setup, request, request.points[p], found == values.end() ? none : found->second);
         }
         measurement.attempts = attempt + 1;
+        ++done;
         if (!measurement.ok && measurement.reason == "output not settled at the stop time" && attempt < setup.retries)
-          again.push_back({r, p});
+          unsettled[d].push_back({r, p});
+        else if (!measurement.ok)
+          ++failed;
       }
-    }
+      std::cerr << progress_line(batch_name, done, planned, failed) + "\n";
+    };
+    run_ngspice(jobs, setup.run_root, setup.spiceinit, setup.workers, read_deck);
+
+    // queue the retries in deck order
+    std::vector<std::pair<size_t, size_t>> again;
+    for (const auto& points : unsettled) again.insert(again.end(), points.begin(), points.end());
     if (!again.empty()) std::cerr << "  " << again.size() << " runs not settled, stop time doubled\n";
     pending = again;
   }

@@ -59,6 +59,10 @@ std::map<int, std::map<std::string, std::string>> parse_values(const std::string
 Measurement read_measurement(const SimulationSetup& setup, const ArcRequest& request, const Point& point,
                              const std::map<std::string, std::string>& values);
 
+// Progress of a batch after each deck, e.g. "  inv_2_plan: 16 of 19 runs, 1 failed". A run that is
+// retried counts once a try in both totals, and as failed only on its last try.
+std::string progress_line(const std::string& batch_name, size_t done, size_t planned, size_t failed);
+
 }  // namespace zulu
 
 namespace zulu {

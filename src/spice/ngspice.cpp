@@ -1,18 +1,26 @@
 // ngspice process pool
 #include "spice/ngspice.h"
 
+#include <fcntl.h>
+#include <signal.h>
+#include <spawn.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
+#include <algorithm>
+#include <array>
 #include <atomic>
-#include <cstdio>
-#include <cstdlib>
+#include <cerrno>
+#include <exception>
 #include <filesystem>
-#include <iostream>
 #include <mutex>
+#include <system_error>
 #include <thread>
 
 #include "core/types.h"
 #include "spice/template.h"
+
+extern char** environ;
 
 namespace zulu {
 
@@ -23,45 +31,247 @@ int default_workers() {
 
 namespace {
 
-int run_one(const std::string& folder, const SpiceJob& job, std::string& log) {
-  std::string deck = folder + "/" + job.name + ".sp";
-  std::string log_path = folder + "/" + job.name + ".log";
-  write_text(deck, job.deck);
-  std::string command = "cd '" + folder + "' && ngspice -b '" + job.name + ".sp' > '" + job.name +
-                        ".log' 2>&1 < /dev/null";
-  int status = std::system(command.c_str());
-  log = read_text(log_path);
-  if (status == -1) return -1;
-  return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+// The signal handler reads these, so they must be lock-free atomics.
+constexpr size_t child_slots = 256;
+std::array<std::atomic<pid_t>, child_slots> children{};
+std::atomic<int> stop{0};
+static_assert(std::atomic<pid_t>::is_always_lock_free, "the stop handler needs lock-free pid slots");
+static_assert(std::atomic<int>::is_always_lock_free, "the stop handler needs a lock-free flag");
+
+void kill_children() {
+  for (auto& slot : children) {
+    pid_t pid = slot.load();
+    if (pid > 0) kill(-pid, SIGKILL);
+  }
+}
+
+// A second signal while a stop is pending ends the process at once, so a
+// user is never stuck behind work that does not poll the stop flag.
+void on_stop(int signal_number) {
+  int saved = errno;
+  int none = 0;
+  bool first = stop.compare_exchange_strong(none, signal_number);
+  kill_children();
+  if (!first) {
+    struct sigaction action {};
+    action.sa_handler = SIG_DFL;
+    sigemptyset(&action.sa_mask);
+    sigaction(signal_number, &action, nullptr);
+    raise(signal_number);
+  }
+  errno = saved;
+}
+
+std::string reason_of(int error) { return std::generic_category().message(error); }
+
+[[noreturn]] void cannot_start(int error) {
+  bool lookup = error == ENOENT || error == EACCES || error == ENOTDIR || error == ENOEXEC || error == ELOOP;
+  throw Error("cannot start ngspice: " + reason_of(error) + (lookup ? "; is it on PATH?" : ""));
+}
+
+class Descriptor {
+ public:
+  Descriptor(const std::string& path, int flags) : number_(open(path.c_str(), flags | O_CLOEXEC, 0644)) {
+    if (number_ < 0) throw Error("cannot open " + path + ": " + reason_of(errno));
+  }
+  ~Descriptor() { close(number_); }
+  Descriptor(const Descriptor&) = delete;
+  Descriptor& operator=(const Descriptor&) = delete;
+  int number() const { return number_; }
+
+ private:
+  int number_;
+};
+
+class SpawnSetup {
+ public:
+  SpawnSetup() {
+    posix_spawn_file_actions_init(&actions);
+    posix_spawnattr_init(&attributes);
+  }
+  ~SpawnSetup() {
+    posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
+  }
+  SpawnSetup(const SpawnSetup&) = delete;
+  SpawnSetup& operator=(const SpawnSetup&) = delete;
+
+  posix_spawn_file_actions_t actions;
+  posix_spawnattr_t attributes;
+};
+
+// Start a program in a process group of its own, so that a terminal's
+// Ctrl-C reaches only zulu, which then stops the child itself.
+pid_t start_child(const std::vector<std::string>& arguments, const std::string& folder,
+                  const std::string& output_path) {
+  Descriptor input("/dev/null", O_RDONLY);
+  Descriptor output(output_path, O_WRONLY | O_CREAT | O_TRUNC);
+  SpawnSetup setup;
+
+  // connect stdin to /dev/null and stdout plus stderr to the log
+  posix_spawn_file_actions_adddup2(&setup.actions, input.number(), 0);
+  posix_spawn_file_actions_adddup2(&setup.actions, output.number(), 1);
+  posix_spawn_file_actions_adddup2(&setup.actions, output.number(), 2);
+  if (!folder.empty()) posix_spawn_file_actions_addchdir_np(&setup.actions, folder.c_str());
+
+  // give the child its own group, no blocked signals and default actions
+  sigset_t empty, defaults;
+  sigemptyset(&empty);
+  sigemptyset(&defaults);
+  for (int signal_number : {SIGINT, SIGTERM, SIGQUIT, SIGHUP, SIGPIPE}) sigaddset(&defaults, signal_number);
+  posix_spawnattr_setflags(&setup.attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF);
+  posix_spawnattr_setpgroup(&setup.attributes, 0);
+  posix_spawnattr_setsigmask(&setup.attributes, &empty);
+  posix_spawnattr_setsigdefault(&setup.attributes, &defaults);
+
+  std::vector<char*> argv;
+  for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
+  argv.push_back(nullptr);
+  pid_t pid = 0;
+  int error = posix_spawnp(&pid, argv[0], &setup.actions, &setup.attributes, argv.data(), environ);
+  if (error != 0) cannot_start(error);
+  return pid;
+}
+
+int exit_code(int status) { return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status); }
+
+// Run a program to its end and return its exit code. The child is listed in
+// a slot for the stop handler from just after its start until it has exited.
+// Its pid stays unreaped while listed, so the handler can never kill a group
+// whose id was reused.
+int run_child(const std::vector<std::string>& arguments, const std::string& folder, const std::string& output_path) {
+  pid_t pid = start_child(arguments, folder, output_path);
+
+  // list the child in a free slot
+  size_t slot = 0;
+  for (pid_t vacant = 0; slot < child_slots; ++slot, vacant = 0)
+    if (children[slot].compare_exchange_strong(vacant, pid)) break;
+  if (slot == child_slots) {
+    kill(-pid, SIGKILL);
+    waitpid(pid, nullptr, 0);
+    throw Error("more than " + std::to_string(child_slots) + " ngspice runs at once");
+  }
+
+  // kill it here when a stop came before it was listed
+  if (stop.load() != 0) kill(-pid, SIGKILL);
+
+  // wait for the exit without reaping, unlist the child, then reap it
+  siginfo_t info{};
+  int waited;
+  while ((waited = waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT)) == -1 && errno == EINTR) {
+  }
+  int wait_error = errno;
+  children[slot].store(0);
+  if (waited == -1) throw Error("lost track of ngspice run " + std::to_string(pid) + ": " + reason_of(wait_error));
+  int status = 0;
+  while (waitpid(pid, &status, 0) == -1)
+    if (errno != EINTR) throw Error("lost track of ngspice run " + std::to_string(pid) + ": " + reason_of(errno));
+  return exit_code(status);
+}
+
+void make_folder(const std::string& folder) {
+  std::error_code error;
+  std::filesystem::create_directories(folder, error);
+  if (error) throw Error("cannot create run folder " + folder + ": " + error.message());
 }
 
 }  // namespace
 
+void install_stop_handlers() {
+  struct sigaction action {};
+  action.sa_handler = on_stop;
+  sigemptyset(&action.sa_mask);
+  sigaddset(&action.sa_mask, SIGINT);
+  sigaddset(&action.sa_mask, SIGTERM);
+  action.sa_flags = SA_RESTART;
+  for (int signal_number : {SIGINT, SIGTERM})
+    if (sigaction(signal_number, &action, nullptr) != 0)
+      throw Error("cannot install the handler of signal " + std::to_string(signal_number) + ": " + reason_of(errno));
+}
+
+bool stop_requested() { return stop.load() != 0; }
+
+int stop_signal() { return stop.load(); }
+
+void clear_stop() { stop.store(0); }
+
+std::vector<pid_t> running_children() {
+  std::vector<pid_t> pids;
+  for (const auto& slot : children) {
+    pid_t pid = slot.load();
+    if (pid > 0) pids.push_back(pid);
+  }
+  return pids;
+}
+
+void check_ngspice() {
+  int code = run_child({"ngspice", "-v"}, "", "/dev/null");
+  if (stop_requested()) throw Interrupted(stop_signal());
+  if (code != 0) throw Error("cannot start ngspice: ngspice -v exit " + std::to_string(code));
+}
+
 std::vector<SpiceOutput> run_ngspice(const std::vector<SpiceJob>& jobs, const std::string& run_root,
-                                     const std::string& spiceinit, int workers) {
+                                     const std::string& spiceinit, int workers, const SpiceProgress& progress) {
   if (workers < 1) throw Error("ngspice needs at least one worker");
+  if (stop_requested()) throw Interrupted(stop_signal());
+  if (jobs.empty()) return {};
   std::string init_text = read_text(spiceinit);
   std::vector<SpiceOutput> outputs(jobs.size());
   std::atomic<size_t> next{0};
-  std::mutex print;
-  int count = std::min<int>(workers, static_cast<int>(jobs.size()));
+  std::atomic<bool> failed{false};
+  std::exception_ptr first_failure;
+  std::mutex lock;
 
-  // start one thread a worker, each with its own run folder
+  // keep the first failure of any worker and let the others stop taking jobs
+  auto fail = [&](std::exception_ptr failure) {
+    std::lock_guard<std::mutex> guard(lock);
+    if (!first_failure) first_failure = failure;
+    failed = true;
+  };
+
+  // run jobs until none are left, a stop is requested or a worker failed
   auto work = [&](int worker) {
-    std::string folder = run_root + "/worker_" + std::to_string(worker);
-    std::filesystem::create_directories(folder);
-    write_text(folder + "/.spiceinit", init_text);
-    for (size_t index = next++; index < jobs.size(); index = next++) {
-      SpiceOutput& output = outputs[index];
-      output.name = jobs[index].name;
-      output.exit_code = run_one(folder, jobs[index], output.log);
-      std::lock_guard<std::mutex> lock(print);
-      std::cerr << "  ngspice " << jobs[index].name << " exit " << output.exit_code << "\n";
+    try {
+      std::string folder = run_root + "/worker_" + std::to_string(worker);
+      make_folder(folder);
+      write_text(folder + "/.spiceinit", init_text);
+      while (!stop_requested() && !failed) {
+        size_t index = next++;
+        if (index >= jobs.size()) break;
+        const SpiceJob& job = jobs[index];
+        write_text(folder + "/" + job.name + ".sp", job.deck);
+        SpiceOutput output;
+        output.name = job.name;
+        output.exit_code = run_child({"ngspice", "-b", job.name + ".sp"}, folder, folder + "/" + job.name + ".log");
+        if (stop_requested()) break;
+        output.log = read_text(folder + "/" + job.name + ".log");
+
+        std::lock_guard<std::mutex> guard(lock);
+        if (failed) break;
+        if (progress) progress(index, output);
+        outputs[index] = std::move(output);
+      }
+    } catch (const Error&) {
+      fail(std::current_exception());
+    } catch (const std::exception& error) {
+      fail(std::make_exception_ptr(Error(std::string("ngspice worker: ") + error.what())));
+    } catch (...) {
+      fail(std::make_exception_ptr(Error("ngspice worker: unknown failure")));
     }
   };
+
+  // start one thread a worker, each with its own run folder
+  int count = static_cast<int>(std::min({static_cast<size_t>(workers), jobs.size(), child_slots}));
   std::vector<std::thread> threads;
-  for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
+  try {
+    for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
+  } catch (const std::exception& error) {
+    fail(std::make_exception_ptr(Error(std::string("cannot start ngspice worker: ") + error.what())));
+  }
   for (auto& thread : threads) thread.join();
+
+  if (stop_requested()) throw Interrupted(stop_signal());
+  if (first_failure) std::rethrow_exception(first_failure);
   return outputs;
 }
 
