@@ -6,33 +6,26 @@
 
 #include "core/types.h"
 #include "flow/flow.h"
+#include "flow/options.h"
+#include "spice/ngspice.h"
 
 namespace {
 
-// Accept SI numbers and SPICE suffixes (10p, 5f, 1.5n)
-double quantity(const std::string& text) {
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (end == text.c_str()) throw zulu::Error("bad number '" + text + "'");
-  std::string suffix(end);
-  double scale = 1;
-  if (suffix == "f") scale = 1e-15;
-  else if (suffix == "p") scale = 1e-12;
-  else if (suffix == "n") scale = 1e-9;
-  else if (suffix == "u") scale = 1e-6;
-  else if (!suffix.empty()) throw zulu::Error("bad unit suffix in '" + text + "'");
-  return value * scale;
+// Add the corner and where to find it
+void corner_options(CLI::App* command, zulu::FlowOptions& options) {
+  command->add_option("--corner", options.corner, "corner of the kit Liberty")->capture_default_str();
+  command->add_option("--variant", options.variant, "netlist variant (only plain is built)")->capture_default_str();
+  command->add_option("--kit", options.kit, "process kit under the PDK root")->capture_default_str();
+  command->add_option("--pdk-root", options.pdk_root, "folder that holds the kit")->default_str("$PDK_ROOT");
+  command->add_option("--build", options.build, "build folder")->capture_default_str();
 }
 
-void common(CLI::App* command, zulu::FlowOptions& options) {
-  command->add_option("--cell", options.cells, "cells (full kit names)");
-  command->add_option("--corner", options.corner, "corner of the kit Liberty");
-  command->add_option("--variant", options.variant, "netlist variant: plain");
-  command->add_option("--kit", options.kit, "process kit under PDK_ROOT");
-  command->add_option("--pdk-root", options.pdk_root, "default: $PDK_ROOT");
-  command->add_option("--build", options.build, "build folder");
-  command->add_option("--jobs", options.jobs, "ngspice workers (default: one a core)");
-  command->add_option("--seed", options.seed, "held-out draw");
+// Add the options of the commands that run ngspice
+void run_options(CLI::App* command, zulu::FlowOptions& options) {
+  command->add_option("--cell", options.cells, "full cell name, repeatable")->default_str(options.cells.front());
+  corner_options(command, options);
+  command->add_option("--jobs", options.jobs, "ngspice workers, one a core by default")->capture_default_str();
+  command->add_option("--seed", options.seed, "held-out draw")->capture_default_str();
 }
 
 }  // namespace
@@ -41,34 +34,60 @@ int main(int argc, char** argv) {
   CLI::App app{"zulu-crossings: TCP models, Liberty and delays for sky130_fd_sc_hd cells"};
   app.require_subcommand(1);
   zulu::FlowOptions options;
+  options.jobs = zulu::default_workers();
   if (const char* root = std::getenv("ZULU_ROOT")) options.project_root = root;
 
   auto* characterise = app.add_subcommand("characterise", "characterise cells and write the Liberty");
-  common(characterise, options);
+  run_options(characterise, options);
 
+  std::string cell = options.cells.front();
   std::string arc, transition, load;
   auto* query = app.add_subcommand("query", "TCPs of one arc at one point inside its validity region");
-  common(query, options);
-  query->add_option("--arc", arc, "arc, e.g. A-Y-fall")->required();
-  query->add_option("--transition", transition, "input transition (s, or 10p)")->required();
-  query->add_option("--load", load, "load (F, or 5f)")->required();
+  query->add_option("--cell", cell, "full cell name")->capture_default_str();
+  query->add_option("--arc", arc, "arc, for example A-Y-fall")->required();
+  query->add_option("--transition", transition, "input transition in s, or with a suffix (50p)")->required();
+  query->add_option("--load", load, "load in F, or with a suffix (10f)")->required();
+  corner_options(query, options);
 
   std::string spice_header, netlist;
   double temperature = 25;
   auto* heldout = app.add_subcommand("heldout", "rerun the held-out points and print worst ratio and coverage");
-  common(heldout, options);
-  heldout->add_option("--spice-header", spice_header, "model lines to include (SIGNOFF_HEADER)");
-  heldout->add_option("--netlist", netlist, "cell netlist (SIGNOFF_NETLIST)");
-  heldout->add_option("--temperature", temperature, ".temp of the runs (SIGNOFF_TEMP)");
+  run_options(heldout, options);
+  auto* header_option =
+      heldout->add_option("--spice-header", spice_header, "model lines to include instead of the kit's (SIGNOFF_HEADER)");
+  heldout->add_option("--netlist", netlist, "cell netlist instead of the kit's (SIGNOFF_NETLIST)");
+  heldout->add_option("--temperature", temperature, ".temp of the runs with --spice-header (SIGNOFF_TEMP)")
+      ->capture_default_str()
+      ->needs(header_option);
+  heldout->footer("Without --spice-header the runs use the kit models at the temperature of the corner.");
 
-  CLI11_PARSE(app, argc, argv);
+  // print help at status 0, and every usage error like the flow's errors
   try {
+    app.parse(argc, argv);
+  } catch (const CLI::Success& success) {
+    return app.exit(success);
+  } catch (const CLI::ParseError& error) {
+    std::cerr << "zulu: " << error.what() << "\n";
+    return 2;
+  }
+
+  try {
+    if (query->parsed()) options.cells = {cell};
+    zulu::check_options(options);
     if (characterise->parsed()) return zulu::characterise(options);
     if (query->parsed()) {
-      if (options.cells.size() != 1) throw zulu::Error("query takes one --cell");
-      return zulu::query(options, options.cells.front(), arc, {quantity(transition), quantity(load)});
+      zulu::check_arc_name(arc);
+      zulu::Point point{zulu::parse_quantity(transition, "transition"), zulu::parse_quantity(load, "load")};
+      return zulu::query(options, cell, arc, point);
     }
-    if (heldout->parsed()) return zulu::heldout(options, spice_header, netlist, temperature);
+    if (heldout->parsed()) {
+      if (!(temperature > -273.15 && temperature < 1000))
+        throw zulu::Error("invalid --temperature " + std::to_string(temperature) + ": must be a temperature in C");
+      return zulu::heldout(options, spice_header, netlist, temperature);
+    }
+  } catch (const zulu::Interrupted& stop) {
+    std::cerr << "zulu: " << stop.what() << "; the ngspice runs were stopped and no result was replaced\n";
+    return 130;
   } catch (const zulu::Error& error) {
     std::cerr << "zulu: " << error.what() << "\n";
     return 2;
