@@ -12,26 +12,15 @@
 #include "cell/arcs.h"
 #include "cell/netlist.h"
 #include "core/types.h"
+#include "flow/options.h"
 #include "liberty/header.h"
+#include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "model/inverter.h"
 #include "region/region.h"
 #include "spice/measure.h"
 
 namespace zulu {
-
-struct FlowOptions {
-  std::vector<std::string> cells{"sky130_fd_sc_hd__inv_2"};
-  std::string corner = "tt_025C_1v80";
-  std::string variant = "plain";
-  std::string kit = "sky130A";
-  std::string library = "sky130_fd_sc_hd";
-  std::string pdk_root;      // $PDK_ROOT
-  std::string project_root;  // holds decks/
-  std::string build = "build";
-  int jobs = 0;              // 0: one a core
-  std::uint32_t seed = 1;
-};
 
 // What every step needs to know of the corner
 struct Corner {
@@ -41,16 +30,26 @@ struct Corner {
   SimulationSetup setup;
   std::string kit_liberty;
   std::string kit_netlist;
-  std::string out;  // build/work/VARIANT/CORNER
+  std::string out;  // build/work/VARIANT/CORNER, the results of the last good run
 };
 
 Corner open_corner(const FlowOptions& options);
+StageConditions stage_conditions(const Corner& corner, Edge output_edge);
+
+// Results of the last good run of a corner, build/work/VARIANT/CORNER
+std::string results_folder(const FlowOptions& options);
+// Results of one cell below the corner's folder, e.g. build/work/plain/tt_025C_1v80/inv_2
+std::string cell_folder(const Corner& corner, const std::string& cell);
+std::string short_cell(const std::string& cell);
+std::string format_number(double value, int digits = 4);
+size_t threshold_index(const std::vector<double>& thresholds, double value);
 
 // Held-out limits: every figure within the bound, and delay and slew within
 // table_limit of it, so that interpolation between Liberty entries keeps the
 // remaining 0.2
 constexpr double table_limit = 0.8;
 constexpr double least_coverage = 0.5;
+constexpr double least_transition = 2.5e-12;
 
 struct HeldoutVerdict {
   double worst = 0;        // every TCP, slew and overshoot time
@@ -80,21 +79,11 @@ struct ArcModel {
   HeldoutVerdict verdict;
   std::string heldout_where;
   bool passed = false;
+
+  ArcDrive drive;
+  std::vector<Measurement> fit_runs, region_runs, heldout_runs;
+  bool fitted = false;
 };
-
-std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
-// one name a stage, in the same order, shared by characterise and the bench
-std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
-ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
-StageConditions stage_conditions(const Corner& corner, Edge output_edge);
-
-// figures of each held-out point: TCPs in threshold order, slew, overshoot time
-HeldoutVerdict judge_heldout(const StageConditions& conditions, double delay_threshold,
-                             const std::vector<std::vector<double>>& figures, size_t failed_runs, double coverage);
-
-// Error ratios of every TCP, the slew and the overshoot time at one run
-std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
-                                  const std::vector<double>& tcp, double slew, const std::optional<double>& overshoot);
 
 struct ArcTables {
   Table delay, slew;
@@ -103,27 +92,64 @@ struct ArcTables {
   int direct_entries = 0;
 };
 
-// One timing group a pin and side state with both output edges; an arc that
-// did not pass, or a group missing an edge, is left out and named in misses
-std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
-                                     const std::string& cell, std::vector<std::string>& misses);
+struct SetFigures {
+  int runs = 0;
+  int failed = 0;
+};
 
+// One cell through the steps of a characterisation run
+struct CellRun {
+  std::string name;
+  Subcircuit subcircuit;
+  CellNetlist cell;
+  std::vector<ArcStage> stages;
+  CellIndex index;
+  Domain domain;
+  std::vector<ArcModel> arcs;
+  std::map<std::string, SetFigures> runs;      // by point set
+  std::map<std::string, ArcTables> tables;     // by arc name
+  std::map<std::string, double> interpolation; // worst interpolation ratio by arc name
+  std::vector<std::string> misses;             // pending keys with their reasons
+  std::optional<CellSpec> liberty;             // absent when no timing group passed
+  std::string folder;                          // where this run writes the cell's results
+
+  void count(const Measurement& run);
+  void miss(const std::string& arc, const std::string& reason);
+};
+
+// Plan and simulate
+std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
+// one name a stage, in the same order, shared by characterise and the bench
+std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
+ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
+CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std::string& cell_name);
+void simulate_plan(const Corner& corner, CellRun& run);
+
+// Fit
+void fit_arcs(CellRun& run);
+
+// Region: error ratios of every TCP, the slew and the overshoot time at one run
+std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
+                                  const std::vector<double>& tcp, double slew, const std::optional<double>& overshoot);
 // Worst error ratio of a model at one measured point over every TCP, the
 // slew and the overshoot time; a failed run gives NaN
 double point_ratio(const InverterModel& model, const StageConditions& conditions, const Measurement& measured,
                    std::vector<double>* per_figure = nullptr);
+void find_regions(CellRun& run);
 
-// Commands
-int characterise(const FlowOptions& options);
-int query(const FlowOptions& options, const std::string& cell, const std::string& arc, const Point& point);
-int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
-            double temperature);
+// Held-out
+// figures of each held-out point: TCPs in threshold order, slew, overshoot time
+HeldoutVerdict judge_heldout(const StageConditions& conditions, double delay_threshold,
+                             const std::vector<std::vector<double>>& figures, size_t failed_runs, double coverage);
+// held-out ratios by figure label, for the histograms
+using FigureRatios = std::map<std::string, std::vector<double>>;
+void check_heldout(const Corner& corner, CellRun& run, FigureRatios& ratios);
+std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 
-std::string write_model_file(const ArcModel& arc);
-
-// Liberty grid refined until linear interpolation of delay and slew, at the
-// middle of every interval and the centre of every cell, is within 0.2 of
-// the bound; interpolation_worst says what it reached when a limit stopped it
+// Tables: Liberty grid refined until linear interpolation of delay and
+// slew, at the middle of every interval and the centre of every cell, is
+// within 0.2 of the bound; interpolation_worst says what it reached when a
+// limit stopped it
 struct Grid {
   std::vector<double> transitions, loads;
   double interpolation_worst = 0;
@@ -131,9 +157,42 @@ struct Grid {
 };
 Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
                  const std::function<std::pair<double, double>(const Point&)>& figures);
+void build_tables(const Corner& corner, CellRun& run);
 
-// Error ratios in bins (0, 0.1], (0.1, 0.2] ... (0.9, 1] and past 1; zero goes in the first
+// Liberty: one timing group a pin and side state with both output edges; an
+// arc that did not pass, or a group missing an edge, is left out and named
+// in misses
+std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
+                                     const std::string& cell, std::vector<std::string>& misses);
+void describe_cell(const Corner& corner, CellRun& run);
+std::string liberty_text(const Corner& corner, const std::vector<CellSpec>& cells, bool with_ecsm);
+// cells of the committed sample library, which is written without ECSM sets
+const std::vector<std::string>& sample_cells();
+
+// Model and region files
+std::string write_model_file(const Corner& corner, const ArcModel& arc);
+std::string write_region_file(const Corner& corner, const ArcModel& arc);
+struct LoadedArc {
+  StageConditions conditions;
+  InverterModel model;
+  Region region;
+};
+// Read an arc's files and check that they are whole and name this corner, cell and arc
+LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::string& cell, const std::string& arc);
+void write_cell_results(const Corner& corner, const CellRun& run);
+// arcs with a model file in a cell's results, and the arcs that its run missed with their reasons
+std::vector<std::string> characterised_arcs(const std::string& folder);
+std::map<std::string, std::string> missed_arcs(const std::string& folder);
+
+// Report: error ratios in bins (0, 0.1], (0.1, 0.2] ... (0.9, 1] and past 1; zero goes in the first
 std::vector<int> histogram_bins(const std::vector<double>& ratios);
 std::string histogram(const std::string& title, const std::vector<double>& ratios);
+std::string cell_report(const CellRun& run);
+
+// Commands
+int characterise(const FlowOptions& options);
+int query(const FlowOptions& options, const std::string& cell, const std::string& arc, const Point& point);
+int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
+            double temperature);
 
 }  // namespace zulu

@@ -1,0 +1,118 @@
+// Plan and simulate
+#include <iostream>
+#include <map>
+
+#include "flow/flow.h"
+
+namespace zulu {
+
+namespace {
+
+// Resistance of the pulling path and own output load, for the stop time
+// only. The figures per micrometre are rough sky130 values at 1.8 V.
+void estimate_drive(const CellNetlist& cell, const ArcStage& stage, ArcDrive& drive) {
+  double resistance = 0, width = 0;
+  for (const auto& device : cell.devices) width += device.width;
+  for (const auto& name : stage.path)
+    for (const auto& device : cell.devices)
+      if (device.name == name) resistance += (device.channel == Channel::n ? 3.1e3 : 9e3) * 1e-6 / device.width;
+  if (resistance <= 0) resistance = 10e3;
+  drive.resistance = resistance;
+  drive.self_load = 1e-15 * width / 1e-6;
+}
+
+}  // namespace
+
+void CellRun::count(const Measurement& run) {
+  runs[run.set].runs += run.attempts;
+  runs[run.set].failed += !run.ok;
+}
+
+void CellRun::miss(const std::string& arc, const std::string& reason) {
+  misses.push_back("zulu:arc:" + short_cell(name) + "/" + arc + "  " + reason);
+}
+
+std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states) {
+  std::string name = stage.pin + "-" + output + "-" + std::string(edge_name(stage.output_edge));
+  if (with_states)
+    for (const auto& [input, value] : stage.side_states) name += "-" + input + (value ? "1" : "0");
+  return name;
+}
+
+std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages) {
+  // add side states to the name only where a pin and edge have several
+  std::map<std::pair<std::string, Edge>, int> states;
+  for (const auto& stage : stages) states[{stage.pin, stage.output_edge}]++;
+  std::vector<std::string> names;
+  for (const auto& stage : stages)
+    names.push_back(arc_name(stage, cell.output, states[{stage.pin, stage.output_edge}] > 1));
+  return names;
+}
+
+ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage) {
+  ArcDrive drive;
+  drive.cell = cell.name;
+  drive.ports = subcircuit.ports;
+  drive.inputs = cell.inputs;
+  drive.output = cell.output;
+  drive.pin = stage.pin;
+  drive.input_edge = stage.input_edge;
+  drive.output_edge = stage.output_edge;
+  drive.side_states = stage.side_states;
+  drive.inner_nodes = stage.stack_nodes;
+  if (!stage.inner_input.empty()) drive.inner_nodes.push_back(stage.inner_input);
+  estimate_drive(cell, stage, drive);
+  return drive;
+}
+
+CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std::string& cell_name) {
+  std::cerr << "netlist: " << cell_name << "\n";
+  CellRun run;
+  run.name = cell_name;
+  run.subcircuit = read_subcircuit(corner.kit_netlist, cell_name);
+  run.cell = make_cell(run.subcircuit);
+  run.stages = timing_arcs(run.cell);
+  run.index = read_cell_index(library, cell_name);
+  run.domain = Domain{least_transition, run.index.transition.back(), run.index.load.front(), run.index.load.back()};
+
+  // plan fit and region points of every arc this release models
+  const Header& header = corner.header;
+  auto names = arc_names(run.cell, run.stages);
+  for (size_t a = 0; a < run.stages.size(); ++a) {
+    const ArcStage& stage = run.stages[a];
+    if (stage.stages != 1) {
+      run.miss(names[a], std::to_string(stage.stages) + "-stage arc: composition of stages not built yet");
+      continue;
+    }
+    if (stage.position != StackPosition::single) {
+      run.miss(names[a], std::string(position_name(stage.position)) + " stack stage: model not built yet");
+      continue;
+    }
+    ArcModel arc(cell_name, stage, names[a], stage_conditions(corner, stage.output_edge), run.domain);
+    arc.delay_threshold = stage.output_edge == Edge::rise ? header.output_threshold_rise : header.output_threshold_fall;
+    arc.drive = arc_drive(run.subcircuit, run.cell, stage);
+    run.arcs.push_back(std::move(arc));
+  }
+  if (run.arcs.empty()) run.misses.push_back("zulu:cell:" + cell_name + "  no arc of the cell is modelled yet");
+  return run;
+}
+
+void simulate_plan(const Corner& corner, CellRun& run) {
+  if (run.arcs.empty()) return;
+  std::vector<ArcRequest> requests;
+  for (const auto& arc : run.arcs) {
+    requests.push_back({arc.drive, corner.thresholds, fit_points(run.domain), "fit"});
+    requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
+  }
+
+  std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";
+  auto measured = measure_arcs(corner.setup, requests, short_cell(run.name) + "_plan");
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    run.arcs[a].fit_runs = measured[2 * a];
+    run.arcs[a].region_runs = measured[2 * a + 1];
+    for (const auto& row : measured[2 * a]) run.count(row);
+    for (const auto& row : measured[2 * a + 1]) run.count(row);
+  }
+}
+
+}  // namespace zulu

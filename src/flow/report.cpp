@@ -1,0 +1,62 @@
+// Characterisation report
+#include <cmath>
+#include <cstdio>
+#include <iomanip>
+#include <sstream>
+
+#include "flow/flow.h"
+
+namespace zulu {
+
+std::vector<int> histogram_bins(const std::vector<double>& ratios) {
+  std::vector<int> bins(11, 0);
+  for (double ratio : ratios) {
+    if (std::isnan(ratio) || ratio < 0) throw Error("a histogram takes ratios of 0 or more");
+    int bin = ratio > 1.0 ? 10 : std::max(0, static_cast<int>(std::ceil(ratio * 10 - 1e-9)) - 1);
+    bins[std::min(bin, 10)]++;
+  }
+  return bins;
+}
+
+std::string histogram(const std::string& title, const std::vector<double>& ratios) {
+  auto bins = histogram_bins(ratios);
+  std::ostringstream out;
+  out << title << " (" << ratios.size() << " values)\n";
+  for (int k = 0; k < 11; ++k) {
+    char label[32];
+    if (k < 10) std::snprintf(label, sizeof label, "  %.1f-%.1f", k / 10.0, (k + 1) / 10.0);
+    else std::snprintf(label, sizeof label, "  >1.0   ");
+    out << label << " " << std::setw(4) << bins[k] << " " << std::string(bins[k], '#') << "\n";
+  }
+  return out.str();
+}
+
+std::string cell_report(const CellRun& run) {
+  std::ostringstream report;
+  report << "cell " << run.name << "\n";
+  report << "  arc            fit residual  coverage  held-out worst  at\n";
+  for (const auto& arc : run.arcs)
+    report << "  " << std::left << std::setw(14) << arc.name << " " << std::setw(13)
+           << (arc.fitted ? format_number(arc.model.fit_residual(), 3) : std::string("-")) << " " << std::setw(9)
+           << format_number(arc.region.coverage(), 3) << " " << std::setw(15) << format_number(arc.verdict.worst, 3)
+           << " " << arc.heldout_where << (arc.passed ? "" : "  (left out)") << "\n";
+  report << "  ngspice runs: ";
+  for (const auto& [set, figures] : run.runs) report << set << " " << figures.runs << " (" << figures.failed << " failed)  ";
+  report << "\n";
+
+  // count runs against a direct run at every table entry
+  int full_grid = 0, method = 0;
+  for (const auto& [name, table] : run.tables) {
+    report << "  table " << name << ": " << table.delay.transition.size() << " x " << table.delay.load.size()
+           << " entries, " << table.model_entries << " from the model, " << table.direct_entries
+           << " from direct runs, interpolation within " << format_number(run.interpolation.at(name), 3)
+           << " of the bound\n";
+    full_grid += static_cast<int>(table.delay.transition.size() * table.delay.load.size());
+  }
+  for (const auto& [set, figures] : run.runs) method += figures.runs;
+  report << "  runs of the method " << method << " against " << full_grid
+         << " for a direct run at every entry of the same tables\n";
+  return report.str();
+}
+
+}  // namespace zulu

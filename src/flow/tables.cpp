@@ -1,0 +1,178 @@
+// Liberty tables of each arc
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <map>
+#include <set>
+#include <tuple>
+
+#include "flow/flow.h"
+
+namespace zulu {
+
+namespace {
+
+const Bound bound;
+
+// Interpolation between Liberty grid points may use this share of the bound,
+// which the region's 0.8 cell limit leaves free.
+constexpr double interpolation_share = 0.2;
+constexpr int refine_levels = 8;
+constexpr size_t most_grid_points = 40;
+
+}  // namespace
+
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
+                 const std::function<std::pair<double, double>(const Point&)>& figures) {
+  std::map<std::pair<double, double>, std::pair<double, double>> cache;
+  auto at = [&](double transition, double load) {
+    auto key = std::make_pair(transition, load);
+    auto found = cache.find(key);
+    if (found != cache.end()) return found->second;
+    return cache[key] = figures({transition, load});
+  };
+  auto miss = [&](std::pair<double, double> line, std::pair<double, double> exact) {
+    return std::max(std::fabs(line.first - exact.first) / bound.of(exact.first),
+                    std::fabs(line.second - exact.second) / bound.of(exact.second));
+  };
+
+  Grid grid;
+  for (int round = 0;; ++round) {
+    std::set<size_t> split_transition, split_load;
+    grid.interpolation_worst = 0;
+    auto note = [&](double ratio) { grid.interpolation_worst = std::max(grid.interpolation_worst, ratio); };
+
+    // check the middle of every interval on the grid lines, and every cell's centre
+    for (size_t i = 0; i + 1 < transitions.size(); ++i) {
+      double t0 = transitions[i], t1 = transitions[i + 1], tm = std::sqrt(t0 * t1), u = (tm - t0) / (t1 - t0);
+      for (size_t j = 0; j < loads.size(); ++j) {
+        auto a = at(t0, loads[j]), b = at(t1, loads[j]);
+        double ratio = miss({a.first + u * (b.first - a.first), a.second + u * (b.second - a.second)}, at(tm, loads[j]));
+        note(ratio);
+        if (ratio > interpolation_share) split_transition.insert(i);
+      }
+    }
+    for (size_t j = 0; j + 1 < loads.size(); ++j) {
+      double l0 = loads[j], l1 = loads[j + 1], lm = std::sqrt(l0 * l1), v = (lm - l0) / (l1 - l0);
+      for (size_t i = 0; i < transitions.size(); ++i) {
+        auto a = at(transitions[i], l0), b = at(transitions[i], l1);
+        double ratio = miss({a.first + v * (b.first - a.first), a.second + v * (b.second - a.second)}, at(transitions[i], lm));
+        note(ratio);
+        if (ratio > interpolation_share) split_load.insert(j);
+      }
+    }
+    for (size_t i = 0; i + 1 < transitions.size(); ++i)
+      for (size_t j = 0; j + 1 < loads.size(); ++j) {
+        double t0 = transitions[i], t1 = transitions[i + 1], l0 = loads[j], l1 = loads[j + 1];
+        double tm = std::sqrt(t0 * t1), lm = std::sqrt(l0 * l1);
+        double u = (tm - t0) / (t1 - t0), v = (lm - l0) / (l1 - l0);
+        auto p00 = at(t0, l0), p10 = at(t1, l0), p01 = at(t0, l1), p11 = at(t1, l1);
+        auto blend = [&](double a, double b, double c, double d) {
+          return (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d;
+        };
+        double ratio = miss({blend(p00.first, p10.first, p01.first, p11.first),
+                             blend(p00.second, p10.second, p01.second, p11.second)},
+                            at(tm, lm));
+        note(ratio);
+        if (ratio > interpolation_share) {
+          split_transition.insert(i);
+          split_load.insert(j);
+        }
+      }
+
+    // stop when every check holds, or at the round or size limit
+    grid.rounds = round;
+    if (split_transition.empty() && split_load.empty()) break;
+    if (round == refine_levels || transitions.size() + split_transition.size() > most_grid_points ||
+        loads.size() + split_load.size() > most_grid_points)
+      break;
+    for (size_t i : split_transition) transitions.push_back(std::sqrt(transitions[i] * transitions[i + 1]));
+    for (size_t j : split_load) loads.push_back(std::sqrt(loads[j] * loads[j + 1]));
+    std::sort(transitions.begin(), transitions.end());
+    std::sort(loads.begin(), loads.end());
+  }
+  grid.transitions = transitions;
+  grid.loads = loads;
+  return grid;
+}
+
+void build_tables(const Corner& corner, CellRun& run) {
+  std::vector<ArcRequest> requests;
+  std::vector<std::tuple<size_t, size_t, size_t>> slots;  // arc, i, j
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    ArcModel& arc = run.arcs[a];
+    if (!arc.passed) continue;
+    size_t delay_index = threshold_index(corner.thresholds, arc.delay_threshold);
+    std::vector<double> transitions{least_transition};
+    for (double value : run.index.transition)
+      if (value > least_transition * (1 + 1e-9)) transitions.push_back(value);
+
+    // refine on the model, which stands in for the direct runs outside the region
+    Grid grid = refine_grid(transitions, run.index.load, [&](const Point& point) {
+      return std::make_pair(arc.model.tcp(point)[delay_index], arc.model.slew(point));
+    });
+    transitions = grid.transitions;
+    std::vector<double> loads = grid.loads;
+    run.interpolation[arc.name] = grid.interpolation_worst;
+    if (grid.interpolation_worst > interpolation_share) {
+      run.miss(arc.name, "table interpolation " + format_number(grid.interpolation_worst, 3) + " of the bound after " +
+                             std::to_string(grid.rounds) + " rounds, over " + format_number(interpolation_share, 2));
+      arc.passed = false;
+      continue;
+    }
+
+    // take entries inside the region from the model, the others from direct runs
+    ArcTables& table = run.tables[arc.name];
+    table.delay = {transitions, loads,
+                   std::vector<std::vector<double>>(transitions.size(), std::vector<double>(loads.size()))};
+    table.slew = table.delay;
+    table.ecsm.thresholds = corner.thresholds;
+    table.ecsm.times.assign(transitions.size(), std::vector<std::vector<double>>(loads.size()));
+    ArcRequest direct{arc.drive, corner.thresholds, {}, "grid"};
+    for (size_t i = 0; i < transitions.size(); ++i)
+      for (size_t j = 0; j < loads.size(); ++j) {
+        Point point{transitions[i], loads[j]};
+        if (arc.region.contains(point)) {
+          auto tcp = arc.model.tcp(point);
+          table.delay.values[i][j] = tcp[delay_index];
+          table.slew.values[i][j] = arc.model.slew(point);
+          table.ecsm.times[i][j] = tcp;
+          table.model_entries++;
+        } else {
+          direct.points.push_back(point);
+          slots.push_back({a, i, j});
+        }
+      }
+    if (!direct.points.empty()) requests.push_back(direct);
+  }
+  if (requests.empty()) return;
+
+  std::cerr << "tables: " << short_cell(run.name) << " direct runs outside the regions\n";
+  auto direct = measure_arcs(corner.setup, requests, short_cell(run.name) + "_grid");
+  std::vector<Measurement> flat;
+  for (const auto& rows : direct) flat.insert(flat.end(), rows.begin(), rows.end());
+
+  // fill the direct entries; an arc with a failed run is left out
+  std::set<size_t> broken;
+  for (size_t k = 0; k < flat.size(); ++k) {
+    auto [a, i, j] = slots[k];
+    ArcModel& arc = run.arcs[a];
+    run.count(flat[k]);
+    if (!flat[k].ok) {
+      if (!broken.count(a))
+        run.miss(arc.name, "direct grid run failed at TR " + format_number(flat[k].point.transition * 1e12) +
+                               " ps, Cl " + format_number(flat[k].point.load * 1e15) + " fF: " + flat[k].reason);
+      broken.insert(a);
+      continue;
+    }
+    size_t delay_index = threshold_index(corner.thresholds, arc.delay_threshold);
+    ArcTables& table = run.tables[arc.name];
+    table.delay.values[i][j] = flat[k].tcp[delay_index];
+    table.slew.values[i][j] = table_slew(arc.conditions, flat[k].tcp);
+    table.ecsm.times[i][j] = flat[k].tcp;
+    table.direct_entries++;
+  }
+  for (size_t a : broken) run.arcs[a].passed = false;
+}
+
+}  // namespace zulu
