@@ -18,7 +18,7 @@ unit: build
 	@cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
 
 flow-test: characterise
-	@bash tests/flow/run.sh
+	@status=0; bash tests/flow/run.sh || status=1; bash tests/flow/cases.sh || status=1; exit $$status
 
 test: unit flow-test
 

@@ -125,3 +125,63 @@ The method as built for single-device stages (``doc/method.rst``) differs from t
      - low
      - A point where only one of ngspice and the model shows an overshoot fails, in the region's cell rule and at held-out points alike.
      - ``Characterise.SlewJudgedInTheRegion`` (both mismatches give an infinite ratio).
+
+Cases found by running the project as a new user
+------------------------------------------------
+
+These cases were seen on a clean clone of main with an empty HOME, by interrupting runs, running two at once, and giving bad input. None of them touched the method, but each could lose the last good results or answer a query wrongly with exit status 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 17
+     - Ctrl-C during ``zulu characterise`` was ignored while ngspice ran (``std::system`` blocks SIGINT), the killed decks became failed measurements, and the run then wrote a Liberty of 0 cells over the good one and exited 0.
+     - high
+     - ngspice is started in a process group of its own and SIGINT or SIGTERM kills every running deck. No killed run is recorded. Every result is written into a staging folder and moved into place only when the run has finished, and a stopped run exits 130.
+     - ``Pool.StopAfterFirstJobStartsNoOther``, ``Pool.StopWhileRunningKillsAndReapsTheChild``, ``tests/flow/cases.sh`` (SIGINT after the first batch leaves every result file unchanged)
+   * - 18
+     - Two runs on one build folder shared their worker folders and deck names, gave a false "input never crossed its threshold", and left a Liberty of 0 cells.
+     - high
+     - ``zulu characterise`` holds ``BUILD/zulu.lock`` alone with ``flock`` and a second run is refused. Held-out benches share the lock and each runs in a folder of its own.
+     - ``Lock.*``, ``tests/flow/cases.sh`` (second run refused, the first stopped by SIGTERM with 130)
+   * - 19
+     - A run in which every arc missed exited 0 and replaced the library with one of 0 cells, and ``zulu query`` then answered an arc that the run had listed as a miss.
+     - high
+     - A run that characterises no cell exits 2 and replaces nothing. Each cell folder holds the misses of its run, and a query of a missed arc is refused with the reason.
+     - ``tests/flow/cases.sh`` (a run of buf_2, whose arcs are all unmodelled, and a planted miss of inv_2 A-Y-rise)
+   * - 20
+     - With ngspice off PATH every deck exited 127, the measurements were overwritten with failed rows, and the run failed only at the pin capacitance, without naming ngspice.
+     - medium
+     - ``ngspice -v`` is run before any deck, and a deck that cannot start stops the run with one line that names ngspice.
+     - ``Pool.MissingNgspiceIsOneClearError``, ``tests/flow/cases.sh``
+   * - 21
+     - A read-only build folder ended in "terminate called recursively" (exit 134), the held-out bench in an uncaught ``filesystem_error``, and a read-only library folder was found only after 42 s of runs.
+     - medium
+     - Every output folder is written to once (a probe file) before the first run, and no exception can leave a worker thread.
+     - ``Files.CheckWritableFailsOnReadOnlyFolderForUnprivilegedUser``, ``Pool.UnwritableRunFolderIsAnError``, ``tests/flow/cases.sh`` (run as uid 65534, because root ignores mode bits)
+   * - 22
+     - A model file cut by two bytes was read, and a query printed an overshoot of 0.589 s. Files with another supply, edge or cell were accepted.
+     - high
+     - Files are written through a temporary and a rename. Model and region files carry cell, arc, corner, variant, supply and output edge, which must match the query, end with the line ``end``, and every number must parse whole.
+     - ``Files.WriteCutShortKeepsOldFile``, ``tests/flow/cases.sh`` (a cut model and region file, and five changed fields)
+   * - 23
+     - ``--cell sky130_fd_sc_hs__inv_2`` and ``--cell inv_2`` were answered from the hd models, and ``--arc ../inv_2/A-Y-rise`` was read as a path.
+     - medium
+     - Cells must be full names of the library, and arcs hold only letters, digits, ``_`` and ``-``. An unknown cell, arc or corner is answered with the list of what was characterised.
+     - ``Options.*``, ``tests/flow/cases.sh``
+   * - 24
+     - ``--jobs 0`` and ``--jobs -1`` ran with one worker a core, and a cell named twice was characterised twice.
+     - low
+     - ``--jobs`` must be at least 1, and a cell named twice is run once.
+     - ``Options.JobsBelowOneRefused``, ``Options.CellNamedTwiceKeptOnce``, ``tests/flow/cases.sh``
+   * - 25
+     - A transition of ``-5p``, ``0``, ``nan`` or ``inf``, or a load of ``-10f`` or ``0``, failed with "the region has no valid cell".
+     - low
+     - Transition and load must be finite and greater than zero, and the message names the value.
+     - ``Options.BadTransitionsRefused``, ``Options.Loads``, ``tests/flow/cases.sh``

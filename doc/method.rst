@@ -24,18 +24,20 @@ Steps of a run
      - merged devices, inputs, output, function, arcs with their stack position
    * - plan and simulate
      - ``decks/arc.sp`` and ``decks/point.sp``
-     - ``measurements/CELL/ARC.csv`` (fit and region runs)
+     - ``CELL/measurements/ARC.csv`` (fit and region runs)
    * - fit and region
      - the fit and region runs
-     - ``models/CELL/ARC.model``, ``regions/CELL/ARC.region``
+     - ``CELL/models/ARC.model``, ``CELL/regions/ARC.region``
    * - held-out
      - the region and seed 1
-     - ``heldout/CELL/ARC.csv``, the verdict of each arc
+     - ``CELL/heldout/ARC.csv``, the verdict of each arc
    * - tables and liberty
      - models, regions, direct runs outside the regions, ``decks/pincap.sp``, the kit LEF
-     - ``build/lib/plain/CORNER/zulu_CORNER.lib``, ``misses.txt``, ``report.txt``
+     - ``build/lib/plain/CORNER/zulu_CORNER.lib`` and its sample, ``misses.txt`` (and ``CELL/misses.txt``), ``report.txt``
 
 An arc is named ``PIN-OUTPUT-EDGE`` by its output edge, for example ``A-Y-fall``.
+
+Each step is a source file of its own in ``src/flow/`` (``plan.cpp``, ``fit.cpp``, ``region.cpp``, ``heldout.cpp``, ``tables.cpp``, ``liberty.cpp``), and ``characterise.cpp`` runs them in this order for each cell. The results are written into a staging folder and moved into place when the run has finished, so an interrupted or failed run leaves those of the last good run. A model or region file starts with the cell, arc, corner, variant, supply and output edge, and ends with the line ``end``. ``zulu query`` and the held-out bench refuse a file that names another cell, arc, corner, variant, supply or edge, that holds a number that does not parse completely, or that lacks its last line.
 
 Measurements
 ------------

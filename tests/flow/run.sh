@@ -4,26 +4,16 @@ set -u
 here=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$here"
 lib=build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib
+sample=build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80_sample.lib
 work=build/work/plain/tt_025C_1v80
 failures=0
 check() {
   if [ "$1" = 0 ]; then echo "flow: $2 ... ok"; else echo "flow: $2 ... FAILED" >&2; failures=$((failures + 1)); fi
 }
 
-# OpenSTA reads the Liberty with no warning or error
+# the library and its sample are written; signoff's liberty check reads the library in OpenSTA and Yosys
 [ -s "$lib" ]; check $? "Liberty written"
-sta_log=build/flow_sta.log
-ZULU_LIBERTY="$lib" sta -no_init -exit sta/read_liberty.tcl > "$sta_log" 2>&1 < /dev/null
-status=$?
-! grep -qiE 'warning|error' "$sta_log" && [ $status = 0 ] && grep -q 'sky130_fd_sc_hd__inv_2' "$sta_log"
-check $? "OpenSTA reads $lib with no warning"
-
-# Yosys reads it
-yosys_log=build/flow_yosys.log
-TMPDIR=/tmp yosys -q -l "$yosys_log" -p "read_liberty -lib $lib" > /dev/null 2>&1 < /dev/null
-status=$?
-[ $status = 0 ] && ! grep -qi 'warning' "$yosys_log"
-check $? "Yosys reads $lib with no warning"
+[ -s "$sample" ]; check $? "Liberty sample written"
 
 # a query inside the region is answered and one past its edge refused
 build/zulu query --cell sky130_fd_sc_hd__inv_2 --arc A-Y-fall --transition 50p --load 10f > build/flow_query.log 2>&1
@@ -41,5 +31,5 @@ check $? "pending list checker cases"
 
 echo "flow: report of the characterisation"
 cat "$work/report.txt"
-echo "flow: $((6 + 1 - failures)) passed, $failures failed"
+echo "flow: $((6 - failures)) passed, $failures failed"
 [ $failures = 0 ]

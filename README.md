@@ -11,15 +11,15 @@ make characterise   # characterise the default library (inv_2, tt_025C_1v80, pla
 make test           # unit tests, the default characterisation and the checks on its Liberty
 ```
 
-The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, and the run's models, regions, measurements and report to `build/work/plain/tt_025C_1v80/`.
+The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`).
 
 ## Requirements
 
 | Tool | Use |
 |---|---|
 | ngspice | every measurement, one single-threaded process per worker |
-| OpenSTA (`sta`) | reads every Liberty written |
-| Yosys | reads every Liberty written |
+| OpenSTA (`sta`) | reads the written Liberty in signoff's liberty check |
+| Yosys | reads the written Liberty in signoff's liberty check |
 | `signoff` | the project's sign-off, configured in `signoff/plain.toml` |
 | sky130A in `$PDK_ROOT` | kit Liberty headers, SPICE netlists, LEF and device models |
 | cmake, g++, Eigen 3, GoogleTest, CLI11 | the build, installed by `scripts/setup.sh` from Debian's packages |
@@ -28,13 +28,50 @@ The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, 
 
 ## Commands
 
+The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of three commands:
+
 | Command | Does |
 |---|---|
-| `zulu characterise [--cell C]... [--corner K] [--jobs N]` | runs the steps header, netlist, plan, simulate, fit, region, held-out, tables and liberty |
-| `zulu query --cell C --arc A-Y-fall --transition 50p --load 10f` | prints every TCP, the slew and the overshoot time; exit status 3 outside the validity region |
-| `zulu heldout [--seed N] [--spice-header F --netlist F --temperature T]` | reruns held-out points and prints the worst error ratio and coverage of each arc and edge |
+| `characterise` | runs the steps header, netlist, plan, simulate, fit, region, held-out, tables and liberty |
+| `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
+| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge |
+
+Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
+
+| Option | Default | Commands |
+|---|---|---|
+| `--cell` | `sky130_fd_sc_hd__inv_2` | all, repeatable except in `query` |
+| `--corner` | `tt_025C_1v80` | all |
+| `--variant` | `plain` | all |
+| `--kit` | `sky130A` | all |
+| `--pdk-root` | `$PDK_ROOT` | all |
+| `--build` | `build` | all |
+| `--jobs` | one a core | `characterise`, `heldout` |
+| `--seed` | 1 | `characterise`, `heldout` |
+| `--arc` | none, required | `query` |
+| `--transition` | none, required | `query` |
+| `--load` | none, required | `query` |
+| `--spice-header` | the kit models | `heldout` |
+| `--netlist` | the kit netlist | `heldout` |
+| `--temperature` | 25 | `heldout`, only with `--spice-header` |
+
+A cell is given by its full name, and a cell named twice is run once. The transition and load are numbers in seconds and farads, with an optional suffix f, p, n or u (`--transition 50p --load 10f`), and must be greater than zero. Without `--spice-header` the held-out runs use the kit models at the temperature of the corner. Bad input is refused before any run with exit status 2 and a message that names the option.
 
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
+
+## Runs that stop or fail
+
+A characterisation writes its models, regions, measurements, report, misses list and Liberty into `BUILD/staging-PID/` and moves them into place only when it has finished, one cell folder and one file at a time. The results of the last good run therefore stay as they were when a run is interrupted, fails, or characterises no cell at all. A Liberty replaces the old one only when every arc left out of it is written to `misses.txt`, and `zulu query` refuses an arc that the last run left out, with its reason.
+
+Before the first ngspice run, `zulu` checks that ngspice starts and that every output folder can be written. A characterisation holds the build folder alone (`BUILD/zulu.lock`), so a second run on the same folder is refused, while held-out benches may share it. Long steps print the runs done out of the runs planned and the failed runs so far.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | done |
+| 1 | `heldout` had failed runs |
+| 2 | bad input, a missing tool or folder, a damaged model file, or no cell characterised; nothing was replaced |
+| 3 | `query` outside the validity region |
+| 130 | stopped by SIGINT or SIGTERM; the ngspice runs were killed and nothing was replaced |
 
 ## Documents
 
