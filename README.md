@@ -8,7 +8,7 @@ On a fresh machine of the project's image, these two commands do all set-up (apt
 
 ```
 make characterise   # characterise the default library (inv_2, tt_025C_1v80, plain netlist)
-make test           # unit tests, the default characterisation and the checks on its Liberty
+make test           # unit tests, the default characterisation, checks on its results and the flow cases
 ```
 
 The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`).
