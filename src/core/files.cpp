@@ -40,6 +40,17 @@ bool write_all(int descriptor, const std::string& text) {
   return true;
 }
 
+// Create a file that must not exist yet and write the text into it. Returns
+// 0, or the errno of the failure, after removing a file it created.
+int write_new(const std::string& path, const std::string& text) {
+  int descriptor = ::open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
+  if (descriptor < 0) return errno;
+  int error_number = write_all(descriptor, text) ? 0 : errno;
+  if (::close(descriptor) != 0 && error_number == 0) error_number = errno;
+  if (error_number != 0) ::unlink(path.c_str());
+  return error_number;
+}
+
 }  // namespace
 
 std::string temporary_name(const std::string& path) {
@@ -68,33 +79,20 @@ void write_text(const std::string& path, const std::string& text) {
     if (code) throw Error("cannot write " + path + ": " + code.message());
   }
 
-  // open a fresh temporary
+  // write a fresh temporary
   std::string temporary;
-  int descriptor = -1;
-  for (int attempt = 0; attempt < name_attempts && descriptor < 0; ++attempt) {
+  int error_number = EEXIST;
+  for (int attempt = 0; attempt < name_attempts && error_number == EEXIST; ++attempt) {
     temporary = temporary_name(path);
-    descriptor = ::open(temporary.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
-    if (descriptor < 0 && errno != EEXIST) break;
-  }
-  if (descriptor < 0) throw Error("cannot write " + path + ": " + reason(errno));
-
-  // write and close
-  bool written = write_all(descriptor, text);
-  int error_number = errno;
-  if (::close(descriptor) != 0 && written) {
-    written = false;
-    error_number = errno;
+    error_number = write_new(temporary, text);
   }
 
-  // move into place
-  if (written && ::rename(temporary.c_str(), path.c_str()) != 0) {
-    written = false;
+  // move it into place
+  if (error_number == 0 && ::rename(temporary.c_str(), path.c_str()) != 0) {
     error_number = errno;
-  }
-  if (!written) {
     ::unlink(temporary.c_str());
-    throw Error("cannot write " + path + ": " + reason(error_number));
   }
+  if (error_number != 0) throw Error("cannot write " + path + ": " + reason(error_number));
 }
 
 void check_writable(const std::string& folder) {
@@ -109,19 +107,9 @@ void check_writable(const std::string& folder) {
 
   // write and remove a probe
   std::string probe = temporary_name(folder + "/zulu-probe");
-  int descriptor = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
-  if (descriptor < 0) throw Error("cannot write to " + folder + ": " + reason(errno));
-  bool written = write_all(descriptor, "probe\n");
-  int error_number = errno;
-  if (::close(descriptor) != 0 && written) {
-    written = false;
-    error_number = errno;
-  }
-  if (::unlink(probe.c_str()) != 0 && written) {
-    written = false;
-    error_number = errno;
-  }
-  if (!written) throw Error("cannot write to " + folder + ": " + reason(error_number));
+  int error_number = write_new(probe, "probe\n");
+  if (error_number == 0 && ::unlink(probe.c_str()) != 0) error_number = errno;
+  if (error_number != 0) throw Error("cannot write to " + folder + ": " + reason(error_number));
 }
 
 }  // namespace zulu

@@ -1,6 +1,4 @@
-// Characterisation run and held-out bench
-#include <unistd.h>
-
+// Characterisation run
 #include <algorithm>
 #include <filesystem>
 #include <iostream>
@@ -51,10 +49,7 @@ int characterise(const FlowOptions& options) {
     find_regions(run);
     check_heldout(corner, run, by_figure);
     build_tables(corner, run);
-    bool any = std::any_of(run.arcs.begin(), run.arcs.end(), [](const ArcModel& arc) { return arc.passed; });
-    if (any) describe_cell(corner, run);
-    else if (!run.arcs.empty())
-      run.misses.push_back("zulu:liberty:" + cell_name + "  no timing group passed, cell left out of the Liberty");
+    if (!run.arcs.empty()) describe_cell(corner, run);
     write_cell_results(corner, run);
     if (!run.arcs.empty()) report += cell_report(run);
     misses.insert(misses.end(), run.misses.begin(), run.misses.end());
@@ -91,85 +86,6 @@ int characterise(const FlowOptions& options) {
   std::cout << "misses: " << misses.size() << " (" << corner.out << "/misses.txt)\n";
   for (const auto& miss : misses) std::cout << "  " << miss << "\n";
   return 0;
-}
-
-int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
-            double temperature) {
-  install_stop_handlers();
-  Corner corner = open_corner(options);
-  if (!spice_header.empty())
-    corner.setup.models = ".include " + spice_header + "\n.temp " + format_number(temperature, 6);
-  if (!netlist.empty()) corner.setup.netlist = netlist;
-  std::cerr << "held-out: seed " << options.seed << ", models from " << (spice_header.empty() ? "the kit" : spice_header)
-            << ", .temp " << (spice_header.empty() ? corner.header.temperature : temperature) << "\n";
-
-  // share the build folder with other benches, each in a run folder of its own
-  check_writable(options.build);
-  BuildLock lock(options.build, LockMode::shared);
-  corner.setup.run_root =
-      corner.out + "/runs_heldout_" + std::to_string(options.seed) + "_" + std::to_string(getpid());
-  check_writable(corner.setup.run_root);
-  check_ngspice();
-
-  bool failed = false;
-  for (const auto& cell_name : options.cells) {
-    std::string folder = cell_folder(corner, cell_name);
-    if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
-    Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
-    CellNetlist cell = make_cell(subcircuit);
-    auto stages = timing_arcs(cell);
-    auto all_names = arc_names(cell, stages);
-
-    // rerun the held-out points of every arc with a model
-    std::vector<ArcRequest> requests;
-    std::vector<LoadedArc> loaded;
-    std::vector<std::string> names;
-    auto built = characterised_arcs(folder);
-    for (size_t a = 0; a < stages.size(); ++a) {
-      const std::string& name = all_names[a];
-      if (std::find(built.begin(), built.end(), name) == built.end()) continue;
-      loaded.push_back(load_arc(corner, folder, cell_name, name));
-      names.push_back(name);
-      requests.push_back({arc_drive(subcircuit, cell, stages[a]), loaded.back().conditions.thresholds,
-                          heldout_points(loaded.back().region, options.seed), "heldout"});
-    }
-    auto measured = measure_arcs(corner.setup, requests, short_cell(cell_name) + "_bench");
-
-    // print the figures of each arc for the bench's spec rows
-    std::vector<double> all;
-    for (size_t a = 0; a < requests.size(); ++a) {
-      std::vector<std::vector<double>> figures;
-      size_t failed_runs = 0;
-      for (const auto& row : measured[a]) {
-        if (!row.ok) {
-          std::cerr << "held-out run failed: " << names[a] << " at TR " << row.point.transition << " Cl "
-                    << row.point.load << ": " << row.reason << "\n";
-          failed_runs++;
-          continue;
-        }
-        std::vector<double> ratios;
-        point_ratio(loaded[a].model, loaded[a].conditions, row, &ratios);
-        all.insert(all.end(), ratios.begin(), ratios.end());
-        figures.push_back(ratios);
-      }
-      if (failed_runs) failed = true;
-      if (figures.empty()) continue;
-      double delay_threshold = requests[a].drive.output_edge == Edge::rise ? corner.header.output_threshold_rise
-                                                                           : corner.header.output_threshold_fall;
-      auto verdict =
-          judge_heldout(loaded[a].conditions, delay_threshold, figures, failed_runs, loaded[a].region.coverage());
-      std::string figure = names[a];
-      std::replace(figure.begin(), figure.end(), '-', '_');
-      std::cout << figure << "_worst_ratio = " << format_number(verdict.worst, 4) << "\n";
-      std::cout << figure << "_table_ratio = " << format_number(verdict.table_worst, 4) << "\n";
-      std::cout << figure << "_coverage = " << format_number(verdict.coverage, 4) << "\n";
-      std::cerr << names[a] << ": " << (verdict.passed ? "pass" : verdict.reason) << "\n";
-    }
-    std::cerr << histogram("held-out error ratio, " + cell_name, all);
-  }
-  std::error_code error;
-  std::filesystem::remove_all(corner.setup.run_root, error);
-  return failed ? 1 : 0;
 }
 
 }  // namespace zulu

@@ -143,6 +143,14 @@ HeldoutVerdict judge_heldout(const StageConditions& conditions, double delay_thr
                              const std::vector<std::vector<double>>& figures, size_t failed_runs, double coverage);
 // held-out ratios by figure label, for the histograms
 using FigureRatios = std::map<std::string, std::vector<double>>;
+// ratios of every run that came back, with its point, and the count of failed runs
+struct HeldoutFigures {
+  std::vector<std::vector<double>> figures;
+  std::vector<Point> points;
+  size_t failed = 0;
+};
+HeldoutFigures heldout_figures(const InverterModel& model, const StageConditions& conditions,
+                               const std::vector<Measurement>& runs);
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& ratios);
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 

@@ -1,6 +1,13 @@
-// Held-out check
+// Held-out check and bench
+#include <unistd.h>
+
 #include <algorithm>
+#include <filesystem>
 #include <iostream>
+
+#include "core/files.h"
+#include "core/lock.h"
+#include "spice/ngspice.h"
 
 #include "flow/flow.h"
 
@@ -47,6 +54,22 @@ std::vector<std::string> figure_labels(const std::vector<double>& thresholds) {
   return labels;
 }
 
+HeldoutFigures heldout_figures(const InverterModel& model, const StageConditions& conditions,
+                               const std::vector<Measurement>& runs) {
+  HeldoutFigures result;
+  for (const auto& row : runs) {
+    if (!row.ok) {
+      result.failed++;
+      continue;
+    }
+    std::vector<double> ratios;
+    point_ratio(model, conditions, row, &ratios);
+    result.figures.push_back(ratios);
+    result.points.push_back(row.point);
+  }
+  return result;
+}
+
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) {
   // draw the held-out points of every arc with a region
   std::vector<ArcRequest> requests;
@@ -67,25 +90,15 @@ void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) 
     arc.heldout_runs = measured[h];
 
     // judge every run that came back
-    std::vector<std::vector<double>> figures;
-    std::vector<Point> points;
-    size_t failed = 0;
-    for (const auto& row : measured[h]) {
-      run.count(row);
-      if (!row.ok) {
-        failed++;
-        continue;
-      }
-      std::vector<double> ratios;
-      point_ratio(arc.model, arc.conditions, row, &ratios);
+    HeldoutFigures figures = heldout_figures(arc.model, arc.conditions, measured[h]);
+    for (const auto& row : measured[h]) run.count(row);
+    for (const auto& ratios : figures.figures)
       for (size_t k = 0; k < ratios.size(); ++k) by_figure[labels[k]].push_back(ratios[k]);
-      figures.push_back(ratios);
-      points.push_back(row.point);
-    }
-    arc.verdict = judge_heldout(arc.conditions, arc.delay_threshold, figures, failed, arc.region.coverage());
+    arc.verdict = judge_heldout(arc.conditions, arc.delay_threshold, figures.figures, figures.failed,
+                                arc.region.coverage());
     arc.passed = arc.verdict.passed;
-    if (!points.empty()) {
-      const Point& at = points[arc.verdict.where];
+    if (!figures.points.empty()) {
+      const Point& at = figures.points[arc.verdict.where];
       arc.heldout_where = "TR " + format_number(at.transition * 1e12) + " ps, Cl " + format_number(at.load * 1e15) + " fF";
     }
     std::cerr << "held-out: " << arc.name << " worst ratio " << format_number(arc.verdict.worst, 3) << " at "
@@ -93,6 +106,77 @@ void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) 
               << (arc.passed ? " pass" : " MISS: " + arc.verdict.reason) << "\n";
     if (!arc.passed) run.miss(arc.name, "held-out " + arc.verdict.reason + " (worst at " + arc.heldout_where + ")");
   }
+}
+
+int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
+            double temperature) {
+  install_stop_handlers();
+  Corner corner = open_corner(options);
+  if (!spice_header.empty())
+    corner.setup.models = ".include " + spice_header + "\n.temp " + format_number(temperature, 6);
+  if (!netlist.empty()) corner.setup.netlist = netlist;
+  std::cerr << "held-out: seed " << options.seed << ", models from " << (spice_header.empty() ? "the kit" : spice_header)
+            << ", .temp " << (spice_header.empty() ? corner.header.temperature : temperature) << "\n";
+
+  // share the build folder with other benches, each in a run folder of its own
+  check_writable(options.build);
+  BuildLock lock(options.build, LockMode::shared);
+  corner.setup.run_root =
+      corner.out + "/runs_heldout_" + std::to_string(options.seed) + "_" + std::to_string(getpid());
+  check_writable(corner.setup.run_root);
+  check_ngspice();
+
+  bool failed = false;
+  for (const auto& cell_name : options.cells) {
+    std::string folder = cell_folder(corner, cell_name);
+    if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
+    Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
+    CellNetlist cell = make_cell(subcircuit);
+    auto stages = timing_arcs(cell);
+    auto all_names = arc_names(cell, stages);
+
+    // rerun the held-out points of every arc with a model
+    std::vector<ArcRequest> requests;
+    std::vector<LoadedArc> loaded;
+    std::vector<std::string> names;
+    auto built = characterised_arcs(folder);
+    for (size_t a = 0; a < stages.size(); ++a) {
+      const std::string& name = all_names[a];
+      if (std::find(built.begin(), built.end(), name) == built.end()) continue;
+      loaded.push_back(load_arc(corner, folder, cell_name, name));
+      names.push_back(name);
+      requests.push_back({arc_drive(subcircuit, cell, stages[a]), loaded.back().conditions.thresholds,
+                          heldout_points(loaded.back().region, options.seed), "heldout"});
+    }
+    auto measured = measure_arcs(corner.setup, requests, short_cell(cell_name) + "_bench");
+
+    // print the figures of each arc for the bench's spec rows
+    std::vector<double> all;
+    for (size_t a = 0; a < requests.size(); ++a) {
+      for (const auto& row : measured[a])
+        if (!row.ok)
+          std::cerr << "held-out run failed: " << names[a] << " at TR " << row.point.transition << " Cl "
+                    << row.point.load << ": " << row.reason << "\n";
+      HeldoutFigures figures = heldout_figures(loaded[a].model, loaded[a].conditions, measured[a]);
+      for (const auto& ratios : figures.figures) all.insert(all.end(), ratios.begin(), ratios.end());
+      if (figures.failed) failed = true;
+      if (figures.figures.empty()) continue;
+      double delay_threshold = requests[a].drive.output_edge == Edge::rise ? corner.header.output_threshold_rise
+                                                                           : corner.header.output_threshold_fall;
+      auto verdict = judge_heldout(loaded[a].conditions, delay_threshold, figures.figures, figures.failed,
+                                   loaded[a].region.coverage());
+      std::string figure = names[a];
+      std::replace(figure.begin(), figure.end(), '-', '_');
+      std::cout << figure << "_worst_ratio = " << format_number(verdict.worst, 4) << "\n";
+      std::cout << figure << "_table_ratio = " << format_number(verdict.table_worst, 4) << "\n";
+      std::cout << figure << "_coverage = " << format_number(verdict.coverage, 4) << "\n";
+      std::cerr << names[a] << ": " << (verdict.passed ? "pass" : verdict.reason) << "\n";
+    }
+    std::cerr << histogram("held-out error ratio, " + cell_name, all);
+  }
+  std::error_code error;
+  std::filesystem::remove_all(corner.setup.run_root, error);
+  return failed ? 1 : 0;
 }
 
 }  // namespace zulu

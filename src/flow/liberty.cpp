@@ -1,4 +1,5 @@
 // Liberty of the cells that passed
+#include <algorithm>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -50,6 +51,15 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
 }
 
 void describe_cell(const Corner& corner, CellRun& run) {
+  // leave the cell out before any pin run when no arc passed
+  auto left_out = [&] {
+    run.misses.push_back("zulu:liberty:" + run.name + "  no timing group passed, cell left out of the Liberty");
+  };
+  if (std::none_of(run.arcs.begin(), run.arcs.end(), [](const ArcModel& arc) { return arc.passed; })) {
+    left_out();
+    return;
+  }
+
   CellSpec spec;
   spec.name = run.name;
   std::string lef_path = corner.options.pdk_root + "/" + corner.options.kit + "/libs.ref/" + corner.options.library +
@@ -90,7 +100,7 @@ void describe_cell(const Corner& corner, CellRun& run) {
   output.max_capacitance = run.domain.load_max;
   output.timing = timing_groups(run.arcs, run.tables, run.name, run.misses);
   if (output.timing.empty()) {
-    run.misses.push_back("zulu:liberty:" + run.name + "  no timing group passed, cell left out of the Liberty");
+    left_out();
     return;
   }
   spec.pins.push_back(output);

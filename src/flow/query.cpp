@@ -37,13 +37,8 @@ int query(const FlowOptions& options, const std::string& cell, const std::string
   // find the corner, cell and arc among the characterised ones
   std::string variant_folder = options.build + "/work/" + options.variant;
   if (!std::filesystem::is_directory(results_folder(options))) {
-    std::vector<std::string> corners;
-    std::error_code error;
-    for (const auto& entry : std::filesystem::directory_iterator(variant_folder, error))
-      if (entry.is_directory()) corners.push_back(entry.path().filename().string());
-    std::sort(corners.begin(), corners.end());
     throw Error("corner " + options.corner + " was not characterised in " + variant_folder +
-                "; characterised corners: " + listed(corners));
+                "; characterised corners: " + listed(subfolders(variant_folder, "misses.txt")));
   }
   Corner corner = open_corner(options);
   std::string folder = cell_folder(corner, cell);
