@@ -1,0 +1,280 @@
+// Stack node capacitance
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+
+#include "core/files.h"
+#include "flow/flow.h"
+#include "spice/ngspice.h"
+#include "spice/stack_node.h"
+#include "spice/template.h"
+#include "support.h"
+
+namespace {
+
+const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kCells = kSource + "/tests/cases/stack_node/stack_cells.spice";
+const std::string kLog = kSource + "/tests/cases/stack_node/both_ways_op.log";
+
+zulu::ArcDrive two_input_drive(const std::string& cell, const std::string& pin) {
+  zulu::ArcDrive drive;
+  drive.cell = cell;
+  drive.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  drive.inputs = {"A", "B"};
+  drive.output = "Y";
+  drive.pin = pin;
+  drive.side_states = {{pin == "A" ? "B" : "A", true}};
+  return drive;
+}
+
+std::vector<zulu::StackFinger> case_fingers(const std::string& cell, const std::string& pin, const std::string& node) {
+  auto subcircuit = zulu::read_subcircuit(kCells, cell);
+  auto written = zulu::written_diffusions(zulu::read_text(kCells), cell, kCells);
+  return zulu::stack_fingers(subcircuit, written, two_input_drive(cell, pin), node);
+}
+
+std::map<std::string, std::string> case_values() { return zulu::parse_values(zulu::read_text(kLog)).at(0); }
+
+// One cell of the kit at tt_025C_1v80
+struct Bench {
+  zulu::Corner corner;
+  zulu::Subcircuit subcircuit;
+  zulu::CellNetlist cell;
+  std::vector<zulu::ArcStage> stages;
+
+  Bench(const std::string& name, const std::string& folder) {
+    zulu::check_ngspice();
+    zulu::FlowOptions options;
+    options.jobs = 1;
+    options.build = std::filesystem::temp_directory_path().string() + "/zulu_stack_node_test_" + folder;
+    corner = zulu::open_corner(options);
+    subcircuit = zulu::read_subcircuit(corner.kit_netlist, name);
+    cell = zulu::make_cell(subcircuit);
+    stages = zulu::timing_arcs(cell);
+  }
+
+  // the arc of a pin and output edge, with its one stack node
+  std::pair<zulu::ArcDrive, std::string> arc(const std::string& pin, zulu::Edge output_edge) const {
+    for (const auto& stage : stages)
+      if (stage.pin == pin && stage.output_edge == output_edge) {
+        if (stage.stack_nodes.size() != 1) throw zulu::Error(pin + " arc has no single stack node");
+        return {zulu::arc_drive(subcircuit, cell, stage), stage.stack_nodes.front()};
+      }
+    throw zulu::Error("no " + std::string(zulu::edge_name(output_edge)) + " arc of pin " + pin);
+  }
+};
+
+std::string ports_of(const zulu::ArcDrive& drive) {
+  std::string ports;
+  for (const auto& port : drive.ports)
+    ports += (port == "VPWR" || port == "VPB" ? "vpwr" : port == "VGND" || port == "VNB" ? "vgnd" : port) + " ";
+  return ports;
+}
+
+}  // namespace
+
+TEST(StackNode, WrittenOrderKept) {
+  auto written = zulu::written_diffusions(zulu::read_text(kCells), "both_ways", kCells);
+  ASSERT_EQ(written.size(), 6u);
+  EXPECT_EQ(written.at("X2"), std::make_pair(std::string("x_mid"), std::string("Y")));
+  EXPECT_EQ(written.at("X3"), std::make_pair(std::string("Y"), std::string("x_mid")));
+  EXPECT_EQ(written.at("X5"), std::make_pair(std::string("VGND"), std::string("x_mid")));
+
+  // a missing cell or an open subcircuit
+  std::string missing = error_of([] { zulu::written_diffusions(zulu::read_text(kCells), "nowhere", kCells); });
+  EXPECT_NE(missing.find("no subcircuit"), std::string::npos) << missing;
+  EXPECT_NE(error_of([] { zulu::written_diffusions(".subckt open A Y\nX0 Y A VGND VNB m w=1 l=1\n", "open", "text"); })
+                .find("no .ends"),
+            std::string::npos);
+}
+
+// Distinct values on each side of every finger, so that a finger taken the
+// wrong way round, or a gate put in the wrong group, changes the sum
+TEST(StackNode, SumsEachFingerOnItsOwnSide) {
+  auto values = case_values();
+  std::cout << "both_ways: " << values.size() << " values read\n";
+
+  auto fingers = case_fingers("both_ways", "B", "x_mid");
+  ASSERT_EQ(fingers.size(), 4u);
+  EXPECT_TRUE(fingers[0].drain && !fingers[0].source) << fingers[0].name;
+  EXPECT_TRUE(!fingers[1].drain && fingers[1].source) << fingers[1].name;
+  EXPECT_EQ(fingers[0].path, "m.xdut.x2.msky130_fd_pr__nfet_01v8");
+
+  // X2 and X4 give capbd, X3 and X5 give capbs, and the overlaps of X4 and X5 switch
+  auto b_rise = zulu::read_stack_node(fingers, values, "both_ways B");
+  EXPECT_NEAR(b_rise.junction, 1e-16 + 1.5e-16 + 1.2e-16 + 1.7e-16, 1e-22);
+  EXPECT_NEAR(b_rise.coupling, 4e-17 + 5e-17, 1e-22);
+  EXPECT_NEAR(b_rise.fixed_overlap, 2e-17 + 3e-17, 1e-22);
+  EXPECT_NEAR(b_rise.fixed(), 5.4e-16 + 5e-17, 1e-22);
+
+  // the same fingers with A switching
+  auto a_rise = zulu::read_stack_node(case_fingers("both_ways", "A", "x_mid"), values, "both_ways A");
+  EXPECT_NEAR(a_rise.junction, b_rise.junction, 1e-22);
+  EXPECT_NEAR(a_rise.coupling, 5e-17, 1e-22);
+  EXPECT_NEAR(a_rise.fixed_overlap, 9e-17, 1e-22);
+}
+
+TEST(StackNode, MissingGarbledOrNegativeValueFails) {
+  auto fingers = case_fingers("both_ways", "B", "x_mid");
+  struct Case {
+    const char* name;
+    const char* text;  // nullptr drops the value
+    const char* reason;
+  };
+  for (const Case& item : {Case{"missing", nullptr, "not printed"}, Case{"empty", "", "not printed"},
+                           Case{"garbled", "5E-1x7", "unreadable"}, Case{"negative", "-5E-17", "negative"},
+                           Case{"just below zero", "-1E-30", "negative"}, Case{"nan", "nan", "not finite"},
+                           Case{"infinite", "inf", "not finite"}}) {
+    std::cout << "x5_cgso " << item.name << "\n";
+    auto values = case_values();
+    if (item.text)
+      values["x5_cgso"] = item.text;
+    else
+      values.erase("x5_cgso");
+    std::string message = error_of([&] { zulu::read_stack_node(fingers, values, "both_ways B"); });
+    EXPECT_NE(message.find(item.reason), std::string::npos) << item.name << ": " << message;
+    EXPECT_NE(message.find("X5"), std::string::npos) << message;
+  }
+
+  // zero is a value, and a garbled value on the side not summed is not read
+  auto values = case_values();
+  values["x5_cgso"] = "0";
+  values["x5_cgdo"] = "garbled";
+  EXPECT_NEAR(zulu::read_stack_node(fingers, values, "both_ways B").coupling, 4e-17, 1e-22);
+}
+
+TEST(StackNode, NodeWithoutFingerOrWithMovingGateFails) {
+  EXPECT_NE(error_of([] { case_fingers("both_ways", "B", "nowhere"); }).find("touches no finger"), std::string::npos);
+  EXPECT_NE(error_of([] { case_fingers("both_ways", "B", "Y"); }).find("is a port"), std::string::npos);
+  EXPECT_NE(error_of([] { case_fingers("inner_gate", "B", "x_mid"); }).find("moves during the edge"),
+            std::string::npos);
+  EXPECT_THROW(zulu::read_stack_node({}, case_values(), "empty"), zulu::Error);
+
+  // a subcircuit whose pair disagrees with the text
+  auto subcircuit = zulu::read_subcircuit(kCells, "both_ways");
+  auto written = zulu::written_diffusions(zulu::read_text(kCells), "both_ways", kCells);
+  written["X4"].second = "VPWR";
+  EXPECT_NE(error_of([&] { zulu::stack_fingers(subcircuit, written, two_input_drive("both_ways", "B"), "x_mid"); })
+                .find("in the netlist text"),
+            std::string::npos);
+}
+
+// nand2_1 with B rising from 0 and A at VDD. Every gate and Y hold their
+// start levels while a source moves the stack node 10 mV across its
+// operating point, and the charge it delivers over the step gives the node's
+// whole capacitance, intrinsic channel charge included.
+TEST(StackNode, ChargeAgreesWithASecondSimulation) {
+  Bench bench("sky130_fd_sc_hd__nand2_1", "second");
+  auto [drive, node] = bench.arc("B", zulu::Edge::fall);
+  ASSERT_EQ(node, "a_113_47#");
+  ASSERT_EQ(drive.input_edge, zulu::Edge::rise);
+  ASSERT_TRUE(drive.side_states.at("A"));
+  const auto& setup = bench.corner.setup;
+  auto reported = zulu::measure_stack_node(setup, bench.subcircuit, drive, node, "stack_nand2_1_b");
+
+  // find the operating point of the node and the output
+  std::string head = "* stack node charge of nand2_1\n" + setup.models + "\n.include " + setup.netlist + "\n" +
+                     "vpwr vpwr 0 " + zulu::spice_number(setup.vdd) + "\nvgnd vgnd 0 0\n" +
+                     "v_A A 0 " + zulu::spice_number(setup.vdd) + "\nv_B B 0 0\n" + "xdut " + ports_of(drive) +
+                     drive.cell + "\n";
+  std::string level_deck = head + ".control\nset num_threads=1\nop\nlet node = v(xdut." + node +
+                           ")\nlet out = v(Y)\necho \"VALUE 0 node $&node\"\necho \"VALUE 0 out $&out\"\n.endc\n.end\n";
+  auto level_log = zulu::run_ngspice({{"stack_level", level_deck}}, setup.run_root, setup.spiceinit, 1).at(0);
+  ASSERT_EQ(level_log.exit_code, 0) << level_log.log;
+  auto levels = zulu::parse_values(level_log.log).at(0);
+  double level = std::stod(levels.at("node")), out = std::stod(levels.at("out"));
+  std::cout << "operating point: node " << level << " V, Y " << out << " V\n";
+  ASSERT_GT(level, 0.5);
+  ASSERT_LT(level, setup.vdd);
+
+  // step the node by 10 mV and integrate the source current
+  double low = level - 5e-3, high = level + 5e-3;
+  std::string step_deck = head + "v_Y Y 0 " + zulu::spice_number(out) + "\nv_X xdut." + node + " 0 pwl(0 " +
+                          zulu::spice_number(low) + " 100p " + zulu::spice_number(low) + " 110p " +
+                          zulu::spice_number(high) + ")\n" +
+                          ".control\nset num_threads=1\ntran 0.1p 300p 0 0.1p\n"
+                          "meas tran charge integ i(v_X) from=50p to=300p\n"
+                          "meas tran before find i(v_X) at=90p\nmeas tran after find i(v_X) at=290p\n"
+                          "echo \"VALUE 0 charge $&charge\"\necho \"VALUE 0 before $&before\"\n"
+                          "echo \"VALUE 0 after $&after\"\n.endc\n.end\n";
+  auto step_log = zulu::run_ngspice({{"stack_step", step_deck}}, setup.run_root, setup.spiceinit, 1).at(0);
+  ASSERT_EQ(step_log.exit_code, 0) << step_log.log;
+  auto steps = zulu::parse_values(step_log.log).at(0);
+  double charge = std::stod(steps.at("charge"));
+  double leakage = std::max(std::fabs(std::stod(steps.at("before"))), std::fabs(std::stod(steps.at("after"))));
+
+  // the source delivers the charge, so its branch current is negative
+  double simulated = -charge / (high - low);
+  double sum = reported.fixed() + reported.coupling;
+  std::cout << "nand2_1 B-Y-fall: junction " << reported.junction * 1e15 << " fF, fixed overlap "
+            << reported.fixed_overlap * 1e15 << " fF, coupling " << reported.coupling * 1e15 << " fF, sum "
+            << sum * 1e15 << " fF, from the charge " << simulated * 1e15 << " fF\n";
+  EXPECT_LT(leakage * 250e-12, 0.01 * std::fabs(charge));
+  EXPECT_NEAR(simulated, sum, 0.25 * sum);
+}
+
+// nand2_8 has eight fingers of each input at the node, written both ways
+// round, each the same size as the one finger of nand2_1. The nfet_01v8 model
+// gives no cgdl or cgsl, so the overlap of a finger does not change with bias.
+// Each group of nand2_8 is then exactly eight times that of nand2_1, and A's
+// coupling is B's fixed overlap. The junctions follow the node's bias.
+TEST(StackNode, Nand2FingersAddUp) {
+  std::map<std::string, zulu::StackNodeCapacitance> measured;
+  for (const char* cell : {"nand2_1", "nand2_8"}) {
+    Bench bench(std::string("sky130_fd_sc_hd__") + cell, cell);
+    for (const char* pin : {"A", "B"}) {
+      auto [drive, node] = bench.arc(pin, zulu::Edge::fall);
+      std::string name = std::string(cell) + " " + drive.name();
+      auto value = zulu::measure_stack_node(bench.corner.setup, bench.subcircuit, drive, node,
+                                            std::string("stack_") + cell + "_" + pin);
+      std::cout << name << " at " << node << ": junction " << value.junction * 1e15 << " fF, fixed overlap "
+                << value.fixed_overlap * 1e15 << " fF, coupling " << value.coupling * 1e15 << " fF\n";
+      EXPECT_GT(value.junction, 0) << name;
+      EXPECT_GT(value.fixed_overlap, 0) << name;
+      EXPECT_GT(value.coupling, 0) << name;
+      measured[name] = value;
+    }
+  }
+  const auto& one_a = measured.at("nand2_1 A-Y-fall");
+  const auto& one_b = measured.at("nand2_1 B-Y-fall");
+  const auto& eight_a = measured.at("nand2_8 A-Y-fall");
+  const auto& eight_b = measured.at("nand2_8 B-Y-fall");
+  EXPECT_NEAR(eight_a.coupling, 8 * one_a.coupling, 1e-6 * eight_a.coupling);
+  EXPECT_NEAR(eight_b.coupling, 8 * one_b.coupling, 1e-6 * eight_b.coupling);
+  EXPECT_NEAR(eight_a.fixed_overlap, 8 * one_a.fixed_overlap, 1e-6 * eight_a.fixed_overlap);
+  EXPECT_NEAR(eight_a.coupling, eight_b.fixed_overlap, 1e-6 * eight_a.coupling);
+  EXPECT_NEAR(eight_b.coupling, eight_a.fixed_overlap, 1e-6 * eight_b.coupling);
+}
+
+TEST(StackNode, FailedRunFails) {
+  Bench bench("sky130_fd_sc_hd__nand2_1", "failed");
+  auto [drive, node] = bench.arc("B", zulu::Edge::fall);
+  zulu::SimulationSetup setup = bench.corner.setup;
+  setup.models = ".lib " + bench.corner.options.pdk_root + "/nokit/libs.tech/combined/sky130.lib.spice tt";
+  std::string message =
+      error_of([&] { zulu::measure_stack_node(setup, bench.subcircuit, drive, node, "stack_nokit"); });
+  std::cout << "nokit: " << message << "\n";
+  EXPECT_NE(message.find("stack_nokit"), std::string::npos) << message;
+}
+
+// The pull-up stack of nor2_4 has four pfet_01v8_hvt fingers of each input at
+// the node, both ways round. Unlike nfet_01v8, this model gives cgdl and cgsl,
+// so the overlap that ngspice reports follows the gate bias, and the overlap
+// of the A fingers differs between the two arcs.
+TEST(StackNode, Nor2PullUpStackReads) {
+  Bench bench("sky130_fd_sc_hd__nor2_4", "nor2_4");
+  for (const char* pin : {"A", "B"}) {
+    auto [drive, node] = bench.arc(pin, zulu::Edge::rise);
+    ASSERT_EQ(node, "a_27_297#");
+    auto value = zulu::measure_stack_node(bench.corner.setup, bench.subcircuit, drive, node,
+                                          std::string("stack_nor2_4_") + pin);
+    std::cout << "nor2_4 " << drive.name() << " at " << node << ": junction " << value.junction * 1e15
+              << " fF, fixed overlap " << value.fixed_overlap * 1e15 << " fF, coupling " << value.coupling * 1e15
+              << " fF\n";
+    EXPECT_GT(value.junction, 0) << pin;
+    EXPECT_GT(value.fixed_overlap, 0) << pin;
+    EXPECT_GT(value.coupling, 0) << pin;
+  }
+}
