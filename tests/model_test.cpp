@@ -43,8 +43,8 @@ zulu::StageConditions conditions(Edge edge) {
   return result;
 }
 
-zulu::InverterFitSettings verbose_settings() {
-  zulu::InverterFitSettings settings;
+zulu::FitSettings verbose_settings() {
+  zulu::FitSettings settings;
   settings.progress = [](const std::string& line) { std::printf("  %s\n", line.c_str()); };
   return settings;
 }

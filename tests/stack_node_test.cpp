@@ -16,7 +16,7 @@ namespace {
 
 const std::string kSource = ZULU_SOURCE_DIR;
 const std::string kCells = kSource + "/tests/cases/stack_node/stack_cells.spice";
-const std::string kLog = kSource + "/tests/cases/stack_node/both_ways_op.log";
+const std::string kLog = kSource + "/tests/cases/stack_node/both_ways_op.out";
 
 zulu::ArcDrive two_input_drive(const std::string& cell, const std::string& pin) {
   zulu::ArcDrive drive;

@@ -109,13 +109,18 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc) {
   out << std::setprecision(12);
   out << "# zulu model, written by zulu characterise\n";
   out << identity(corner, arc);
+  out << "model " << arc.model->kind() << "\n";
+  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()))
+    out << "stack_case " << stack_case_name(stack->stack_case()) << "\nstack_type " << (stack->p_type() ? "p" : "n")
+        << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
+        << stack->netlist().stack_coupling << "\n";
   const StageConditions& conditions = arc.conditions;
   out << "input_threshold " << conditions.input_threshold << "\nramp_factor " << conditions.ramp_factor << "\n";
   out << "slew_lower " << conditions.slew_lower << "\nslew_upper " << conditions.slew_upper << "\n";
   out << "slew_derate " << conditions.slew_derate << "\nthresholds";
   for (double threshold : conditions.thresholds) out << " " << threshold;
-  out << "\nfit_residual " << arc.model.fit_residual() << "\n";
-  for (const auto& [name, value] : arc.model.coefficients()) out << "coefficient " << name << " " << value << "\n";
+  out << "\nfit_residual " << arc.model->fit_residual() << "\n";
+  for (const auto& [name, value] : arc.model->coefficients()) out << "coefficient " << name << " " << value << "\n";
   out << end_line << "\n";
   return out.str();
 }
@@ -123,7 +128,7 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc) {
 std::string write_region_file(const Corner& corner, const ArcModel& arc) {
   std::string text = "# zulu region, written by zulu characterise\n" + identity(corner, arc) + arc.region.write();
   for (const auto& row : arc.region_runs) {
-    double ratio = row.ok ? point_ratio(arc.model, arc.conditions, row) : 0;
+    double ratio = row.ok ? point_ratio(*arc.model, arc.conditions, row) : 0;
     text += "# point " + format_number(row.point.transition) + " " + format_number(row.point.load) + " " +
             (row.ok ? "ratio " + format_number(ratio, 3) : "failed: " + row.reason) + "\n";
   }
@@ -139,6 +144,8 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
   StageConditions conditions;
   std::vector<std::pair<std::string, double>> coefficients;
   std::set<std::string> seen;
+  std::string kind, stack_case, stack_type;
+  StackNetlist netlist;
   for (const auto& [number, line] : complete_lines(read_text(model_path), model_path)) {
     std::string where = model_path + ":" + std::to_string(number);
     std::istringstream words(line);
@@ -156,7 +163,17 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
     }
     if (key != "coefficient" && !seen.insert(key).second) throw Error(where + ": " + key + " given twice");
     seen.insert(key);
-    if (key == "input_threshold") conditions.input_threshold = value();
+    auto word = [&] {
+      std::string text, rest;
+      if (!(words >> text) || (words >> rest)) throw Error(where + ": bad line: " + line);
+      return text;
+    };
+    if (key == "model") kind = word();
+    else if (key == "stack_case") stack_case = word();
+    else if (key == "stack_type") stack_type = word();
+    else if (key == "stack_cap_netlist") netlist.stack_cap = value();
+    else if (key == "stack_coupling_netlist") netlist.stack_coupling = value();
+    else if (key == "input_threshold") conditions.input_threshold = value();
     else if (key == "ramp_factor") conditions.ramp_factor = value();
     else if (key == "slew_lower") conditions.slew_lower = value();
     else if (key == "slew_upper") conditions.slew_upper = value();
@@ -173,7 +190,7 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
       throw Error(where + ": bad line: " + line);
     }
   }
-  for (const char* required : {"input_threshold", "ramp_factor", "slew_lower", "slew_upper", "slew_derate",
+  for (const char* required : {"model", "input_threshold", "ramp_factor", "slew_lower", "slew_upper", "slew_derate",
                                "thresholds", "fit_residual", "coefficient"})
     if (!seen.count(required)) throw Error(model_path + ": model file has no " + required);
   model_identity.check(model_path, corner, cell, arc);
@@ -200,8 +217,22 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
   }
   region_identity.check(region_path, corner, cell, arc);
 
-  InverterModel model(conditions);
-  model.set_coefficients(coefficients);
+  std::shared_ptr<TcpModel> model;
+  if (kind == "inverter") {
+    model = std::make_shared<InverterModel>(conditions);
+  } else if (kind == "stack") {
+    for (const char* required : {"stack_case", "stack_type", "stack_cap_netlist", "stack_coupling_netlist"})
+      if (!seen.count(required)) throw Error(model_path + ": stack model file has no " + required);
+    if (stack_case != "upper" && stack_case != "lower")
+      throw Error(model_path + ": stack_case is '" + stack_case + "', expected upper or lower");
+    if (stack_type != "n" && stack_type != "p")
+      throw Error(model_path + ": stack_type is '" + stack_type + "', expected n or p");
+    model = std::make_shared<StackModel>(conditions, stack_case == "upper" ? StackCase::upper : StackCase::lower,
+                                         stack_type == "p", netlist);
+  } else {
+    throw Error(model_path + ": model '" + kind + "' is not known, expected inverter or stack");
+  }
+  model->set_coefficients(coefficients);
   return {conditions, model, Region::read(region_text, region_path)};
 }
 

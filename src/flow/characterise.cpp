@@ -45,7 +45,7 @@ int characterise(const FlowOptions& options) {
     CellRun run = plan_cell(corner, library, cell_name);
     run.folder = staging.path(cell_folder(corner, cell_name));
     simulate_plan(corner, run);
-    fit_arcs(run);
+    fit_arcs(run, corner.setup.workers);
     find_regions(run);
     check_heldout(corner, run, by_figure);
     build_tables(corner, run);

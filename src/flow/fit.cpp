@@ -1,20 +1,38 @@
 // Fit
+#include <atomic>
 #include <iostream>
+#include <thread>
 
 #include "flow/flow.h"
 
 namespace zulu {
 
-void fit_arcs(CellRun& run) {
-  for (auto& arc : run.arcs) {
-    std::cerr << "fit: " << arc.name << "\n";
-    try {
-      arc.model.fit(arc.fit_runs);
-      arc.fitted = true;
-    } catch (const Error& error) {
-      run.miss(arc.name, std::string("fit failed: ") + error.what());
-      arc.passed = false;
+void fit_arcs(CellRun& run, int workers) {
+  // fit the arcs side by side, each on its own thread
+  std::vector<std::string> errors(run.arcs.size());
+  std::atomic<size_t> next{0};
+  auto work = [&] {
+    for (size_t a = next++; a < run.arcs.size(); a = next++) {
+      try {
+        run.arcs[a].model->fit(run.arcs[a].fit_runs);
+      } catch (const std::exception& error) {
+        errors[a] = error.what();
+      }
     }
+  };
+  for (const auto& arc : run.arcs) std::cerr << "fit: " << arc.name << "\n";
+  std::vector<std::thread> threads;
+  for (int worker = 0; worker < std::max(1, workers) && static_cast<size_t>(worker) < run.arcs.size(); ++worker)
+    threads.emplace_back(work);
+  for (auto& thread : threads) thread.join();
+
+  // record the misses in arc order
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    ArcModel& arc = run.arcs[a];
+    arc.fitted = errors[a].empty();
+    if (arc.fitted) continue;
+    run.miss(arc.name, "fit failed: " + errors[a]);
+    arc.passed = false;
   }
 }
 

@@ -4,6 +4,7 @@
 #include <cstdint>
 #include <functional>
 #include <map>
+#include <memory>
 #include <optional>
 #include <utility>
 #include <string>
@@ -17,6 +18,7 @@
 #include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "model/inverter.h"
+#include "model/stack.h"
 #include "region/region.h"
 #include "spice/measure.h"
 
@@ -66,13 +68,13 @@ struct ArcModel {
   ArcModel(std::string cell_name, ArcStage arc_stage, std::string arc_name, StageConditions stage_conditions,
            Domain arc_domain)
       : cell(std::move(cell_name)), stage(std::move(arc_stage)), name(std::move(arc_name)),
-        conditions(stage_conditions), model(stage_conditions), domain(arc_domain) {}
+        conditions(stage_conditions), domain(arc_domain) {}
 
   std::string cell;
   ArcStage stage;
   std::string name;  // A-Y-fall, with side states when the pin has several
   StageConditions conditions;
-  InverterModel model;
+  std::shared_ptr<TcpModel> model;  // made by the simulate step
   Region region;
   Domain domain;
   double delay_threshold = 0.5;  // output threshold of the header for this edge
@@ -81,6 +83,7 @@ struct ArcModel {
   bool passed = false;
 
   ArcDrive drive;
+  std::optional<ArcStage> stack;  // the series pair under the output, when the arc has one
   std::vector<Measurement> fit_runs, region_runs, heldout_runs;
   bool fitted = false;
 };
@@ -122,18 +125,21 @@ std::string arc_name(const ArcStage& stage, const std::string& output, bool with
 // one name a stage, in the same order, shared by characterise and the bench
 std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
 ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
+// The two-device stack of an arc: its own path, or the opposing network's
+// for a lone device; none for an inverter. A deeper stack is refused.
+std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcStage& stage);
 CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std::string& cell_name);
 void simulate_plan(const Corner& corner, CellRun& run);
 
 // Fit
-void fit_arcs(CellRun& run);
+void fit_arcs(CellRun& run, int workers);
 
 // Region: error ratios of every TCP, the slew and the overshoot time at one run
 std::vector<double> figure_ratios(const StageConditions& conditions, const Measurement& measured,
                                   const std::vector<double>& tcp, double slew, const std::optional<double>& overshoot);
 // Worst error ratio of a model at one measured point over every TCP, the
 // slew and the overshoot time; a failed run gives NaN
-double point_ratio(const InverterModel& model, const StageConditions& conditions, const Measurement& measured,
+double point_ratio(const TcpModel& model, const StageConditions& conditions, const Measurement& measured,
                    std::vector<double>* per_figure = nullptr);
 void find_regions(CellRun& run);
 
@@ -149,7 +155,7 @@ struct HeldoutFigures {
   std::vector<Point> points;
   size_t failed = 0;
 };
-HeldoutFigures heldout_figures(const InverterModel& model, const StageConditions& conditions,
+HeldoutFigures heldout_figures(const TcpModel& model, const StageConditions& conditions,
                                const std::vector<Measurement>& runs);
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& ratios);
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
@@ -182,7 +188,7 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc);
 std::string write_region_file(const Corner& corner, const ArcModel& arc);
 struct LoadedArc {
   StageConditions conditions;
-  InverterModel model;
+  std::shared_ptr<TcpModel> model;
   Region region;
 };
 // Read an arc's files and check that they are whole and name this corner, cell and arc

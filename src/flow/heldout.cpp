@@ -54,7 +54,7 @@ std::vector<std::string> figure_labels(const std::vector<double>& thresholds) {
   return labels;
 }
 
-HeldoutFigures heldout_figures(const InverterModel& model, const StageConditions& conditions,
+HeldoutFigures heldout_figures(const TcpModel& model, const StageConditions& conditions,
                                const std::vector<Measurement>& runs) {
   HeldoutFigures result;
   for (const auto& row : runs) {
@@ -90,7 +90,7 @@ void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) 
     arc.heldout_runs = measured[h];
 
     // judge every run that came back
-    HeldoutFigures figures = heldout_figures(arc.model, arc.conditions, measured[h]);
+    HeldoutFigures figures = heldout_figures(*arc.model, arc.conditions, measured[h]);
     for (const auto& row : measured[h]) run.count(row);
     for (const auto& ratios : figures.figures)
       for (size_t k = 0; k < ratios.size(); ++k) by_figure[labels[k]].push_back(ratios[k]);
@@ -157,7 +157,7 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
         if (!row.ok)
           std::cerr << "held-out run failed: " << names[a] << " at TR " << row.point.transition << " Cl "
                     << row.point.load << ": " << row.reason << "\n";
-      HeldoutFigures figures = heldout_figures(loaded[a].model, loaded[a].conditions, measured[a]);
+      HeldoutFigures figures = heldout_figures(*loaded[a].model, loaded[a].conditions, measured[a]);
       for (const auto& ratios : figures.figures) all.insert(all.end(), ratios.begin(), ratios.end());
       if (figures.failed) failed = true;
       if (figures.figures.empty()) continue;

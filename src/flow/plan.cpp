@@ -3,6 +3,7 @@
 #include <map>
 
 #include "flow/flow.h"
+#include "spice/stack_node.h"
 
 namespace zulu {
 
@@ -22,6 +23,25 @@ void estimate_drive(const CellNetlist& cell, const ArcStage& stage, ArcDrive& dr
 }
 
 }  // namespace
+
+std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcStage& stage) {
+  // take the stack from the arc itself or, for a lone device, from the
+  // network that opposes it on the same pin and side state
+  const ArcStage* stack = nullptr;
+  if (stage.depth > 1) {
+    stack = &stage;
+  } else {
+    for (const auto& other : stages)
+      if (other.pin == stage.pin && other.side_states == stage.side_states && other.output_edge != stage.output_edge &&
+          other.stages == 1 && other.depth > 1)
+        stack = &other;
+  }
+  if (!stack) return std::nullopt;
+  if (stack->depth != 2 || stack->stack_nodes.size() != 1 || stack->position == StackPosition::single)
+    throw Error("stack of " + std::to_string(stack->depth) + " devices with " + position_name(stack->position) +
+                " switching: model not built yet");
+  return *stack;
+}
 
 void CellRun::count(const Measurement& run) {
   runs[run.set].runs += run.attempts;
@@ -84,13 +104,18 @@ CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std
       run.miss(names[a], std::to_string(stage.stages) + "-stage arc: composition of stages not built yet");
       continue;
     }
-    if (stage.position != StackPosition::single) {
-      run.miss(names[a], std::string(position_name(stage.position)) + " stack stage: model not built yet");
+    std::optional<ArcStage> stack;
+    try {
+      stack = stack_of(run.stages, stage);
+    } catch (const Error& error) {
+      run.miss(names[a], error.what());
       continue;
     }
     ArcModel arc(cell_name, stage, names[a], stage_conditions(corner, stage.output_edge), run.domain);
     arc.delay_threshold = stage.output_edge == Edge::rise ? header.output_threshold_rise : header.output_threshold_fall;
     arc.drive = arc_drive(run.subcircuit, run.cell, stage);
+    arc.stack = stack;
+    if (stack) arc.drive.inner_nodes = stack->stack_nodes;
     run.arcs.push_back(std::move(arc));
   }
   if (run.arcs.empty()) run.misses.push_back("zulu:cell:" + cell_name + "  no arc of the cell is modelled yet");
@@ -103,6 +128,21 @@ void simulate_plan(const Corner& corner, CellRun& run) {
   for (const auto& arc : run.arcs) {
     requests.push_back({arc.drive, corner.thresholds, fit_points(run.domain), "fit"});
     requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
+  }
+
+  // read the stack node's capacitances from the netlist's devices
+  for (auto& arc : run.arcs) {
+    if (!arc.stack) {
+      arc.model = std::make_shared<InverterModel>(arc.conditions);
+      continue;
+    }
+    std::string node = arc.stack->stack_nodes.front();
+    std::cerr << "stack node: " << arc.name << " " << node << "\n";
+    StackNodeCapacitance measured = measure_stack_node(corner.setup, run.subcircuit, arc.drive, node,
+                                                       short_cell(run.name) + "_" + arc.name + "_stack");
+    StackCase which = arc.stack->position == StackPosition::upper ? StackCase::upper : StackCase::lower;
+    arc.model = std::make_shared<StackModel>(arc.conditions, which, arc.stack->pulling == Channel::p,
+                                             StackNetlist{measured.fixed(), measured.coupling});
   }
 
   std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";

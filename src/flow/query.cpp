@@ -63,12 +63,12 @@ int query(const FlowOptions& options, const std::string& cell, const std::string
               << format_number(nearest.transition, 6) << " s, Cl " << format_number(nearest.load, 6) << " F\n";
     return 3;
   }
-  auto tcp = loaded.model.tcp(point);
+  auto tcp = loaded.model->tcp(point);
   std::cout << "threshold,time_s\n";
   for (size_t k = 0; k < tcp.size(); ++k)
     std::cout << format_number(loaded.conditions.thresholds[k], 4) << "," << format_number(tcp[k], 8) << "\n";
-  std::cout << "slew," << format_number(loaded.model.slew(point), 8) << "\n";
-  auto overshoot = loaded.model.overshoot_time(point);
+  std::cout << "slew," << format_number(loaded.model->slew(point), 8) << "\n";
+  auto overshoot = loaded.model->overshoot_time(point);
   std::cout << "overshoot," << (overshoot ? format_number(*overshoot, 8) : std::string("none")) << "\n";
   return 0;
 }

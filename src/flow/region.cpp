@@ -32,7 +32,7 @@ std::vector<double> figure_ratios(const StageConditions& conditions, const Measu
   return ratios;
 }
 
-double point_ratio(const InverterModel& model, const StageConditions& conditions, const Measurement& measured,
+double point_ratio(const TcpModel& model, const StageConditions& conditions, const Measurement& measured,
                    std::vector<double>* per_figure) {
   if (!measured.ok) return std::nan("");
   auto ratios = figure_ratios(conditions, measured, model.tcp(measured.point), model.slew(measured.point),
@@ -45,11 +45,11 @@ void find_regions(CellRun& run) {
   for (auto& arc : run.arcs) {
     if (!arc.fitted) continue;
     std::vector<double> ratios;
-    for (const auto& row : arc.region_runs) ratios.push_back(point_ratio(arc.model, arc.conditions, row));
+    for (const auto& row : arc.region_runs) ratios.push_back(point_ratio(*arc.model, arc.conditions, row));
     arc.region = Region(arc.domain, ratios);
     std::cerr << "region: " << arc.name << " coverage " << arc.region.coverage() << "\n";
     if (arc.region.valid_cells() == 0)
-      run.miss(arc.name, "empty validity region, fit residual " + format_number(arc.model.fit_residual(), 3));
+      run.miss(arc.name, "empty validity region, fit residual " + format_number(arc.model->fit_residual(), 3));
   }
 }
 

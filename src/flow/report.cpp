@@ -37,7 +37,7 @@ std::string cell_report(const CellRun& run) {
   report << "  arc            fit residual  coverage  held-out worst  at\n";
   for (const auto& arc : run.arcs)
     report << "  " << std::left << std::setw(14) << arc.name << " " << std::setw(13)
-           << (arc.fitted ? format_number(arc.model.fit_residual(), 3) : std::string("-")) << " " << std::setw(9)
+           << (arc.fitted ? format_number(arc.model->fit_residual(), 3) : std::string("-")) << " " << std::setw(9)
            << format_number(arc.region.coverage(), 3) << " " << std::setw(15) << format_number(arc.verdict.worst, 3)
            << " " << arc.heldout_where << (arc.passed ? "" : "  (left out)") << "\n";
   report << "  ngspice runs: ";

@@ -109,7 +109,7 @@ void build_tables(const Corner& corner, CellRun& run) {
 
     // refine on the model, which stands in for the direct runs outside the region
     Grid grid = refine_grid(transitions, run.index.load, [&](const Point& point) {
-      return std::make_pair(arc.model.tcp(point)[delay_index], arc.model.slew(point));
+      return std::make_pair(arc.model->tcp(point)[delay_index], arc.model->slew(point));
     });
     transitions = grid.transitions;
     std::vector<double> loads = grid.loads;
@@ -133,9 +133,9 @@ void build_tables(const Corner& corner, CellRun& run) {
       for (size_t j = 0; j < loads.size(); ++j) {
         Point point{transitions[i], loads[j]};
         if (arc.region.contains(point)) {
-          auto tcp = arc.model.tcp(point);
+          auto tcp = arc.model->tcp(point);
           table.delay.values[i][j] = tcp[delay_index];
-          table.slew.values[i][j] = arc.model.slew(point);
+          table.slew.values[i][j] = arc.model->slew(point);
           table.ecsm.times[i][j] = tcp;
           table.model_entries++;
         } else {

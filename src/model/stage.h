@@ -21,6 +21,8 @@ struct RampStage {
 struct RampSettings {
   int ramp_steps = 200;     // implicit steps across the input ramp
   int panels = 4;           // Gauss-Legendre panels per interval after the ramp
+  int tail_steps = 2000;    // most time steps after the ramp, where a stage needs them
+  double tail_growth = 1.03;  // step growth after the ramp
 };
 
 // Times are seconds from the start of the input ramp

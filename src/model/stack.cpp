@@ -1,0 +1,166 @@
+// Stack TCP model
+#include "model/stack.h"
+
+#include <cmath>
+
+#include "model/inverter.h"
+
+namespace zulu {
+
+namespace {
+
+// single law, series law, then body, CO, CM, CX and CXg
+constexpr int single_base = 0;
+constexpr int series_base = device_fields;
+constexpr int body_index = 2 * device_fields;
+constexpr int output_cap_index = body_index + 1;
+constexpr int miller_cap_index = body_index + 2;
+constexpr int stack_cap_index = body_index + 3;
+constexpr int coupling_index = body_index + 4;
+constexpr int physical_count = body_index + 5;
+
+constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
+
+// Body coefficient and series drive of each start of the fit
+constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8, 2.4}, {0.4, 1.0}, {0.6, 1.6}};
+
+// Body coefficient and series drive of each start of the fit
+
+}  // namespace
+
+FitSettings stack_fit_settings() {
+  FitSettings settings;
+  settings.prior_weight = 0.1;
+  return settings;
+}
+
+StackModel::StackModel(StageConditions conditions, StackCase which, bool p_type, StackNetlist netlist,
+                       FitSettings settings)
+    : TcpModel(std::move(conditions), std::move(settings)), which_(which), p_type_(p_type), netlist_(netlist) {
+  if (!(netlist_.stack_cap > 0 && netlist_.stack_coupling > 0 && std::isfinite(netlist_.stack_cap) &&
+        std::isfinite(netlist_.stack_coupling)))
+    throw Error("stack model: the netlist's stack node capacitance and coupling must be positive");
+}
+
+bool StackModel::input_rises_in_frame() const { return (conditions_.output_edge == Edge::fall) != p_type_; }
+
+std::vector<double> StackModel::frame_levels() const {
+  std::vector<double> levels;
+  for (double fraction : conditions_.thresholds)
+    levels.push_back((p_type_ ? 1 - fraction : fraction) * conditions_.vdd);
+  return levels;
+}
+
+StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
+  double vdd = conditions_.vdd;
+  StackStage stage;
+  stage.single = unpack_device(parameters, vdd, single_base);
+  stage.series = unpack_device(parameters, vdd, series_base);
+  stage.body = from_line(parameters[body_index], body_limits);
+  stage.output_cap = std::exp(parameters[output_cap_index]);
+  stage.miller_cap = std::exp(parameters[miller_cap_index]);
+  stage.stack_cap = std::exp(parameters[stack_cap_index]);
+  stage.stack_coupling = std::exp(parameters[coupling_index]);
+  return stage;
+}
+
+Eigen::VectorXd StackModel::start_vector(const FitStart& start) const { return start_with(start, 0.4, 1.6); }
+
+std::vector<Eigen::VectorXd> StackModel::start_vectors(const FitStart& start) const {
+  std::vector<Eigen::VectorXd> starts;
+  for (auto [body, drive] : start_grid) starts.push_back(start_with(start, body, drive));
+  return starts;
+}
+
+Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, double drive) const {
+  // A pair in series carries a little over half the current of one device,
+  // so the stack's devices start at drive times the current that swings the
+  // output when the stack pulls, and the lone device at half of it.
+  double vdd = conditions_.vdd;
+  bool stack_pulls = input_rises_in_frame();
+  DeviceLaw series = start_device((stack_pulls ? drive : drive / 1.6) * start.on_current, vdd);
+  DeviceLaw single = start_device((stack_pulls ? 0.5 : 1.0) * start.on_current, vdd);
+
+  Eigen::VectorXd vector(physical_count);
+  pack_device(single, vdd, vector, single_base);
+  pack_device(series, vdd, vector, series_base);
+  vector[body_index] = to_line(body, body_limits);
+  vector[output_cap_index] = std::log(0.5 * start.self_cap);
+  vector[miller_cap_index] = std::log(0.25 * start.self_cap);
+  vector[stack_cap_index] = std::log(netlist_.stack_cap);
+  vector[coupling_index] = std::log(netlist_.stack_coupling);
+  return vector;
+}
+
+std::vector<int> StackModel::held_parameters() const {
+  std::vector<int> held;
+  for (int base : {single_base, series_base})
+    for (int field = 1; field < device_fields; ++field) held.push_back(base + field);
+  held.push_back(body_index);
+  held.push_back(stack_cap_index);
+  held.push_back(coupling_index);
+  return held;
+}
+
+RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {
+  double ramp_time = conditions_.ramp_factor * point.transition;
+  double input_fraction = conditions_.output_edge == Edge::fall ? conditions_.input_threshold
+                                                                : 1 - conditions_.input_threshold;
+  double reference = input_fraction * ramp_time;
+  StackResponse response = simulate_stack(unpack(parameters), which_, input_rises_in_frame(), conditions_.vdd,
+                                          ramp_time, point.load, frame_levels(), settings_.ramp);
+  RawResponse raw;
+  raw.complete = true;
+  for (const auto& crossing : response.crossings) {
+    raw.complete = raw.complete && crossing.has_value();
+    raw.tcp.push_back(crossing ? *crossing - reference : NAN);
+  }
+  if (response.overshoot) raw.overshoot = *response.overshoot - reference;
+  return raw;
+}
+
+std::vector<std::pair<std::string, double>> StackModel::physical(const Eigen::VectorXd& parameters) const {
+  StackStage stage = unpack(parameters);
+  std::vector<std::pair<std::string, double>> values;
+  name_device(stage.single, "single", values);
+  name_device(stage.series, "series", values);
+  values.emplace_back("body", stage.body);
+  values.emplace_back("output_cap", stage.output_cap);
+  values.emplace_back("miller_cap", stage.miller_cap);
+  values.emplace_back("stack_cap", stage.stack_cap);
+  values.emplace_back("stack_coupling", stage.stack_coupling);
+  return values;
+}
+
+Eigen::VectorXd StackModel::from_physical(const std::vector<std::pair<std::string, double>>& values) const {
+  double vdd = conditions_.vdd;
+  Eigen::VectorXd vector(physical_count);
+  pack_device(named_device(values, "single", kind()), vdd, vector, single_base);
+  pack_device(named_device(values, "series", kind()), vdd, vector, series_base);
+  double body = named_value(values, "body", kind());
+  if (!(body >= body_limits.low && body <= body_limits.high))
+    throw Error(kind() + " model: body coefficient outside 0 to 1.5 V^0.5");
+  vector[body_index] = to_line(body, body_limits);
+  int index = output_cap_index;
+  for (const char* name : {"output_cap", "miller_cap", "stack_cap", "stack_coupling"}) {
+    double value = named_value(values, name, kind());
+    if (!(value > 0)) throw Error(kind() + " model: " + name + " must be positive");
+    vector[index++] = std::log(value);
+  }
+  return vector;
+}
+
+StackStage StackModel::stage() const {
+  std::vector<std::pair<std::string, double>> physical_values;
+  for (const auto& value : coefficients())
+    if (value.first.rfind("tcp_", 0) != 0 && value.first.rfind("overshoot_", 0) != 0)
+      physical_values.push_back(value);
+  return unpack(from_physical(physical_values));
+}
+
+StackResponse StackModel::response(const Point& point) const {
+  return simulate_stack(stage(), which_, input_rises_in_frame(), conditions_.vdd,
+                        conditions_.ramp_factor * point.transition, point.load, frame_levels(), settings_.ramp);
+}
+
+}  // namespace zulu

@@ -1,0 +1,222 @@
+// Ramp response of an output node above a two-device stack
+#include "model/stack_stage.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace zulu {
+
+namespace {
+
+// Jacobian floor at X, so that Newton keeps a direction when both devices
+// are far below threshold and CX is zero
+constexpr double least_conductance = 1e-12;
+
+struct Flows {
+  double output = 0;   // net current into Y, A
+  double stack = 0;    // net current into X, A
+  double dyy = 0, dyx = 0, dxy = 0, dxx = 0;
+};
+
+struct Nodes {
+  const StackStage& stage;
+  StackCase which;
+  bool input_rises;
+  double vdd;
+  double ramp_time;
+  double output_total;  // Cl + CO + CM
+  double stack_total;   // CX + CXg
+
+  double input(double time) const {
+    double fraction = time >= ramp_time ? 1 : time / ramp_time;
+    return input_rises ? vdd * fraction : vdd * (1 - fraction);
+  }
+  double input_slope(double time) const {
+    if (time >= ramp_time) return 0;
+    return (input_rises ? 1 : -1) * vdd / ramp_time;
+  }
+
+  Flows at(double vin, double slope, double y, double x) const {
+    double upper_gate = which == StackCase::upper ? vin : vdd;
+    double lower_gate = which == StackCase::lower ? vin : vdd;
+    DeviceLaw::Current single = stage.single.conduct(vdd - vin, vdd - y);
+    double d_upper_stack = 0;
+    DeviceLaw::Current upper = upper_current(stage, upper_gate, y, x, &d_upper_stack);
+    DeviceLaw::Current lower = stage.series.conduct(lower_gate, x);
+
+    Flows flows;
+    flows.output = stage.miller_cap * slope + single.value - upper.value;
+    flows.stack = stage.stack_coupling * slope + upper.value - lower.value;
+    flows.dyy = -single.d_vds - upper.d_vds;
+    flows.dyx = -d_upper_stack;
+    flows.dxy = upper.d_vds;
+    flows.dxx = d_upper_stack - lower.d_vds;
+    return flows;
+  }
+};
+
+// Solve C z - charge - weight F(z) = 0 for both nodes by damped Newton. The
+// charge form keeps a node without capacitance algebraic.
+bool solve_step(const Nodes& nodes, double vin, double slope, double charge_y, double charge_x, double weight,
+                double& y, double& x, Flows& flows) {
+  for (int iteration = 0; iteration < 40; ++iteration) {
+    flows = nodes.at(vin, slope, y, x);
+    double gy = nodes.output_total * y - charge_y - weight * flows.output;
+    double gx = nodes.stack_total * x - charge_x - weight * flows.stack;
+    double a = nodes.output_total - weight * flows.dyy;
+    double b = -weight * flows.dyx;
+    double c = -weight * flows.dxy;
+    double d = nodes.stack_total - weight * flows.dxx + weight * least_conductance;
+    double determinant = a * d - b * c;
+    if (!(std::fabs(determinant) > 0) || !std::isfinite(determinant)) return false;
+    double step_y = std::clamp((d * gy - b * gx) / determinant, -0.25 * nodes.vdd, 0.25 * nodes.vdd);
+    double step_x = std::clamp((a * gx - c * gy) / determinant, -0.25 * nodes.vdd, 0.25 * nodes.vdd);
+    y -= step_y;
+    x -= step_x;
+    if (std::fabs(step_y) < 1e-10 * nodes.vdd && std::fabs(step_x) < 1e-10 * nodes.vdd) {
+      flows = nodes.at(vin, slope, y, x);
+      return true;
+    }
+  }
+  flows = nodes.at(vin, slope, y, x);
+  return std::isfinite(y) && std::isfinite(x);
+}
+
+double hermite(double fraction, double step, double y0, double y1, double f0, double f1) {
+  double s = fraction;
+  double s2 = s * s;
+  double s3 = s2 * s;
+  return (2 * s3 - 3 * s2 + 1) * y0 + (s3 - 2 * s2 + s) * step * f0 + (-2 * s3 + 3 * s2) * y1 +
+         (s3 - s2) * step * f1;
+}
+
+// Time at which the Hermite segment passes level in direction (+1 up, -1 down)
+double crossing(double time, double step, double y0, double y1, double f0, double f1, double level,
+                double direction) {
+  double low = 0;
+  double high = 1;
+  for (int iteration = 0; iteration < 50; ++iteration) {
+    double middle = 0.5 * (low + high);
+    if (direction * (hermite(middle, step, y0, y1, f0, f1) - level) < 0)
+      low = middle;
+    else
+      high = middle;
+  }
+  return time + 0.5 * (low + high) * step;
+}
+
+// V(X) before the edge, where the upper and lower currents balance
+double stack_start(const Nodes& nodes, double vin, double y) {
+  auto balance = [&](double x) {
+    Flows flows = nodes.at(vin, 0, y, x);
+    return flows.stack;
+  };
+  double low = 0;
+  double high = nodes.vdd;
+  if (balance(low) <= 0) return low;
+  if (balance(high) >= 0) return high;
+  for (int iteration = 0; iteration < 60; ++iteration) {
+    double middle = 0.5 * (low + high);
+    if (balance(middle) > 0)
+      low = middle;
+    else
+      high = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+}  // namespace
+
+DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
+                                 double* d_stack) {
+  // raise the threshold with the source to body voltage, limited where the
+  // junction would conduct
+  double source = std::max(stack, -0.5 * surface_potential);
+  double root = std::sqrt(surface_potential + source);
+  double shift = stage.body * (root - std::sqrt(surface_potential));
+  double d_shift = stack > -0.5 * surface_potential ? stage.body / (2 * root) : 0;
+
+  DeviceLaw::Current current = stage.series.conduct(gate - stack - shift, output - stack);
+  if (d_stack) *d_stack = current.d_vgs * (-1 - d_shift) - current.d_vds;
+  return current;
+}
+
+StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
+                             double ramp_time, double load, const std::vector<double>& levels,
+                             const RampSettings& settings) {
+  Nodes nodes{stage, which, input_rises, vdd, ramp_time, load + stage.output_cap + stage.miller_cap,
+              stage.stack_cap + stage.stack_coupling};
+  StackResponse response;
+  response.crossings.assign(levels.size(), std::nullopt);
+
+  // start from the DC state of the input's first level
+  const double direction = input_rises ? -1 : 1;
+  const double rail = input_rises ? vdd : 0;
+  double y = rail;
+  double x = stack_start(nodes, nodes.input(0), y);
+  response.stack_start = x;
+
+  // Integrate with TR-BDF2 on both nodes, in equal steps across the ramp and
+  // then in steps that grow by a fixed factor. The step sequence depends on
+  // the ramp alone, so the crossings move smoothly with every parameter.
+  const double gamma = 2 - std::sqrt(2.0);
+  const double bdf_current = 1 / (gamma * (2 - gamma));
+  const double bdf_previous = (1 - gamma) * (1 - gamma) / (gamma * (2 - gamma));
+  const double bdf_weight = (1 - gamma) / (2 - gamma);
+  const int ramp_steps = settings.ramp_steps;
+  const double ramp_step = ramp_time / ramp_steps;
+
+  double time = 0;
+  Flows flows = nodes.at(nodes.input(0), nodes.input_slope(0), y, x);
+  bool past_rail = false;
+  auto finished = [&] {
+    for (const auto& found : response.crossings)
+      if (!found) return false;
+    return !past_rail || response.overshoot.has_value();
+  };
+  for (int index = 0; index < ramp_steps + settings.tail_steps; ++index) {
+    if (index >= ramp_steps && finished()) break;
+    double step = index < ramp_steps ? ramp_step : ramp_step * std::pow(settings.tail_growth, index - ramp_steps + 1);
+    double slope_in = nodes.input_slope(time);
+    double middle_time = time + gamma * step;
+    double next_time = index + 1 == ramp_steps ? ramp_time : time + step;
+
+    // trapezoidal stage
+    double half = 0.5 * gamma * step;
+    double middle_y = y + gamma * step * flows.output / nodes.output_total, middle_x = x;
+    Flows middle_flows;
+    if (!solve_step(nodes, nodes.input(middle_time), slope_in, nodes.output_total * y + half * flows.output,
+                    nodes.stack_total * x + half * flows.stack, half, middle_y, middle_x, middle_flows))
+      return response;
+
+    // BDF2 stage
+    double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x;
+    Flows next_flows;
+    if (!solve_step(nodes, nodes.input(next_time), slope_in,
+                    nodes.output_total * (bdf_current * middle_y - bdf_previous * y),
+                    nodes.stack_total * (bdf_current * middle_x - bdf_previous * x), bdf_weight * step, next_y,
+                    next_x, next_flows))
+      return response;
+
+    // record crossings inside this step
+    double slope_y = flows.output / nodes.output_total;
+    double next_slope_y = next_flows.output / nodes.output_total;
+    for (size_t level = 0; level < levels.size(); ++level) {
+      if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
+          direction * (next_y - levels[level]) >= 0)
+        response.crossings[level] = crossing(time, step, y, next_y, slope_y, next_slope_y, levels[level], direction);
+    }
+    if (direction * (next_y - rail) < 0) past_rail = true;
+    if (past_rail && !response.overshoot && direction * (y - rail) < 0 && direction * (next_y - rail) >= 0)
+      response.overshoot = crossing(time, step, y, next_y, slope_y, next_slope_y, rail, direction);
+    response.stack_peak = std::max(response.stack_peak, std::fabs(next_x - response.stack_start));
+
+    time = next_time;
+    y = next_y;
+    x = next_x;
+    flows = next_flows;
+  }
+  return response;
+}
+
+}  // namespace zulu

@@ -1,0 +1,122 @@
+// Fitted TCP model of one arc and edge
+#pragma once
+
+#include <functional>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "core/types.h"
+#include "model/stage.h"
+
+namespace zulu {
+
+struct StageConditions {
+  double vdd = 1.8;
+  std::vector<double> thresholds;   // fractions of vdd, increasing
+  double input_threshold = 0.5;     // fraction of vdd
+  double ramp_factor = 1 / 0.6;     // full input swing lasts ramp_factor * transition
+  double slew_lower = 0.2;
+  double slew_upper = 0.8;
+  double slew_derate = 1;
+  Edge output_edge = Edge::fall;
+};
+
+// Liberty transition from the crossings: the time between the slew
+// thresholds, positive on either edge, divided by the slew derate
+double table_slew(const StageConditions& conditions, const std::vector<double>& tcp);
+
+struct FitSettings {
+  RampSettings ramp;
+  int iterations = 60;              // Levenberg-Marquardt steps
+  bool corrections = true;          // per-figure term linear in ln transition and ln load
+  double prior_weight = 0.5;        // pull of each shape parameter towards its start
+  std::function<void(const std::string&)> progress;  // one line per fit step
+};
+
+// Crossings of the physical stage before the corrections, seconds from the
+// input threshold
+struct RawResponse {
+  std::vector<double> tcp;
+  std::optional<double> overshoot;
+  bool complete = false;
+};
+
+// What the measurements say before any fit: the load the cell adds to its own
+// output and the current that swings it at the middle point
+struct FitStart {
+  double self_cap = 0;    // F
+  double on_current = 0;  // A
+};
+
+// A physical stage whose parameters the fit moves on the real line, with one
+// correction a + b ln TR + c ln Cl on every TCP and the overshoot time
+class TcpModel {
+ public:
+  TcpModel(StageConditions conditions, FitSettings settings);
+  virtual ~TcpModel() = default;
+
+  virtual std::string kind() const = 0;
+
+  void fit(const std::vector<Measurement>& points);
+
+  // Every figure the fit and the judge compare, thresholds first, then the
+  // slew, then the overshoot time (absent when the model has none)
+  struct Prediction {
+    std::vector<double> tcp;
+    double slew = 0;
+    std::optional<double> overshoot;
+  };
+  Prediction predict(const Point& point) const;
+  std::vector<double> tcp(const Point& point) const;
+  double slew(const Point& point) const;
+  std::optional<double> overshoot_time(const Point& point) const;
+
+  std::vector<std::pair<std::string, double>> coefficients() const;
+  void set_coefficients(const std::vector<std::pair<std::string, double>>& values);
+
+  // Worst ratio over the fit points; an error when the model was loaded
+  double fit_residual() const;
+  const StageConditions& conditions() const { return conditions_; }
+
+ protected:
+  // Physical parameters on the real line
+  virtual Eigen::VectorXd start_vector(const FitStart& start) const = 0;
+  // Starts of the fit, the first being start_vector
+  virtual std::vector<Eigen::VectorXd> start_vectors(const FitStart& start) const { return {start_vector(start)}; }
+  virtual std::vector<int> held_parameters() const = 0;  // pulled towards their start
+  virtual RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const = 0;
+  // Named physical coefficients of a parameter vector, and back
+  virtual std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const = 0;
+  virtual Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const = 0;
+
+  StageConditions conditions_;
+  FitSettings settings_;
+
+ private:
+  Prediction corrected(const RawResponse& raw, const Point& point, const std::vector<double>& corrections) const;
+
+  size_t lower_index_ = 0;
+  size_t upper_index_ = 0;
+  Eigen::VectorXd parameters_;
+  std::vector<double> corrections_;  // three per threshold, then three for the overshoot
+  bool fitted_ = false;
+  std::optional<double> fit_residual_;
+};
+
+// Read one physical value by name, for from_physical
+double named_value(const std::vector<std::pair<std::string, double>>& values, const std::string& name,
+                   const std::string& model);
+
+// Fit parameters on the real line: a logistic inside physical limits
+struct Limits {
+  double low;
+  double high;
+};
+double to_line(double value, Limits limits);
+double from_line(double value, Limits limits);
+
+}  // namespace zulu
