@@ -21,6 +21,13 @@ constexpr int physical_count = body_index + 5;
 
 constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
 
+// Capacitances travel as their logarithm. A fit that finds one of no use
+// drives it towards zero, so it stops at a floor far below any junction.
+constexpr double least_cap = 1e-21;  // F
+
+double cap_to_line(double value) { return std::log(std::max(value, least_cap)); }
+double cap_from_line(double value) { return std::exp(std::max(value, std::log(least_cap))); }
+
 // Body coefficient and series drive of each start of the fit
 constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8, 2.4}, {0.4, 1.0}, {0.6, 1.6}};
 
@@ -57,10 +64,10 @@ StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
   stage.single = unpack_device(parameters, vdd, single_base);
   stage.series = unpack_device(parameters, vdd, series_base);
   stage.body = from_line(parameters[body_index], body_limits);
-  stage.output_cap = std::exp(parameters[output_cap_index]);
-  stage.miller_cap = std::exp(parameters[miller_cap_index]);
-  stage.stack_cap = std::exp(parameters[stack_cap_index]);
-  stage.stack_coupling = std::exp(parameters[coupling_index]);
+  stage.output_cap = cap_from_line(parameters[output_cap_index]);
+  stage.miller_cap = cap_from_line(parameters[miller_cap_index]);
+  stage.stack_cap = cap_from_line(parameters[stack_cap_index]);
+  stage.stack_coupling = cap_from_line(parameters[coupling_index]);
   return stage;
 }
 
@@ -85,10 +92,10 @@ Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, doubl
   pack_device(single, vdd, vector, single_base);
   pack_device(series, vdd, vector, series_base);
   vector[body_index] = to_line(body, body_limits);
-  vector[output_cap_index] = std::log(0.5 * start.self_cap);
-  vector[miller_cap_index] = std::log(0.25 * start.self_cap);
-  vector[stack_cap_index] = std::log(netlist_.stack_cap);
-  vector[coupling_index] = std::log(netlist_.stack_coupling);
+  vector[output_cap_index] = cap_to_line(0.5 * start.self_cap);
+  vector[miller_cap_index] = cap_to_line(0.25 * start.self_cap);
+  vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
+  vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
   return vector;
 }
 
@@ -144,8 +151,9 @@ Eigen::VectorXd StackModel::from_physical(const std::vector<std::pair<std::strin
   int index = output_cap_index;
   for (const char* name : {"output_cap", "miller_cap", "stack_cap", "stack_coupling"}) {
     double value = named_value(values, name, kind());
-    if (!(value > 0)) throw Error(kind() + " model: " + name + " must be positive");
-    vector[index++] = std::log(value);
+    if (!(value >= least_cap && value <= 1e-9))
+      throw Error(kind() + " model: " + name + " must lie between 1e-21 F and 1e-9 F");
+    vector[index++] = cap_to_line(value);
   }
   return vector;
 }

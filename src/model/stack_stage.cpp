@@ -24,8 +24,20 @@ struct Nodes {
   bool input_rises;
   double vdd;
   double ramp_time;
-  double output_total;  // Cl + CO + CM
-  double stack_total;   // CX + CXg
+  double load;
+
+  // Node charges and their slopes in the node voltage
+  double output_charge(double y, double vin) const {
+    return (load + stage.output_cap) * y + stage.miller_cap * (y - vin);
+  }
+  double output_cap() const { return load + stage.output_cap + stage.miller_cap; }
+  double stack_charge(double x, double vin) const { return stage.stack_cap * x + stage.stack_coupling * (x - vin); }
+  double stack_cap() const { return stage.stack_cap + stage.stack_coupling; }
+
+  // dY/dt from the net current into Y and the input's slope
+  double output_slope(double slope, double current) const {
+    return (current + stage.miller_cap * slope) / output_cap();
+  }
 
   double input(double time) const {
     double fraction = time >= ramp_time ? 1 : time / ramp_time;
@@ -36,7 +48,7 @@ struct Nodes {
     return (input_rises ? 1 : -1) * vdd / ramp_time;
   }
 
-  Flows at(double vin, double slope, double y, double x) const {
+  Flows at(double vin, double y, double x) const {
     double upper_gate = which == StackCase::upper ? vin : vdd;
     double lower_gate = which == StackCase::lower ? vin : vdd;
     DeviceLaw::Current single = stage.single.conduct(vdd - vin, vdd - y);
@@ -45,8 +57,8 @@ struct Nodes {
     DeviceLaw::Current lower = stage.series.conduct(lower_gate, x);
 
     Flows flows;
-    flows.output = stage.miller_cap * slope + single.value - upper.value;
-    flows.stack = stage.stack_coupling * slope + upper.value - lower.value;
+    flows.output = single.value - upper.value;
+    flows.stack = upper.value - lower.value;
     flows.dyy = -single.d_vds - upper.d_vds;
     flows.dyx = -d_upper_stack;
     flows.dxy = upper.d_vds;
@@ -55,31 +67,35 @@ struct Nodes {
   }
 };
 
-// Solve C z - charge - weight F(z) = 0 for both nodes by damped Newton. The
+// Solve Q(z) - charge - weight F(z) = 0 for both nodes by damped Newton. The
 // charge form keeps a node without capacitance algebraic.
-bool solve_step(const Nodes& nodes, double vin, double slope, double charge_y, double charge_x, double weight,
-                double& y, double& x, Flows& flows) {
-  for (int iteration = 0; iteration < 40; ++iteration) {
-    flows = nodes.at(vin, slope, y, x);
-    double gy = nodes.output_total * y - charge_y - weight * flows.output;
-    double gx = nodes.stack_total * x - charge_x - weight * flows.stack;
-    double a = nodes.output_total - weight * flows.dyy;
+bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x, double weight, double& y,
+                double& x, Flows& flows) {
+  double cy = nodes.output_cap();
+  double cx = nodes.stack_cap();
+  for (int iteration = 0; iteration < 100; ++iteration) {
+    flows = nodes.at(vin, y, x);
+    double gy = nodes.output_charge(y, vin) - charge_y - weight * flows.output;
+    double gx = nodes.stack_charge(x, vin) - charge_x - weight * flows.stack;
+    double a = cy - weight * flows.dyy;
     double b = -weight * flows.dyx;
     double c = -weight * flows.dxy;
-    double d = nodes.stack_total - weight * flows.dxx + weight * least_conductance;
+    double d = cx - weight * flows.dxx + weight * least_conductance;
     double determinant = a * d - b * c;
     if (!(std::fabs(determinant) > 0) || !std::isfinite(determinant)) return false;
-    double step_y = std::clamp((d * gy - b * gx) / determinant, -0.25 * nodes.vdd, 0.25 * nodes.vdd);
-    double step_x = std::clamp((a * gx - c * gy) / determinant, -0.25 * nodes.vdd, 0.25 * nodes.vdd);
+
+    // Limit each step as SPICE limits junction voltages, because the
+    // subthreshold currents are exponential and a full step overshoots.
+    double step_y = std::clamp((d * gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
+    double step_x = std::clamp((a * gx - c * gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
     y -= step_y;
     x -= step_x;
     if (std::fabs(step_y) < 1e-10 * nodes.vdd && std::fabs(step_x) < 1e-10 * nodes.vdd) {
-      flows = nodes.at(vin, slope, y, x);
+      flows = nodes.at(vin, y, x);
       return true;
     }
   }
-  flows = nodes.at(vin, slope, y, x);
-  return std::isfinite(y) && std::isfinite(x);
+  return false;
 }
 
 double hermite(double fraction, double step, double y0, double y1, double f0, double f1) {
@@ -108,7 +124,7 @@ double crossing(double time, double step, double y0, double y1, double f0, doubl
 // V(X) before the edge, where the upper and lower currents balance
 double stack_start(const Nodes& nodes, double vin, double y) {
   auto balance = [&](double x) {
-    Flows flows = nodes.at(vin, 0, y, x);
+    Flows flows = nodes.at(vin, y, x);
     return flows.stack;
   };
   double low = 0;
@@ -144,8 +160,7 @@ DeviceLaw::Current upper_current(const StackStage& stage, double gate, double ou
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
                              const RampSettings& settings) {
-  Nodes nodes{stage, which, input_rises, vdd, ramp_time, load + stage.output_cap + stage.miller_cap,
-              stage.stack_cap + stage.stack_coupling};
+  Nodes nodes{stage, which, input_rises, vdd, ramp_time, load};
   StackResponse response;
   response.crossings.assign(levels.size(), std::nullopt);
 
@@ -167,7 +182,7 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
   const double ramp_step = ramp_time / ramp_steps;
 
   double time = 0;
-  Flows flows = nodes.at(nodes.input(0), nodes.input_slope(0), y, x);
+  Flows flows = nodes.at(nodes.input(0), y, x);
   bool past_rail = false;
   auto finished = [&] {
     for (const auto& found : response.crossings)
@@ -177,30 +192,32 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
   for (int index = 0; index < ramp_steps + settings.tail_steps; ++index) {
     if (index >= ramp_steps && finished()) break;
     double step = index < ramp_steps ? ramp_step : ramp_step * std::pow(settings.tail_growth, index - ramp_steps + 1);
-    double slope_in = nodes.input_slope(time);
     double middle_time = time + gamma * step;
     double next_time = index + 1 == ramp_steps ? ramp_time : time + step;
+    double vin = nodes.input(time), middle_vin = nodes.input(middle_time), next_vin = nodes.input(next_time);
 
     // trapezoidal stage
     double half = 0.5 * gamma * step;
-    double middle_y = y + gamma * step * flows.output / nodes.output_total, middle_x = x;
+    double slope_y = nodes.output_slope(nodes.input_slope(time), flows.output);
+    double middle_y = y + gamma * step * slope_y, middle_x = x;
     Flows middle_flows;
-    if (!solve_step(nodes, nodes.input(middle_time), slope_in, nodes.output_total * y + half * flows.output,
-                    nodes.stack_total * x + half * flows.stack, half, middle_y, middle_x, middle_flows))
+    if (!solve_step(nodes, middle_vin, nodes.output_charge(y, vin) + half * flows.output,
+                    nodes.stack_charge(x, vin) + half * flows.stack, half, middle_y, middle_x, middle_flows))
       return response;
 
     // BDF2 stage
     double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x;
     Flows next_flows;
-    if (!solve_step(nodes, nodes.input(next_time), slope_in,
-                    nodes.output_total * (bdf_current * middle_y - bdf_previous * y),
-                    nodes.stack_total * (bdf_current * middle_x - bdf_previous * x), bdf_weight * step, next_y,
-                    next_x, next_flows))
+    if (!solve_step(nodes, next_vin,
+                    bdf_current * nodes.output_charge(middle_y, middle_vin) - bdf_previous * nodes.output_charge(y, vin),
+                    bdf_current * nodes.stack_charge(middle_x, middle_vin) - bdf_previous * nodes.stack_charge(x, vin),
+                    bdf_weight * step, next_y, next_x, next_flows))
       return response;
 
     // record crossings inside this step
-    double slope_y = flows.output / nodes.output_total;
-    double next_slope_y = next_flows.output / nodes.output_total;
+    // The input's slope inside the step holds at the step's end as well,
+    // because every step ends on or after the ramp's end.
+    double next_slope_y = nodes.output_slope(nodes.input_slope(time), next_flows.output);
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
           direction * (next_y - levels[level]) >= 0)

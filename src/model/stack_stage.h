@@ -38,9 +38,9 @@ struct StackResponse {
   double stack_peak = 0;                         // largest |V(X) - start| over the edge
 };
 
-// Integrate both node equations
-//   (Cl + CO + CM) dY/dt = CM dVin/dt + Isingle - Iupper
-//   (CX + CXg)    dX/dt = CXg dVin/dt + Iupper - Ilower
+// Integrate both node charges
+//   d/dt [(Cl + CO) Y + CM (Y - Vin)] = Isingle - Iupper
+//   d/dt [CX X + CXg (X - Vin)]       = Iupper - Ilower
 // for an input ramp lasting ramp_time that rises from 0 when input_rises,
 // else falls from vdd. Times are seconds from the start of the ramp.
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
