@@ -5,6 +5,8 @@
 #include <cmath>
 #include <iostream>
 
+#include "core/files.h"
+#include "core/measurements.h"
 #include "flow/flow.h"
 
 namespace {
@@ -211,4 +213,56 @@ TEST(Characterise, ArcNamesCarrySideStatesOnlyWhereNeeded) {
   EXPECT_EQ(names[0], "A-Y-rise");
   EXPECT_EQ(names[1], "B1-Y-rise-A10-A21");
   EXPECT_EQ(names[2], "B1-Y-rise-A11-A20");
+}
+
+// Two stack arcs of nand2_1 fitted on one thread and on three. The fits stop
+// after two steps a start, which is enough to show that they match.
+TEST(Characterise, FitArcsSameOnOneAndThreeWorkers) {
+  struct Arc {
+    const char* name;
+    zulu::StackCase which;
+    zulu::StackNetlist netlist;
+  };
+  // stack node capacitances of the characterise run that wrote the fit runs
+  const Arc arcs[] = {{"A-Y-fall", zulu::StackCase::upper, {4.69806e-16, 1.60104e-16}},
+                      {"B-Y-fall", zulu::StackCase::lower, {3.10129e-16, 1.60104e-16}}};
+  auto fitted = [&](int workers) {
+    zulu::CellRun run;
+    run.name = "sky130_fd_sc_hd__nand2_1";
+    zulu::Domain domain{2.5e-12, 1.5e-9, 5e-16, 1.66636e-13};
+    for (const Arc& arc : arcs) {
+      std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/stack/nand2_1_tt_plain_" + arc.name + ".csv";
+      zulu::ArcModel model(run.name, stage(std::string(1, arc.name[0]), zulu::Edge::fall), arc.name,
+                           conditions(zulu::Edge::fall), domain);
+      zulu::FitSettings settings = zulu::stack_fit_settings();
+      settings.iterations = 2;
+      model.model = std::make_shared<zulu::StackModel>(model.conditions, arc.which, false, arc.netlist, settings);
+      model.fit_runs = zulu::read_measurements(zulu::read_text(path), model.conditions.thresholds, path);
+      run.arcs.push_back(std::move(model));
+    }
+    std::cout << "fitting on " << workers << " workers\n";
+    zulu::fit_arcs(run, workers);
+    return run;
+  };
+  auto one = fitted(1);
+  auto three = fitted(3);
+
+  ASSERT_EQ(one.arcs.size(), 2u);
+  ASSERT_EQ(three.arcs.size(), 2u);
+  EXPECT_TRUE(one.misses.empty());
+  EXPECT_TRUE(three.misses.empty());
+  for (size_t a = 0; a < 2; ++a) {
+    SCOPED_TRACE(one.arcs[a].name);
+    ASSERT_TRUE(one.arcs[a].fitted && three.arcs[a].fitted);
+    EXPECT_EQ(one.arcs[a].model->fit_residual(), three.arcs[a].model->fit_residual());
+    auto single = one.arcs[a].model->coefficients();
+    auto several = three.arcs[a].model->coefficients();
+    ASSERT_EQ(single.size(), several.size());
+    for (size_t k = 0; k < single.size(); ++k) {
+      EXPECT_EQ(single[k].first, several[k].first);
+      EXPECT_EQ(single[k].second, several[k].second) << single[k].first;
+    }
+    std::cout << "  " << one.arcs[a].name << ": " << single.size() << " coefficients, fit residual "
+              << one.arcs[a].model->fit_residual() << "\n";
+  }
 }

@@ -239,6 +239,106 @@ TEST(InverterModel, BadConditionsFail) {
   EXPECT_THROW(InverterModel{outside}, zulu::Error);
 }
 
+// A one-parameter stage whose TCPs are the measured ones times 1 + f(p), with
+// f(p) = (p^2 - 1)^2 + 0.025 (1 - p). f is zero at p = 1 and has a shallower
+// minimum of about 0.05 near p = -1, so a start below zero ends there.
+class TwoBasinModel : public zulu::TcpModel {
+ public:
+  explicit TwoBasinModel(std::vector<double> starts) : TcpModel(basin_conditions(), basin_settings()), starts_(starts) {}
+
+  std::string kind() const override { return "two-basin"; }
+
+  // measured crossings of a falling output at 0.2, 0.5 and 0.8 of vdd
+  static std::vector<double> measured(const zulu::Point& point) {
+    double time = 0.3 * point.transition + 4e3 * point.load;
+    return {3 * time, 2 * time, time};
+  }
+
+  static std::vector<Measurement> runs() {
+    std::vector<Measurement> rows;
+    for (double transition : {10e-12, 50e-12, 250e-12})
+      for (double load : {2e-15, 10e-15, 50e-15}) {
+        Measurement row;
+        row.set = "fit";
+        row.ok = true;
+        row.point = {transition, load};
+        row.tcp = measured(row.point);
+        rows.push_back(row);
+      }
+    return rows;
+  }
+
+ protected:
+  Eigen::VectorXd start_vector(const zulu::FitStart&) const override { return Eigen::VectorXd::Constant(1, starts_.front()); }
+  std::vector<Eigen::VectorXd> start_vectors(const zulu::FitStart&) const override {
+    std::vector<Eigen::VectorXd> vectors;
+    for (double start : starts_) vectors.push_back(Eigen::VectorXd::Constant(1, start));
+    return vectors;
+  }
+  std::vector<int> held_parameters() const override { return {}; }
+  zulu::RawResponse respond(const Eigen::VectorXd& parameters, const zulu::Point& point) const override {
+    double p = parameters[0];
+    double shape = (p * p - 1) * (p * p - 1) + 0.025 * (1 - p);
+    zulu::RawResponse raw;
+    for (double time : measured(point)) raw.tcp.push_back(time * (1 + shape));
+    raw.complete = true;
+    return raw;
+  }
+  std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override {
+    return {{"p", parameters[0]}};
+  }
+  Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override {
+    return Eigen::VectorXd::Constant(1, zulu::named_value(values, "p", kind()));
+  }
+
+ private:
+  static zulu::StageConditions basin_conditions() {
+    zulu::StageConditions result;
+    result.thresholds = {0.2, 0.5, 0.8};
+    result.output_edge = Edge::fall;
+    return result;
+  }
+  static zulu::FitSettings basin_settings() {
+    zulu::FitSettings settings;
+    settings.corrections = false;
+    return settings;
+  }
+
+  std::vector<double> starts_;
+};
+
+TEST(FitStarts, LeastSumOfSquaredRatiosKeptInEveryOrder) {
+  const zulu::Point point{30e-12, 20e-15};
+  const auto expected = TwoBasinModel::measured(point);
+
+  // the shallow basin alone, so that a wrong pick shows
+  TwoBasinModel shallow({-1.2});
+  shallow.fit(TwoBasinModel::runs());
+  double shallow_p = shallow.coefficients().front().second;
+  std::printf("  start -1.2 alone: p %.5f, worst ratio %.4f\n", shallow_p, shallow.fit_residual());
+  EXPECT_LT(shallow_p, 0);
+  EXPECT_GT(std::fabs(shallow.tcp(point)[1] - expected[1]), 0.04 * expected[1]);
+
+  for (const std::vector<double>& starts : std::vector<std::vector<double>>{
+           {-1.2, 1.3}, {1.3, -1.2}, {-1.2, -0.8, 1.3}, {-1.2, 1.3, -0.8}, {1.3, -0.8, -1.2}}) {
+    std::string order;
+    for (double start : starts) {
+      char text[16];
+      std::snprintf(text, sizeof text, " %.1f", start);
+      order += text;
+    }
+    SCOPED_TRACE("starts" + order);
+    TwoBasinModel model(starts);
+    model.fit(TwoBasinModel::runs());
+    double p = model.coefficients().front().second;
+    std::printf("  starts%s: p %.5f, worst ratio %.2g\n", order.c_str(), p, model.fit_residual());
+    EXPECT_NEAR(p, 1, 0.01);
+    EXPECT_LT(model.fit_residual(), 1e-3);
+    auto tcp = model.tcp(point);
+    for (size_t k = 0; k < expected.size(); ++k) EXPECT_NEAR(tcp[k], expected[k], 1e-4 * expected[k]);
+  }
+}
+
 TEST(DeviceLaw, ContinuousAtSaturation) {
   zulu::DeviceLaw device;
   device.gain = 4e-4;

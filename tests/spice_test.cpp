@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <iostream>
 #include <regex>
+#include <sstream>
 
 #include "flow/flow.h"
 #include "spice/ngspice.h"
@@ -21,12 +22,12 @@ struct Bench {
   zulu::CellNetlist cell;
   std::vector<zulu::ArcStage> stages;
 
-  explicit Bench(const std::string& folder) {
+  explicit Bench(const std::string& folder, const std::string& cell_name = inv_2) {
     zulu::FlowOptions options;
     options.jobs = 2;
     options.build = std::filesystem::temp_directory_path().string() + "/zulu_spice_test_" + folder;
     corner = zulu::open_corner(options);
-    subcircuit = zulu::read_subcircuit(corner.kit_netlist, inv_2);
+    subcircuit = zulu::read_subcircuit(corner.kit_netlist, cell_name);
     cell = zulu::make_cell(subcircuit);
     stages = zulu::timing_arcs(cell);
   }
@@ -35,6 +36,19 @@ struct Bench {
     for (const auto& stage : stages)
       if (stage.output_edge == output_edge)
         return {zulu::arc_drive(subcircuit, cell, stage), corner.thresholds, {point}, "check"};
+    throw zulu::Error("no arc");
+  }
+
+  // the arc of a pin with the stack node probed, as plan_cell sets it up
+  zulu::ArcRequest stack_request(const std::string& pin, zulu::Edge output_edge, const zulu::Point& point) const {
+    for (const auto& stage : stages)
+      if (stage.pin == pin && stage.output_edge == output_edge) {
+        auto drive = zulu::arc_drive(subcircuit, cell, stage);
+        auto stack = zulu::stack_of(stages, stage);
+        if (!stack) throw zulu::Error("no stack under " + drive.name());
+        drive.inner_nodes = stack->stack_nodes;
+        return {drive, corner.thresholds, {point}, "check"};
+      }
     throw zulu::Error("no arc");
   }
 };
@@ -125,6 +139,101 @@ TEST(Spice, TcpAgreesWithASecondSimulation) {
   EXPECT_NEAR(*rise.overshoot_time, span("rise_over"), 0.3e-12);
   EXPECT_NEAR(*fall.overshoot_peak, fall_peak, 0.02 * fall_peak + 1e-3);
   EXPECT_NEAR(*rise.overshoot_peak, rise_peak, 0.02 * rise_peak + 1e-3);
+}
+
+// nand2_1 with A high: B rising (case 2 of the stack, output falling) and B
+// falling (output rising), by the batch deck with the stack node a_113_47#
+// probed and by a plain deck of its own at a fine time step. The stack node
+// bump is read over the batch run's own window, because the node creeps on
+// after the edge.
+TEST(Spice, NandStackAgreesWithASecondSimulation) {
+  Bench bench("nand_second", "sky130_fd_sc_hd__nand2_1");
+  zulu::Point point{30e-12, 20e-15};
+  auto fall_request = bench.stack_request("B", zulu::Edge::fall, point);
+  auto rise_request = bench.stack_request("B", zulu::Edge::rise, point);
+  ASSERT_EQ(fall_request.drive.inner_nodes, std::vector<std::string>{"a_113_47#"});
+  ASSERT_EQ(rise_request.drive.inner_nodes, std::vector<std::string>{"a_113_47#"});
+  auto batch = zulu::measure_arcs(bench.corner.setup, {fall_request, rise_request}, "nand_second");
+  const auto& fall = batch[0][0];
+  const auto& rise = batch[1][0];
+  ASSERT_TRUE(fall.ok) << fall.reason;
+  ASSERT_TRUE(rise.ok) << rise.reason;
+
+  // window of each batch run
+  const auto& setup = bench.corner.setup;
+  double fall_stop = zulu::stop_time(setup, fall_request.drive, point, fall.attempts - 1);
+  double rise_stop = zulu::stop_time(setup, rise_request.drive, point, rise.attempts - 1);
+  auto picoseconds = [](double seconds) { return std::to_string(seconds * 1e12) + "p"; };
+  std::cout << "batch windows: fall to " << fall_stop * 1e12 << " ps, rise to " << rise_stop * 1e12 << " ps\n";
+
+  std::string deck =
+      "* second simulation of nand2_1\n" + setup.models + "\n.include " + setup.netlist + "\n"
+      "vpwr vpwr 0 1.8\nvgnd vgnd 0 0\n"
+      "vr br 0 pwl(0 0 100p 0 150p 1.8)\nxr vpwr br vgnd vgnd vpwr vpwr yr sky130_fd_sc_hd__nand2_1\ncr yr 0 20f\n"
+      "vf bf 0 pwl(0 1.8 100p 1.8 150p 0)\nxf vpwr bf vgnd vgnd vpwr vpwr yf sky130_fd_sc_hd__nand2_1\ncf yf 0 20f\n"
+      ".control\nset num_threads=1\ntran 0.01p " + picoseconds(std::max(fall_stop, rise_stop) + 10e-12) + " 0 0.05p\n"
+      "meas tran in_r when v(br)=0.9 rise=1\nmeas tran mid_f when v(yr)=0.9 fall=1\n"
+      "meas tran low_f when v(yr)=0.36 fall=1\nmeas tran over_f when v(yr)=1.8 fall=1\n"
+      "meas tran in_f when v(bf)=0.9 fall=1\nmeas tran mid_r when v(yf)=0.9 rise=1\n"
+      "meas tran low_r when v(yf)=0.36 rise=1\nmeas tran over_r when v(yf)=0 rise=1\n"
+      "meas tran node_start_f find v(xr.a_113_47#) at=100p\n"
+      "meas tran node_high_f max v(xr.a_113_47#) from=100p to=" + picoseconds(fall_stop) + "\n"
+      "meas tran node_low_f min v(xr.a_113_47#) from=100p to=" + picoseconds(fall_stop) + "\n"
+      "meas tran node_start_r find v(xf.a_113_47#) at=100p\n"
+      "meas tran node_high_r max v(xf.a_113_47#) from=100p to=" + picoseconds(rise_stop) + "\n"
+      "meas tran node_low_r min v(xf.a_113_47#) from=100p to=" + picoseconds(rise_stop) + "\n"
+      "echo \"VALUE 0 fall_mid $&mid_f $&in_r\"\necho \"VALUE 0 fall_low $&low_f $&in_r\"\n"
+      "echo \"VALUE 0 fall_over $&over_f $&in_r\"\n"
+      "echo \"VALUE 0 rise_mid $&mid_r $&in_f\"\necho \"VALUE 0 rise_low $&low_r $&in_f\"\n"
+      "echo \"VALUE 0 rise_over $&over_r $&in_f\"\n"
+      "echo \"VALUE 0 fall_node $&node_start_f $&node_high_f $&node_low_f\"\n"
+      "echo \"VALUE 0 rise_node $&node_start_r $&node_high_r $&node_low_r\"\n"
+      ".endc\n.end\n";
+  auto output = zulu::run_ngspice({{"nand_second", deck}}, setup.run_root, setup.spiceinit, 1);
+  auto values = zulu::parse_values(output.at(0).log).at(0);
+  auto span = [&](const std::string& name) {
+    std::istringstream words(values.at(name));
+    double cross = NAN, input = NAN;
+    words >> cross >> input;
+    if (!words) throw zulu::Error("second simulation: no value for " + name);
+    return cross - input;
+  };
+  auto bump = [&](const std::string& name) {
+    std::istringstream words(values.at(name));
+    double start = NAN, high = NAN, low = NAN;
+    words >> start >> high >> low;
+    if (!words) throw zulu::Error("second simulation: no value for " + name);
+    std::cout << name << ": " << start << " V before the edge, " << low << " to " << high << " V over it\n";
+    return std::max(high - start, start - low);
+  };
+
+  // 50 % and 20 % crossings of both edges
+  const auto& thresholds = bench.corner.thresholds;
+  struct Case { const char* name; double batch; double second; };
+  for (const Case& item : {Case{"fall 50 %", fall.tcp[index_of(thresholds, 0.5)], span("fall_mid")},
+                           Case{"fall 20 %", fall.tcp[index_of(thresholds, 0.2)], span("fall_low")},
+                           Case{"rise 50 %", rise.tcp[index_of(thresholds, 0.5)], span("rise_mid")},
+                           Case{"rise 20 %", rise.tcp[index_of(thresholds, 0.2)], span("rise_low")}}) {
+    std::cout << item.name << ": batch " << item.batch * 1e12 << " ps, second " << item.second * 1e12 << " ps\n";
+    EXPECT_NEAR(item.batch, item.second, std::max(0.01 * std::fabs(item.second), 0.3e-12)) << item.name;
+  }
+
+  // overshoot time of both edges
+  ASSERT_TRUE(fall.overshoot_time && rise.overshoot_time);
+  std::cout << "fall overshoot: batch " << *fall.overshoot_time * 1e12 << " ps, second " << span("fall_over") * 1e12
+            << " ps\nrise overshoot: batch " << *rise.overshoot_time * 1e12 << " ps, second "
+            << span("rise_over") * 1e12 << " ps\n";
+  EXPECT_NEAR(*fall.overshoot_time, span("fall_over"), 0.3e-12);
+  EXPECT_NEAR(*rise.overshoot_time, span("rise_over"), 0.3e-12);
+
+  // stack node bump of both edges
+  ASSERT_TRUE(fall.bump && rise.bump);
+  double fall_bump = bump("fall_node");
+  double rise_bump = bump("rise_node");
+  std::cout << "stack node bump: fall batch " << *fall.bump << " V, second " << fall_bump << " V; rise batch "
+            << *rise.bump << " V, second " << rise_bump << " V\n";
+  EXPECT_NEAR(*fall.bump, fall_bump, 0.02 * fall_bump + 1e-3);
+  EXPECT_NEAR(*rise.bump, rise_bump, 0.02 * rise_bump + 1e-3);
 }
 
 // Gate capacitance of inv_2 from the oxide: Cox = 3.9 e0 / 4.148 nm is

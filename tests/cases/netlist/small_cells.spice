@@ -65,3 +65,12 @@ X5 a_2# A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X6 X a_y# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X7 X a_y# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+
+* A NAND2 whose pull-down has a third device, always on, between A's and B's
+.subckt nand_three_in_series A B VGND VNB VPB VPWR Y
+X0 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# VPWR a_2# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 a_2# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends

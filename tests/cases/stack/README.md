@@ -1,0 +1,17 @@
+# Stack test cases
+
+The files here come from one run of `zulu characterise` on sky130_fd_sc_hd__nand2_1 at tt_025C_1v80 with the plain kit netlist, ngspice-45 and one thread a run:
+
+```sh
+build/zulu characterise --cell sky130_fd_sc_hd__nand2_1 --jobs 3 --build /tmp/stacktests_build
+```
+
+The run was made at commit f532a64.
+
+| file | what it holds |
+| --- | --- |
+| `nand2_1_tt_plain_ARC.csv` | the header and the 9 fit rows of the arc's measurement file, copied unchanged from `work/plain/tt_025C_1v80/nand2_1/measurements/ARC.csv` |
+| `nand2_1/models/ARC.model` | the model file that the run wrote, unchanged |
+| `nand2_1/regions/ARC.region` | the region file that the run wrote, unchanged |
+
+ARC is one of A-Y-fall, A-Y-rise, B-Y-fall and B-Y-rise. A drives the nMOS next to Y (case 1) and B the one next to VGND (case 2). The stack node capacitances that the tests give to their own fits (`stack_cap_netlist` and `stack_coupling_netlist`) are read from the model files of the same run.
