@@ -107,8 +107,8 @@ TEST(StackStage, ZeroStackCapacitanceStaysAlgebraic) {
         EXPECT_NEAR(*without.overshoot, *with.overshoot, std::max(1e-4 * *with.overshoot, 1e-15));
       }
       EXPECT_NEAR(without.stack_start, with.stack_start, 1e-9);
-      EXPECT_LE(without.stack_start + without.stack_peak, vdd) << "stack node above the supply with CX 0";
-      EXPECT_LE(with.stack_start + with.stack_peak, vdd) << "stack node above the supply with CX 1e-21 F";
+      EXPECT_LE(without.stack_peak, vdd) << "stack node swings past a rail with CX 0";
+      EXPECT_LE(with.stack_peak, vdd) << "stack node swings past a rail with CX 1e-21 F";
       EXPECT_NEAR(without.stack_peak, with.stack_peak, 1e-3);
       std::printf("  %s %s: 50 %% at %.4f ps with CX 0, %.4f ps with 1e-21 F; stack start %.4f V, peak %.4f V\n",
                   zulu::stack_case_name(which), edge_of(rises), *without.crossings[4] * 1e12,
@@ -187,7 +187,8 @@ TEST(StackStage, StackStartWhereTheCurrentsBalance) {
   auto lower = zulu::simulate_stack(stage, StackCase::lower, true, vdd, 50e-12, 10e-15, levels);
   double start = lower.stack_start;
   auto net = [&](double stack) {
-    return zulu::upper_current(stage, vdd, vdd, stack).value - stage.series.conduct(0, stack).value;
+    return zulu::upper_current(stage, vdd, vdd, stack).value - stage.series.conduct(0, stack).value -
+           zulu::stack_leak * stack;
   };
   double through_upper = zulu::upper_current(stage, vdd, vdd, start).value;
   double through_lower = stage.series.conduct(0, start).value;
@@ -195,7 +196,7 @@ TEST(StackStage, StackStartWhereTheCurrentsBalance) {
   EXPECT_GT(start, 0);
   EXPECT_LT(start, vdd);
   EXPECT_GT(through_upper, 0);
-  EXPECT_NEAR(through_upper, through_lower, 1e-6 * through_upper);
+  EXPECT_NEAR(through_upper, through_lower + zulu::stack_leak * start, 1e-6 * through_upper);
   EXPECT_GT(net(start - 1e-6), 0);
   EXPECT_LT(net(start + 1e-6), 0);
 

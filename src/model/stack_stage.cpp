@@ -3,14 +3,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <tuple>
+#include <utility>
 
 namespace zulu {
 
 namespace {
-
-// Jacobian floor at X, so that Newton keeps a direction when both devices
-// are far below threshold and CX is zero
-constexpr double least_conductance = 1e-12;
 
 struct Flows {
   double output = 0;   // net current into Y, A
@@ -52,17 +50,17 @@ struct Nodes {
     double upper_gate = which == StackCase::upper ? vin : vdd;
     double lower_gate = which == StackCase::lower ? vin : vdd;
     DeviceLaw::Current single = stage.single.conduct(vdd - vin, vdd - y);
-    double d_upper_stack = 0;
-    DeviceLaw::Current upper = upper_current(stage, upper_gate, y, x, &d_upper_stack);
+    double d_upper_stack = 0, d_upper_output = 0;
+    DeviceLaw::Current upper = upper_current(stage, upper_gate, y, x, &d_upper_stack, &d_upper_output);
     DeviceLaw::Current lower = stage.series.conduct(lower_gate, x);
 
     Flows flows;
     flows.output = single.value - upper.value;
-    flows.stack = upper.value - lower.value;
-    flows.dyy = -single.d_vds - upper.d_vds;
+    flows.stack = upper.value - lower.value - stack_leak * x;
+    flows.dyy = -single.d_vds - d_upper_output;
     flows.dyx = -d_upper_stack;
-    flows.dxy = upper.d_vds;
-    flows.dxx = d_upper_stack - lower.d_vds;
+    flows.dxy = d_upper_output;
+    flows.dxx = d_upper_stack - lower.d_vds - stack_leak;
     return flows;
   }
 };
@@ -73,27 +71,42 @@ bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x
                 double& x, Flows& flows) {
   double cy = nodes.output_cap();
   double cx = nodes.stack_cap();
+  auto residual = [&](double at_y, double at_x, Flows& at) {
+    at = nodes.at(vin, at_y, at_x);
+    return std::make_pair(nodes.output_charge(at_y, vin) - charge_y - weight * at.output,
+                          nodes.stack_charge(at_x, vin) - charge_x - weight * at.stack);
+  };
+  auto [gy, gx] = residual(y, x, flows);
   for (int iteration = 0; iteration < 100; ++iteration) {
-    flows = nodes.at(vin, y, x);
-    double gy = nodes.output_charge(y, vin) - charge_y - weight * flows.output;
-    double gx = nodes.stack_charge(x, vin) - charge_x - weight * flows.stack;
     double a = cy - weight * flows.dyy;
     double b = -weight * flows.dyx;
     double c = -weight * flows.dxy;
-    double d = cx - weight * flows.dxx + weight * least_conductance;
+    double d = cx - weight * flows.dxx;
     double determinant = a * d - b * c;
     if (!(std::fabs(determinant) > 0) || !std::isfinite(determinant)) return false;
 
-    // Limit each step as SPICE limits junction voltages, because the
-    // subthreshold currents are exponential and a full step overshoots.
+    // Limit each step as SPICE limits junction voltages, and halve it while
+    // it does not reduce the residual, because the subthreshold currents are
+    // exponential and a full step can overshoot the root.
     double step_y = std::clamp((d * gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
     double step_x = std::clamp((a * gx - c * gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
-    y -= step_y;
-    x -= step_x;
-    if (std::fabs(step_y) < 1e-10 * nodes.vdd && std::fabs(step_x) < 1e-10 * nodes.vdd) {
-      flows = nodes.at(vin, y, x);
-      return true;
+    double size = std::fabs(gy / a) + std::fabs(gx / d);
+    Flows trial;
+    double next_y = y - step_y, next_x = x - step_x;
+    auto [next_gy, next_gx] = residual(next_y, next_x, trial);
+    for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
+      step_y *= 0.5;
+      step_x *= 0.5;
+      next_y = y - step_y;
+      next_x = x - step_x;
+      std::tie(next_gy, next_gx) = residual(next_y, next_x, trial);
     }
+    y = next_y;
+    x = next_x;
+    gy = next_gy;
+    gx = next_gx;
+    flows = trial;
+    if (std::fabs(step_y) < 1e-10 * nodes.vdd && std::fabs(step_x) < 1e-10 * nodes.vdd) return true;
   }
   return false;
 }
@@ -144,16 +157,19 @@ double stack_start(const Nodes& nodes, double vin, double y) {
 }  // namespace
 
 DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
-                                 double* d_stack) {
+                                 double* d_stack, double* d_output) {
   // raise the threshold with the source to body voltage, limited where the
-  // junction would conduct
-  double source = std::max(stack, -0.5 * surface_potential);
+  // junction would conduct; the source is the lower of X and Y
+  bool stack_is_source = stack <= output;
+  double low = std::min(stack, output);
+  double source = std::max(low, -0.5 * surface_potential);
   double root = std::sqrt(surface_potential + source);
   double shift = stage.body * (root - std::sqrt(surface_potential));
-  double d_shift = stack > -0.5 * surface_potential ? stage.body / (2 * root) : 0;
+  double d_shift = low > -0.5 * surface_potential ? stage.body / (2 * root) : 0;
 
   DeviceLaw::Current current = stage.series.conduct(gate - stack - shift, output - stack);
-  if (d_stack) *d_stack = current.d_vgs * (-1 - d_shift) - current.d_vds;
+  if (d_stack) *d_stack = current.d_vgs * (-1 - (stack_is_source ? d_shift : 0)) - current.d_vds;
+  if (d_output) *d_output = current.d_vds - (stack_is_source ? 0 : current.d_vgs * d_shift);
   return current;
 }
 

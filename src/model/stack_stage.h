@@ -28,6 +28,10 @@ struct StackStage {
   double stack_coupling = 0;    // input to X, F
 };
 
+// Leak from X to ground, as SPICE puts gmin across every junction, so that X
+// stays defined when both devices are off and CX is zero
+constexpr double stack_leak = 1e-12;  // S
+
 // Surface potential in the body term VT + gamma (sqrt(phi + Vsb) - sqrt(phi))
 constexpr double surface_potential = 0.8;
 
@@ -47,8 +51,9 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
                              double ramp_time, double load, const std::vector<double>& levels,
                              const RampSettings& settings = {});
 
-// Current through the upper device with its threshold raised by V(X)
+// Current from Y to X through the upper device, with its threshold raised
+// by the voltage of its source (the lower of X and Y)
 DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
-                                 double* d_stack = nullptr);
+                                 double* d_stack = nullptr, double* d_output = nullptr);
 
 }  // namespace zulu
