@@ -6,7 +6,7 @@ The files here come from one run of `zulu characterise` on sky130_fd_sc_hd__nand
 build/zulu characterise --cell sky130_fd_sc_hd__nand2_1 --jobs 3 --build /tmp/stacktests_build
 ```
 
-The run was made at commit f532a64.
+The run was made at commit f111d29.
 
 | file | what it holds |
 | --- | --- |
