@@ -1,4 +1,5 @@
 // Characterisation report
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <iomanip>
@@ -40,6 +41,32 @@ std::string cell_report(const CellRun& run) {
            << (arc.fitted ? format_number(arc.model->fit_residual(), 3) : std::string("-")) << " " << std::setw(9)
            << format_number(arc.region.coverage(), 3) << " " << std::setw(15) << format_number(arc.verdict.worst, 3)
            << " " << arc.heldout_where << (arc.passed ? "" : "  (left out)") << "\n";
+  // stack node of each stack arc: its case, CX and coupling, and the bump seen in ngspice
+  for (const auto& arc : run.arcs) {
+    const auto* stack = dynamic_cast<const StackModel*>(arc.model.get());
+    if (!stack || !arc.stack || arc.stack->stack_nodes.empty()) continue;
+    double least = INFINITY, most = -INFINITY;
+    int runs = 0;
+    for (const auto* set : {&arc.fit_runs, &arc.region_runs, &arc.heldout_runs})
+      for (const auto& row : *set)
+        if (row.ok && row.bump) {
+          least = std::min(least, *row.bump);
+          most = std::max(most, *row.bump);
+          runs++;
+        }
+    report << "  stack " << arc.name << ": case " << (stack->stack_case() == StackCase::upper ? "1 (upper)" : "2 (lower)")
+           << ", node " << arc.stack->stack_nodes.front() << ", CX " << format_number(stack->netlist().stack_cap * 1e15, 3)
+           << " fF from the netlist";
+    if (arc.fitted) {
+      StackStage stage = stack->stage();
+      report << ", " << format_number(stage.stack_cap * 1e15, 3) << " fF fitted, coupling "
+             << format_number(stack->netlist().stack_coupling * 1e15, 3) << " fF from the netlist, "
+             << format_number(stage.stack_coupling * 1e15, 3) << " fF fitted";
+    }
+    if (runs > 0)
+      report << ", bump " << format_number(least, 3) << " V to " << format_number(most, 3) << " V over " << runs << " runs";
+    report << "\n";
+  }
   report << "  ngspice runs: ";
   for (const auto& [set, figures] : run.runs) report << set << " " << figures.runs << " (" << figures.failed << " failed)  ";
   report << "\n";
