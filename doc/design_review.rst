@@ -19,7 +19,7 @@ Findings of the first review
      - The stop time was taken from TCP(0.1), the first crossing of a rising edge. inv_2 rising at TR 10 ps and Cl 331 fF crosses 90 % at 2.79 ns and settles at 4.46 ns, so the run ended early and every heavy-load rising point failed.
      - high
      - The stop time is the end of the ramp plus twice an upper estimate of the last crossing and of two 20 % to 80 % slews, from an RC estimate of the pulling path. A run whose output is not within 1 % of its final rail at the stop time is repeated with the time doubled, at most three times.
-     - ``Spice.HeavyLoadCornerSettlesOnBothEdges`` (inv_2, TR 2.5 ps, Cl 331 fF, both edges, settled on the first attempt) and ``Spice.MissingAndUnsettledValuesFail``. nand2_1 joins the test with the NAND2 stack model.
+     - ``Spice.HeavyLoadCornerSettlesOnBothEdges`` (inv_2, TR 2.5 ps, Cl 331 fF, both edges, settled on the first attempt), ``Spice.Nand2HeavyLoadCornerSettlesOnBothEdges`` (nand2_1, both pins and edges at TR 2.5 ps and the kit's greatest load, with the stack node probed) and ``Spice.MissingAndUnsettledValuesFail``.
    * - 2
      - Upper and lower devices were read from drain and source order, which the kit writes both ways (nand2_1 ``X3 a_113_47# A Y``, nand2_8 A fingers four each way). nand2_1's two cases would have been swapped in the clean product.
      - high
@@ -38,8 +38,8 @@ Findings of the first review
    * - 5
      - Held-out points were drawn inside a region that the model under test had set, so dropping CX or swapping the cases shrank the region instead of failing, and coverage was not gated.
      - high
-     - Coverage is a figure of every arc and edge, held to at least 0.5 by a ``[[spec]]`` row. The CX and case-swap fault builds will keep the clean region and coefficients.
-     - ``[[spec]]`` rows ``inv_2_*_coverage`` in ``signoff/plain.toml`` and ``Region.CoverageJustUnderHalf``. The two faults come with the NAND2 stack model (``zulu:fault:drop_cx``, ``zulu:fault:swap_stack_cases``).
+     - Coverage is a figure of every arc and edge, held to at least 0.5 by a ``[[spec]]`` row. The CX and case-swap fault builds rerun the fit step alone (``zulu refit``), so the clean region stays and the patched model is judged at its held-out points.
+     - ``[[spec]]`` rows ``*_coverage`` in ``signoff/plain.toml``, ``Region.CoverageJustUnderHalf``, and the ``[[fault]]`` entries ``drop_cx`` and ``swap_stack_cases``.
    * - 6
      - The CI budget left out model loads and used 0.2 s a run, and counted no benches, fault rebuilds or signoff runs.
      - medium

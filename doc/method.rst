@@ -1,7 +1,7 @@
 Method
 ======
 
-zulu characterises each timing arc of a cell from a few ngspice runs. It fits a model of the output node to them, marks the part of the input transition and load plane (TR, Cl) where the model holds, checks it at points that neither the fit nor the region ever saw, and writes the Liberty from the model inside that region and from direct runs outside it. This page describes the method as built for single-device stages, which is what the inverter sky130_fd_sc_hd__inv_2 needs. The stack stages of NAND2 and NOR2, the own solver and the other cells stand on ``signoff/pending``.
+zulu characterises each timing arc of a cell from a few ngspice runs. It fits a model of the output node to them, marks the part of the input transition and load plane (TR, Cl) where the model holds, checks it at points that neither the fit nor the region ever saw, and writes the Liberty from the model inside that region and from direct runs outside it. This page describes the method as built for the inverter sky130_fd_sc_hd__inv_2 and for the two-device nMOS stack of sky130_fd_sc_hd__nand2_1 and nand2_8. NOR2 by duality, the own solver and the other cells stand on ``signoff/pending``.
 
 The method follows the reference *Thesis abstract: analytical timing models of the CMOS inverter and the 2-input NAND gate for ECSM characterisation* (abstract). Only the abstract is available, so its equations cannot be cited and the model below is built from its description.
 
@@ -23,8 +23,8 @@ Steps of a run
      - the kit SPICE netlist
      - merged devices, inputs, output, function, arcs with their stack position
    * - plan and simulate
-     - ``decks/arc.sp`` and ``decks/point.sp``
-     - ``CELL/measurements/ARC.csv`` (fit and region runs)
+     - ``decks/arc.sp``, ``decks/point.sp`` and, for a stack, ``decks/stack_node.sp``
+     - ``CELL/measurements/ARC.csv`` (fit and region runs), the stack node's capacitances
    * - fit and region
      - the fit and region runs
      - ``CELL/models/ARC.model``, ``CELL/regions/ARC.region``
@@ -78,6 +78,29 @@ Both devices follow the alpha-power law I = K Vov^α (1 + λ Vds) in saturation,
 The node equation has no closed form while the ramp, the saturated pull current and the Miller current overlap, so it is integrated: 200 fixed TR-BDF2 steps across the ramp, with crossings found by cubic Hermite interpolation, and after the ramp a fixed Gauss-Legendre quadrature of C / I over the output voltage. The physical form alone left fit residuals near 1 and misses of up to 11 times the bound on a dense grid, so each TCP and the overshoot time also carry a correction a + b ln(TR / 1 ps) + c ln(Cl / 1 fF). The corrections are fitted on the same points and written with the other coefficients.
 
 The fit is Levenberg-Marquardt on Eigen, at most 60 steps, minimising the signed error ratios of every TCP, the slew and the overshoot time at the 9 fit points. It starts from device parameters estimated at the middle fit point (drive current from its slew) and from the slew against load of the fastest points (own capacitance), and holds the shape parameters loosely near that start, because 9 points cannot fix them alone. The corrections are solved by linear least squares at each step.
+
+Stack stage model
+-----------------
+
+A NAND2 arc has two nMOS devices in series between Y and VGND, with the stack node X between them. The netlist step finds which device the pin drives by walking the path from Y to the rail. In nand2_1 and nand2_8, A drives the device next to Y (upper, case 1) and B the device next to VGND (lower, case 2). The fall arcs are pulled down through the stack. The rise arcs are pulled up by the pMOS of the pin, with the other pMOS off, while the stack opposes them through the device that turns off. Both edges use the same stage with two node charges:
+
+   d/dt [(Cl + CO) Y + CM (Y − Vin)] = Ip(VDD − Vin, VDD − Y) − Iupper
+
+   d/dt [CX X + CXg (X − Vin)] = Iupper − Ilower − gmin X
+
+The gate of the switching device follows the input and the other gate sits at VDD. Both series devices share one alpha-power law, because they are of the same kind and size in both cells. The upper device sees the body effect of its source, the lower of X and Y, as a rise of its threshold by γ (√(0.8 V + Vsb) − √0.8 V). Ip is the pMOS of the pin with its own law. gmin (1 pS) keeps X defined when both series devices are off.
+
+Before the edge, Y sits at its rail and X where the upper and lower currents balance. In case 1 before a fall that is the rail, and in case 2 it is about VDD less a threshold (1.41 V in nand2_1 at tt in ngspice). Case 2 must discharge CX through the lower device before Y moves, and case 1 shares the charge of Y with X as the upper device turns on, which shows as a bump on X. The report gives the bump that ngspice measured over each arc's runs.
+
+CX and CXg start from the netlist. An operating point of the cell at the arc's start state (``decks/stack_node.sp``) reports the junction capacitance (capbd or capbs) and the overlap capacitance (cgdo or cgso) of every finger with a diffusion at X, each finger taken the way round the netlist writes it. CX is the sum of the junctions and of the overlaps to gates that hold still, and CXg the overlap to the switching gate. In the unit test ``StackNode.ChargeAgreesWithASecondSimulation``, a step of 10 mV at X of nand2_1 in a separate deck needed 0.479 fF worth of charge against a sum of 0.470 fF. The fit may move both, held towards their start. Both values are written to the model file, the start as ``stack_cap_netlist`` and ``stack_coupling_netlist`` and the fitted value as a coefficient.
+
+The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
+
+The fit is the inverter's, with 19 physical parameters and the same corrections. Shape parameters, γ, CX and CXg are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. The fit runs from five starts of γ and of the series drive, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads.
+
+The rise arcs take the stack stage rather than the inverter stage. Fitted as inverters, the nand2_1 rise arcs reached coverages of only 0.444 (A-Y-rise) and 0.222 (B-Y-rise), because in B-Y-rise X charges through the upper device as Y rises and adds to the load.
+
+``zulu refit`` reruns the fit step alone on the last good results, from the saved fit runs and the capacitances recorded in each model file, and replaces the model files only. The two planted stack faults use it, so that their models are judged at the held-out points of the clean region.
 
 Point sets and the validity region
 ----------------------------------

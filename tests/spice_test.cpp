@@ -79,6 +79,25 @@ TEST(Spice, HeavyLoadCornerSettlesOnBothEdges) {
   EXPECT_GT(rise.tcp.back(), 5 * rise.tcp.front());
 }
 
+// nand2_1 at its least TR and greatest Cl settles on both edges of both pins,
+// with the stack node probed
+TEST(Spice, Nand2HeavyLoadCornerSettlesOnBothEdges) {
+  Bench bench("heavy_nand", "sky130_fd_sc_hd__nand2_1");
+  auto index = zulu::read_cell_index(zulu::liberty::parse_file(bench.corner.kit_liberty), "sky130_fd_sc_hd__nand2_1");
+  zulu::Point corner{2.5e-12, index.load.back()};
+  std::vector<zulu::ArcRequest> requests;
+  for (const std::string pin : {"A", "B"})
+    for (auto edge : {zulu::Edge::rise, zulu::Edge::fall}) requests.push_back(bench.stack_request(pin, edge, corner));
+  auto results = zulu::measure_arcs(bench.corner.setup, requests, "heavy_nand");
+  for (size_t k = 0; k < requests.size(); ++k) {
+    const auto& row = results[k].at(0);
+    std::cout << "nand2_1 heavy-load corner " << requests[k].drive.name() << ": ok " << row.ok << " after "
+              << row.attempts << " attempts " << row.reason << "\n";
+    EXPECT_TRUE(row.ok) << requests[k].drive.name() << ": " << row.reason;
+    EXPECT_TRUE(row.bump.has_value()) << requests[k].drive.name();
+  }
+}
+
 // One arc point measured by the batch deck and by a plain deck of its own at
 // a fine time step
 TEST(Spice, TcpAgreesWithASecondSimulation) {
