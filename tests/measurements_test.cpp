@@ -1,6 +1,8 @@
 // Measurement files
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "core/measurements.h"
 
 namespace {
@@ -29,6 +31,22 @@ TEST(Measurements, RoundTrip) {
   EXPECT_FALSE(rows[1].ok);
   EXPECT_TRUE(rows[1].tcp.empty());
   EXPECT_EQ(rows[1].reason, bad.reason);
+}
+
+// A TCP is a difference of two crossings, so it has every bit of a double
+TEST(Measurements, EveryBitReadBack) {
+  zulu::Measurement row;
+  row.set = "fit";
+  row.point = {7.260478055123457e-12, 1.3165473271e-15};
+  row.ok = true;
+  row.attempts = 1;
+  row.tcp = {1.0 / 3 * 1e-11, 2.0 / 7 * 1e-11, std::nextafter(1.4e-11, 1.0)};
+  row.overshoot_time = 1.0 / 9 * 1e-11;
+  auto rows = zulu::read_measurements(zulu::write_measurements(thresholds, {row}), thresholds, "test");
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].point.transition, row.point.transition);
+  for (size_t k = 0; k < row.tcp.size(); ++k) EXPECT_EQ(rows[0].tcp[k], row.tcp[k]) << k;
+  EXPECT_EQ(*rows[0].overshoot_time, *row.overshoot_time);
 }
 
 TEST(Measurements, MissingOrGarbledFails) {

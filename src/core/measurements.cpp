@@ -9,9 +9,10 @@ namespace zulu {
 
 namespace {
 
+// Seventeen digits, so that a refit reads back the very numbers the fit saw
 std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.9e", value);
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.16e", value);
   return buffer;
 }
 
