@@ -212,3 +212,133 @@ TEST(Characterise, ArcNamesCarrySideStatesOnlyWhereNeeded) {
   EXPECT_EQ(names[1], "B1-Y-rise-A10-A21");
   EXPECT_EQ(names[2], "B1-Y-rise-A11-A20");
 }
+
+namespace {
+
+// A falling run whose crossings step 20 ps from 180 ps at 0.1 of vdd to
+// 20 ps at 0.9, so TCP(0.5) is 100 ps and the slew 120 ps
+zulu::Measurement stepped_run(double transition) {
+  std::vector<double> tcp;
+  for (int k = 1; k <= 9; ++k) tcp.push_back((200 - 20 * k) * 1e-12);
+  zulu::Measurement run = falling_run(tcp);
+  run.point.transition = transition;
+  return run;
+}
+
+zulu::TcpModel::Prediction predicted(const zulu::Measurement& run, double shift_at_half, double slew_shift,
+                                     std::optional<double> overshoot = std::nullopt) {
+  zulu::TcpModel::Prediction prediction;
+  prediction.tcp = run.tcp;
+  prediction.tcp[4] += shift_at_half;
+  prediction.slew = 120e-12 + slew_shift;
+  prediction.overshoot = overshoot;
+  return prediction;
+}
+
+zulu::CaseArc case_arc(const std::string& name, zulu::Edge edge, std::optional<zulu::StackCase> which,
+                       std::function<zulu::TcpModel::Prediction(const zulu::Point&)> predict) {
+  zulu::CaseArc arc;
+  arc.name = name;
+  arc.output_edge = edge;
+  arc.stack_case = which;
+  if (which) arc.stack_nodes = {"X"};
+  arc.conditions = conditions(zulu::Edge::fall);
+  arc.predict = std::move(predict);
+  arc.runs = {stepped_run(100e-12), stepped_run(200e-12)};
+  return arc;
+}
+
+}  // namespace
+
+// A 10 ps difference at TCP(0.5) = 100 ps is twice its 5 ps bound, and 3 ps
+// on the 120 ps slew half its 6 ps bound
+TEST(Characterise, CaseDifferenceAgainstAHandValue) {
+  auto edge = conditions(zulu::Edge::fall);
+  auto run = stepped_run(100e-12);
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0), predicted(run, 10e-12, 3e-12)), 2.0, 1e-9);
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0), predicted(run, 1e-12, -3e-12)), 0.5, 1e-9);
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0), predicted(run, 0, 0)), 0.0, 1e-12);
+}
+
+// The greatest difference is taken whichever run holds it
+TEST(Characterise, CaseDifferenceGreatestInBothOrders) {
+  for (double big_at : {100e-12, 200e-12}) {
+    auto upper = [](const zulu::Point& point) { return predicted(stepped_run(point.transition), 0, 0); };
+    auto lower = [big_at](const zulu::Point& point) {
+      auto run = stepped_run(point.transition);
+      return point.transition == big_at ? predicted(run, 15e-12, 0) : predicted(run, 5e-12, 0);
+    };
+    std::vector<zulu::CaseArc> arcs{case_arc("A-Y-fall", zulu::Edge::fall, zulu::StackCase::upper, upper),
+                                    case_arc("B-Y-fall", zulu::Edge::fall, zulu::StackCase::lower, lower)};
+    auto first = zulu::case_difference(arcs, 0);
+    auto second = zulu::case_difference(arcs, 1);
+    ASSERT_TRUE(first && second);
+    EXPECT_NEAR(*first, 3.0, 1e-9);
+    EXPECT_NEAR(*second, 3.0, 1e-9);
+  }
+}
+
+// Only an arc of the same edge and stack node with the other case counts
+TEST(Characterise, CaseDifferenceNeedsTheOtherCaseArc) {
+  auto same = [](const zulu::Point& point) { return predicted(stepped_run(point.transition), 0, 0); };
+  std::vector<zulu::CaseArc> arcs{case_arc("A-Y-fall", zulu::Edge::fall, zulu::StackCase::upper, same),
+                                  case_arc("B-Y-rise", zulu::Edge::rise, zulu::StackCase::lower, same),
+                                  case_arc("C-Y-fall", zulu::Edge::fall, zulu::StackCase::upper, same),
+                                  case_arc("D-Y-fall", zulu::Edge::fall, std::nullopt, same)};
+  for (size_t arc = 0; arc < arcs.size(); ++arc) EXPECT_FALSE(zulu::case_difference(arcs, arc)) << arcs[arc].name;
+
+  // the lower arc on another stack node is no partner either
+  arcs.push_back(case_arc("E-Y-fall", zulu::Edge::fall, zulu::StackCase::lower, same));
+  arcs.back().stack_nodes = {"Z"};
+  EXPECT_FALSE(zulu::case_difference(arcs, 0));
+  arcs.back().stack_nodes = {"X"};
+  ASSERT_TRUE(zulu::other_case_arc(arcs, 0));
+  EXPECT_EQ(*zulu::other_case_arc(arcs, 0), 4u);
+  EXPECT_EQ(*zulu::other_case_arc(arcs, 4), 0u);
+
+  // an arc whose runs all failed has no figure
+  arcs[4].runs = {zulu::Measurement{}};
+  EXPECT_FALSE(zulu::case_difference(arcs, 4));
+}
+
+// The overshoot time is compared only where both models and the run have one
+TEST(Characterise, CaseDifferenceSkipsAFigureMissingFromOneModel) {
+  auto edge = conditions(zulu::Edge::fall);
+  auto run = stepped_run(100e-12);
+  run.overshoot_time = 40e-12;
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0, 40e-12), predicted(run, 0, 0)), 0.0, 1e-12);
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0), predicted(run, 0, 0, 90e-12)), 0.0, 1e-12);
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0, 40e-12), predicted(run, 0, 0, 48e-12)), 4.0,
+              1e-9);
+  run.overshoot_time.reset();
+  EXPECT_NEAR(zulu::prediction_difference(edge, run, predicted(run, 0, 0, 40e-12), predicted(run, 0, 0, 48e-12)), 0.0,
+              1e-12);
+}
+
+// A garbled prediction or a failed run is refused
+TEST(Characterise, CaseDifferenceRefusesGarbledInput) {
+  auto edge = conditions(zulu::Edge::fall);
+  auto run = stepped_run(100e-12);
+  auto short_prediction = predicted(run, 0, 0);
+  short_prediction.tcp.pop_back();
+  EXPECT_THROW(zulu::prediction_difference(edge, run, predicted(run, 0, 0), short_prediction), zulu::Error);
+  EXPECT_THROW(zulu::prediction_difference(edge, run, short_prediction, predicted(run, 0, 0)), zulu::Error);
+  auto not_a_number = predicted(run, 0, 0);
+  not_a_number.slew = std::nan("");
+  EXPECT_THROW(zulu::prediction_difference(edge, run, predicted(run, 0, 0), not_a_number), zulu::Error);
+  run.ok = false;
+  EXPECT_THROW(zulu::prediction_difference(edge, run, predicted(run, 0, 0), predicted(run, 0, 0)), zulu::Error);
+}
+
+// A rise arc of a NAND probes the stack node of the opposing network, as characterise does
+TEST(Characterise, ArcDriveProbesTheStack) {
+  zulu::Subcircuit subcircuit;
+  zulu::CellNetlist cell;
+  cell.output = "Y";
+  auto rise = stage("A", zulu::Edge::rise);
+  auto fall = stage("A", zulu::Edge::fall);
+  fall.stack_nodes = {"X"};
+  EXPECT_TRUE(zulu::arc_drive(subcircuit, cell, rise, std::nullopt).inner_nodes.empty());
+  EXPECT_EQ(zulu::arc_drive(subcircuit, cell, rise, fall).inner_nodes, std::vector<std::string>{"X"});
+  EXPECT_EQ(zulu::arc_drive(subcircuit, cell, fall, fall).inner_nodes, std::vector<std::string>{"X"});
+}

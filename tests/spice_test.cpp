@@ -34,7 +34,7 @@ struct Bench {
   zulu::ArcRequest request(zulu::Edge output_edge, const zulu::Point& point) const {
     for (const auto& stage : stages)
       if (stage.output_edge == output_edge)
-        return {zulu::arc_drive(subcircuit, cell, stage), corner.thresholds, {point}, "check"};
+        return {zulu::arc_drive(subcircuit, cell, stage, std::nullopt), corner.thresholds, {point}, "check"};
     throw zulu::Error("no arc");
   }
 };
@@ -133,7 +133,7 @@ TEST(Spice, TcpAgreesWithASecondSimulation) {
 TEST(Spice, PinCapacitanceNearTheHandValue) {
   Bench bench("pincap");
   double hand = 3.9 * 8.854e-12 / 4.148e-9 * (3.3e-6 * 0.15e-6);
-  auto drive = zulu::arc_drive(bench.subcircuit, bench.cell, bench.stages.front());
+  auto drive = zulu::arc_drive(bench.subcircuit, bench.cell, bench.stages.front(), std::nullopt);
   auto measured = zulu::measure_pin_capacitance(bench.corner.setup, drive, 50e-12, 0.5e-15, "pincap");
   std::cout << "pin capacitance: hand " << hand * 1e15 << " fF, rise " << measured.rise * 1e15 << " fF, fall "
             << measured.fall * 1e15 << " fF\n";

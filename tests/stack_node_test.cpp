@@ -60,7 +60,7 @@ struct Bench {
     for (const auto& stage : stages)
       if (stage.pin == pin && stage.output_edge == output_edge) {
         if (stage.stack_nodes.size() != 1) throw zulu::Error(pin + " arc has no single stack node");
-        return {zulu::arc_drive(subcircuit, cell, stage), stage.stack_nodes.front()};
+        return {zulu::arc_drive(subcircuit, cell, stage, std::nullopt), stage.stack_nodes.front()};
       }
     throw zulu::Error("no " + std::string(zulu::edge_name(output_edge)) + " arc of pin " + pin);
   }

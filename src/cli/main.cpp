@@ -20,11 +20,16 @@ void corner_options(CLI::App* command, zulu::FlowOptions& options) {
   command->add_option("--build", options.build, "build folder")->capture_default_str();
 }
 
-// Add the options of the commands that run ngspice
-void run_options(CLI::App* command, zulu::FlowOptions& options) {
+// Add the cells, the corner and the workers
+void cell_options(CLI::App* command, zulu::FlowOptions& options, const std::string& workers) {
   command->add_option("--cell", options.cells, "full cell name, repeatable")->default_str(options.cells.front());
   corner_options(command, options);
-  command->add_option("--jobs", options.jobs, "ngspice workers, one a core by default")->capture_default_str();
+  command->add_option("--jobs", options.jobs, workers + ", one a core by default")->capture_default_str();
+}
+
+// Add the options of the commands that run ngspice
+void run_options(CLI::App* command, zulu::FlowOptions& options) {
+  cell_options(command, options, "ngspice workers");
   command->add_option("--seed", options.seed, "held-out draw")->capture_default_str();
 }
 
@@ -39,6 +44,9 @@ int main(int argc, char** argv) {
 
   auto* characterise = app.add_subcommand("characterise", "characterise cells and write the Liberty");
   run_options(characterise, options);
+
+  auto* refit = app.add_subcommand("refit", "refit the models of the last good run on its own fit runs");
+  cell_options(refit, options, "fits side by side");
 
   std::string cell = options.cells.front();
   std::string arc, transition, load;
@@ -75,6 +83,7 @@ int main(int argc, char** argv) {
     if (query->parsed()) options.cells = {cell};
     zulu::check_options(options);
     if (characterise->parsed()) return zulu::characterise(options);
+    if (refit->parsed()) return zulu::refit(options);
     if (query->parsed()) {
       zulu::check_arc_name(arc);
       zulu::Point point{zulu::parse_quantity(transition, "transition"), zulu::parse_quantity(load, "load")};
@@ -86,7 +95,8 @@ int main(int argc, char** argv) {
       return zulu::heldout(options, spice_header, netlist, temperature);
     }
   } catch (const zulu::Interrupted& stop) {
-    std::cerr << "zulu: " << stop.what() << "; the ngspice runs were stopped and no result was replaced\n";
+    std::cerr << "zulu: " << stop.what() << (refit->parsed() ? "" : "; the ngspice runs were stopped")
+              << " and no result was replaced\n";
     return 130;
   } catch (const zulu::Error& error) {
     std::cerr << "zulu: " << error.what() << "\n";

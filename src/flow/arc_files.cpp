@@ -104,10 +104,10 @@ struct Identity {
 
 }  // namespace
 
-std::string write_model_file(const Corner& corner, const ArcModel& arc) {
+std::string write_model_file(const Corner& corner, const ArcModel& arc, const std::string& command) {
   std::ostringstream out;
   out << std::setprecision(12);
-  out << "# zulu model, written by zulu characterise\n";
+  out << "# zulu model, written by zulu " << command << "\n";
   out << identity(corner, arc);
   out << "model " << arc.model->kind() << "\n";
   if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()))
@@ -135,9 +135,9 @@ std::string write_region_file(const Corner& corner, const ArcModel& arc) {
   return text + end_line + "\n";
 }
 
-LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::string& cell, const std::string& arc) {
+ModelFile read_model_file(const Corner& corner, const std::string& folder, const std::string& cell,
+                          const std::string& arc) {
   std::string model_path = folder + "/models/" + arc + ".model";
-  std::string region_path = folder + "/regions/" + arc + ".region";
 
   // read the model file line by line
   Identity model_identity;
@@ -146,6 +146,7 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
   std::set<std::string> seen;
   std::string kind, stack_case, stack_type;
   StackNetlist netlist;
+  double fit_residual = 0;
   for (const auto& [number, line] : complete_lines(read_text(model_path), model_path)) {
     std::string where = model_path + ":" + std::to_string(number);
     std::istringstream words(line);
@@ -178,7 +179,7 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
     else if (key == "slew_lower") conditions.slew_lower = value();
     else if (key == "slew_upper") conditions.slew_upper = value();
     else if (key == "slew_derate") conditions.slew_derate = value();
-    else if (key == "fit_residual") value();
+    else if (key == "fit_residual") fit_residual = value();
     else if (key == "thresholds") {
       std::string text;
       while (words >> text) conditions.thresholds.push_back(parse_number(text, where));
@@ -201,22 +202,6 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
     same = std::fabs(conditions.thresholds[k] - corner.thresholds[k]) < 1e-9;
   if (!same) throw Error(model_path + ": thresholds differ from those of the corner's header");
 
-  // split the region file into identity and region lines
-  Identity region_identity;
-  std::string region_text;
-  for (const auto& [number, line] : complete_lines(read_text(region_path), region_path)) {
-    std::istringstream words(line);
-    std::string key;
-    words >> key;
-    try {
-      if (region_identity.take(key, words)) continue;
-    } catch (const Error& error) {
-      throw Error(region_path + ":" + std::to_string(number) + ": " + error.what());
-    }
-    region_text += line + "\n";
-  }
-  region_identity.check(region_path, corner, cell, arc);
-
   std::shared_ptr<TcpModel> model;
   if (kind == "inverter") {
     model = std::make_shared<InverterModel>(conditions);
@@ -232,8 +217,34 @@ LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::s
   } else {
     throw Error(model_path + ": model '" + kind + "' is not known, expected inverter or stack");
   }
-  model->set_coefficients(coefficients);
-  return {conditions, model, Region::read(region_text, region_path)};
+  return {conditions, model, coefficients, fit_residual};
+}
+
+LoadedArc load_arc(const Corner& corner, const std::string& folder, const std::string& cell, const std::string& arc) {
+  ModelFile model = read_model_file(corner, folder, cell, arc);
+  try {
+    model.model->set_coefficients(model.coefficients);
+  } catch (const Error& error) {
+    throw Error(folder + "/models/" + arc + ".model: " + error.what());
+  }
+  std::string region_path = folder + "/regions/" + arc + ".region";
+
+  // split the region file into identity and region lines
+  Identity region_identity;
+  std::string region_text;
+  for (const auto& [number, line] : complete_lines(read_text(region_path), region_path)) {
+    std::istringstream words(line);
+    std::string key;
+    words >> key;
+    try {
+      if (region_identity.take(key, words)) continue;
+    } catch (const Error& error) {
+      throw Error(region_path + ":" + std::to_string(number) + ": " + error.what());
+    }
+    region_text += line + "\n";
+  }
+  region_identity.check(region_path, corner, cell, arc);
+  return {model.conditions, model.model, Region::read(region_text, region_path)};
 }
 
 std::vector<std::string> characterised_arcs(const std::string& folder) {
@@ -269,7 +280,7 @@ void write_cell_results(const Corner& corner, const CellRun& run) {
     if (!arc.heldout_runs.empty())
       write_text(run.folder + "/heldout/" + arc.name + ".csv", write_measurements(corner.thresholds, arc.heldout_runs));
     if (!arc.fitted) continue;
-    write_text(run.folder + "/models/" + arc.name + ".model", write_model_file(corner, arc));
+    write_text(run.folder + "/models/" + arc.name + ".model", write_model_file(corner, arc, "characterise"));
     write_text(run.folder + "/regions/" + arc.name + ".region", write_region_file(corner, arc));
   }
   std::string misses;

@@ -1,11 +1,34 @@
 // Fit
 #include <atomic>
 #include <iostream>
+#include <memory>
 #include <thread>
 
 #include "flow/flow.h"
 
 namespace zulu {
+
+namespace {
+
+// Load the fitted coefficients into a fresh model of the same kind, as the
+// query and the bench will from the model file. A fit can drive a
+// capacitance to an exp() underflow of zero, which the loader refuses.
+void check_reads_back(const TcpModel& model) {
+  std::shared_ptr<TcpModel> fresh;
+  if (const auto* stack = dynamic_cast<const StackModel*>(&model))
+    fresh = std::make_shared<StackModel>(model.conditions(), stack->stack_case(), stack->p_type(), stack->netlist());
+  else if (model.kind() == "inverter")
+    fresh = std::make_shared<InverterModel>(model.conditions());
+  else
+    throw Error("no model file reader for model " + model.kind());
+  try {
+    fresh->set_coefficients(model.coefficients());
+  } catch (const Error& error) {
+    throw Error("its coefficients do not read back: " + std::string(error.what()));
+  }
+}
+
+}  // namespace
 
 void fit_arcs(CellRun& run, int workers) {
   // fit the arcs side by side, each on its own thread
@@ -15,6 +38,7 @@ void fit_arcs(CellRun& run, int workers) {
     for (size_t a = next++; a < run.arcs.size(); a = next++) {
       try {
         run.arcs[a].model->fit(run.arcs[a].fit_runs);
+        check_reads_back(*run.arcs[a].model);
       } catch (const std::exception& error) {
         errors[a] = error.what();
       }

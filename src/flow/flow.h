@@ -124,7 +124,10 @@ struct CellRun {
 std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
 // one name a stage, in the same order, shared by characterise and the bench
 std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
-ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage);
+// Drive of an arc as characterise and the bench run it. An arc with a stack
+// probes the stack's nodes, which a rise arc of a NAND does not hold itself.
+ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage,
+                   const std::optional<ArcStage>& stack);
 // The two-device stack of an arc: its own path, or the opposing network's
 // for a lone device; none for an inverter. A deeper stack is refused.
 std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcStage& stage);
@@ -158,6 +161,26 @@ struct HeldoutFigures {
 HeldoutFigures heldout_figures(const TcpModel& model, const StageConditions& conditions,
                                const std::vector<Measurement>& runs);
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& ratios);
+// An arc as the case difference sees it: its stack, model and held-out runs
+struct CaseArc {
+  std::string name;
+  Edge output_edge = Edge::fall;
+  std::optional<StackCase> stack_case;  // none without a stack model
+  std::vector<std::string> stack_nodes;
+  StageConditions conditions;
+  std::function<TcpModel::Prediction(const Point&)> predict;
+  std::vector<Measurement> runs;
+};
+// Largest |own - other| at one measured run over every TCP, the slew and the
+// overshoot time where both predictions and the run have one, in bounds of
+// the run's figure
+double prediction_difference(const StageConditions& conditions, const Measurement& measured,
+                             const TcpModel::Prediction& own, const TcpModel::Prediction& other);
+// The other-case arc of each stack arc: same output edge and stack nodes, the other case
+std::optional<size_t> other_case_arc(const std::vector<CaseArc>& arcs, size_t arc);
+// Case difference of an arc: the largest prediction difference from its
+// other-case arc over its runs that came back; none without such an arc or run
+std::optional<double> case_difference(const std::vector<CaseArc>& arcs, size_t arc);
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 
 // Tables: Liberty grid refined until linear interpolation of delay and
@@ -184,8 +207,19 @@ std::string liberty_text(const Corner& corner, const std::vector<CellSpec>& cell
 const std::vector<std::string>& sample_cells();
 
 // Model and region files
-std::string write_model_file(const Corner& corner, const ArcModel& arc);
+// command names the zulu command in the file's first line
+std::string write_model_file(const Corner& corner, const ArcModel& arc, const std::string& command);
 std::string write_region_file(const Corner& corner, const ArcModel& arc);
+struct ModelFile {
+  StageConditions conditions;
+  std::shared_ptr<TcpModel> model;  // of the file's kind and case, its coefficients not set
+  std::vector<std::pair<std::string, double>> coefficients;
+  double fit_residual = 0;  // as written by the fit
+};
+// Read an arc's model file alone and check that it is whole and names this
+// corner, cell and arc. The coefficients are read as numbers only.
+ModelFile read_model_file(const Corner& corner, const std::string& folder, const std::string& cell,
+                          const std::string& arc);
 struct LoadedArc {
   StageConditions conditions;
   std::shared_ptr<TcpModel> model;
@@ -205,6 +239,7 @@ std::string cell_report(const CellRun& run);
 
 // Commands
 int characterise(const FlowOptions& options);
+int refit(const FlowOptions& options);
 int query(const FlowOptions& options, const std::string& cell, const std::string& arc, const Point& point);
 int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
             double temperature);

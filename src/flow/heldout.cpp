@@ -2,6 +2,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <iostream>
 
@@ -68,6 +69,50 @@ HeldoutFigures heldout_figures(const TcpModel& model, const StageConditions& con
     result.points.push_back(row.point);
   }
   return result;
+}
+
+double prediction_difference(const StageConditions& conditions, const Measurement& measured,
+                             const TcpModel::Prediction& own, const TcpModel::Prediction& other) {
+  if (!measured.ok) throw Error("no case difference at a failed run");
+  if (own.tcp.size() != measured.tcp.size() || other.tcp.size() != measured.tcp.size())
+    throw Error("case difference: models and measurement differ in thresholds");
+  const Bound bound;
+  double worst = 0;
+  auto take = [&](double first, double second, double reference) {
+    double ratio = std::fabs(first - second) / bound.of(reference);
+    if (!std::isfinite(ratio)) throw Error("case difference is not a number");
+    worst = std::max(worst, ratio);
+  };
+  for (size_t k = 0; k < measured.tcp.size(); ++k) take(own.tcp[k], other.tcp[k], measured.tcp[k]);
+  take(own.slew, other.slew, table_slew(conditions, measured.tcp));
+  if (own.overshoot && other.overshoot && measured.overshoot_time)
+    take(*own.overshoot, *other.overshoot, *measured.overshoot_time);
+  return worst;
+}
+
+std::optional<size_t> other_case_arc(const std::vector<CaseArc>& arcs, size_t arc) {
+  const CaseArc& own = arcs.at(arc);
+  if (!own.stack_case || own.stack_nodes.empty()) return std::nullopt;
+  for (size_t other = 0; other < arcs.size(); ++other) {
+    const CaseArc& candidate = arcs[other];
+    if (other != arc && candidate.stack_case && *candidate.stack_case != *own.stack_case &&
+        candidate.output_edge == own.output_edge && candidate.stack_nodes == own.stack_nodes)
+      return other;
+  }
+  return std::nullopt;
+}
+
+std::optional<double> case_difference(const std::vector<CaseArc>& arcs, size_t arc) {
+  auto other = other_case_arc(arcs, arc);
+  if (!other) return std::nullopt;
+  const CaseArc& own = arcs[arc];
+  std::optional<double> worst;
+  for (const auto& row : own.runs) {
+    if (!row.ok) continue;
+    double here = prediction_difference(own.conditions, row, own.predict(row.point), arcs[*other].predict(row.point));
+    worst = std::max(worst.value_or(0), here);
+  }
+  return worst;
 }
 
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) {
@@ -139,16 +184,32 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
     std::vector<ArcRequest> requests;
     std::vector<LoadedArc> loaded;
     std::vector<std::string> names;
+    std::vector<CaseArc> cases;
     auto built = characterised_arcs(folder);
     for (size_t a = 0; a < stages.size(); ++a) {
       const std::string& name = all_names[a];
       if (std::find(built.begin(), built.end(), name) == built.end()) continue;
       loaded.push_back(load_arc(corner, folder, cell_name, name));
       names.push_back(name);
-      requests.push_back({arc_drive(subcircuit, cell, stages[a]), loaded.back().conditions.thresholds,
+      std::optional<ArcStage> stack = stack_of(stages, stages[a]);
+      requests.push_back({arc_drive(subcircuit, cell, stages[a], stack), loaded.back().conditions.thresholds,
                           heldout_points(loaded.back().region, options.seed), "heldout"});
+
+      // note the stack and model for the case difference
+      CaseArc entry;
+      entry.name = name;
+      entry.output_edge = stages[a].output_edge;
+      entry.conditions = loaded.back().conditions;
+      auto model = loaded.back().model;
+      entry.predict = [model](const Point& point) { return model->predict(point); };
+      if (const auto* stack_model = dynamic_cast<const StackModel*>(model.get()); stack_model && stack) {
+        entry.stack_case = stack_model->stack_case();
+        entry.stack_nodes = stack->stack_nodes;
+      }
+      cases.push_back(entry);
     }
     auto measured = measure_arcs(corner.setup, requests, short_cell(cell_name) + "_bench");
+    for (size_t a = 0; a < cases.size(); ++a) cases[a].runs = measured[a];
 
     // print the figures of each arc for the bench's spec rows
     std::vector<double> all;
@@ -170,6 +231,8 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
       std::cout << figure << "_worst_ratio = " << format_number(verdict.worst, 4) << "\n";
       std::cout << figure << "_table_ratio = " << format_number(verdict.table_worst, 4) << "\n";
       std::cout << figure << "_coverage = " << format_number(verdict.coverage, 4) << "\n";
+      if (auto difference = case_difference(cases, a))
+        std::cout << figure << "_case_difference = " << format_number(*difference, 4) << "\n";
       std::cerr << names[a] << ": " << (verdict.passed ? "pass" : verdict.reason) << "\n";
     }
     std::cerr << histogram("held-out error ratio, " + cell_name, all);

@@ -77,7 +77,7 @@ void describe_cell(const Corner& corner, CellRun& run) {
         break;
       }
     if (!first) throw Error(run.name + ": input " + input + " has no arc");
-    ArcDrive drive = arc_drive(run.subcircuit, run.cell, *first);
+    ArcDrive drive = arc_drive(run.subcircuit, run.cell, *first, std::nullopt);
     auto capacitance =
         measure_pin_capacitance(corner.setup, drive, run.index.transition[run.index.transition.size() / 2],
                                 run.index.load.front(), short_cell(run.name) + "_pincap_" + input);

@@ -69,7 +69,8 @@ std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<Ar
   return names;
 }
 
-ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage) {
+ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage,
+                   const std::optional<ArcStage>& stack) {
   ArcDrive drive;
   drive.cell = cell.name;
   drive.ports = subcircuit.ports;
@@ -81,6 +82,7 @@ ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const 
   drive.side_states = stage.side_states;
   drive.inner_nodes = stage.stack_nodes;
   if (!stage.inner_input.empty()) drive.inner_nodes.push_back(stage.inner_input);
+  if (stack) drive.inner_nodes = stack->stack_nodes;
   estimate_drive(cell, stage, drive);
   return drive;
 }
@@ -113,9 +115,8 @@ CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std
     }
     ArcModel arc(cell_name, stage, names[a], stage_conditions(corner, stage.output_edge), run.domain);
     arc.delay_threshold = stage.output_edge == Edge::rise ? header.output_threshold_rise : header.output_threshold_fall;
-    arc.drive = arc_drive(run.subcircuit, run.cell, stage);
+    arc.drive = arc_drive(run.subcircuit, run.cell, stage, stack);
     arc.stack = stack;
-    if (stack) arc.drive.inner_nodes = stack->stack_nodes;
     run.arcs.push_back(std::move(arc));
   }
   if (run.arcs.empty()) run.misses.push_back("zulu:cell:" + cell_name + "  no arc of the cell is modelled yet");

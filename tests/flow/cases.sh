@@ -153,6 +153,64 @@ run region_cut "${query[@]}"
 [ $status = 2 ] && grep -q 'incomplete' "$scratch/region_cut.err"
 check $? "a region file cut by two bytes is refused"
 
+# a refit rewrites the model files alone
+refit=("$zulu" refit --cell sky130_fd_sc_hd__inv_2 --jobs 2)
+build=$(fresh_build refit)
+cell=$build/work/plain/tt_025C_1v80/inv_2
+before=$(snapshot "$build" | grep -v '/models/')
+models_before=$(snapshot "$build" | grep '/models/')
+run refit "${refit[@]}" --build "$build"
+[ $status = 0 ] && [ "$(snapshot "$build" | grep -v '/models/')" = "$before" ] \
+  && [ "$(grep -l 'written by zulu refit' "$cell"/models/*.model | wc -l)" = 2 ] \
+  && [ "$(grep -c 'fit residual' "$scratch/refit.out")" = 2 ] && [ "$(snapshot "$build" | grep '/models/')" != "$models_before" ] \
+  && ! ls -d "$build"/staging-* > /dev/null 2>&1
+check $? "a refit rewrites every model file and leaves regions, held-out runs, misses and the Liberty byte for byte"
+run refit_query "$zulu" query --build "$build" --cell sky130_fd_sc_hd__inv_2 --arc A-Y-fall --transition 50p --load 10f
+[ $status = 0 ]
+check $? "a refitted model answers a query"
+
+# an arc without a model file is named and left without one
+build=$(fresh_build refit_no_model)
+cell=$build/work/plain/tt_025C_1v80/inv_2
+rm "$cell/models/A-Y-rise.model"
+run refit_no_model "${refit[@]}" --build "$build"
+[ $status = 0 ] && grep -q 'not refitted: inv_2 A-Y-rise' "$scratch/refit_no_model.err" \
+  && [ ! -e "$cell/models/A-Y-rise.model" ] && grep -q 'written by zulu refit' "$cell/models/A-Y-fall.model"
+check $? "a refit names an arc without a model file and refits the others"
+
+# a refit of a cell never characterised, or with damaged measurements, changes nothing
+build=$(fresh_build refit_refused)
+cell=$build/work/plain/tt_025C_1v80/inv_2
+before=$(snapshot "$build")
+run refit_new_cell "$zulu" refit --build "$build" --cell sky130_fd_sc_hd__inv_2 --cell sky130_fd_sc_hd__buf_2
+[ $status = 2 ] && grep -q 'buf_2 was not characterised' "$scratch/refit_new_cell.err" \
+  && [ "$(snapshot "$build")" = "$before" ] && [ ! -d "$build/work/plain/tt_025C_1v80/buf_2" ]
+check $? "a refit of a cell never characterised exits 2 and changes nothing"
+sed -i '3s/,[^,]*$/,x/' "$cell/measurements/A-Y-rise.csv"
+before=$(snapshot "$build")
+run refit_damaged "${refit[@]}" --build "$build"
+[ $status = 2 ] && grep -q 'A-Y-rise.csv:3' "$scratch/refit_damaged.err" && [ "$(snapshot "$build")" = "$before" ] \
+  && ! ls -d "$build"/staging-* > /dev/null 2>&1
+check $? "a refit with a damaged measurements file exits 2 and changes nothing"
+rm "$cell/measurements/A-Y-rise.csv"
+before=$(snapshot "$build")
+run refit_missing "${refit[@]}" --build "$build"
+[ $status = 2 ] && grep -q 'A-Y-rise.csv' "$scratch/refit_missing.err" && [ "$(snapshot "$build")" = "$before" ]
+check $? "a refit with a missing measurements file exits 2 and changes nothing"
+
+# a characterisation that holds the build folder refuses a refit
+build=$(fresh_build refit_locked)
+before=$(snapshot "$build")
+"$zulu" characterise --build "$build" --jobs 1 > "$scratch/locked.out" 2> "$scratch/locked.err" < /dev/null &
+pid=$!
+wait_for '^corner ' "$scratch/locked.err" $pid
+run refit_locked "${refit[@]}" --build "$build"
+refused=$status
+kill -TERM $pid
+wait $pid
+[ $refused = 2 ] && grep -q 'in use by another zulu run' "$scratch/refit_locked.err" && [ "$(snapshot "$build")" = "$before" ]
+check $? "a refit is refused while a characterisation holds the build folder"
+
 # names that are not full kit names, arcs that are paths, bad job counts
 build=$(fresh_build names)
 for cell in sky130_fd_sc_hs__inv_2 inv_2; do

@@ -28,13 +28,14 @@ The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, 
 
 ## Commands
 
-The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of three commands:
+The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of four commands:
 
 | Command | Does |
 |---|---|
 | `characterise` | runs the steps header, netlist, plan, simulate, fit, region, held-out, tables and liberty |
+| `refit` | reruns the fit step alone on the fit runs of the last good results and replaces only their model files |
 | `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
-| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge |
+| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc |
 
 Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
 
@@ -46,7 +47,7 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--kit` | `sky130A` | all |
 | `--pdk-root` | `$PDK_ROOT` | all |
 | `--build` | `build` | all |
-| `--jobs` | one a core | `characterise`, `heldout` |
+| `--jobs` | one a core | `characterise`, `refit`, `heldout` |
 | `--seed` | 1 | `characterise`, `heldout` |
 | `--arc` | none, required | `query` |
 | `--transition` | none, required | `query` |
@@ -59,19 +60,23 @@ A cell is given by its full name, and a cell named twice is run once. The transi
 
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
+`zulu refit` fits fresh models on the fit rows of `measurements/ARC.csv` and takes the stack node capacitances from the old model files, so it starts no ngspice run. Regions, held-out runs, misses and the Liberty are left as they are, and `zulu heldout` then judges the refitted models at the held-out points of the old regions. An arc without a model file is named on stderr and not refitted. For an arc of a two-device stack whose cell has a characterised arc of the same output edge with the other case on the same stack node, the bench also prints `ARC_case_difference`. It is the largest difference between the two models at the arc's held-out runs, over every TCP, the slew and the overshoot time where both have one, divided by the bound of the arc's measured figure.
+
 ## Runs that stop or fail
 
 A characterisation writes its models, regions, measurements, report, misses list and Liberty into `BUILD/staging-PID/` and moves them into place only when it has finished, one cell folder and one file at a time. The results of the last good run therefore stay as they were when a run is interrupted, fails, or characterises no cell at all. A Liberty replaces the old one only when every arc left out of it is written to `misses.txt`, and `zulu query` refuses an arc that the last run left out, with its reason.
 
-Before the first ngspice run, `zulu` checks that ngspice starts and that every output folder can be written. A characterisation holds the build folder alone (`BUILD/zulu.lock`), so a second run on the same folder is refused, while held-out benches may share it. Long steps print the runs done out of the runs planned and the failed runs so far.
+A refit stages its model files in the same way, so an interrupted or failed refit leaves every old file in place.
+
+Before the first ngspice run, `zulu` checks that ngspice starts and that every output folder can be written. A characterisation or a refit holds the build folder alone (`BUILD/zulu.lock`), so a second run on the same folder is refused, while held-out benches may share it. Long steps print the runs done out of the runs planned and the failed runs so far.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | done |
 | 1 | `heldout` had failed runs |
-| 2 | bad input, a missing tool or folder, a damaged model file, or no cell characterised; nothing was replaced |
+| 2 | bad input, a missing tool or folder, a damaged model or measurements file, no cell characterised, a refit of a cell never characterised, or a failed refit fit; nothing was replaced |
 | 3 | `query` outside the validity region |
-| 130 | stopped by SIGINT or SIGTERM; the ngspice runs were killed and nothing was replaced |
+| 130 | stopped by SIGINT or SIGTERM; the ngspice runs were killed and nothing was replaced (a refit starts none) |
 
 ## Documents
 
