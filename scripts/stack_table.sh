@@ -99,7 +99,7 @@ Stack cases of the NAND2 arcs
 
 In sky130_fd_sc_hd__nand2_1 and nand2_8, pin A drives the nMOS next to Y (case 1) and pin B the nMOS next to VGND (case 2). The table judges three models of each arc at the held-out points of the clean region (seed 1): the clean model, a model refitted on the same fit runs with the stack node capacitance CX left out (\`\`tests/faults/drop_cx.patch\`\`), and one refitted with the two cases swapped (\`\`tests/faults/swap_stack_cases.patch\`\`). The case difference is the largest difference between the clean models of the arc and of the other-case arc at those points, over every TCP, the slew and the overshoot time where both models have one, in bounds of the arc's measured figure.
 
-Each ratio is the worst held-out error ratio, |model − ngspice| / max(5 % of |ngspice|, 2 ps), and an arc passes at a ratio of 1 or less.
+Each ratio is the worst held-out error ratio of the arc, the model's error over max(5 % of the ngspice figure, 2 ps), and an arc passes at a ratio of 1 or less.
 
 .. list-table::
    :header-rows: 1

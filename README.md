@@ -80,4 +80,4 @@ Before the first ngspice run, `zulu` checks that ngspice starts and that every o
 
 ## Documents
 
-The method, its point sets and figures are described in `doc/method.rst`, and the design review of the plan in `doc/design_review.rst`.
+The method, its point sets and figures are described in `doc/method.rst`, and the design review of the plan in `doc/design_review.rst`. `scripts/stack_table.sh BUILD` writes `doc/stack_cases.rst`, the held-out ratios of the NAND2 arcs with CX dropped and with the stack cases swapped, from the clean results in the build folder BUILD.
