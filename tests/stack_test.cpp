@@ -576,7 +576,7 @@ TEST(StackModelFile, WrittenAndReadBack) {
   auto model = std::make_shared<StackModel>(conditions, StackCase::lower, false, b_fall_netlist, settings);
   model->fit(fit_case("B-Y-fall", bench.corner.thresholds));
   auto arc = bench.arc(model, conditions);
-  std::string text = zulu::write_model_file(bench.corner, arc);
+  std::string text = zulu::write_model_file(bench.corner, arc, "characterise");
   bench.write(arc, text);
 
   auto loaded = bench.load();
