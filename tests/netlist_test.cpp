@@ -331,6 +331,21 @@ TEST(SmallCells, FingerAndMultiplierCounts) {
   EXPECT_NEAR(p.width, 3e-6, 1e-15);
 }
 
+// mult sets the kit's mismatch terms only, m makes copies
+TEST(SmallCells, MultWidensNothing) {
+  auto cell = zulu::make_cell(zulu::read_subcircuit(kSmall, "mismatch_mult"));
+  ASSERT_EQ(cell.devices.size(), 2u);
+  for (const auto& device : cell.devices) {
+    if (device.channel == zulu::Channel::n) {
+      EXPECT_NEAR(device.width, 0.65e-6, 1e-15);
+      EXPECT_EQ(device.fingers, 1);
+    } else {
+      EXPECT_NEAR(device.width, 2e-6, 1e-15);
+      EXPECT_EQ(device.fingers, 2);
+    }
+  }
+}
+
 TEST(SmallCells, ZeroCapacitorIsKept) {
   auto subcircuit = zulu::read_subcircuit(kSmall, "zero_capacitor");
   ASSERT_EQ(subcircuit.capacitors.size(), 1u);

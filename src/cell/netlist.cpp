@@ -137,11 +137,13 @@ Device parse_device(const Line& line, const std::string& at) {
     if (value < 0) throw Error(at + ": device " + device.name + " has a negative " + key);
 
   // Apply finger and multiplier counts. BSIM4 takes w as the total over nf
-  // fingers, so only m and mult widen the device.
+  // fingers, so only m widens the device. The kit's device subcircuits take
+  // mult for their mismatch terms alone, and ngspice draws the current of one
+  // device for mult=2, so mult is read and checked but widens nothing.
   int per_copy = params.count("nf") ? parse_count(params["nf"], "nf", at) : 1;
   int copies = 1;
   if (params.count("m")) copies = parse_count(params["m"], "m", at);
-  if (params.count("mult")) copies = parse_count(params["mult"], "mult", at);
+  if (params.count("mult")) parse_count(params["mult"], "mult", at);
   device.width *= copies;
   device.fingers = per_copy * copies;
   for (auto& [key, value] : device.geometry) value *= copies;

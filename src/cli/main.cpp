@@ -22,7 +22,9 @@ void corner_options(CLI::App* command, zulu::FlowOptions& options) {
 
 // Add the cells, the corner and the workers
 void cell_options(CLI::App* command, zulu::FlowOptions& options, const std::string& workers) {
-  command->add_option("--cell", options.cells, "full cell name, repeatable")->default_str(options.cells.front());
+  std::string cells;
+  for (const auto& cell : options.cells) cells += (cells.empty() ? "" : " ") + cell;
+  command->add_option("--cell", options.cells, "full cell name, repeatable")->default_str(cells);
   corner_options(command, options);
   command->add_option("--jobs", options.jobs, workers + ", one a core by default")->capture_default_str();
 }

@@ -48,6 +48,11 @@ X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2
 X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=1
 .ends
 
+.subckt mismatch_mult A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=2
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2
+.ends
+
 .subckt buffer A VGND VNB VPB VPWR Y
 X0 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 a_1# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u

@@ -7,11 +7,11 @@ zulu-crossings characterises sky130_fd_sc_hd cells for the threshold crossing po
 On a fresh machine of the project's image, these two commands do all set-up (apt packages, build) and then their job:
 
 ```
-make characterise   # characterise the default library (inv_2, tt_025C_1v80, plain netlist)
+make characterise   # characterise the default library (inv_2, nand2_1 and nand2_8, tt_025C_1v80, plain netlist)
 make test           # unit tests, the default characterisation, checks on its results and the flow cases
 ```
 
-The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`).
+The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`).
 
 ## Requirements
 
@@ -41,7 +41,7 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 
 | Option | Default | Commands |
 |---|---|---|
-| `--cell` | `sky130_fd_sc_hd__inv_2` | all, repeatable except in `query` |
+| `--cell` | `sky130_fd_sc_hd__inv_2`, `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__nand2_8` (`query`: `sky130_fd_sc_hd__inv_2`) | all, repeatable except in `query` |
 | `--corner` | `tt_025C_1v80` | all |
 | `--variant` | `plain` | all |
 | `--kit` | `sky130A` | all |
