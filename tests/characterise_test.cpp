@@ -396,3 +396,39 @@ TEST(Characterise, ArcDriveProbesTheStack) {
   EXPECT_EQ(zulu::arc_drive(subcircuit, cell, rise, fall).inner_nodes, std::vector<std::string>{"X"});
   EXPECT_EQ(zulu::arc_drive(subcircuit, cell, fall, fall).inner_nodes, std::vector<std::string>{"X"});
 }
+
+// The measured case difference from two sets of runs: every TCP 10 ps later
+// is 5 bounds on TCP(0.9) of 20 ps (2 ps floor), taken at whichever point
+// holds it
+TEST(Characterise, MeasuredCaseDifferenceGreatestInBothOrders) {
+  auto edge = conditions(zulu::Edge::fall);
+  auto shifted = [](double transition, double shift) {
+    auto run = stepped_run(transition);
+    for (auto& value : run.tcp) value += shift;
+    return run;
+  };
+  std::vector<zulu::Measurement> own = {stepped_run(100e-12), stepped_run(200e-12)};
+  for (int big = 0; big < 2; ++big) {
+    std::vector<zulu::Measurement> other = {shifted(100e-12, big == 0 ? 10e-12 : 1e-12),
+                                            shifted(200e-12, big == 0 ? 1e-12 : 10e-12)};
+    auto difference = zulu::measured_case_difference(edge, own, other);
+    ASSERT_TRUE(difference.has_value());
+    std::cout << "  greatest at point " << big << ": " << *difference << "\n";
+    EXPECT_NEAR(*difference, 5.0, 1e-9);
+  }
+}
+
+// A failed run, another point or another count of runs is an error
+TEST(Characterise, MeasuredCaseDifferenceRefusesMissingRuns) {
+  auto edge = conditions(zulu::Edge::fall);
+  std::vector<zulu::Measurement> own = {stepped_run(100e-12), stepped_run(200e-12)};
+  auto failed = own;
+  failed[1].ok = false;
+  failed[1].tcp.clear();
+  EXPECT_THROW(zulu::measured_case_difference(edge, own, failed), zulu::Error);
+  EXPECT_THROW(zulu::measured_case_difference(edge, failed, own), zulu::Error);
+  auto moved = own;
+  moved[0].point.load *= 1.01;
+  EXPECT_THROW(zulu::measured_case_difference(edge, own, moved), zulu::Error);
+  EXPECT_THROW(zulu::measured_case_difference(edge, own, {own[0]}), zulu::Error);
+}

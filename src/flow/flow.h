@@ -181,6 +181,11 @@ std::optional<size_t> other_case_arc(const std::vector<CaseArc>& arcs, size_t ar
 // Case difference of an arc: the largest prediction difference from its
 // other-case arc over its runs that came back; none without such an arc or run
 std::optional<double> case_difference(const std::vector<CaseArc>& arcs, size_t arc);
+// The same figure from ngspice alone: an arc's held-out runs against the runs
+// of its other-case arc at the same points; a failed run or a point that
+// differs is an error
+std::optional<double> measured_case_difference(const StageConditions& conditions, const std::vector<Measurement>& own,
+                                               const std::vector<Measurement>& other);
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 
 // Tables: Liberty grid refined until linear interpolation of delay and

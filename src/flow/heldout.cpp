@@ -115,6 +115,27 @@ std::optional<double> case_difference(const std::vector<CaseArc>& arcs, size_t a
   return worst;
 }
 
+std::optional<double> measured_case_difference(const StageConditions& conditions, const std::vector<Measurement>& own,
+                                               const std::vector<Measurement>& other) {
+  if (own.size() != other.size()) throw Error("measured case difference: the two arcs ran different points");
+  auto as_prediction = [&](const Measurement& run) {
+    TcpModel::Prediction prediction;
+    prediction.tcp = run.tcp;
+    prediction.slew = table_slew(conditions, run.tcp);
+    prediction.overshoot = run.overshoot_time;
+    return prediction;
+  };
+  std::optional<double> worst;
+  for (size_t k = 0; k < own.size(); ++k) {
+    if (!own[k].ok || !other[k].ok) throw Error("measured case difference: a run failed at point " + std::to_string(k));
+    if (own[k].point.transition != other[k].point.transition || own[k].point.load != other[k].point.load)
+      throw Error("measured case difference: the two arcs ran different points");
+    double here = prediction_difference(conditions, own[k], as_prediction(own[k]), as_prediction(other[k]));
+    worst = std::max(worst.value_or(0), here);
+  }
+  return worst;
+}
+
 void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) {
   // draw the held-out points of every arc with a region
   std::vector<ArcRequest> requests;
@@ -211,6 +232,23 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
     auto measured = measure_arcs(corner.setup, requests, short_cell(cell_name) + "_bench");
     for (size_t a = 0; a < cases.size(); ++a) cases[a].runs = measured[a];
 
+    // run the other-case arc of each stack arc at the arc's own held-out points
+    std::vector<ArcRequest> crossed;
+    std::vector<size_t> crossed_arc;
+    for (size_t a = 0; a < cases.size(); ++a) {
+      auto other = other_case_arc(cases, a);
+      if (!other) continue;
+      std::vector<Point> points;
+      for (const auto& row : measured[a]) points.push_back(row.point);
+      crossed.push_back({requests[*other].drive, requests[*other].thresholds, points, "case"});
+      crossed_arc.push_back(a);
+    }
+    std::map<size_t, std::vector<Measurement>> crossed_runs;
+    if (!crossed.empty()) {
+      auto runs = measure_arcs(corner.setup, crossed, short_cell(cell_name) + "_case");
+      for (size_t k = 0; k < crossed.size(); ++k) crossed_runs[crossed_arc[k]] = runs[k];
+    }
+
     // print the figures of each arc for the bench's spec rows
     std::vector<double> all;
     for (size_t a = 0; a < requests.size(); ++a) {
@@ -233,6 +271,15 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
       std::cout << figure << "_coverage = " << format_number(verdict.coverage, 4) << "\n";
       if (auto difference = case_difference(cases, a))
         std::cout << figure << "_case_difference = " << format_number(*difference, 4) << "\n";
+      if (crossed_runs.count(a)) {
+        try {
+          if (auto difference = measured_case_difference(loaded[a].conditions, measured[a], crossed_runs[a]))
+            std::cout << figure << "_measured_case_difference = " << format_number(*difference, 4) << "\n";
+        } catch (const Error& error) {
+          std::cerr << names[a] << ": " << error.what() << "\n";
+          failed = true;
+        }
+      }
       std::cerr << names[a] << ": " << (verdict.passed ? "pass" : verdict.reason) << "\n";
     }
     std::cerr << histogram("held-out error ratio, " + cell_name, all);
