@@ -169,6 +169,17 @@ run refit_query "$zulu" query --build "$build" --cell sky130_fd_sc_hd__inv_2 --a
 [ $status = 0 ]
 check $? "a refitted model answers a query"
 
+# an unpatched refit of the stack cell that the faults refit gives back every coefficient
+build=$(fresh_build refit_same)
+run refit_same "$zulu" refit --cell sky130_fd_sc_hd__nand2_1 --jobs 2 --build "$build"
+same=0
+for model in "$build"/work/plain/tt_025C_1v80/nand2_1/models/*.model; do
+  original=$source_build/work/plain/tt_025C_1v80/nand2_1/models/$(basename "$model")
+  cmp -s <(grep -E '^(coefficient|fit_residual) ' "$model") <(grep -E '^(coefficient|fit_residual) ' "$original")     || same=1
+done
+[ $status = 0 ] && [ $same = 0 ] && [ "$(ls "$build"/work/plain/tt_025C_1v80/nand2_1/models/*.model | wc -l)" = 4 ]
+check $? "a refit of nand2_1 without a patch gives every coefficient of the characterise run"
+
 # an arc without a model file is named and left without one
 build=$(fresh_build refit_no_model)
 cell=$build/work/plain/tt_025C_1v80/inv_2
