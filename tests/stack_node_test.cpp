@@ -17,6 +17,7 @@ namespace {
 const std::string kSource = ZULU_SOURCE_DIR;
 const std::string kCells = kSource + "/tests/cases/stack_node/stack_cells.spice";
 const std::string kLog = kSource + "/tests/cases/stack_node/both_ways_op.out";
+const std::string kChargeLog = kSource + "/tests/cases/stack_node/nand2_1_b_fall_charge.out";
 
 zulu::ArcDrive two_input_drive(const std::string& cell, const std::string& pin) {
   zulu::ArcDrive drive;
@@ -36,6 +37,10 @@ std::vector<zulu::StackFinger> case_fingers(const std::string& cell, const std::
 }
 
 std::map<std::string, std::string> case_values() { return zulu::parse_values(zulu::read_text(kLog)).at(0); }
+
+std::map<std::string, std::string> charge_values() {
+  return zulu::parse_values(zulu::read_text(kChargeLog)).at(0);
+}
 
 // One cell of the kit at tt_025C_1v80
 struct Bench {
@@ -64,7 +69,27 @@ struct Bench {
       }
     throw zulu::Error("no " + std::string(zulu::edge_name(output_edge)) + " arc of pin " + pin);
   }
+
+  // the arc of a pin and output edge with the stack node the flow gives it,
+  // which a lone pull-up borrows from the pull-down stack
+  std::pair<zulu::ArcDrive, std::string> stack_arc(const std::string& pin, zulu::Edge output_edge) const {
+    for (const auto& stage : stages)
+      if (stage.pin == pin && stage.output_edge == output_edge) {
+        auto stack = zulu::stack_of(stages, stage);
+        if (!stack || stack->stack_nodes.size() != 1) throw zulu::Error(pin + " arc has no single stack node");
+        return {zulu::arc_drive(subcircuit, cell, stage), stack->stack_nodes.front()};
+      }
+    throw zulu::Error("no " + std::string(zulu::edge_name(output_edge)) + " arc of pin " + pin);
+  }
 };
+
+void print_figures(const std::string& name, const zulu::StackNodeCapacitance& value) {
+  std::cout << name << ": junction " << value.junction * 1e15 << " fF, fixed overlap " << value.fixed_overlap * 1e15
+            << " fF, coupling " << value.coupling * 1e15 << " fF, self " << value.self_charge_cap * 1e15
+            << " fF (start " << value.charge.start_self * 1e15 << " at " << value.charge.start_level << " V, end "
+            << value.charge.end_self * 1e15 << " at " << value.charge.end_level << " V), gate "
+            << value.gate_charge_cap * 1e15 << " fF\n";
+}
 
 std::string ports_of(const zulu::ArcDrive& drive) {
   std::string ports;
@@ -277,4 +302,249 @@ TEST(StackNode, Nor2PullUpStackReads) {
     EXPECT_GT(value.fixed_overlap, 0) << pin;
     EXPECT_GT(value.coupling, 0) << pin;
   }
+}
+
+// B falls on both_ways, so Y rises. Each copy of the charge deck must hold
+// the levels of its own state.
+TEST(StackNode, ChargeDeckHoldsEachState) {
+  zulu::SimulationSetup setup;
+  setup.deck_folder = kSource + "/decks";
+  setup.models = "* models";
+  setup.netlist = kCells;
+  auto drive = two_input_drive("both_ways", "B");
+  drive.input_edge = zulu::Edge::fall;
+  drive.output_edge = zulu::Edge::rise;
+  std::string deck = zulu::stack_charge_deck(setup, drive, "x_mid");
+
+  for (const char* line :
+       {"v_B_start_free B_start_free 0 1.8\n", "v_Y_start_free Y_start_free 0 0\n", "v_B_end_free B_end_free 0 0\n",
+        "v_Y_end_free Y_end_free 0 1.8\n", "v_B_start B_start 0 1.8\n", "v_Y_start Y_start 0 0\n",
+        "v_B_end B_end 0 0\n", "v_Y_end Y_end 0 1.8\n", "v_A_start A_start 0 1.8\n", "v_A_end A_end 0 1.8\n",
+        "v_B_mid B_mid 0 pwl(0 0.9 1e-11 0.9 1.2e-11 0.91)\n", "v_A_mid A_mid 0 1.8\n", "v_Y_mid Y_mid 0 0.9\n",
+        "xend A_end B_end vgnd vgnd vpwr vpwr Y_end both_ways\n", "e_start hold_start 0 xstart_free.x_mid 0 1\n",
+        "e_mid hold_mid hold_mid_start xend_free.x_mid 0 0.5\n",
+        "v_x_end xend.x_mid hold_end pwl(0 0 1e-11 0 1.2e-11 0.01)\n"}) {
+    std::cout << "deck line " << line;
+    EXPECT_NE(deck.find(line), std::string::npos) << line;
+  }
+
+  // the same pin with Y falling
+  auto fall = drive;
+  fall.input_edge = zulu::Edge::rise;
+  fall.output_edge = zulu::Edge::fall;
+  std::string fall_deck = zulu::stack_charge_deck(setup, fall, "x_mid");
+  for (const char* line : {"v_B_start B_start 0 0\n", "v_Y_start Y_start 0 1.8\n", "v_B_end B_end 0 1.8\n",
+                           "v_Y_end Y_end 0 0\n", "v_B_mid B_mid 0 pwl(0 0.9 1e-11 0.9 1.2e-11 0.91)\n"}) {
+    std::cout << "fall deck line " << line;
+    EXPECT_NE(fall_deck.find(line), std::string::npos) << line;
+  }
+
+  // a port that is neither a rail, an input nor the output, and a lost side state
+  auto extra = drive;
+  extra.ports.push_back("Z");
+  EXPECT_NE(error_of([&] { zulu::stack_charge_deck(setup, extra, "x_mid"); }).find("port Z"), std::string::npos);
+  auto lost = drive;
+  lost.side_states.clear();
+  EXPECT_NE(error_of([&] { zulu::stack_charge_deck(setup, lost, "x_mid"); }).find("no side state"),
+            std::string::npos);
+}
+
+// The canned log comes from nand2_1 B-Y-fall. The conduction charge is the
+// current before the step for 2 ps plus the current after it for 3 ps.
+//   start: -4.77869e-18 C, after -8.85572e-13 A        -> 0.477869 fF
+//   end:   -5.55972e-17 C, after -1.41764e-05 A, so
+//          -5.55972e-17 + 4.25292e-17 = -1.30680e-17 C -> 1.30680 fF
+//   mid:    3.13755e-17 C, before 6.58914e-06 A, after 4.97963e-06 A, so
+//           3.13755e-17 - 2.81172e-17 = 3.25833e-18 C  -> 0.325833 fF
+TEST(StackNode, ChargeReadLessConduction) {
+  auto charge = zulu::read_stack_node_charge(charge_values(), "nand2_1 B");
+  std::cout << "canned: start " << charge.start_self * 1e15 << " fF, end " << charge.end_self * 1e15 << " fF, mid "
+            << charge.mid_gate * 1e15 << " fF\n";
+  EXPECT_NEAR(charge.start_level, 1.40924, 1e-9);
+  EXPECT_NEAR(charge.end_level, 1.0867e-14, 1e-20);
+  EXPECT_NEAR(charge.start_self, 0.477869e-15, 1e-21);
+  EXPECT_NEAR(charge.end_self, 1.30680e-15, 1e-21);
+  EXPECT_NEAR(charge.mid_gate, 0.325833e-15, 1e-21);
+}
+
+TEST(StackNode, GarbledOrMissingChargeFails) {
+  struct Case {
+    const char* name;
+    const char* text;  // nullptr drops the value
+    const char* reason;
+  };
+  for (const char* value : {"start_level", "end_level", "start_charge", "start_before", "start_after", "end_charge",
+                            "end_before", "end_after", "mid_charge", "mid_before", "mid_after"}) {
+    for (const Case& item : {Case{"missing", nullptr, "not printed"}, Case{"empty", "", "not printed"},
+                             Case{"garbled", "3.1E-1x7", "unreadable"}, Case{"nan", "nan", "not finite"},
+                             Case{"infinite", "-inf", "not finite"}}) {
+      std::cout << value << " " << item.name << "\n";
+      auto values = charge_values();
+      if (item.text)
+        values[value] = item.text;
+      else
+        values.erase(value);
+      std::string message = error_of([&] { zulu::read_stack_node_charge(values, "nand2_1 B"); });
+      EXPECT_NE(message.find(item.reason), std::string::npos) << value << " " << item.name << ": " << message;
+      EXPECT_NE(message.find(value), std::string::npos) << message;
+    }
+  }
+
+  // capacitances at zero and just either side of it
+  struct Limit {
+    const char* state;
+    const char* charge;
+    const char* reason;  // nullptr passes
+  };
+  for (const Limit& item :
+       {Limit{"start", "0", "start state self capacitance is zero"},
+        Limit{"start", "1E-30", "start state self capacitance is negative"}, Limit{"start", "-1E-30", nullptr},
+        Limit{"end", "0", "end state self capacitance is zero"},
+        Limit{"end", "1E-30", "end state self capacitance is negative"}, Limit{"end", "-1E-30", nullptr},
+        Limit{"mid", "0", "mid-edge gate coupling is zero"},
+        Limit{"mid", "-1E-30", "mid-edge gate coupling is negative"}, Limit{"mid", "1E-30", nullptr}}) {
+    std::cout << item.state << " charge " << item.charge << " with no conduction\n";
+    auto values = charge_values();
+    std::string state = item.state;
+    values[state + "_charge"] = item.charge;
+    values[state + "_before"] = "0";
+    values[state + "_after"] = "0";
+    if (item.reason) {
+      std::string message = error_of([&] { zulu::read_stack_node_charge(values, "nand2_1 B"); });
+      EXPECT_NE(message.find(item.reason), std::string::npos) << message;
+    } else {
+      EXPECT_NO_THROW(zulu::read_stack_node_charge(values, "nand2_1 B")) << item.state << " " << item.charge;
+    }
+  }
+
+  // the end state's charge with its sense turned round
+  auto values = charge_values();
+  values["end_charge"] = "5.55972E-17";
+  EXPECT_NE(error_of([&] { zulu::read_stack_node_charge(values, "nand2_1 B"); }).find("end state self"),
+            std::string::npos);
+}
+
+// Every arc of nand2_1, the rise arcs with the stack node of the pull-down
+TEST(StackNode, Nand2ChargeFiguresWithinBounds) {
+  Bench bench("sky130_fd_sc_hd__nand2_1", "charge");
+  for (const char* pin : {"A", "B"})
+    for (zulu::Edge edge : {zulu::Edge::rise, zulu::Edge::fall}) {
+      auto [drive, node] = bench.stack_arc(pin, edge);
+      std::string name = "nand2_1 " + drive.name();
+      auto value = zulu::measure_stack_node(bench.corner.setup, bench.subcircuit, drive, node,
+                                            "charge_nand2_1_" + drive.name());
+      print_figures(name, value);
+      double sum = value.fixed() + value.coupling;
+      EXPECT_GE(value.self_charge_cap, sum) << name;
+      EXPECT_LE(value.self_charge_cap, 4 * sum) << name;
+      EXPECT_GE(value.gate_charge_cap, value.coupling) << name;
+      EXPECT_LE(value.gate_charge_cap, 6 * value.coupling) << name;
+      EXPECT_NEAR(value.self_charge_cap, 0.5 * (value.charge.start_self + value.charge.end_self), 1e-24) << name;
+    }
+}
+
+// Small-signal runs of nand2_1 with A at VDD, each with sources of its own
+struct AcBench {
+  const zulu::SimulationSetup& setup;
+  zulu::ArcDrive drive;
+  std::string node;
+
+  std::string head(double b, double y) const {
+    return "* stack node ac of nand2_1\n" + setup.models + "\n.include " + setup.netlist + "\nvpwr vpwr 0 " +
+           zulu::spice_number(setup.vdd) + "\nvgnd vgnd 0 0\nv_A A 0 " + zulu::spice_number(setup.vdd) +
+           "\nv_Y Y 0 " + zulu::spice_number(y) + "\nxdut " + ports_of(drive) + drive.cell + "\n" + "v_B B 0 dc " +
+           zulu::spice_number(b);
+  }
+
+  std::string value(const std::string& name, const std::string& deck) const {
+    auto log = zulu::run_ngspice({{name, deck}}, setup.run_root, setup.spiceinit, 1).at(0);
+    if (log.exit_code != 0) throw zulu::Error(name + " failed: " + log.log);
+    return zulu::parse_values(log.log).at(0).at("value");
+  }
+
+  // the stack node's level with Y held
+  double level(double b, double y, const std::string& name) const {
+    return std::stod(value(name, head(b, y) + "\n.control\nset num_threads=1\nop\nlet value = v(xdut." + node +
+                                       ")\necho \"VALUE 0 value $&value\"\n.endc\n.end\n"));
+  }
+
+  // the imaginary part of the current into the node's source over 2 pi f,
+  // with 1 V of AC on the node itself or on B
+  double capacitance(double b, double y, double x, bool on_node, const std::string& name) const {
+    std::string deck = head(b, y) + (on_node ? "" : " ac 1") + "\nv_X xdut." + node + " 0 dc " +
+                       zulu::spice_number(x) + (on_node ? " ac 1" : "") +
+                       "\n.control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+                       "let value = imag(i(v_X)) / (2 * pi * 1e6)\necho \"VALUE 0 value $&value\"\n.endc\n.end\n";
+    return std::stod(value(name, deck));
+  }
+};
+
+// nand2_1 B-Y-fall at its end state, A and B at VDD and Y held at 0. An AC
+// source on the stack node at its operating point gives the node's
+// capacitance from the imaginary part of its current. The node then sits
+// within 1e-16 V of Y and VGND. AC runs of this deck gave 0.82 fF with the
+// node from 0.3 fV to 1 mV below both, 1.04 to 1.08 fF within 0.1 fV and
+// 1.30 fF from 0.3 fV to 1 mV above, so the model's capacitance there
+// changes with the sign of VDS of both fingers. The +10 mV step sees the
+// value above, and a -10 mV step in the charge deck gave 0.82 fF.
+TEST(StackNode, EndStateChargeAgreesWithAc) {
+  Bench bench("sky130_fd_sc_hd__nand2_1", "ac");
+  auto [drive, node] = bench.arc("B", zulu::Edge::fall);
+  ASSERT_EQ(drive.input_edge, zulu::Edge::rise);
+  ASSERT_TRUE(drive.side_states.at("A"));
+  const auto& setup = bench.corner.setup;
+  auto reported = zulu::measure_stack_node(setup, bench.subcircuit, drive, node, "ac_nand2_1_b");
+  AcBench ac_bench{setup, drive, node};
+
+  double level = ac_bench.level(setup.vdd, 0, "ac_end_level");
+  double ac = -ac_bench.capacitance(setup.vdd, 0, level, true, "ac_end_node");
+  print_figures("nand2_1 B-Y-fall", reported);
+  std::cout << "end state: node " << level << " V, AC " << ac * 1e15 << " fF, charge "
+            << reported.charge.end_self * 1e15 << " fF\n";
+  EXPECT_NEAR(reported.charge.end_level, level, 1e-3);
+  EXPECT_NEAR(reported.charge.end_self, ac, 0.15 * ac);
+}
+
+// The same end state with the node biased at the middle of the charge step,
+// 5 mV above its level, and the mid-edge state with B at VDD/2 and 1 V of AC
+// on B. The node's source takes in the charge that a rising B pushes out.
+TEST(StackNode, ChargeAgreesWithAcAtTheStepMiddle) {
+  Bench bench("sky130_fd_sc_hd__nand2_1", "ac_middle");
+  auto [drive, node] = bench.arc("B", zulu::Edge::fall);
+  const auto& setup = bench.corner.setup;
+  auto reported = zulu::measure_stack_node(setup, bench.subcircuit, drive, node, "ac_middle_nand2_1_b");
+  AcBench ac_bench{setup, drive, node};
+  print_figures("nand2_1 B-Y-fall", reported);
+
+  double end_level = ac_bench.level(setup.vdd, 0, "ac_middle_end_level");
+  double self = -ac_bench.capacitance(setup.vdd, 0, end_level + 5e-3, true, "ac_middle_end_node");
+  std::cout << "end state: node " << end_level << " V + 5 mV, AC " << self * 1e15 << " fF, charge "
+            << reported.charge.end_self * 1e15 << " fF\n";
+  EXPECT_NEAR(reported.charge.end_self, self, 0.15 * self);
+
+  double start_level = ac_bench.level(0, setup.vdd, "ac_middle_start_level");
+  double middle = 0.5 * (start_level + end_level);
+  double gate = ac_bench.capacitance(setup.vdd / 2, setup.vdd / 2, middle, false, "ac_middle_gate");
+  std::cout << "mid-edge: node " << middle << " V, AC " << gate * 1e15 << " fF, charge "
+            << reported.gate_charge_cap * 1e15 << " fF\n";
+  EXPECT_NEAR(reported.gate_charge_cap, gate, 0.15 * gate);
+}
+
+// The eight fingers of each input of nand2_8 match the one of nand2_1 and
+// sit at the same levels, so both charge figures scale by eight.
+TEST(StackNode, Nand2_8ChargeIsEightFold) {
+  std::map<std::string, zulu::StackNodeCapacitance> measured;
+  for (const char* cell : {"nand2_1", "nand2_8"}) {
+    Bench bench(std::string("sky130_fd_sc_hd__") + cell, std::string("eightfold_") + cell);
+    auto [drive, node] = bench.arc("B", zulu::Edge::fall);
+    measured[cell] = zulu::measure_stack_node(bench.corner.setup, bench.subcircuit, drive, node,
+                                              std::string("eightfold_") + cell);
+    print_figures(std::string(cell) + " " + drive.name(), measured[cell]);
+  }
+  const auto& one = measured.at("nand2_1");
+  const auto& eight = measured.at("nand2_8");
+  std::cout << "ratios: self " << eight.self_charge_cap / one.self_charge_cap << ", gate "
+            << eight.gate_charge_cap / one.gate_charge_cap << "\n";
+  EXPECT_NEAR(eight.self_charge_cap, 8 * one.self_charge_cap, 0.02 * 8 * one.self_charge_cap);
+  EXPECT_NEAR(eight.gate_charge_cap, 8 * one.gate_charge_cap, 0.02 * 8 * one.gate_charge_cap);
 }

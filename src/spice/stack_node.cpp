@@ -40,6 +40,45 @@ bool starts_high(const ArcDrive& drive, const std::string& input) {
   return state->second;
 }
 
+bool ends_high(const ArcDrive& drive, const std::string& input) {
+  if (input == drive.pin) return drive.input_edge == Edge::rise;
+  return starts_high(drive, input);
+}
+
+// One copy of the cell with sources of its own on every input and the output
+std::string cell_copy(const ArcDrive& drive, const std::string& tag,
+                      const std::vector<std::pair<std::string, std::string>>& inputs, const std::string& output) {
+  std::string lines;
+  for (const auto& [input, level] : inputs)
+    lines += "v_" + input + "_" + tag + " " + input + "_" + tag + " 0 " + level + "\n";
+  lines += "v_" + drive.output + "_" + tag + " " + drive.output + "_" + tag + " 0 " + output + "\n";
+
+  std::string ports;
+  for (const auto& port : drive.ports) {
+    bool input = std::find(drive.inputs.begin(), drive.inputs.end(), port) != drive.inputs.end();
+    std::string node = rail_node(port);
+    if (input || port == drive.output)
+      node = port + "_" + tag;
+    else if (node == port)
+      throw Error(drive.cell + " " + drive.name() + ": port " + port + " is neither a rail, an input nor the output");
+    ports += node + " ";
+  }
+  return lines + "x" + tag + " " + ports + drive.cell + "\n";
+}
+
+double printed_number(const std::map<std::string, std::string>& values, const std::string& name,
+                      const std::string& run_name) {
+  std::string where = run_name + ": " + name;
+  auto found = values.find(name);
+  if (found == values.end() || found->second.empty()) throw Error(where + " not printed");
+  const std::string& text = found->second;
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || *end != '\0') throw Error(where + " unreadable: '" + text + "'");
+  if (!std::isfinite(value)) throw Error(where + " is not finite: " + text);
+  return value;
+}
+
 double finger_value(const StackFinger& finger, const std::string& parameter,
                     const std::map<std::string, std::string>& values, const std::string& run_name) {
   std::string name = finger_value_name(finger, parameter);
@@ -172,6 +211,86 @@ StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
   return sum;
 }
 
+std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& drive, const std::string& node,
+                              const ChargeStep& step) {
+  auto level = [&](bool high) { return spice_number(high ? setup.vdd : 0.0); };
+  double half = setup.vdd / 2;
+
+  if (std::find(drive.inputs.begin(), drive.inputs.end(), drive.pin) == drive.inputs.end())
+    throw Error(drive.cell + " " + drive.name() + ": pin " + drive.pin + " is not an input");
+
+  // hold the inputs at each state, with the switching pin stepped at mid-edge
+  std::vector<std::pair<std::string, std::string>> start, end, mid;
+  for (const auto& input : drive.inputs) {
+    start.emplace_back(input, level(starts_high(drive, input)));
+    end.emplace_back(input, level(ends_high(drive, input)));
+    if (input == drive.pin)
+      mid.emplace_back(input, "pwl(0 " + spice_number(half) + " " + spice_number(step.ramp_start) + " " +
+                                  spice_number(half) + " " + spice_number(step.ramp_end) + " " +
+                                  spice_number(half + step.size) + ")");
+    else
+      mid.emplace_back(input, level(starts_high(drive, input)));
+  }
+
+  // hold Y at its start rail, its final rail and halfway
+  std::string start_rail = level(drive.output_edge == Edge::fall);
+  std::string final_rail = level(drive.output_edge == Edge::rise);
+
+  std::map<std::string, std::string> values{
+      {"cell", drive.cell},
+      {"node", node},
+      {"arc", drive.name()},
+      {"models", setup.models},
+      {"netlist", setup.netlist},
+      {"vdd", spice_number(setup.vdd)},
+      {"start_free", cell_copy(drive, "start_free", start, start_rail)},
+      {"end_free", cell_copy(drive, "end_free", end, final_rail)},
+      {"start", cell_copy(drive, "start", start, start_rail)},
+      {"end", cell_copy(drive, "end", end, final_rail)},
+      {"mid", cell_copy(drive, "mid", mid, spice_number(half))},
+      {"ramp_start", spice_number(step.ramp_start)},
+      {"ramp_end", spice_number(step.ramp_end)},
+      {"step", spice_number(step.size)},
+      {"time_step", spice_number(step.time_step)},
+      {"stop", spice_number(step.stop)},
+      {"before", spice_number(step.before)},
+      {"after", spice_number(step.after)},
+  };
+  return fill_template(read_text(setup.deck_folder + "/stack_charge.sp"), values, "decks/stack_charge.sp");
+}
+
+StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
+                                       const ChargeStep& step) {
+  // take the conduction current off the charge of one state
+  auto net_charge = [&](const std::string& state) {
+    double charge = printed_number(values, state + "_charge", run_name);
+    double before = printed_number(values, state + "_before", run_name);
+    double after = printed_number(values, state + "_after", run_name);
+    double conduction = before * (step.ramp_start - step.before) +
+                        0.5 * (before + after) * (step.ramp_end - step.ramp_start) +
+                        after * (step.after - step.ramp_end);
+    return charge - conduction;
+  };
+  auto capacitance = [&](const std::string& what, double value) {
+    std::string where = run_name + ": " + what;
+    if (!std::isfinite(value)) throw Error(where + " is not finite");
+    if (value < 0) throw Error(where + " is negative: " + spice_number(value) + " F");
+    if (value == 0) throw Error(where + " is zero");
+    return value;
+  };
+
+  StackNodeCharge charge;
+  charge.start_level = printed_number(values, "start_level", run_name);
+  charge.end_level = printed_number(values, "end_level", run_name);
+
+  // The holding source delivers the charge of the node's own step, so its
+  // current is negative then. A rising gate pushes charge out into the source.
+  charge.start_self = capacitance("start state self capacitance", -net_charge("start") / step.size);
+  charge.end_self = capacitance("end state self capacitance", -net_charge("end") / step.size);
+  charge.mid_gate = capacitance("mid-edge gate coupling", net_charge("mid") / step.size);
+  return charge;
+}
+
 StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subcircuit& subcircuit,
                                         const ArcDrive& drive, const std::string& node,
                                         const std::string& run_name) {
@@ -198,13 +317,27 @@ StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subc
       {"input_sources", sources}, {"ports", ports},      {"echoes", echoes},
   };
   std::string deck = fill_template(read_text(setup.deck_folder + "/stack_node.sp"), values, "decks/stack_node.sp");
-  auto outputs = run_ngspice({{run_name, deck}}, setup.run_root, setup.spiceinit, 1);
-  if (outputs.at(0).exit_code != 0)
-    throw Error("stack node run " + run_name + " failed (ngspice exit " + std::to_string(outputs[0].exit_code) + ")");
-  auto parsed = parse_values(outputs[0].log);
+
+  // run the operating point and the charge steps one after the other
+  std::string charge_name = run_name + "_charge";
+  auto outputs = run_ngspice({{run_name, deck}, {charge_name, stack_charge_deck(setup, drive, node)}}, setup.run_root,
+                             setup.spiceinit, 1);
+  for (const auto& output : outputs)
+    if (output.exit_code != 0)
+      throw Error("stack node run " + output.name + " failed (ngspice exit " + std::to_string(output.exit_code) + ")");
+
+  auto parsed = parse_values(outputs.at(0).log);
   auto found = parsed.find(0);
   if (found == parsed.end()) throw Error("stack node run " + run_name + " printed no values");
-  return read_stack_node(fingers, found->second, "stack node run " + run_name);
+  StackNodeCapacitance result = read_stack_node(fingers, found->second, "stack node run " + run_name);
+
+  parsed = parse_values(outputs.at(1).log);
+  found = parsed.find(0);
+  if (found == parsed.end()) throw Error("stack node run " + charge_name + " printed no values");
+  result.charge = read_stack_node_charge(found->second, "stack node run " + charge_name);
+  result.self_charge_cap = 0.5 * (result.charge.start_self + result.charge.end_self);
+  result.gate_charge_cap = result.charge.mid_gate;
+  return result;
 }
 
 }  // namespace zulu

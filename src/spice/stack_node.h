@@ -11,18 +11,54 @@
 
 namespace zulu {
 
-// Capacitance of a node inside a series stack at the arc's start state, read
-// from the operating point of every finger with a diffusion at the node
+// Small-signal capacitances of a stack node from the charge that ngspice
+// moves through the source holding it, with every gate and Y held at the
+// levels of each state
+struct StackNodeCharge {
+  double start_level = 0;  // V, stack node at the start state
+  double end_level = 0;    // V, at the end state
+  double start_self = 0;   // F, charge into the node over its own step, start state
+  double end_self = 0;     // F, the same at the end state
+  double mid_gate = 0;     // F, charge out of the node over a step of the switching pin, mid-edge
+};
+
+// Capacitance of a node inside a series stack. The first three are sums over
+// the operating point of every finger at the node at the arc's start state.
+// The last two come from the charge runs and include the channel charge.
 struct StackNodeCapacitance {
-  double junction = 0;       // F, diffusion junctions of every finger at the node
-  double fixed_overlap = 0;  // F, overlap to gates that hold still
-  double coupling = 0;       // F, overlap to the switching gate
+  double junction = 0;         // F, diffusion junctions of every finger at the node
+  double fixed_overlap = 0;    // F, overlap to gates that hold still
+  double coupling = 0;         // F, overlap to the switching gate
+  double self_charge_cap = 0;  // F, mean of charge.start_self and charge.end_self
+  double gate_charge_cap = 0;  // F, charge.mid_gate
+  StackNodeCharge charge;
   double fixed() const { return junction + fixed_overlap; }
 };
 
 StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subcircuit& subcircuit,
                                         const ArcDrive& drive, const std::string& node,
                                         const std::string& run_name);
+
+// Timing of the step in decks/stack_charge.sp. Each holding source's current
+// is read at the window's edges, and the conduction charge is taken off as
+// that current moving linearly over the ramp.
+struct ChargeStep {
+  double size = 10e-3;          // V
+  double before = 9e-12;        // s, window opens
+  double ramp_start = 10e-12;   // s
+  double ramp_end = 12e-12;     // s
+  double after = 14e-12;        // s, window closes
+  double stop = 16e-12;         // s
+  double time_step = 0.02e-12;  // s, also the greatest step
+};
+
+// Fill decks/stack_charge.sp for the arc's start, end and mid-edge states
+std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& drive, const std::string& node,
+                              const ChargeStep& step = {});
+
+// Read the values printed by decks/stack_charge.sp
+StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
+                                       const ChargeStep& step = {});
 
 // A finger with a diffusion at the node
 struct StackFinger {
