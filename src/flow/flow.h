@@ -21,6 +21,7 @@
 #include "model/stack.h"
 #include "region/region.h"
 #include "spice/measure.h"
+#include "spice/stack_node.h"
 
 namespace zulu {
 
@@ -84,6 +85,7 @@ struct ArcModel {
 
   ArcDrive drive;
   std::optional<ArcStage> stack;  // the series pair under the output, when the arc has one
+  std::optional<StackNodeCapacitance> stack_node;  // as ngspice gave it, for the model file
   std::vector<Measurement> fit_runs, region_runs, heldout_runs;
   bool fitted = false;
 };

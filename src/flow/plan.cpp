@@ -131,7 +131,7 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
   }
 
-  // read the stack node's capacitances from the netlist's devices
+  // read the stack node's capacitances from ngspice
   for (auto& arc : run.arcs) {
     if (!arc.stack) {
       arc.model = std::make_shared<InverterModel>(arc.conditions);
@@ -142,8 +142,18 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     StackNodeCapacitance measured = measure_stack_node(corner.setup, run.subcircuit, arc.drive, node,
                                                        short_cell(run.name) + "_" + arc.name + "_stack");
     StackCase which = arc.stack->position == StackPosition::upper ? StackCase::upper : StackCase::lower;
+
+    // Seed CX and CXg from the charge at the edge's own states, because the
+    // junction and overlap sums leave out the channel charge at X (0.63 fF
+    // against 1.14 fF on nand2_1 A-Y-fall).
+    double fixed = measured.self_charge_cap - measured.gate_charge_cap;
+    if (!(fixed > 0))
+      throw Error(run.name + " " + arc.name + ": the stack node's charge capacitance " +
+                  format_number(measured.self_charge_cap * 1e15) + " fF is not above its gate coupling " +
+                  format_number(measured.gate_charge_cap * 1e15) + " fF");
+    arc.stack_node = measured;
     arc.model = std::make_shared<StackModel>(arc.conditions, which, arc.stack->pulling == Channel::p,
-                                             StackNetlist{measured.fixed(), measured.coupling});
+                                             StackNetlist{fixed, measured.gate_charge_cap});
   }
 
   std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";

@@ -31,8 +31,6 @@ double cap_from_line(double value) { return std::exp(std::max(value, std::log(le
 // Body coefficient and series drive of each start of the fit
 constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8, 2.4}, {0.4, 1.0}, {0.6, 1.6}};
 
-// Body coefficient and series drive of each start of the fit
-
 }  // namespace
 
 FitSettings stack_fit_settings() {
