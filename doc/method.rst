@@ -92,7 +92,7 @@ The gate of the switching device follows the input and the other gate sits at VD
 
 Before the edge, Y sits at its rail and X where the upper and lower currents balance. In case 1 before a fall that is the rail, and in case 2 it is about VDD less a threshold (1.41 V in nand2_1 at tt in ngspice). Case 2 must discharge CX through the lower device before Y moves, and case 1 shares the charge of Y with X as the upper device turns on, which shows as a bump on X. The report gives the bump that ngspice measured over each arc's runs.
 
-CX and CXg start from the netlist. An operating point of the cell at the arc's start state (``decks/stack_node.sp``) reports the junction capacitance (capbd or capbs) and the overlap capacitance (cgdo or cgso) of every finger with a diffusion at X, each finger taken the way round the netlist writes it. CX is the sum of the junctions and of the overlaps to gates that hold still, and CXg the overlap to the switching gate. In the unit test ``StackNode.ChargeAgreesWithASecondSimulation``, a step of 10 mV at X of nand2_1 in a separate deck needed 0.479 fF worth of charge against a sum of 0.470 fF. The fit may move both, held towards their start. Both values are written to the model file, the start as ``stack_cap_netlist`` and ``stack_coupling_netlist`` and the fitted value as a coefficient.
+CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_node.sp`` and ``decks/stack_charge.sp``). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX and CXg, held towards their start, and both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
 
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
 

@@ -110,10 +110,11 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc, const st
   out << "# zulu model, written by zulu " << command << "\n";
   out << identity(corner, arc);
   out << "model " << arc.model->kind() << "\n";
+  // The fit's starts carry every bit, so that a refit from this file repeats the fit exactly
   if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()))
     out << "stack_case " << stack_case_name(stack->stack_case()) << "\nstack_type " << (stack->p_type() ? "p" : "n")
-        << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
-        << stack->netlist().stack_coupling << "\n";
+        << std::setprecision(17) << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
+        << stack->netlist().stack_coupling << std::setprecision(12) << "\n";
   if (arc.stack_node)
     out << "# stack node in ngspice: junctions " << arc.stack_node->junction << " F, overlap to still gates "
         << arc.stack_node->fixed_overlap << " F, overlap to the switching gate " << arc.stack_node->coupling
