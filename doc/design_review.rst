@@ -78,8 +78,8 @@ These cases were found by reading the plan. They are entered here as they bear o
    * - 10
      - A fault build that refits after dropping CX or swapping the cases lets K, VT and the per-threshold correction absorb the change, so the held-out ratio can stay under 1 and the fault is missed.
      - high
-     - The fault builds will judge the patched model with the clean build's coefficients and region, without refitting. The swap exchanges the fitted upper and lower models, and the arcs are chosen by the measured TCP shift.
-     - Not built yet. The rule stands in the rows ``zulu:fault:drop_cx`` and ``zulu:fault:swap_stack_cases``.
+     - The fault builds rerun the fit step alone (``zulu refit``) on the clean fit runs, as the issue that planted them asks, and the clean region and held-out points stay. The refit did not absorb either change on the arc that each fault names: dropping CX moved nand2_1 B-Y-rise to a held-out worst ratio of 1.976, and swapping the cases moved nand2_1 B-Y-fall to 1.234, with a measured case difference of 11.3 bounds there. Other arcs did absorb them (nand2_1 A-Y-fall stayed at 0.63 with the cases swapped), so each fault names its arc from measurement.
+     - The ``[[fault]]`` entries ``drop_cx`` and ``swap_stack_cases`` in ``signoff/plain.toml``, run by ``signoff run`` in CI, and ``doc/stack_cases.rst``.
    * - 11
      - The SDF delays are compared with nothing. A writer that swaps rise and fall or writes a wrong timescale still reads without a warning in OpenSTA.
      - high
@@ -185,3 +185,49 @@ These cases were seen on a clean clone of main with an empty HOME, by interrupti
      - low
      - Transition and load must be finite and greater than zero, and the message names the value.
      - ``Options.BadTransitionsRefused``, ``Options.Loads``, ``tests/flow/cases.sh``
+
+Review of the stack stage
+-------------------------
+
+The stack stage of nand2_1 and nand2_8 (``doc/method.rst``) changes the plan in these ways: two node charges integrated by TR-BDF2 with time steps that grow after the ramp, one device law for both series devices, the stack stage on the rise arcs too, five fit starts, and faults judged after a refit. One reviewer who saw only the specification, the plan and a description of the change worked nand2_1 and nand2_8 at tt through it with ngspice decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 26
+     - nand2_1 needed 884 direct grid runs for its 4 edge-arcs, 221 each against the plan's 30, because refined grids hold several hundred points an arc and a ninth to a half of them lie outside the region. At that rate both variants of all six cells with the sample corners need about 190 CPU minutes, about 105 minutes on 2 cores.
+     - high
+     - CI characterises a fixed sample of cells (inv_2, nand2_1 and nand2_8 at tt, plain netlists), which the specification allows. A cell joins that sample only with its run count measured against the 60 minutes. The direct runs outside the region are the largest item of the budget, and the rebuilt budget stands on ``signoff/pending`` as ``zulu:part:run_budget``.
+     - The CI log on 2 cores with the time of each stage, and the run counts of each cell in ``report.txt``.
+   * - 27
+     - The change's description said the TR = 1.5 ns column lay outside every region, while nand2_1 A-Y-rise had a coverage of 0.889, which needs part of that column.
+     - medium
+     - The description was wrong and the region right. nand2_1 A-Y-rise's region reaches TR = 1.5 ns for loads up to 24 fF, and a region includes its boundary. No change to the design.
+     - ``Region.EdgeIncludedAndOnePercentPastRefused`` and the region file of nand2_1 A-Y-rise.
+   * - 28
+     - CX and CXg started from the junction and overlap capacitances of the operating point, which leave out the channel charge at X. On nand2_1 X held 1.17 fC between 1.41 V and 0 V with both gates high, against 0.66 fC from those sums, and the switching gate coupled 0.46 fF to 0.58 fF into X mid-edge against 0.16 fF of overlap. With these starts nand2_8 A-Y-fall reached a coverage of only 0.333.
+     - medium
+     - CX and CXg start from 10 mV charge steps at X at the arc's start and end states and of the switching gate at the middle state (``decks/stack_charge.sp``). nand2_1 A-Y-fall now starts from 1.14 fF in all and 0.37 fF of coupling, and every NAND arc passes. X has no coupling term to Y, so CX and CM take it up in the fit.
+     - ``StackNode.Nand2ChargeFiguresWithinBounds``, ``StackNode.Nand2_8ChargeIsEightFold``, ``StackNode.ChargeAgreesWithAcAtTheStepMiddle``, and the listed miss ``zulu:test:stack_node_end_state_ac``.
+   * - 29
+     - The fault trials were judged against a clean model that differed from the built one (held-out worst ratio 0.74 against 0.42 on nand2_1 A-Y-fall), so part of a fault's failure could come from the refit instead of the fault.
+     - medium
+     - Measurement files and the fit starts in the model file keep every bit, so an unpatched refit repeats the fit of ``zulu characterise`` coefficient for coefficient. Both faults were measured against the build that CI makes.
+     - ``Measurements.EveryBitReadBack`` and the flow case that refits nand2_1 without a patch and compares every coefficient.
+   * - 30
+     - The case difference compared two models, not two measurements, and evaluated the other arc's model outside its region.
+     - low
+     - The bench also runs the other-case arc at the arc's own held-out points and prints the measured difference next to the models' one. The swap fault names an arc where both exceed 1 (nand2_1 B-Y-fall, 11.3 measured and 11.2 by the models).
+     - ``Characterise.MeasuredCaseDifferenceGreatestInBothOrders``, ``Characterise.MeasuredCaseDifferenceRefusesMissingRuns`` and the bench log of ``heldout_nand2_1``.
+   * - 31
+     - The plan says that a planted model fault is judged with the clean coefficients and never refitted, while the fault builds refit.
+     - low
+     - The faults refit, as the issue that planted them asks, and row 10 gives the measured outcome. The plan is shared text and is not changed here.
+     - This table.
+

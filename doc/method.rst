@@ -164,4 +164,75 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
+The NAND2 arcs below come from ``make characterise`` on commit ce51203 with the same ngspice. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Case
+     - Fit residual
+     - Coverage
+     - Held-out worst ratio
+     - CX start, fitted (fF)
+     - Stack node bump (V)
+   * - nand2_1 A-Y-fall
+     - 1
+     - 0.107
+     - 0.556
+     - 0.352
+     - 0.772, 1.64
+     - 0.021 to 0.343
+   * - nand2_1 A-Y-rise
+     - 1
+     - 0.098
+     - 0.889
+     - 0.399
+     - 0.772, 0.897
+     - 0.001 to 0.267
+   * - nand2_1 B-Y-fall
+     - 2
+     - 0.059
+     - 0.667
+     - 0.579
+     - 0.567, 0.937
+     - 1.41
+   * - nand2_1 B-Y-rise
+     - 2
+     - 0.104
+     - 0.778
+     - 0.591
+     - 0.567, 0.706
+     - 1.10 to 1.23
+   * - nand2_8 A-Y-fall
+     - 1
+     - 0.156
+     - 0.667
+     - 0.595
+     - 6.17, 22.9
+     - 0.018 to 0.345
+   * - nand2_8 A-Y-rise
+     - 1
+     - 0.104
+     - 0.889
+     - 0.376
+     - 6.17, 7.61
+     - 0.001 to 0.296
+   * - nand2_8 B-Y-fall
+     - 2
+     - 0.066
+     - 0.667
+     - 0.558
+     - 4.53, 6.57
+     - 1.41
+   * - nand2_8 B-Y-rise
+     - 2
+     - 0.107
+     - 0.889
+     - 0.645
+     - 4.53, 6.82
+     - 1.10 to 1.22
+
+In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 873 direct grid runs for nand2_1 and 767 for nand2_8, none failed. ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped.
+
 signoff's reference check passed with a median error of 5.5 % against the kit's tt tables. That median is formed over the entries of this library's own grids (2,340 delay and slew values in signoff's reference file), so it moves with where refinement places points. The coarser grid of an earlier commit, refined on the grid lines only, gave 4.2 %. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.

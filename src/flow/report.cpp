@@ -56,11 +56,11 @@ std::string cell_report(const CellRun& run) {
         }
     report << "  stack " << arc.name << ": case " << (stack->stack_case() == StackCase::upper ? "1 (upper)" : "2 (lower)")
            << ", node " << arc.stack->stack_nodes.front() << ", CX " << format_number(stack->netlist().stack_cap * 1e15, 3)
-           << " fF from the netlist";
+           << " fF at the start";
     if (arc.fitted) {
       StackStage stage = stack->stage();
       report << ", " << format_number(stage.stack_cap * 1e15, 3) << " fF fitted, coupling "
-             << format_number(stack->netlist().stack_coupling * 1e15, 3) << " fF from the netlist, "
+             << format_number(stack->netlist().stack_coupling * 1e15, 3) << " fF at the start, "
              << format_number(stage.stack_coupling * 1e15, 3) << " fF fitted";
     }
     if (runs > 0)
