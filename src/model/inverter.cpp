@@ -123,14 +123,7 @@ RawResponse InverterModel::respond(const Eigen::VectorXd& parameters, const Poin
   double reference = input_fraction * ramp_time;
 
   RampResponse response = simulate_ramp(stage, vdd, ramp_time, point.load, levels, settings_.ramp);
-  RawResponse raw;
-  raw.complete = true;
-  for (const auto& crossing : response.crossings) {
-    raw.complete = raw.complete && crossing.has_value();
-    raw.tcp.push_back(crossing ? *crossing - reference : NAN);
-  }
-  if (response.overshoot) raw.overshoot = *response.overshoot - reference;
-  return raw;
+  return raw_response(response.crossings, response.overshoot, reference);
 }
 
 std::vector<std::pair<std::string, double>> InverterModel::physical(const Eigen::VectorXd& parameters) const {

@@ -114,14 +114,7 @@ RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& 
   double reference = input_fraction * ramp_time;
   StackResponse response = simulate_stack(unpack(parameters), which_, input_rises_in_frame(), conditions_.vdd,
                                           ramp_time, point.load, frame_levels(), settings_.ramp);
-  RawResponse raw;
-  raw.complete = true;
-  for (const auto& crossing : response.crossings) {
-    raw.complete = raw.complete && crossing.has_value();
-    raw.tcp.push_back(crossing ? *crossing - reference : NAN);
-  }
-  if (response.overshoot) raw.overshoot = *response.overshoot - reference;
-  return raw;
+  return raw_response(response.crossings, response.overshoot, reference);
 }
 
 std::vector<std::pair<std::string, double>> StackModel::physical(const Eigen::VectorXd& parameters) const {

@@ -111,29 +111,6 @@ bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x
   return false;
 }
 
-double hermite(double fraction, double step, double y0, double y1, double f0, double f1) {
-  double s = fraction;
-  double s2 = s * s;
-  double s3 = s2 * s;
-  return (2 * s3 - 3 * s2 + 1) * y0 + (s3 - 2 * s2 + s) * step * f0 + (-2 * s3 + 3 * s2) * y1 +
-         (s3 - s2) * step * f1;
-}
-
-// Time at which the Hermite segment passes level in direction (+1 up, -1 down)
-double crossing(double time, double step, double y0, double y1, double f0, double f1, double level,
-                double direction) {
-  double low = 0;
-  double high = 1;
-  for (int iteration = 0; iteration < 50; ++iteration) {
-    double middle = 0.5 * (low + high);
-    if (direction * (hermite(middle, step, y0, y1, f0, f1) - level) < 0)
-      low = middle;
-    else
-      high = middle;
-  }
-  return time + 0.5 * (low + high) * step;
-}
-
 // V(X) before the edge, where the upper and lower currents balance
 double stack_start(const Nodes& nodes, double vin, double y) {
   auto balance = [&](double x) {
@@ -237,11 +214,11 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
           direction * (next_y - levels[level]) >= 0)
-        response.crossings[level] = crossing(time, step, y, next_y, slope_y, next_slope_y, levels[level], direction);
+        response.crossings[level] = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, levels[level], direction);
     }
     if (direction * (next_y - rail) < 0) past_rail = true;
     if (past_rail && !response.overshoot && direction * (y - rail) < 0 && direction * (next_y - rail) >= 0)
-      response.overshoot = crossing(time, step, y, next_y, slope_y, next_slope_y, rail, direction);
+      response.overshoot = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, rail, direction);
     response.stack_peak = std::max(response.stack_peak, std::fabs(next_x - response.stack_start));
 
     time = next_time;

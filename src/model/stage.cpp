@@ -62,36 +62,33 @@ double implicit_solve(const NodeEquation& node, double time, double rhs, double 
   return volts;
 }
 
-// Cubic Hermite value between two steps
-double hermite(double fraction, double step, double y0, double y1, double f0, double f1) {
-  double s = fraction;
-  double s2 = s * s;
-  double s3 = s2 * s;
-  return (2 * s3 - 3 * s2 + 1) * y0 + (s3 - 2 * s2 + s) * step * f0 + (-2 * s3 + 3 * s2) * y1 +
-         (s3 - s2) * step * f1;
-}
-
-// Time at which the Hermite segment falls through level
-double falling_crossing(double time, double step, double y0, double y1, double f0, double f1,
-                        double level) {
-  double low = 0;
-  double high = 1;
-  for (int iteration = 0; iteration < 50; ++iteration) {
-    double middle = 0.5 * (low + high);
-    if (hermite(middle, step, y0, y1, f0, f1) > level)
-      low = middle;
-    else
-      high = middle;
-  }
-  return time + 0.5 * (low + high) * step;
-}
-
 constexpr std::array<double, 4> gauss_nodes = {-0.8611363115940526, -0.3399810435848563,
                                                0.3399810435848563, 0.8611363115940526};
 constexpr std::array<double, 4> gauss_weights = {0.3478548451374538, 0.6521451548625461,
                                                  0.6521451548625461, 0.3478548451374538};
 
 }  // namespace
+
+double hermite_crossing(double time, double step, double y0, double y1, double f0, double f1, double level,
+                        double direction) {
+  // bisect the cubic Hermite value between the two steps
+  auto value = [&](double s) {
+    double s2 = s * s;
+    double s3 = s2 * s;
+    return (2 * s3 - 3 * s2 + 1) * y0 + (s3 - 2 * s2 + s) * step * f0 + (-2 * s3 + 3 * s2) * y1 +
+           (s3 - s2) * step * f1;
+  };
+  double low = 0;
+  double high = 1;
+  for (int iteration = 0; iteration < 50; ++iteration) {
+    double middle = 0.5 * (low + high);
+    if (direction * (value(middle) - level) < 0)
+      low = middle;
+    else
+      high = middle;
+  }
+  return time + 0.5 * (low + high) * step;
+}
 
 RampResponse simulate_ramp(const RampStage& stage, double vdd, double ramp_time, double load,
                            const std::vector<double>& levels, const RampSettings& settings) {
@@ -130,11 +127,11 @@ RampResponse simulate_ramp(const RampStage& stage, double vdd, double ramp_time,
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && volts > levels[level] && next <= levels[level])
         response.crossings[level] =
-            falling_crossing(time, step, volts, next, slope.value, next_slope.value, levels[level]);
+            hermite_crossing(time, step, volts, next, slope.value, next_slope.value, levels[level], -1);
     }
     if (next > vdd) above_rail = true;
     if (above_rail && !response.overshoot && volts > vdd && next <= vdd)
-      response.overshoot = falling_crossing(time, step, volts, next, slope.value, next_slope.value, vdd);
+      response.overshoot = hermite_crossing(time, step, volts, next, slope.value, next_slope.value, vdd, -1);
 
     volts = next;
     slope = next_slope;

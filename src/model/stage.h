@@ -31,6 +31,11 @@ struct RampResponse {
   std::optional<double> overshoot;               // output falls back through vdd
 };
 
+// Time at which the cubic Hermite segment from (time, y0, f0) to
+// (time + step, y1, f1) passes level going the way of direction (+1 up, -1 down)
+double hermite_crossing(double time, double step, double y0, double y1, double f0, double f1, double level,
+                        double direction);
+
 // Integrate the node equation
 //   (Cl + CO + CM) dV/dt = CM dVin/dt - Ipull(Vin, V) + Ioppose(vdd - Vin, vdd - V)
 // for an input ramp lasting ramp_time. Levels are volts below vdd.

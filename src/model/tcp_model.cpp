@@ -67,6 +67,18 @@ double named_value(const std::vector<std::pair<std::string, double>>& values, co
   throw Error(model + " model: coefficient '" + name + "' is missing");
 }
 
+RawResponse raw_response(const std::vector<std::optional<double>>& crossings, const std::optional<double>& overshoot,
+                         double reference) {
+  RawResponse raw;
+  raw.complete = true;
+  for (const auto& crossing : crossings) {
+    raw.complete = raw.complete && crossing.has_value();
+    raw.tcp.push_back(crossing ? *crossing - reference : NAN);
+  }
+  if (overshoot) raw.overshoot = *overshoot - reference;
+  return raw;
+}
+
 double table_slew(const StageConditions& conditions, const std::vector<double>& tcp) {
   if (tcp.size() != conditions.thresholds.size()) throw Error("slew: crossings and thresholds differ in count");
   auto locate = [&](double fraction) {

@@ -66,9 +66,9 @@ std::string cell_copy(const ArcDrive& drive, const std::string& tag,
   return lines + "x" + tag + " " + ports + drive.cell + "\n";
 }
 
-double printed_number(const std::map<std::string, std::string>& values, const std::string& name,
-                      const std::string& run_name) {
-  std::string where = run_name + ": " + name;
+// A value that the deck printed, named in errors as where says
+double printed_value(const std::map<std::string, std::string>& values, const std::string& name,
+                     const std::string& where) {
   auto found = values.find(name);
   if (found == values.end() || found->second.empty()) throw Error(where + " not printed");
   const std::string& text = found->second;
@@ -79,18 +79,16 @@ double printed_number(const std::map<std::string, std::string>& values, const st
   return value;
 }
 
+double printed_number(const std::map<std::string, std::string>& values, const std::string& name,
+                      const std::string& run_name) {
+  return printed_value(values, name, run_name + ": " + name);
+}
+
 double finger_value(const StackFinger& finger, const std::string& parameter,
                     const std::map<std::string, std::string>& values, const std::string& run_name) {
-  std::string name = finger_value_name(finger, parameter);
   std::string where = run_name + ": " + parameter + " of " + finger.name + " (" + finger.path + ")";
-  auto found = values.find(name);
-  if (found == values.end() || found->second.empty()) throw Error(where + " not printed");
-  const std::string& text = found->second;
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (end == text.c_str() || *end != '\0') throw Error(where + " unreadable: '" + text + "'");
-  if (!std::isfinite(value)) throw Error(where + " is not finite: " + text);
-  if (value < 0) throw Error(where + " is negative: " + text);
+  double value = printed_value(values, finger_value_name(finger, parameter), where);
+  if (value < 0) throw Error(where + " is negative: " + values.at(finger_value_name(finger, parameter)));
   return value;
 }
 
