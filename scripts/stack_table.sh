@@ -78,14 +78,15 @@ for cell in "${cells[@]}"; do
     key=${arc//-/_}
     missed=$(sed -n "s|^zulu:arc:$cell/$arc  ||p" "$clean_build/$results/$cell/misses.txt")
     if [ -n "$missed" ]; then
-      rows+="   * - $cell\n     - $arc\n     - none\n     - none\n     - none\n     - none\n     - left out by the clean run: $missed\n"
+      rows+="   * - $cell\n     - $arc\n     - none\n     - none\n     - none\n     - none\n     - none\n     - left out by the clean run: $missed\n"
       continue
     fi
     clean=$(figure clean "$cell" "${key}_worst_ratio")
     drop_cx=$(figure drop_cx "$cell" "${key}_worst_ratio")
     swap=$(figure swap "$cell" "${key}_worst_ratio")
     difference=$(figure clean "$cell" "${key}_case_difference")
-    rows+="   * - $cell\n     - $arc\n     - $clean\n     - $drop_cx\n     - $swap\n     - $difference\n     -\n"
+    measured=$(figure clean "$cell" "${key}_measured_case_difference")
+    rows+="   * - $cell\n     - $arc\n     - $clean\n     - $drop_cx\n     - $swap\n     - $difference\n     - $measured\n     -\n"
   done
 done
 
@@ -97,7 +98,7 @@ stamp=$(date -u +"%Y-%m-%d %H:%M UTC")
 Stack cases of the NAND2 arcs
 =============================
 
-In sky130_fd_sc_hd__nand2_1 and nand2_8, pin A drives the nMOS next to Y (case 1) and pin B the nMOS next to VGND (case 2). The table judges three models of each arc at the held-out points of the clean region (seed 1): the clean model, a model refitted on the same fit runs with the stack node capacitance CX left out (\`\`tests/faults/drop_cx.patch\`\`), and one refitted with the two cases swapped (\`\`tests/faults/swap_stack_cases.patch\`\`). The case difference is the largest difference between the clean models of the arc and of the other-case arc at those points, over every TCP, the slew and the overshoot time where both models have one, in bounds of the arc's measured figure.
+In sky130_fd_sc_hd__nand2_1 and nand2_8, pin A drives the nMOS next to Y (case 1) and pin B the nMOS next to VGND (case 2). The table judges three models of each arc at the held-out points of the clean region (seed 1): the clean model, a model refitted on the same fit runs with the stack node capacitance CX left out (\`\`tests/faults/drop_cx.patch\`\`), and one refitted with the two cases swapped (\`\`tests/faults/swap_stack_cases.patch\`\`). The case difference is the largest difference between the clean models of the arc and of the other-case arc at those points, over every TCP, the slew and the overshoot time where both models have one, in bounds of the arc's measured figure. The measured case difference is the same figure between ngspice runs of the two arcs at those points. The faults \`\`drop_cx\`\` and \`\`swap_stack_cases\`\` of \`\`signoff/plain.toml\`\` name nand2_1 B-Y-rise and nand2_1 B-Y-fall, which their patches move past 1 here and where the measured case difference exceeds 1.
 
 Each ratio is the worst held-out error ratio of the arc, the model's error over max(5 % of the ngspice figure, 2 ps), and an arc passes at a ratio of 1 or less.
 
@@ -110,6 +111,7 @@ Each ratio is the worst held-out error ratio of the arc, the model's error over 
      - CX dropped
      - Cases swapped
      - Case difference
+     - Measured case difference
      - Note
 EOF
   printf "%b" "$rows"
