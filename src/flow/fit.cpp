@@ -11,8 +11,8 @@ namespace zulu {
 namespace {
 
 // Load the fitted coefficients into a fresh model of the same kind, as the
-// query and the bench will from the model file. A fit can drive a
-// capacitance to an exp() underflow of zero, which the loader refuses.
+// query and the bench will from the model file, so that a fit whose
+// coefficients the reader would refuse is a failed fit and not a bad file.
 void check_reads_back(const TcpModel& model) {
   std::shared_ptr<TcpModel> fresh;
   if (const auto* stack = dynamic_cast<const StackModel*>(&model))
