@@ -207,9 +207,8 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
                     bdf_weight * step, next_y, next_x, next_flows))
       return response;
 
-    // record crossings inside this step
-    // The input's slope inside the step holds at the step's end as well,
-    // because every step ends on or after the ramp's end.
+    // Record crossings inside this step. No step straddles the ramp's end,
+    // so the input's slope inside the step holds at its end as well.
     double next_slope_y = nodes.output_slope(nodes.input_slope(time), next_flows.output);
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
