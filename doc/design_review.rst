@@ -204,7 +204,7 @@ The stack stage of nand2_1 and nand2_8 (``doc/method.rst``) changes the plan in 
      - nand2_1 needed 884 direct grid runs for its 4 edge-arcs, 221 each against the plan's 30, because refined grids hold several hundred points an arc and a ninth to a half of them lie outside the region. At that rate both variants of all six cells with the sample corners need about 190 CPU minutes, about 105 minutes on 2 cores.
      - high
      - CI characterises a fixed sample of cells (inv_2, nand2_1 and nand2_8 at tt, plain netlists), which the specification allows. A cell joins that sample only with its run count measured against the 60 minutes. The direct runs outside the region are the largest item of the budget, and the rebuilt budget stands on ``signoff/pending`` as ``zulu:part:run_budget``.
-     - The CI log on 2 cores with the time of each stage, and the run counts of each cell in ``report.txt``.
+     - The CI log on 2 cores with the time of each stage (``.ci/run`` of commit 34a67ca pinned to 2 cores took 867 s in all, 514 s of it in ``make test`` and 353 s in ``signoff run``), and the run counts of each cell in ``report.txt``.
    * - 27
      - The change's description said the TR = 1.5 ns column lay outside every region, while nand2_1 A-Y-rise had a coverage of 0.889, which needs part of that column.
      - medium
