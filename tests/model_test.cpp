@@ -247,6 +247,7 @@ class TwoBasinModel : public zulu::TcpModel {
   explicit TwoBasinModel(std::vector<double> starts) : TcpModel(basin_conditions(), basin_settings()), starts_(starts) {}
 
   std::string kind() const override { return "two-basin"; }
+  std::shared_ptr<zulu::TcpModel> blank() const override { return std::make_shared<TwoBasinModel>(starts_); }
 
   // measured crossings of a falling output at 0.2, 0.5 and 0.8 of vdd
   static std::vector<double> measured(const zulu::Point& point) {

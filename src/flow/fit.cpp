@@ -14,15 +14,8 @@ namespace {
 // query and the bench will from the model file, so that a fit whose
 // coefficients the reader would refuse is a failed fit and not a bad file.
 void check_reads_back(const TcpModel& model) {
-  std::shared_ptr<TcpModel> fresh;
-  if (const auto* stack = dynamic_cast<const StackModel*>(&model))
-    fresh = std::make_shared<StackModel>(model.conditions(), stack->stack_case(), stack->p_type(), stack->netlist());
-  else if (model.kind() == "inverter")
-    fresh = std::make_shared<InverterModel>(model.conditions());
-  else
-    throw Error("no model file reader for model " + model.kind());
   try {
-    fresh->set_coefficients(model.coefficients());
+    model.blank()->set_coefficients(model.coefficients());
   } catch (const Error& error) {
     throw Error("its coefficients do not read back: " + std::string(error.what()));
   }

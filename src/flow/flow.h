@@ -130,6 +130,9 @@ std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<Ar
 // probes the stack's nodes, which a rise arc of a NAND does not hold itself.
 ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const ArcStage& stage,
                    const std::optional<ArcStage>& stack);
+// The model of a planned arc: an inverter, or a stack of the arc's case
+// started from the stack node's capacitances
+std::shared_ptr<TcpModel> make_arc_model(const ArcModel& arc, const std::optional<StackNetlist>& netlist);
 // The two-device stack of an arc: its own path, or the opposing network's
 // for a lone device; none for an inverter. A deeper stack is refused.
 std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcStage& stage);

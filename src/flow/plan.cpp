@@ -24,6 +24,13 @@ void estimate_drive(const CellNetlist& cell, const ArcStage& stage, ArcDrive& dr
 
 }  // namespace
 
+std::shared_ptr<TcpModel> make_arc_model(const ArcModel& arc, const std::optional<StackNetlist>& netlist) {
+  if (!arc.stack) return std::make_shared<InverterModel>(arc.conditions);
+  if (!netlist) throw Error(arc.cell + " " + arc.name + ": a stack model needs the stack node's capacitances");
+  StackCase which = arc.stack->position == StackPosition::upper ? StackCase::upper : StackCase::lower;
+  return std::make_shared<StackModel>(arc.conditions, which, arc.stack->pulling == Channel::p, *netlist);
+}
+
 std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcStage& stage) {
   // take the stack from the arc itself or, for a lone device, from the
   // network that opposes it on the same pin and side state
@@ -134,14 +141,13 @@ void simulate_plan(const Corner& corner, CellRun& run) {
   // read the stack node's capacitances from ngspice
   for (auto& arc : run.arcs) {
     if (!arc.stack) {
-      arc.model = std::make_shared<InverterModel>(arc.conditions);
+      arc.model = make_arc_model(arc, std::nullopt);
       continue;
     }
     std::string node = arc.stack->stack_nodes.front();
     std::cerr << "stack node: " << arc.name << " " << node << "\n";
     StackNodeCapacitance measured = measure_stack_node(corner.setup, run.subcircuit, arc.drive, node,
                                                        short_cell(run.name) + "_" + arc.name + "_stack");
-    StackCase which = arc.stack->position == StackPosition::upper ? StackCase::upper : StackCase::lower;
 
     // Seed CX and CXg from the charge at the edge's own states, because the
     // junction and overlap sums leave out the channel charge at X (0.63 fF
@@ -152,8 +158,7 @@ void simulate_plan(const Corner& corner, CellRun& run) {
                   format_number(measured.self_charge_cap * 1e15) + " fF is not above its gate coupling " +
                   format_number(measured.gate_charge_cap * 1e15) + " fF");
     arc.stack_node = measured;
-    arc.model = std::make_shared<StackModel>(arc.conditions, which, arc.stack->pulling == Channel::p,
-                                             StackNetlist{fixed, measured.gate_charge_cap});
+    arc.model = make_arc_model(arc, StackNetlist{fixed, measured.gate_charge_cap});
   }
 
   std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";

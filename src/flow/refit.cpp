@@ -18,13 +18,10 @@ namespace {
 // come from the old model file, so no ngspice run is needed.
 std::shared_ptr<TcpModel> fresh_model(const ArcModel& arc, const ModelFile& old, const std::string& path) {
   const auto* old_stack = dynamic_cast<const StackModel*>(old.model.get());
-  if (!arc.stack) {
-    if (old_stack) throw Error(path + ": a stack model, but the arc is planned without a stack");
-    return std::make_shared<InverterModel>(arc.conditions);
-  }
-  if (!old_stack) throw Error(path + ": model " + old.model->kind() + ", but the arc is planned with a stack");
-  StackCase which = arc.stack->position == StackPosition::upper ? StackCase::upper : StackCase::lower;
-  return std::make_shared<StackModel>(arc.conditions, which, arc.stack->pulling == Channel::p, old_stack->netlist());
+  if (!arc.stack && old_stack) throw Error(path + ": a stack model, but the arc is planned without a stack");
+  if (arc.stack && !old_stack)
+    throw Error(path + ": model " + old.model->kind() + ", but the arc is planned with a stack");
+  return make_arc_model(arc, old_stack ? std::optional<StackNetlist>(old_stack->netlist()) : std::nullopt);
 }
 
 }  // namespace

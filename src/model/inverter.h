@@ -17,6 +17,7 @@ class InverterModel : public TcpModel {
   explicit InverterModel(StageConditions conditions, FitSettings settings = {});
 
   std::string kind() const override { return "inverter"; }
+  std::shared_ptr<TcpModel> blank() const override { return std::make_shared<InverterModel>(conditions_, settings_); }
 
  protected:
   Eigen::VectorXd start_vector(const FitStart& start) const override;

@@ -31,6 +31,9 @@ class StackModel : public TcpModel {
              FitSettings settings = stack_fit_settings());
 
   std::string kind() const override { return "stack"; }
+  std::shared_ptr<TcpModel> blank() const override {
+    return std::make_shared<StackModel>(conditions_, which_, p_type_, netlist_, settings_);
+  }
   StackCase stack_case() const { return which_; }
   bool p_type() const { return p_type_; }
   const StackNetlist& netlist() const { return netlist_; }

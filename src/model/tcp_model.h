@@ -2,6 +2,7 @@
 #pragma once
 
 #include <functional>
+#include <memory>
 #include <optional>
 #include <string>
 #include <utility>
@@ -65,6 +66,8 @@ class TcpModel {
   virtual ~TcpModel() = default;
 
   virtual std::string kind() const = 0;
+  // An unfitted model of the same kind, case and settings
+  virtual std::shared_ptr<TcpModel> blank() const = 0;
 
   void fit(const std::vector<Measurement>& points);
 

@@ -18,26 +18,7 @@ namespace {
 // touches its rail only through solver noise.
 constexpr double least_overshoot = 1e-3;
 
-std::string rail_node(const std::string& port) {
-  if (port == "VPWR" || port == "VPB") return "vpwr";
-  if (port == "VGND" || port == "VNB") return "vgnd";
-  return port;
-}
-
 std::string parameter(const std::string& kind, const std::string& pin) { return kind + "_" + pin; }
-
-bool input_starts_high(const ArcDrive& drive, const std::string& input) {
-  if (input == drive.pin) return drive.input_edge == Edge::fall;
-  auto state = drive.side_states.find(input);
-  if (state == drive.side_states.end())
-    throw Error(drive.cell + " " + drive.name() + ": no side state for input " + input);
-  return state->second;
-}
-
-bool input_ends_high(const ArcDrive& drive, const std::string& input) {
-  if (input == drive.pin) return drive.input_edge == Edge::rise;
-  return input_starts_high(drive, input);
-}
 
 double final_rail(const SimulationSetup& setup, Edge output_edge) {
   return output_edge == Edge::rise ? setup.vdd : 0.0;
@@ -165,6 +146,25 @@ std::optional<double> number(const std::map<std::string, std::string>& values, c
 }
 
 }  // namespace
+
+std::string rail_node(const std::string& port) {
+  if (port == "VPWR" || port == "VPB") return "vpwr";
+  if (port == "VGND" || port == "VNB") return "vgnd";
+  return port;
+}
+
+bool input_starts_high(const ArcDrive& drive, const std::string& input) {
+  if (input == drive.pin) return drive.input_edge == Edge::fall;
+  auto state = drive.side_states.find(input);
+  if (state == drive.side_states.end())
+    throw Error(drive.cell + " " + drive.name() + ": no side state for input " + input);
+  return state->second;
+}
+
+bool input_ends_high(const ArcDrive& drive, const std::string& input) {
+  if (input == drive.pin) return drive.input_edge == Edge::rise;
+  return input_starts_high(drive, input);
+}
 
 std::string ArcDrive::name() const { return pin + "-" + output + "-" + edge_name(output_edge); }
 
@@ -357,13 +357,10 @@ PinCapacitance measure_pin_capacitance(const SimulationSetup& setup, const ArcDr
   std::string sides;
   for (const auto& input : drive.inputs) {
     if (input == drive.pin) continue;
-    auto state = drive.side_states.find(input);
-    if (state == drive.side_states.end()) throw Error(drive.cell + ": no side state for input " + input);
-    sides += "v_" + input + " " + input + " 0 " + spice_number(state->second ? setup.vdd : 0.0) + "\n";
+    sides += "v_" + input + " " + input + " 0 " + spice_number(input_starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
   }
   std::string ports;
-  for (const auto& port : drive.ports)
-    ports += (port == "VPWR" || port == "VPB" ? "vpwr" : port == "VGND" || port == "VNB" ? "vgnd" : port) + " ";
+  for (const auto& port : drive.ports) ports += rail_node(port) + " ";
 
   std::map<std::string, std::string> values{
       {"cell", drive.cell},          {"pin", drive.pin},

@@ -53,6 +53,12 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
                                                    const std::vector<ArcRequest>& requests,
                                                    const std::string& batch_name);
 
+// Node of a port in the decks, with the rails and wells joined
+std::string rail_node(const std::string& port);
+// Level of an input before and after the edge: the pin switches, side inputs hold
+bool input_starts_high(const ArcDrive& drive, const std::string& input);
+bool input_ends_high(const ArcDrive& drive, const std::string& input);
+
 // Pieces kept apart for the unit tests
 double stop_time(const SimulationSetup& setup, const ArcDrive& drive, const Point& point, int attempt);
 std::map<int, std::map<std::string, std::string>> parse_values(const std::string& log);

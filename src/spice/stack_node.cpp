@@ -26,25 +26,6 @@ bool is_word(const std::string& text) {
          std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
 }
 
-std::string rail_node(const std::string& port) {
-  if (port == "VPWR" || port == "VPB") return "vpwr";
-  if (port == "VGND" || port == "VNB") return "vgnd";
-  return port;
-}
-
-bool starts_high(const ArcDrive& drive, const std::string& input) {
-  if (input == drive.pin) return drive.input_edge == Edge::fall;
-  auto state = drive.side_states.find(input);
-  if (state == drive.side_states.end())
-    throw Error(drive.cell + " " + drive.name() + ": no side state for input " + input);
-  return state->second;
-}
-
-bool ends_high(const ArcDrive& drive, const std::string& input) {
-  if (input == drive.pin) return drive.input_edge == Edge::rise;
-  return starts_high(drive, input);
-}
-
 // One copy of the cell with sources of its own on every input and the output
 std::string cell_copy(const ArcDrive& drive, const std::string& tag,
                       const std::vector<std::pair<std::string, std::string>>& inputs, const std::string& output) {
@@ -220,14 +201,14 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
   // hold the inputs at each state, with the switching pin stepped at mid-edge
   std::vector<std::pair<std::string, std::string>> start, end, mid;
   for (const auto& input : drive.inputs) {
-    start.emplace_back(input, level(starts_high(drive, input)));
-    end.emplace_back(input, level(ends_high(drive, input)));
+    start.emplace_back(input, level(input_starts_high(drive, input)));
+    end.emplace_back(input, level(input_ends_high(drive, input)));
     if (input == drive.pin)
       mid.emplace_back(input, "pwl(0 " + spice_number(half) + " " + spice_number(step.ramp_start) + " " +
                                   spice_number(half) + " " + spice_number(step.ramp_end) + " " +
                                   spice_number(half + step.size) + ")");
     else
-      mid.emplace_back(input, level(starts_high(drive, input)));
+      mid.emplace_back(input, level(input_starts_high(drive, input)));
   }
 
   // hold Y at its start rail, its final rail and halfway
@@ -298,7 +279,7 @@ StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subc
   // hold every input at its level before the edge
   std::string sources;
   for (const auto& input : drive.inputs)
-    sources += "v_" + input + " " + input + " 0 " + spice_number(starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
+    sources += "v_" + input + " " + input + " 0 " + spice_number(input_starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
   std::string ports;
   for (const auto& port : drive.ports) ports += rail_node(port) + " ";
 
