@@ -11,7 +11,7 @@ meas tran start_level find v({{output}}) at={{settle}}
 {{inner_levels}}
 meas tran end_level find v({{output}}) at={{end}}
 meas tran peak {{peak_kind}} v({{output}}) from={{settle}} to={{stop}}
-meas tran overshoot_cross when v({{output}})={{start_rail}} {{output_edge}}=1
+meas tran overshoot_cross when v({{output}})={{start_rail}} {{output_edge}}=1 td={{settle}}
 echo "POINT {{index}}"
 {{echoes}}
 destroy all

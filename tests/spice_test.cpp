@@ -298,6 +298,16 @@ TEST(Spice, MissingAndUnsettledValuesFail) {
   EXPECT_FALSE(zulu::read_measurement(bench.corner.setup, request, request.points[0], values).ok);
   values["end_level"] = "abc";
   EXPECT_FALSE(zulu::read_measurement(bench.corner.setup, request, request.points[0], values).ok);
+
+  // an overshoot return found before the edge starts is refused
+  values["end_level"] = "0.0001";
+  double settle = bench.corner.setup.settle;
+  values["overshoot_cross"] = zulu::spice_number(settle * (1 - 1e-6));
+  auto early = zulu::read_measurement(bench.corner.setup, request, request.points[0], values);
+  EXPECT_FALSE(early.ok);
+  EXPECT_EQ(early.reason, "overshoot return crossing before the edge");
+  values["overshoot_cross"] = zulu::spice_number(settle * (1 + 1e-6));
+  EXPECT_TRUE(zulu::read_measurement(bench.corner.setup, request, request.points[0], values).ok);
 }
 
 TEST(Spice, StopTimeGrowsWithLoadAndRetries) {

@@ -52,6 +52,10 @@ struct Measurement {
   int attempts = 0;
 };
 
+// An overshoot smaller than this is taken as none, in runs and in models
+// alike, because the output then touches its rail only through solver noise.
+constexpr double least_overshoot = 1e-3;  // V
+
 // Accuracy bound of a time: max(5% of |reference|, 2 ps)
 struct Bound {
   double fraction = 0.05;

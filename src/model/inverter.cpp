@@ -123,7 +123,7 @@ RawResponse InverterModel::respond(const Eigen::VectorXd& parameters, const Poin
   double reference = input_fraction * ramp_time;
 
   RampResponse response = simulate_ramp(stage, vdd, ramp_time, point.load, levels, settings_.ramp);
-  return raw_response(response.crossings, response.overshoot, reference);
+  return raw_response(response.crossings, response.overshoot, response.overshoot_peak, reference);
 }
 
 std::vector<std::pair<std::string, double>> InverterModel::physical(const Eigen::VectorXd& parameters) const {

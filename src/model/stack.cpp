@@ -114,7 +114,7 @@ RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& 
   double reference = input_fraction * ramp_time;
   StackResponse response = simulate_stack(unpack(parameters), which_, input_rises_in_frame(), conditions_.vdd,
                                           ramp_time, point.load, frame_levels(), settings_.ramp);
-  return raw_response(response.crossings, response.overshoot, reference);
+  return raw_response(response.crossings, response.overshoot, response.overshoot_peak, reference);
 }
 
 std::vector<std::pair<std::string, double>> StackModel::physical(const Eigen::VectorXd& parameters) const {

@@ -216,6 +216,7 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
         response.crossings[level] = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, levels[level], direction);
     }
     if (direction * (next_y - rail) < 0) past_rail = true;
+    response.overshoot_peak = std::max(response.overshoot_peak, -direction * (next_y - rail));
     if (past_rail && !response.overshoot && direction * (y - rail) < 0 && direction * (next_y - rail) >= 0)
       response.overshoot = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, rail, direction);
     response.stack_peak = std::max(response.stack_peak, std::fabs(next_x - response.stack_start));

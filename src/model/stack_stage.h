@@ -38,6 +38,7 @@ constexpr double surface_potential = 0.8;
 struct StackResponse {
   std::vector<std::optional<double>> crossings;  // first crossing of each level on the output's edge
   std::optional<double> overshoot;               // output back through its start rail
+  double overshoot_peak = 0;                     // V past the start rail
   double stack_start = 0;                        // V(X) before the edge
   double stack_peak = 0;                         // largest |V(X) - start| over the edge
 };

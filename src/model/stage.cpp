@@ -130,6 +130,7 @@ RampResponse simulate_ramp(const RampStage& stage, double vdd, double ramp_time,
             hermite_crossing(time, step, volts, next, slope.value, next_slope.value, levels[level], -1);
     }
     if (next > vdd) above_rail = true;
+    response.overshoot_peak = std::max(response.overshoot_peak, next - vdd);
     if (above_rail && !response.overshoot && volts > vdd && next <= vdd)
       response.overshoot = hermite_crossing(time, step, volts, next, slope.value, next_slope.value, vdd, -1);
 

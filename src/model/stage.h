@@ -29,6 +29,7 @@ struct RampSettings {
 struct RampResponse {
   std::vector<std::optional<double>> crossings;  // first falling crossing of each level
   std::optional<double> overshoot;               // output falls back through vdd
+  double overshoot_peak = 0;                     // V above vdd
 };
 
 // Time at which the cubic Hermite segment from (time, y0, f0) to

@@ -68,8 +68,9 @@ double named_value(const std::vector<std::pair<std::string, double>>& values, co
 }
 
 RawResponse raw_response(const std::vector<std::optional<double>>& crossings, const std::optional<double>& overshoot,
-                         double reference) {
+                         double overshoot_peak, double reference) {
   RawResponse raw;
+  raw.overshoot_peak = overshoot_peak;
   raw.complete = true;
   for (const auto& crossing : crossings) {
     raw.complete = raw.complete && crossing.has_value();
@@ -135,7 +136,10 @@ TcpModel::Prediction TcpModel::corrected(const RawResponse& raw, const Point& po
   Prediction prediction;
   for (size_t index = 0; index < raw.tcp.size(); ++index) prediction.tcp.push_back(raw.tcp[index] + shift(index));
   prediction.slew = table_slew(conditions_, prediction.tcp);
-  if (raw.overshoot) prediction.overshoot = *raw.overshoot + shift(raw.tcp.size());
+  // The fit follows the overshoot at any size, but a prediction shows it
+  // only as large as a run must see it to measure one.
+  if (raw.overshoot && raw.overshoot_peak >= least_overshoot)
+    prediction.overshoot = *raw.overshoot + shift(raw.tcp.size());
   return prediction;
 }
 

@@ -43,13 +43,14 @@ struct FitSettings {
 struct RawResponse {
   std::vector<double> tcp;
   std::optional<double> overshoot;
+  double overshoot_peak = 0;  // V past the start rail
   bool complete = false;
 };
 
 // Crossings from the start of the ramp taken to the input threshold's time
 // at reference; a missing crossing leaves the response incomplete
 RawResponse raw_response(const std::vector<std::optional<double>>& crossings, const std::optional<double>& overshoot,
-                         double reference);
+                         double overshoot_peak, double reference);
 
 // What the measurements say before any fit: the load the cell adds to its own
 // output and the current that swings it at the middle point

@@ -14,10 +14,6 @@ namespace zulu {
 
 namespace {
 
-// An overshoot smaller than this is taken as none, because the output then
-// touches its rail only through solver noise.
-constexpr double least_overshoot = 1e-3;
-
 std::string parameter(const std::string& kind, const std::string& pin) { return kind + "_" + pin; }
 
 double final_rail(const SimulationSetup& setup, Edge output_edge) {
@@ -252,6 +248,7 @@ Measurement read_measurement(const SimulationSetup& setup, const ArcRequest& req
   auto overshoot = number(values, "overshoot_cross");
   if (excursion >= least_overshoot) {
     if (!overshoot) return fail("overshoot seen but its return crossing not measured");
+    if (*overshoot < setup.settle) return fail("overshoot return crossing before the edge");
     result.overshoot_time = *overshoot - *input_cross;
   }
   result.ok = true;
