@@ -208,7 +208,29 @@ void build_tables(const Corner& corner, CellRun& run);
 
 // Liberty: one timing group a pin and side state with both output edges; an
 // arc that did not pass, or a group missing an edge, is left out and named
-// in misses
+// in misses. A pin with several side states has when and sdf_cond on each
+// state's group, and a default group from the slowest state of each output
+// edge, which is left out and named when a state misses an edge or the pick
+// falls short by more than state_pick_limit.
+constexpr double state_pick_limit = 0.2;
+// Liberty when and sdf_cond of a side state, e.g. !A1&A2 and
+// A1 == 1'b0 && A2 == 1'b1; empty without side inputs
+std::string when_condition(const std::map<std::string, bool>& states);
+std::string sdf_condition(const std::map<std::string, bool>& states);
+// Side-state picker: the state whose delay is the slowest at the most points
+// of the union of the tables' grids, ties going to the smaller shortfall. The
+// shortfall is the largest (slowest - own) / bound(slowest) over the points
+// where another state is slower, and where and slowest name that point and
+// state. The tables must share their first and last index values; an empty
+// table, an index that does not increase or a value that is not a number is
+// an error.
+struct StatePick {
+  size_t state = 0;
+  double shortfall = 0;
+  Point where;
+  size_t slowest = 0;
+};
+StatePick pick_slowest_state(const std::vector<Table>& delays);
 std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
                                      const std::string& cell, std::vector<std::string>& misses);
 void describe_cell(const Corner& corner, CellRun& run);

@@ -1,30 +1,128 @@
 // Liberty of the cells that passed
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <map>
 #include <sstream>
 
 #include "cell/lef.h"
+#include "core/interpolate.h"
 #include "flow/flow.h"
 #include "spice/template.h"
 
 namespace zulu {
 
+std::string when_condition(const std::map<std::string, bool>& states) {
+  std::string text;
+  for (const auto& [input, value] : states) text += (text.empty() ? "" : "&") + std::string(value ? "" : "!") + input;
+  return text;
+}
+
+std::string sdf_condition(const std::map<std::string, bool>& states) {
+  std::string text;
+  for (const auto& [input, value] : states)
+    text += (text.empty() ? "" : " && ") + input + " == 1'b" + (value ? "1" : "0");
+  return text;
+}
+
+StatePick pick_slowest_state(const std::vector<Table>& delays) {
+  if (delays.empty()) throw Error("side-state picker: no state to pick from");
+  for (size_t k = 0; k < delays.size(); ++k) {
+    const Table& table = delays[k];
+    std::string label = "side-state picker: state " + std::to_string(k);
+    if (table.transition.size() < 2 || table.load.size() < 2) throw Error(label + " has an empty or one-line table");
+    for (const auto* index : {&table.transition, &table.load})
+      for (size_t i = 1; i < index->size(); ++i)
+        if (!((*index)[i] > (*index)[i - 1])) throw Error(label + " has an index that does not increase");
+    if (table.values.size() != table.transition.size()) throw Error(label + " has a row count unlike its index");
+    for (const auto& row : table.values) {
+      if (row.size() != table.load.size()) throw Error(label + " has a row unlike its load index");
+      for (double value : row)
+        if (!std::isfinite(value)) throw Error(label + " has a value that is not a number");
+    }
+    if (table.transition.front() != delays[0].transition.front() ||
+        table.transition.back() != delays[0].transition.back() || table.load.front() != delays[0].load.front() ||
+        table.load.back() != delays[0].load.back())
+      throw Error(label + " spans other transitions or loads than state 0");
+  }
+
+  // compare on the union of the grids, where the difference of any two
+  // tables is bilinear in each cell and so has its extremes on the points
+  std::vector<double> transitions, loads;
+  for (const auto& table : delays) {
+    transitions.insert(transitions.end(), table.transition.begin(), table.transition.end());
+    loads.insert(loads.end(), table.load.begin(), table.load.end());
+  }
+  for (auto* index : {&transitions, &loads}) {
+    std::sort(index->begin(), index->end());
+    index->erase(std::unique(index->begin(), index->end()), index->end());
+  }
+
+  // count where each state is the slowest, and how far short it falls elsewhere
+  const Bound bound;
+  std::vector<int> slowest_at(delays.size(), 0);
+  std::vector<StatePick> candidates(delays.size());
+  for (size_t k = 0; k < delays.size(); ++k) candidates[k].state = candidates[k].slowest = k;
+  std::vector<double> values(delays.size());
+  for (double transition : transitions)
+    for (double load : loads) {
+      for (size_t k = 0; k < delays.size(); ++k)
+        values[k] = bilinear(delays[k].transition, delays[k].load, delays[k].values, transition, load);
+      size_t slowest = std::max_element(values.begin(), values.end()) - values.begin();
+      for (size_t k = 0; k < delays.size(); ++k) {
+        if (values[k] >= values[slowest]) {
+          slowest_at[k]++;
+          continue;
+        }
+        double shortfall = (values[slowest] - values[k]) / bound.of(values[slowest]);
+        if (shortfall > candidates[k].shortfall) {
+          candidates[k].shortfall = shortfall;
+          candidates[k].slowest = slowest;
+          candidates[k].where = {transition, load};
+        }
+      }
+    }
+
+  // take the state slowest at most points, then the one with the smaller shortfall
+  size_t best = 0;
+  for (size_t k = 1; k < delays.size(); ++k)
+    if (slowest_at[k] > slowest_at[best] ||
+        (slowest_at[k] == slowest_at[best] && candidates[k].shortfall < candidates[best].shortfall))
+      best = k;
+  return candidates[best];
+}
+
 std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
                                      const std::string& cell, std::vector<std::string>& misses) {
-  std::map<std::string, TimingArc> groups;
-  std::vector<std::string> order;
+  using States = std::map<std::string, bool>;
+  auto miss = [&](const std::string& pin, const std::string& reason) {
+    misses.push_back("zulu:arc:" + short_cell(cell) + "/" + pin + "  " + reason);
+  };
+
+  // collect the side states of each pin from every planned arc
+  std::vector<std::string> pins;
+  std::map<std::string, std::vector<States>> states_of;
+  for (const auto& arc : arcs) {
+    auto& states = states_of[arc.stage.pin];
+    if (states.empty()) pins.push_back(arc.stage.pin);
+    if (std::find(states.begin(), states.end(), arc.stage.side_states) == states.end())
+      states.push_back(arc.stage.side_states);
+  }
+
+  // fill one group a pin and side state
+  std::map<std::pair<std::string, States>, TimingArc> groups;
   for (const auto& arc : arcs) {
     if (!arc.passed) continue;
     auto table = tables.find(arc.name);
     if (table == tables.end()) throw Error(cell + " " + arc.name + ": passed but has no tables");
-    std::string key = arc.stage.pin;
-    for (const auto& [input, value] : arc.stage.side_states) key += "," + input + (value ? "1" : "0");
-    if (!groups.count(key)) order.push_back(key);
-    TimingArc& group = groups[key];
+    TimingArc& group = groups[{arc.stage.pin, arc.stage.side_states}];
     group.related_pin = arc.stage.pin;
     group.sense = arc.stage.input_edge == arc.stage.output_edge ? "positive_unate" : "negative_unate";
+    if (states_of[arc.stage.pin].size() > 1) {
+      group.when = when_condition(arc.stage.side_states);
+      group.sdf_cond = sdf_condition(arc.stage.side_states);
+    }
     if (arc.stage.output_edge == Edge::rise) {
       group.cell_rise = table->second.delay;
       group.rise_transition = table->second.slew;
@@ -36,16 +134,67 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
     }
   }
 
-  // keep only groups with both output edges
   std::vector<TimingArc> written;
-  for (const auto& key : order) {
-    const TimingArc& group = groups[key];
-    if (!group.cell_rise || !group.cell_fall) {
-      misses.push_back("zulu:arc:" + short_cell(cell) + "/" + group.related_pin +
-                       "  one output edge missed, its timing group is left out");
+  for (const auto& pin : pins) {
+    const auto& states = states_of[pin];
+
+    // keep only groups with both output edges
+    std::vector<const TimingArc*> complete;
+    std::string incomplete;
+    for (const auto& state : states) {
+      auto group = groups.find({pin, state});
+      bool whole = group != groups.end() && group->second.cell_rise && group->second.cell_fall;
+      if (whole) {
+        written.push_back(group->second);
+        complete.push_back(&group->second);
+        continue;
+      }
+      if (incomplete.empty()) incomplete = states.size() > 1 ? when_condition(state) : "";
+      if (group == groups.end()) continue;
+      miss(pin, states.size() > 1 ? "one output edge missed in state " + when_condition(state) +
+                                        ", its timing group is left out"
+                                  : "one output edge missed, its timing group is left out");
+    }
+    if (states.size() < 2) continue;
+
+    // build the default group from the slowest state of each output edge
+    if (complete.size() < states.size()) {
+      miss(pin, "state " + incomplete + " missed an output edge, the default timing group is left out");
       continue;
     }
-    written.push_back(group);
+    TimingArc default_group;
+    default_group.related_pin = pin;
+    default_group.sense = complete.front()->sense;
+    for (const auto* group : complete)
+      if (group->sense != default_group.sense) default_group.sense = "non_unate";
+    bool kept = true;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      std::vector<Table> delays;
+      for (const auto* group : complete) delays.push_back(edge == Edge::rise ? *group->cell_rise : *group->cell_fall);
+      StatePick pick = pick_slowest_state(delays);
+      const TimingArc& picked = *complete[pick.state];
+      std::cerr << "default group: " << pin << " " << edge_name(edge) << " from state " << picked.when << ", short by "
+                << format_number(pick.shortfall) << " of the bound\n";
+      if (pick.shortfall > state_pick_limit) {
+        miss(pin, std::string(edge_name(edge)) + " state " + picked.when + ", the slowest at most points, is " +
+                      format_number(pick.shortfall) + " of the bound faster than state " +
+                      complete[pick.slowest]->when + " at TR " + format_number(pick.where.transition * 1e12) +
+                      " ps, Cl " + format_number(pick.where.load * 1e15) + " fF, over " +
+                      format_number(state_pick_limit, 2) + ", so the default timing group is left out");
+        kept = false;
+        continue;
+      }
+      if (edge == Edge::rise) {
+        default_group.cell_rise = picked.cell_rise;
+        default_group.rise_transition = picked.rise_transition;
+        default_group.ecsm_rise = picked.ecsm_rise;
+      } else {
+        default_group.cell_fall = picked.cell_fall;
+        default_group.fall_transition = picked.fall_transition;
+        default_group.ecsm_fall = picked.ecsm_fall;
+      }
+    }
+    if (kept) written.push_back(default_group);
   }
   return written;
 }

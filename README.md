@@ -62,6 +62,12 @@ A run with `--seed` other than 1 draws a new held-out set. Its result is a score
 
 `zulu refit` fits fresh models on the fit rows of `measurements/ARC.csv` and takes the stack node capacitances from the old model files, so it starts no ngspice run. Regions, held-out runs, misses and the Liberty are left as they are, and `zulu heldout` then judges the refitted models at the held-out points of the old regions. An arc without a model file is named on stderr and not refitted. For an arc of a two-device stack whose cell has a characterised arc of the same output edge with the other case on the same stack node, the bench also prints `ARC_case_difference`. It is the largest difference between the two models at the arc's held-out runs, over every TCP, the slew and the overshoot time where both have one, divided by the bound of the arc's measured figure. The bench also runs the other-case arc in ngspice at the same points and prints the same figure between the two sets of runs as `ARC_measured_case_difference`.
 
+## Side states in the Liberty
+
+A pin whose arcs are characterised in several states of the other inputs, such as B1 of sky130_fd_sc_hd__a21oi_2 with (A1, A2) at 00, 01 and 10, is written with one timing group per state. Each of these groups carries `when` and `sdf_cond`, for example `!A1&A2` and `A1 == 1'b0 && A2 == 1'b1`. A pin in a single state keeps one group without them.
+
+Such a pin also gets a default group without `when`, which STA uses when the state is not known. For each output edge it takes the delay, transition and ECSM tables of the state whose delay is the slowest at the most points of the union of the states' grids. Where another state is slower, the picked state may fall short of it by at most 0.2 of the bound max(5 %, 2 ps), the share that table interpolation leaves free. When the pick falls short by more, or when a state of the pin missed an output edge, the default group is left out and the pin is named in `misses.txt` with the figure.
+
 ## Runs that stop or fail
 
 A characterisation writes its models, regions, measurements, report, misses list and Liberty into `BUILD/staging-PID/` and moves them into place only when it has finished, one cell folder and one file at a time. The results of the last good run therefore stay as they were when a run is interrupted, fails, or characterises no cell at all. A Liberty replaces the old one only when every arc left out of it is written to `misses.txt`, and `zulu query` refuses an arc that the last run left out, with its reason.
