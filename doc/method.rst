@@ -94,6 +94,8 @@ Before the edge, Y sits at its rail and X where the upper and lower currents bal
 
 CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_node.sp`` and ``decks/stack_charge.sp``). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX and CXg, held towards their start, and both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
 
+A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0 with the node a_114_47# and X11 over X9 with a_285_47#, and A1 or A2 switches both stacks at once. The netlist step then lists the inner node of every parallel path once, sorted by name, and each node is measured as above. The figures of all nodes are added, so CX and CXg describe the parallel stacks as one. A stack is refused when its nodes' free levels at the start or end state spread over more than 5 mV, half the charge step, because the sum would then mix capacitances taken at different biases. On a21oi_2 A1-Y-fall the two nodes together gave 2.277 fF and 0.734 fF of coupling, twice the figures of a_114_47# alone to nine digits (``StackNode.A21oi2TwoNodesSumTwiceOne``). The pull-ups of a21oi_2 and nor2_4 have a single node (a_27_297#) that every parallel path shares. Every node is probed in the arc runs, and the bump of a run is the largest over its nodes.
+
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
 
 The fit is the inverter's, with 19 physical parameters and the same corrections. Shape parameters, γ, CX and CXg are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. The fit runs from five starts of γ and of the series drive, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads.

@@ -32,6 +32,8 @@ std::vector<ArcStage> arcs_of(const CellNetlist& cell) {
     for (const auto& [name, value] : arc.side_states) std::cout << " " << name << "=" << value;
     std::cout << "  " << zulu::position_name(arc.position) << " of " << arc.depth << ", path";
     for (const auto& device : arc.path) std::cout << " " << device;
+    if (!arc.stack_nodes.empty()) std::cout << ", nodes";
+    for (const auto& node : arc.stack_nodes) std::cout << " " << node;
     if (arc.stages == 2) std::cout << ", through " << arc.inner_input;
     std::cout << "\n";
   }
@@ -45,16 +47,18 @@ std::vector<ArcStage> select(const std::vector<ArcStage>& arcs, const std::strin
   return chosen;
 }
 
-// Checks every arc of pin and output edge against one position and depth
+// Checks every arc of pin and output edge against one position, depth and
+// set of stack nodes
 void expect_stack(const std::vector<ArcStage>& arcs, const std::string& pin, Edge output_edge,
-                  StackPosition position, int depth, std::size_t side_states) {
+                  StackPosition position, int depth, std::size_t side_states,
+                  const std::vector<std::string>& nodes = {}) {
   auto chosen = select(arcs, pin, output_edge);
   ASSERT_EQ(chosen.size(), side_states) << pin << " " << zulu::edge_name(output_edge);
   for (const auto& arc : chosen) {
     EXPECT_EQ(arc.position, position) << pin << " " << zulu::edge_name(output_edge);
     EXPECT_EQ(arc.depth, depth) << pin;
     EXPECT_EQ(arc.path.size(), static_cast<std::size_t>(depth)) << pin;
-    EXPECT_EQ(arc.stack_nodes.size(), static_cast<std::size_t>(depth - 1)) << pin;
+    EXPECT_EQ(arc.stack_nodes, nodes) << pin << " " << zulu::edge_name(output_edge);
     EXPECT_EQ(arc.pulling, output_edge == Edge::rise ? Channel::p : Channel::n) << pin;
     EXPECT_EQ(arc.stages, 1) << pin;
     EXPECT_EQ(arc.input_edge, zulu::opposite(output_edge)) << pin;
@@ -90,8 +94,9 @@ TEST(KitArcs, NandStacks) {
   for (const std::string name : {"nand2_1", "nand2_8"}) {
     SCOPED_TRACE(name);
     auto arcs = arcs_of(kit_cell(name));
-    expect_stack(arcs, "A", Edge::fall, StackPosition::upper, 2, 1);
-    expect_stack(arcs, "B", Edge::fall, StackPosition::lower, 2, 1);
+    const std::string node = name == std::string("nand2_1") ? "a_113_47#" : "a_27_47#";
+    expect_stack(arcs, "A", Edge::fall, StackPosition::upper, 2, 1, {node});
+    expect_stack(arcs, "B", Edge::fall, StackPosition::lower, 2, 1, {node});
     expect_stack(arcs, "A", Edge::rise, StackPosition::single, 1, 1);
     expect_stack(arcs, "B", Edge::rise, StackPosition::single, 1, 1);
     EXPECT_EQ(select(arcs, "A", Edge::fall)[0].side_states, (std::map<std::string, bool>{{"B", true}}));
@@ -106,8 +111,8 @@ TEST(KitArcs, NandStacks) {
 
 TEST(KitArcs, NorStacks) {
   auto arcs = arcs_of(kit_cell("nor2_4"));
-  expect_stack(arcs, "B", Edge::rise, StackPosition::upper, 2, 1);
-  expect_stack(arcs, "A", Edge::rise, StackPosition::lower, 2, 1);
+  expect_stack(arcs, "B", Edge::rise, StackPosition::upper, 2, 1, {"a_27_297#"});
+  expect_stack(arcs, "A", Edge::rise, StackPosition::lower, 2, 1, {"a_27_297#"});
   expect_stack(arcs, "A", Edge::fall, StackPosition::single, 1, 1);
   expect_stack(arcs, "B", Edge::fall, StackPosition::single, 1, 1);
   auto a_rise = select(arcs, "A", Edge::rise)[0];
@@ -118,11 +123,13 @@ TEST(KitArcs, NorStacks) {
 
 TEST(KitArcs, AndOrInvertStacks) {
   auto arcs = arcs_of(kit_cell("a21oi_2"));
-  expect_stack(arcs, "A1", Edge::fall, StackPosition::upper, 2, 1);
-  expect_stack(arcs, "A2", Edge::fall, StackPosition::lower, 2, 1);
-  expect_stack(arcs, "A1", Edge::rise, StackPosition::lower, 2, 1);
-  expect_stack(arcs, "A2", Edge::rise, StackPosition::lower, 2, 1);
-  expect_stack(arcs, "B1", Edge::rise, StackPosition::upper, 2, 3);
+  // two nMOS stacks in parallel, X10 over X0 and X11 over X9, and one pMOS stack
+  const std::vector<std::string> both = {"a_114_47#", "a_285_47#"};
+  expect_stack(arcs, "A1", Edge::fall, StackPosition::upper, 2, 1, both);
+  expect_stack(arcs, "A2", Edge::fall, StackPosition::lower, 2, 1, both);
+  expect_stack(arcs, "A1", Edge::rise, StackPosition::lower, 2, 1, {"a_27_297#"});
+  expect_stack(arcs, "A2", Edge::rise, StackPosition::lower, 2, 1, {"a_27_297#"});
+  expect_stack(arcs, "B1", Edge::rise, StackPosition::upper, 2, 3, {"a_27_297#"});
   expect_stack(arcs, "B1", Edge::fall, StackPosition::single, 1, 3);
 
   EXPECT_EQ(select(arcs, "A1", Edge::fall)[0].side_states,
@@ -142,8 +149,10 @@ TEST(KitArcs, AndOrInvertStacks) {
 
 TEST(KitArcs, MuxDataPins) {
   auto arcs = arcs_of(kit_cell("mux2i_1"));
-  for (const std::string pin : {"A0", "A1"})
-    for (Edge edge : {Edge::rise, Edge::fall}) expect_stack(arcs, pin, edge, StackPosition::upper, 2, 2);
+  expect_stack(arcs, "A0", Edge::rise, StackPosition::upper, 2, 2, {"a_27_297#"});
+  expect_stack(arcs, "A0", Edge::fall, StackPosition::upper, 2, 2, {"a_27_47#"});
+  expect_stack(arcs, "A1", Edge::rise, StackPosition::upper, 2, 2, {"a_204_297#"});
+  expect_stack(arcs, "A1", Edge::fall, StackPosition::upper, 2, 2, {"a_193_47#"});
   for (const auto& arc : select(arcs, "A0", Edge::fall)) EXPECT_FALSE(arc.side_states.at("S"));
   for (const auto& arc : select(arcs, "A1", Edge::fall)) EXPECT_TRUE(arc.side_states.at("S"));
 }
@@ -202,4 +211,16 @@ TEST(SmallArcs, RefusesWhatCannotBeDescribed) {
 
   auto pull_down = zulu::make_cell(zulu::read_subcircuit(kSmall, "pull_down_only"));
   expect_error([&] { zulu::timing_arcs(pull_down); }, "floats or fights with A=0");
+}
+
+// The stack on a_2# is found first, and the nodes still come out sorted
+TEST(SmallArcs, ParallelStacksGiveEveryNodeOnce) {
+  auto arcs = arcs_of(zulu::make_cell(zulu::read_subcircuit(kSmall, "parallel_stacks")));
+  expect_stack(arcs, "A", Edge::fall, StackPosition::upper, 2, 1, {"a_1#", "a_2#"});
+  expect_stack(arcs, "B", Edge::fall, StackPosition::lower, 2, 1, {"a_1#", "a_2#"});
+  expect_stack(arcs, "A", Edge::rise, StackPosition::single, 1, 1);
+  EXPECT_EQ(select(arcs, "A", Edge::fall)[0].path, (std::vector<std::string>{"X0", "X1"}));
+
+  auto three = arcs_of(zulu::make_cell(zulu::read_subcircuit(kSmall, "parallel_three_in_series")));
+  expect_stack(three, "A", Edge::fall, StackPosition::upper, 3, 1, {"a_1#", "a_2#", "a_3#", "a_4#"});
 }

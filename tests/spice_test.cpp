@@ -7,6 +7,7 @@
 #include <iostream>
 #include <regex>
 #include <sstream>
+#include <tuple>
 
 #include "flow/flow.h"
 #include "spice/ngspice.h"
@@ -307,4 +308,163 @@ TEST(Spice, StopTimeGrowsWithLoadAndRetries) {
   double second = zulu::stop_time(bench.corner.setup, drive, {2.5e-12, 331e-15}, 1);
   EXPECT_GT(second, 1.9 * (first - bench.corner.setup.settle));
   EXPECT_GT(first, zulu::stop_time(bench.corner.setup, drive, {2.5e-12, 1e-15}, 0));
+}
+
+// Two stack nodes probed at once, as on the pull-down of a21oi_2. The bump is
+// the greatest excursion of either node, and either node failing its checks
+// fails the run.
+TEST(Spice, BumpIsTheLargestOverTheStackNodes) {
+  zulu::SimulationSetup setup;
+  zulu::ArcRequest request;
+  request.drive.output_edge = zulu::Edge::fall;
+  request.drive.inner_nodes = {"a_114_47#", "a_285_47#"};
+  request.thresholds = {0.2, 0.5, 0.8};
+  request.set = "check";
+  zulu::Point point{30e-12, 20e-15};
+
+  std::map<std::string, std::string> base = {
+      {"input_cross", "1.1e-10"}, {"early_level", "1.8"}, {"start_level", "1.8"}, {"end_level", "0.001"},
+      {"peak", "1.8"},           {"cross_0", "1.4e-10"}, {"cross_1", "1.3e-10"}, {"cross_2", "1.2e-10"}};
+  auto node = [&](std::map<std::string, std::string>& values, int index, double start, double high, double low) {
+    std::string tag = "inner_" + std::to_string(index);
+    values[tag + "_early"] = zulu::spice_number(start);
+    values[tag + "_start"] = zulu::spice_number(start);
+    values[tag + "_high"] = zulu::spice_number(high);
+    values[tag + "_low"] = zulu::spice_number(low);
+  };
+
+  // a rise of 0.3 V on one node against a dip of 0.2 V on the other, both ways round
+  for (bool first_larger : {true, false}) {
+    auto values = base;
+    node(values, first_larger ? 0 : 1, 0.4, 0.7, 0.4);
+    node(values, first_larger ? 1 : 0, 0.4, 0.4, 0.2);
+    auto row = zulu::read_measurement(setup, request, point, values);
+    ASSERT_TRUE(row.ok) << row.reason;
+    ASSERT_TRUE(row.bump.has_value());
+    std::cout << "bump with the larger on node " << (first_larger ? 0 : 1) << ": " << *row.bump << " V\n";
+    EXPECT_NEAR(*row.bump, 0.3, 1e-12);
+  }
+
+  // either node unmeasured, garbled or still settling
+  for (int index : {0, 1}) {
+    std::string tag = "inner_" + std::to_string(index);
+    std::string name = request.drive.inner_nodes[index];
+    auto values = base;
+    node(values, 0, 0.4, 0.5, 0.4);
+    node(values, 1, 0.4, 0.5, 0.4);
+    auto missing = values;
+    missing.erase(tag + "_high");
+    auto garbled = values;
+    garbled[tag + "_low"] = "0.4x";
+    auto settling = values;
+    settling[tag + "_early"] = "0.4181";
+    auto settled = values;
+    settled[tag + "_early"] = "0.4179";
+    for (const auto& [label, case_values, reason] :
+         std::vector<std::tuple<std::string, std::map<std::string, std::string>, std::string>>{
+             {"missing", missing, "inner node " + name + " not measured"},
+             {"garbled", garbled, "inner node " + name + " not measured"},
+             {"settling", settling, "inner node " + name + " still settling before the edge"},
+             {"settled", settled, ""}}) {
+      auto row = zulu::read_measurement(setup, request, point, case_values);
+      std::cout << name << " " << label << ": " << (row.ok ? "ok" : row.reason) << "\n";
+      EXPECT_EQ(row.ok, reason.empty()) << label;
+      EXPECT_EQ(row.reason, reason) << label;
+    }
+  }
+}
+
+// nor2_4 with A low and B falling, so Y rises through the pMOS stack with B's
+// devices next to Y (case 1). The batch deck and a plain deck of its own with
+// a fine time step must agree on every TCP, the 20-80 % slew and the time at
+// which Y climbs back through 0 V after its dip.
+TEST(Spice, NorStackAgreesWithASecondSimulation) {
+  Bench bench("nor_second", "sky130_fd_sc_hd__nor2_4");
+  const auto& setup = bench.corner.setup;
+  const auto& header = bench.corner.header;
+  zulu::Point point{30e-12, 20e-15};
+
+  // check the corner against the rails, settle time and ramp written into the plain deck
+  ASSERT_NEAR(setup.vdd, 1.8, 1e-12);
+  ASSERT_NEAR(setup.settle, 100e-12, 1e-18);
+  ASSERT_NEAR(point.transition * setup.ramp_factor, 50e-12, 1e-18);
+  ASSERT_NEAR(setup.input_threshold_fall, 0.5, 1e-12);
+
+  auto request = bench.stack_request("B", zulu::Edge::rise, point);
+  ASSERT_EQ(request.drive.input_edge, zulu::Edge::fall);
+  ASSERT_EQ(request.drive.side_states, (std::map<std::string, bool>{{"A", false}}));
+  ASSERT_EQ(request.drive.inner_nodes, std::vector<std::string>{"a_27_297#"});
+  for (const auto& stage : bench.stages)
+    if (stage.pin == "B" && stage.output_edge == zulu::Edge::rise) {
+      EXPECT_EQ(stage.position, zulu::StackPosition::upper);
+      EXPECT_EQ(stage.pulling, zulu::Channel::p);
+    }
+  auto batch = zulu::measure_arcs(setup, {request}, "nor_second");
+  const auto& row = batch.at(0).at(0);
+  ASSERT_TRUE(row.ok) << row.reason;
+  double stop = zulu::stop_time(setup, request.drive, point, row.attempts - 1);
+  std::cout << "batch window to " << stop * 1e12 << " ps after " << row.attempts << " attempts\n";
+
+  // write a crossing of Y for every threshold
+  const auto& thresholds = bench.corner.thresholds;
+  auto picoseconds = [](double seconds) { return std::to_string(seconds * 1e12) + "p"; };
+  std::string measures, echoes;
+  for (size_t k = 0; k < thresholds.size(); ++k) {
+    measures += "meas tran y" + std::to_string(k) + " when v(y)=" + std::to_string(thresholds[k] * 1.8) + " rise=1\n";
+    echoes += "echo \"VALUE 0 y" + std::to_string(k) + " $&y" + std::to_string(k) + "\"\n";
+  }
+  std::string deck =
+      "* second simulation of nor2_4\n" + setup.models + "\n.include " + setup.netlist + "\n"
+      "vpwr vpwr 0 1.8\nvgnd vgnd 0 0\nva a 0 0\nvb b 0 pwl(0 1.8 100p 1.8 150p 0)\n"
+      "xnor a b vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nor2_4\ncy y 0 20f\n"
+      ".control\nset num_threads=1\ntran 0.01p " + picoseconds(stop + 10e-12) + " 0 0.05p\n"
+      "meas tran input when v(b)=0.9 fall=1\n" + measures +
+      "meas tran dip min v(y) from=100p to=" + picoseconds(stop) + "\n"
+      "meas tran back when v(y)=0 rise=1\n"
+      "meas tran node_start find v(xnor.a_27_297#) at=100p\n"
+      "meas tran node_high max v(xnor.a_27_297#) from=100p to=" + picoseconds(stop) + "\n"
+      "meas tran node_low min v(xnor.a_27_297#) from=100p to=" + picoseconds(stop) + "\n"
+      "echo \"VALUE 0 input $&input\"\n" + echoes +
+      "echo \"VALUE 0 dip $&dip\"\necho \"VALUE 0 back $&back\"\n"
+      "echo \"VALUE 0 node_start $&node_start\"\necho \"VALUE 0 node_high $&node_high\"\n"
+      "echo \"VALUE 0 node_low $&node_low\"\n.endc\n.end\n";
+  auto output = zulu::run_ngspice({{"nor_second", deck}}, setup.run_root, setup.spiceinit, 1).at(0);
+  ASSERT_EQ(output.exit_code, 0) << output.log;
+  auto values = zulu::parse_values(output.log).at(0);
+  auto value = [&](const std::string& name) {
+    auto found = values.find(name);
+    if (found == values.end()) throw zulu::Error("second simulation: no value for " + name);
+    return std::stod(found->second);
+  };
+  double input = value("input");
+
+  // every TCP and the slew
+  auto near = [](const std::string& name, double batch_value, double second) {
+    std::cout << name << ": batch " << batch_value * 1e12 << " ps, second " << second * 1e12 << " ps\n";
+    EXPECT_NEAR(batch_value, second, std::max(0.01 * std::fabs(second), 0.2e-12)) << name;
+  };
+  ASSERT_EQ(row.tcp.size(), thresholds.size());
+  std::vector<double> second_tcp;
+  for (size_t k = 0; k < thresholds.size(); ++k) {
+    second_tcp.push_back(value("y" + std::to_string(k)) - input);
+    near("TCP " + zulu::format_number(thresholds[k], 3), row.tcp[k], second_tcp[k]);
+  }
+  double lower = second_tcp.at(index_of(thresholds, header.slew_lower_rise));
+  double upper = second_tcp.at(index_of(thresholds, header.slew_upper_rise));
+  near("slew", zulu::table_slew(zulu::stage_conditions(bench.corner, zulu::Edge::rise), row.tcp),
+       (upper - lower) / header.slew_derate);
+
+  // the dip below VGND and the climb back through 0 V
+  ASSERT_TRUE(row.overshoot_time && row.overshoot_peak);
+  std::cout << "dip: batch " << *row.overshoot_peak << " V, second " << -value("dip") << " V\n";
+  near("overshoot time", *row.overshoot_time, value("back") - input);
+  EXPECT_NEAR(*row.overshoot_peak, -value("dip"), 0.02 * -value("dip") + 1e-3);
+
+  // the stack node's bump over the batch run's window
+  ASSERT_TRUE(row.bump.has_value());
+  double start = value("node_start");
+  double bump = std::max(value("node_high") - start, start - value("node_low"));
+  std::cout << "stack node a_27_297#: " << start << " V before the edge, bump batch " << *row.bump << " V, second "
+            << bump << " V\n";
+  EXPECT_NEAR(*row.bump, bump, 0.02 * bump + 1e-3);
 }

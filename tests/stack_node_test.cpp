@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <iomanip>
 #include <iostream>
 
 #include "core/files.h"
@@ -552,4 +553,146 @@ TEST(StackNode, Nand2_8ChargeIsEightFold) {
             << eight.gate_charge_cap / one.gate_charge_cap << "\n";
   EXPECT_NEAR(eight.self_charge_cap, 8 * one.self_charge_cap, 0.02 * 8 * one.self_charge_cap);
   EXPECT_NEAR(eight.gate_charge_cap, 8 * one.gate_charge_cap, 0.02 * 8 * one.gate_charge_cap);
+}
+
+namespace {
+
+zulu::StackNodeCapacitance node_figures(double scale, double start_level, double end_level) {
+  zulu::StackNodeCapacitance value;
+  value.junction = 1e-16 * scale;
+  value.fixed_overlap = 2e-17 * scale;
+  value.coupling = 3e-17 * scale;
+  value.self_charge_cap = 4e-16 * scale;
+  value.gate_charge_cap = 5e-17 * scale;
+  value.charge.start_level = start_level;
+  value.charge.end_level = end_level;
+  value.charge.start_self = 3e-16 * scale;
+  value.charge.end_self = 5e-16 * scale;
+  value.charge.mid_gate = 5e-17 * scale;
+  return value;
+}
+
+}  // namespace
+
+TEST(StackNode, NodesSumEveryFigure) {
+  auto sum = zulu::sum_stack_nodes({"a_1#", "a_2#"}, {node_figures(1, 1.2, 0.01), node_figures(3, 1.202, 0.012)},
+                                   "two nodes");
+  std::cout << "two nodes: junction " << sum.junction * 1e15 << " fF, self " << sum.self_charge_cap * 1e15
+            << " fF, levels " << sum.charge.start_level << " and " << sum.charge.end_level << " V\n";
+  EXPECT_NEAR(sum.junction, 4e-16, 1e-24);
+  EXPECT_NEAR(sum.fixed_overlap, 8e-17, 1e-24);
+  EXPECT_NEAR(sum.coupling, 12e-17, 1e-24);
+  EXPECT_NEAR(sum.self_charge_cap, 16e-16, 1e-24);
+  EXPECT_NEAR(sum.gate_charge_cap, 20e-17, 1e-24);
+  EXPECT_NEAR(sum.charge.start_self, 12e-16, 1e-24);
+  EXPECT_NEAR(sum.charge.end_self, 20e-16, 1e-24);
+  EXPECT_NEAR(sum.charge.mid_gate, 20e-17, 1e-24);
+  EXPECT_NEAR(sum.charge.start_level, 1.201, 1e-12);
+  EXPECT_NEAR(sum.charge.end_level, 0.011, 1e-12);
+
+  // one node comes back unchanged
+  auto one = zulu::sum_stack_nodes({"a_1#"}, {node_figures(1, 1.2, 0.01)}, "one node");
+  EXPECT_EQ(one.self_charge_cap, node_figures(1, 1.2, 0.01).self_charge_cap);
+  EXPECT_EQ(one.charge.start_level, 1.2);
+}
+
+// The limit is half the 10 mV charge step, on both levels and in both orders
+TEST(StackNode, NodeLevelsSpreadPastHalfTheStepFail) {
+  for (bool end : {false, true})
+    for (double sign : {1.0, -1.0})
+      for (double spread : {4.999e-3, 5.001e-3}) {
+        double other = 0.6 + sign * spread;
+        auto first = node_figures(1, 0.6, 0.6);
+        auto second = node_figures(1, end ? 0.6 : other, end ? other : 0.6);
+        std::string label = std::string(end ? "end" : "start") + " levels 0.6 and " + std::to_string(other) + " V";
+        if (spread < 5e-3) {
+          std::cout << label << ": pass\n";
+          EXPECT_NO_THROW(zulu::sum_stack_nodes({"a_1#", "a_2#"}, {first, second}, "spread")) << label;
+          continue;
+        }
+        std::string message = error_of([&] { zulu::sum_stack_nodes({"a_1#", "a_2#"}, {first, second}, "spread"); });
+        std::cout << label << ": " << message << "\n";
+        EXPECT_NE(message.find(std::string("in the ") + (end ? "end" : "start") + " state"), std::string::npos)
+            << message;
+        EXPECT_NE(message.find(sign > 0 ? "a_1# and a_2#" : "a_2# and a_1#"), std::string::npos) << message;
+      }
+
+  // the spread is taken over every pair, not only against the first node
+  std::string message = error_of([] {
+    zulu::sum_stack_nodes({"a_1#", "a_2#", "a_3#"},
+                          {node_figures(1, 0.6, 0), node_figures(1, 0.603, 0), node_figures(1, 0.597, 0)}, "three");
+  });
+  std::cout << "three nodes: " << message << "\n";
+  EXPECT_NE(message.find("a_3# and a_2#"), std::string::npos) << message;
+}
+
+TEST(StackNode, GarbledNodeListFails) {
+  EXPECT_NE(error_of([] { zulu::sum_stack_nodes({}, {}, "none"); }).find("no stack node"), std::string::npos);
+  EXPECT_NE(error_of([] { zulu::sum_stack_nodes({"a_1#", "a_2#"}, {node_figures(1, 0, 0)}, "short"); })
+                .find("2 stack nodes but 1 measurements"),
+            std::string::npos);
+  for (bool end : {false, true}) {
+    auto broken = node_figures(1, end ? 0.0 : NAN, end ? NAN : 0.0);
+    for (bool first : {true, false}) {
+      std::vector<zulu::StackNodeCapacitance> values = {node_figures(1, 0, 0), node_figures(1, 0, 0)};
+      values[first ? 0 : 1] = broken;
+      std::string message = error_of([&] { zulu::sum_stack_nodes({"a_1#", "a_2#"}, values, "nan"); });
+      std::cout << "nan level: " << message << "\n";
+      EXPECT_NE(message.find("not finite"), std::string::npos) << message;
+      EXPECT_NE(message.find(first ? "a_1#" : "a_2#"), std::string::npos) << message;
+    }
+  }
+}
+
+// a21oi_2 A1-Y-fall, A2 high and B1 low. The two nMOS stacks, X10 over X0 on
+// a_114_47# and X11 over X9 on a_285_47#, have the same devices written the
+// opposite way round, so each node holds half of the sum.
+TEST(StackNode, A21oi2TwoNodesSumTwiceOne) {
+  Bench bench("sky130_fd_sc_hd__a21oi_2", "a21oi_2");
+  const zulu::ArcStage* fall = nullptr;
+  for (const auto& stage : bench.stages)
+    if (stage.pin == "A1" && stage.output_edge == zulu::Edge::fall) fall = &stage;
+  ASSERT_NE(fall, nullptr);
+  auto stack = zulu::stack_of(bench.stages, *fall);
+  ASSERT_TRUE(stack.has_value());
+  ASSERT_EQ(stack->stack_nodes, (std::vector<std::string>{"a_114_47#", "a_285_47#"}));
+  auto drive = zulu::arc_drive(bench.subcircuit, bench.cell, *fall, stack);
+  ASSERT_EQ(drive.inner_nodes, stack->stack_nodes);
+  const auto& setup = bench.corner.setup;
+
+  // a node list with a node off the stack, one named twice, or none
+  for (const auto& [nodes, reason] : std::vector<std::pair<std::vector<std::string>, std::string>>{
+           {{"a_114_47#", "a_999_47#"}, "touches no finger"},
+           {{"a_114_47#", "Y"}, "is a port"},
+           {{"a_285_47#", "a_285_47#"}, "listed twice"},
+           {{}, "no stack node"}}) {
+    std::string message =
+        error_of([&] { zulu::measure_stack_nodes(setup, bench.subcircuit, drive, nodes, "a21oi_2_bad"); });
+    std::cout << "bad node list: " << message << "\n";
+    EXPECT_NE(message.find(reason), std::string::npos) << message;
+  }
+
+  auto sum = zulu::measure_stack_nodes(setup, bench.subcircuit, drive, stack->stack_nodes, "a21oi_2_A1_both");
+  auto one = zulu::measure_stack_node(setup, bench.subcircuit, drive, "a_114_47#", "a21oi_2_A1_one");
+  print_figures("a21oi_2 A1-Y-fall both nodes", sum);
+  print_figures("a21oi_2 A1-Y-fall a_114_47#", one);
+
+  struct Figure {
+    const char* name;
+    double sum, one;
+  };
+  for (const Figure& item : {Figure{"junction", sum.junction, one.junction},
+                             Figure{"fixed overlap", sum.fixed_overlap, one.fixed_overlap},
+                             Figure{"coupling", sum.coupling, one.coupling},
+                             Figure{"self charge", sum.self_charge_cap, one.self_charge_cap},
+                             Figure{"gate charge", sum.gate_charge_cap, one.gate_charge_cap},
+                             Figure{"start self", sum.charge.start_self, one.charge.start_self},
+                             Figure{"end self", sum.charge.end_self, one.charge.end_self}}) {
+    std::cout << item.name << ": sum over one node " << std::setprecision(9) << item.sum / item.one
+              << std::setprecision(6) << "\n";
+    EXPECT_GT(item.one, 0) << item.name;
+    EXPECT_NEAR(item.sum, 2 * item.one, 1e-4 * item.sum) << item.name;
+  }
+  EXPECT_NEAR(sum.charge.start_level, one.charge.start_level, 1e-4);
+  EXPECT_NEAR(sum.charge.end_level, one.charge.end_level, 1e-4);
 }

@@ -379,6 +379,98 @@ TEST(StackOf, ThreeInSeriesRefused) {
   }
 }
 
+// Each parallel pull-down stack of a21oi_2 holds a node of its own, and the
+// pull-up has one node that B1's devices share
+TEST(StackOf, AndOrInvertArcsOnTheKitLines) {
+  auto stages = kit_stages("a21oi_2");
+  const std::vector<std::string> both = {"a_114_47#", "a_285_47#"};
+  const std::vector<std::string> pull_up = {"a_27_297#"};
+  struct Case {
+    const char* pin;
+    Edge output_edge;
+    zulu::StackPosition position;
+    zulu::Channel pulling;
+    const std::vector<std::string>& nodes;
+  };
+  for (const Case& item : {Case{"A1", Edge::fall, zulu::StackPosition::upper, zulu::Channel::n, both},
+                           Case{"A2", Edge::fall, zulu::StackPosition::lower, zulu::Channel::n, both},
+                           Case{"A1", Edge::rise, zulu::StackPosition::lower, zulu::Channel::p, pull_up},
+                           Case{"A2", Edge::rise, zulu::StackPosition::lower, zulu::Channel::p, pull_up}}) {
+    SCOPED_TRACE(std::string(item.pin) + " " + zulu::edge_name(item.output_edge));
+    auto own = zulu::stack_of(stages, arc_of(stages, item.pin, item.output_edge));
+    ASSERT_TRUE(own.has_value());
+    EXPECT_EQ(own->pin, item.pin);
+    EXPECT_EQ(own->output_edge, item.output_edge);
+    EXPECT_EQ(own->position, item.position);
+    EXPECT_EQ(own->depth, 2);
+    EXPECT_EQ(own->pulling, item.pulling);
+    EXPECT_EQ(own->stack_nodes, item.nodes);
+    std::cout << "  a21oi_2 " << item.pin << " " << zulu::edge_name(item.output_edge) << ": "
+              << zulu::position_name(own->position) << " at";
+    for (const auto& node : own->stack_nodes) std::cout << " " << node;
+    std::cout << "\n";
+  }
+
+  // B1 rises over the pull-up stack in each side state, and a falling B1 takes that stack
+  int states = 0;
+  for (const auto& stage : stages) {
+    if (stage.pin != "B1") continue;
+    SCOPED_TRACE("B1 " + std::string(zulu::edge_name(stage.output_edge)) + " A1=" +
+                 std::to_string(stage.side_states.at("A1")) + " A2=" + std::to_string(stage.side_states.at("A2")));
+    auto stack = zulu::stack_of(stages, stage);
+    ASSERT_TRUE(stack.has_value());
+    EXPECT_EQ(stage.depth, stage.output_edge == Edge::rise ? 2 : 1);
+    EXPECT_EQ(stack->pin, "B1");
+    EXPECT_EQ(stack->output_edge, Edge::rise);
+    EXPECT_EQ(stack->side_states, stage.side_states);
+    EXPECT_EQ(stack->position, zulu::StackPosition::upper);
+    EXPECT_EQ(stack->pulling, zulu::Channel::p);
+    EXPECT_EQ(stack->stack_nodes, pull_up);
+    states += stage.output_edge == Edge::fall;
+  }
+  EXPECT_EQ(states, 3);
+}
+
+// nor2_4: B drives the pMOS next to Y, A the pMOS next to VPWR, and each
+// lone nMOS arc takes the pull-up stack of its pin
+TEST(StackOf, NorArcsOnTheKitLines) {
+  auto stages = kit_stages("nor2_4");
+  for (const std::string pin : {"A", "B"}) {
+    SCOPED_TRACE(pin);
+    auto position = pin == "B" ? zulu::StackPosition::upper : zulu::StackPosition::lower;
+    const ArcStage& rise = arc_of(stages, pin, Edge::rise);
+    const ArcStage& fall = arc_of(stages, pin, Edge::fall);
+    EXPECT_EQ(fall.depth, 1);
+    for (const ArcStage* stage : {&rise, &fall}) {
+      auto stack = zulu::stack_of(stages, *stage);
+      ASSERT_TRUE(stack.has_value());
+      EXPECT_EQ(stack->pin, pin);
+      EXPECT_EQ(stack->output_edge, Edge::rise);
+      EXPECT_EQ(stack->position, position);
+      EXPECT_EQ(stack->pulling, zulu::Channel::p);
+      EXPECT_EQ(stack->path, rise.path);
+      EXPECT_EQ(stack->stack_nodes, std::vector<std::string>{"a_27_297#"});
+    }
+  }
+}
+
+TEST(StackOf, ParallelThreeInSeriesAndGarbledStackRefused) {
+  auto stages = zulu::timing_arcs(zulu::make_cell(zulu::read_subcircuit(kSmall, "parallel_three_in_series")));
+  std::string message = error_of([&] { zulu::stack_of(stages, arc_of(stages, "A", Edge::fall)); });
+  std::cout << "  parallel three refused: " << message << "\n";
+  EXPECT_NE(message.find("stack of 3 devices"), std::string::npos) << message;
+
+  // a stack of two that lost its node
+  auto parallel = zulu::timing_arcs(zulu::make_cell(zulu::read_subcircuit(kSmall, "parallel_stacks")));
+  ArcStage fall = arc_of(parallel, "A", Edge::fall);
+  ASSERT_EQ(fall.stack_nodes.size(), 2u);
+  EXPECT_EQ(zulu::stack_of(parallel, fall)->stack_nodes, fall.stack_nodes);
+  fall.stack_nodes.clear();
+  message = error_of([&] { zulu::stack_of(parallel, fall); });
+  std::cout << "  stack without a node refused: " << message << "\n";
+  EXPECT_NE(message.find("without a stack node"), std::string::npos) << message;
+}
+
 // Stack model coefficients
 
 namespace {

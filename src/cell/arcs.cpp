@@ -113,7 +113,6 @@ ArcStage stage_on_path(const CellNetlist& cell, const Path& path, const std::str
   }
 
   for (auto k : path.devices) stage.path.push_back(cell.devices[k].name);
-  stage.stack_nodes = path.nodes;
   return stage;
 }
 
@@ -140,6 +139,12 @@ ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge inpu
                   position_name(stage.position) + " of " + std::to_string(stage.depth) + " against " +
                   position_name(other.position) + " of " + std::to_string(other.depth) + ")");
   }
+
+  // Collect the inner nodes of every parallel path, because a cell such as
+  // a21oi_2 splits its pull-down into two stacks with a node each.
+  std::set<std::string> nodes;
+  for (const auto& path : paths) nodes.insert(path.nodes.begin(), path.nodes.end());
+  stage.stack_nodes.assign(nodes.begin(), nodes.end());
 
   stage.pin = pin;
   stage.input_edge = input_edge;

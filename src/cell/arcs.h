@@ -29,8 +29,8 @@ struct ArcStage {
   Channel pulling = Channel::n;             // n pulls the output down
   StackPosition position = StackPosition::single;
   int depth = 1;                            // series devices on the path
-  std::vector<std::string> path;            // devices, output to rail
-  std::vector<std::string> stack_nodes;     // nodes inside the path
+  std::vector<std::string> path;            // devices of the first path, output to rail
+  std::vector<std::string> stack_nodes;     // inner nodes of every parallel path, sorted
   // With two stages the pin first drives an inner inverter whose output
   // (inner_input) gates the switching device described above.
   int stages = 1;

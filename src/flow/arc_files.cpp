@@ -115,11 +115,15 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc, const st
     out << "stack_case " << stack_case_name(stack->stack_case()) << "\nstack_type " << (stack->p_type() ? "p" : "n")
         << std::setprecision(17) << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
         << stack->netlist().stack_coupling << std::setprecision(12) << "\n";
-  if (arc.stack_node)
-    out << "# stack node in ngspice: junctions " << arc.stack_node->junction << " F, overlap to still gates "
-        << arc.stack_node->fixed_overlap << " F, overlap to the switching gate " << arc.stack_node->coupling
-        << " F, charge capacitance " << arc.stack_node->self_charge_cap << " F, gate coupling by charge "
-        << arc.stack_node->gate_charge_cap << " F\n";
+  if (arc.stack_node) {
+    std::vector<std::string> nodes = arc.stack ? arc.stack->stack_nodes : std::vector<std::string>{};
+    out << "# stack node" << (nodes.size() > 1 ? "s" : "");
+    for (const auto& node : nodes) out << " " << node;
+    out << (nodes.size() > 1 ? " summed" : "") << " in ngspice: junctions " << arc.stack_node->junction
+        << " F, overlap to still gates " << arc.stack_node->fixed_overlap << " F, overlap to the switching gate "
+        << arc.stack_node->coupling << " F, charge capacitance " << arc.stack_node->self_charge_cap
+        << " F, gate coupling by charge " << arc.stack_node->gate_charge_cap << " F\n";
+  }
   const StageConditions& conditions = arc.conditions;
   out << "input_threshold " << conditions.input_threshold << "\nramp_factor " << conditions.ramp_factor << "\n";
   out << "slew_lower " << conditions.slew_lower << "\nslew_upper " << conditions.slew_upper << "\n";

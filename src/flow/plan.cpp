@@ -44,9 +44,10 @@ std::optional<ArcStage> stack_of(const std::vector<ArcStage>& stages, const ArcS
         stack = &other;
   }
   if (!stack) return std::nullopt;
-  if (stack->depth != 2 || stack->stack_nodes.size() != 1 || stack->position == StackPosition::single)
+  if (stack->depth != 2 || stack->position == StackPosition::single)
     throw Error("stack of " + std::to_string(stack->depth) + " devices with " + position_name(stack->position) +
                 " switching: model not built yet");
+  if (stack->stack_nodes.empty()) throw Error("stack of 2 devices without a stack node");
   return *stack;
 }
 
@@ -138,16 +139,17 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
   }
 
-  // read the stack node's capacitances from ngspice
+  // read the capacitances of the stack nodes from ngspice
   for (auto& arc : run.arcs) {
     if (!arc.stack) {
       arc.model = make_arc_model(arc, std::nullopt);
       continue;
     }
-    std::string node = arc.stack->stack_nodes.front();
-    std::cerr << "stack node: " << arc.name << " " << node << "\n";
-    StackNodeCapacitance measured = measure_stack_node(corner.setup, run.subcircuit, arc.drive, node,
-                                                       short_cell(run.name) + "_" + arc.name + "_stack");
+    std::cerr << "stack node: " << arc.name;
+    for (const auto& node : arc.stack->stack_nodes) std::cerr << " " << node;
+    std::cerr << "\n";
+    StackNodeCapacitance measured = measure_stack_nodes(corner.setup, run.subcircuit, arc.drive, arc.stack->stack_nodes,
+                                                        short_cell(run.name) + "_" + arc.name + "_stack");
 
     // Seed CX and CXg from the charge at the edge's own states, because the
     // junction and overlap sums leave out the channel charge at X (0.63 fF

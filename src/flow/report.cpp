@@ -41,7 +41,7 @@ std::string cell_report(const CellRun& run) {
            << (arc.fitted ? format_number(arc.model->fit_residual(), 3) : std::string("-")) << " " << std::setw(9)
            << format_number(arc.region.coverage(), 3) << " " << std::setw(15) << format_number(arc.verdict.worst, 3)
            << " " << arc.heldout_where << (arc.passed ? "" : "  (left out)") << "\n";
-  // stack node of each stack arc: its case, CX and coupling, and the bump seen in ngspice
+  // stack nodes of each stack arc: its case, CX and coupling, and the bump seen in ngspice
   for (const auto& arc : run.arcs) {
     const auto* stack = dynamic_cast<const StackModel*>(arc.model.get());
     if (!stack || !arc.stack || arc.stack->stack_nodes.empty()) continue;
@@ -54,9 +54,11 @@ std::string cell_report(const CellRun& run) {
           most = std::max(most, *row.bump);
           runs++;
         }
+    std::string nodes;
+    for (const auto& node : arc.stack->stack_nodes) nodes += (nodes.empty() ? "" : " ") + node;
     report << "  stack " << arc.name << ": case " << (stack->stack_case() == StackCase::upper ? "1 (upper)" : "2 (lower)")
-           << ", node " << arc.stack->stack_nodes.front() << ", CX " << format_number(stack->netlist().stack_cap * 1e15, 3)
-           << " fF at the start";
+           << (arc.stack->stack_nodes.size() > 1 ? ", nodes " : ", node ") << nodes << ", CX "
+           << format_number(stack->netlist().stack_cap * 1e15, 3) << " fF at the start";
     if (arc.fitted) {
       StackStage stage = stack->stage();
       report << ", " << format_number(stage.stack_cap * 1e15, 3) << " fF fitted, coupling "

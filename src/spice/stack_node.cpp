@@ -270,11 +270,63 @@ StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>&
   return charge;
 }
 
-StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subcircuit& subcircuit,
-                                        const ArcDrive& drive, const std::string& node,
-                                        const std::string& run_name) {
+StackNodeCapacitance sum_stack_nodes(const std::vector<std::string>& nodes,
+                                     const std::vector<StackNodeCapacitance>& values, const std::string& run_name,
+                                     const ChargeStep& step) {
+  if (nodes.empty()) throw Error(run_name + ": no stack node to sum");
+  if (nodes.size() != values.size())
+    throw Error(run_name + ": " + std::to_string(nodes.size()) + " stack nodes but " + std::to_string(values.size()) +
+                " measurements");
+
+  // Refuse nodes whose free levels spread over more than half the charge
+  // step, because their sum would then mix capacitances at different biases.
+  double limit = step.size / 2;
+  auto agree = [&](const char* state, double StackNodeCharge::*level) {
+    size_t low = 0, high = 0;
+    for (size_t k = 0; k < values.size(); ++k) {
+      if (!std::isfinite(values[k].charge.*level))
+        throw Error(run_name + ": " + state + " level of stack node " + nodes[k] + " is not finite");
+      if (values[k].charge.*level < values[low].charge.*level) low = k;
+      if (values[k].charge.*level > values[high].charge.*level) high = k;
+    }
+    double spread = values[high].charge.*level - values[low].charge.*level;
+    if (!(spread <= limit))
+      throw Error(run_name + ": stack nodes " + nodes[low] + " and " + nodes[high] + " sit at " +
+                  spice_number(values[low].charge.*level) + " V and " + spice_number(values[high].charge.*level) +
+                  " V in the " + state + " state, more than " + spice_number(limit) + " V apart");
+  };
+  agree("start", &StackNodeCharge::start_level);
+  agree("end", &StackNodeCharge::end_level);
+
+  // add every figure, and average the levels
+  StackNodeCapacitance sum;
+  for (const auto& value : values) {
+    sum.junction += value.junction;
+    sum.fixed_overlap += value.fixed_overlap;
+    sum.coupling += value.coupling;
+    sum.self_charge_cap += value.self_charge_cap;
+    sum.gate_charge_cap += value.gate_charge_cap;
+    sum.charge.start_level += value.charge.start_level / values.size();
+    sum.charge.end_level += value.charge.end_level / values.size();
+    sum.charge.start_self += value.charge.start_self;
+    sum.charge.end_self += value.charge.end_self;
+    sum.charge.mid_gate += value.charge.mid_gate;
+  }
+  return sum;
+}
+
+StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit,
+                                         const ArcDrive& drive, const std::vector<std::string>& nodes,
+                                         const std::string& run_name) {
+  if (nodes.empty()) throw Error(subcircuit.name + " " + drive.name() + ": no stack node to measure");
+  for (size_t k = 0; k < nodes.size(); ++k)
+    if (std::find(nodes.begin(), nodes.begin() + k, nodes[k]) != nodes.begin() + k)
+      throw Error(subcircuit.name + " " + drive.name() + ": stack node " + nodes[k] + " is listed twice");
+
+  // find the fingers of every node before any run
   auto written = written_diffusions(read_text(setup.netlist), subcircuit.name, setup.netlist);
-  auto fingers = stack_fingers(subcircuit, written, drive, node);
+  std::vector<std::vector<StackFinger>> fingers;
+  for (const auto& node : nodes) fingers.push_back(stack_fingers(subcircuit, written, drive, node));
 
   // hold every input at its level before the edge
   std::string sources;
@@ -283,40 +335,56 @@ StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subc
   std::string ports;
   for (const auto& port : drive.ports) ports += rail_node(port) + " ";
 
-  // print both sides of every finger at the node
-  std::string echoes;
-  for (const auto& finger : fingers)
-    for (const char* parameter : finger_parameters)
-      echoes += "echo \"VALUE 0 " + finger_value_name(finger, parameter) + " $&@" + finger.path + "[" + parameter +
-                "]\"\n";
+  // write the operating point and charge decks of each node
+  std::string operating_point = read_text(setup.deck_folder + "/stack_node.sp");
+  std::vector<SpiceJob> jobs;
+  for (size_t k = 0; k < nodes.size(); ++k) {
+    std::string echoes;
+    for (const auto& finger : fingers[k])
+      for (const char* parameter : finger_parameters)
+        echoes += "echo \"VALUE 0 " + finger_value_name(finger, parameter) + " $&@" + finger.path + "[" + parameter +
+                  "]\"\n";
+    std::map<std::string, std::string> values{
+        {"cell", drive.cell},       {"node", nodes[k]},         {"arc", drive.name()},
+        {"models", setup.models},   {"netlist", setup.netlist}, {"vdd", spice_number(setup.vdd)},
+        {"input_sources", sources}, {"ports", ports},           {"echoes", echoes},
+    };
+    std::string name = nodes.size() == 1 ? run_name : run_name + "_node" + std::to_string(k + 1);
+    jobs.push_back({name, fill_template(operating_point, values, "decks/stack_node.sp")});
+    jobs.push_back({name + "_charge", stack_charge_deck(setup, drive, nodes[k])});
+  }
 
-  std::map<std::string, std::string> values{
-      {"cell", drive.cell},     {"node", node},          {"arc", drive.name()},
-      {"models", setup.models}, {"netlist", setup.netlist}, {"vdd", spice_number(setup.vdd)},
-      {"input_sources", sources}, {"ports", ports},      {"echoes", echoes},
-  };
-  std::string deck = fill_template(read_text(setup.deck_folder + "/stack_node.sp"), values, "decks/stack_node.sp");
-
-  // run the operating point and the charge steps one after the other
-  std::string charge_name = run_name + "_charge";
-  auto outputs = run_ngspice({{run_name, deck}, {charge_name, stack_charge_deck(setup, drive, node)}}, setup.run_root,
-                             setup.spiceinit, 1);
+  // run them one after the other
+  auto outputs = run_ngspice(jobs, setup.run_root, setup.spiceinit, 1);
   for (const auto& output : outputs)
     if (output.exit_code != 0)
       throw Error("stack node run " + output.name + " failed (ngspice exit " + std::to_string(output.exit_code) + ")");
 
-  auto parsed = parse_values(outputs.at(0).log);
-  auto found = parsed.find(0);
-  if (found == parsed.end()) throw Error("stack node run " + run_name + " printed no values");
-  StackNodeCapacitance result = read_stack_node(fingers, found->second, "stack node run " + run_name);
+  // read each node's sums and charges
+  std::vector<StackNodeCapacitance> measured;
+  for (size_t k = 0; k < nodes.size(); ++k) {
+    const SpiceOutput& point = outputs.at(2 * k);
+    const SpiceOutput& charge = outputs.at(2 * k + 1);
+    auto parsed = parse_values(point.log);
+    auto found = parsed.find(0);
+    if (found == parsed.end()) throw Error("stack node run " + point.name + " printed no values");
+    StackNodeCapacitance result = read_stack_node(fingers[k], found->second, "stack node run " + point.name);
 
-  parsed = parse_values(outputs.at(1).log);
-  found = parsed.find(0);
-  if (found == parsed.end()) throw Error("stack node run " + charge_name + " printed no values");
-  result.charge = read_stack_node_charge(found->second, "stack node run " + charge_name);
-  result.self_charge_cap = 0.5 * (result.charge.start_self + result.charge.end_self);
-  result.gate_charge_cap = result.charge.mid_gate;
-  return result;
+    parsed = parse_values(charge.log);
+    found = parsed.find(0);
+    if (found == parsed.end()) throw Error("stack node run " + charge.name + " printed no values");
+    result.charge = read_stack_node_charge(found->second, "stack node run " + charge.name);
+    result.self_charge_cap = 0.5 * (result.charge.start_self + result.charge.end_self);
+    result.gate_charge_cap = result.charge.mid_gate;
+    measured.push_back(result);
+  }
+  return sum_stack_nodes(nodes, measured, "stack node run " + run_name);
+}
+
+StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subcircuit& subcircuit,
+                                        const ArcDrive& drive, const std::string& node,
+                                        const std::string& run_name) {
+  return measure_stack_nodes(setup, subcircuit, drive, {node}, run_name);
 }
 
 }  // namespace zulu

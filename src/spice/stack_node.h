@@ -60,6 +60,19 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
 StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
                                        const ChargeStep& step = {});
 
+// Every node of a stack measured as above, each figure summed over the
+// nodes. Parallel stacks such as the pull-down of a21oi_2 hold a node each,
+// and the model lumps them into one stack.
+StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit,
+                                         const ArcDrive& drive, const std::vector<std::string>& nodes,
+                                         const std::string& run_name);
+
+// Sum of the figures of every node, with the levels averaged. Nodes whose free
+// levels spread over more than half the charge step are refused.
+StackNodeCapacitance sum_stack_nodes(const std::vector<std::string>& nodes,
+                                     const std::vector<StackNodeCapacitance>& values, const std::string& run_name,
+                                     const ChargeStep& step = {});
+
 // A finger with a diffusion at the node
 struct StackFinger {
   std::string name;        // as the netlist writes it, e.g. X3

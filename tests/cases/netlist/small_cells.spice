@@ -79,3 +79,25 @@ X2 a_2# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X4 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+
+* A NAND2 with two pull-down stacks in parallel, the one on a_2# written first
+.subckt parallel_stacks A B VGND VNB VPB VPWR Y
+X0 Y A a_2# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_2# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_1# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+* Two parallel pull-down stacks of three devices, the middle one always on
+.subckt parallel_three_in_series A B VGND VNB VPB VPWR Y
+X0 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_1# VPWR a_2# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 a_2# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 Y A a_3# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 a_3# VPWR a_4# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 a_4# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X7 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
