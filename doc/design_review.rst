@@ -231,3 +231,53 @@ The stack stage of nand2_1 and nand2_8 (``doc/method.rst``) changes the plan in 
      - The faults refit, as the issue that planted them asks, and row 10 gives the measured outcome. The plan is shared text and is not changed here.
      - This table.
 
+
+Findings of the NOR2 and a21oi_2 review
+---------------------------------------
+
+The change that brought nor2_4 and a21oi_2 was reviewed by one reviewer who saw only the specification, the plan, the earlier findings and a description of the change. The change reflects the stack stage onto pMOS stacks, lumps the two parallel nMOS stacks of a21oi_2 into one with the sum of both stack nodes, writes each side state of B1 with ``when`` and ``sdf_cond`` and adds a default group from the slowest state, measures the overshoot return from the edge's start, takes a model overshoot under 1 mV as none, and lets the stack fit run 150 steps a start. The reviewer's ngspice runs are at tt, 25 C, with the kit's ramp and an ideal capacitor load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 32
+     - At TR = 1.5 ns the output of nor2_4 B-Y-rise peaks 1.064, 1.064, 1.060 and 0.984 mV below VGND at the four region loads, and a21oi_2 B1-Y-rise 1.06 to 0.92 mV in every side state, against the 1 mV floor of an overshoot. A 6 % error in the model's peak flips whether an overshoot exists at three of the four points, and a 0.2 mV error in the output moves the return crossing by 12 ps against a bound of 9.9 ps. inv_2 A-Y-rise peaks 1.06 to 0.90 mV there too.
+     - high
+     - No change to the floor. A wider floor (the review proposed 5 mV) would stop judging overshoot times that ngspice measures, which eases the specification's bound. The model and the runs now use one floor, where before the model counted an overshoot of any size. The top TR row of such arcs costs region cells, which the coverage of each arc shows, and an arc under 0.5 is left out and listed with its figures.
+     - ``Overshoot.ModelFloorMatchesTheRuns`` (peaks of 1.06 mV and 0.98 mV on either side, in both orders) and the coverage of every arc in ``report.txt`` and on ``signoff/pending``.
+   * - 33
+     - The plan's 30 direct runs an edge-arc outside the region cannot hold once an arc loses one region cell (about 49 entries of a 21 by 21 grid). Four rise arcs losing their top row would need about 470 runs more a variant.
+     - medium
+     - Already open as ``zulu:part:run_budget``, whose row now gives the run counts of all five cells. CI keeps a sample of cells whose 2-core time is measured.
+     - The run counts per cell in ``report.txt`` and the stage times of the 2-core CI log.
+   * - 34
+     - The fit's time is in no budget line, and 150 steps on each of five starts can reach 750 Levenberg-Marquardt steps an edge-arc.
+     - medium
+     - The step cap stays a count. Each arc's fit time is printed in the run's log (``fit time:``), so the budget is measured on every landing.
+     - The ``fit time:`` lines of the CI log.
+
+Findings of the review of the stage choice
+------------------------------------------
+
+A later part of the same change fitted a lone device's arc with both the stack stage of the opposing network and the inverter stage, and kept the one whose region held more. It was reviewed by one reviewer who saw only the specification, the plan, the earlier findings and descriptions of both changes. The reviewer's runs are ngspice runs of a21oi_2 at tt and 25 C and one OpenSTA 3.1.0 run of a written test Liberty. The stage choice was taken out again after the ``make characterise`` run of the change. The inverter fits of nor2_4 B-Y-fall and of a21oi_2 B1-Y-fall in the states 00 and 01 gave a capacitance that is not positive, so the read-back check dropped them, and the choice lifted only a21oi_2 B1-Y-fall in state 10, from a coverage of 0 to 0.111. The findings that concern the choice alone (a tie of region areas that rounding decides, a refit that cannot change the choice, a choice that can flip between commits, the cost of the second fit) left with it, and the one that stands is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 35
+     - With only the state (A1, A2) = 00 of B1 passing, a21oi_2 would be written with one B1 group whose ``when`` is ``!A1&!A2``. In state 10 the fall slew is 11.62 ps against 7.67 ps in state 00 at TR 2.5 ps and Cl 0.5 fF (2.0 bounds), and 65.98 ps against 42.99 ps at TR 177.8 ps (7.0 bounds). OpenSTA timed B1 with the state-00 values when no case was set, and found no path from B1 under the case A1 = 1, A2 = 0.
+     - high
+     - A pin with several side states is written only when every state passes on both edges. Otherwise none of its groups is written, and each missing state and the pin are listed.
+     - ``SideStates.MissingEdgeLeavesThePinOut`` (either state missing, and a state with no passed arc).

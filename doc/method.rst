@@ -56,7 +56,7 @@ One ngspice process serves one batch, which holds every point of one cell and st
    * - slew
      - TCP(upper) − TCP(lower) of the header's slew thresholds, made positive for either edge and divided by the slew derate
    * - overshoot time
-     - time at which the output, pushed past its start rail by the Miller coupling, crosses that rail again. An excursion under 1 mV counts as none
+     - time at which the output, pushed past its start rail by the Miller coupling, crosses that rail again, searched from the start of the edge. An excursion under 1 mV counts as none, in the runs and in the models alike
    * - overshoot peak
      - largest excursion past the start rail, reported and not gated
    * - pin capacitance
@@ -98,9 +98,23 @@ A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0
 
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
 
-The fit is the inverter's, with 19 physical parameters and the same corrections. Shape parameters, γ, CX and CXg are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. The fit runs from five starts of γ and of the series drive, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads.
+The fit is the inverter's, with 19 physical parameters and the same corrections. Shape parameters, γ, CX and CXg are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time (``fit time:``).
 
 The rise arcs take the stack stage rather than the inverter stage. Fitted as inverters, the nand2_1 rise arcs reached coverages of only 0.444 (A-Y-rise) and 0.222 (B-Y-rise), because in B-Y-rise X charges through the upper device as Y rises and adds to the load.
+
+Pull-up stacks
+--------------
+
+A pMOS stack uses the same stage with every voltage measured from VDD. The input, Y and X are taken as VDD − v, the thresholds move to (1 − v) × VDD, and the two series devices and the lone nMOS get alpha-power laws of their own in that frame, so the 19 parameters and their starts are those of the nMOS stack. In nor2_4, B drives the pMOS next to Y (case 1) and A the one next to VPWR (case 2), with the stack node a_27_297#. In a21oi_2, B1 drives the pMOS next to Y (case 1) over the A1 and A2 pairs, and A1 or A2 drives the lower device (case 2) of the output's rise, with B1 on above it. The stack's lower device takes one law whether one or both of the A1 and A2 pairs conduct below B1. ``Duality.ReflectedNandStackGivesTheMirroredEdge`` shows that a stage read as a pMOS stack gives the mirrored edge of the same stage read as an nMOS stack, and ``Duality.NorStackFitAgainstItsReflectionAndNgspice`` checks the fit of nor2_4 A-Y-rise in both readings against one ngspice run, where the unswapped frame and the other case miss by far.
+
+The arcs of a lone device (the falls of nor2_4 and the B1 falls of a21oi_2) take the stack stage of the opposing network, as the NAND2 rise arcs do. The inverter stage was tried on them as well. Its fits of nor2_4 B-Y-fall and of a21oi_2 B1-Y-fall in the states 00 and 01 gave a capacitance that is not positive, and in state 10 it reached a coverage of 0.111 against 0 for the stack stage, so the stack stage stays for all of them.
+
+In the A1 and A2 arcs of a21oi_2 both networks are series stacks, while the stage's opposing network is one device. The B1 arcs in the state (A1, A2) = (1, 0) also carry the two nMOS stack nodes on Y through A1, which charge only up to about 1.41 V. Both are left to the fitted parameters and corrections of each arc and state.
+
+Side states
+-----------
+
+B1 of a21oi_2 has three sensitising states of (A1, A2), 00, 01 and 10, and each is planned, fitted, judged and tabled as an arc of its own, named for example ``B1-Y-rise-A10-A21``. The Liberty gives each state's group ``when`` and ``sdf_cond``, and adds a default group from the slowest state of each edge, as the README describes. The groups of such a pin are written only when every state passed on both edges. A pin written with some of its states would be timed by STA with the others' delays, or not at all under case analysis.
 
 ``zulu refit`` reruns the fit step alone on the last good results, from the saved fit runs and the capacitances recorded in each model file, and replaces the model files only. The two planted stack faults use it, so that their models are judged at the held-out points of the clean region.
 
@@ -166,7 +180,7 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
-The NAND2 arcs below come from ``make characterise`` on commit ce51203 with the same ngspice. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
+The NAND2 arcs below come from ``make characterise`` on the working tree of commit d00bba1 with the changes of issue 4 that followed it (150 fit steps a start, the overshoot return searched from the edge's start), with the same ngspice. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +196,8 @@ The NAND2 arcs below come from ``make characterise`` on commit ce51203 with the 
      - 1
      - 0.107
      - 0.556
-     - 0.352
-     - 0.772, 1.64
+     - 0.383
+     - 0.772, 1.96
      - 0.021 to 0.343
    * - nand2_1 A-Y-rise
      - 1
@@ -201,10 +215,10 @@ The NAND2 arcs below come from ``make characterise`` on commit ce51203 with the 
      - 1.41
    * - nand2_1 B-Y-rise
      - 2
-     - 0.104
-     - 0.778
-     - 0.591
-     - 0.567, 0.706
+     - 0.103
+     - 0.667
+     - 0.567
+     - 0.567, 0.661
      - 1.10 to 1.23
    * - nand2_8 A-Y-fall
      - 1
@@ -230,11 +244,111 @@ The NAND2 arcs below come from ``make characterise`` on commit ce51203 with the 
    * - nand2_8 B-Y-rise
      - 2
      - 0.107
-     - 0.889
+     - 0.667
      - 0.645
      - 4.53, 6.82
      - 1.10 to 1.22
 
-In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 873 direct grid runs for nand2_1 and 767 for nand2_8, none failed. ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped.
+In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 933 direct grid runs for nand2_1 and 899 for nand2_8, none failed. The earlier run of commit ce51203 gave coverages of 0.778 and 0.889 on the B-Y-rise arcs, before a model overshoot under 1 mV was taken as none. ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped.
+
+The pull-up stacks and the side states come from the same run. Case and stack node are those of the stage that each arc uses, which for a lone device (nor2_4 falls, a21oi_2 B1 falls) is the opposing stack. An arc left out misses the coverage floor of 0.5, and its held-out ratio is taken inside its region. Only nor2_4's pin A passed on both edges, so nor2_4 stands in the Liberty with A alone. No pin of a21oi_2 passed on both edges in every state, so a21oi_2 is left out, and every arc and pin that missed stands on ``signoff/pending`` with these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Case
+     - Fit residual
+     - Coverage
+     - Held-out worst ratio
+     - In the Liberty
+   * - nor2_4 A-Y-fall
+     - 2 (pMOS, opposing)
+     - 0.151
+     - 0.667
+     - 0.275
+     - yes
+   * - nor2_4 A-Y-rise
+     - 2 (pMOS)
+     - 0.134
+     - 0.556
+     - 0.380
+     - yes
+   * - nor2_4 B-Y-fall
+     - 1 (pMOS, opposing)
+     - 0.203
+     - 0.333
+     - 0.424
+     - no
+   * - nor2_4 B-Y-rise
+     - 1 (pMOS)
+     - 0.172
+     - 0
+     - none run
+     - no
+   * - a21oi_2 A1-Y-fall
+     - 1 (nMOS, two nodes)
+     - 0.301
+     - 0.111
+     - 0.568
+     - no
+   * - a21oi_2 A1-Y-rise
+     - 2 (pMOS)
+     - 0.144
+     - 0.222
+     - 0.469
+     - no
+   * - a21oi_2 A2-Y-fall
+     - 2 (nMOS, two nodes)
+     - 0.185
+     - 0
+     - none run
+     - no
+   * - a21oi_2 A2-Y-rise
+     - 2 (pMOS)
+     - 0.055
+     - 0.667
+     - 0.541
+     - no, A2-Y-fall missed
+   * - a21oi_2 B1-Y-fall, (A1, A2) = 00
+     - 1 (pMOS, opposing)
+     - 0.176
+     - 0.333
+     - 0.387
+     - no
+   * - a21oi_2 B1-Y-rise, 00
+     - 1 (pMOS)
+     - 0.110
+     - 0.556
+     - 0.722
+     - no, other states missed
+   * - a21oi_2 B1-Y-fall, 01
+     - 1 (pMOS, opposing)
+     - 0.170
+     - 0.333
+     - 0.363
+     - no
+   * - a21oi_2 B1-Y-rise, 01
+     - 1 (pMOS)
+     - 0.103
+     - 0.111
+     - 0.636
+     - no
+   * - a21oi_2 B1-Y-fall, 10
+     - 1 (pMOS, opposing)
+     - 0.783
+     - 0
+     - none run
+     - no
+   * - a21oi_2 B1-Y-rise, 10
+     - 1 (pMOS)
+     - 0.250
+     - 0.111
+     - 0.659
+     - no
+
+nor2_4 took 36 fit, 64 region, 36 held-out and 455 direct grid runs, and a21oi_2 90 fit, 160 region, 96 held-out and 292 direct grid runs, none failed. An arc with an empty region has no held-out point. ``make characterise`` of the five cells took 12 min 14 s on 8 workers and 2,216 s of CPU, with stack fits of 12 s to 70 s an arc (``fit time:`` in the log).
+
+The misses share two causes. The overshoot time of the pMOS-stack rise arcs misses at TR = 178 ps and 1.5 ns, where the output dips about 1 mV to 15 mV below VGND and its return to the rail is set by a few microamperes of pMOS current. In the a21oi_2 A1 and A2 arcs both networks are stacks, and the stage's opposing network is one device, so the contention of a slow input is modelled by a single alpha-power law.
 
 signoff's reference check passed with a median error of 5.5 % against the kit's tt tables. That median is formed over the entries of this library's own grids (2,340 delay and slew values in signoff's reference file), so it moves with where refinement places points. The coarser grid of an earlier commit, refined on the grid lines only, gave 4.2 %. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.

@@ -11,6 +11,7 @@
 
 #include "core/measurements.h"
 #include "core/types.h"
+#include "flow/flow.h"
 #include "spice/template.h"
 #include "model/device.h"
 #include "model/inverter.h"
@@ -401,3 +402,72 @@ TEST(Levenberg, UnusableStartFails) {
 }
 
 }  // namespace
+
+// A stage whose overshoot peaks at the parameter's value in volts, so that
+// the 1 mV floor of an overshoot can be set on either side
+class PeakModel : public zulu::TcpModel {
+ public:
+  PeakModel() : TcpModel(peak_conditions(), zulu::FitSettings{}) {}
+
+  std::string kind() const override { return "peak"; }
+  std::shared_ptr<zulu::TcpModel> blank() const override { return std::make_shared<PeakModel>(); }
+
+  void set_peak(double volts) {
+    std::vector<std::pair<std::string, double>> values{{"peak", volts}};
+    for (const char* figure : {"tcp_0.2", "tcp_0.5", "tcp_0.8", "overshoot"})
+      for (const char* term : {"offset", "log_transition", "log_load"})
+        values.emplace_back(std::string(figure) + "_" + term, 0.0);
+    set_coefficients(values);
+  }
+
+ protected:
+  Eigen::VectorXd start_vector(const zulu::FitStart&) const override { return Eigen::VectorXd::Constant(1, 0.01); }
+  std::vector<int> held_parameters() const override { return {}; }
+  zulu::RawResponse respond(const Eigen::VectorXd& parameters, const zulu::Point&) const override {
+    return zulu::raw_response({30e-12, 40e-12, 50e-12}, 20e-12, parameters[0], 10e-12);
+  }
+  std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override {
+    return {{"peak", parameters[0]}};
+  }
+  Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override {
+    return Eigen::VectorXd::Constant(1, zulu::named_value(values, "peak", kind()));
+  }
+
+ private:
+  static zulu::StageConditions peak_conditions() {
+    zulu::StageConditions result;
+    result.thresholds = {0.2, 0.5, 0.8};
+    result.output_edge = Edge::fall;
+    return result;
+  }
+};
+
+// A model shows an overshoot only from 1 mV up, as a run measures one, and a
+// run and a model on opposite sides of that floor disagree in both orders
+TEST(Overshoot, ModelFloorMatchesTheRuns) {
+  const zulu::Point point{20e-12, 5e-15};
+  PeakModel model;
+  model.set_peak(0.999e-3);
+  EXPECT_FALSE(model.overshoot_time(point).has_value());
+  model.set_peak(1.001e-3);
+  ASSERT_TRUE(model.overshoot_time(point).has_value());
+  EXPECT_NEAR(*model.overshoot_time(point), 10e-12, 1e-18);
+
+  // peaks of 1.06 mV and 0.98 mV, as ngspice gives nor2_4 B-Y-rise at TR 1.5 ns
+  Measurement run;
+  run.ok = true;
+  run.point = point;
+  run.tcp = {20e-12, 30e-12, 40e-12};
+  auto conditions = model.conditions();
+  for (bool run_sees_one : {true, false}) {
+    run.overshoot_time = run_sees_one ? std::optional<double>(10e-12) : std::nullopt;
+    run.overshoot_peak = run_sees_one ? 1.06e-3 : 0.98e-3;
+    model.set_peak(run_sees_one ? 0.98e-3 : 1.06e-3);
+    auto ratios = zulu::figure_ratios(conditions, run, model.tcp(point), model.slew(point), model.overshoot_time(point));
+    EXPECT_TRUE(std::isinf(ratios.back())) << (run_sees_one ? "run only" : "model only");
+  }
+  run.overshoot_time = 10e-12;
+  model.set_peak(1.06e-3);
+  auto agree = zulu::figure_ratios(conditions, run, model.tcp(point), model.slew(point), model.overshoot_time(point));
+  EXPECT_EQ(agree.back(), 0.0);
+}

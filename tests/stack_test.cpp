@@ -720,3 +720,163 @@ TEST(StackModelFile, CharacterisedNandArcsReadBack) {
     EXPECT_GT(prediction.slew, 0);
   }
 }
+
+// Duality: a pMOS stack is the nMOS stack with every voltage measured from vdd
+
+namespace {
+
+zulu::StageConditions rise_conditions() {
+  zulu::StageConditions conditions = fall_conditions();
+  conditions.output_edge = Edge::rise;
+  return conditions;
+}
+
+// The same stage read as an nMOS stack with a falling output: thresholds,
+// input threshold and slew thresholds taken from vdd
+zulu::StageConditions reflected(const zulu::StageConditions& rising) {
+  zulu::StageConditions conditions = rising;
+  conditions.output_edge = Edge::fall;
+  conditions.input_threshold = 1 - rising.input_threshold;
+  conditions.slew_lower = 1 - rising.slew_upper;
+  conditions.slew_upper = 1 - rising.slew_lower;
+  conditions.thresholds.clear();
+  for (auto at = rising.thresholds.rbegin(); at != rising.thresholds.rend(); ++at)
+    conditions.thresholds.push_back(std::round((1 - *at) * 1e9) / 1e9);
+  return conditions;
+}
+
+// Rename each TCP correction to the threshold taken from vdd
+std::vector<std::pair<std::string, double>> reflected_coefficients(
+    const std::vector<std::pair<std::string, double>>& values) {
+  std::vector<std::pair<std::string, double>> result;
+  for (auto [name, value] : values) {
+    if (name.rfind("tcp_", 0) == 0) {
+      auto end = name.find('_', 4);
+      double threshold = std::stod(name.substr(4, end - 4));
+      std::ostringstream label;
+      label << std::round((1 - threshold) * 1e9) / 1e9;
+      name = "tcp_" + label.str() + name.substr(end);
+    }
+    result.emplace_back(name, value);
+  }
+  return result;
+}
+
+// Every "coefficient NAME VALUE" line of a model file
+std::vector<std::pair<std::string, double>> file_coefficients(const std::string& path) {
+  std::istringstream in(zulu::read_text(path));
+  std::vector<std::pair<std::string, double>> values;
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string key, name;
+    double value = 0;
+    if (!(words >> key) || key != "coefficient") continue;
+    if (!(words >> name >> value)) throw zulu::Error(path + ": garbled line '" + line + "'");
+    values.emplace_back(name, value);
+  }
+  if (values.empty()) throw zulu::Error(path + ": no coefficient");
+  return values;
+}
+
+// TCP k of a rising output against TCP (count - 1 - k) of the reflected fall
+void expect_mirrored(const zulu::TcpModel& rising, const zulu::TcpModel& falling, const zulu::Point& point) {
+  auto up = rising.predict(point);
+  auto down = falling.predict(point);
+  ASSERT_EQ(up.tcp.size(), down.tcp.size());
+  for (size_t k = 0; k < up.tcp.size(); ++k)
+    EXPECT_NEAR(up.tcp[k], down.tcp[up.tcp.size() - 1 - k], 1e-9 * std::fabs(up.tcp[k]) + 1e-18) << "tcp " << k;
+  EXPECT_NEAR(up.slew, down.slew, 1e-9 * up.slew);
+  ASSERT_EQ(up.overshoot.has_value(), down.overshoot.has_value());
+  if (up.overshoot) {
+    EXPECT_NEAR(*up.overshoot, *down.overshoot, 1e-9 * std::fabs(*up.overshoot) + 1e-18);
+  }
+}
+
+// Largest error ratio of a model's TCPs against a measured run
+double worst_tcp_ratio(const zulu::TcpModel& model, const zulu::Measurement& run) {
+  const zulu::Bound bound;
+  auto tcp = model.tcp(run.point);
+  double worst = 0;
+  for (size_t k = 0; k < tcp.size(); ++k) worst = std::max(worst, bound.ratio(tcp[k], run.tcp[k]));
+  return worst;
+}
+
+}  // namespace
+
+// A NAND-like stage read as a pMOS stack gives the mirrored edge exactly, and
+// read as an nMOS stack on the rising edge it does not
+TEST(Duality, ReflectedNandStackGivesTheMirroredEdge) {
+  for (StackCase which : {StackCase::upper, StackCase::lower}) {
+    SCOPED_TRACE(zulu::stack_case_name(which));
+    StackModel nand(fall_conditions(), which, false, sample_netlist);
+    nand.set_coefficients(chosen_coefficients());
+    StackModel nor(rise_conditions(), which, true, sample_netlist);
+    nor.set_coefficients(reflected_coefficients(chosen_coefficients()));
+    for (const zulu::Point& point : sample_points) expect_mirrored(nor, nand, point);
+
+    // the same coefficients with the sense or the edge left unswapped
+    StackModel unreflected(rise_conditions(), which, false, sample_netlist);
+    unreflected.set_coefficients(reflected_coefficients(chosen_coefficients()));
+    auto right = nor.predict(sample_points[1]);
+    auto wrong = unreflected.predict(sample_points[1]);
+    const zulu::Bound bound;
+    EXPECT_GT(bound.ratio(wrong.tcp[4], right.tcp[4]), 1) << "unswapped frame gives the same 50 % crossing";
+    std::printf("  %s: reflected 50 %% at %.4f ps, unswapped %.4f ps\n", zulu::stack_case_name(which),
+                right.tcp[4] * 1e12, wrong.tcp[4] * 1e12);
+  }
+}
+
+// The nor2_4 pMOS stack's own fit, reflected into an nMOS stack with a
+// falling output, gives the same crossings, and both meet ngspice at one
+// region point; the frame left unswapped or the other case does not.
+TEST(Duality, NorStackFitAgainstItsReflectionAndNgspice) {
+  const std::string model_path = kCases + "nor2_4/models/A-Y-rise.model";
+  const std::string runs_path = kCases + "nor2_4_tt_plain_A-Y-rise_region.csv";
+  auto coefficients = file_coefficients(model_path);
+  const zulu::StackNetlist netlist{1.7200342501408636e-15, 1.2754900000000003e-15};
+
+  zulu::StageConditions rising = rise_conditions();
+  rising.thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
+  StackModel nor(rising, StackCase::lower, true, netlist);
+  nor.set_coefficients(coefficients);
+  StackModel nand(reflected(rising), StackCase::lower, false, netlist);
+  nand.set_coefficients(reflected_coefficients(coefficients));
+
+  auto runs = zulu::read_measurements(zulu::read_text(runs_path), rising.thresholds, runs_path);
+  ASSERT_EQ(runs.size(), 1u);
+  const zulu::Measurement& run = runs.front();
+  ASSERT_TRUE(run.ok);
+  expect_mirrored(nor, nand, run.point);
+  double own = worst_tcp_ratio(nor, run);
+  std::printf("  nor2_4 A-Y-rise at TR %.4g ps, Cl %.4g fF: worst TCP ratio %.3f\n", run.point.transition * 1e12,
+              run.point.load * 1e15, own);
+  EXPECT_LE(own, 1.0);
+
+  // the unswapped frame and the other case miss the run
+  StackModel unswapped(rising, StackCase::lower, false, netlist);
+  unswapped.set_coefficients(coefficients);
+  StackModel other_case(rising, StackCase::upper, true, netlist);
+  other_case.set_coefficients(coefficients);
+  for (const zulu::TcpModel* wrong : {static_cast<const zulu::TcpModel*>(&unswapped),
+                                      static_cast<const zulu::TcpModel*>(&other_case)}) {
+    double ratio = INFINITY;
+    try {
+      ratio = worst_tcp_ratio(*wrong, run);
+    } catch (const zulu::Error& error) {
+      std::printf("  wrong frame or case gives no edge: %s\n", error.what());
+    }
+    std::printf("  wrong frame or case: worst TCP ratio %.3f\n", ratio);
+    EXPECT_GT(ratio, 1.0);
+  }
+}
+
+// A garbled coefficient line in the duality fixture fails
+TEST(Duality, GarbledCoefficientFileFails) {
+  std::string path = std::filesystem::temp_directory_path().string() + "/zulu_duality_garbled.model";
+  zulu::write_text(path, "coefficient body\n");
+  EXPECT_THROW(file_coefficients(path), zulu::Error);
+  zulu::write_text(path, "model stack\n");
+  EXPECT_THROW(file_coefficients(path), zulu::Error);
+  std::filesystem::remove(path);
+}

@@ -308,25 +308,30 @@ TEST(SideStates, DefaultGroupTakesEachEdgeFromItsSlowestState) {
   EXPECT_EQ(fallback.ecsm_fall->times, fall.ecsm.times);
 }
 
-TEST(SideStates, MissingEdgeLeavesTheDefaultOut) {
+// A state that misses an edge leaves out every group of the pin, the whole
+// states' groups too, because STA would time the missing state with them
+TEST(SideStates, MissingEdgeLeavesThePinOut) {
   TwoStates pin(shifted(1), shifted(1), shifted(0), shifted(0));
   pin.arcs[3].passed = false;
   std::vector<std::string> misses;
   auto groups = pin.groups(misses);
-  ASSERT_EQ(groups.size(), 1u);
-  EXPECT_EQ(groups[0].when, "!A1");
+  EXPECT_TRUE(groups.empty());
   ASSERT_EQ(misses.size(), 2u);
   EXPECT_EQ(misses[0], "zulu:arc:a21oi_2/B1  one output edge missed in state A1, its timing group is left out");
-  EXPECT_EQ(misses[1],
-            "zulu:arc:a21oi_2/B1  state A1 missed an output edge, the default timing group is left out");
+  EXPECT_EQ(misses[1], "zulu:arc:a21oi_2/B1  state A1 missed an output edge, so no timing group of the pin is written");
 
-  // a state with no passed arc at all
+  // the same with the other state missing, and with no passed arc at all in a state
+  TwoStates other(shifted(1), shifted(1), shifted(0), shifted(0));
+  other.arcs[0].passed = false;
+  misses.clear();
+  EXPECT_TRUE(other.groups(misses).empty());
+  ASSERT_EQ(misses.size(), 2u);
+  EXPECT_NE(misses[1].find("state !A1 missed an output edge"), std::string::npos) << misses[1];
   pin.arcs[2].passed = false;
   misses.clear();
-  groups = pin.groups(misses);
-  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_TRUE(pin.groups(misses).empty());
   ASSERT_EQ(misses.size(), 1u);
-  EXPECT_NE(misses[0].find("default timing group is left out"), std::string::npos);
+  EXPECT_NE(misses[0].find("no timing group of the pin is written"), std::string::npos);
 }
 
 TEST(SideStates, PickerRefusesGarbledTables) {

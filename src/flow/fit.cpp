@@ -1,5 +1,6 @@
 // Fit
 #include <atomic>
+#include <chrono>
 #include <iostream>
 #include <memory>
 #include <thread>
@@ -26,15 +27,18 @@ void check_reads_back(const TcpModel& model) {
 void fit_arcs(CellRun& run, int workers) {
   // fit the arcs side by side, each on its own thread
   std::vector<std::string> errors(run.arcs.size());
+  std::vector<double> seconds(run.arcs.size(), 0.0);
   std::atomic<size_t> next{0};
   auto work = [&] {
     for (size_t a = next++; a < run.arcs.size(); a = next++) {
+      auto begin = std::chrono::steady_clock::now();
       try {
         run.arcs[a].model->fit(run.arcs[a].fit_runs);
         check_reads_back(*run.arcs[a].model);
       } catch (const std::exception& error) {
         errors[a] = error.what();
       }
+      seconds[a] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
     }
   };
   for (const auto& arc : run.arcs) std::cerr << "fit: " << arc.name << "\n";
@@ -43,9 +47,10 @@ void fit_arcs(CellRun& run, int workers) {
     threads.emplace_back(work);
   for (auto& thread : threads) thread.join();
 
-  // record the misses in arc order
+  // record the misses in arc order, and print each fit's time for the budget
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
+    std::cerr << "fit time: " << arc.name << " " << format_number(seconds[a], 3) << " s\n";
     arc.fitted = errors[a].empty();
     if (arc.fitted) continue;
     run.miss(arc.name, "fit failed: " + errors[a]);

@@ -213,8 +213,16 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
       loaded.push_back(load_arc(corner, folder, cell_name, name));
       names.push_back(name);
       std::optional<ArcStage> stack = stack_of(stages, stages[a]);
-      requests.push_back({arc_drive(subcircuit, cell, stages[a], stack), loaded.back().conditions.thresholds,
-                          heldout_points(loaded.back().region, options.seed), "heldout"});
+
+      // An arc with an empty region has no point to draw. It is kept with no
+      // runs, so that it still serves as the other case of its partner.
+      std::vector<Point> points;
+      if (loaded.back().region.valid_cells() > 0)
+        points = heldout_points(loaded.back().region, options.seed);
+      else
+        std::cerr << name << ": empty validity region, no held-out point to run\n";
+      requests.push_back({arc_drive(subcircuit, cell, stages[a], stack), loaded.back().conditions.thresholds, points,
+                          "heldout"});
 
       // note the stack and model for the case difference
       CaseArc entry;
@@ -259,13 +267,17 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
       HeldoutFigures figures = heldout_figures(*loaded[a].model, loaded[a].conditions, measured[a]);
       for (const auto& ratios : figures.figures) all.insert(all.end(), ratios.begin(), ratios.end());
       if (figures.failed) failed = true;
+      std::string figure = names[a];
+      std::replace(figure.begin(), figure.end(), '-', '_');
+      if (requests[a].points.empty()) {
+        std::cout << figure << "_coverage = 0\n";
+        continue;
+      }
       if (figures.figures.empty()) continue;
       double delay_threshold = requests[a].drive.output_edge == Edge::rise ? corner.header.output_threshold_rise
                                                                            : corner.header.output_threshold_fall;
       auto verdict = judge_heldout(loaded[a].conditions, delay_threshold, figures.figures, figures.failed,
                                    loaded[a].region.coverage());
-      std::string figure = names[a];
-      std::replace(figure.begin(), figure.end(), '-', '_');
       std::cout << figure << "_worst_ratio = " << format_number(verdict.worst, 4) << "\n";
       std::cout << figure << "_table_ratio = " << format_number(verdict.table_worst, 4) << "\n";
       std::cout << figure << "_coverage = " << format_number(verdict.coverage, 4) << "\n";

@@ -145,7 +145,6 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
       auto group = groups.find({pin, state});
       bool whole = group != groups.end() && group->second.cell_rise && group->second.cell_fall;
       if (whole) {
-        written.push_back(group->second);
         complete.push_back(&group->second);
         continue;
       }
@@ -155,13 +154,21 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
                                         ", its timing group is left out"
                                   : "one output edge missed, its timing group is left out");
     }
-    if (states.size() < 2) continue;
-
-    // build the default group from the slowest state of each output edge
-    if (complete.size() < states.size()) {
-      miss(pin, "state " + incomplete + " missed an output edge, the default timing group is left out");
+    if (states.size() < 2) {
+      for (const auto* group : complete) written.push_back(*group);
       continue;
     }
+
+    // Leave out every group of a pin when one state misses, because STA
+    // would take the other states' delays for the missing one, or find no
+    // path in it under case analysis.
+    if (complete.size() < states.size()) {
+      miss(pin, "state " + incomplete + " missed an output edge, so no timing group of the pin is written");
+      continue;
+    }
+    for (const auto* group : complete) written.push_back(*group);
+
+    // build the default group from the slowest state of each output edge
     TimingArc default_group;
     default_group.related_pin = pin;
     default_group.sense = complete.front()->sense;
@@ -202,7 +209,7 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
 void describe_cell(const Corner& corner, CellRun& run) {
   // leave the cell out before any pin run when no arc passed
   auto left_out = [&] {
-    run.misses.push_back("zulu:liberty:" + run.name + "  no timing group passed, cell left out of the Liberty");
+    run.misses.push_back("zulu:liberty:" + run.name + "  no complete timing group, cell left out of the Liberty");
   };
   if (std::none_of(run.arcs.begin(), run.arcs.end(), [](const ArcModel& arc) { return arc.passed; })) {
     left_out();

@@ -8,7 +8,8 @@
 namespace zulu {
 
 struct FlowOptions {
-  std::vector<std::string> cells{"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand2_8"};
+  std::vector<std::string> cells{"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand2_8",
+                                 "sky130_fd_sc_hd__nor2_4", "sky130_fd_sc_hd__a21oi_2"};
   std::string corner = "tt_025C_1v80";
   std::string variant = "plain";
   std::string kit = "sky130A";

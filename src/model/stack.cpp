@@ -36,6 +36,7 @@ constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8
 FitSettings stack_fit_settings() {
   FitSettings settings;
   settings.prior_weight = 0.1;
+  settings.iterations = 150;
   return settings;
 }
 

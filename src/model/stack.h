@@ -19,7 +19,8 @@ struct StackNetlist {
 
 // The stack's shape parameters are held five times more loosely than the
 // inverter's, which its fits on nand2_1 and nand2_8 needed to reach the
-// light loads
+// light loads. The fit takes up to 150 steps a start, because the pMOS
+// stacks of a21oi_2 were still moving at 60.
 FitSettings stack_fit_settings();
 
 // Two-device stack under the output, case 1 when the input drives the upper

@@ -91,7 +91,7 @@ run misses "$zulu" characterise --build "$build" --cell sky130_fd_sc_hd__buf_2
 [ $status != 0 ] && grep -q 'left in place' "$scratch/misses.err" && [ "$(snapshot "$build")" = "$before" ]
 check $? "a run in which every arc misses exits non-zero and replaces nothing"
 run misses_query "$zulu" query --build "$build" --cell sky130_fd_sc_hd__buf_2 --arc A-X-rise --transition 50p --load 10f
-[ $status = 2 ] && grep -q 'characterised cells: sky130_fd_sc_hd__inv_2' "$scratch/misses_query.err"
+[ $status = 2 ] && grep -q 'characterised cells: .*sky130_fd_sc_hd__inv_2' "$scratch/misses_query.err"
 check $? "a query of a cell that was never characterised lists the characterised cells"
 
 # an arc that the last run left out is refused with its reason
@@ -256,6 +256,15 @@ for load in -10f 0; do
   [ $status = 2 ] && grep -q "invalid load '$load'" "$scratch/load.err"
   check $? "load $load is refused"
 done
+
+# the bench reports an arc with an empty region as coverage 0 and runs its other arcs
+build=$(fresh_build empty_region)
+sed -i 's/^cells .*/cells 0 0 0/' "$build/work/plain/tt_025C_1v80/inv_2/regions/A-Y-rise.region"
+run empty_region "$zulu" heldout --build "$build" --cell sky130_fd_sc_hd__inv_2 --jobs 2
+[ $status = 0 ] && grep -qx 'A_Y_rise_coverage = 0' "$scratch/empty_region.out" \
+  && ! grep -q 'A_Y_rise_worst_ratio' "$scratch/empty_region.out" && grep -q 'A_Y_fall_worst_ratio' "$scratch/empty_region.out" \
+  && grep -q 'A-Y-rise: empty validity region, no held-out point to run' "$scratch/empty_region.err"
+check $? "the bench gives an arc with an empty region coverage 0 and no held-out run"
 
 echo "cases: $passed passed, $failed failed"
 [ $failed = 0 ]

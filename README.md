@@ -7,11 +7,11 @@ zulu-crossings characterises sky130_fd_sc_hd cells for the threshold crossing po
 On a fresh machine of the project's image, these two commands do all set-up (apt packages, build) and then their job:
 
 ```
-make characterise   # characterise the default library (inv_2, nand2_1 and nand2_8, tt_025C_1v80, plain netlist)
+make characterise   # characterise the default library (inv_2, nand2_1, nand2_8, nor2_4 and a21oi_2, tt_025C_1v80, plain netlist)
 make test           # unit tests, the default characterisation, checks on its results and the flow cases
 ```
 
-The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`).
+The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`, `nor2_4/`, `a21oi_2/`). An arc whose held-out check or coverage misses is left out of the Liberty, with its figures in `misses.txt`, and a pin's timing group is written only when both of its output edges passed.
 
 ## Requirements
 
@@ -41,7 +41,7 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 
 | Option | Default | Commands |
 |---|---|---|
-| `--cell` | `sky130_fd_sc_hd__inv_2`, `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__nand2_8` (`query`: `sky130_fd_sc_hd__inv_2`) | all, repeatable except in `query` |
+| `--cell` | `sky130_fd_sc_hd__inv_2`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand2_8`, `sky130_fd_sc_hd__nor2_4` and `sky130_fd_sc_hd__a21oi_2` (`query`: `sky130_fd_sc_hd__inv_2`) | all, repeatable except in `query` |
 | `--corner` | `tt_025C_1v80` | all |
 | `--variant` | `plain` | all |
 | `--kit` | `sky130A` | all |
@@ -66,7 +66,7 @@ A run with `--seed` other than 1 draws a new held-out set. Its result is a score
 
 A pin whose arcs are characterised in several states of the other inputs, such as B1 of sky130_fd_sc_hd__a21oi_2 with (A1, A2) at 00, 01 and 10, is written with one timing group per state. Each of these groups carries `when` and `sdf_cond`, for example `!A1&A2` and `A1 == 1'b0 && A2 == 1'b1`. A pin in a single state keeps one group without them.
 
-Such a pin also gets a default group without `when`, which STA uses when the state is not known. For each output edge it takes the delay, transition and ECSM tables of the state whose delay is the slowest at the most points of the union of the states' grids. Where another state is slower, the picked state may fall short of it by at most 0.2 of the bound max(5 %, 2 ps), the share that table interpolation leaves free. When the pick falls short by more, or when a state of the pin missed an output edge, the default group is left out and the pin is named in `misses.txt` with the figure.
+Such a pin also gets a default group without `when`, which STA uses when the state is not known. For each output edge it takes the delay, transition and ECSM tables of the state whose delay is the slowest at the most points of the union of the states' grids. Where another state is slower, the picked state may fall short of it by at most 0.2 of the bound max(5 %, 2 ps), the share that table interpolation leaves free. When the pick falls short by more, the default group is left out and the pin is named in `misses.txt` with the figure. When a state of the pin missed an output edge, no group of the pin is written, because STA would otherwise time the missing state with the other states' tables.
 
 ## Runs that stop or fail
 

@@ -15,3 +15,12 @@ The run was made at commit f111d29.
 | `nand2_1/regions/ARC.region` | the region file that the run wrote, unchanged |
 
 ARC is one of A-Y-fall, A-Y-rise, B-Y-fall and B-Y-rise. A drives the nMOS next to Y (case 1) and B the one next to VGND (case 2). The stack node capacitances that the tests give to their own fits (`stack_cap_netlist` and `stack_coupling_netlist`) are read from the model files of the same run.
+
+The nor2_4 files come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the working tree of commit d00bba1 with the changes of issue 4 that followed it:
+
+| file | what it holds |
+| --- | --- |
+| `nor2_4/models/A-Y-rise.model` | the model file that the run wrote for nor2_4 A-Y-rise (the pMOS stack, A next to VPWR, case 2), unchanged |
+| `nor2_4_tt_plain_A-Y-rise_region.csv` | the header and the region row at TR 21.09 ps and Cl 3.978 fF of the arc's measurement file, copied unchanged |
+
+`Duality.NorStackFitAgainstItsReflectionAndNgspice` reads both.
