@@ -180,7 +180,7 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
-The NAND2 arcs below come from ``make characterise`` on the working tree of commit d00bba1 with the changes of issue 4 that followed it (150 fit steps a start, the overshoot return searched from the edge's start), with the same ngspice. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
+The NAND2 arcs below come from ``make characterise`` on the code of commit 00729f6 (150 fit steps a start, the overshoot return searched from the edge's start), with the same ngspice. The run was made before two changes of that commit that do not touch its figures, the bench's handling of an empty region and the wording of one miss. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ The run was made at commit f111d29.
 
 ARC is one of A-Y-fall, A-Y-rise, B-Y-fall and B-Y-rise. A drives the nMOS next to Y (case 1) and B the one next to VGND (case 2). The stack node capacitances that the tests give to their own fits (`stack_cap_netlist` and `stack_coupling_netlist`) are read from the model files of the same run.
 
-The nor2_4 files come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the working tree of commit d00bba1 with the changes of issue 4 that followed it:
+The nor2_4 files come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the code of commit 00729f6 before two of its changes that do not touch the model files (the bench's handling of an empty region and the wording of one miss):
 
 | file | what it holds |
 | --- | --- |
