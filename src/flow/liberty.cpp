@@ -32,15 +32,7 @@ StatePick pick_slowest_state(const std::vector<Table>& delays) {
     const Table& table = delays[k];
     std::string label = "side-state picker: state " + std::to_string(k);
     if (table.transition.size() < 2 || table.load.size() < 2) throw Error(label + " has an empty or one-line table");
-    for (const auto* index : {&table.transition, &table.load})
-      for (size_t i = 1; i < index->size(); ++i)
-        if (!((*index)[i] > (*index)[i - 1])) throw Error(label + " has an index that does not increase");
-    if (table.values.size() != table.transition.size()) throw Error(label + " has a row count unlike its index");
-    for (const auto& row : table.values) {
-      if (row.size() != table.load.size()) throw Error(label + " has a row unlike its load index");
-      for (double value : row)
-        if (!std::isfinite(value)) throw Error(label + " has a value that is not a number");
-    }
+    check_table(table, label);
     if (table.transition.front() != delays[0].transition.front() ||
         table.transition.back() != delays[0].transition.back() || table.load.front() != delays[0].load.front() ||
         table.load.back() != delays[0].load.back())

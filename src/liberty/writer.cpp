@@ -54,6 +54,26 @@ void check_axis(const std::vector<double>& axis, bool allow_zero, const std::str
     throw Error(what + (allow_zero ? " has a negative entry" : " must be positive"));
 }
 
+}  // namespace
+
+void check_table(const Table& table, const std::string& label) {
+  check_axis(table.transition, false, label + " transition index");
+  check_axis(table.load, true, label + " load index");
+  size_t rows = table.transition.size();
+  size_t columns = table.load.size();
+  if (table.values.size() != rows)
+    throw Error(label + " has " + std::to_string(table.values.size()) + " rows, expected " + std::to_string(rows));
+  for (const std::vector<double>& row : table.values) {
+    if (row.size() != columns)
+      throw Error(label + " has a row of " + std::to_string(row.size()) + " values, expected " +
+                  std::to_string(columns));
+    for (double value : row)
+      if (!std::isfinite(value)) throw Error(label + " has a value that is not finite");
+  }
+}
+
+namespace {
+
 class Writer {
  public:
   Writer(const Header& header) : header_(header) {}
@@ -312,18 +332,11 @@ class Writer {
                    const EcsmSet* ecsm) {
     if (!table) return;
     std::string label = arc_label + " " + type;
-    check_axis(table->transition, false, label + " transition index");
-    check_axis(table->load, true, label + " load index");
+    check_table(*table, label);
     size_t rows = table->transition.size();
     size_t columns = table->load.size();
-    if (table->values.size() != rows) throw Error(label + " has " + std::to_string(table->values.size()) +
-                                                  " rows, expected " + std::to_string(rows));
     std::vector<std::string> lines;
-    for (const std::vector<double>& row : table->values) {
-      if (row.size() != columns) throw Error(label + " has a row of " + std::to_string(row.size()) +
-                                             " values, expected " + std::to_string(columns));
-      lines.push_back(joined(row, header_.time_unit, label));
-    }
+    for (const std::vector<double>& row : table->values) lines.push_back(joined(row, header_.time_unit, label));
 
     std::pair<size_t, size_t> size{rows, columns};
     if (std::find(delay_templates_.begin(), delay_templates_.end(), size) == delay_templates_.end())

@@ -16,6 +16,11 @@ struct Table {
   std::vector<std::vector<double>> values;
 };
 
+// Refuse a table that the writer cannot write: an empty or unordered index,
+// a transition that is not positive, a negative load, a row count or row
+// length unlike its index, or a value that is not finite. label names it.
+void check_table(const Table& table, const std::string& label);
+
 // Crossing times in seconds [transition][load][threshold] on the grid of
 // the transition table, thresholds as fractions of the swing
 struct EcsmSet {
