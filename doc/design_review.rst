@@ -281,3 +281,53 @@ A later part of the same change fitted a lone device's arc with both the stack s
      - high
      - A pin with several side states is written only when every state passes on both edges. Otherwise none of its groups is written, and each missing state and the pin are listed.
      - ``SideStates.MissingEdgeLeavesThePinOut`` (either state missing, and a state with no passed arc).
+
+Findings of the second review and of the fresh look at the NAND2 stack cases
+----------------------------------------------------------------------------
+
+After the first library landed, the changed parts of the plan were reviewed by one reviewer who saw only the specification, the plan and the first round, and who worked by reading and counting. Rows 36 to 40 are its findings 10 to 14. A fresh look at the NAND2 stack cases, with two further held-out seeds, 120 random points a cell in an ngspice deck of its own and signoff's arcs check, found the faults of rows 41 and 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 36
+     - Region cells were to be judged at their centres, which are the fit points, so the nand2_8 A-Y-fall miss (1.37 at TR 43.5 ps, Cl 0.82 fF, inside a cell that passed at all four corners) would still pass. The reviewer proposed quarter points.
+     - high
+     - Not built. The miss is a ridge of the model between TR 38 ps and 50 ps, where TCP 0.1 meets the ramp's end, with 0.36 and 0.11 at the quarter points on either side, so no point set narrower than the ridge finds it. The ridge is repaired in the model and its fit (row 41), and region cells are still judged at their corners.
+     - The fixed line of 36 ngspice runs in ``tests/cases/ramp_end/``, rerun by ``tests/flow/run.sh``, and the line through the ramp's end of every stack arc of nand2_1, nand2_8 and nor2_4 in ``doc/method.rst`` (``scripts/ramp_end_lines.sh``).
+   * - 37
+     - The budget's 12 minutes of characterisation held only because half of the edge-arcs miss and a missing arc runs no grid. With all 36 edge-arcs passing at about 270 runs each, tt plain alone takes about 34 minutes on 2 cores and the whole of CI about 79.
+     - high
+     - The budget is counted in runs, at most 150 a passing edge-arc, with an interpolation share per grid cell by the source of its entries. Not built yet, and open as ``zulu:part:run_budget`` with the run counts of the last run.
+     - A 2-core CI run with the minutes of each stage in ``doc/budget.rst``, which comes with the budget work.
+   * - 38
+     - Fault builds that copy the clean CMake tree compile the unpatched sources or refuse to configure, because CMake names the source folder by absolute path.
+     - high
+     - Each fault configures a fresh folder, ``build/fault``, inside signoff's copy of the project and never copies a configured tree. ccache with a base directory above both trees, to make the rebuild cheap, comes with the budget work.
+     - The three ``[[fault]]`` entries of ``signoff/plain.toml``, each failing on its named item.
+   * - 39
+     - The opposing-stack form that the lone-device arcs take is what nor2_4's falls already used (coverage 0.333), the misses of nor2_4 follow its pMOS case-1 stack in both roles, and the stage had no place for inner nodes that hang on Y through devices that are on, as in a21oi_2 B1 in state 10 (residual 0.783) and every data arc of mux2i_1.
+     - high
+     - Not built yet. Complex gates take a stack in both networks and hanging nodes given to the stage with their capacitances. The arcs that miss stand on ``signoff/pending`` with their figures, and their cells are left out of the Liberty.
+     - The held-out and coverage rows of a21oi_2 and nor2_4 that pass, and their pending rows.
+   * - 40
+     - With a cell left out whole, a five-cell path through it fails the report_dcalc and whole-path gates, which may not stand as pending. The reviewer proposed writing the cell without the missed group and marking it ``dont_use``.
+     - medium
+     - Not taken. A cell present without an arc is timed by OpenSTA as if that input had no path, which is silent, while a missing cell is reported. The paths are to be built from cells in the written Liberty, and a cell that is not there is named on the pending list.
+     - The path netlist test, which comes with the paths (``zulu:part:paths_netlist``).
+   * - 41
+     - nand2_8 A-Y-fall at TR 43.53 ps and Cl 0.8247 fF, inside its region, gave TCP 0.1 at 34.353 ps against 31.614 ps in ngspice (ratio 1.37). Along Cl 0.5 fF the model's TCP 0.1 rose until TR 42 ps and fell for 10 ps, while ngspice bent smoothly once. The fit had held CO at its floor and moved CX and CXg to 3.7 and 4.6 times their ngspice charge values, so a coupling current that stops at the ramp's end carried part of Y's charge.
+     - high
+     - The stage carries the drain share of the lone device's channel charge in Y, and CXg is held at its ngspice charge value with a weight of 10. The line's worst ratio fell from 1.57 to 0.558. The change cost nor2_4 A both edges, which now miss their coverage and stand on the pending list.
+     - ``tests/flow/run.sh`` (the fixed line with ``tests/flow/ramp_end.sh``), ``StackStage.ConstantCurrentEdgesByHand`` (the channel charge against a hand calculation), and the ramp-end lines of every stack arc in ``doc/method.rst``.
+   * - 42
+     - nor2_4 stood in the written Liberty with pin B and no timing group related to B. OpenSTA then timed a path through B as no path at all, Yosys still mapped NOR logic onto the cell, and signoff only noted the missing arcs.
+     - high
+     - A cell is written only when every arc, pin and side state passed. Otherwise it is left out whole, and ``misses.txt`` names it as ``plain:liberty:CELL/CORNER/present`` with the arcs that missed. The ``[[spec]]`` rows of its passing arcs stay, because the benches still judge their models.
+     - ``Characterise.CellThatLosesAnArcIsLeftOutWhole`` (one missed edge on either pin, pins in both orders, and a cell whose arcs all pass) and the nor2_4 and a21oi_2 rows of ``signoff/pending``.

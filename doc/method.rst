@@ -84,23 +84,90 @@ Stack stage model
 
 A NAND2 arc has two nMOS devices in series between Y and VGND, with the stack node X between them. The netlist step finds which device the pin drives by walking the path from Y to the rail. In nand2_1 and nand2_8, A drives the device next to Y (upper, case 1) and B the device next to VGND (lower, case 2). The fall arcs are pulled down through the stack. The rise arcs are pulled up by the pMOS of the pin, with the other pMOS off, while the stack opposes them through the device that turns off. Both edges use the same stage with two node charges:
 
-   d/dt [(Cl + CO) Y + CM (Y − Vin)] = Ip(VDD − Vin, VDD − Y) − Iupper
+   d/dt [(Cl + CO) Y + CM (Y − Vin) + Cch Vov,p(VDD − Vin)] = Ip(VDD − Vin, VDD − Y) − Iupper
 
    d/dt [CX X + CXg (X − Vin)] = Iupper − Ilower − gmin X
 
-The gate of the switching device follows the input and the other gate sits at VDD. Both series devices share one alpha-power law, because they are of the same kind and size in both cells. The upper device sees the body effect of its source, the lower of X and Y, as a rise of its threshold by γ (√(0.8 V + Vsb) − √0.8 V). Ip is the pMOS of the pin with its own law. gmin (1 pS) keeps X defined when both series devices are off.
+The gate of the switching device follows the input and the other gate sits at VDD. Cch Vov,p is the share of the pMOS channel charge that Y holds, with Vov,p the pMOS overdrive of the alpha-power law below. It leaves through Y as the input turns the pMOS off, and it stops once the pMOS is off, before the ramp ends. Both series devices share one alpha-power law, because they are of the same kind and size in both cells. The upper device sees the body effect of its source, the lower of X and Y, as a rise of its threshold by γ (√(0.8 V + Vsb) − √0.8 V). Ip is the pMOS of the pin with its own law. gmin (1 pS) keeps X defined when both series devices are off.
 
 Before the edge, Y sits at its rail and X where the upper and lower currents balance. In case 1 before a fall that is the rail, and in case 2 it is about VDD less a threshold (1.41 V in nand2_1 at tt in ngspice). Case 2 must discharge CX through the lower device before Y moves, and case 1 shares the charge of Y with X as the upper device turns on, which shows as a bump on X. The report gives the bump that ngspice measured over each arc's runs.
 
-CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_node.sp`` and ``decks/stack_charge.sp``). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX and CXg, held towards their start, and both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
+CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_node.sp`` and ``decks/stack_charge.sp``). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX, held loosely towards its start, while CXg is held a hundred times more tightly (see *Ramp's end* below). Both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
 
 A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0 with the node a_114_47# and X11 over X9 with a_285_47#, and A1 or A2 switches both stacks at once. The netlist step then lists the inner node of every parallel path once, sorted by name, and each node is measured as above. The figures of all nodes are added, so CX and CXg describe the parallel stacks as one. A stack is refused when its nodes' free levels at the start or end state spread over more than 5 mV, half the charge step, because the sum would then mix capacitances taken at different biases. On a21oi_2 A1-Y-fall the two nodes together gave 2.277 fF and 0.734 fF of coupling, twice the figures of a_114_47# alone to nine digits (``StackNode.A21oi2TwoNodesSumTwiceOne``). The pull-ups of a21oi_2 and nor2_4 have a single node (a_27_297#) that every parallel path shares. Every node is probed in the arc runs, and the bump of a run is the largest over its nodes.
 
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
 
-The fit is the inverter's, with 19 physical parameters and the same corrections. Shape parameters, γ, CX and CXg are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time (``fit time:``).
+The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters, γ and CX are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CXg is held with a weight of 10. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time (``fit time:``).
 
 The rise arcs take the stack stage rather than the inverter stage. Fitted as inverters, the nand2_1 rise arcs reached coverages of only 0.444 (A-Y-rise) and 0.222 (B-Y-rise), because in B-Y-rise X charges through the upper device as Y rises and adds to the load.
+
+Ramp's end
+----------
+
+Every current that the input's slope drives stops when the ramp ends: the Miller current into Y, the coupling into X and the lone device's channel charge if that device is still on. A TCP that the edge crosses near that moment therefore bends in TR, in ngspice and in the model alike, and the bend is only as sharp as those currents are large.
+
+On nand2_8 A-Y-fall the model of commit 3147793 turned back there. Along a line of 36 ngspice runs at Cl 0.5 fF and TR 30 ps to 65 ps, its TCP 0.1 rose to 33.82 ps at TR 42 ps and fell to 32.84 ps at TR 52 ps, while ngspice rose smoothly from 30.67 ps to 32.09 ps, a ratio of 1.57 at 42 ps inside the region. That fit held CO at its floor of 1e-21 F, CX at 22.9 fF and CXg at 13.4 fF, against 6.17 fF and 2.94 fF from ngspice charge. Its stack node rose 0.549 V at TR 2.5 ps and Cl 0.5 fF, where ngspice's rose 0.345 V (the bump of that region run), so the coupling current into X was several times that of the cell and stopped at once with the ramp. The fit had found two minima. An offline harness outside the repository refitted the arc from its saved fit runs and judged each start on the arc's region runs. Three of the five starts ended with CXg near 2.5 fF at a sum of squared ratios of 0.52 and a coverage of 0.333, and two with CXg 13.4 fF at 0.158 and 0.667, which the fit kept. Holding CX and CXg at their charge values removed the turn, but the refit then missed the overshoot time at TR 178 ps and Cl 0.5 fF (ratio 1.74) and its coverage fell to 0.333.
+
+The inflated coupling stood in for charge that the stage did not carry. Before a fall the pMOS of the switching pin conducts with Y at its drain, and its channel charge leaves partly through Y as the input turns it off. That charge follows the input only while the pMOS is on. The stage now holds it as Cch Vov,p in Y's charge, and CXg is held at its ngspice charge value with a weight of 10. With both, the ``make characterise`` run described under Results fitted CX at 6.68 fF, CXg at 2.94 fF, CO at 5.68 fF and Cch at 7.44 fF per volt, with CM at its floor. Its stack node rose 0.347 V at TR 2.5 ps and Cl 0.5 fF. The same line of 36 runs, a fixed case in ``tests/cases/ramp_end/`` that the flow check reruns in ngspice, gave a worst ratio of 0.558 (TCP 0.1 at TR 36 ps), with every point inside the region, which now has a coverage of 0.556. The same Cch term serves every stack arc, whichever device turns on or off.
+
+``scripts/ramp_end_lines.sh`` looks for the same turn on the other stack arcs. For each arc it takes the least load of the region's outline at which the model's last crossing (TCP 0.1 of a fall, TCP 0.9 of a rise) meets the ramp's end inside the region, and runs 36 points in ngspice from 0.83 to 1.8 times that TR. The table gives its run on the results of the ``make characterise`` run described under Results. No line reached 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Cl (fF)
+     - TR where the last crossing meets the ramp's end (ps)
+     - Points inside the region
+     - Worst ratio
+   * - nand2_1 A-Y-fall
+     - 0.5
+     - 45.3
+     - 36
+     - 0.361
+   * - nand2_1 A-Y-rise
+     - 0.5
+     - 80.7
+     - 36
+     - 0.206
+   * - nand2_1 B-Y-fall
+     - 0.5
+     - 51.2
+     - 36
+     - 0.485
+   * - nand2_1 B-Y-rise
+     - 0.5
+     - 110
+     - 29
+     - 0.304
+   * - nand2_8 A-Y-fall
+     - 0.5
+     - 33.9
+     - 36
+     - 0.557
+   * - nand2_8 A-Y-rise
+     - 0.5
+     - 60.3
+     - 36
+     - 0.338
+   * - nand2_8 B-Y-fall
+     - 0.5
+     - 42.2
+     - 36
+     - 0.429
+   * - nand2_8 B-Y-rise
+     - 0.5
+     - 89.3
+     - 36
+     - 0.342
+   * - nor2_4 B-Y-fall
+     - 0.5
+     - 21.8
+     - 36
+     - 0.377
+
+On nor2_4 A-Y-fall, A-Y-rise and B-Y-rise the last crossing does not meet the ramp's end inside the region at any load of its outline, so no line was run. These three arcs miss their coverage and are left out.
 
 Pull-up stacks
 --------------
@@ -180,7 +247,7 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
-The NAND2 arcs below come from ``make characterise`` on the code of commit 00729f6 (150 fit steps a start, the overshoot return searched from the edge's start), with the same ngspice. The run was made before two changes of that commit that do not touch its figures, the bench's handling of an empty region and the wording of one miss. Every arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
+The stack arcs below come from ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit RUNCOMMIT, which added the lone channel term and held CXg (see *Ramp's end*). Every NAND2 arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -195,63 +262,63 @@ The NAND2 arcs below come from ``make characterise`` on the code of commit 00729
    * - nand2_1 A-Y-fall
      - 1
      - 0.107
-     - 0.556
-     - 0.383
-     - 0.772, 1.96
+     - 0.778
+     - 0.454
+     - 0.772, 1.28
      - 0.021 to 0.343
    * - nand2_1 A-Y-rise
      - 1
-     - 0.098
+     - 0.109
      - 0.889
-     - 0.399
-     - 0.772, 0.897
+     - 0.442
+     - 0.772, 0.894
      - 0.001 to 0.267
    * - nand2_1 B-Y-fall
      - 2
-     - 0.059
+     - 0.064
      - 0.667
-     - 0.579
-     - 0.567, 0.937
+     - 0.601
+     - 0.567, 0.800
      - 1.41
    * - nand2_1 B-Y-rise
      - 2
-     - 0.103
+     - 0.091
      - 0.667
-     - 0.567
-     - 0.567, 0.661
+     - 0.558
+     - 0.567, 0.900
      - 1.10 to 1.23
    * - nand2_8 A-Y-fall
      - 1
-     - 0.156
-     - 0.667
-     - 0.595
-     - 6.17, 22.9
+     - 0.161
+     - 0.556
+     - 0.486
+     - 6.17, 6.68
      - 0.018 to 0.345
    * - nand2_8 A-Y-rise
      - 1
-     - 0.104
-     - 0.889
-     - 0.376
-     - 6.17, 7.61
+     - 0.106
+     - 0.778
+     - 0.361
+     - 6.17, 7.09
      - 0.001 to 0.296
    * - nand2_8 B-Y-fall
      - 2
-     - 0.066
+     - 0.078
      - 0.667
-     - 0.558
-     - 4.53, 6.57
+     - 0.585
+     - 4.53, 5.63
      - 1.41
    * - nand2_8 B-Y-rise
      - 2
-     - 0.107
+     - 0.074
      - 0.667
-     - 0.645
-     - 4.53, 6.82
+     - 0.547
+     - 4.53, 8.37
      - 1.10 to 1.22
 
-In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 933 direct grid runs for nand2_1 and 899 for nand2_8, none failed. The earlier run of commit ce51203 gave coverages of 0.778 and 0.889 on the B-Y-rise arcs, before a model overshoot under 1 mV was taken as none. ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped.
+In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 738 direct grid runs for nand2_1 and 1,111 for nand2_8, none failed. Against the run of commit 00729f6, coverage rose on nand2_1 A-Y-fall (0.556 to 0.778) and fell on nand2_8 A-Y-fall (0.667 to 0.556) and A-Y-rise (0.889 to 0.778). ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped, from the earlier model.
 
-The pull-up stacks and the side states come from the same run. Case and stack node are those of the stage that each arc uses, which for a lone device (nor2_4 falls, a21oi_2 B1 falls) is the opposing stack. An arc left out misses the coverage floor of 0.5, and its held-out ratio is taken inside its region. Only nor2_4's pin A passed on both edges, so nor2_4 stands in the Liberty with A alone. No pin of a21oi_2 passed on both edges in every state, so a21oi_2 is left out, and every arc and pin that missed stands on ``signoff/pending`` with these figures.
+The pull-up stacks and the side states come from the same run. Case and stack node are those of the stage that each arc uses, which for a lone device (nor2_4 falls, a21oi_2 B1 falls) is the opposing stack. An arc left out misses the coverage floor of 0.5, and its held-out ratio is taken inside its region. A cell is written only when every arc passed, so nor2_4 and a21oi_2 are both left out, and every arc and pin that missed stands on ``signoff/pending`` with these figures.
 
 .. list-table::
    :header-rows: 1
@@ -264,91 +331,91 @@ The pull-up stacks and the side states come from the same run. Case and stack no
      - In the Liberty
    * - nor2_4 A-Y-fall
      - 2 (pMOS, opposing)
-     - 0.151
-     - 0.667
-     - 0.275
-     - yes
+     - 0.154
+     - 0.111
+     - 0.885
+     - no
    * - nor2_4 A-Y-rise
      - 2 (pMOS)
-     - 0.134
-     - 0.556
-     - 0.380
-     - yes
+     - 0.121
+     - 0.222
+     - 0.625
+     - no
    * - nor2_4 B-Y-fall
      - 1 (pMOS, opposing)
-     - 0.203
-     - 0.333
-     - 0.424
-     - no
+     - 0.262
+     - 0.667
+     - 0.680
+     - no, the cell is left out
    * - nor2_4 B-Y-rise
      - 1 (pMOS)
-     - 0.172
-     - 0
-     - none run
+     - 0.124
+     - 0.333
+     - 0.401
      - no
    * - a21oi_2 A1-Y-fall
      - 1 (nMOS, two nodes)
-     - 0.301
-     - 0.111
-     - 0.568
+     - 0.495
+     - 0.333
+     - 0.700
      - no
    * - a21oi_2 A1-Y-rise
      - 2 (pMOS)
-     - 0.144
-     - 0.222
-     - 0.469
-     - no
+     - 0.090
+     - 0.667
+     - 0.487
+     - no, the cell is left out
    * - a21oi_2 A2-Y-fall
      - 2 (nMOS, two nodes)
-     - 0.185
-     - 0
-     - none run
+     - 0.223
+     - 0.111
+     - 0.719
      - no
    * - a21oi_2 A2-Y-rise
      - 2 (pMOS)
-     - 0.055
+     - 0.048
      - 0.667
-     - 0.541
-     - no, A2-Y-fall missed
+     - 0.391
+     - no, the cell is left out
    * - a21oi_2 B1-Y-fall, (A1, A2) = 00
      - 1 (pMOS, opposing)
-     - 0.176
-     - 0.333
-     - 0.387
-     - no
+     - 0.203
+     - 0.556
+     - 0.457
+     - no, the cell is left out
    * - a21oi_2 B1-Y-rise, 00
      - 1 (pMOS)
-     - 0.110
+     - 0.117
      - 0.556
-     - 0.722
-     - no, other states missed
+     - 0.212
+     - no, the cell is left out
    * - a21oi_2 B1-Y-fall, 01
      - 1 (pMOS, opposing)
-     - 0.170
-     - 0.333
-     - 0.363
-     - no
+     - 0.214
+     - 0.667
+     - 0.662
+     - no, the cell is left out
    * - a21oi_2 B1-Y-rise, 01
      - 1 (pMOS)
-     - 0.103
-     - 0.111
-     - 0.636
+     - 0.127
+     - 0.333
+     - 0.394
      - no
    * - a21oi_2 B1-Y-fall, 10
      - 1 (pMOS, opposing)
-     - 0.783
+     - 0.830
      - 0
      - none run
      - no
    * - a21oi_2 B1-Y-rise, 10
      - 1 (pMOS)
-     - 0.250
-     - 0.111
-     - 0.659
+     - 0.302
+     - 0.333
+     - 0.317
      - no
 
-nor2_4 took 36 fit, 64 region, 36 held-out and 455 direct grid runs, and a21oi_2 90 fit, 160 region, 96 held-out and 292 direct grid runs, none failed. An arc with an empty region has no held-out point. ``make characterise`` of the five cells took 12 min 14 s on 8 workers and 2,216 s of CPU, with stack fits of 12 s to 70 s an arc (``fit time:`` in the log).
+nor2_4 took 36 fit, 64 region, 48 held-out and 377 direct grid runs, and a21oi_2 90 fit, 160 region, 108 held-out and 1,184 direct grid runs, none failed. An arc with an empty region has no held-out point. ``make characterise`` of the five cells took 26 min 6 s on 8 workers and 4,942 s of CPU, while other ngspice runs shared the cores, with stack fits of 38 s to 211 s an arc (``fit time:`` in the log).
 
-The misses share two causes. The overshoot time of the pMOS-stack rise arcs misses at TR = 178 ps and 1.5 ns, where the output dips about 1 mV to 15 mV below VGND and its return to the rail is set by a few microamperes of pMOS current. In the a21oi_2 A1 and A2 arcs both networks are stacks, and the stage's opposing network is one device, so the contention of a slow input is modelled by a single alpha-power law.
+Against the run of commit 00729f6 the lone channel term and the held coupling lifted a21oi_2 A1-Y-rise (0.222 to 0.667) and the B1 falls in the states 00 (0.333 to 0.556) and 01 (0.333 to 0.667), and nor2_4 B-Y-fall (0.333 to 0.667). They cost nor2_4 A-Y-fall (0.667 to 0.111) and A-Y-rise (0.556 to 0.222), whose region points miss at TR 21 ps and 178 ps (up to 1.11 and 0.91 on A-Y-rise at Cl 0.5 fF). The other misses share two causes. The overshoot time of the pMOS-stack rise arcs misses at TR = 178 ps and 1.5 ns, where the output dips about 1 mV to 15 mV below VGND and its return to the rail is set by a few microamperes of pMOS current. In the a21oi_2 A1 and A2 arcs both networks are stacks, and the stage's opposing network is one device, so the contention of a slow input is modelled by a single alpha-power law.
 
-signoff's reference check passed with a median error of 5.5 % against the kit's tt tables. That median is formed over the entries of this library's own grids (2,340 delay and slew values in signoff's reference file), so it moves with where refinement places points. The coarser grid of an earlier commit, refined on the grid lines only, gave 4.2 %. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.
+signoff's reference check passed with a median error of 12.7 % against the kit's tt tables in the ``signoff run`` on the build of commit RUNCOMMIT, against 5.5 % over 2,340 values on the build of commit 00729f6. That median is formed over the entries of this library's own grids (9,558 delay and slew values of inv_2, nand2_1 and nand2_8 in signoff's reference file), so it moves with the cells written and with where refinement places points. nand2_8 now holds 3,928 of them, and its delays and slews are 15 % to 25 % faster than the kit's tables on both pins (medians of the signed error, falls about 24 %), while signoff's arcs check holds the same tables within the bound of its own ngspice runs of the plain netlist. The median over the 2,340 values of inv_2 alone is 5.5 %, as before. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.

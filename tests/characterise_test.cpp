@@ -130,6 +130,44 @@ TEST(Characterise, MissedArcLeftOutOfTheLiberty) {
   EXPECT_TRUE(groups[0].cell_rise && groups[0].cell_fall);
 }
 
+// A two-pin cell with one edge missed on either pin, with the pins planned
+// in both orders, is left out whole and its presence row names the arc
+TEST(Characterise, CellThatLosesAnArcIsLeftOutWhole) {
+  zulu::Domain domain{2.5e-12, 1.5e-9, 0.5e-15, 331e-15};
+  const std::string cell = "sky130_fd_sc_hd__nand2_1";
+  const std::string presence = "plain:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present";
+  std::map<std::string, zulu::ArcTables> built;
+  for (const char* name : {"A-Y-rise", "A-Y-fall", "B-Y-rise", "B-Y-fall"}) built[name] = tables();
+  auto plan = [&](const std::vector<std::string>& pins) {
+    std::vector<zulu::ArcModel> arcs;
+    for (const auto& pin : pins)
+      for (auto edge : {zulu::Edge::rise, zulu::Edge::fall})
+        arcs.emplace_back(cell, stage(pin, edge), pin + "-Y-" + zulu::edge_name(edge), conditions(edge), domain);
+    for (auto& arc : arcs) arc.passed = true;
+    return arcs;
+  };
+
+  for (const auto& order : std::vector<std::vector<std::string>>{{"A", "B"}, {"B", "A"}})
+    for (const char* missed : {"A-Y-fall", "B-Y-rise"}) {
+      std::cout << "pins " << order[0] << order[1] << ", " << missed << " missed\n";
+      auto arcs = plan(order);
+      for (auto& arc : arcs) arc.passed = arc.name != missed;
+      std::vector<std::string> misses;
+      auto groups = zulu::whole_cell_groups(arcs, built, cell, presence, misses);
+      EXPECT_TRUE(groups.empty());
+      auto row = std::find_if(misses.begin(), misses.end(),
+                              [&](const std::string& line) { return line.rfind(presence + "  ", 0) == 0; });
+      ASSERT_NE(row, misses.end());
+      EXPECT_NE(row->find(missed), std::string::npos);
+    }
+
+  // every arc passing writes both pins and no row
+  std::vector<std::string> misses;
+  auto groups = zulu::whole_cell_groups(plan({"A", "B"}), built, cell, presence, misses);
+  EXPECT_EQ(groups.size(), 2u);
+  EXPECT_TRUE(misses.empty());
+}
+
 // Bins counted for a short list: 0 and 0.1 in the first bin, 1.0 still in
 // the last bin under 1, and only values over 1 past it
 TEST(Characterise, HistogramBinsAgainstAHandCount) {
@@ -431,4 +469,18 @@ TEST(Characterise, MeasuredCaseDifferenceRefusesMissingRuns) {
   moved[0].point.load *= 1.01;
   EXPECT_THROW(zulu::measured_case_difference(edge, own, moved), zulu::Error);
   EXPECT_THROW(zulu::measured_case_difference(edge, own, {own[0]}), zulu::Error);
+}
+
+TEST(Characterise, PointsFileReadAndRefused) {
+  auto points = zulu::read_points("transition_s,load_f\n30e-12,0.5e-15\n\n65e-12,2e-15\n", "line.csv");
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_DOUBLE_EQ(points[0].transition, 30e-12);
+  EXPECT_DOUBLE_EQ(points[1].load, 2e-15);
+  for (const char* text : {"", "transition,load\n30e-12,0.5e-15\n", "transition_s,load_f\n",
+                           "transition_s,load_f\n30e-12\n", "transition_s,load_f\n30e-12,0.5e-15,1\n",
+                           "transition_s,load_f\n30p,0.5e-15\n", "transition_s,load_f\n30e-12,0\n",
+                           "transition_s,load_f\n-30e-12,0.5e-15\n", "transition_s,load_f\nnan,0.5e-15\n"}) {
+    std::cout << "refused: " << text << "\n";
+    EXPECT_THROW(zulu::read_points(text, "line.csv"), zulu::Error);
+  }
 }

@@ -284,6 +284,23 @@ TEST(StackStage, ConstantCurrentEdgesByHand) {
     EXPECT_NEAR(*response.overshoot, hand, 1e-3 * hand) << zulu::stack_case_name(which);
   }
 
+  // The lone device's channel adds its drain share C (vdd - VT) against the
+  // edge as the input turns the device off, after the same ramp
+  stage.channel_cap = 3e-15;
+  const double channel_charge = stage.channel_cap * overdrive;
+  for (StackCase which : {StackCase::upper, StackCase::lower}) {
+    double delivered = which == StackCase::upper ? upper_delivered : lower_delivered;
+    auto response = zulu::simulate_stack(stage, which, true, vdd, ramp, load, volts(fractions));
+    for (size_t k = 0; k < fractions.size(); ++k) {
+      double hand = crossing(vdd - fractions[k] * vdd, fall_current, delivered) + channel_charge / fall_current;
+      ASSERT_TRUE(response.crossings[k].has_value()) << zulu::stack_case_name(which) << " " << fractions[k];
+      std::printf("  %s, output fall with the lone channel, %.0f %%: %.4f ps, hand %.4f ps\n",
+                  zulu::stack_case_name(which), 100 * fractions[k], *response.crossings[k] * 1e12, hand * 1e12);
+      EXPECT_NEAR(*response.crossings[k], hand, 1e-3 * hand) << zulu::stack_case_name(which) << " " << fractions[k];
+    }
+  }
+  stage.channel_cap = 0;
+
   // Rising output with the pair off: the lone device alone charges the output
   // and the ramp delivers K T D^2 / (2 vdd).
   stage.single = straight_law(200e-6, threshold, vdsat);
@@ -508,6 +525,7 @@ std::vector<std::pair<std::string, double>> chosen_coefficients(double body = 0.
   values.emplace_back("miller_cap", 5e-16);
   values.emplace_back("stack_cap", 8e-16);
   values.emplace_back("stack_coupling", 1.5e-16);
+  values.emplace_back("channel_cap", 3e-16);
   int figure = 0;
   for (std::string name : {"tcp_0.1", "tcp_0.2", "tcp_0.3", "tcp_0.4", "tcp_0.5", "tcp_0.6", "tcp_0.7", "tcp_0.8",
                            "tcp_0.9", "overshoot"}) {

@@ -69,6 +69,11 @@ int main(int argc, char** argv) {
   heldout->add_option("--temperature", temperature, ".temp of the runs with --spice-header (SIGNOFF_TEMP)")
       ->capture_default_str()
       ->needs(header_option);
+  std::string points_file, points_arc;
+  auto* points_option =
+      heldout->add_option("--points", points_file, "run one arc at the points of a CSV file (transition_s,load_f)");
+  heldout->add_option("--arc", points_arc, "arc of --points, for example A-Y-fall")->needs(points_option);
+  points_option->needs(heldout->get_option("--arc"));
   heldout->footer("Without --spice-header the runs use the kit models at the temperature of the corner.");
 
   // print help at status 0, and every usage error like the flow's errors
@@ -94,6 +99,10 @@ int main(int argc, char** argv) {
     if (heldout->parsed()) {
       if (!(temperature > -273.15 && temperature < 1000))
         throw zulu::Error("invalid --temperature " + std::to_string(temperature) + ": must be a temperature in C");
+      if (!points_file.empty()) {
+        zulu::check_arc_name(points_arc);
+        return zulu::probe_points(options, points_arc, points_file, spice_header, netlist, temperature);
+      }
       return zulu::heldout(options, spice_header, netlist, temperature);
     }
   } catch (const zulu::Interrupted& stop) {

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <sstream>
 
 #include "core/files.h"
 #include "core/lock.h"
@@ -174,21 +175,126 @@ void check_heldout(const Corner& corner, CellRun& run, FigureRatios& by_figure) 
   }
 }
 
-int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
-            double temperature) {
-  install_stop_handlers();
+std::vector<Point> read_points(const std::string& text, const std::string& source) {
+  std::istringstream lines(text);
+  std::string line;
+  if (!std::getline(lines, line) || line != "transition_s,load_f")
+    throw Error(source + ": the first line must be transition_s,load_f");
+  std::vector<Point> points;
+  int number = 1;
+  while (std::getline(lines, line)) {
+    ++number;
+    if (line.empty()) continue;
+    std::string where = source + " line " + std::to_string(number);
+    auto comma = line.find(',');
+    if (comma == std::string::npos || line.find(',', comma + 1) != std::string::npos)
+      throw Error(where + ": expected two fields, transition and load");
+    auto field = [&](const std::string& text, const char* what) {
+      char* end = nullptr;
+      double value = std::strtod(text.c_str(), &end);
+      if (text.empty() || *end != '\0' || !std::isfinite(value) || !(value > 0))
+        throw Error(where + ": " + what + " '" + text + "' is not a number above zero");
+      return value;
+    };
+    points.push_back({field(line.substr(0, comma), "transition"), field(line.substr(comma + 1), "load")});
+  }
+  if (points.empty()) throw Error(source + ": no point");
+  return points;
+}
+
+namespace {
+
+// Open the corner for a bench under the given models and netlist, in a run
+// folder of its own so that benches can share the build folder
+Corner bench_corner(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
+                    double temperature, const std::string& label, const std::string& runs) {
   Corner corner = open_corner(options);
   if (!spice_header.empty())
     corner.setup.models = ".include " + spice_header + "\n.temp " + format_number(temperature, 6);
   if (!netlist.empty()) corner.setup.netlist = netlist;
-  std::cerr << "held-out: seed " << options.seed << ", models from " << (spice_header.empty() ? "the kit" : spice_header)
-            << ", .temp " << (spice_header.empty() ? corner.header.temperature : temperature) << "\n";
+  std::cerr << label << ": seed " << options.seed << ", models from "
+            << (spice_header.empty() ? "the kit" : spice_header) << ", .temp "
+            << (spice_header.empty() ? corner.header.temperature : temperature) << "\n";
+  check_writable(options.build);
+  corner.setup.run_root = corner.out + "/runs_" + runs + "_" + std::to_string(options.seed) + "_" +
+                          std::to_string(getpid());
+  return corner;
+}
+
+}  // namespace
+
+int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
+                 const std::string& spice_header, const std::string& netlist, double temperature) {
+  install_stop_handlers();
+  if (options.cells.size() != 1) throw Error("--points takes exactly one --cell");
+  const std::string& cell_name = options.cells.front();
+  auto points = read_points(read_text(points_file), points_file);
+  Corner corner = bench_corner(options, spice_header, netlist, temperature, "points", "points");
+  BuildLock lock(options.build, LockMode::shared);
+  check_writable(corner.setup.run_root);
+  check_ngspice();
+
+  // find the arc among the characterised ones
+  std::string folder = cell_folder(corner, cell_name);
+  if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
+  Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
+  CellNetlist cell = make_cell(subcircuit);
+  auto stages = timing_arcs(cell);
+  auto names = arc_names(cell, stages);
+  auto found = std::find(names.begin(), names.end(), arc);
+  if (found == names.end()) throw Error(cell_name + " has no arc " + arc);
+  auto built = characterised_arcs(folder);
+  if (std::find(built.begin(), built.end(), arc) == built.end())
+    throw Error(cell_name + " " + arc + " has no model in " + folder);
+  const ArcStage& stage = stages[found - names.begin()];
+  LoadedArc loaded = load_arc(corner, folder, cell_name, arc);
+
+  // run every point, and judge those inside the region
+  ArcRequest request{arc_drive(subcircuit, cell, stage, stack_of(stages, stage)), loaded.conditions.thresholds, points,
+                     "points"};
+  auto measured = measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_points").front();
+  auto labels = figure_labels(loaded.conditions.thresholds);
+  std::vector<double> inside;
+  size_t failed = 0;
+  std::cout << "transition_s,load_f,inside,worst_ratio,worst_figure\n";
+  for (const auto& row : measured) {
+    bool within = loaded.region.contains(row.point);
+    std::string ratio = "", figure = "";
+    if (!row.ok) {
+      failed++;
+      std::cerr << "points: run failed at TR " << row.point.transition << " Cl " << row.point.load << ": "
+                << row.reason << "\n";
+      ratio = "failed";
+    } else {
+      std::vector<double> ratios;
+      point_ratio(*loaded.model, loaded.conditions, row, &ratios);
+      size_t worst = std::max_element(ratios.begin(), ratios.end()) - ratios.begin();
+      ratio = format_number(ratios[worst], 4);
+      figure = labels[worst];
+      if (within) inside.push_back(ratios[worst]);
+    }
+    std::cout << format_number(row.point.transition, 6) << "," << format_number(row.point.load, 6) << ","
+              << (within ? 1 : 0) << "," << ratio << "," << figure << "\n";
+  }
+
+  // summary lines for a bench
+  std::string figure = arc;
+  std::replace(figure.begin(), figure.end(), '-', '_');
+  std::cout << figure << "_points_inside = " << inside.size() << "\n";
+  std::cout << figure << "_points_outside = " << measured.size() - inside.size() - failed << "\n";
+  if (!inside.empty()) std::cout << figure << "_points_worst_ratio = " << format_number(worst_of(inside).value, 4) << "\n";
+  std::error_code error;
+  std::filesystem::remove_all(corner.setup.run_root, error);
+  return failed ? 1 : 0;
+}
+
+int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
+            double temperature) {
+  install_stop_handlers();
+  Corner corner = bench_corner(options, spice_header, netlist, temperature, "held-out", "heldout");
 
   // share the build folder with other benches, each in a run folder of its own
-  check_writable(options.build);
   BuildLock lock(options.build, LockMode::shared);
-  corner.setup.run_root =
-      corner.out + "/runs_heldout_" + std::to_string(options.seed) + "_" + std::to_string(getpid());
   check_writable(corner.setup.run_root);
   check_ngspice();
 

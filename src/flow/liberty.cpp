@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "cell/lef.h"
@@ -198,15 +199,41 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
   return written;
 }
 
-void describe_cell(const Corner& corner, CellRun& run) {
-  // leave the cell out before any pin run when no arc passed
-  auto left_out = [&] {
-    run.misses.push_back("zulu:liberty:" + run.name + "  no complete timing group, cell left out of the Liberty");
-  };
-  if (std::none_of(run.arcs.begin(), run.arcs.end(), [](const ArcModel& arc) { return arc.passed; })) {
-    left_out();
-    return;
+std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
+                                        const std::map<std::string, ArcTables>& tables, const std::string& cell,
+                                        const std::string& presence, std::vector<std::string>& misses) {
+  auto written = timing_groups(arcs, tables, cell, misses);
+
+  // every arc must pass, and every pin keep a group a side state and its default group
+  std::vector<std::string> missed;
+  std::vector<std::string> pins;
+  std::map<std::string, std::set<std::map<std::string, bool>>> states_of;
+  for (const auto& arc : arcs) {
+    if (!arc.passed) missed.push_back(arc.name);
+    if (!states_of.count(arc.stage.pin)) pins.push_back(arc.stage.pin);
+    states_of[arc.stage.pin].insert(arc.stage.side_states);
   }
+  for (const auto& pin : pins) {
+    size_t expected = states_of[pin].size() > 1 ? states_of[pin].size() + 1 : 1;
+    size_t found = std::count_if(written.begin(), written.end(),
+                                 [&](const TimingArc& group) { return group.related_pin == pin; });
+    if (found < expected && missed.empty()) missed.push_back("the timing groups of pin " + pin);
+  }
+  if (arcs.empty()) missed.push_back("every arc, none was planned");
+  if (missed.empty()) return written;
+
+  std::string names;
+  for (const auto& name : missed) names += (names.empty() ? "" : ", ") + name;
+  misses.push_back(presence + "  missed " + names + ", so the cell is left out of the Liberty whole");
+  return {};
+}
+
+void describe_cell(const Corner& corner, CellRun& run) {
+  // leave the cell out whole before any pin run when an arc missed
+  std::string presence =
+      corner.options.variant + ":liberty:" + run.name + "/" + corner.options.corner + "/present";
+  auto timing = whole_cell_groups(run.arcs, run.tables, run.name, presence, run.misses);
+  if (timing.empty()) return;
 
   CellSpec spec;
   spec.name = run.name;
@@ -246,11 +273,7 @@ void describe_cell(const Corner& corner, CellRun& run) {
   output.direction = "output";
   output.function = liberty_function(run.cell);
   output.max_capacitance = run.domain.load_max;
-  output.timing = timing_groups(run.arcs, run.tables, run.name, run.misses);
-  if (output.timing.empty()) {
-    left_out();
-    return;
-  }
+  output.timing = timing;
   spec.pins.push_back(output);
   run.liberty = spec;
 }

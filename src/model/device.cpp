@@ -11,6 +11,11 @@ double DeviceLaw::overdrive(double vgs) const {
   return smoothing * std::log1p(std::exp(x));
 }
 
+double DeviceLaw::overdrive_slope(double vgs) const {
+  double x = (vgs - threshold) / smoothing;
+  return x > 40 ? 1 : 1 / (1 + std::exp(-x));
+}
+
 double DeviceLaw::saturation_voltage(double vgs) const {
   // iterate the fixed point, since DIBL makes Vdsat depend on vds
   double vdsat = vdsat_gain * std::pow(overdrive(vgs), alpha / 2);

@@ -30,6 +30,7 @@ struct DeviceLaw {
   Current conduct(double vgs, double vds) const;
 
   double overdrive(double vgs) const;
+  double overdrive_slope(double vgs) const;  // d overdrive / d vgs
 
   // Drain voltage where the linear region meets saturation
   double saturation_voltage(double vgs) const;

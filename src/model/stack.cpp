@@ -9,7 +9,7 @@ namespace zulu {
 
 namespace {
 
-// single law, series law, then body, CO, CM, CX and CXg
+// single law, series law, then body, CO, CM, CX, CXg and the lone device's channel
 constexpr int single_base = 0;
 constexpr int series_base = device_fields;
 constexpr int body_index = 2 * device_fields;
@@ -17,7 +17,10 @@ constexpr int output_cap_index = body_index + 1;
 constexpr int miller_cap_index = body_index + 2;
 constexpr int stack_cap_index = body_index + 3;
 constexpr int coupling_index = body_index + 4;
-constexpr int physical_count = body_index + 5;
+constexpr int channel_index = body_index + 5;
+constexpr int physical_count = body_index + 6;
+
+constexpr double coupling_weight = 10;
 
 constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
 
@@ -67,6 +70,7 @@ StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
   stage.miller_cap = cap_from_line(parameters[miller_cap_index]);
   stage.stack_cap = cap_from_line(parameters[stack_cap_index]);
   stage.stack_coupling = cap_from_line(parameters[coupling_index]);
+  stage.channel_cap = cap_from_line(parameters[channel_index]);
   return stage;
 }
 
@@ -95,6 +99,7 @@ Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, doubl
   vector[miller_cap_index] = cap_to_line(0.25 * start.self_cap);
   vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
   vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
+  vector[channel_index] = cap_to_line(0.1 * start.self_cap);
   return vector;
 }
 
@@ -106,6 +111,10 @@ std::vector<int> StackModel::held_parameters() const {
   held.push_back(stack_cap_index);
   held.push_back(coupling_index);
   return held;
+}
+
+double StackModel::held_weight(int parameter) const {
+  return parameter == coupling_index ? coupling_weight : settings_.prior_weight;
 }
 
 RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {
@@ -128,6 +137,7 @@ std::vector<std::pair<std::string, double>> StackModel::physical(const Eigen::Ve
   values.emplace_back("miller_cap", stage.miller_cap);
   values.emplace_back("stack_cap", stage.stack_cap);
   values.emplace_back("stack_coupling", stage.stack_coupling);
+  values.emplace_back("channel_cap", stage.channel_cap);
   return values;
 }
 
@@ -141,7 +151,7 @@ Eigen::VectorXd StackModel::from_physical(const std::vector<std::pair<std::strin
     throw Error(kind() + " model: body coefficient outside 0 to 1.5 V^0.5");
   vector[body_index] = to_line(body, body_limits);
   int index = output_cap_index;
-  for (const char* name : {"output_cap", "miller_cap", "stack_cap", "stack_coupling"}) {
+  for (const char* name : {"output_cap", "miller_cap", "stack_cap", "stack_coupling", "channel_cap"}) {
     double value = named_value(values, name, kind());
     if (!(value >= least_cap && value <= 1e-9))
       throw Error(kind() + " model: " + name + " must lie between 1e-21 F and 1e-9 F");

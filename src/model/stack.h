@@ -20,7 +20,11 @@ struct StackNetlist {
 // The stack's shape parameters are held five times more loosely than the
 // inverter's, which its fits on nand2_1 and nand2_8 needed to reach the
 // light loads. The fit takes up to 150 steps a start, because the pMOS
-// stacks of a21oi_2 were still moving at 60.
+// stacks of a21oi_2 were still moving at 60. The coupling from the switching
+// gate into X is held a hundred times more tightly than the other
+// parameters, because a loose coupling let the fit of nand2_8 A-Y-fall move
+// Y's own charge onto it, and its current, which stops at the ramp's end,
+// turned TCP 0.1 back as TR grew.
 FitSettings stack_fit_settings();
 
 // Two-device stack under the output, case 1 when the input drives the upper
@@ -48,6 +52,7 @@ class StackModel : public TcpModel {
   Eigen::VectorXd start_vector(const FitStart& start) const override;
   std::vector<Eigen::VectorXd> start_vectors(const FitStart& start) const override;
   std::vector<int> held_parameters() const override;
+  double held_weight(int parameter) const override;
   RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const override;
   std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override;
   Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override;

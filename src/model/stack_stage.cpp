@@ -24,17 +24,21 @@ struct Nodes {
   double ramp_time;
   double load;
 
-  // Node charges and their slopes in the node voltage
+  // Node charges and their slopes in the node voltage. Y also holds the
+  // drain share of the lone device's channel, which follows the input alone
+  // and stops moving once that device is off, before the ramp ends.
   double output_charge(double y, double vin) const {
-    return (load + stage.output_cap) * y + stage.miller_cap * (y - vin);
+    return (load + stage.output_cap) * y + stage.miller_cap * (y - vin) +
+           stage.channel_cap * stage.single.overdrive(vdd - vin);
   }
   double output_cap() const { return load + stage.output_cap + stage.miller_cap; }
   double stack_charge(double x, double vin) const { return stage.stack_cap * x + stage.stack_coupling * (x - vin); }
   double stack_cap() const { return stage.stack_cap + stage.stack_coupling; }
 
   // dY/dt from the net current into Y and the input's slope
-  double output_slope(double slope, double current) const {
-    return (current + stage.miller_cap * slope) / output_cap();
+  double output_slope(double vin, double slope, double current) const {
+    double channel = stage.channel_cap * stage.single.overdrive_slope(vdd - vin) * slope;
+    return (current + stage.miller_cap * slope + channel) / output_cap();
   }
 
   double input(double time) const {
@@ -191,7 +195,7 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
 
     // trapezoidal stage
     double half = 0.5 * gamma * step;
-    double slope_y = nodes.output_slope(nodes.input_slope(time), flows.output);
+    double slope_y = nodes.output_slope(vin, nodes.input_slope(time), flows.output);
     double middle_y = y + gamma * step * slope_y, middle_x = x;
     Flows middle_flows;
     if (!solve_step(nodes, middle_vin, nodes.output_charge(y, vin) + half * flows.output,
@@ -209,7 +213,7 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
 
     // Record crossings inside this step. No step straddles the ramp's end,
     // so the input's slope inside the step holds at its end as well.
-    double next_slope_y = nodes.output_slope(nodes.input_slope(time), next_flows.output);
+    double next_slope_y = nodes.output_slope(next_vin, nodes.input_slope(time), next_flows.output);
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
           direction * (next_y - levels[level]) >= 0)

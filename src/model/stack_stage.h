@@ -26,6 +26,7 @@ struct StackStage {
   double miller_cap = 0;        // CM, input to Y, F
   double stack_cap = 0;         // CX, X to nodes that hold still, F
   double stack_coupling = 0;    // input to X, F
+  double channel_cap = 0;       // drain share of the lone device's channel, F per V of its overdrive
 };
 
 // Leak from X to ground, as SPICE puts gmin across every junction, so that X

@@ -332,7 +332,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
       residuals.resize(ratios.size() + held.size());
       residuals.head(ratios.size()) = ratios;
       for (size_t index = 0; index < held.size(); ++index)
-        residuals[ratios.size() + index] = settings_.prior_weight * (vector[held[index]] - centre[held[index]]);
+        residuals[ratios.size() + index] = held_weight(held[index]) * (vector[held[index]] - centre[held[index]]);
       return true;
     };
 

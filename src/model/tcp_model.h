@@ -97,6 +97,8 @@ class TcpModel {
   // Starts of the fit, the first being start_vector
   virtual std::vector<Eigen::VectorXd> start_vectors(const FitStart& start) const { return {start_vector(start)}; }
   virtual std::vector<int> held_parameters() const = 0;  // pulled towards their start
+  // Pull of one held parameter towards its start, per unit on the real line
+  virtual double held_weight(int) const { return settings_.prior_weight; }
   virtual RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const = 0;
   // Named physical coefficients of a parameter vector, and back
   virtual std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const = 0;

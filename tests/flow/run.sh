@@ -7,7 +7,9 @@ lib=build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib
 sample=build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80_sample.lib
 work=build/work/plain/tt_025C_1v80
 failures=0
+checks=0
 check() {
+  checks=$((checks + 1))
   if [ "$1" = 0 ]; then echo "flow: $2 ... ok"; else echo "flow: $2 ... FAILED" >&2; failures=$((failures + 1)); fi
 }
 
@@ -25,11 +27,21 @@ build/zulu query --cell sky130_fd_sc_hd__inv_2 --arc A-Y-fall --transition 50p -
 [ $? = 3 ] && grep -q refused build/flow_refuse.log
 check $? "query past the Cl edge refused with status 3"
 
+# the fixed ramp-end line of nand2_8 A-Y-fall, rerun in ngspice
+line=tests/cases/ramp_end/nand2_8_A-Y-fall.csv
+echo "flow: ramp-end line of nand2_8 A-Y-fall, $(($(grep -c . $line) - 1)) ngspice runs"
+build/zulu heldout --cell sky130_fd_sc_hd__nand2_8 --arc A-Y-fall --points $line > build/flow_ramp_end.log 2> build/flow_ramp_end.err
+cat build/flow_ramp_end.log
+bash tests/flow/ramp_end.sh build/flow_ramp_end.log A-Y-fall $line zulu:case:nand2_8/A-Y-fall/ramp_end
+check $? "ramp-end line of nand2_8 A-Y-fall within the bound inside the region, or listed"
+bash tests/flow/ramp_end_test.sh
+check $? "ramp-end judge cases"
+
 # pending list rules
 bash tests/flow/pending_test.sh
 check $? "pending list checker cases"
 
 echo "flow: report of the characterisation"
 cat "$work/report.txt"
-echo "flow: $((6 - failures)) passed, $failures failed"
+echo "flow: $((checks - failures)) passed, $failures failed"
 [ $failures = 0 ]

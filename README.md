@@ -11,7 +11,7 @@ make characterise   # characterise the default library (inv_2, nand2_1, nand2_8,
 make test           # unit tests, the default characterisation, checks on its results and the flow cases
 ```
 
-The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`, `nor2_4/`, `a21oi_2/`). An arc whose held-out check or coverage misses is left out of the Liberty, with its figures in `misses.txt`, and a pin's timing group is written only when both of its output edges passed.
+The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`, `nor2_4/`, `a21oi_2/`). An arc whose held-out check or coverage misses is left out of the Liberty, with its figures in `misses.txt`. A cell is written only when every arc, pin and side state of it passed on both output edges. Otherwise it is left out whole and `misses.txt` names it as `plain:liberty:CELL/CORNER/present` with the arcs that missed, because OpenSTA would time a cell written without one of its arcs as if that input had no path, and Yosys would still map logic onto it.
 
 ## Requirements
 
@@ -35,7 +35,7 @@ The binary is `build/zulu`, which `make characterise` and `make test` build. It 
 | `characterise` | runs the steps header, netlist, plan, simulate, fit, region, held-out, tables and liberty |
 | `refit` | reruns the fit step alone on the fit runs of the last good results and replaces only their model files |
 | `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
-| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc |
+| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc; with `--points`, runs one arc at the points of a file instead |
 
 Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
 
@@ -49,7 +49,8 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--build` | `build` | all |
 | `--jobs` | one a core | `characterise`, `refit`, `heldout` |
 | `--seed` | 1 | `characterise`, `heldout` |
-| `--arc` | none, required | `query` |
+| `--arc` | none, required | `query`, and `heldout` with `--points` |
+| `--points` | none | `heldout`, with one `--cell` and `--arc` |
 | `--transition` | none, required | `query` |
 | `--load` | none, required | `query` |
 | `--spice-header` | the kit models | `heldout` |
@@ -57,6 +58,8 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--temperature` | 25 | `heldout`, only with `--spice-header` |
 
 A cell is given by its full name, and a cell named twice is run once. The transition and load are numbers in seconds and farads, with an optional suffix f, p, n or u (`--transition 50p --load 10f`), and must be greater than zero. Without `--spice-header` the held-out runs use the kit models at the temperature of the corner. Bad input is refused before any run with exit status 2 and a message that names the option.
+
+`zulu heldout --points FILE` reads a CSV whose first line is `transition_s,load_f`, with one point a line in seconds and farads. It runs the arc at every point in ngspice and prints, for each point, whether it lies inside the region and its worst error ratio over every TCP, the slew and the overshoot time, then `ARC_points_inside`, `ARC_points_outside` and `ARC_points_worst_ratio` over the points inside. `tests/cases/ramp_end/` holds such a line.
 
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
