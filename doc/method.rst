@@ -247,7 +247,7 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
 
 The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
-The stack arcs below come from ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit RUNCOMMIT, which added the lone channel term and held CXg (see *Ramp's end*). Every NAND2 arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
+The stack arcs below come from ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, which added the lone channel term and held CXg (see *Ramp's end*). Every NAND2 arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -418,4 +418,4 @@ nor2_4 took 36 fit, 64 region, 48 held-out and 377 direct grid runs, and a21oi_2
 
 Against the run of commit 00729f6 the lone channel term and the held coupling lifted a21oi_2 A1-Y-rise (0.222 to 0.667) and the B1 falls in the states 00 (0.333 to 0.556) and 01 (0.333 to 0.667), and nor2_4 B-Y-fall (0.333 to 0.667). They cost nor2_4 A-Y-fall (0.667 to 0.111) and A-Y-rise (0.556 to 0.222), whose region points miss at TR 21 ps and 178 ps (up to 1.11 and 0.91 on A-Y-rise at Cl 0.5 fF). The other misses share two causes. The overshoot time of the pMOS-stack rise arcs misses at TR = 178 ps and 1.5 ns, where the output dips about 1 mV to 15 mV below VGND and its return to the rail is set by a few microamperes of pMOS current. In the a21oi_2 A1 and A2 arcs both networks are stacks, and the stage's opposing network is one device, so the contention of a slow input is modelled by a single alpha-power law.
 
-signoff's reference check passed with a median error of 12.7 % against the kit's tt tables in the ``signoff run`` on the build of commit RUNCOMMIT, against 5.5 % over 2,340 values on the build of commit 00729f6. That median is formed over the entries of this library's own grids (9,558 delay and slew values of inv_2, nand2_1 and nand2_8 in signoff's reference file), so it moves with the cells written and with where refinement places points. nand2_8 now holds 3,928 of them, and its delays and slews are 15 % to 25 % faster than the kit's tables on both pins (medians of the signed error, falls about 24 %), while signoff's arcs check holds the same tables within the bound of its own ngspice runs of the plain netlist. The median over the 2,340 values of inv_2 alone is 5.5 %, as before. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.
+signoff's reference check passed with a median error of 12.7 % against the kit's tt tables in the ``signoff run`` on the build of commit 4ef290e, against 5.5 % over 2,340 values on the build of commit 00729f6. That median is formed over the entries of this library's own grids (9,558 delay and slew values of inv_2, nand2_1 and nand2_8 in signoff's reference file), so it moves with the cells written and with where refinement places points. nand2_8 now holds 3,928 of them, and its delays and slews are 15 % to 25 % faster than the kit's tables on both pins (medians of the signed error, falls about 24 %), while signoff's arcs check holds the same tables within the bound of its own ngspice runs of the plain netlist. The median over the 2,340 values of inv_2 alone is 5.5 %, as before. It is not a margin that the extracted variant can count on. The plan's direct ngspice run at the kit's own 49 points of inv_2 gave 7.9 %, with the rising delay and slew about 11 % away from the kit.

@@ -16,13 +16,13 @@ The run was made at commit f111d29.
 
 ARC is one of A-Y-fall, A-Y-rise, B-Y-fall and B-Y-rise. A drives the nMOS next to Y (case 1) and B the one next to VGND (case 2). The stack node capacitances that the tests give to their own fits (`stack_cap_netlist` and `stack_coupling_netlist`) are read from the model files of the same run.
 
-The nand2_1 model and region files and `nor2_4/models/A-Y-rise.model` come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the code of commit RUNCOMMIT, the first whose stack model carries `channel_cap`.
+The nand2_1 model and region files and `nor2_4/models/A-Y-rise.model` come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the code of commit 4ef290e, the first whose stack model carries `channel_cap`.
 
 The nor2_4 region row comes from one run of `make characterise` on the code of commit 00729f6:
 
 | file | what it holds |
 | --- | --- |
-| `nor2_4/models/A-Y-rise.model` | the model file of nor2_4 A-Y-rise (the pMOS stack, A next to VPWR, case 2) from the run of commit RUNCOMMIT, unchanged |
+| `nor2_4/models/A-Y-rise.model` | the model file of nor2_4 A-Y-rise (the pMOS stack, A next to VPWR, case 2) from the run of commit 4ef290e, unchanged |
 | `nor2_4_tt_plain_A-Y-rise_region.csv` | the header and the region row at TR 21.09 ps and Cl 3.978 fF of the arc's measurement file, copied unchanged |
 
 `Duality.NorStackFitAgainstItsReflectionAndNgspice` reads both.
