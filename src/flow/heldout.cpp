@@ -221,6 +221,26 @@ Corner bench_corner(const FlowOptions& options, const std::string& spice_header,
   return corner;
 }
 
+// A characterised cell as the benches read it
+struct BenchCell {
+  std::string folder;
+  Subcircuit subcircuit;
+  CellNetlist cell;
+  std::vector<ArcStage> stages;
+  std::vector<std::string> names;  // one a stage, in the same order
+};
+
+BenchCell bench_cell(const Corner& corner, const std::string& cell_name) {
+  BenchCell bench;
+  bench.folder = cell_folder(corner, cell_name);
+  if (!std::filesystem::is_directory(bench.folder)) throw Error(cell_name + " was not characterised in " + corner.out);
+  bench.subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
+  bench.cell = make_cell(bench.subcircuit);
+  bench.stages = timing_arcs(bench.cell);
+  bench.names = arc_names(bench.cell, bench.stages);
+  return bench;
+}
+
 }  // namespace
 
 int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
@@ -235,23 +255,18 @@ int probe_points(const FlowOptions& options, const std::string& arc, const std::
   check_ngspice();
 
   // find the arc among the characterised ones
-  std::string folder = cell_folder(corner, cell_name);
-  if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
-  Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
-  CellNetlist cell = make_cell(subcircuit);
-  auto stages = timing_arcs(cell);
-  auto names = arc_names(cell, stages);
-  auto found = std::find(names.begin(), names.end(), arc);
-  if (found == names.end()) throw Error(cell_name + " has no arc " + arc);
-  auto built = characterised_arcs(folder);
+  BenchCell bench = bench_cell(corner, cell_name);
+  auto found = std::find(bench.names.begin(), bench.names.end(), arc);
+  if (found == bench.names.end()) throw Error(cell_name + " has no arc " + arc);
+  auto built = characterised_arcs(bench.folder);
   if (std::find(built.begin(), built.end(), arc) == built.end())
-    throw Error(cell_name + " " + arc + " has no model in " + folder);
-  const ArcStage& stage = stages[found - names.begin()];
-  LoadedArc loaded = load_arc(corner, folder, cell_name, arc);
+    throw Error(cell_name + " " + arc + " has no model in " + bench.folder);
+  const ArcStage& stage = bench.stages[found - bench.names.begin()];
+  LoadedArc loaded = load_arc(corner, bench.folder, cell_name, arc);
 
   // run every point, and judge those inside the region
-  ArcRequest request{arc_drive(subcircuit, cell, stage, stack_of(stages, stage)), loaded.conditions.thresholds, points,
-                     "points"};
+  ArcRequest request{arc_drive(bench.subcircuit, bench.cell, stage, stack_of(bench.stages, stage)),
+                     loaded.conditions.thresholds, points, "points"};
   auto measured = measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_points").front();
   auto labels = figure_labels(loaded.conditions.thresholds);
   std::vector<double> inside;
@@ -300,12 +315,12 @@ int heldout(const FlowOptions& options, const std::string& spice_header, const s
 
   bool failed = false;
   for (const auto& cell_name : options.cells) {
-    std::string folder = cell_folder(corner, cell_name);
-    if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
-    Subcircuit subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
-    CellNetlist cell = make_cell(subcircuit);
-    auto stages = timing_arcs(cell);
-    auto all_names = arc_names(cell, stages);
+    BenchCell bench = bench_cell(corner, cell_name);
+    const std::string& folder = bench.folder;
+    const Subcircuit& subcircuit = bench.subcircuit;
+    const CellNetlist& cell = bench.cell;
+    const auto& stages = bench.stages;
+    const auto& all_names = bench.names;
 
     // rerun the held-out points of every arc with a model
     std::vector<ArcRequest> requests;
