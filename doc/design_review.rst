@@ -331,3 +331,43 @@ After the first library landed, the changed parts of the plan were reviewed by o
      - high
      - A cell is written only when every arc, pin and side state passed. Otherwise it is left out whole, and ``misses.txt`` names it as ``plain:liberty:CELL/CORNER/present`` with the arcs that missed. The ``[[spec]]`` rows of its passing arcs stay, because the benches still judge their models.
      - ``Characterise.CellThatLosesAnArcIsLeftOutWhole`` (one missed edge on either pin, pins in both orders, and a cell whose arcs all pass) and the nor2_4 and a21oi_2 rows of ``signoff/pending``.
+
+Findings of the review of the lone channel term
+-----------------------------------------------
+
+The repair of row 41 was reviewed by one reviewer who saw only the specification, the plan, the earlier findings and a description of the change. The reviewer refitted copies of the build of commit 4ef290e with two variant builds (the channel term held at its floor, and CXg held with the old weight of 0.1), ran lines through the ramp's end at loads from 0.5 fF to 30 fF and a 10 × 10 grid on nine stack arcs of nand2_1, nand2_8 and nor2_4 (worst ratio 0.657 over 660 points inside the regions, no turn found), and compared each fitted Cch with the swing of the lone device's drain charge qd in ngspice DC sweeps of one finger. a21oi_2 and mux2i_1 had no runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 43
+     - The fitted Cch does not behave as the channel charge it stands for. On nor2_4 A-Y-fall, where the lone nMOS turns on in saturation, Cch Vov came to 4.91 fC against a qd swing of 0.78 fC in ngspice and more than the gate charge swing of the four A fingers (3.02 fC), and the overshoot time then missed at TR 21 ps and 178 ps (0.55 to 1.37, against 0.07 to 0.27 before the change), so the arc's coverage fell from 0.667 to 0.111 and nor2_4 lost its A pin. Cch and CM trade against each other in the fits (CM at its floor on nand2_8 A-Y-fall, Cch at its floor on nand2_8 B-Y-fall and nor2_4 A-Y-rise).
+     - high
+     - No fix yet. A bound on Cch from the lone device's drain charge swing in ngspice, checked when the model is read back, is the reviewer's proposal and is not built. nor2_4 A-Y-fall and A-Y-rise stand on ``signoff/pending`` with their coverage, and the cell stays out of the Liberty.
+     - The nor2_4 rows of ``signoff/pending``, which CI prints.
+   * - 44
+     - The CXg hold and the channel term each move other arcs. With CXg held and no Cch, nand2_8 B-Y-rise fell to a coverage of 0.333 (ratios 0.90 to 0.97 at TR 2.5 ps) and nor2_4 A-Y-rise rose to 0.667, while with both it is 0.667 and 0.222.
+     - medium
+     - No fix. The coverages of every stack arc with each part alone are not tabled, and the change was judged on the region points and a 4 × 4 probe grid of every stack arc of nand2_1, nand2_8 and nor2_4 in an offline harness. The coverage and held-out ratio of every arc are in ``report.txt`` and ``doc/method.rst``.
+     - The coverage and held-out rows of every arc in ``report.txt`` and ``signoff/plain.toml``.
+   * - 45
+     - The drop_cx fault is now caught by a smaller margin. Its named arc, nand2_1 B-Y-rise, gave 1.186 under signoff with the change, against 1.943 before it. With loose CXg the figure was 2.311.
+     - low
+     - Recorded. The fault still fails its named item, and ``doc/stack_cases.rst`` was written again from the build of this change.
+     - The ``drop_cx`` ``[[fault]]`` entry and ``doc/stack_cases.rst``.
+   * - 46
+     - The whole-cell rule saw only the planned arcs. The two-stage S arcs of mux2i_1 are never planned, so a mux2i_1 whose planned arcs all passed would have been written with a negative-unate S group and no arc for the positive-unate state, and a cell with no modelled arc reached no presence row at all.
+     - medium
+     - The rule now takes every arc of the netlist by name and lists one that was not modelled as such, and it runs for a cell with no modelled arc too.
+     - ``Characterise.CellThatLosesAnArcIsLeftOutWhole`` (a netlist arc that was not modelled, and a cell with no modelled arc).
+   * - 47
+     - The fixed ramp-end case passed when no point of its line lay inside the region. A refit that lost only the line's region cell would have kept a coverage of 0.889 and passed with nothing checked.
+     - low
+     - A line with no point inside the region counts as a miss, which fails unless it is listed.
+     - ``tests/flow/ramp_end_test.sh`` (``none_inside.out`` fails unlisted and passes listed).

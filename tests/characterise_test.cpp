@@ -137,7 +137,8 @@ TEST(Characterise, CellThatLosesAnArcIsLeftOutWhole) {
   const std::string cell = "sky130_fd_sc_hd__nand2_1";
   const std::string presence = "plain:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present";
   std::map<std::string, zulu::ArcTables> built;
-  for (const char* name : {"A-Y-rise", "A-Y-fall", "B-Y-rise", "B-Y-fall"}) built[name] = tables();
+  const std::vector<std::string> names = {"A-Y-rise", "A-Y-fall", "B-Y-rise", "B-Y-fall"};
+  for (const auto& name : names) built[name] = tables();
   auto plan = [&](const std::vector<std::string>& pins) {
     std::vector<zulu::ArcModel> arcs;
     for (const auto& pin : pins)
@@ -153,7 +154,7 @@ TEST(Characterise, CellThatLosesAnArcIsLeftOutWhole) {
       auto arcs = plan(order);
       for (auto& arc : arcs) arc.passed = arc.name != missed;
       std::vector<std::string> misses;
-      auto groups = zulu::whole_cell_groups(arcs, built, cell, presence, misses);
+      auto groups = zulu::whole_cell_groups(arcs, built, cell, names, presence, misses);
       EXPECT_TRUE(groups.empty());
       auto row = std::find_if(misses.begin(), misses.end(),
                               [&](const std::string& line) { return line.rfind(presence + "  ", 0) == 0; });
@@ -163,9 +164,24 @@ TEST(Characterise, CellThatLosesAnArcIsLeftOutWhole) {
 
   // every arc passing writes both pins and no row
   std::vector<std::string> misses;
-  auto groups = zulu::whole_cell_groups(plan({"A", "B"}), built, cell, presence, misses);
+  auto groups = zulu::whole_cell_groups(plan({"A", "B"}), built, cell, names, presence, misses);
   EXPECT_EQ(groups.size(), 2u);
   EXPECT_TRUE(misses.empty());
+
+  // an arc of the netlist that was never modelled, such as a two-stage arc
+  // whose composition is not built, leaves the cell out too
+  auto unplanned = names;
+  unplanned.push_back("S-Y-rise-A01-A10");
+  misses.clear();
+  EXPECT_TRUE(zulu::whole_cell_groups(plan({"A", "B"}), built, cell, unplanned, presence, misses).empty());
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_NE(misses[0].find("S-Y-rise-A01-A10 (not modelled)"), std::string::npos) << misses[0];
+
+  // and so does a cell with no modelled arc at all
+  misses.clear();
+  EXPECT_TRUE(zulu::whole_cell_groups({}, built, cell, names, presence, misses).empty());
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_EQ(misses[0].rfind(presence + "  missed A-Y-rise (not modelled)", 0), 0u) << misses[0];
 }
 
 // Bins counted for a short list: 0 and 0.1 in the first bin, 1.0 still in

@@ -49,7 +49,7 @@ int characterise(const FlowOptions& options) {
     find_regions(run);
     check_heldout(corner, run, by_figure);
     build_tables(corner, run);
-    if (!run.arcs.empty()) describe_cell(corner, run);
+    describe_cell(corner, run);
     write_cell_results(corner, run);
     if (!run.arcs.empty()) report += cell_report(run);
     misses.insert(misses.end(), run.misses.begin(), run.misses.end());

@@ -233,14 +233,16 @@ struct StatePick {
 StatePick pick_slowest_state(const std::vector<Table>& delays);
 std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const std::map<std::string, ArcTables>& tables,
                                      const std::string& cell, std::vector<std::string>& misses);
-// The groups of a cell that is written whole, or none when an arc, pin or
-// side state missed. Presence is the cell's pending key, e.g.
+// The groups of a cell that is written whole, or none when an arc of the
+// netlist (expected, by name) was not modelled or missed, or a pin or side
+// state lost a group. Presence is the cell's pending key, e.g.
 // plain:liberty:sky130_fd_sc_hd__nor2_4/tt_025C_1v80/present, and its row in
 // misses names what missed, because OpenSTA would time a cell written without
 // one of its arcs as if that input had no path.
 std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
                                         const std::map<std::string, ArcTables>& tables, const std::string& cell,
-                                        const std::string& presence, std::vector<std::string>& misses);
+                                        const std::vector<std::string>& expected, const std::string& presence,
+                                        std::vector<std::string>& misses);
 void describe_cell(const Corner& corner, CellRun& run);
 std::string liberty_text(const Corner& corner, const std::vector<CellSpec>& cells, bool with_ecsm);
 // cells of the committed sample library, which is written without ECSM sets

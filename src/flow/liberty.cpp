@@ -201,25 +201,33 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
 
 std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
                                         const std::map<std::string, ArcTables>& tables, const std::string& cell,
-                                        const std::string& presence, std::vector<std::string>& misses) {
+                                        const std::vector<std::string>& expected, const std::string& presence,
+                                        std::vector<std::string>& misses) {
   auto written = timing_groups(arcs, tables, cell, misses);
 
-  // every arc must pass, and every pin keep a group a side state and its default group
+  // every arc of the netlist must be modelled and pass, and every pin keep a
+  // group a side state and its default group
   std::vector<std::string> missed;
+  for (const auto& name : expected) {
+    auto arc = std::find_if(arcs.begin(), arcs.end(), [&](const ArcModel& planned) { return planned.name == name; });
+    if (arc == arcs.end())
+      missed.push_back(name + " (not modelled)");
+    else if (!arc->passed)
+      missed.push_back(name);
+  }
   std::vector<std::string> pins;
   std::map<std::string, std::set<std::map<std::string, bool>>> states_of;
   for (const auto& arc : arcs) {
-    if (!arc.passed) missed.push_back(arc.name);
     if (!states_of.count(arc.stage.pin)) pins.push_back(arc.stage.pin);
     states_of[arc.stage.pin].insert(arc.stage.side_states);
   }
   for (const auto& pin : pins) {
-    size_t expected = states_of[pin].size() > 1 ? states_of[pin].size() + 1 : 1;
+    size_t wanted = states_of[pin].size() > 1 ? states_of[pin].size() + 1 : 1;
     size_t found = std::count_if(written.begin(), written.end(),
                                  [&](const TimingArc& group) { return group.related_pin == pin; });
-    if (found < expected && missed.empty()) missed.push_back("the timing groups of pin " + pin);
+    if (found < wanted && missed.empty()) missed.push_back("the timing groups of pin " + pin);
   }
-  if (arcs.empty()) missed.push_back("every arc, none was planned");
+  if (expected.empty()) missed.push_back("every arc, the netlist gives none");
   if (missed.empty()) return written;
 
   std::string names;
@@ -232,7 +240,8 @@ void describe_cell(const Corner& corner, CellRun& run) {
   // leave the cell out whole before any pin run when an arc missed
   std::string presence =
       corner.options.variant + ":liberty:" + run.name + "/" + corner.options.corner + "/present";
-  auto timing = whole_cell_groups(run.arcs, run.tables, run.name, presence, run.misses);
+  auto timing =
+      whole_cell_groups(run.arcs, run.tables, run.name, arc_names(run.cell, run.stages), presence, run.misses);
   if (timing.empty()) return;
 
   CellSpec spec;

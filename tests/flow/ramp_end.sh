@@ -22,9 +22,17 @@ if [ "$failed" != 0 ]; then
   echo "ramp-end line: $failed runs failed" >&2
   exit 1
 fi
+
+# A line with no point inside the region checks nothing, so it counts as a
+# miss: the region must not shed the line in place of a repaired model.
+listed=$(grep -vE '^\s*(#|$)' "$pending" | awk '{print $1}' | grep -cxF -- "$key" || true)
 if [ "$inside" = 0 ]; then
-  echo "ramp-end line: $arc, no point inside the region, $expected outside"
-  exit 0
+  if [ "$listed" != 0 ]; then
+    echo "ramp-end line: $arc, no point inside the region, listed as $key"
+    exit 0
+  fi
+  echo "ramp-end line: $arc, no point inside the region and $key is not on the pending list" >&2
+  exit 1
 fi
 if ! [[ $worst =~ ^[0-9]+(\.[0-9]+)?(e-?[0-9]+)?$ ]]; then
   echo "ramp-end line: worst ratio '$worst' is not a number" >&2
@@ -32,7 +40,6 @@ if ! [[ $worst =~ ^[0-9]+(\.[0-9]+)?(e-?[0-9]+)?$ ]]; then
 fi
 
 # a miss passes only as a listed row
-listed=$(grep -vE '^\s*(#|$)' "$pending" | awk '{print $1}' | grep -cxF -- "$key" || true)
 if awk -v worst="$worst" 'BEGIN {exit !(worst <= 1)}'; then
   echo "ramp-end line: $arc worst ratio $worst over $inside points inside the region"
   if [ "$listed" != 0 ]; then

@@ -23,7 +23,8 @@ expect pass past_limit.out listed.pending
 expect fail failed_run.out unlisted.pending
 expect fail short.out unlisted.pending
 expect fail garbled.out unlisted.pending
-expect pass none_inside.out unlisted.pending
+expect fail none_inside.out unlisted.pending
+expect pass none_inside.out listed.pending
 expect fail absent.out unlisted.pending
 expect fail at_limit.out absent.pending
 exit $failures

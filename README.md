@@ -11,7 +11,7 @@ make characterise   # characterise the default library (inv_2, nand2_1, nand2_8,
 make test           # unit tests, the default characterisation, checks on its results and the flow cases
 ```
 
-The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`, `nor2_4/`, `a21oi_2/`). An arc whose held-out check or coverage misses is left out of the Liberty, with its figures in `misses.txt`. A cell is written only when every arc, pin and side state of it passed on both output edges. Otherwise it is left out whole and `misses.txt` names it as `plain:liberty:CELL/CORNER/present` with the arcs that missed, because OpenSTA would time a cell written without one of its arcs as if that input had no path, and Yosys would still map logic onto it.
+The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, with a small sample of it beside it, and the run's report and misses list to `build/work/plain/tt_025C_1v80/`, with the models, regions and measurements of each cell in a folder of its own there (`inv_2/`, `nand2_1/`, `nand2_8/`, `nor2_4/`, `a21oi_2/`). An arc whose held-out check or coverage misses is left out of the Liberty, with its figures in `misses.txt`. A cell is written only when every arc of its netlist, with every pin and side state, was modelled and passed on both output edges. Otherwise it is left out whole and `misses.txt` names it as `plain:liberty:CELL/CORNER/present` with the arcs that missed, because OpenSTA would time a cell written without one of its arcs as if that input had no path, and Yosys would still map logic onto it.
 
 ## Requirements
 

@@ -8,4 +8,4 @@
 build/zulu heldout --cell sky130_fd_sc_hd__nand2_8 --arc A-Y-fall --points tests/cases/ramp_end/nand2_8_A-Y-fall.csv
 ```
 
-which runs every point in ngspice and compares every TCP, the slew and the overshoot time with the characterised model. `tests/flow/ramp_end.sh` then requires every run to succeed and every point inside the region to be within the bound, or the miss to stand on `signoff/pending` as `zulu:case:nand2_8/A-Y-fall/ramp_end`. Its own cases are in `tests/cases/ramp_end_judge/`.
+which runs every point in ngspice and compares every TCP, the slew and the overshoot time with the characterised model. `tests/flow/ramp_end.sh` then requires every run to succeed, at least one point to lie inside the region and every point inside it to be within the bound, or the miss to stand on `signoff/pending` as `zulu:case:nand2_8/A-Y-fall/ramp_end`. Its own cases are in `tests/cases/ramp_end_judge/`.

@@ -9,4 +9,4 @@ Outputs of `zulu heldout --points` in its printed format, made up for the three-
 | `failed_run.out` | one run failed | fail | |
 | `short.out` | two of three points | fail | |
 | `garbled.out` | a worst ratio that is not a number | fail | |
-| `none_inside.out` | no point inside the region | pass | |
+| `none_inside.out` | no point inside the region | fail | pass, a listed miss |
