@@ -78,7 +78,7 @@ These cases were found by reading the plan. They are entered here as they bear o
    * - 10
      - A fault build that refits after dropping CX or swapping the cases lets K, VT and the per-threshold correction absorb the change, so the held-out ratio can stay under 1 and the fault is missed.
      - high
-     - The fault builds rerun the fit step alone (``zulu refit``) on the clean fit runs, as the issue that planted them asks, and the clean region and held-out points stay. The refit did not absorb either change on the arc that each fault names: dropping CX moved nand2_1 B-Y-rise to a held-out worst ratio of 1.943, and swapping the cases moved nand2_1 B-Y-fall to 3.039, with a measured case difference of 11.3 bounds there (``scripts/stack_table.sh`` on the build of commit 00729f6, which has 150 fit steps a start; with 60 steps the two figures were 1.873 and 1.234). Other arcs did absorb them (nand2_1 A-Y-fall stayed at 0.44 with CX dropped and at 0.63 with the cases swapped), so each fault names its arc from measurement. ``doc/stack_cases.rst`` gives every NAND arc.
+     - The fault builds rerun the fit step alone (``zulu refit``) on the clean fit runs, as the issue that planted them asks, and the clean region and held-out points stay. The refit did not absorb either change on the arc that each fault names: dropping CX moved nand2_1 B-Y-rise to a held-out worst ratio of 1.943, and swapping the cases moved nand2_1 B-Y-fall to 3.039, with a measured case difference of 11.3 bounds there (``scripts/stack_table.sh`` on the build of commit 00729f6, which has 150 fit steps a start; with 60 steps the two figures were 1.873 and 1.234). Other arcs did absorb them (nand2_1 A-Y-fall stayed at 0.44 with CX dropped and at 0.63 with the cases swapped), so each fault names its arc from measurement. With the lone channel term and the held coupling of commit 4ef290e the two named arcs gave 1.186 and 2.337, and nand2_1 A-Y-rise now absorbs both faults (0.434 and 0.385). ``doc/stack_cases.rst`` gives every NAND arc from the build of that commit.
      - The ``[[fault]]`` entries ``drop_cx`` and ``swap_stack_cases`` in ``signoff/plain.toml``, run by ``signoff run`` in CI, and ``doc/stack_cases.rst``.
    * - 11
      - The SDF delays are compared with nothing. A writer that swaps rise and fall or writes a wrong timescale still reads without a warning in OpenSTA.

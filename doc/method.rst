@@ -316,7 +316,7 @@ The stack arcs below come from ``make characterise`` (``zulu characterise --jobs
      - 4.53, 8.37
      - 1.10 to 1.22
 
-In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 738 direct grid runs for nand2_1 and 1,111 for nand2_8, none failed. Against the run of commit 00729f6, coverage rose on nand2_1 A-Y-fall (0.556 to 0.778) and fell on nand2_8 A-Y-fall (0.667 to 0.556) and A-Y-rise (0.889 to 0.778). ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped, from the earlier model.
+In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 738 direct grid runs for nand2_1 and 1,111 for nand2_8, none failed. Against the run of commit 00729f6, coverage rose on nand2_1 A-Y-fall (0.556 to 0.778) and fell on nand2_8 A-Y-fall (0.667 to 0.556) and A-Y-rise (0.889 to 0.778). ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped, from the build of this run.
 
 The pull-up stacks and the side states come from the same run. Case and stack node are those of the stage that each arc uses, which for a lone device (nor2_4 falls, a21oi_2 B1 falls) is the opposing stack. An arc left out misses the coverage floor of 0.5, and its held-out ratio is taken inside its region. A cell is written only when every arc passed, so nor2_4 and a21oi_2 are both left out, and every arc and pin that missed stands on ``signoff/pending`` with these figures.
 
