@@ -25,8 +25,7 @@ struct Nodes {
   double load;
 
   // Node charges and their slopes in the node voltage. Y also holds the
-  // drain share of the lone device's channel, which follows the input alone
-  // and stops moving once that device is off, before the ramp ends.
+  // drain share of the lone device's channel, which follows the input alone.
   double output_charge(double y, double vin) const {
     return (load + stage.output_cap) * y + stage.miller_cap * (y - vin) +
            stage.channel_cap * stage.single.overdrive(vdd - vin);
