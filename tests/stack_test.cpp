@@ -575,6 +575,55 @@ TEST(StackModelCoefficients, RoundTripGivesTheSamePrediction) {
   }
 }
 
+namespace {
+
+// The fit's own view of a stack model: its real-line parameters and responses
+class OpenStack : public StackModel {
+ public:
+  using StackModel::StackModel;
+  using StackModel::from_physical;
+  using StackModel::respond;
+  using StackModel::respond_gradient;
+};
+
+}  // namespace
+
+TEST(StackModelGradient, EveryParameterAgainstCentralDifferences) {
+  std::vector<std::pair<std::string, double>> physical;
+  for (const auto& value : chosen_coefficients())
+    if (value.first.rfind("tcp_", 0) != 0 && value.first.rfind("overshoot_", 0) != 0) physical.push_back(value);
+  const zulu::Point point{30e-12, 10e-15};
+  for (StackCase which : {StackCase::upper, StackCase::lower}) {
+    SCOPED_TRACE(zulu::stack_case_name(which));
+    OpenStack model(fall_conditions(), which, false, sample_netlist);
+    Eigen::VectorXd parameters = model.from_physical(physical);
+
+    // the gradient run gives the plain run's crossings exactly
+    zulu::RawResponse raw;
+    Eigen::MatrixXd gradient;
+    ASSERT_TRUE(model.respond_gradient(parameters, point, raw, gradient));
+    zulu::RawResponse plain = model.respond(parameters, point);
+    ASSERT_TRUE(raw.complete);
+    for (size_t k = 0; k < plain.tcp.size(); ++k) EXPECT_EQ(raw.tcp[k], plain.tcp[k]);
+
+    // compare the 50 % crossing's derivatives with central differences
+    const size_t middle = 4;
+    const double step = 1e-5;
+    double largest = gradient.row(middle).cwiseAbs().maxCoeff();
+    ASSERT_GT(largest, 0);
+    for (Eigen::Index parameter = 0; parameter < parameters.size(); ++parameter) {
+      Eigen::VectorXd up = parameters, down = parameters;
+      up[parameter] += step;
+      down[parameter] -= step;
+      double difference = (model.respond(up, point).tcp[middle] - model.respond(down, point).tcp[middle]) / (2 * step);
+      double exact = gradient(middle, parameter);
+      std::printf("  %s parameter %2ld: %12.5g s against %12.5g s\n", zulu::stack_case_name(which),
+                  static_cast<long>(parameter), exact, difference);
+      EXPECT_NEAR(exact, difference, 0.01 * std::fabs(difference) + 1e-4 * largest) << "parameter " << parameter;
+    }
+  }
+}
+
 TEST(StackModelCoefficients, BadSetsFail) {
   StackModel model(fall_conditions(), StackCase::lower, false, sample_netlist);
   auto values = chosen_coefficients();

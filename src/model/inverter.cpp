@@ -36,18 +36,35 @@ void pack_device(const DeviceLaw& device, double vdd, Eigen::VectorXd& vector, i
   vector[base + 6] = to_line(device.dibl, dibl_limits);
 }
 
-DeviceLaw unpack_device(const Eigen::VectorXd& vector, double vdd, int base) {
-  DeviceLaw device;
+namespace {
+
+template <class T, class Vector>
+BasicDeviceLaw<T> unpack_law(const Vector& vector, double vdd, int base) {
+  using std::exp, std::pow;
+  BasicDeviceLaw<T> device;
   device.threshold = vdd * from_line(vector[base + 1], threshold_limits);
   device.alpha = from_line(vector[base + 2], alpha_limits);
-  double drive = vdd - device.threshold;
-  device.gain = std::exp(vector[base + 0]) / std::pow(drive, device.alpha);
-  device.vdsat_gain = vdd * from_line(vector[base + 3], vdsat_limits) / std::pow(drive, device.alpha / 2);
+  T drive = vdd - device.threshold;
+  device.gain = exp(vector[base + 0]) / pow(drive, device.alpha);
+  device.vdsat_gain = vdd * from_line(vector[base + 3], vdsat_limits) / pow(drive, device.alpha / 2);
   device.length_modulation = from_line(vector[base + 4], modulation_limits);
   device.smoothing = from_line(vector[base + 5], smoothing_limits);
   device.dibl = from_line(vector[base + 6], dibl_limits);
   return device;
 }
+
+}  // namespace
+
+DeviceLaw unpack_device(const Eigen::VectorXd& vector, double vdd, int base) {
+  return unpack_law<double>(vector, vdd, base);
+}
+
+template <int N>
+BasicDeviceLaw<Dual<N>> unpack_device(const std::vector<Dual<N>>& vector, double vdd, int base) {
+  return unpack_law<Dual<N>>(vector, vdd, base);
+}
+
+template BasicDeviceLaw<Dual<20>> unpack_device(const std::vector<Dual<20>>& vector, double vdd, int base);
 
 void name_device(const DeviceLaw& device, const std::string& prefix,
                  std::vector<std::pair<std::string, double>>& values) {

@@ -5,6 +5,7 @@
 #include <utility>
 #include <vector>
 
+#include "model/dual.h"
 #include "model/stage.h"
 #include "model/tcp_model.h"
 
@@ -31,6 +32,8 @@ class InverterModel : public TcpModel {
 constexpr int device_fields = 7;
 void pack_device(const DeviceLaw& device, double vdd, Eigen::VectorXd& vector, int base);
 DeviceLaw unpack_device(const Eigen::VectorXd& vector, double vdd, int base);
+template <int N>
+BasicDeviceLaw<Dual<N>> unpack_device(const std::vector<Dual<N>>& vector, double vdd, int base);
 void name_device(const DeviceLaw& device, const std::string& prefix,
                  std::vector<std::pair<std::string, double>>& values);
 DeviceLaw named_device(const std::vector<std::pair<std::string, double>>& values, const std::string& prefix,

@@ -8,7 +8,8 @@
 namespace zulu {
 
 LevenbergResult levenberg_marquardt(const ResidualFunction& residual, const Eigen::VectorXd& start,
-                                    const Eigen::VectorXd& scale, const LevenbergSettings& settings) {
+                                    const Eigen::VectorXd& scale, const LevenbergSettings& settings,
+                                    const JacobianFunction& jacobian_of) {
   LevenbergResult best;
   best.parameters = start;
   if (!residual(best.parameters, best.residuals) || !best.residuals.allFinite())
@@ -25,7 +26,13 @@ LevenbergResult levenberg_marquardt(const ResidualFunction& residual, const Eige
   for (int iteration = 0; iteration < settings.iterations; ++iteration) {
     best.iterations = iteration + 1;
 
-    // forward difference Jacobian
+    // Jacobian of the problem, else forward differences
+    if (refresh && jacobian_of) {
+      if (!jacobian_of(best.parameters, jacobian) || !jacobian.allFinite() || jacobian.rows() != best.residuals.size() ||
+          jacobian.cols() != count)
+        throw Error("model fit: the Jacobian cannot be evaluated at the current parameters");
+      refresh = false;
+    }
     if (refresh) {
       for (Eigen::Index column = 0; column < count; ++column) {
         Eigen::VectorXd shifted = best.parameters;

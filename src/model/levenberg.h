@@ -11,6 +11,10 @@ namespace zulu {
 // parameters cannot be evaluated (the step is then rejected).
 using ResidualFunction = std::function<bool(const Eigen::VectorXd&, Eigen::VectorXd&)>;
 
+// Jacobian of the residuals at the parameters, for a problem that has one;
+// returns false when it cannot be evaluated there
+using JacobianFunction = std::function<bool(const Eigen::VectorXd&, Eigen::MatrixXd&)>;
+
 struct LevenbergSettings {
   int iterations = 100;          // accepted or rejected steps, counted
   double difference_step = 1e-6; // forward difference, relative to max(|p|, scale)
@@ -27,8 +31,9 @@ struct LevenbergResult {
 };
 
 // Minimise |r(p)|^2 from start. scale gives the size of each parameter for
-// the difference step. Throws zulu::Error when the start cannot be evaluated.
+// the difference step, which is taken where no Jacobian function is given. Throws zulu::Error when the start cannot be evaluated.
 LevenbergResult levenberg_marquardt(const ResidualFunction& residual, const Eigen::VectorXd& start,
-                                    const Eigen::VectorXd& scale, const LevenbergSettings& settings = {});
+                                    const Eigen::VectorXd& scale, const LevenbergSettings& settings = {},
+                                    const JacobianFunction& jacobian_of = {});
 
 }  // namespace zulu

@@ -19,6 +19,7 @@ constexpr int stack_cap_index = body_index + 3;
 constexpr int coupling_index = body_index + 4;
 constexpr int channel_index = body_index + 5;
 constexpr int physical_count = body_index + 6;
+static_assert(physical_count == stack_parameter_count, "the sensitive stage carries every stack parameter");
 
 constexpr double coupling_weight = 10;
 
@@ -29,7 +30,11 @@ constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
 constexpr double least_cap = 1e-21;  // F
 
 double cap_to_line(double value) { return std::log(std::max(value, least_cap)); }
-double cap_from_line(double value) { return std::exp(std::max(value, std::log(least_cap))); }
+template <class T>
+T cap_from_line(const T& value) {
+  using std::exp;
+  return exp(larger(value, std::log(least_cap)));
+}
 
 // Body coefficient and series drive of each start of the fit
 constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8, 2.4}, {0.4, 1.0}, {0.6, 1.6}};
@@ -60,9 +65,10 @@ std::vector<double> StackModel::frame_levels() const {
   return levels;
 }
 
-StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
+template <class T, class Vector>
+BasicStackStage<T> StackModel::unpack_as(const Vector& parameters) const {
   double vdd = conditions_.vdd;
-  StackStage stage;
+  BasicStackStage<T> stage;
   stage.single = unpack_device(parameters, vdd, single_base);
   stage.series = unpack_device(parameters, vdd, series_base);
   stage.body = from_line(parameters[body_index], body_limits);
@@ -72,6 +78,10 @@ StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
   stage.stack_coupling = cap_from_line(parameters[coupling_index]);
   stage.channel_cap = cap_from_line(parameters[channel_index]);
   return stage;
+}
+
+StackStage StackModel::unpack(const Eigen::VectorXd& parameters) const {
+  return unpack_as<double>(parameters);
 }
 
 Eigen::VectorXd StackModel::start_vector(const FitStart& start) const { return start_with(start, 0.4, 1.6); }
@@ -125,6 +135,26 @@ RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& 
   StackResponse response = simulate_stack(unpack(parameters), which_, input_rises_in_frame(), conditions_.vdd,
                                           ramp_time, point.load, frame_levels(), settings_.ramp);
   return raw_response(response.crossings, response.overshoot, response.overshoot_peak, reference);
+}
+
+bool StackModel::respond_gradient(const Eigen::VectorXd& parameters, const Point& point, RawResponse& raw,
+                                  Eigen::MatrixXd& gradient) const {
+  // seed each parameter's own derivative
+  std::vector<StackDual> seeded;
+  for (int index = 0; index < physical_count; ++index) seeded.push_back(StackDual::parameter(parameters[index], index));
+  SensitiveStackStage stage = unpack_as<StackDual>(seeded);
+
+  double ramp_time = conditions_.ramp_factor * point.transition;
+  double input_fraction = conditions_.output_edge == Edge::fall ? conditions_.input_threshold
+                                                                : 1 - conditions_.input_threshold;
+  StackGradient times;
+  StackResponse response = simulate_stack(stage, which_, input_rises_in_frame(), conditions_.vdd, ramp_time,
+                                          point.load, frame_levels(), settings_.ramp, times);
+  raw = raw_response(response.crossings, response.overshoot, response.overshoot_peak, input_fraction * ramp_time);
+  gradient.resize(times.crossings.size() + 1, physical_count);
+  for (size_t level = 0; level < times.crossings.size(); ++level) gradient.row(level) = times.crossings[level].transpose();
+  gradient.row(times.crossings.size()) = times.overshoot.transpose();
+  return true;
 }
 
 std::vector<std::pair<std::string, double>> StackModel::physical(const Eigen::VectorXd& parameters) const {

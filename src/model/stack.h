@@ -54,11 +54,15 @@ class StackModel : public TcpModel {
   std::vector<int> held_parameters() const override;
   double held_weight(int parameter) const override;
   RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const override;
+  bool respond_gradient(const Eigen::VectorXd& parameters, const Point& point, RawResponse& raw,
+                        Eigen::MatrixXd& gradient) const override;
   std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override;
   Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override;
 
  private:
   StackStage unpack(const Eigen::VectorXd& parameters) const;
+  template <class T, class Vector>
+  BasicStackStage<T> unpack_as(const Vector& parameters) const;
   Eigen::VectorXd start_with(const FitStart& start, double body, double drive) const;
   bool input_rises_in_frame() const;
   std::vector<double> frame_levels() const;

@@ -10,14 +10,16 @@ namespace zulu {
 
 namespace {
 
+template <class T>
 struct Flows {
-  double output = 0;   // net current into Y, A
-  double stack = 0;    // net current into X, A
-  double dyy = 0, dyx = 0, dxy = 0, dxx = 0;
+  T output = 0;   // net current into Y, A
+  T stack = 0;    // net current into X, A
+  T dyy = 0, dyx = 0, dxy = 0, dxx = 0;
 };
 
+template <class T>
 struct Nodes {
-  const StackStage& stage;
+  const BasicStackStage<T>& stage;
   StackCase which;
   bool input_rises;
   double vdd;
@@ -26,17 +28,17 @@ struct Nodes {
 
   // Node charges and their slopes in the node voltage. Y also holds the
   // drain share of the lone device's channel, which follows the input alone.
-  double output_charge(double y, double vin) const {
+  T output_charge(const T& y, double vin) const {
     return (load + stage.output_cap) * y + stage.miller_cap * (y - vin) +
            stage.channel_cap * stage.single.overdrive(vdd - vin);
   }
-  double output_cap() const { return load + stage.output_cap + stage.miller_cap; }
-  double stack_charge(double x, double vin) const { return stage.stack_cap * x + stage.stack_coupling * (x - vin); }
-  double stack_cap() const { return stage.stack_cap + stage.stack_coupling; }
+  T output_cap() const { return load + stage.output_cap + stage.miller_cap; }
+  T stack_charge(const T& x, double vin) const { return stage.stack_cap * x + stage.stack_coupling * (x - vin); }
+  T stack_cap() const { return stage.stack_cap + stage.stack_coupling; }
 
   // dY/dt from the net current into Y and the input's slope
-  double output_slope(double vin, double slope, double current) const {
-    double channel = stage.channel_cap * stage.single.overdrive_slope(vdd - vin) * slope;
+  T output_slope(double vin, double slope, const T& current) const {
+    T channel = stage.channel_cap * stage.single.overdrive_slope(vdd - vin) * slope;
     return (current + stage.miller_cap * slope + channel) / output_cap();
   }
 
@@ -49,15 +51,15 @@ struct Nodes {
     return (input_rises ? 1 : -1) * vdd / ramp_time;
   }
 
-  Flows at(double vin, double y, double x) const {
-    double upper_gate = which == StackCase::upper ? vin : vdd;
-    double lower_gate = which == StackCase::lower ? vin : vdd;
-    DeviceLaw::Current single = stage.single.conduct(vdd - vin, vdd - y);
-    double d_upper_stack = 0, d_upper_output = 0;
-    DeviceLaw::Current upper = upper_current(stage, upper_gate, y, x, &d_upper_stack, &d_upper_output);
-    DeviceLaw::Current lower = stage.series.conduct(lower_gate, x);
+  Flows<T> at(double vin, const T& y, const T& x) const {
+    T upper_gate = which == StackCase::upper ? vin : vdd;
+    T lower_gate = which == StackCase::lower ? vin : vdd;
+    auto single = stage.single.conduct(vdd - vin, vdd - y);
+    T d_upper_stack = 0, d_upper_output = 0;
+    auto upper = upper_current(stage, upper_gate, y, x, &d_upper_stack, &d_upper_output);
+    auto lower = stage.series.conduct(lower_gate, x);
 
-    Flows flows;
+    Flows<T> flows;
     flows.output = single.value - upper.value;
     flows.stack = upper.value - lower.value - stack_leak * x;
     flows.dyy = -single.d_vds - d_upper_output;
@@ -70,11 +72,11 @@ struct Nodes {
 
 // Solve Q(z) - charge - weight F(z) = 0 for both nodes by damped Newton. The
 // charge form keeps a node without capacitance algebraic.
-bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x, double weight, double& y,
-                double& x, Flows& flows) {
+bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double charge_x, double weight, double& y,
+                double& x, Flows<double>& flows) {
   double cy = nodes.output_cap();
   double cx = nodes.stack_cap();
-  auto residual = [&](double at_y, double at_x, Flows& at) {
+  auto residual = [&](double at_y, double at_x, Flows<double>& at) {
     at = nodes.at(vin, at_y, at_x);
     return std::make_pair(nodes.output_charge(at_y, vin) - charge_y - weight * at.output,
                           nodes.stack_charge(at_x, vin) - charge_x - weight * at.stack);
@@ -94,7 +96,7 @@ bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x
     double step_y = std::clamp((d * gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
     double step_x = std::clamp((a * gx - c * gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
     double size = std::fabs(gy / a) + std::fabs(gx / d);
-    Flows trial;
+    Flows<double> trial;
     double next_y = y - step_y, next_x = x - step_x;
     auto [next_gy, next_gx] = residual(next_y, next_x, trial);
     for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
@@ -115,13 +117,14 @@ bool solve_step(const Nodes& nodes, double vin, double charge_y, double charge_x
 }
 
 // V(X) before the edge, where the upper and lower currents balance
-double stack_start(const Nodes& nodes, double vin, double y) {
+double stack_start(const Nodes<double>& nodes, double vin, double y, bool* inside = nullptr) {
   auto balance = [&](double x) {
-    Flows flows = nodes.at(vin, y, x);
+    Flows<double> flows = nodes.at(vin, y, x);
     return flows.stack;
   };
   double low = 0;
   double high = nodes.vdd;
+  if (inside) *inside = false;
   if (balance(low) <= 0) return low;
   if (balance(high) >= 0) return high;
   for (int iteration = 0; iteration < 60; ++iteration) {
@@ -131,32 +134,92 @@ double stack_start(const Nodes& nodes, double vin, double y) {
     else
       high = middle;
   }
+  if (inside) *inside = true;
   return 0.5 * (low + high);
 }
 
-}  // namespace
+using Gradient = StackDual::Gradient;
 
-DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
-                                 double* d_stack, double* d_output) {
-  // raise the threshold with the source to body voltage, limited where the
-  // junction would conduct; the source is the lower of X and Y
-  bool stack_is_source = stack <= output;
-  double low = std::min(stack, output);
-  double source = std::max(low, -0.5 * surface_potential);
-  double root = std::sqrt(surface_potential + source);
-  double shift = stage.body * (root - std::sqrt(surface_potential));
-  double d_shift = low > -0.5 * surface_potential ? stage.body / (2 * root) : 0;
+// Gradients of both nodes' voltages, net currents and charges over the
+// parameters, carried from step to step beside the plain values
+struct Sensitivity {
+  const Nodes<StackDual>& nodes;
+  Gradient y = Gradient::Zero(), x = Gradient::Zero();
+  Gradient flow_y = Gradient::Zero(), flow_x = Gradient::Zero();
+  Gradient charge_y = Gradient::Zero(), charge_x = Gradient::Zero();
 
-  DeviceLaw::Current current = stage.series.conduct(gate - stack - shift, output - stack);
-  if (d_stack) *d_stack = current.d_vgs * (-1 - (stack_is_source ? d_shift : 0)) - current.d_vds;
-  if (d_output) *d_output = current.d_vds - (stack_is_source ? 0 : current.d_vgs * d_shift);
-  return current;
+  // Take the state's gradients from the implicit equation
+  //   Q(z) - charge - weight F(z) = 0
+  // whose Jacobian in z the plain Newton solve ends on.
+  void solve(double vin, double at_y, double at_x, const Flows<double>& flows, double cy, double cx,
+             const Gradient& target_y, const Gradient& target_x, double weight) {
+    Flows<StackDual> partial = nodes.at(vin, at_y, at_x);
+    Gradient own_y = nodes.output_charge(at_y, vin).gradient;
+    Gradient own_x = nodes.stack_charge(at_x, vin).gradient;
+    Gradient equation_y = own_y - target_y - weight * partial.output.gradient;
+    Gradient equation_x = own_x - target_x - weight * partial.stack.gradient;
+    double a = cy - weight * flows.dyy, b = -weight * flows.dyx;
+    double c = -weight * flows.dxy, d = cx - weight * flows.dxx;
+    double determinant = a * d - b * c;
+    y = -(d * equation_y - b * equation_x) / determinant;
+    x = -(a * equation_x - c * equation_y) / determinant;
+    settle(partial, own_y, own_x, flows, cy, cx);
+  }
+
+  // Total gradients of the currents and charges at the new state
+  void settle(const Flows<StackDual>& partial, const Gradient& own_y, const Gradient& own_x,
+              const Flows<double>& flows, double cy, double cx) {
+    flow_y = partial.output.gradient + flows.dyy * y + flows.dyx * x;
+    flow_x = partial.stack.gradient + flows.dxy * y + flows.dxx * x;
+    charge_y = own_y + cy * y;
+    charge_x = own_x + cx * x;
+  }
+
+  Gradient slope(double vin, double input_slope, double current) const {
+    return nodes.output_slope(vin, input_slope, StackDual(current, flow_y)).gradient;
+  }
+};
+
+// Gradient of a crossing found on the cubic Hermite segment of a step
+Gradient crossing_gradient(double time, double step, double crossing, double y0, double y1, double f0, double f1,
+                           const Gradient& gy0, const Gradient& gy1, const Gradient& gf0, const Gradient& gf1) {
+  double s = (crossing - time) / step, s2 = s * s, s3 = s2 * s;
+  double rate = ((6 * s2 - 6 * s) * y0 + (3 * s2 - 4 * s + 1) * step * f0 + (6 * s - 6 * s2) * y1 +
+                 (3 * s2 - 2 * s) * step * f1) / step;
+  Gradient moved = (2 * s3 - 3 * s2 + 1) * gy0 + (s3 - 2 * s2 + s) * step * gf0 + (-2 * s3 + 3 * s2) * gy1 +
+                   (s3 - s2) * step * gf1;
+  if (!(std::fabs(rate) > 0)) return Gradient::Zero();
+  return -moved / rate;
 }
 
-StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
-                             double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings) {
-  Nodes nodes{stage, which, input_rises, vdd, ramp_time, load};
+StackStage plain_stage(const SensitiveStackStage& stage) {
+  auto device = [](const BasicDeviceLaw<StackDual>& law) {
+    DeviceLaw plain;
+    plain.gain = law.gain.value;
+    plain.threshold = law.threshold.value;
+    plain.alpha = law.alpha.value;
+    plain.vdsat_gain = law.vdsat_gain.value;
+    plain.length_modulation = law.length_modulation.value;
+    plain.smoothing = law.smoothing.value;
+    plain.dibl = law.dibl.value;
+    return plain;
+  };
+  StackStage plain;
+  plain.single = device(stage.single);
+  plain.series = device(stage.series);
+  plain.body = stage.body.value;
+  plain.output_cap = stage.output_cap.value;
+  plain.miller_cap = stage.miller_cap.value;
+  plain.stack_cap = stage.stack_cap.value;
+  plain.stack_coupling = stage.stack_coupling.value;
+  plain.channel_cap = stage.channel_cap.value;
+  return plain;
+}
+
+StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sensitive, StackCase which,
+                        bool input_rises, double vdd, double ramp_time, double load,
+                        const std::vector<double>& levels, const RampSettings& settings, StackGradient* gradient) {
+  Nodes<double> nodes{stage, which, input_rises, vdd, ramp_time, load};
   StackResponse response;
   response.crossings.assign(levels.size(), std::nullopt);
 
@@ -164,8 +227,25 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
   const double direction = input_rises ? -1 : 1;
   const double rail = input_rises ? vdd : 0;
   double y = rail;
-  double x = stack_start(nodes, nodes.input(0), y);
+  bool balanced = false;
+  double x = stack_start(nodes, nodes.input(0), y, &balanced);
   response.stack_start = x;
+  Flows<double> flows = nodes.at(nodes.input(0), y, x);
+  const double cy = nodes.output_cap(), cx = nodes.stack_cap();
+
+  // seed the gradients of the start, where the stack current balances
+  std::optional<Nodes<StackDual>> sensitive_nodes;
+  std::optional<Sensitivity> sense;
+  if (sensitive) {
+    sensitive_nodes.emplace(Nodes<StackDual>{*sensitive, which, input_rises, vdd, ramp_time, load});
+    sense.emplace(Sensitivity{*sensitive_nodes});
+    gradient->crossings.assign(levels.size(), Gradient::Zero());
+    gradient->overshoot = Gradient::Zero();
+    Flows<StackDual> partial = sensitive_nodes->at(nodes.input(0), y, x);
+    if (balanced && std::fabs(flows.dxx) > 0) sense->x = -partial.stack.gradient / flows.dxx;
+    sense->settle(partial, sensitive_nodes->output_charge(y, nodes.input(0)).gradient,
+                  sensitive_nodes->stack_charge(x, nodes.input(0)).gradient, flows, cy, cx);
+  }
 
   // Integrate with TR-BDF2 on both nodes, in equal steps across the ramp and
   // then in steps that grow by a fixed factor. The step sequence depends on
@@ -178,7 +258,6 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
   const double ramp_step = ramp_time / ramp_steps;
 
   double time = 0;
-  Flows flows = nodes.at(nodes.input(0), y, x);
   bool past_rail = false;
   auto finished = [&] {
     for (const auto& found : response.crossings)
@@ -196,32 +275,53 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
     double half = 0.5 * gamma * step;
     double slope_y = nodes.output_slope(vin, nodes.input_slope(time), flows.output);
     double middle_y = y + gamma * step * slope_y, middle_x = x;
-    Flows middle_flows;
+    Flows<double> middle_flows;
     if (!solve_step(nodes, middle_vin, nodes.output_charge(y, vin) + half * flows.output,
                     nodes.stack_charge(x, vin) + half * flows.stack, half, middle_y, middle_x, middle_flows))
       return response;
+    std::optional<Sensitivity> before;
+    Gradient slope_gradient;
+    if (sense) {
+      before.emplace(*sense);
+      slope_gradient = sense->slope(vin, nodes.input_slope(time), flows.output);
+      sense->solve(middle_vin, middle_y, middle_x, middle_flows, cy, cx, before->charge_y + half * before->flow_y,
+                   before->charge_x + half * before->flow_x, half);
+    }
 
     // BDF2 stage
     double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x;
-    Flows next_flows;
+    Flows<double> next_flows;
     if (!solve_step(nodes, next_vin,
                     bdf_current * nodes.output_charge(middle_y, middle_vin) - bdf_previous * nodes.output_charge(y, vin),
                     bdf_current * nodes.stack_charge(middle_x, middle_vin) - bdf_previous * nodes.stack_charge(x, vin),
                     bdf_weight * step, next_y, next_x, next_flows))
       return response;
+    if (sense)
+      sense->solve(next_vin, next_y, next_x, next_flows, cy, cx,
+                   bdf_current * sense->charge_y - bdf_previous * before->charge_y,
+                   bdf_current * sense->charge_x - bdf_previous * before->charge_x, bdf_weight * step);
 
     // Record crossings inside this step. No step straddles the ramp's end,
     // so the input's slope inside the step holds at its end as well.
     double next_slope_y = nodes.output_slope(next_vin, nodes.input_slope(time), next_flows.output);
+    auto gradient_at = [&](double crossing) {
+      Gradient next_slope_gradient = sense->slope(next_vin, nodes.input_slope(time), next_flows.output);
+      return crossing_gradient(time, step, crossing, y, next_y, slope_y, next_slope_y, before->y, sense->y,
+                               slope_gradient, next_slope_gradient);
+    };
     for (size_t level = 0; level < levels.size(); ++level) {
       if (!response.crossings[level] && direction * (y - levels[level]) < 0 &&
-          direction * (next_y - levels[level]) >= 0)
+          direction * (next_y - levels[level]) >= 0) {
         response.crossings[level] = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, levels[level], direction);
+        if (sense) gradient->crossings[level] = gradient_at(*response.crossings[level]);
+      }
     }
     if (direction * (next_y - rail) < 0) past_rail = true;
     response.overshoot_peak = std::max(response.overshoot_peak, -direction * (next_y - rail));
-    if (past_rail && !response.overshoot && direction * (y - rail) < 0 && direction * (next_y - rail) >= 0)
+    if (past_rail && !response.overshoot && direction * (y - rail) < 0 && direction * (next_y - rail) >= 0) {
       response.overshoot = hermite_crossing(time, step, y, next_y, slope_y, next_slope_y, rail, direction);
+      if (sense) gradient->overshoot = gradient_at(*response.overshoot);
+    }
     response.stack_peak = std::max(response.stack_peak, std::fabs(next_x - response.stack_start));
 
     time = next_time;
@@ -230,6 +330,20 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
     flows = next_flows;
   }
   return response;
+}
+
+}  // namespace
+
+StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
+                             double ramp_time, double load, const std::vector<double>& levels,
+                             const RampSettings& settings) {
+  return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, nullptr);
+}
+
+StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
+                             double ramp_time, double load, const std::vector<double>& levels,
+                             const RampSettings& settings, StackGradient& gradient) {
+  return integrate(plain_stage(stage), &stage, which, input_rises, vdd, ramp_time, load, levels, settings, &gradient);
 }
 
 }  // namespace zulu

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "model/device.h"
+#include "model/dual.h"
 #include "model/stage.h"
 
 namespace zulu {
@@ -18,16 +19,25 @@ inline const char* stack_case_name(StackCase which) { return which == StackCase:
 // Output Y over the series pair, with the stack node X between the two
 // devices, in the frame where the stack pulls Y towards 0. The lone device
 // of the other network ties Y to vdd and is gated by the input too.
-struct StackStage {
-  DeviceLaw single;             // own frame, mirrored about vdd / 2
-  DeviceLaw series;             // each device of the pair
-  double body = 0;              // gamma of the upper device, V^0.5
-  double output_cap = 0;        // CO, F
-  double miller_cap = 0;        // CM, input to Y, F
-  double stack_cap = 0;         // CX, X to nodes that hold still, F
-  double stack_coupling = 0;    // input to X, F
-  double channel_cap = 0;       // drain share of the lone device's channel, F per V of its overdrive
+template <class T>
+struct BasicStackStage {
+  BasicDeviceLaw<T> single;     // own frame, mirrored about vdd / 2
+  BasicDeviceLaw<T> series;     // each device of the pair
+  T body = 0;                   // gamma of the upper device, V^0.5
+  T output_cap = 0;             // CO, F
+  T miller_cap = 0;             // CM, input to Y, F
+  T stack_cap = 0;              // CX, X to nodes that hold still, F
+  T stack_coupling = 0;         // input to X, F
+  T channel_cap = 0;            // drain share of the lone device's channel, F per V of its overdrive
 };
+
+using StackStage = BasicStackStage<double>;
+
+// The stack model's parameters, and a stage whose every value carries its
+// gradient over them
+constexpr int stack_parameter_count = 20;
+using StackDual = Dual<stack_parameter_count>;
+using SensitiveStackStage = BasicStackStage<StackDual>;
 
 // Leak from X to ground, as SPICE puts gmin across every junction, so that X
 // stays defined when both devices are off and CX is zero
@@ -44,6 +54,13 @@ struct StackResponse {
   double stack_peak = 0;                         // largest |V(X) - start| over the edge
 };
 
+// Gradients of the crossings and the overshoot time over the parameters of
+// a sensitive stage, zero where the response has no such time
+struct StackGradient {
+  std::vector<StackDual::Gradient> crossings;
+  StackDual::Gradient overshoot = StackDual::Gradient::Zero();
+};
+
 // Integrate both node charges
 //   d/dt [(Cl + CO) Y + CM (Y - Vin)] = Isingle - Iupper
 //   d/dt [CX X + CXg (X - Vin)]       = Iupper - Ilower
@@ -53,9 +70,32 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
                              double ramp_time, double load, const std::vector<double>& levels,
                              const RampSettings& settings = {});
 
+// The same response, with the gradient of every time over the parameters
+// that the sensitive stage carries. Its values must equal the plain stage's.
+StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
+                             double ramp_time, double load, const std::vector<double>& levels,
+                             const RampSettings& settings, StackGradient& gradient);
+
 // Current from Y to X through the upper device, with its threshold raised
 // by the voltage of its source (the lower of X and Y)
-DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
-                                 double* d_stack = nullptr, double* d_output = nullptr);
+template <class T>
+typename BasicDeviceLaw<T>::Current upper_current(const BasicStackStage<T>& stage, const T& gate, const T& output,
+                                                  const T& stack, T* d_stack = nullptr, T* d_output = nullptr) {
+  using std::sqrt;
+
+  // raise the threshold with the source to body voltage, limited where the
+  // junction would conduct; the source is the lower of X and Y
+  bool stack_is_source = stack <= output;
+  T low = smaller(stack, output);
+  T source = larger(low, -0.5 * surface_potential);
+  T root = sqrt(surface_potential + source);
+  T shift = stage.body * (root - std::sqrt(surface_potential));
+  T d_shift = low > -0.5 * surface_potential ? T(stage.body / (2 * root)) : T(0);
+
+  auto current = stage.series.conduct(gate - stack - shift, output - stack);
+  if (d_stack) *d_stack = current.d_vgs * (-1 - (stack_is_source ? d_shift : T(0))) - current.d_vds;
+  if (d_output) *d_output = current.d_vds - (stack_is_source ? T(0) : T(current.d_vgs * d_shift));
+  return current;
+}
 
 }  // namespace zulu

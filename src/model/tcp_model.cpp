@@ -56,10 +56,6 @@ double to_line(double value, Limits limits) {
   return std::log(fraction / (1 - fraction));
 }
 
-double from_line(double value, Limits limits) {
-  return limits.low + (limits.high - limits.low) / (1 + std::exp(-value));
-}
-
 double named_value(const std::vector<std::pair<std::string, double>>& values, const std::string& name,
                    const std::string& model) {
   for (const auto& [key, value] : values)
@@ -259,15 +255,26 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   }
   const size_t correction_count = (count + 1) * basis_size;
 
-  // Ratio residuals of one parameter vector. The corrections enter linearly,
-  // so they are solved exactly for every vector the fit tries.
-  auto evaluate = [&](const Eigen::VectorXd& parameters, Eigen::VectorXd& residuals, std::vector<double>& solved) {
+  // Ratio residuals of one parameter vector, and their Jacobian where the
+  // model gives gradients. The corrections enter linearly, so they are
+  // solved exactly for every vector the fit tries.
+  auto evaluate = [&](const Eigen::VectorXd& parameters, Eigen::VectorXd& residuals, std::vector<double>& solved,
+                      Eigen::MatrixXd* jacobian) {
     std::vector<RawResponse> raws;
-    for (const Measurement* point : usable) {
-      raws.push_back(respond(parameters, point->point));
+    std::vector<Eigen::MatrixXd> gradients(usable.size());
+    for (size_t point = 0; point < usable.size(); ++point) {
+      if (jacobian) {
+        RawResponse raw;
+        if (!respond_gradient(parameters, usable[point]->point, raw, gradients[point])) return false;
+        raws.push_back(raw);
+      } else {
+        raws.push_back(respond(parameters, usable[point]->point));
+      }
       if (!raws.back().complete) return false;
     }
     Eigen::VectorXd base(rows.size());
+    Eigen::MatrixXd moved;
+    if (jacobian) moved = Eigen::MatrixXd::Zero(rows.size(), parameters.size());
     Eigen::MatrixXd design = Eigen::MatrixXd::Zero(rows.size(), correction_count);
     double slew_sign = (conditions_.output_edge == Edge::fall ? -1 : 1) / conditions_.slew_derate;
     for (size_t r = 0; r < rows.size(); ++r) {
@@ -295,21 +302,37 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
         value = *raw.overshoot;
       }
       base[r] = (value - row.target) * row.weight;
+
+      // gradient of the same figure
+      if (!jacobian) continue;
+      const Eigen::MatrixXd& gradient = gradients[row.point];
+      if (row.figure == Figure::tcp)
+        moved.row(r) = row.weight * gradient.row(row.index);
+      else if (row.figure == Figure::slew)
+        moved.row(r) = row.weight * slew_sign * (gradient.row(upper_index_) - gradient.row(lower_index_));
+      else
+        moved.row(r) = row.weight * gradient.row(count);
     }
 
     // solve the corrections on unit columns with a small ridge
     solved.assign(correction_count, 0.0);
     residuals = base;
+    if (jacobian) *jacobian = moved;
     if (!settings_.corrections) return residuals.allFinite();
     Eigen::VectorXd norms = design.colwise().norm().transpose();
     for (Eigen::Index column = 0; column < design.cols(); ++column)
       if (norms[column] > 0) design.col(column) /= norms[column];
     Eigen::MatrixXd normal = design.transpose() * design;
     normal.diagonal().array() += 1e-9;
-    Eigen::VectorXd scaled = -normal.ldlt().solve(design.transpose() * base);
+    auto factor = normal.ldlt();
+    Eigen::VectorXd scaled = -factor.solve(design.transpose() * base);
     for (Eigen::Index column = 0; column < design.cols(); ++column)
       solved[column] = norms[column] > 0 ? scaled[column] / norms[column] : 0;
     residuals = base + design * scaled;
+
+    // the corrections follow the figures, so only the part of the gradient
+    // that they cannot take up is left
+    if (jacobian) *jacobian = moved - design * factor.solve(design.transpose() * moved);
     return residuals.allFinite();
   };
 
@@ -317,10 +340,16 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   // ratios, because the stack's fits end in different minima from
   // different body and drive starts.
   std::vector<int> held = held_parameters();
+  auto candidates = start_vectors(start);
+
+  // ask once whether the model gives gradients
+  RawResponse probe;
+  Eigen::MatrixXd probe_gradient;
+  bool gradients = respond_gradient(candidates.front(), usable.front()->point, probe, probe_gradient);
+
   std::optional<Eigen::VectorXd> best;
   std::vector<double> best_corrections;
   double best_cost = INFINITY, best_worst = 0;
-  auto candidates = start_vectors(start);
   for (size_t candidate = 0; candidate < candidates.size(); ++candidate) {
     // Shape parameters are held loosely near the start, because nine points
     // leave some of them free to run to their limits.
@@ -328,13 +357,26 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
     ResidualFunction residual = [&](const Eigen::VectorXd& vector, Eigen::VectorXd& residuals) {
       std::vector<double> unused;
       Eigen::VectorXd ratios;
-      if (!evaluate(vector, ratios, unused)) return false;
+      if (!evaluate(vector, ratios, unused, nullptr)) return false;
       residuals.resize(ratios.size() + held.size());
       residuals.head(ratios.size()) = ratios;
       for (size_t index = 0; index < held.size(); ++index)
         residuals[ratios.size() + index] = held_weight(held[index]) * (vector[held[index]] - centre[held[index]]);
       return true;
     };
+    JacobianFunction jacobian_of;
+    if (gradients)
+      jacobian_of = [&](const Eigen::VectorXd& vector, Eigen::MatrixXd& jacobian) {
+        std::vector<double> unused;
+        Eigen::VectorXd ratios;
+        Eigen::MatrixXd moved;
+        if (!evaluate(vector, ratios, unused, &moved)) return false;
+        jacobian = Eigen::MatrixXd::Zero(ratios.size() + held.size(), vector.size());
+        jacobian.topRows(ratios.size()) = moved;
+        for (size_t index = 0; index < held.size(); ++index)
+          jacobian(ratios.size() + index, held[index]) = held_weight(held[index]);
+        return true;
+      };
 
     // run Levenberg-Marquardt
     LevenbergSettings levenberg;
@@ -348,7 +390,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
       };
     LevenbergResult result;
     try {
-      result = levenberg_marquardt(residual, centre, Eigen::VectorXd::Ones(centre.size()), levenberg);
+      result = levenberg_marquardt(residual, centre, Eigen::VectorXd::Ones(centre.size()), levenberg, jacobian_of);
     } catch (const Error&) {
       if (candidates.size() == 1) throw;
       continue;
@@ -357,7 +399,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
     // keep the best parameters and their corrections
     std::vector<double> corrections;
     Eigen::VectorXd ratios;
-    if (!evaluate(result.parameters, ratios, corrections)) continue;
+    if (!evaluate(result.parameters, ratios, corrections, nullptr)) continue;
     double cost = ratios.squaredNorm();
     if (cost < best_cost) {
       best_cost = cost;

@@ -100,6 +100,12 @@ class TcpModel {
   // Pull of one held parameter towards its start, per unit on the real line
   virtual double held_weight(int) const { return settings_.prior_weight; }
   virtual RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const = 0;
+  // The response with the gradient of each crossing (rows in threshold
+  // order, then the overshoot time) over the parameters. A model without it
+  // returns false and the fit takes differences.
+  virtual bool respond_gradient(const Eigen::VectorXd&, const Point&, RawResponse&, Eigen::MatrixXd&) const {
+    return false;
+  }
   // Named physical coefficients of a parameter vector, and back
   virtual std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const = 0;
   virtual Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const = 0;
@@ -128,6 +134,10 @@ struct Limits {
   double high;
 };
 double to_line(double value, Limits limits);
-double from_line(double value, Limits limits);
+template <class T>
+T from_line(const T& value, Limits limits) {
+  using std::exp;
+  return limits.low + (limits.high - limits.low) / (1 + exp(-value));
+}
 
 }  // namespace zulu
