@@ -395,6 +395,71 @@ TEST(Levenberg, FitsExponential) {
   EXPECT_NEAR(result.parameters[1], 0.7, 1e-6);
 }
 
+TEST(Levenberg, CarriedOnRunEndsWhereAnUnbrokenRunEnds) {
+  // the Rosenbrock valley, which takes many steps with any damping, and a
+  // residual that no step removes, so that the gain falls towards the end
+  zulu::ResidualFunction residual = [](const Eigen::VectorXd& p, Eigen::VectorXd& r) {
+    r.resize(3);
+    r << 10 * (p[1] - p[0] * p[0]), 1 - p[0], 0.5;
+    return true;
+  };
+  zulu::JacobianFunction jacobian = [](const Eigen::VectorXd& p, Eigen::MatrixXd& j) {
+    j.resize(3, 2);
+    j << -20 * p[0], 10, -1, 0, 0, 0;
+    return true;
+  };
+  Eigen::VectorXd start(2);
+  start << -1.2, 1;
+  zulu::LevenbergSettings whole;
+  whole.iterations = 200;
+  whole.stop_gain = 1e-12;
+  auto unbroken = zulu::levenberg_marquardt(residual, start, Eigen::VectorXd::Ones(2), whole, jacobian);
+
+  // screen to a loose gain, then carry on with the damping where it stopped
+  zulu::LevenbergSettings loose = whole;
+  loose.stop_gain = 1e-2;
+  auto screened = zulu::levenberg_marquardt(residual, start, Eigen::VectorXd::Ones(2), loose, jacobian);
+  ASSERT_LT(screened.iterations, unbroken.iterations);
+  ASSERT_FALSE(screened.stalled);
+  zulu::LevenbergSettings rest = whole;
+  rest.iterations = whole.iterations - screened.iterations;
+  rest.initial_damping = screened.damping;
+  auto carried = zulu::levenberg_marquardt(residual, screened.parameters, Eigen::VectorXd::Ones(2), rest, jacobian);
+  std::printf("  unbroken %d steps, screened %d and carried on %d\n", unbroken.iterations, screened.iterations,
+              carried.iterations);
+  EXPECT_EQ(screened.iterations + carried.iterations, unbroken.iterations);
+  EXPECT_EQ(carried.parameters[0], unbroken.parameters[0]);
+  EXPECT_EQ(carried.parameters[1], unbroken.parameters[1]);
+  EXPECT_NEAR(unbroken.parameters[0], 1, 1e-6);
+}
+
+TEST(Levenberg, JacobianOfTheWrongShapeFails) {
+  zulu::ResidualFunction residual = [](const Eigen::VectorXd& p, Eigen::VectorXd& r) {
+    r = p;
+    return true;
+  };
+  zulu::JacobianFunction jacobian = [](const Eigen::VectorXd&, Eigen::MatrixXd& j) {
+    j = Eigen::MatrixXd::Identity(3, 2);
+    return true;
+  };
+  EXPECT_THROW(zulu::levenberg_marquardt(residual, Eigen::VectorXd::Ones(2), Eigen::VectorXd::Ones(2), {}, jacobian),
+               zulu::Error);
+}
+
+TEST(StartScreen, KeepsTheBetterStartInEitherOrder) {
+  // costs that differ a little and a lot, each in both orders
+  for (auto [better, worse] : {std::pair<double, double>{0.2, 0.2002}, std::pair<double, double>{0.2, 40.0}}) {
+    EXPECT_EQ(zulu::best_starts({better, worse}, 1), std::vector<size_t>{0});
+    EXPECT_EQ(zulu::best_starts({worse, better}, 1), std::vector<size_t>{1});
+  }
+
+  // two carried of five, least first, and a start that could not be run
+  std::vector<double> costs = {0.5, INFINITY, 0.3, 0.31, 0.9};
+  EXPECT_EQ(zulu::best_starts(costs, 2), (std::vector<size_t>{2, 3}));
+  EXPECT_EQ(zulu::best_starts(costs, 9), (std::vector<size_t>{2, 3, 0, 4}));
+  EXPECT_TRUE(zulu::best_starts({INFINITY, NAN}, 1).empty());
+}
+
 TEST(Levenberg, UnusableStartFails) {
   zulu::ResidualFunction residual = [](const Eigen::VectorXd&, Eigen::VectorXd&) { return false; };
   EXPECT_THROW(zulu::levenberg_marquardt(residual, Eigen::VectorXd::Zero(2), Eigen::VectorXd::Ones(2)),

@@ -28,6 +28,7 @@ void fit_arcs(CellRun& run, int workers) {
   // fit the arcs side by side, each on its own thread
   std::vector<std::string> errors(run.arcs.size());
   std::vector<double> seconds(run.arcs.size(), 0.0);
+  std::vector<int> steps(run.arcs.size(), 0);
   std::atomic<size_t> next{0};
   auto work = [&] {
     for (size_t a = next++; a < run.arcs.size(); a = next++) {
@@ -35,6 +36,7 @@ void fit_arcs(CellRun& run, int workers) {
       try {
         run.arcs[a].model->fit(run.arcs[a].fit_runs);
         check_reads_back(*run.arcs[a].model);
+        steps[a] = run.arcs[a].model->fit_steps();
       } catch (const std::exception& error) {
         errors[a] = error.what();
       }
@@ -50,7 +52,7 @@ void fit_arcs(CellRun& run, int workers) {
   // record the misses in arc order, and print each fit's time for the budget
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
-    std::cerr << "fit time: " << arc.name << " " << format_number(seconds[a], 3) << " s\n";
+    std::cerr << "fit time: " << arc.name << " " << format_number(seconds[a], 3) << " s, " << steps[a] << " steps\n";
     arc.fitted = errors[a].empty();
     if (arc.fitted) continue;
     run.miss(arc.name, "fit failed: " + errors[a]);

@@ -27,10 +27,13 @@ struct BasicDeviceLaw {
 
   // Forward current for vds >= 0
   Current forward(const T& vgs, const T& vds) const;
+  // The same current alone, without its derivatives in the voltages
+  T forward_value(const T& vgs, const T& vds) const;
 
   // Current from drain to source for either sign of vds; a negative vds
   // swaps the roles of source and drain.
   Current conduct(const T& vgs, const T& vds) const;
+  T conduct_value(const T& vgs, const T& vds) const;
 
   T overdrive(const T& vgs) const;
   T overdrive_slope(const T& vgs) const;  // d overdrive / d vgs
@@ -73,8 +76,12 @@ typename BasicDeviceLaw<T>::Current BasicDeviceLaw<T>::forward(const T& vgs, con
   // softplus overdrive and its slope, with the threshold lowered by DIBL
   T effective = vgs - threshold + dibl * vds;
   T x = effective / smoothing;
-  T drive = x > 40 ? effective : T(smoothing * log1p(exp(x)));
-  T d_drive = x > 40 ? T(1) : T(1 / (1 + exp(-x)));
+  T drive = effective, d_drive = 1;
+  if (!(x > 40)) {
+    T rise = exp(x);
+    drive = smoothing * log1p(rise);
+    d_drive = rise / (1 + rise);
+  }
 
   T root = pow(drive, alpha / 2);
   T saturated = gain * root * root;
@@ -100,6 +107,27 @@ typename BasicDeviceLaw<T>::Current BasicDeviceLaw<T>::forward(const T& vgs, con
   current.d_vds = saturated * (d_shape / vdsat * modulation + shape * length_modulation) +
                   dibl * current.d_vgs;
   return current;
+}
+
+template <class T>
+T BasicDeviceLaw<T>::forward_value(const T& vgs, const T& vds) const {
+  using std::exp, std::log1p, std::pow;
+  T effective = vgs - threshold + dibl * vds;
+  T x = effective / smoothing;
+  T drive = x > 40 ? effective : T(smoothing * log1p(exp(x)));
+  T root = pow(drive, alpha / 2);
+  T saturated = gain * root * root;
+  T vdsat = vdsat_gain * root;
+  T modulation = 1 + length_modulation * vds;
+  if (vds >= vdsat) return saturated * modulation;
+  T ratio = vds / vdsat;
+  return saturated * ((2 - ratio) * ratio) * modulation;
+}
+
+template <class T>
+T BasicDeviceLaw<T>::conduct_value(const T& vgs, const T& vds) const {
+  if (vds >= 0) return forward_value(vgs, vds);
+  return -forward_value(vgs - vds, -vds);
 }
 
 template <class T>

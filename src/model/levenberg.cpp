@@ -77,9 +77,13 @@ LevenbergResult levenberg_marquardt(const ResidualFunction& residual, const Eige
       if (gain < settings.stop_gain * best.cost) break;
     } else {
       damping *= 4;
-      if (damping > 1e12) break;
+      if (damping > 1e12) {
+        best.stalled = true;
+        break;
+      }
     }
   }
+  best.damping = damping;
   return best;
 }
 

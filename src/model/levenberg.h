@@ -18,7 +18,7 @@ using JacobianFunction = std::function<bool(const Eigen::VectorXd&, Eigen::Matri
 struct LevenbergSettings {
   int iterations = 100;          // accepted or rejected steps, counted
   double difference_step = 1e-6; // forward difference, relative to max(|p|, scale)
-  double initial_damping = 1e-3;
+  double initial_damping = 1e-3;  // or the damping where an earlier run of the same problem stopped
   double stop_gain = 1e-6;       // stop once an accepted step gains less than this share of the cost
   std::function<void(int iteration, double cost)> progress;  // called after each accepted step
 };
@@ -28,6 +28,8 @@ struct LevenbergResult {
   Eigen::VectorXd residuals;
   double cost = 0;               // sum of squared residuals
   int iterations = 0;
+  double damping = 0;            // where the run stopped, to carry it on
+  bool stalled = false;          // stopped because no step could gain any more
 };
 
 // Minimise |r(p)|^2 from start. scale gives the size of each parameter for

@@ -45,6 +45,8 @@ FitSettings stack_fit_settings() {
   FitSettings settings;
   settings.prior_weight = 0.1;
   settings.iterations = 150;
+  settings.screen_gain = 1e-4;
+  settings.carried_starts = 2;
   return settings;
 }
 
@@ -133,7 +135,7 @@ RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& 
                                                                 : 1 - conditions_.input_threshold;
   double reference = input_fraction * ramp_time;
   StackResponse response = simulate_stack(unpack(parameters), which_, input_rises_in_frame(), conditions_.vdd,
-                                          ramp_time, point.load, frame_levels(), settings_.ramp);
+                                          ramp_time, point.load, frame_levels(), settings_.ramp, false);
   return raw_response(response.crossings, response.overshoot, response.overshoot_peak, reference);
 }
 

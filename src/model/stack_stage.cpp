@@ -51,6 +51,19 @@ struct Nodes {
     return (input_rises ? 1 : -1) * vdd / ramp_time;
   }
 
+  // Net currents alone, as at() gives them, for the gradients
+  std::pair<T, T> currents(double vin, double y, double x) const {
+    using std::sqrt;
+    T upper_gate = which == StackCase::upper ? vin : vdd;
+    T lower_gate = which == StackCase::lower ? vin : vdd;
+    T single = stage.single.conduct_value(vdd - vin, vdd - y);
+    double source = std::max(std::min(x, y), -0.5 * surface_potential);
+    T shift = stage.body * (std::sqrt(surface_potential + source) - std::sqrt(surface_potential));
+    T upper = stage.series.conduct_value(upper_gate - x - shift, y - x);
+    T lower = stage.series.conduct_value(lower_gate, x);
+    return {single - upper, upper - lower - stack_leak * x};
+  }
+
   Flows<T> at(double vin, const T& y, const T& x) const {
     T upper_gate = which == StackCase::upper ? vin : vdd;
     T lower_gate = which == StackCase::lower ? vin : vdd;
@@ -99,6 +112,17 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
     Flows<double> trial;
     double next_y = y - step_y, next_x = x - step_x;
     auto [next_gy, next_gx] = residual(next_y, next_x, trial);
+
+    // Take a step below the tolerance without the halving test and end the
+    // solve, because the residual then lies at rounding level and halving
+    // would only repeat the evaluation.
+    bool converged = std::fabs(step_y) < 1e-7 * nodes.vdd && std::fabs(step_x) < 1e-7 * nodes.vdd;
+    if (converged) {
+      y = next_y;
+      x = next_x;
+      flows = trial;
+      return true;
+    }
     for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
       step_y *= 0.5;
       step_x *= 0.5;
@@ -111,7 +135,6 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
     gy = next_gy;
     gx = next_gx;
     flows = trial;
-    if (std::fabs(step_y) < 1e-10 * nodes.vdd && std::fabs(step_x) < 1e-10 * nodes.vdd) return true;
   }
   return false;
 }
@@ -153,11 +176,11 @@ struct Sensitivity {
   // whose Jacobian in z the plain Newton solve ends on.
   void solve(double vin, double at_y, double at_x, const Flows<double>& flows, double cy, double cx,
              const Gradient& target_y, const Gradient& target_x, double weight) {
-    Flows<StackDual> partial = nodes.at(vin, at_y, at_x);
+    auto partial = nodes.currents(vin, at_y, at_x);
     Gradient own_y = nodes.output_charge(at_y, vin).gradient;
     Gradient own_x = nodes.stack_charge(at_x, vin).gradient;
-    Gradient equation_y = own_y - target_y - weight * partial.output.gradient;
-    Gradient equation_x = own_x - target_x - weight * partial.stack.gradient;
+    Gradient equation_y = own_y - target_y - weight * partial.first.gradient;
+    Gradient equation_x = own_x - target_x - weight * partial.second.gradient;
     double a = cy - weight * flows.dyy, b = -weight * flows.dyx;
     double c = -weight * flows.dxy, d = cx - weight * flows.dxx;
     double determinant = a * d - b * c;
@@ -167,10 +190,10 @@ struct Sensitivity {
   }
 
   // Total gradients of the currents and charges at the new state
-  void settle(const Flows<StackDual>& partial, const Gradient& own_y, const Gradient& own_x,
+  void settle(const std::pair<StackDual, StackDual>& partial, const Gradient& own_y, const Gradient& own_x,
               const Flows<double>& flows, double cy, double cx) {
-    flow_y = partial.output.gradient + flows.dyy * y + flows.dyx * x;
-    flow_x = partial.stack.gradient + flows.dxy * y + flows.dxx * x;
+    flow_y = partial.first.gradient + flows.dyy * y + flows.dyx * x;
+    flow_x = partial.second.gradient + flows.dxy * y + flows.dxx * x;
     charge_y = own_y + cy * y;
     charge_x = own_x + cx * x;
   }
@@ -218,7 +241,8 @@ StackStage plain_stage(const SensitiveStackStage& stage) {
 
 StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sensitive, StackCase which,
                         bool input_rises, double vdd, double ramp_time, double load,
-                        const std::vector<double>& levels, const RampSettings& settings, StackGradient* gradient) {
+                        const std::vector<double>& levels, const RampSettings& settings, bool whole_ramp,
+                        StackGradient* gradient) {
   Nodes<double> nodes{stage, which, input_rises, vdd, ramp_time, load};
   StackResponse response;
   response.crossings.assign(levels.size(), std::nullopt);
@@ -241,8 +265,8 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
     sense.emplace(Sensitivity{*sensitive_nodes});
     gradient->crossings.assign(levels.size(), Gradient::Zero());
     gradient->overshoot = Gradient::Zero();
-    Flows<StackDual> partial = sensitive_nodes->at(nodes.input(0), y, x);
-    if (balanced && std::fabs(flows.dxx) > 0) sense->x = -partial.stack.gradient / flows.dxx;
+    auto partial = sensitive_nodes->currents(nodes.input(0), y, x);
+    if (balanced && std::fabs(flows.dxx) > 0) sense->x = -partial.second.gradient / flows.dxx;
     sense->settle(partial, sensitive_nodes->output_charge(y, nodes.input(0)).gradient,
                   sensitive_nodes->stack_charge(x, nodes.input(0)).gradient, flows, cy, cx);
   }
@@ -265,7 +289,7 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
     return !past_rail || response.overshoot.has_value();
   };
   for (int index = 0; index < ramp_steps + settings.tail_steps; ++index) {
-    if (index >= ramp_steps && finished()) break;
+    if ((index >= ramp_steps || !whole_ramp) && finished()) break;
     double step = index < ramp_steps ? ramp_step : ramp_step * std::pow(settings.tail_growth, index - ramp_steps + 1);
     double middle_time = time + gamma * step;
     double next_time = index + 1 == ramp_steps ? ramp_time : time + step;
@@ -336,14 +360,15 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
 
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings) {
-  return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, nullptr);
+                             const RampSettings& settings, bool whole_ramp) {
+  return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, whole_ramp, nullptr);
 }
 
 StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
                              const RampSettings& settings, StackGradient& gradient) {
-  return integrate(plain_stage(stage), &stage, which, input_rises, vdd, ramp_time, load, levels, settings, &gradient);
+  return integrate(plain_stage(stage), &stage, which, input_rises, vdd, ramp_time, load, levels, settings, false,
+                   &gradient);
 }
 
 }  // namespace zulu

@@ -65,13 +65,16 @@ struct StackGradient {
 //   d/dt [(Cl + CO) Y + CM (Y - Vin)] = Isingle - Iupper
 //   d/dt [CX X + CXg (X - Vin)]       = Iupper - Ilower
 // for an input ramp lasting ramp_time that rises from 0 when input_rises,
-// else falls from vdd. Times are seconds from the start of the ramp.
+// else falls from vdd. Times are seconds from the start of the ramp. Only
+// the stack node's peak needs the whole ramp: without whole_ramp the run
+// ends once every crossing and the overshoot are found.
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings = {});
+                             const RampSettings& settings = {}, bool whole_ramp = true);
 
 // The same response, with the gradient of every time over the parameters
-// that the sensitive stage carries. Its values must equal the plain stage's.
+// that the sensitive stage carries, ending once every time is found. Its
+// times must equal the plain stage's.
 StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
                              const RampSettings& settings, StackGradient& gradient);

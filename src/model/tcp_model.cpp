@@ -347,10 +347,10 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   Eigen::MatrixXd probe_gradient;
   bool gradients = respond_gradient(candidates.front(), usable.front()->point, probe, probe_gradient);
 
-  std::optional<Eigen::VectorXd> best;
-  std::vector<double> best_corrections;
-  double best_cost = INFINITY, best_worst = 0;
-  for (size_t candidate = 0; candidate < candidates.size(); ++candidate) {
+  // Run Levenberg-Marquardt from one start, or carry on an earlier run of
+  // it, for a number of steps. A start that cannot be evaluated gives none.
+  auto run_start = [&](size_t candidate, const LevenbergResult* earlier, int steps,
+                       double stop_gain) -> std::optional<LevenbergResult> {
     // Shape parameters are held loosely near the start, because nine points
     // leave some of them free to run to their limits.
     const Eigen::VectorXd& centre = candidates[candidate];
@@ -378,34 +378,77 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
         return true;
       };
 
-    // run Levenberg-Marquardt
     LevenbergSettings levenberg;
-    levenberg.iterations = settings_.iterations;
+    levenberg.iterations = steps;
+    levenberg.stop_gain = stop_gain;
+    int done = earlier ? earlier->iterations : 0;
+    if (earlier) levenberg.initial_damping = earlier->damping;
     if (settings_.progress)
       levenberg.progress = [&](int iteration, double cost) {
         char line[112];
         std::snprintf(line, sizeof line, "fit %s start %zu step %d: cost %.6g", edge_name(conditions_.output_edge),
-                      candidate + 1, iteration, cost);
+                      candidate + 1, done + iteration, cost);
         settings_.progress(line);
       };
-    LevenbergResult result;
     try {
-      result = levenberg_marquardt(residual, centre, Eigen::VectorXd::Ones(centre.size()), levenberg, jacobian_of);
+      LevenbergResult result = levenberg_marquardt(residual, earlier ? earlier->parameters : centre,
+                                                   Eigen::VectorXd::Ones(centre.size()), levenberg, jacobian_of);
+      result.iterations += done;
+      return result;
     } catch (const Error&) {
       if (candidates.size() == 1) throw;
-      continue;
+      return std::nullopt;
+    }
+  };
+
+  // sum of squared ratios after the corrections, which picks the best start
+  auto ratio_cost = [&](const LevenbergResult& result, std::vector<double>* corrections, double* worst) -> double {
+    std::vector<double> solved;
+    Eigen::VectorXd ratios;
+    if (!evaluate(result.parameters, ratios, solved, nullptr)) return INFINITY;
+    if (corrections) *corrections = solved;
+    if (worst) *worst = ratios.cwiseAbs().maxCoeff();
+    return ratios.squaredNorm();
+  };
+
+  // Screen every start to a loose gain, then carry the best on to the
+  // fit's own gain. A run carried on takes the steps it would have taken
+  // without the screen.
+  std::vector<std::optional<LevenbergResult>> runs(candidates.size());
+  bool screened = settings_.screen_gain > settings_.stop_gain;
+  std::vector<double> screen_costs(candidates.size(), INFINITY);
+  fit_steps_ = 0;
+  for (size_t candidate = 0; candidate < candidates.size(); ++candidate) {
+    runs[candidate] = run_start(candidate, nullptr, settings_.iterations,
+                                screened ? settings_.screen_gain : settings_.stop_gain);
+    if (runs[candidate]) screen_costs[candidate] = ratio_cost(*runs[candidate], nullptr, nullptr);
+    if (runs[candidate]) fit_steps_ += runs[candidate]->iterations;
+  }
+  if (screened)
+    for (size_t candidate : best_starts(screen_costs, settings_.carried_starts)) {
+      const LevenbergResult& earlier = *runs[candidate];
+      if (earlier.stalled || earlier.iterations >= settings_.iterations) continue;
+      int before = earlier.iterations;
+      auto carried = run_start(candidate, &earlier, settings_.iterations - earlier.iterations, settings_.stop_gain);
+      if (!carried) continue;
+      fit_steps_ += carried->iterations - before;
+      runs[candidate] = carried;
     }
 
-    // keep the best parameters and their corrections
+  // keep the best parameters and their corrections
+  std::optional<Eigen::VectorXd> best;
+  std::vector<double> best_corrections;
+  double best_cost = INFINITY, best_worst = 0;
+  for (const auto& run : runs) {
+    if (!run) continue;
     std::vector<double> corrections;
-    Eigen::VectorXd ratios;
-    if (!evaluate(result.parameters, ratios, corrections, nullptr)) continue;
-    double cost = ratios.squaredNorm();
+    double worst = 0;
+    double cost = ratio_cost(*run, &corrections, &worst);
     if (cost < best_cost) {
       best_cost = cost;
-      best = result.parameters;
+      best = run->parameters;
       best_corrections = corrections;
-      best_worst = ratios.cwiseAbs().maxCoeff();
+      best_worst = worst;
     }
   }
   if (!best) throw Error(name + ": no start gave a stage that can be evaluated at the fit points");
@@ -413,6 +456,15 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   corrections_ = best_corrections;
   fit_residual_ = best_worst;
   fitted_ = true;
+}
+
+std::vector<size_t> best_starts(const std::vector<double>& costs, size_t count) {
+  std::vector<size_t> order;
+  for (size_t index = 0; index < costs.size(); ++index)
+    if (std::isfinite(costs[index])) order.push_back(index);
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return costs[a] < costs[b]; });
+  if (order.size() > count) order.resize(count);
+  return order;
 }
 
 std::vector<std::pair<std::string, double>> TcpModel::coefficients() const {

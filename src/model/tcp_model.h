@@ -35,8 +35,14 @@ struct FitSettings {
   int iterations = 60;              // Levenberg-Marquardt steps
   bool corrections = true;          // per-figure term linear in ln transition and ln load
   double prior_weight = 0.5;        // pull of each shape parameter towards its start
+  double stop_gain = 1e-6;          // a start ends once a step gains less than this share of its cost
+  double screen_gain = 0;           // looser gain that ends every start first, 0 for no screen
+  int carried_starts = 1;           // best starts of the screen carried on to stop_gain
   std::function<void(const std::string&)> progress;  // one line per fit step
 };
+
+// Indices of the count least finite costs, least first; ties keep their order
+std::vector<size_t> best_starts(const std::vector<double>& costs, size_t count);
 
 // Crossings of the physical stage before the corrections, seconds from the
 // input threshold
@@ -89,6 +95,8 @@ class TcpModel {
 
   // Worst ratio over the fit points; an error when the model was loaded
   double fit_residual() const;
+  // Levenberg-Marquardt steps of the last fit over every start
+  int fit_steps() const { return fit_steps_; }
   const StageConditions& conditions() const { return conditions_; }
 
  protected:
@@ -122,6 +130,7 @@ class TcpModel {
   std::vector<double> corrections_;  // three per threshold, then three for the overshoot
   bool fitted_ = false;
   std::optional<double> fit_residual_;
+  int fit_steps_ = 0;
 };
 
 // Read one physical value by name, for from_physical

@@ -1,6 +1,8 @@
 // ngspice process pool
 #include "spice/ngspice.h"
 
+#include <sched.h>
+
 #include <fcntl.h>
 #include <signal.h>
 #include <spawn.h>
@@ -25,6 +27,10 @@ extern char** environ;
 namespace zulu {
 
 int default_workers() {
+  // count the cores this process may run on, as taskset leaves them
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  if (sched_getaffinity(0, sizeof allowed, &allowed) == 0 && CPU_COUNT(&allowed) > 0) return CPU_COUNT(&allowed);
   unsigned cores = std::thread::hardware_concurrency();
   return cores == 0 ? 1 : static_cast<int>(cores);
 }
