@@ -18,7 +18,7 @@ unit: build
 	@cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
 
 flow-test: characterise
-	@status=0; bash tests/flow/run.sh || status=1; bash tests/flow/cases.sh || status=1; exit $$status
+	@status=0; export JOBS=$(JOBS); bash tests/flow/run.sh || status=1; bash tests/flow/cases.sh || status=1; exit $$status
 
 test: unit flow-test
 

@@ -10,6 +10,16 @@ chmod 755 "$scratch"
 trap 'rm -rf "$scratch"' EXIT
 passed=0
 failed=0
+
+# Give zulu one worker for each core that this script may use. Its own default
+# counts every core of the machine, so under taskset an extra worker only adds
+# another load of the device models.
+jobs=${JOBS:-$(nproc)}
+
+# Runs that are stopped or refused take inv_2 alone, so that a run that fails
+# to stop ends after one small cell and not the whole library.
+one_cell=(--cell sky130_fd_sc_hd__inv_2)
+
 check() {
   if [ "$1" = 0 ]; then
     echo "case: $2 ... ok"
@@ -55,9 +65,10 @@ run() {
 }
 
 # a SIGINT after the first batch stops the run, writes nothing and exits 130
+echo "case: SIGINT once the inv_2 plan batch has run in ngspice"
 build=$(fresh_build interrupt)
 before=$(snapshot "$build")
-"$zulu" characterise --build "$build" --jobs 2 > "$scratch/interrupt.out" 2> "$scratch/interrupt.err" < /dev/null &
+"$zulu" characterise "${one_cell[@]}" --build "$build" --jobs $jobs > "$scratch/interrupt.out" 2> "$scratch/interrupt.err" < /dev/null &
 pid=$!
 wait_for 'inv_2_plan: ([0-9]+) of \1 runs' "$scratch/interrupt.err" $pid
 seen=$?
@@ -72,10 +83,10 @@ check $? "SIGINT after the first batch exits 130 and leaves every result as it w
 # a second run on the same build folder is refused while the first holds it
 build=$(fresh_build concurrent)
 before=$(snapshot "$build")
-"$zulu" characterise --build "$build" --jobs 1 > "$scratch/first.out" 2> "$scratch/first.err" < /dev/null &
+"$zulu" characterise "${one_cell[@]}" --build "$build" --jobs 1 > "$scratch/first.out" 2> "$scratch/first.err" < /dev/null &
 pid=$!
 wait_for '^corner ' "$scratch/first.err" $pid
-run second "$zulu" characterise --build "$build" --jobs 1
+run second "$zulu" characterise "${one_cell[@]}" --build "$build" --jobs 1
 second=$status
 kill -TERM $pid
 wait $pid
@@ -105,7 +116,7 @@ check $? "a query of an arc that the last run missed is refused with its reason"
 build=$(fresh_build no_ngspice)
 before=$(snapshot "$build")
 mkdir -p "$scratch/empty_path"
-run no_ngspice env PATH="$scratch/empty_path" "$zulu" characterise --build "$build"
+run no_ngspice env PATH="$scratch/empty_path" "$zulu" characterise "${one_cell[@]}" --build "$build"
 [ $status = 2 ] && grep -q 'ngspice' "$scratch/no_ngspice.err" && ! grep -q ' runs, ' "$scratch/no_ngspice.err" \
   && [ "$(snapshot "$build")" = "$before" ]
 check $? "ngspice off PATH stops the run before any simulation"
@@ -116,16 +127,16 @@ as_nobody=()
 [ "$(id -u)" = 0 ] && as_nobody=(setpriv --reuid=65534 --regid=65534 --clear-groups)
 build=$(fresh_build read_only)
 chmod -R a-w "$build"
-run read_only "${as_nobody[@]}" "$zulu" characterise --build "$build"
+run read_only "${as_nobody[@]}" "$zulu" characterise "${one_cell[@]}" --build "$build"
 [ $status = 2 ] && grep -q 'cannot write' "$scratch/read_only.err" && ! grep -q ' runs, ' "$scratch/read_only.err"
 check $? "a read-only build folder is named before any run"
-run read_only_bench "${as_nobody[@]}" "$zulu" heldout --build "$build"
+run read_only_bench "${as_nobody[@]}" "$zulu" heldout "${one_cell[@]}" --build "$build"
 [ $status = 2 ] && grep -q '^zulu: cannot write' "$scratch/read_only_bench.err"
 check $? "the held-out bench names a read-only build folder"
 chmod -R u+w "$build"
 [ "$(id -u)" = 0 ] && chown -R 65534:65534 "$build"
 chmod a-w "$build/lib/plain/tt_025C_1v80"
-run lib_read_only "${as_nobody[@]}" "$zulu" characterise --build "$build"
+run lib_read_only "${as_nobody[@]}" "$zulu" characterise "${one_cell[@]}" --build "$build"
 [ $status = 2 ] && grep -q "cannot write.*lib/plain/tt_025C_1v80" "$scratch/lib_read_only.err" \
   && ! grep -q ' runs, ' "$scratch/lib_read_only.err"
 check $? "a read-only library folder is named before any run"
@@ -170,6 +181,7 @@ run refit_query "$zulu" query --build "$build" --cell sky130_fd_sc_hd__inv_2 --a
 check $? "a refitted model answers a query"
 
 # an unpatched refit of the stack cell that the faults refit gives back every coefficient
+echo "case: refit of nand2_1, every stack fit of the signoff faults"
 build=$(fresh_build refit_same)
 run refit_same "$zulu" refit --cell sky130_fd_sc_hd__nand2_1 --jobs 2 --build "$build"
 same=0
@@ -212,7 +224,7 @@ check $? "a refit with a missing measurements file exits 2 and changes nothing"
 # a characterisation that holds the build folder refuses a refit
 build=$(fresh_build refit_locked)
 before=$(snapshot "$build")
-"$zulu" characterise --build "$build" --jobs 1 > "$scratch/locked.out" 2> "$scratch/locked.err" < /dev/null &
+"$zulu" characterise "${one_cell[@]}" --build "$build" --jobs 1 > "$scratch/locked.out" 2> "$scratch/locked.err" < /dev/null &
 pid=$!
 wait_for '^corner ' "$scratch/locked.err" $pid
 run refit_locked "${refit[@]}" --build "$build"
@@ -239,10 +251,10 @@ run corner_unknown "$zulu" query --build "$build" --corner ff_n40C_1v95 --cell s
   --transition 50p --load 10f
 [ $status = 2 ] && grep -q 'characterised corners: tt_025C_1v80' "$scratch/corner_unknown.err"
 check $? "an uncharacterised corner is answered with the characterised corners"
-for jobs in 0 -1; do
-  run jobs "$zulu" characterise --build "$build" --jobs=$jobs
+for count in 0 -1; do
+  run jobs "$zulu" characterise "${one_cell[@]}" --build "$build" --jobs=$count
   [ $status != 0 ] && grep -q -- '--jobs' "$scratch/jobs.err" && ! grep -q ' runs, ' "$scratch/jobs.err"
-  check $? "--jobs $jobs is refused"
+  check $? "--jobs $count is refused"
 done
 
 # transitions and loads that are not positive finite numbers
@@ -260,7 +272,8 @@ done
 # the bench reports an arc with an empty region as coverage 0 and runs its other arcs
 build=$(fresh_build empty_region)
 sed -i 's/^cells .*/cells 0 0 0/' "$build/work/plain/tt_025C_1v80/inv_2/regions/A-Y-rise.region"
-run empty_region "$zulu" heldout --build "$build" --cell sky130_fd_sc_hd__inv_2 --jobs 2
+echo "case: held-out bench of inv_2 with the region of A-Y-rise emptied"
+run empty_region "$zulu" heldout --build "$build" --cell sky130_fd_sc_hd__inv_2 --jobs $jobs
 [ $status = 0 ] && grep -qx 'A_Y_rise_coverage = 0' "$scratch/empty_region.out" \
   && ! grep -q 'A_Y_rise_worst_ratio' "$scratch/empty_region.out" && grep -q 'A_Y_fall_worst_ratio' "$scratch/empty_region.out" \
   && grep -q 'A-Y-rise: empty validity region, no held-out point to run' "$scratch/empty_region.err"

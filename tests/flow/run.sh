@@ -28,9 +28,11 @@ build/zulu query --cell sky130_fd_sc_hd__inv_2 --arc A-Y-fall --transition 50p -
 check $? "query past the Cl edge refused with status 3"
 
 # the fixed ramp-end line of nand2_8 A-Y-fall, rerun in ngspice
+# The workers follow the cores given to this script, because zulu's default
+# counts every core of the machine and each worker loads the device models.
 line=tests/cases/ramp_end/nand2_8_A-Y-fall.csv
 echo "flow: ramp-end line of nand2_8 A-Y-fall, $(($(grep -c . $line) - 1)) ngspice runs"
-build/zulu heldout --cell sky130_fd_sc_hd__nand2_8 --arc A-Y-fall --points $line > build/flow_ramp_end.log 2> build/flow_ramp_end.err
+build/zulu heldout --cell sky130_fd_sc_hd__nand2_8 --arc A-Y-fall --points $line --jobs ${JOBS:-$(nproc)} > build/flow_ramp_end.log 2> build/flow_ramp_end.err
 cat build/flow_ramp_end.log
 bash tests/flow/ramp_end.sh build/flow_ramp_end.log A-Y-fall $line zulu:case:nand2_8/A-Y-fall/ramp_end
 check $? "ramp-end line of nand2_8 A-Y-fall within the bound inside the region, or listed"
