@@ -96,9 +96,13 @@ CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_nod
 
 A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0 with the node a_114_47# and X11 over X9 with a_285_47#, and A1 or A2 switches both stacks at once. The netlist step then lists the inner node of every parallel path once, sorted by name, and each node is measured as above. The figures of all nodes are added, so CX and CXg describe the parallel stacks as one. A stack is refused when its nodes' free levels at the start or end state spread over more than 5 mV, half the charge step, because the sum would then mix capacitances taken at different biases. On a21oi_2 A1-Y-fall the two nodes together gave 2.277 fF and 0.734 fF of coupling, twice the figures of a_114_47# alone to nine digits (``StackNode.A21oi2TwoNodesSumTwiceOne``). The pull-ups of a21oi_2 and nor2_4 have a single node (a_27_297#) that every parallel path shares. Every node is probed in the arc runs, and the bump of a run is the largest over its nodes.
 
-The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter.
+The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual. An update below 1e-7 VDD ends the solve, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter. A fit and a prediction end the run once every crossing and the overshoot return are found, even inside the ramp. Only the stack node's bump, which the report compares with ngspice, needs the whole ramp.
 
-The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters, γ and CX are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CXg is held with a weight of 10. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time (``fit time:``).
+The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters, γ and CX are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CXg is held with a weight of 10. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time and Levenberg-Marquardt steps (``fit time:``).
+
+The Jacobian of the fit comes from sensitivities. Every parameter carries its derivative through the device laws, and after each Newton solve the gradient of both node voltages follows from the same 2 x 2 matrix that the solve ends on. A crossing's gradient comes from the cubic Hermite segment it lies on. ``StackModelGradient.EveryParameterAgainstCentralDifferences`` compares the 50 % crossing's derivative in each of the 20 parameters with a central difference, and all agree to the printed five digits. Each start first runs until a step gains less than 1e-4 of its cost. The two starts with the least sum of squared ratios then carry on, with the damping where they stopped, until a step gains less than 1e-6, so a carried start ends where it would have ended without the screen. The other three keep their screened parameters and can still win. An offline harness outside the repository refitted the 22 stack arcs of the five default cells from the saved fit runs of the build of commit 03e6f44. The cost after each step of each start showed that the start kept by the unscreened fit was among the two best of the screen on every arc, and the screened refit gave every arc the coverage of that build on its own region runs.
+
+``scripts/fit_benchmark.sh BUILD CORE`` refits the four stack arcs of nand2_1 on one core from the saved fit runs of a build and prints each arc's seconds and steps.
 
 The rise arcs take the stack stage rather than the inverter stage. Fitted as inverters, the nand2_1 rise arcs reached coverages of only 0.444 (A-Y-rise) and 0.222 (B-Y-rise), because in B-Y-rise X charges through the upper device as Y rises and adds to the load.
 
