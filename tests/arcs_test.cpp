@@ -1,6 +1,8 @@
 // Timing arcs and stacks
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <functional>
 #include <iostream>
 #include <set>
@@ -15,7 +17,7 @@ using zulu::Channel;
 using zulu::Edge;
 using zulu::StackPosition;
 
-const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kSource = source_dir();
 const std::string kKit = kSource + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
 const std::string kSmall = kSource + "/tests/cases/netlist/small_cells.spice";
 

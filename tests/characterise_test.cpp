@@ -1,6 +1,8 @@
 // Held-out verdicts and the written timing groups
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cmath>
 #include <iostream>
@@ -285,7 +287,7 @@ TEST(Characterise, FitArcsSameOnOneAndThreeWorkers) {
     run.name = "sky130_fd_sc_hd__nand2_1";
     zulu::Domain domain{2.5e-12, 1.5e-9, 5e-16, 1.66636e-13};
     for (const Arc& arc : arcs) {
-      std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/stack/nand2_1_tt_plain_" + arc.name + ".csv";
+      std::string path = source_dir() + "/tests/cases/stack/nand2_1_tt_plain_" + arc.name + ".csv";
       zulu::ArcModel model(run.name, stage(std::string(1, arc.name[0]), zulu::Edge::fall), arc.name,
                            conditions(zulu::Edge::fall), domain);
       zulu::FitSettings settings = zulu::stack_fit_settings();

@@ -17,7 +17,7 @@ using zulu::liberty::Group;
 
 namespace {
 
-const std::string small_path = ZULU_SOURCE_DIR "/tests/cases/liberty/small.lib";
+const std::string small_path = source_dir() + "/tests/cases/liberty/small.lib";
 
 std::string pdk_root() {
   const char* root = std::getenv("PDK_ROOT");
@@ -230,7 +230,7 @@ TEST(LibertyHeader, SmallLibraryCellIndex) {
 
 TEST(LibertyHeader, GarbledFileFails) {
   std::string message =
-      error_of([] { zulu::read_header(zulu::liberty::parse_file(ZULU_SOURCE_DIR "/tests/cases/liberty/garbled.lib")); });
+      error_of([] { zulu::read_header(zulu::liberty::parse_file(source_dir() + "/tests/cases/liberty/garbled.lib")); });
   std::cout << "  " << message << "\n";
   EXPECT_NE(message.find("garbled.lib:5: group 'cell' is not closed"), std::string::npos) << message;
 }

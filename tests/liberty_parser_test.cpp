@@ -144,11 +144,11 @@ TEST(LibertyParser, EmptyOrWithoutLibraryFails) {
 }
 
 TEST(LibertyParser, MissingFileFails) {
-  std::string path = ZULU_SOURCE_DIR "/tests/cases/liberty/absent.lib";
+  std::string path = source_dir() + "/tests/cases/liberty/absent.lib";
   std::string message = error_of([&] { zulu::liberty::parse_file(path); });
   EXPECT_NE(message.find(path), std::string::npos) << message;
 
-  message = error_of([] { zulu::liberty::parse_file(ZULU_SOURCE_DIR "/tests/cases/liberty/garbled.lib"); });
+  message = error_of([] { zulu::liberty::parse_file(source_dir() + "/tests/cases/liberty/garbled.lib"); });
   std::cout << "  " << message << "\n";
   EXPECT_NE(message.find("garbled.lib:5:"), std::string::npos) << message;
 }

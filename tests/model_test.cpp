@@ -1,6 +1,8 @@
 // Inverter TCP model
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -27,7 +29,7 @@ const std::vector<double> thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 
 
 // Read the runs of one set from a measurement file that zulu characterise wrote
 std::vector<Measurement> read_case(Edge edge, const std::string& set, double most_transition = 1) {
-  std::string path = std::string(ZULU_SOURCE_DIR) + "/tests/cases/model/inv2_tt_plain_" + zulu::edge_name(edge) + ".csv";
+  std::string path = source_dir() + "/tests/cases/model/inv2_tt_plain_" + zulu::edge_name(edge) + ".csv";
   std::vector<Measurement> points;
   for (const auto& row : zulu::read_measurements(zulu::read_text(path), thresholds, path))
     if (row.set == set && row.point.transition <= most_transition) points.push_back(row);

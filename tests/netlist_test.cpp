@@ -1,6 +1,8 @@
 // Netlist reader and switch-level function
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -17,7 +19,7 @@ using zulu::CellNetlist;
 using zulu::Channel;
 using zulu::Device;
 
-const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kSource = source_dir();
 const std::string kKit = kSource + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
 const std::string kGarbled = kSource + "/tests/cases/netlist/garbled.spice";
 const std::string kSmall = kSource + "/tests/cases/netlist/small_cells.spice";

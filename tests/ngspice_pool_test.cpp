@@ -18,6 +18,7 @@
 #include "spice/measure.h"
 #include "spice/ngspice.h"
 #include "spice/template.h"
+#include "support.h"
 
 namespace {
 
@@ -289,7 +290,7 @@ TEST(Pool, MeasureArcsReportsEachDeck) {
   setup.models = "* no device models";
   setup.netlist = netlist;
   setup.spiceinit = scratch.spiceinit;
-  setup.deck_folder = ZULU_SOURCE_DIR "/decks";
+  setup.deck_folder = source_dir() + "/decks";
   setup.run_root = scratch.runs();
   setup.workers = 2;
 

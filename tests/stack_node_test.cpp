@@ -15,7 +15,7 @@
 
 namespace {
 
-const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kSource = source_dir();
 const std::string kCells = kSource + "/tests/cases/stack_node/stack_cells.spice";
 const std::string kLog = kSource + "/tests/cases/stack_node/both_ways_op.out";
 const std::string kChargeLog = kSource + "/tests/cases/stack_node/nand2_1_b_fall_charge.out";

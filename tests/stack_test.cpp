@@ -24,7 +24,7 @@ using zulu::StackCase;
 using zulu::StackModel;
 using zulu::StackStage;
 
-const std::string kSource = ZULU_SOURCE_DIR;
+const std::string kSource = source_dir();
 const std::string kKit = kSource + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
 const std::string kSmall = kSource + "/tests/cases/netlist/small_cells.spice";
 const std::string kCases = kSource + "/tests/cases/stack/";

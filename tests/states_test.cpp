@@ -21,7 +21,7 @@ using zulu::Table;
 using zulu::TimingArc;
 using States = std::map<std::string, bool>;
 
-const std::string kKit = std::string(ZULU_SOURCE_DIR) + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
+const std::string kKit = source_dir() + "/tests/fixtures/kit_netlists/sky130_fd_sc_hd.six_cells.spice";
 
 // Delay in ps of a transition in ps and a load in fF. It is bilinear, so
 // every grid reproduces it exactly, and its corners all differ.

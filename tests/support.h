@@ -7,6 +7,9 @@
 
 #include "core/types.h"
 
+// Root of the source tree, which holds the test cases and fixtures
+std::string source_dir();
+
 // Message of the zulu::Error thrown by a call, or a test failure
 template <typename Call>
 std::string error_of(Call call) {
