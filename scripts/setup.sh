@@ -2,7 +2,7 @@
 # Install the build and test dependencies on a fresh Debian machine
 set -euo pipefail
 
-packages=(cmake g++ make libeigen3-dev libgtest-dev libcli11-dev rsync patch)
+packages=(cmake g++ ccache make libeigen3-dev libgtest-dev libcli11-dev rsync patch)
 missing=()
 for package in "${packages[@]}"; do
   dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
