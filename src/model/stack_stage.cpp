@@ -108,21 +108,21 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
     // exponential and a full step can overshoot the root.
     double step_y = std::clamp((d * gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
     double step_x = std::clamp((a * gx - c * gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
+    // Take a step below the tolerance and end the solve. The currents move
+    // to the new point along their slopes, which is exact to the square of
+    // the step, so the devices need not be evaluated again.
+    if (std::fabs(step_y) < 1e-7 * nodes.vdd && std::fabs(step_x) < 1e-7 * nodes.vdd) {
+      y -= step_y;
+      x -= step_x;
+      flows.output -= flows.dyy * step_y + flows.dyx * step_x;
+      flows.stack -= flows.dxy * step_y + flows.dxx * step_x;
+      return true;
+    }
+
     double size = std::fabs(gy / a) + std::fabs(gx / d);
     Flows<double> trial;
     double next_y = y - step_y, next_x = x - step_x;
     auto [next_gy, next_gx] = residual(next_y, next_x, trial);
-
-    // Take a step below the tolerance without the halving test and end the
-    // solve, because the residual then lies at rounding level and halving
-    // would only repeat the evaluation.
-    bool converged = std::fabs(step_y) < 1e-7 * nodes.vdd && std::fabs(step_x) < 1e-7 * nodes.vdd;
-    if (converged) {
-      y = next_y;
-      x = next_x;
-      flows = trial;
-      return true;
-    }
     for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
       step_y *= 0.5;
       step_x *= 0.5;
