@@ -204,7 +204,7 @@ TEST(Characterise, GridOfABilinearSurfaceStays) {
   });
   EXPECT_EQ(grid.transitions.size(), 3u);
   EXPECT_EQ(grid.loads.size(), 2u);
-  EXPECT_LT(grid.interpolation_worst, 1e-6);
+  EXPECT_LT(grid.worst.at(zulu::EntrySource::model), 1e-6);
 }
 
 // A surface flat on every grid line that bulges inside the cell: only the
@@ -219,10 +219,10 @@ TEST(Characterise, GridRefinedAtTheCellCentre) {
   };
   auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, bulge);
   std::cout << "refined to " << grid.transitions.size() << " x " << grid.loads.size() << " in " << grid.rounds
-            << " rounds, interpolation " << grid.interpolation_worst << " of the bound\n";
+            << " rounds, interpolation " << zulu::describe_interpolation(grid) << " of the bound\n";
   EXPECT_GT(grid.transitions.size(), 2u);
   EXPECT_GT(grid.loads.size(), 2u);
-  EXPECT_LE(grid.interpolation_worst, 0.2);
+  EXPECT_LE(grid.share_used, 1.0);
 }
 
 // A surface too rough for the size limit stops there and says how far it got
@@ -233,7 +233,7 @@ TEST(Characterise, GridStopsAtItsLimitWithTheMissNamed) {
   };
   auto grid = zulu::refine_grid({1e-11, 1e-9}, {1e-15, 1e-13}, rough);
   EXPECT_LE(grid.transitions.size(), 40u);
-  EXPECT_GT(grid.interpolation_worst, 0.2);
+  EXPECT_GT(grid.share_used, 1.0);
 }
 
 // With a derate of 0.5 the table holds twice the 20-80 % time, and the model

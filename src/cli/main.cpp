@@ -70,10 +70,16 @@ int main(int argc, char** argv) {
       ->capture_default_str()
       ->needs(header_option);
   std::string points_file, points_arc;
+  bool table = false;
   auto* points_option =
       heldout->add_option("--points", points_file, "run one arc at the points of a CSV file (transition_s,load_f)");
-  heldout->add_option("--arc", points_arc, "arc of --points, for example A-Y-fall")->needs(points_option);
-  points_option->needs(heldout->get_option("--arc"));
+  auto* arc_option = heldout->add_option("--arc", points_arc, "arc of --points or --table, for example A-Y-fall");
+  auto* table_option = heldout->add_flag(
+      "--table", table,
+      "judge the arc's written Liberty table instead of its model, at --points or else at the centre of every table "
+      "cell that holds a direct entry");
+  points_option->needs(arc_option);
+  table_option->needs(arc_option);
   heldout->footer("Without --spice-header the runs use the kit models at the temperature of the corner.");
 
   // print help at status 0, and every usage error like the flow's errors
@@ -99,6 +105,11 @@ int main(int argc, char** argv) {
     if (heldout->parsed()) {
       if (!(temperature > -273.15 && temperature < 1000))
         throw zulu::Error("invalid --temperature " + std::to_string(temperature) + ": must be a temperature in C");
+      if (!points_arc.empty() && points_file.empty() && !table) throw zulu::Error("--arc needs --points or --table");
+      if (table) {
+        zulu::check_arc_name(points_arc);
+        return zulu::probe_table(options, points_arc, points_file, spice_header, netlist, temperature);
+      }
       if (!points_file.empty()) {
         zulu::check_arc_name(points_arc);
         return zulu::probe_points(options, points_arc, points_file, spice_header, netlist, temperature);

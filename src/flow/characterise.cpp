@@ -11,13 +11,9 @@
 
 namespace zulu {
 
-namespace {
-
 std::string library_path(const FlowOptions& options, const std::string& suffix) {
   return options.build + "/lib/" + options.variant + "/" + options.corner + "/zulu_" + options.corner + suffix + ".lib";
 }
-
-}  // namespace
 
 int characterise(const FlowOptions& options) {
   install_stop_handlers();

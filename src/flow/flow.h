@@ -95,12 +95,50 @@ struct ArcTables {
   EcsmSet ecsm;
   int model_entries = 0;
   int direct_entries = 0;
+  int grid_runs = 0;  // direct runs asked for, failed ones included
 };
 
 struct SetFigures {
   int runs = 0;
   int failed = 0;
 };
+
+// Tables: the Liberty grid is refined on the model until linear
+// interpolation of delay and slew, at the middle of every interval and the
+// centre of every cell, misses the model by at most the share of the bound
+// that the entries of that interval or cell leave free. Entries inside the
+// region come from the model and the others from direct runs.
+enum class EntrySource { model, mixed, direct };
+// model when every entry is a model entry, direct when none is; no entry is an error
+EntrySource entry_source(const std::vector<bool>& from_model);
+std::string source_name(EntrySource source);
+
+// Model entries may be 0.8 of the bound off, which leaves 0.2. Direct entries
+// carry no error, but while the grid is refined the model stands in for
+// their curvature, so 0.2 is held back for the model's curvature differing
+// from ngspice's. With one end 0.8 off and the other exact, a parabolic miss
+// at the middle keeps the bound along the interval up to 0.52 of it, which
+// less the same 0.2 leaves 0.3 for a mixed cell or interval.
+constexpr double model_share = 0.2;
+constexpr double mixed_share = 0.3;
+constexpr double direct_share = 0.8;
+double interpolation_share(EntrySource source);
+
+// worst holds the largest miss of each source that was checked, and
+// share_used the largest miss over its own share, at most 1 when every check
+// holds. rounds says how far refinement got when a limit stopped it.
+struct Grid {
+  std::vector<double> transitions, loads;
+  std::map<EntrySource, double> worst;
+  double share_used = 0;
+  int rounds = 0;
+};
+// Without model_entry every entry counts as a model entry
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
+                 const std::function<std::pair<double, double>(const Point&)>& figures,
+                 const std::function<bool(const Point&)>& model_entry = {});
+// e.g. "model 0.17 of 0.2, mixed 0.28 of 0.3, direct 0.71 of 0.8"
+std::string describe_interpolation(const Grid& grid);
 
 // One cell through the steps of a characterisation run
 struct CellRun {
@@ -113,7 +151,7 @@ struct CellRun {
   std::vector<ArcModel> arcs;
   std::map<std::string, SetFigures> runs;      // by point set
   std::map<std::string, ArcTables> tables;     // by arc name
-  std::map<std::string, double> interpolation; // worst interpolation ratio by arc name
+  std::map<std::string, Grid> grids;           // refined grid by arc name
   std::vector<std::string> misses;             // pending keys with their reasons
   std::optional<CellSpec> liberty;             // absent when no timing group passed
   std::string folder;                          // where this run writes the cell's results
@@ -193,17 +231,7 @@ std::optional<double> measured_case_difference(const StageConditions& conditions
                                                const std::vector<Measurement>& other);
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 
-// Tables: Liberty grid refined until linear interpolation of delay and
-// slew, at the middle of every interval and the centre of every cell, is
-// within 0.2 of the bound; interpolation_worst says what it reached when a
-// limit stopped it
-struct Grid {
-  std::vector<double> transitions, loads;
-  double interpolation_worst = 0;
-  int rounds = 0;
-};
-Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
-                 const std::function<std::pair<double, double>(const Point&)>& figures);
+// Tables
 void build_tables(const Corner& corner, CellRun& run);
 
 // Liberty: one timing group a pin and side state with both output edges; an
@@ -292,5 +320,53 @@ std::vector<Point> read_points(const std::string& text, const std::string& sourc
 // point, and of those inside the region
 int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
                  const std::string& spice_header, const std::string& netlist, double temperature);
+
+// Table check: a written table judged by ngspice between its entries
+struct WrittenTables {
+  Table delay, slew;
+};
+// The delay and transition tables of an arc's output edge in a written
+// library: the timing group of the pin, with the when of the side states
+// when the arc's name carries them. A missing cell, pin, group or table, or
+// two groups that match, is an error.
+WrittenTables read_arc_table(const liberty::Group& library, const std::string& cell, const std::string& output,
+                             const ArcStage& stage, bool with_states);
+// Every cell of a table with its centre in log TR and log Cl, the points
+// that refinement checks, and where its four entries come from
+struct TableCell {
+  Point centre;
+  EntrySource source;
+};
+std::vector<TableCell> table_cells(const Table& table, const std::function<bool(const Point&)>& model_entry);
+// Source of the cell that holds a point, or of the nearest edge cell outside the table
+EntrySource source_at(const Table& table, const Point& point, const std::function<bool(const Point&)>& model_entry);
+// Ratios to the bound of the tables' bilinear interpolation, as STA reads
+// them, at one point against a measured delay and slew
+struct TableRatio {
+  double delay = 0, slew = 0;
+};
+TableRatio table_ratio(const WrittenTables& tables, const Point& point, double delay, double slew);
+// The miss of figures (delay, slew) interpolated bilinearly from the corners
+// of the index cell that holds the point, as refinement saw it on the model
+TableRatio interpolation_miss(const Table& index, const Point& point,
+                              const std::function<std::pair<double, double>(const Point&)>& figures);
+// How far the table's signed miss against measured figures differs from the
+// model's signed interpolation miss at the same point. In a cell of direct
+// entries it is how well the model's curvature stood in for ngspice's.
+TableRatio stand_in_difference(const WrittenTables& tables, const Point& point, double delay, double slew,
+                               const std::function<std::pair<double, double>(const Point&)>& figures);
+// Worst of delay and slew at each point, the worst point of each source
+// (value and index into the list) and the count over the bound
+struct TableVerdict {
+  std::map<EntrySource, Worst> worst;
+  size_t over = 0;
+};
+TableVerdict judge_table(const std::vector<EntrySource>& sources, const std::vector<TableRatio>& ratios);
+// Run one arc at the centres of the cells of its written table that hold a
+// direct entry, or at the points of a file, and judge the table there
+int probe_table(const FlowOptions& options, const std::string& arc, const std::string& points_file,
+                const std::string& spice_header, const std::string& netlist, double temperature);
+// The written library of a run, e.g. build/lib/plain/CORNER/zulu_CORNER.lib
+std::string library_path(const FlowOptions& options, const std::string& suffix = "");
 
 }  // namespace zulu

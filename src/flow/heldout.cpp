@@ -241,6 +241,16 @@ BenchCell bench_cell(const Corner& corner, const std::string& cell_name) {
   return bench;
 }
 
+// The stage of an arc that has a model
+const ArcStage& bench_stage(const BenchCell& bench, const std::string& cell_name, const std::string& arc) {
+  auto found = std::find(bench.names.begin(), bench.names.end(), arc);
+  if (found == bench.names.end()) throw Error(cell_name + " has no arc " + arc);
+  auto built = characterised_arcs(bench.folder);
+  if (std::find(built.begin(), built.end(), arc) == built.end())
+    throw Error(cell_name + " " + arc + " has no model in " + bench.folder);
+  return bench.stages[found - bench.names.begin()];
+}
+
 }  // namespace
 
 int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
@@ -256,12 +266,7 @@ int probe_points(const FlowOptions& options, const std::string& arc, const std::
 
   // find the arc among the characterised ones
   BenchCell bench = bench_cell(corner, cell_name);
-  auto found = std::find(bench.names.begin(), bench.names.end(), arc);
-  if (found == bench.names.end()) throw Error(cell_name + " has no arc " + arc);
-  auto built = characterised_arcs(bench.folder);
-  if (std::find(built.begin(), built.end(), arc) == built.end())
-    throw Error(cell_name + " " + arc + " has no model in " + bench.folder);
-  const ArcStage& stage = bench.stages[found - bench.names.begin()];
+  const ArcStage& stage = bench_stage(bench, cell_name, arc);
   LoadedArc loaded = load_arc(corner, bench.folder, cell_name, arc);
 
   // run every point, and judge those inside the region
@@ -301,6 +306,107 @@ int probe_points(const FlowOptions& options, const std::string& arc, const std::
   std::error_code error;
   std::filesystem::remove_all(corner.setup.run_root, error);
   return failed ? 1 : 0;
+}
+
+int probe_table(const FlowOptions& options, const std::string& arc, const std::string& points_file,
+                const std::string& spice_header, const std::string& netlist, double temperature) {
+  install_stop_handlers();
+  if (options.cells.size() != 1) throw Error("--table takes exactly one --cell");
+  const std::string& cell_name = options.cells.front();
+  std::vector<Point> listed;
+  if (!points_file.empty()) listed = read_points(read_text(points_file), points_file);
+  Corner corner = bench_corner(options, spice_header, netlist, temperature, "table", "table");
+  BuildLock lock(options.build, LockMode::shared);
+  check_writable(corner.setup.run_root);
+  check_ngspice();
+
+  // read the arc's files and its tables from the written library
+  BenchCell bench = bench_cell(corner, cell_name);
+  const ArcStage& stage = bench_stage(bench, cell_name, arc);
+  LoadedArc loaded = load_arc(corner, bench.folder, cell_name, arc);
+  std::string library_file = library_path(options);
+  auto library = liberty::parse_file(library_file);
+  bool with_states = arc != arc_name(stage, bench.cell.output, false);
+  WrittenTables tables = read_arc_table(library, cell_name, bench.cell.output, stage, with_states);
+  auto model_entry = [&](const Point& point) { return loaded.region.contains(point); };
+
+  // take the centres of the cells that hold a direct entry, or the listed points
+  std::vector<Point> points;
+  std::vector<EntrySource> sources;
+  if (listed.empty()) {
+    for (const auto& cell : table_cells(tables.delay, model_entry))
+      if (cell.source != EntrySource::model) {
+        points.push_back(cell.centre);
+        sources.push_back(cell.source);
+      }
+    if (points.empty()) throw Error(cell_name + " " + arc + ": no cell of the written table holds a direct entry");
+  } else {
+    points = listed;
+    for (const auto& point : points) sources.push_back(source_at(tables.delay, point, model_entry));
+  }
+  std::cerr << "table: " << cell_name << " " << arc << " from " << library_file << ", "
+            << tables.delay.transition.size() << " x " << tables.delay.load.size() << " entries, " << points.size()
+            << " points\n";
+
+  // run every point and judge the table's interpolation there
+  double delay_threshold =
+      stage.output_edge == Edge::rise ? corner.header.output_threshold_rise : corner.header.output_threshold_fall;
+  size_t delay_index = threshold_index(loaded.conditions.thresholds, delay_threshold);
+  auto model_figures = [&](const Point& point) {
+    return std::make_pair(loaded.model->tcp(point)[delay_index], loaded.model->slew(point));
+  };
+  ArcRequest request{arc_drive(bench.subcircuit, bench.cell, stage, stack_of(bench.stages, stage)),
+                     loaded.conditions.thresholds, points, "table"};
+  auto measured = measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_table").front();
+  std::vector<TableRatio> ratios;
+  std::vector<EntrySource> judged;
+  std::vector<Point> judged_points;
+  size_t failed = 0;
+  std::cout << "transition_s,load_f,source,delay_ratio,slew_ratio,model_interpolation,stand_in_difference\n";
+  for (size_t k = 0; k < measured.size(); ++k) {
+    const Measurement& row = measured[k];
+    std::string line = format_number(row.point.transition, 6) + "," + format_number(row.point.load, 6) + "," +
+                       source_name(sources[k]) + ",";
+    if (!row.ok) {
+      failed++;
+      std::cerr << "table: run failed at TR " << row.point.transition << " Cl " << row.point.load << ": " << row.reason
+                << "\n";
+      std::cout << line << "failed,failed,,\n";
+      continue;
+    }
+    TableRatio ratio = table_ratio(tables, row.point, row.tcp[delay_index], table_slew(loaded.conditions, row.tcp));
+    TableRatio seen = interpolation_miss(tables.delay, row.point, model_figures);
+    TableRatio difference = stand_in_difference(tables, row.point, row.tcp[delay_index],
+                                                table_slew(loaded.conditions, row.tcp), model_figures);
+    ratios.push_back(ratio);
+    judged.push_back(sources[k]);
+    judged_points.push_back(row.point);
+    std::cout << line << format_number(ratio.delay, 4) << "," << format_number(ratio.slew, 4) << ","
+              << format_number(std::max(seen.delay, seen.slew), 4) << ","
+              << format_number(std::max(difference.delay, difference.slew), 4) << "\n";
+  }
+
+  // summary lines: the worst point of each source and the count over the bound
+  std::string figure = arc;
+  std::replace(figure.begin(), figure.end(), '-', '_');
+  std::cout << figure << "_table_points = " << measured.size() << "\n";
+  std::cout << figure << "_table_failed_runs = " << failed << "\n";
+  bool over = false;
+  if (!ratios.empty()) {
+    TableVerdict verdict = judge_table(judged, ratios);
+    for (const auto& [source, worst] : verdict.worst) {
+      const Point& at = judged_points[worst.index];
+      std::cout << figure << "_table_" << source_name(source) << "_worst_ratio = " << format_number(worst.value, 4)
+                << "\n";
+      std::cerr << "table: worst " << source_name(source) << " ratio " << format_number(worst.value, 4) << " at TR "
+                << format_number(at.transition * 1e12) << " ps, Cl " << format_number(at.load * 1e15) << " fF\n";
+    }
+    std::cout << figure << "_table_over_bound = " << verdict.over << "\n";
+    over = verdict.over > 0;
+  }
+  std::error_code error;
+  std::filesystem::remove_all(corner.setup.run_root, error);
+  return failed || over ? 1 : 0;
 }
 
 int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,

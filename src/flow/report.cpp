@@ -78,13 +78,22 @@ std::string cell_report(const CellRun& run) {
   for (const auto& [name, table] : run.tables) {
     report << "  table " << name << ": " << table.delay.transition.size() << " x " << table.delay.load.size()
            << " entries, " << table.model_entries << " from the model, " << table.direct_entries
-           << " from direct runs, interpolation within " << format_number(run.interpolation.at(name), 3)
-           << " of the bound\n";
+           << " from direct runs, interpolation " << describe_interpolation(run.grids.at(name)) << " of the bound\n";
     full_grid += static_cast<int>(table.delay.transition.size() * table.delay.load.size());
   }
   for (const auto& [set, figures] : run.runs) method += figures.runs;
   report << "  runs of the method " << method << " against " << full_grid
          << " for a direct run at every entry of the same tables\n";
+
+  // runs of each arc by set
+  for (const auto& arc : run.arcs) {
+    auto table = run.tables.find(arc.name);
+    int grid = table == run.tables.end() ? 0 : table->second.grid_runs;
+    int total = static_cast<int>(arc.fit_runs.size() + arc.region_runs.size() + arc.heldout_runs.size()) + grid;
+    report << "  runs " << std::left << std::setw(14) << arc.name << " fit " << arc.fit_runs.size() << ", region "
+           << arc.region_runs.size() << ", held-out " << arc.heldout_runs.size() << ", grid " << grid << ", "
+           << total << " in all" << (arc.passed ? "" : "  (left out)") << "\n";
+  }
   return report.str();
 }
 

@@ -14,22 +14,48 @@ namespace {
 
 const Bound bound;
 
-// Interpolation between Liberty grid points may use this share of the bound,
-// which the region's 0.8 cell limit leaves free.
-constexpr double interpolation_share = 0.2;
 constexpr int refine_levels = 8;
 constexpr size_t most_grid_points = 40;
 
 }  // namespace
 
+EntrySource entry_source(const std::vector<bool>& from_model) {
+  if (from_model.empty()) throw Error("a grid cell or interval needs its entries");
+  size_t model = std::count(from_model.begin(), from_model.end(), true);
+  if (model == from_model.size()) return EntrySource::model;
+  return model == 0 ? EntrySource::direct : EntrySource::mixed;
+}
+
+double interpolation_share(EntrySource source) {
+  switch (source) {
+    case EntrySource::model: return model_share;
+    case EntrySource::mixed: return mixed_share;
+    case EntrySource::direct: return direct_share;
+  }
+  throw Error("unknown entry source");
+}
+
+std::string source_name(EntrySource source) {
+  switch (source) {
+    case EntrySource::model: return "model";
+    case EntrySource::mixed: return "mixed";
+    case EntrySource::direct: return "direct";
+  }
+  throw Error("unknown entry source");
+}
+
 Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
-                 const std::function<std::pair<double, double>(const Point&)>& figures) {
+                 const std::function<std::pair<double, double>(const Point&)>& figures,
+                 const std::function<bool(const Point&)>& model_entry) {
   std::map<std::pair<double, double>, std::pair<double, double>> cache;
   auto at = [&](double transition, double load) {
     auto key = std::make_pair(transition, load);
     auto found = cache.find(key);
     if (found != cache.end()) return found->second;
     return cache[key] = figures({transition, load});
+  };
+  auto modelled = [&](double transition, double load) {
+    return !model_entry || model_entry({transition, load});
   };
   auto miss = [&](std::pair<double, double> line, std::pair<double, double> exact) {
     return std::max(std::fabs(line.first - exact.first) / bound.of(exact.first),
@@ -39,8 +65,14 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
   Grid grid;
   for (int round = 0;; ++round) {
     std::set<size_t> split_transition, split_load;
-    grid.interpolation_worst = 0;
-    auto note = [&](double ratio) { grid.interpolation_worst = std::max(grid.interpolation_worst, ratio); };
+    grid.worst.clear();
+    grid.share_used = 0;
+    auto holds = [&](double ratio, EntrySource source) {
+      double& worst = grid.worst[source];
+      worst = std::max(worst, ratio);
+      grid.share_used = std::max(grid.share_used, ratio / interpolation_share(source));
+      return ratio <= interpolation_share(source);
+    };
 
     // check the middle of every interval on the grid lines, and every cell's centre
     for (size_t i = 0; i + 1 < transitions.size(); ++i) {
@@ -48,8 +80,7 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
       for (size_t j = 0; j < loads.size(); ++j) {
         auto a = at(t0, loads[j]), b = at(t1, loads[j]);
         double ratio = miss({a.first + u * (b.first - a.first), a.second + u * (b.second - a.second)}, at(tm, loads[j]));
-        note(ratio);
-        if (ratio > interpolation_share) split_transition.insert(i);
+        if (!holds(ratio, entry_source({modelled(t0, loads[j]), modelled(t1, loads[j])}))) split_transition.insert(i);
       }
     }
     for (size_t j = 0; j + 1 < loads.size(); ++j) {
@@ -57,8 +88,8 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
       for (size_t i = 0; i < transitions.size(); ++i) {
         auto a = at(transitions[i], l0), b = at(transitions[i], l1);
         double ratio = miss({a.first + v * (b.first - a.first), a.second + v * (b.second - a.second)}, at(transitions[i], lm));
-        note(ratio);
-        if (ratio > interpolation_share) split_load.insert(j);
+        if (!holds(ratio, entry_source({modelled(transitions[i], l0), modelled(transitions[i], l1)})))
+          split_load.insert(j);
       }
     }
     for (size_t i = 0; i + 1 < transitions.size(); ++i)
@@ -73,8 +104,8 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
         double ratio = miss({blend(p00.first, p10.first, p01.first, p11.first),
                              blend(p00.second, p10.second, p01.second, p11.second)},
                             at(tm, lm));
-        note(ratio);
-        if (ratio > interpolation_share) {
+        auto source = entry_source({modelled(t0, l0), modelled(t1, l0), modelled(t0, l1), modelled(t1, l1)});
+        if (!holds(ratio, source)) {
           split_transition.insert(i);
           split_load.insert(j);
         }
@@ -96,6 +127,14 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
   return grid;
 }
 
+std::string describe_interpolation(const Grid& grid) {
+  std::string text;
+  for (const auto& [source, worst] : grid.worst)
+    text += (text.empty() ? "" : ", ") + source_name(source) + " " + format_number(worst, 3) + " of " +
+            format_number(interpolation_share(source), 2);
+  return text;
+}
+
 void build_tables(const Corner& corner, CellRun& run) {
   std::vector<ArcRequest> requests;
   std::vector<std::tuple<size_t, size_t, size_t>> slots;  // arc, i, j
@@ -107,16 +146,19 @@ void build_tables(const Corner& corner, CellRun& run) {
     for (double value : run.index.transition)
       if (value > least_transition * (1 + 1e-9)) transitions.push_back(value);
 
-    // refine on the model, which stands in for the direct runs outside the region
-    Grid grid = refine_grid(transitions, run.index.load, [&](const Point& point) {
-      return std::make_pair(arc.model->tcp(point)[delay_index], arc.model->slew(point));
-    });
+    // refine on the model, which also stands in for the direct runs outside the region
+    Grid grid = refine_grid(
+        transitions, run.index.load,
+        [&](const Point& point) {
+          return std::make_pair(arc.model->tcp(point)[delay_index], arc.model->slew(point));
+        },
+        [&](const Point& point) { return arc.region.contains(point); });
     transitions = grid.transitions;
     std::vector<double> loads = grid.loads;
-    run.interpolation[arc.name] = grid.interpolation_worst;
-    if (grid.interpolation_worst > interpolation_share) {
-      run.miss(arc.name, "table interpolation " + format_number(grid.interpolation_worst, 3) + " of the bound after " +
-                             std::to_string(grid.rounds) + " rounds, over " + format_number(interpolation_share, 2));
+    run.grids[arc.name] = grid;
+    if (grid.share_used > 1) {
+      run.miss(arc.name, "table interpolation over its share after " + std::to_string(grid.rounds) + " rounds (" +
+                             describe_interpolation(grid) + ")");
       arc.passed = false;
       continue;
     }
@@ -141,6 +183,7 @@ void build_tables(const Corner& corner, CellRun& run) {
         } else {
           direct.points.push_back(point);
           slots.push_back({a, i, j});
+          table.grid_runs++;
         }
       }
     if (!direct.points.empty()) requests.push_back(direct);

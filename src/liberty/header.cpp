@@ -386,6 +386,40 @@ CellIndex read_cell_index(const Group& library, const std::string& cell) {
   return with_source(library, [&] { return read_cell_index_lines(library, cell); });
 }
 
+Table read_timing_table(const Group& library, const Group& table) {
+  return with_source(library, [&] {
+    std::string ignored;
+    double count = 0;
+    double time_unit = read_time_unit(library, ignored);
+    double capacitance_unit = read_capacitance_unit(library, count, ignored);
+    check_variables(library, table, "input_net_transition", "total_output_net_capacitance");
+    const Attribute& index_1 = table_index(library, table, "index_1");
+    const Attribute& index_2 = table_index(library, table, "index_2");
+    std::vector<double> rows = liberty::numbers(index_1);
+    std::vector<double> columns = liberty::numbers(index_2);
+    check_increasing(rows, index_1);
+    check_increasing(columns, index_2);
+
+    // one quoted row a transition, one value a load
+    const Attribute& values = need(table, "values");
+    if (values.values.size() != rows.size())
+      throw Error(where(values.line) + table.type + " has " + std::to_string(values.values.size()) + " rows, expected " +
+                  std::to_string(rows.size()));
+    Table result;
+    for (double row : rows) result.transition.push_back(row * time_unit);
+    for (double column : columns) result.load.push_back(column * capacitance_unit);
+    for (const std::string& row : values.values) {
+      std::vector<double> items = liberty::numbers({values.name, {row}, false, values.line});
+      if (items.size() != columns.size())
+        throw Error(where(values.line) + table.type + " has a row of " + std::to_string(items.size()) +
+                    " values, expected " + std::to_string(columns.size()));
+      for (double& item : items) item *= time_unit;
+      result.values.push_back(items);
+    }
+    return result;
+  });
+}
+
 std::string kit_liberty_path(const std::string& pdk_root, const std::string& kit, const std::string& library,
                              const std::string& corner) {
   if (kit != "sky130A") throw Error("unknown kit '" + kit + "' (the only kit is sky130A)");

@@ -59,6 +59,17 @@ struct CellIndex {
 
 CellIndex read_cell_index(const liberty::Group& library, const std::string& cell);
 
+// Seconds and farads, values [transition][load]
+struct Table {
+  std::vector<double> transition, load;
+  std::vector<std::vector<double>> values;
+};
+
+// A cell_rise, cell_fall, rise_transition or fall_transition group read back
+// in seconds and farads. Its template must take the transition first, and
+// its values must fill its index exactly.
+Table read_timing_table(const liberty::Group& library, const liberty::Group& table);
+
 std::string kit_liberty_path(const std::string& pdk_root, const std::string& kit, const std::string& library,
                              const std::string& corner);
 

@@ -10,12 +10,6 @@
 
 namespace zulu {
 
-// Seconds and farads, values [transition][load]
-struct Table {
-  std::vector<double> transition, load;
-  std::vector<std::vector<double>> values;
-};
-
 // Refuse a table that the writer cannot write: an empty or unordered index,
 // a transition that is not positive, a negative load, a row count or row
 // length unlike its index, or a value that is not finite. label names it.

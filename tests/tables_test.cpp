@@ -1,0 +1,281 @@
+// Interpolation shares and the written-table check
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "core/interpolate.h"
+#include "flow/flow.h"
+#include "liberty/parser.h"
+
+using zulu::EntrySource;
+
+namespace {
+
+const double pi = 3.14159265358979;
+const std::string written_path = ZULU_SOURCE_DIR "/tests/cases/liberty/written.lib";
+
+// Bump of height giving ratio at the middle of a 100 ps surface, whose bound
+// there is 5 % of 100 ps plus the bump
+double bump_for(double ratio) { return 5e-12 * ratio / (1 - 0.05 * ratio); }
+
+// 100 ps on every grid line of the 2 x 2 grid, with a bump at the cell's
+// centre that only the centre check sees
+std::function<std::pair<double, double>(const zulu::Point&)> cell_bump(double ratio) {
+  double height = bump_for(ratio);
+  return [height](const zulu::Point& point) {
+    double x = std::log10(point.transition / 1e-11), y = std::log10(point.load / 1e-15);
+    double value = 100e-12 + height * std::sin(pi * x) * std::sin(pi * y);
+    return std::make_pair(value, value);
+  };
+}
+
+// 100 ps at both ends of one interval in TR, with a bump at its middle
+std::function<std::pair<double, double>(const zulu::Point&)> interval_bump(double ratio) {
+  double height = bump_for(ratio);
+  return [height](const zulu::Point& point) {
+    double value = 100e-12 + height * std::sin(pi * std::log10(point.transition / 1e-11));
+    return std::make_pair(value, value);
+  };
+}
+
+std::function<bool(const zulu::Point&)> model_where(bool model) {
+  return [model](const zulu::Point&) { return model; };
+}
+
+// model entries at the least TR and load only
+bool first_corner_only(const zulu::Point& point) { return point.transition < 2e-11 && point.load < 2e-15; }
+
+void expect_cell_limit(const std::string& label, double share,
+                       const std::function<bool(const zulu::Point&)>& model_entry, EntrySource source) {
+  std::cout << "  " << label << " cell, share " << share << "\n";
+  auto inside = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, cell_bump(share - 1e-3), model_entry);
+  EXPECT_EQ(inside.transitions.size(), 2u) << label;
+  EXPECT_EQ(inside.loads.size(), 2u) << label;
+  EXPECT_EQ(inside.rounds, 0) << label;
+  EXPECT_NEAR(inside.worst.at(source), share - 1e-3, 1e-6) << label;
+  EXPECT_LE(inside.share_used, 1.0) << label;
+
+  auto past = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, cell_bump(share + 1e-3), model_entry);
+  EXPECT_GT(past.transitions.size(), 2u) << label;
+  EXPECT_GT(past.loads.size(), 2u) << label;
+  EXPECT_GE(past.rounds, 1) << label;
+}
+
+void expect_interval_limit(const std::string& label, double share,
+                           const std::function<bool(const zulu::Point&)>& model_entry, EntrySource source) {
+  std::cout << "  " << label << " interval, share " << share << "\n";
+  auto inside = zulu::refine_grid({1e-11, 1e-10}, {1e-15}, interval_bump(share - 1e-3), model_entry);
+  EXPECT_EQ(inside.transitions.size(), 2u) << label;
+  EXPECT_NEAR(inside.worst.at(source), share - 1e-3, 1e-6) << label;
+
+  auto past = zulu::refine_grid({1e-11, 1e-10}, {1e-15}, interval_bump(share + 1e-3), model_entry);
+  EXPECT_GT(past.transitions.size(), 2u) << label;
+  EXPECT_EQ(past.loads.size(), 1u) << label;
+}
+
+std::string written_text() {
+  std::ifstream in(written_path);
+  EXPECT_TRUE(in) << written_path;
+  std::ostringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+// The written library with one piece of text replaced
+zulu::liberty::Group written(const std::string& from = "", const std::string& to = "") {
+  std::string text = written_text();
+  if (!from.empty()) {
+    size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos) text.replace(at, from.size(), to);
+  }
+  return zulu::liberty::parse(text, "written.lib");
+}
+
+zulu::ArcStage stage(const std::string& pin, zulu::Edge output, std::map<std::string, bool> states = {}) {
+  zulu::ArcStage result;
+  result.pin = pin;
+  result.output_edge = output;
+  result.input_edge = zulu::opposite(output);
+  result.side_states = std::move(states);
+  return result;
+}
+
+// A-Y-fall of the written library: TR 10, 20, 40 ps and Cl 1, 3, 4 fF
+zulu::WrittenTables nand_fall() {
+  return zulu::read_arc_table(written(), "demo_nand", "Y", stage("A", zulu::Edge::fall), false);
+}
+
+}  // namespace
+
+TEST(Tables, SourceOfACellOrInterval) {
+  EXPECT_EQ(zulu::entry_source({true, true, true, true}), EntrySource::model);
+  EXPECT_EQ(zulu::entry_source({false, false}), EntrySource::direct);
+  EXPECT_EQ(zulu::entry_source({true, false, false, false}), EntrySource::mixed);
+  EXPECT_EQ(zulu::entry_source({false, true}), EntrySource::mixed);
+  EXPECT_THROW(zulu::entry_source({}), zulu::Error);
+  EXPECT_EQ(zulu::interpolation_share(EntrySource::model), 0.2);
+  EXPECT_EQ(zulu::interpolation_share(EntrySource::mixed), 0.3);
+  EXPECT_EQ(zulu::interpolation_share(EntrySource::direct), 0.8);
+}
+
+TEST(Tables, CellSharesJustInsideAndPast) {
+  expect_cell_limit("model", zulu::model_share, model_where(true), EntrySource::model);
+  expect_cell_limit("direct", zulu::direct_share, model_where(false), EntrySource::direct);
+  expect_cell_limit("mixed", zulu::mixed_share, first_corner_only, EntrySource::mixed);
+}
+
+TEST(Tables, IntervalSharesJustInsideAndPast) {
+  expect_interval_limit("model", zulu::model_share, model_where(true), EntrySource::model);
+  expect_interval_limit("direct", zulu::direct_share, model_where(false), EntrySource::direct);
+  expect_interval_limit("mixed", zulu::mixed_share, first_corner_only, EntrySource::mixed);
+}
+
+// Without a region every entry counts as a model entry and keeps 0.2
+TEST(Tables, NoRegionKeepsTheModelShare) {
+  auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, cell_bump(zulu::model_share + 1e-3));
+  EXPECT_GT(grid.transitions.size(), 2u);
+  EXPECT_EQ(grid.worst.count(EntrySource::direct), 0u);
+}
+
+TEST(Tables, ReadsTheArcTableInSeconds) {
+  auto tables = nand_fall();
+  ASSERT_EQ(tables.delay.transition.size(), 3u);
+  EXPECT_NEAR(tables.delay.transition[2], 40e-12, 1e-20);
+  EXPECT_NEAR(tables.delay.load[1], 3e-15, 1e-23);
+  EXPECT_NEAR(tables.delay.values[2][1], 130e-12, 1e-20);
+  EXPECT_NEAR(tables.slew.values[0][2], 75e-12, 1e-20);
+
+  // B picks its group by side state
+  auto low = zulu::read_arc_table(written(), "demo_nand", "Y", stage("B", zulu::Edge::rise, {{"A", false}}), true);
+  auto high = zulu::read_arc_table(written(), "demo_nand", "Y", stage("B", zulu::Edge::rise, {{"A", true}}), true);
+  EXPECT_NEAR(low.delay.values[0][0], 200e-12, 1e-20);
+  EXPECT_NEAR(high.delay.values[0][0], 1200e-12, 1e-20);
+}
+
+TEST(Tables, MissingOrGarbledTableFails) {
+  auto library = written();
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(library, "demo_nor", "Y", stage("A", zulu::Edge::fall), false); }) << "\n";
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(library, "demo_nand", "Z", stage("A", zulu::Edge::fall), false); }) << "\n";
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(library, "demo_nand", "Y", stage("A", zulu::Edge::rise), false); }) << "\n";
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(library, "demo_nand", "Y", stage("B", zulu::Edge::rise), false); }) << "\n";
+
+  // two groups of one state, a short row, a row too many and a bad number
+  auto twice = written("when : \"A\";", "when : \"!A\";");
+  auto b_low = stage("B", zulu::Edge::rise, {{"A", false}});
+  EXPECT_NE(error_of([&] { zulu::read_arc_table(twice, "demo_nand", "Y", b_low, true); }).find("two timing groups"),
+            std::string::npos);
+  auto short_row = written("\"0.03, 0.05, 0.11\"", "\"0.03, 0.05\"");
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(short_row, "demo_nand", "Y", stage("A", zulu::Edge::fall), false); }) << "\n";
+  auto extra_row = written("\"0.04, 0.13, 0.17\"", "\"0.04, 0.13, 0.17\", \"0.05, 0.14, 0.18\"");
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(extra_row, "demo_nand", "Y", stage("A", zulu::Edge::fall), false); }) << "\n";
+  auto bad_number = written("\"0.01, 0.02, 0.07\"", "\"0.01, 0.0x2, 0.07\"");
+  std::cout << "  " << error_of([&] { zulu::read_arc_table(bad_number, "demo_nand", "Y", stage("A", zulu::Edge::fall), false); }) << "\n";
+}
+
+// Hand values: at TR 15 ps and Cl 2 fF, half way in both first intervals,
+// the delay is (10 + 20 + 30 + 50) / 4 = 27.5 ps. At TR 12.5 ps and Cl 1.5 fF,
+// a quarter in, it is 0.5625 x 10 + 0.1875 x 30 + 0.1875 x 20 + 0.0625 x 50 =
+// 18.125 ps. At TR 30 ps and Cl 3.75 fF, half way and three quarters into
+// both last intervals, it is 0.25 x 90 + 0.75 x 140 = 127.5 ps, and the slew
+// 0.25 x 95 + 0.75 x 145 = 132.5 ps.
+TEST(Tables, BilinearRatioOffTheGridAgainstAHandCalculation) {
+  auto tables = nand_fall();
+  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, 27.5e-12, 32.5e-12).delay, 0, 1e-9);
+  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, 25e-12, 32.5e-12).delay, 2.5 / 2, 1e-9);
+  EXPECT_NEAR(zulu::table_ratio(tables, {12.5e-12, 1.5e-15}, 18.125e-12, 1e-12).delay, 0, 1e-9);
+
+  auto last = zulu::table_ratio(tables, {30e-12, 3.75e-15}, 120e-12, 140e-12);
+  EXPECT_NEAR(last.delay, 7.5 / 6, 1e-9);
+  EXPECT_NEAR(last.slew, 7.5 / 7, 1e-9);
+  EXPECT_THROW(zulu::table_ratio(tables, {30e-12, 3.75e-15}, std::nan(""), 140e-12), zulu::Error);
+}
+
+TEST(Tables, CellCentresAndTheirSources) {
+  auto tables = nand_fall();
+  auto cells = zulu::table_cells(tables.delay, [](const zulu::Point& point) {
+    return point.transition < 15e-12 && point.load < 2e-15;
+  });
+  ASSERT_EQ(cells.size(), 4u);
+  EXPECT_EQ(cells[0].source, EntrySource::mixed);
+  EXPECT_EQ(cells[1].source, EntrySource::direct);
+  EXPECT_EQ(cells[3].source, EntrySource::direct);
+  EXPECT_NEAR(cells[3].centre.transition, std::sqrt(20e-12 * 40e-12), 1e-20);
+  EXPECT_NEAR(cells[3].centre.load, std::sqrt(3e-15 * 4e-15), 1e-23);
+  auto everywhere = zulu::table_cells(tables.delay, model_where(true));
+  EXPECT_EQ(everywhere[2].source, EntrySource::model);
+
+  // a point past the last transition takes the last cell
+  EXPECT_EQ(zulu::source_at(tables.delay, {50e-12, 3.5e-15}, [](const zulu::Point& point) {
+              return point.transition > 30e-12;
+            }), EntrySource::mixed);
+  EXPECT_THROW(zulu::table_cells({{1e-11}, {1e-15, 2e-15}, {{1, 2}}}, model_where(true)), zulu::Error);
+}
+
+// 100 ps at the corners and 110 ps at the centre: the model's own miss is
+// 10 ps over 5.5 ps of bound
+TEST(Tables, ModelMissAsRefinementSawIt) {
+  auto tables = nand_fall();
+  zulu::Point centre{std::sqrt(20e-12 * 40e-12), std::sqrt(3e-15 * 4e-15)};
+  auto miss = zulu::interpolation_miss(tables.delay, centre, [&](const zulu::Point& point) {
+    double value = point.transition == centre.transition ? 110e-12 : 100e-12;
+    return std::make_pair(value, 100e-12);
+  });
+  EXPECT_NEAR(miss.delay, 10.0 / 5.5, 1e-9);
+  EXPECT_NEAR(miss.slew, 0, 1e-12);
+}
+
+// The table meets the measured delay at the centre while the model, equal
+// to the table at the corners, sits 2 ps above it there: the model saw a
+// miss of 2 ps that ngspice does not have
+TEST(Tables, StandInDifferenceOfTableAndModel) {
+  auto tables = nand_fall();
+  zulu::Point centre{std::sqrt(20e-12 * 40e-12), std::sqrt(3e-15 * 4e-15)};
+  double delay = zulu::bilinear(tables.delay.transition, tables.delay.load, tables.delay.values, centre.transition,
+                                centre.load);
+  double slew = zulu::bilinear(tables.slew.transition, tables.slew.load, tables.slew.values, centre.transition,
+                               centre.load);
+  auto model = [&](const zulu::Point& point) {
+    if (point.transition == centre.transition) return std::make_pair(delay + 2e-12, slew);
+    size_t i = point.transition < 30e-12 ? 1 : 2, j = point.load < 3.5e-15 ? 1 : 2;
+    return std::make_pair(tables.delay.values[i][j], tables.slew.values[i][j]);
+  };
+  auto difference = zulu::stand_in_difference(tables, centre, delay, slew, model);
+  EXPECT_NEAR(difference.delay, 2e-12 / (0.05 * (delay + 2e-12)), 1e-9);
+  EXPECT_NEAR(difference.slew, 0, 1e-9);
+  EXPECT_NEAR(zulu::table_ratio(tables, centre, delay, slew).delay, 0, 1e-9);
+}
+
+TEST(Tables, WorstOfEachSourceInBothOrders) {
+  std::vector<EntrySource> sources{EntrySource::direct, EntrySource::mixed, EntrySource::direct};
+  std::vector<zulu::TableRatio> ratios{{0.3, 0.1}, {0.45, 0.4}, {0.2, 0.5}};
+  auto verdict = zulu::judge_table(sources, ratios);
+  EXPECT_EQ(verdict.worst.at(EntrySource::direct).value, 0.5);
+  EXPECT_EQ(verdict.worst.at(EntrySource::direct).index, 2u);
+  EXPECT_EQ(verdict.worst.at(EntrySource::mixed).value, 0.45);
+  EXPECT_EQ(verdict.over, 0u);
+
+  std::reverse(sources.begin(), sources.end());
+  std::reverse(ratios.begin(), ratios.end());
+  verdict = zulu::judge_table(sources, ratios);
+  EXPECT_EQ(verdict.worst.at(EntrySource::direct).value, 0.5);
+  EXPECT_EQ(verdict.worst.at(EntrySource::direct).index, 0u);
+  EXPECT_EQ(verdict.worst.at(EntrySource::mixed).index, 1u);
+  EXPECT_EQ(verdict.worst.count(EntrySource::model), 0u);
+}
+
+TEST(Tables, OverTheBoundJustPast) {
+  std::vector<EntrySource> direct{EntrySource::direct};
+  EXPECT_EQ(zulu::judge_table(direct, {{1.0, 0.2}}).over, 0u);
+  EXPECT_EQ(zulu::judge_table(direct, {{0.2, 1.0001}}).over, 1u);
+  EXPECT_EQ(zulu::judge_table(direct, {{1.0001, 0.2}}).over, 1u);
+  EXPECT_THROW(zulu::judge_table({}, {}), zulu::Error);
+  EXPECT_THROW(zulu::judge_table(direct, {{std::nan(""), 0.2}}), zulu::Error);
+  EXPECT_THROW(zulu::judge_table(direct, {{0.1, 0.2}, {0.1, 0.2}}), zulu::Error);
+}
