@@ -137,7 +137,7 @@ struct Grid {
 Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
                  const std::function<std::pair<double, double>(const Point&)>& figures,
                  const std::function<bool(const Point&)>& model_entry = {});
-// e.g. "model 0.17 of 0.2, mixed 0.28 of 0.3, direct 0.71 of 0.8"
+// Worst miss and share of each source, e.g. "model 0.17 / 0.2, direct 0.71 / 0.8"
 std::string describe_interpolation(const Grid& grid);
 
 // One cell through the steps of a characterisation run

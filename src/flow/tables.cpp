@@ -130,7 +130,7 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
 std::string describe_interpolation(const Grid& grid) {
   std::string text;
   for (const auto& [source, worst] : grid.worst)
-    text += (text.empty() ? "" : ", ") + source_name(source) + " " + format_number(worst, 3) + " of " +
+    text += (text.empty() ? "" : ", ") + source_name(source) + " " + format_number(worst, 3) + " / " +
             format_number(interpolation_share(source), 2);
   return text;
 }

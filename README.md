@@ -35,7 +35,7 @@ The binary is `build/zulu`, which `make characterise` and `make test` build. It 
 | `characterise` | runs the steps header, netlist, plan, simulate, fit, region, held-out, tables and liberty |
 | `refit` | reruns the fit step alone on the fit runs of the last good results and replaces only their model files |
 | `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
-| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc; with `--points`, runs one arc at the points of a file instead |
+| `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc; with `--points`, runs one arc at the points of a file instead; with `--table`, judges one arc's written Liberty table between its entries |
 
 Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
 
@@ -49,8 +49,9 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--build` | `build` | all |
 | `--jobs` | one a core | `characterise`, `refit`, `heldout` |
 | `--seed` | 1 | `characterise`, `heldout` |
-| `--arc` | none, required | `query`, and `heldout` with `--points` |
+| `--arc` | none, required | `query`, and `heldout` with `--points` or `--table` |
 | `--points` | none | `heldout`, with one `--cell` and `--arc` |
+| `--table` | off | `heldout`, with one `--cell` and `--arc` |
 | `--transition` | none, required | `query` |
 | `--load` | none, required | `query` |
 | `--spice-header` | the kit models | `heldout` |
@@ -60,6 +61,8 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 A cell is given by its full name, and a cell named twice is run once. The transition and load are numbers in seconds and farads, with an optional suffix f, p, n or u (`--transition 50p --load 10f`), and must be greater than zero. Without `--spice-header` the held-out runs use the kit models at the temperature of the corner. Bad input is refused before any run with exit status 2 and a message that names the option.
 
 `zulu heldout --points FILE` reads a CSV whose first line is `transition_s,load_f`, with one point a line in seconds and farads. It runs the arc at every point in ngspice and prints, for each point, whether it lies inside the region and its worst error ratio over every TCP, the slew and the overshoot time, then `ARC_points_inside`, `ARC_points_outside` and `ARC_points_worst_ratio` over the points inside. `tests/cases/ramp_end/` holds such a line.
+
+`zulu heldout --table` reads the arc's delay and transition tables from the written Liberty (`BUILD/lib/VARIANT/CORNER/zulu_CORNER.lib`) and its region, and runs ngspice at the centre, in log TR and log Cl, of every table cell with at least one entry from a direct run, or at the points of `--points` when it is given. For each point it prints the cell's source (`direct` when all four entries come from direct runs, `mixed` when some come from the model), the ratios to the bound of the table's bilinear interpolation of delay and slew, as STA reads the table, the model's own interpolation miss there, which refinement saw, and how far the two signed misses differ. It ends with `ARC_table_SOURCE_worst_ratio` for each source and `ARC_table_over_bound`, the count of points over the bound.
 
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
@@ -82,7 +85,7 @@ Before the first ngspice run, `zulu` checks that ngspice starts and that every o
 | Exit status | Meaning |
 |---|---|
 | 0 | done |
-| 1 | `heldout` had failed runs |
+| 1 | `heldout` had failed runs, or `--table` found a point over the bound |
 | 2 | bad input, a missing tool or folder, a damaged model or measurements file, no cell characterised, a refit of a cell never characterised, or a failed refit fit; nothing was replaced |
 | 3 | `query` outside the validity region |
 | 130 | stopped by SIGINT or SIGTERM; the ngspice runs were killed and nothing was replaced (a refit starts none) |
