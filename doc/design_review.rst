@@ -304,7 +304,7 @@ After the first library landed, the changed parts of the plan were reviewed by o
    * - 37
      - The budget's 12 minutes of characterisation held only because half of the edge-arcs miss and a missing arc runs no grid. With all 36 edge-arcs passing at about 270 runs each, tt plain alone takes about 34 minutes on 2 cores and the whole of CI about 79.
      - high
-     - The budget is counted in runs, at most 150 a passing edge-arc, with an interpolation share per grid cell by the source of its entries. Not built yet, and open as ``zulu:part:run_budget`` with the run counts of the last run.
+     - The budget is counted in runs, at most 150 a passing edge-arc, with an interpolation share per grid cell by the source of its entries. The shares are built (commit e862c53) and cut the grid runs of nand2_1 from 738 to 277 and of nand2_8 from 1,111 to 433, but both A-Y-fall arcs still take more than 150 runs, so the budget stays open as ``zulu:part:run_budget`` with the run counts of the last run.
      - A 2-core CI run with the minutes of each stage in ``doc/budget.rst``, which comes with the budget work.
    * - 38
      - Fault builds that copy the clean CMake tree compile the unpatched sources or refuse to configure, because CMake names the source folder by absolute path.

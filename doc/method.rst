@@ -213,12 +213,146 @@ An arc passes when every held-out run succeeded, every figure at every held-out 
 Liberty tables
 --------------
 
-Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. The grid is refined until linear interpolation of the model's delay and slew misses the model by at most 0.2 of the bound at the geometric middle of every interval on the grid lines and at the centre of every cell. An interval that misses is split at its geometric middle, and a cell centre that misses splits both of its intervals. Outside the region the model stands in for the direct runs that will fill the entries. Refinement stops after 8 rounds or at 40 points on an axis, and an arc whose grid still misses then is left out and listed with the share it reached. Entries inside the region come from the model, and entries outside it from direct ngspice runs. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
+Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. Entries inside the region, boundary included, come from the model, and entries outside it from direct ngspice runs. The grid is refined until linear interpolation of the model's delay and slew, at the geometric middle of every interval on the grid lines and at the centre of every cell, misses the model by at most a share of the bound. The share depends on where the entries of that interval or cell come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entries of the interval or cell
+     - Share of the bound
+   * - all from the model
+     - 0.2
+   * - some from the model and some from direct runs (mixed)
+     - 0.3
+   * - all from direct runs
+     - 0.8
+
+The region's cell limit and the held-out limit of delay and slew let a model entry miss ngspice by 0.8 of the bound, which leaves 0.2. A direct entry carries no error of its own, so interpolation between direct entries could use the whole bound, but refinement judges it on the model (see *Curvature of direct entries*), and 0.2 is held back for the model's curvature differing from ngspice's. In a mixed interval one end may be 0.8 off and the other exact. That error falls linearly along the interval, and a parabolic interpolation miss of m at the middle adds 4 m s (1 − s) at the fraction s, so the sum stays within the bound for m up to 0.52. Less the same 0.2 held back, that leaves 0.3.
+
+An interval that misses is split at its geometric middle, and a cell centre that misses splits both of its intervals. A Liberty grid is one set of rows and columns, so a split inside the region also adds direct entries along the rest of its row or column. Refinement stops after 8 rounds or at 40 points on an axis, and an arc whose grid still misses then is left out and listed with the worst miss and share of each source. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
+
+The report gives each arc's runs by set (fit, region, held-out and grid) and their total. The table below compares the runs of ``zulu characterise --cell CELL --jobs 2`` on 2 cores (``taskset -c 2,3``) with 0.2 for every interval and cell (commit 03e6f44) and with the shares above (commit e862c53). Every arc passed in both runs with the same fit, region and held-out figures, so each arc also took 9 fit, 16 region and 12 held-out runs. The interpolation columns give the worst miss against the model over every check at 0.2, and over the model, mixed and direct checks with the shares, as the reports give them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Grid runs at 0.2
+     - Grid runs with the shares
+     - Runs in all with the shares
+     - Interpolation at 0.2
+     - Interpolation with the shares (model, mixed, direct)
+   * - nand2_1 A-Y-fall
+     - 228
+     - 117
+     - 154
+     - 0.170
+     - 0.170, 0.209, 0.320
+   * - nand2_1 A-Y-rise
+     - 77
+     - 33
+     - 70
+     - 0.156
+     - 0.156, 0.157, 0.469
+   * - nand2_1 B-Y-fall
+     - 253
+     - 72
+     - 109
+     - 0.195
+     - 0.181, 0.191, 0.625
+   * - nand2_1 B-Y-rise
+     - 180
+     - 55
+     - 92
+     - 0.187
+     - 0.174, 0.187, 0.557
+   * - nand2_8 A-Y-fall
+     - 436
+     - 155
+     - 192
+     - 0.182
+     - 0.182, 0.215, 0.447
+   * - nand2_8 A-Y-rise
+     - 143
+     - 110
+     - 147
+     - 0.179
+     - 0.179, 0.111, 0.248
+   * - nand2_8 B-Y-fall
+     - 312
+     - 84
+     - 121
+     - 0.195
+     - 0.193, 0.230, 0.732
+   * - nand2_8 B-Y-rise
+     - 220
+     - 84
+     - 121
+     - 0.166
+     - 0.176, 0.246, 0.300
+
+At 0.2 the runs took 7 min 32 s for nand2_1, while a build at the lowest priority shared the cores, and 11 min 13 s for nand2_8. With the shares they took 5 min 37 s and 8 min 1 s.
+
+Curvature of direct entries
+---------------------------
+
+The direct runs are made once the grid is fixed, so while the grid is refined the model stands in for the curvature of the direct entries too, outside the region, where it may miss ngspice by more than 0.8. ``zulu heldout --table`` measures how well it stands in (see the README). It runs ngspice at the centre, in log TR and log Cl, of every cell of the written table that holds a direct entry, the point that refinement checks, and compares the table's bilinear interpolation there with the run, as STA interpolates the table. In a cell of direct entries the table's miss is the miss of ngspice's own curvature, and its difference from the model's interpolation miss at the same point is the error of the stand-in. In a mixed cell the model entries add their own error. The table gives each figure for the tables made at 0.2 (commit 03e6f44) and then with the shares (commit e862c53), both measured with ``zulu heldout --table --jobs 2`` at commit e862c53.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Direct cells
+     - Worst ratio, direct cells
+     - Worst ratio, mixed cells
+     - Largest stand-in difference, direct cells
+   * - nand2_1 A-Y-fall
+     - 198, 96
+     - 0.149, 0.287
+     - 0.243, 0.263
+     - 0.017, 0.033
+   * - nand2_1 A-Y-rise
+     - 60, 20
+     - 0.115, 0.458
+     - 0.093, 0.192
+     - 0.008, 0.013
+   * - nand2_1 B-Y-fall
+     - 220, 55
+     - 0.186, 0.585
+     - 0.410, 0.416
+     - 0.023, 0.041
+   * - nand2_1 B-Y-rise
+     - 153, 40
+     - 0.199, 0.567
+     - 0.227, 0.227
+     - 0.022, 0.058
+   * - nand2_8 A-Y-fall
+     - 387, 123
+     - 0.140, 0.450
+     - 0.130, 0.217
+     - 0.010, 0.036
+   * - nand2_8 A-Y-rise
+     - 110, 80
+     - 0.083, 0.250
+     - 0.277, 0.277
+     - 0.011, 0.029
+   * - nand2_8 B-Y-fall
+     - 275, 65
+     - 0.162, 0.711
+     - 0.374, 0.451
+     - 0.062, 0.061
+   * - nand2_8 B-Y-rise
+     - 190, 65
+     - 0.088, 0.297
+     - 0.174, 0.230
+     - 0.012, 0.037
+
+No point reached the bound. With the shares, the worst ratio over the direct cells of the eight tables was 0.711 (nand2_8 B-Y-fall at TR 1,217 ps and Cl 8.43 fF, commit e862c53). Over both sets of tables the model's interpolation miss in a direct cell differed from the table's by at most 0.062, under a third of the 0.2 held back. A probe build of commit 2a65747 with nothing held back (1 for direct and 0.52 for mixed cells) made 260 grid runs on nand2_1 (117, 33, 66 and 44) against 277, with a worst direct ratio of 0.695 and a largest stand-in difference of 0.058 over its 196 direct cells, so holding back 0.2 cost 17 runs on nand2_1. In mixed cells the difference also holds the model entries' own error, up to 0.339, and the worst mixed ratio was 0.451 (nand2_8 B-Y-fall at TR 151 ps and Cl 4.50 fF). The check covers the cell centres alone, where refinement looks too, and no other point between the entries.
 
 Results
 -------
 
-The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the commit that last changed this page, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios.
+The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios.
 
 .. list-table::
    :header-rows: 1

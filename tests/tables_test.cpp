@@ -144,6 +144,15 @@ TEST(Tables, NoRegionKeepsTheModelShare) {
   EXPECT_EQ(grid.worst.count(EntrySource::direct), 0u);
 }
 
+// A model that gives no number at one point cannot pass its grid
+TEST(Tables, FigureThatIsNotANumberFailsTheGrid) {
+  auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, [](const zulu::Point& point) {
+    double value = point.transition > 2e-11 && point.transition < 5e-11 ? std::nan("") : 100e-12;
+    return std::make_pair(value, value);
+  }, model_where(false));
+  EXPECT_GT(grid.share_used, 1.0);
+}
+
 TEST(Tables, ReadsTheArcTableInSeconds) {
   auto tables = nand_fall();
   ASSERT_EQ(tables.delay.transition.size(), 3u);

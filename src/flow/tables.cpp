@@ -68,6 +68,8 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
     grid.worst.clear();
     grid.share_used = 0;
     auto holds = [&](double ratio, EntrySource source) {
+      // a figure that is not a number fails the grid rather than drop out of the worst
+      if (std::isnan(ratio)) ratio = INFINITY;
       double& worst = grid.worst[source];
       worst = std::max(worst, ratio);
       grid.share_used = std::max(grid.share_used, ratio / interpolation_share(source));
