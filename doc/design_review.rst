@@ -309,7 +309,7 @@ After the first library landed, the changed parts of the plan were reviewed by o
    * - 38
      - Fault builds that copy the clean CMake tree compile the unpatched sources or refuse to configure, because CMake names the source folder by absolute path.
      - high
-     - Each fault configures a fresh folder, ``build/fault``, inside signoff's copy of the project and never copies a configured tree. ccache with a base directory above both trees, to make the rebuild cheap, comes with the budget work.
+     - Each fault configures a fresh folder, ``build-fault``, inside signoff's copy of the project and never copies a configured tree. Every compile goes through ccache, and the fault folder sits at the depth of ``build`` so that the cache serves every file the patch leaves alone (2 misses of 38 compiles for drop_cx). No base directory above both trees serves, because signoff copies the project under ``/var/tmp`` and only ``/`` lies above both. With ``/`` as base directory ccache also rewrites the system headers' paths, which then differ with the trees' depths, and a compile of ``src/model/levenberg.cpp`` in both trees gave no hit. Each tree's own root is its base directory instead, which gave a hit.
      - The three ``[[fault]]`` entries of ``signoff/plain.toml``, each failing on its named item.
    * - 39
      - The opposing-stack form that the lone-device arcs take is what nor2_4's falls already used (coverage 0.333), the misses of nor2_4 follow its pMOS case-1 stack in both roles, and the stage had no place for inner nodes that hang on Y through devices that are on, as in a21oi_2 B1 in state 10 (residual 0.783) and every data arc of mux2i_1.

@@ -586,6 +586,8 @@ class OpenStack : public StackModel {
   using StackModel::respond_gradient;
 };
 
+zulu::StageConditions rise_conditions();
+
 }  // namespace
 
 TEST(StackModelGradient, EveryParameterAgainstCentralDifferences) {
@@ -622,6 +624,50 @@ TEST(StackModelGradient, EveryParameterAgainstCentralDifferences) {
       EXPECT_NEAR(exact, difference, 0.01 * std::fabs(difference) + 1e-4 * largest) << "parameter " << parameter;
     }
   }
+}
+
+TEST(StackModelGradient, EveryCrossingInsideAndAfterTheRamp) {
+  std::vector<std::pair<std::string, double>> physical;
+  for (const auto& value : chosen_coefficients())
+    if (value.first.rfind("tcp_", 0) != 0 && value.first.rfind("overshoot_", 0) != 0) physical.push_back(value);
+
+  // a slow ramp that the output finishes inside, and a fast one it finishes after
+  const std::vector<zulu::Point> points = {{1.5e-9, 2e-15}, {3e-12, 50e-15}};
+  for (bool p_type : {false, true})
+    for (StackCase which : {StackCase::upper, StackCase::lower})
+      for (const zulu::Point& point : points) {
+        SCOPED_TRACE(std::string(zulu::stack_case_name(which)) + (p_type ? " pMOS" : " nMOS"));
+        OpenStack model(p_type ? rise_conditions() : fall_conditions(), which, p_type, sample_netlist);
+        Eigen::VectorXd parameters = model.from_physical(physical);
+        zulu::RawResponse raw;
+        Eigen::MatrixXd gradient;
+        ASSERT_TRUE(model.respond_gradient(parameters, point, raw, gradient));
+        ASSERT_TRUE(raw.complete);
+
+        // every crossing, then the overshoot time where the edge has one
+        const double step = 1e-5;
+        size_t rows = raw.tcp.size() + (raw.overshoot ? 1 : 0);
+        double worst = 0;
+        for (size_t row = 0; row < rows; ++row) {
+          auto figure = [&](const zulu::RawResponse& response) {
+            return row < raw.tcp.size() ? response.tcp[row] : response.overshoot.value_or(NAN);
+          };
+          double largest = gradient.row(row).cwiseAbs().maxCoeff();
+          for (Eigen::Index parameter = 0; parameter < parameters.size(); ++parameter) {
+            Eigen::VectorXd up = parameters, down = parameters;
+            up[parameter] += step;
+            down[parameter] -= step;
+            double difference = (figure(model.respond(up, point)) - figure(model.respond(down, point))) / (2 * step);
+            double exact = gradient(row, parameter);
+            double allowed = 0.01 * std::fabs(difference) + 1e-4 * largest;
+            worst = std::max(worst, std::fabs(exact - difference) / allowed);
+            EXPECT_NEAR(exact, difference, allowed) << "row " << row << ", parameter " << parameter;
+          }
+        }
+        std::printf("  %s %s at TR %g ps, Cl %g fF: %zu rows, worst miss %.3f of the allowance\n",
+                    p_type ? "pMOS" : "nMOS", zulu::stack_case_name(which), point.transition * 1e12,
+                    point.load * 1e15, rows, worst);
+      }
 }
 
 TEST(StackModelCoefficients, BadSetsFail) {

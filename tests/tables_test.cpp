@@ -18,7 +18,7 @@ using zulu::EntrySource;
 namespace {
 
 const double pi = 3.14159265358979;
-const std::string written_path = ZULU_SOURCE_DIR "/tests/cases/liberty/written.lib";
+const std::string written_path = source_dir() + "/tests/cases/liberty/written.lib";
 
 // Bump of height giving ratio at the middle of a 100 ps surface, whose bound
 // there is 5 % of 100 ps plus the bump
