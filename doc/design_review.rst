@@ -371,3 +371,58 @@ The repair of row 41 was reviewed by one reviewer who saw only the specification
      - low
      - A line with no point inside the region counts as a miss, which fails unless it is listed.
      - ``tests/flow/ramp_end_test.sh`` (``none_inside.out`` fails unlisted and passes listed).
+
+Findings of the review of the run budget work
+---------------------------------------------
+
+The stack fit's sensitivities, start screen and early end, the interpolation share by the source of a grid cell's entries, the fault builds through ccache and the choice between the five cells and a sample in CI were reviewed by one reviewer who saw only the specification, the plan and a description of the change. The reviewer ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 48
+     - Interpolation between direct entries may use most of the bound, while the grid is still refined on the model's curvature outside the region, where the model can miss by far (nor2_4 B-Y-rise has an empty region, so every entry is direct). The refinement and the table check judge the delay and the slew, and the ECSM entries at the other thresholds are not judged between grid points.
+     - high
+     - Partly fixed. A direct cell may use 0.8 and a mixed cell 0.3, so 0.2 is held back for the stand-in in both, and ``zulu heldout --table`` measures the stand-in against ngspice at the centre of every direct and mixed cell. On the eight NAND2 tables it differed by at most 0.062 (commit e862c53). The check is a measurement and not a gate, it covers cell centres only, and nor2_4 and a21oi_2 were not measured. ECSM entries at the other thresholds are not judged between grid points.
+     - ``Tables.CellSharesJustInsideAndPast``, ``Tables.IntervalSharesJustInsideAndPast`` and the table in *Curvature of direct entries* of ``doc/method.rst``.
+   * - 49
+     - The screen or the new Jacobian can end in another minimum with the same coverage but a worse held-out ratio, and a near tie between the second and third start of the screen can fall either way on another machine.
+     - high
+     - Checked on both figures. ``zulu characterise --jobs 4`` of the five cells on the code of commit 0dd4e09 gave every arc the coverage of commit 03e6f44, and held-out worst ratios within 0.005 of it (nand2_8 A-Y-fall 0.486 to 0.488, a21oi_2 B1-Y-fall-A10-A21 0.662 to 0.657). No margin rule carries a third start. A tie between starts already decided the fit before the screen, so the screen adds one more place where a tie decides.
+     - The coverage and held-out rows of every arc in ``report.txt`` and ``signoff/plain.toml``.
+   * - 50
+     - The parts of CI other than characterisation come to about 34 minutes on 2 cores in the plan's table, so 25 minutes for the whole of CI cannot hold with every part the specification asks for. The fit speed reached was also given above the issue's figures.
+     - high
+     - The 2-core figures of the run of the final commit are in ``doc/budget.rst``, and ``zulu:part:run_budget`` stays on ``signoff/pending`` with them while CI takes more than 25 minutes or an edge-arc more than 150 runs. A later Newton change brought the fits of the 22 stack arcs to a median of 4.6 s and a slowest of 8.4 s on one core in the offline harness.
+     - ``doc/budget.rst`` and the ``fit time:`` lines of the CI log.
+   * - 51
+     - The gradient test covered the 50 % crossing at one point, so a wrong derivative of another crossing, of the overshoot time, of a crossing after the ramp or of the pMOS frame would pass. A capacitance at its floor gets a zero derivative and cannot leave it.
+     - medium
+     - Test widened. The floor was flat to the finite differences as well, so no fit loses a way out that it had. a21oi_2's two stack nodes enter the model as one summed node, so the 2 x 2 matrix holds there. A stage with hanging nodes (row 39) is not built.
+     - ``StackModelGradient.EveryCrossingInsideAndAfterTheRamp``: every crossing and the overshoot time, both cases, both frames, at TR 1.5 ns and 2 fF and at TR 3 ps and 50 fF.
+   * - 52
+     - The faults' named arcs were chosen under the old fit, and a patched refit now takes another path, so a fault could stop failing on its arc.
+     - medium
+     - Both patches were rewritten for the templated node equations and apply to the sensitivity path as well. They are judged again by every ``signoff run``.
+     - The ``drop_cx`` and ``swap_stack_cases`` ``[[fault]]`` entries.
+   * - 53
+     - The five default cells hold no two-stage arc and no arc with hanging nodes, and a sample smaller than the five cells would drop either a fixed case (the ramp-end line of nand2_8), the faults' arcs (nand2_1) or the only pMOS stack of both cases and the only side states (a21oi_2 and nor2_4).
+     - medium
+     - CI keeps the five cells, because no one of them can leave without a stage kind, a fixed case or a fault's arc. ``make library`` is not built, since no cell lies outside CI yet.
+     - ``README.md`` and ``doc/budget.rst``.
+   * - 54
+     - A fault build that fails for another reason (no ccache, a cache folder that cannot be written) must not count as a caught fault.
+     - medium
+     - CMake stops when ccache is missing, and each fault names the item that must fail, which signoff judges. A failed build fails no named item.
+     - The configure step in ``CMakeLists.txt`` and the ``fails`` and ``says`` of each ``[[fault]]``.
+   * - 55
+     - An early end of the run could keep a crossing that the edge later passes again, and a bump window ending at the ramp's end would under-report a stack node that peaks after it.
+     - low
+     - No change needed. A TCP is the first crossing of its level in the model as in the decks' measurement, before and after the change, and the bump is taken by the whole run, which goes on past the ramp until every crossing and the overshoot return are found.
+     - ``StackModelGradient.EveryParameterAgainstCentralDifferences`` (the gradient run gives the plain run's crossings exactly) and the bump rows of ``report.txt``.

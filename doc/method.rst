@@ -210,7 +210,7 @@ The domain of an arc is a rectangle in log TR and log Cl. TR runs from 2.5 ps to
      - 12
      - 8 uniform over the valid cells and 4 within 0.05 of the log range inside a side of the region's boundary, drawn from seed 1 and the region alone
 
-The error ratio of a figure is |model − ngspice| / max(5 % of |ngspice|, 2 ps). A cell of the 3 × 3 grid between region points is valid when every TCP, the slew and the overshoot time have ratio at most 0.8 at all four of its corners. A point where only one of ngspice and the model shows an overshoot fails the cell, so that the figure cannot drop out where it switches on or off. The region is the union of valid cells, and its coverage is their share of the domain's log area. ``zulu query`` answers inside the region, boundary included, and exits with status 3 outside it, naming the nearest point of the region.
+The error ratio of a figure is ``|model − ngspice| / max(5 % of |ngspice|, 2 ps)``. A cell of the 3 × 3 grid between region points is valid when every TCP, the slew and the overshoot time have ratio at most 0.8 at all four of its corners. A point where only one of ngspice and the model shows an overshoot fails the cell, so that the figure cannot drop out where it switches on or off. The region is the union of valid cells, and its coverage is their share of the domain's log area. ``zulu query`` answers inside the region, boundary included, and exits with status 3 outside it, naming the nearest point of the region.
 
 An arc passes when every held-out run succeeded, every figure at every held-out point has ratio at most 1, the delay and slew have ratio at most 0.8, and the coverage is at least 0.5. The tighter limit on delay and slew leaves 0.2 of the bound for interpolation between Liberty entries. An arc that misses is left out of the Liberty and written to ``misses.txt``, and CI fails unless every miss stands on ``signoff/pending``. ``zulu heldout --seed N`` draws another set, which is a score and gates nothing.
 
