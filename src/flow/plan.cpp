@@ -139,8 +139,12 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
   }
 
-  // read the capacitances of the stack nodes from ngspice
-  for (auto& arc : run.arcs) {
+  // read the capacitances of the stack nodes from ngspice, every arc's runs in one pool
+  std::vector<size_t> stacked;
+  std::vector<StackNodeRuns> planned;
+  std::vector<SpiceJob> jobs;
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    ArcModel& arc = run.arcs[a];
     if (!arc.stack) {
       arc.model = make_arc_model(arc, std::nullopt);
       continue;
@@ -148,8 +152,18 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     std::cerr << "stack node: " << arc.name;
     for (const auto& node : arc.stack->stack_nodes) std::cerr << " " << node;
     std::cerr << "\n";
-    StackNodeCapacitance measured = measure_stack_nodes(corner.setup, run.subcircuit, arc.drive, arc.stack->stack_nodes,
-                                                        short_cell(run.name) + "_" + arc.name + "_stack");
+    stacked.push_back(a);
+    planned.push_back(plan_stack_nodes(corner.setup, run.subcircuit, arc.drive, arc.stack->stack_nodes,
+                                       short_cell(run.name) + "_" + arc.name + "_stack"));
+    jobs.insert(jobs.end(), planned.back().jobs.begin(), planned.back().jobs.end());
+  }
+  auto outputs = run_ngspice(jobs, corner.setup.run_root, corner.setup.spiceinit, corner.setup.workers);
+  auto next = outputs.begin();
+  for (size_t k = 0; k < stacked.size(); ++k) {
+    ArcModel& arc = run.arcs[stacked[k]];
+    std::vector<SpiceOutput> own(next, next + planned[k].jobs.size());
+    next += planned[k].jobs.size();
+    StackNodeCapacitance measured = read_stack_nodes(planned[k], own);
 
     // Seed CX and CXg from the charge at the edge's own states, because the
     // junction and overlap sums leave out the channel charge at X (0.63 fF

@@ -315,9 +315,8 @@ StackNodeCapacitance sum_stack_nodes(const std::vector<std::string>& nodes,
   return sum;
 }
 
-StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit,
-                                         const ArcDrive& drive, const std::vector<std::string>& nodes,
-                                         const std::string& run_name) {
+StackNodeRuns plan_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit, const ArcDrive& drive,
+                               const std::vector<std::string>& nodes, const std::string& run_name) {
   if (nodes.empty()) throw Error(subcircuit.name + " " + drive.name() + ": no stack node to measure");
   for (size_t k = 0; k < nodes.size(); ++k)
     if (std::find(nodes.begin(), nodes.begin() + k, nodes[k]) != nodes.begin() + k)
@@ -325,7 +324,10 @@ StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Sub
 
   // find the fingers of every node before any run
   auto written = written_diffusions(read_text(setup.netlist), subcircuit.name, setup.netlist);
-  std::vector<std::vector<StackFinger>> fingers;
+  StackNodeRuns runs;
+  runs.nodes = nodes;
+  runs.name = run_name;
+  auto& fingers = runs.fingers;
   for (const auto& node : nodes) fingers.push_back(stack_fingers(subcircuit, written, drive, node));
 
   // hold every input at its level before the edge
@@ -337,7 +339,7 @@ StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Sub
 
   // write the operating point and charge decks of each node
   std::string operating_point = read_text(setup.deck_folder + "/stack_node.sp");
-  std::vector<SpiceJob> jobs;
+  auto& jobs = runs.jobs;
   for (size_t k = 0; k < nodes.size(); ++k) {
     std::string echoes;
     for (const auto& finger : fingers[k])
@@ -354,8 +356,16 @@ StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Sub
     jobs.push_back({name + "_charge", stack_charge_deck(setup, drive, nodes[k])});
   }
 
-  // run them one after the other
-  auto outputs = run_ngspice(jobs, setup.run_root, setup.spiceinit, 1);
+  return runs;
+}
+
+StackNodeCapacitance read_stack_nodes(const StackNodeRuns& runs, const std::vector<SpiceOutput>& outputs) {
+  const auto& nodes = runs.nodes;
+  const auto& fingers = runs.fingers;
+  const std::string& run_name = runs.name;
+  if (outputs.size() != runs.jobs.size())
+    throw Error("stack node run " + run_name + ": " + std::to_string(outputs.size()) + " outputs for " +
+                std::to_string(runs.jobs.size()) + " runs");
   for (const auto& output : outputs)
     if (output.exit_code != 0)
       throw Error("stack node run " + output.name + " failed (ngspice exit " + std::to_string(output.exit_code) + ")");
@@ -379,6 +389,13 @@ StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Sub
     measured.push_back(result);
   }
   return sum_stack_nodes(nodes, measured, "stack node run " + run_name);
+}
+
+StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit,
+                                         const ArcDrive& drive, const std::vector<std::string>& nodes,
+                                         const std::string& run_name) {
+  StackNodeRuns runs = plan_stack_nodes(setup, subcircuit, drive, nodes, run_name);
+  return read_stack_nodes(runs, run_ngspice(runs.jobs, setup.run_root, setup.spiceinit, 1));
 }
 
 StackNodeCapacitance measure_stack_node(const SimulationSetup& setup, const Subcircuit& subcircuit,

@@ -8,6 +8,7 @@
 
 #include "cell/netlist.h"
 #include "spice/measure.h"
+#include "spice/ngspice.h"
 
 namespace zulu {
 
@@ -67,6 +68,7 @@ StackNodeCapacitance measure_stack_nodes(const SimulationSetup& setup, const Sub
                                          const ArcDrive& drive, const std::vector<std::string>& nodes,
                                          const std::string& run_name);
 
+
 // Sum of the figures of every node, with the levels averaged. Nodes whose free
 // levels spread over more than half the charge step are refused.
 StackNodeCapacitance sum_stack_nodes(const std::vector<std::string>& nodes,
@@ -99,5 +101,18 @@ std::string finger_value_name(const StackFinger& finger, const std::string& para
 // Sum the values printed by decks/stack_node.sp
 StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
                                      const std::map<std::string, std::string>& values, const std::string& run_name);
+
+// measure_stack_nodes in two halves, so that the runs of many arcs can share a pool:
+// the decks of every node (an operating point and a charge run each), and
+// the figures read from their outputs in the same order
+struct StackNodeRuns {
+  std::string name;
+  std::vector<std::string> nodes;
+  std::vector<std::vector<StackFinger>> fingers;
+  std::vector<SpiceJob> jobs;
+};
+StackNodeRuns plan_stack_nodes(const SimulationSetup& setup, const Subcircuit& subcircuit, const ArcDrive& drive,
+                               const std::vector<std::string>& nodes, const std::string& run_name);
+StackNodeCapacitance read_stack_nodes(const StackNodeRuns& runs, const std::vector<SpiceOutput>& outputs);
 
 }  // namespace zulu
