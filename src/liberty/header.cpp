@@ -133,6 +133,18 @@ void check_variables(const Group& library, const Group& table, const std::string
                 second);
 }
 
+// Transition and load indices of a timing table, in the library's units
+std::pair<std::vector<double>, std::vector<double>> read_table_index(const Group& library, const Group& table) {
+  check_variables(library, table, "input_net_transition", "total_output_net_capacitance");
+  const Attribute& index_1 = table_index(library, table, "index_1");
+  const Attribute& index_2 = table_index(library, table, "index_2");
+  std::vector<double> rows = liberty::numbers(index_1);
+  std::vector<double> columns = liberty::numbers(index_2);
+  check_increasing(rows, index_1);
+  check_increasing(columns, index_2);
+  return {rows, columns};
+}
+
 DriverWaveform read_driver_waveform(const Group& library, double time_unit) {
   std::vector<const Group*> groups = library.children("normalized_driver_waveform");
   if (groups.empty()) throw Error(where(library.line) + "library has no normalized_driver_waveform");
@@ -345,13 +357,7 @@ CellIndex read_cell_index_lines(const Group& library, const std::string& cell) {
 
         // A table on the built-in scalar template has one value and no index
         if (!table.names.empty() && table.names.front() == "scalar") continue;
-        check_variables(library, table, "input_net_transition", "total_output_net_capacitance");
-        const Attribute& index_1 = table_index(library, table, "index_1");
-        const Attribute& index_2 = table_index(library, table, "index_2");
-        std::vector<double> rows = liberty::numbers(index_1);
-        std::vector<double> columns = liberty::numbers(index_2);
-        check_increasing(rows, index_1);
-        check_increasing(columns, index_2);
+        auto [rows, columns] = read_table_index(library, table);
 
         std::string pin_name = pin->names.empty() ? "?" : pin->names.front();
         std::string label = table.type + " of pin " + pin_name + " at line " + std::to_string(table.line);
@@ -392,13 +398,7 @@ Table read_timing_table(const Group& library, const Group& table) {
     double count = 0;
     double time_unit = read_time_unit(library, ignored);
     double capacitance_unit = read_capacitance_unit(library, count, ignored);
-    check_variables(library, table, "input_net_transition", "total_output_net_capacitance");
-    const Attribute& index_1 = table_index(library, table, "index_1");
-    const Attribute& index_2 = table_index(library, table, "index_2");
-    std::vector<double> rows = liberty::numbers(index_1);
-    std::vector<double> columns = liberty::numbers(index_2);
-    check_increasing(rows, index_1);
-    check_increasing(columns, index_2);
+    auto [rows, columns] = read_table_index(library, table);
 
     // one quoted row a transition, one value a load
     const Attribute& values = need(table, "values");

@@ -144,14 +144,14 @@ bool StackModel::respond_gradient(const Eigen::VectorXd& parameters, const Point
   // seed each parameter's own derivative
   std::vector<StackDual> seeded;
   for (int index = 0; index < physical_count; ++index) seeded.push_back(StackDual::parameter(parameters[index], index));
-  SensitiveStackStage stage = unpack_as<StackDual>(seeded);
+  SensitiveStackStage sensitive = unpack_as<StackDual>(seeded);
 
   double ramp_time = conditions_.ramp_factor * point.transition;
   double input_fraction = conditions_.output_edge == Edge::fall ? conditions_.input_threshold
                                                                 : 1 - conditions_.input_threshold;
   StackGradient times;
-  StackResponse response = simulate_stack(stage, which_, input_rises_in_frame(), conditions_.vdd, ramp_time,
-                                          point.load, frame_levels(), settings_.ramp, times);
+  StackResponse response = simulate_stack(unpack(parameters), sensitive, which_, input_rises_in_frame(),
+                                          conditions_.vdd, ramp_time, point.load, frame_levels(), settings_.ramp, times);
   raw = raw_response(response.crossings, response.overshoot, response.overshoot_peak, input_fraction * ramp_time);
   gradient.resize(times.crossings.size() + 1, physical_count);
   for (size_t level = 0; level < times.crossings.size(); ++level) gradient.row(level) = times.crossings[level].transpose();

@@ -215,30 +215,6 @@ Gradient crossing_gradient(double time, double step, double crossing, double y0,
   return -moved / rate;
 }
 
-StackStage plain_stage(const SensitiveStackStage& stage) {
-  auto device = [](const BasicDeviceLaw<StackDual>& law) {
-    DeviceLaw plain;
-    plain.gain = law.gain.value;
-    plain.threshold = law.threshold.value;
-    plain.alpha = law.alpha.value;
-    plain.vdsat_gain = law.vdsat_gain.value;
-    plain.length_modulation = law.length_modulation.value;
-    plain.smoothing = law.smoothing.value;
-    plain.dibl = law.dibl.value;
-    return plain;
-  };
-  StackStage plain;
-  plain.single = device(stage.single);
-  plain.series = device(stage.series);
-  plain.body = stage.body.value;
-  plain.output_cap = stage.output_cap.value;
-  plain.miller_cap = stage.miller_cap.value;
-  plain.stack_cap = stage.stack_cap.value;
-  plain.stack_coupling = stage.stack_coupling.value;
-  plain.channel_cap = stage.channel_cap.value;
-  return plain;
-}
-
 StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sensitive, StackCase which,
                         bool input_rises, double vdd, double ramp_time, double load,
                         const std::vector<double>& levels, const RampSettings& settings, bool whole_ramp,
@@ -364,11 +340,11 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
   return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, whole_ramp, nullptr);
 }
 
-StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
-                             double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings, StackGradient& gradient) {
-  return integrate(plain_stage(stage), &stage, which, input_rises, vdd, ramp_time, load, levels, settings, false,
-                   &gradient);
+StackResponse simulate_stack(const StackStage& stage, const SensitiveStackStage& sensitive, StackCase which,
+                             bool input_rises, double vdd, double ramp_time, double load,
+                             const std::vector<double>& levels, const RampSettings& settings,
+                             StackGradient& gradient) {
+  return integrate(stage, &sensitive, which, input_rises, vdd, ramp_time, load, levels, settings, false, &gradient);
 }
 
 }  // namespace zulu

@@ -73,11 +73,12 @@ StackResponse simulate_stack(const StackStage& stage, StackCase which, bool inpu
                              const RampSettings& settings = {}, bool whole_ramp = true);
 
 // The same response, with the gradient of every time over the parameters
-// that the sensitive stage carries, ending once every time is found. Its
-// times must equal the plain stage's.
-StackResponse simulate_stack(const SensitiveStackStage& stage, StackCase which, bool input_rises, double vdd,
-                             double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings, StackGradient& gradient);
+// that the sensitive stage carries, ending once every time is found. The
+// sensitive stage must hold the plain stage's values.
+StackResponse simulate_stack(const StackStage& stage, const SensitiveStackStage& sensitive, StackCase which,
+                             bool input_rises, double vdd, double ramp_time, double load,
+                             const std::vector<double>& levels, const RampSettings& settings,
+                             StackGradient& gradient);
 
 // Current from Y to X through the upper device, with its threshold raised
 // by the voltage of its source (the lower of X and Y)
