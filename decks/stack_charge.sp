@@ -5,6 +5,10 @@
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 
+* the arc's start state, for the operating point of each finger at the node
+{{input_sources}}
+xdut {{ports}} {{cell}}
+
 * start and end states with the stack node free
 {{start_free}}
 {{end_free}}
@@ -54,5 +58,10 @@ echo "VALUE 0 end_after $&end_after"
 echo "VALUE 0 mid_charge $&mid_charge"
 echo "VALUE 0 mid_before $&mid_before"
 echo "VALUE 0 mid_after $&mid_after"
+
+* junction and overlap capacitance of each finger at the node, both sides,
+* after the charge run so that it starts from the same netlist alone
+op
+{{echoes}}
 .endc
 .end

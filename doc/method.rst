@@ -23,7 +23,7 @@ Steps of a run
      - the kit SPICE netlist
      - merged devices, inputs, output, function, arcs with their stack position
    * - plan and simulate
-     - ``decks/arc.sp``, ``decks/point.sp`` and, for a stack, ``decks/stack_node.sp``
+     - ``decks/arc.sp``, ``decks/point.sp`` and, for a stack, ``decks/stack_charge.sp``
      - ``CELL/measurements/ARC.csv`` (fit and region runs), the stack node's capacitances
    * - fit and region
      - the fit and region runs
@@ -92,7 +92,7 @@ The gate of the switching device follows the input and the other gate sits at VD
 
 Before the edge, Y sits at its rail and X where the upper and lower currents balance. In case 1 before a fall that is the rail, and in case 2 it is about VDD less a threshold (1.41 V in nand2_1 at tt in ngspice). Case 2 must discharge CX through the lower device before Y moves, and case 1 shares the charge of Y with X as the upper device turns on, which shows as a bump on X. The report gives the bump that ngspice measured over each arc's runs.
 
-CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_node.sp`` and ``decks/stack_charge.sp``). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX, held loosely towards its start, while CXg is held a hundred times more tightly (see *Ramp's end* below). Both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
+CX and CXg start from the cell's devices as ngspice sees them (``decks/stack_charge.sp``, one ngspice run a node). With every gate at its level, Y held at its rail and X held at its operating point, X is stepped by 10 mV at the arc's start state and at its end state, and the charge it takes, less the conducting current, gives its capacitance at each. The mean of the two is X's whole capacitance, and a 10 mV step of the switching gate at the middle state (gate and Y at VDD / 2) gives the coupling CXg. CX starts at the whole capacitance less CXg. These figures hold the channel charge of both devices, which the junction and overlap capacitances of the operating point leave out. The operating point's sums, which the model file keeps as a comment, came to 0.63 fF on nand2_1 A-Y-fall against 1.14 fF by charge, and with the sums as starts nand2_8 A-Y-fall reached a coverage of only 0.333 in the ``make characterise`` run of commit eb79689. In ``StackNode.ChargeAgreesWithAcAtTheStepMiddle`` an AC run with X 5 mV above its end-state level gave 1.303 fF against 1.307 fF from the step. The fit may move CX, held loosely towards its start, while CXg is held a hundred times more tightly (see *Ramp's end* below). Both starts are written to the model file as ``stack_cap_netlist`` and ``stack_coupling_netlist`` with the fitted values as coefficients.
 
 A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0 with the node a_114_47# and X11 over X9 with a_285_47#, and A1 or A2 switches both stacks at once. The netlist step then lists the inner node of every parallel path once, sorted by name, and each node is measured as above. The figures of all nodes are added, so CX and CXg describe the parallel stacks as one. A stack is refused when its nodes' free levels at the start or end state spread over more than 5 mV, half the charge step, because the sum would then mix capacitances taken at different biases. On a21oi_2 A1-Y-fall the two nodes together gave 2.277 fF and 0.734 fF of coupling, twice the figures of a_114_47# alone to nine digits (``StackNode.A21oi2TwoNodesSumTwiceOne``). The pull-ups of a21oi_2 and nor2_4 have a single node (a_27_297#) that every parallel path shares. Every node is probed in the arc runs, and the bump of a run is the largest over its nodes.
 

@@ -191,7 +191,7 @@ StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
 }
 
 std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& drive, const std::string& node,
-                              const ChargeStep& step) {
+                              const std::string& echoes, const ChargeStep& step) {
   auto level = [&](bool high) { return spice_number(high ? setup.vdd : 0.0); };
   double half = setup.vdd / 2;
 
@@ -215,10 +215,20 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
   std::string start_rail = level(drive.output_edge == Edge::fall);
   std::string final_rail = level(drive.output_edge == Edge::rise);
 
+  // the operating point copy, with every input at its level before the edge
+  std::string sources;
+  for (const auto& input : drive.inputs)
+    sources += "v_" + input + " " + input + " 0 " + level(input_starts_high(drive, input)) + "\n";
+  std::string ports;
+  for (const auto& port : drive.ports) ports += rail_node(port) + " ";
+
   std::map<std::string, std::string> values{
       {"cell", drive.cell},
       {"node", node},
       {"arc", drive.name()},
+      {"input_sources", sources},
+      {"ports", ports},
+      {"echoes", echoes},
       {"models", setup.models},
       {"netlist", setup.netlist},
       {"vdd", spice_number(setup.vdd)},
@@ -330,30 +340,15 @@ StackNodeRuns plan_stack_nodes(const SimulationSetup& setup, const Subcircuit& s
   auto& fingers = runs.fingers;
   for (const auto& node : nodes) fingers.push_back(stack_fingers(subcircuit, written, drive, node));
 
-  // hold every input at its level before the edge
-  std::string sources;
-  for (const auto& input : drive.inputs)
-    sources += "v_" + input + " " + input + " 0 " + spice_number(input_starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
-  std::string ports;
-  for (const auto& port : drive.ports) ports += rail_node(port) + " ";
-
-  // write the operating point and charge decks of each node
-  std::string operating_point = read_text(setup.deck_folder + "/stack_node.sp");
-  auto& jobs = runs.jobs;
+  // write one deck a node, which measures its charge and then its operating point
   for (size_t k = 0; k < nodes.size(); ++k) {
     std::string echoes;
     for (const auto& finger : fingers[k])
       for (const char* parameter : finger_parameters)
         echoes += "echo \"VALUE 0 " + finger_value_name(finger, parameter) + " $&@" + finger.path + "[" + parameter +
                   "]\"\n";
-    std::map<std::string, std::string> values{
-        {"cell", drive.cell},       {"node", nodes[k]},         {"arc", drive.name()},
-        {"models", setup.models},   {"netlist", setup.netlist}, {"vdd", spice_number(setup.vdd)},
-        {"input_sources", sources}, {"ports", ports},           {"echoes", echoes},
-    };
     std::string name = nodes.size() == 1 ? run_name : run_name + "_node" + std::to_string(k + 1);
-    jobs.push_back({name, fill_template(operating_point, values, "decks/stack_node.sp")});
-    jobs.push_back({name + "_charge", stack_charge_deck(setup, drive, nodes[k])});
+    runs.jobs.push_back({name, stack_charge_deck(setup, drive, nodes[k], echoes)});
   }
 
   return runs;
@@ -373,17 +368,12 @@ StackNodeCapacitance read_stack_nodes(const StackNodeRuns& runs, const std::vect
   // read each node's sums and charges
   std::vector<StackNodeCapacitance> measured;
   for (size_t k = 0; k < nodes.size(); ++k) {
-    const SpiceOutput& point = outputs.at(2 * k);
-    const SpiceOutput& charge = outputs.at(2 * k + 1);
-    auto parsed = parse_values(point.log);
+    const SpiceOutput& output = outputs.at(k);
+    auto parsed = parse_values(output.log);
     auto found = parsed.find(0);
-    if (found == parsed.end()) throw Error("stack node run " + point.name + " printed no values");
-    StackNodeCapacitance result = read_stack_node(fingers[k], found->second, "stack node run " + point.name);
-
-    parsed = parse_values(charge.log);
-    found = parsed.find(0);
-    if (found == parsed.end()) throw Error("stack node run " + charge.name + " printed no values");
-    result.charge = read_stack_node_charge(found->second, "stack node run " + charge.name);
+    if (found == parsed.end()) throw Error("stack node run " + output.name + " printed no values");
+    StackNodeCapacitance result = read_stack_node(fingers[k], found->second, "stack node run " + output.name);
+    result.charge = read_stack_node_charge(found->second, "stack node run " + output.name);
     result.self_charge_cap = 0.5 * (result.charge.start_self + result.charge.end_self);
     result.gate_charge_cap = result.charge.mid_gate;
     measured.push_back(result);

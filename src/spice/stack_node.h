@@ -53,9 +53,10 @@ struct ChargeStep {
   double time_step = 0.02e-12;  // s, also the greatest step
 };
 
-// Fill decks/stack_charge.sp for the arc's start, end and mid-edge states
+// Fill decks/stack_charge.sp for the arc's start, end and mid-edge states,
+// with a copy at the start state whose operating point the echoes print
 std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& drive, const std::string& node,
-                              const ChargeStep& step = {});
+                              const std::string& echoes = "", const ChargeStep& step = {});
 
 // Read the values printed by decks/stack_charge.sp
 StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
@@ -98,12 +99,12 @@ std::vector<StackFinger> stack_fingers(const Subcircuit& subcircuit,
 // Name of one printed operating point value, e.g. x3_capbd
 std::string finger_value_name(const StackFinger& finger, const std::string& parameter);
 
-// Sum the values printed by decks/stack_node.sp
+// Sum the operating point values printed by decks/stack_charge.sp
 StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
                                      const std::map<std::string, std::string>& values, const std::string& run_name);
 
 // measure_stack_nodes in two halves, so that the runs of many arcs can share a pool:
-// the decks of every node (an operating point and a charge run each), and
+// the deck of every node (its charge run, then its operating point), and
 // the figures read from their outputs in the same order
 struct StackNodeRuns {
   std::string name;
