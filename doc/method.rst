@@ -217,7 +217,7 @@ An arc passes when every held-out run succeeded, every figure at every held-out 
 Liberty tables
 --------------
 
-Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. Entries inside the region, boundary included, come from the model, and entries outside it from direct ngspice runs. The grid is refined until linear interpolation of the model's delay and slew, at the geometric middle of every interval on the grid lines and at the centre of every cell, misses the model by at most a share of the bound. The share depends on where the entries of that interval or cell come from.
+Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. A cell that is left out of the Liberty whole, because an arc of its netlist was not modelled or missed, runs no grid at all, since none of its tables would be written. Entries inside the region, boundary included, come from the model, and entries outside it from direct ngspice runs. The grid is refined until linear interpolation of the model's delay and slew, at the geometric middle of every interval on the grid lines and at the centre of every cell, misses the model by at most a share of the bound. The share depends on where the entries of that interval or cell come from.
 
 .. list-table::
    :header-rows: 1

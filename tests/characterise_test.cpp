@@ -184,6 +184,16 @@ TEST(Characterise, CellThatLosesAnArcIsLeftOutWhole) {
   EXPECT_TRUE(zulu::whole_cell_groups({}, built, cell, names, presence, misses).empty());
   ASSERT_EQ(misses.size(), 1u);
   EXPECT_EQ(misses[0].rfind(presence + "  missed A-Y-rise (not modelled)", 0), 0u) << misses[0];
+
+  // a cell left out whole runs no grid, so it is named without any table
+  auto arcs = plan({"A", "B"});
+  arcs[1].passed = false;
+  misses.clear();
+  EXPECT_TRUE(zulu::whole_cell_groups(arcs, {}, cell, names, presence, misses).empty());
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_NE(misses[0].find(arcs[1].name), std::string::npos) << misses[0];
+  EXPECT_EQ(zulu::unpassed_arcs(arcs, names), std::vector<std::string>{arcs[1].name});
+  EXPECT_TRUE(zulu::unpassed_arcs(plan({"A", "B"}), names).empty());
 }
 
 // Bins counted for a short list: 0 and 0.1 in the first bin, 1.0 still in

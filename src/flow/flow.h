@@ -163,6 +163,9 @@ struct CellRun {
 // Plan and simulate
 std::string arc_name(const ArcStage& stage, const std::string& output, bool with_states);
 // one name a stage, in the same order, shared by characterise and the bench
+// Arcs of the netlist that were not modelled or did not pass; a cell with
+// any is left out of the Liberty whole
+std::vector<std::string> unpassed_arcs(const std::vector<ArcModel>& arcs, const std::vector<std::string>& expected);
 std::vector<std::string> arc_names(const CellNetlist& cell, const std::vector<ArcStage>& stages);
 // Drive of an arc as characterise and the bench run it. An arc with a stack
 // probes the stack's nodes, which a rise arc of a NAND does not hold itself.

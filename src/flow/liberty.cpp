@@ -199,14 +199,7 @@ std::vector<TimingArc> timing_groups(const std::vector<ArcModel>& arcs, const st
   return written;
 }
 
-std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
-                                        const std::map<std::string, ArcTables>& tables, const std::string& cell,
-                                        const std::vector<std::string>& expected, const std::string& presence,
-                                        std::vector<std::string>& misses) {
-  auto written = timing_groups(arcs, tables, cell, misses);
-
-  // every arc of the netlist must be modelled and pass, and every pin keep a
-  // group a side state and its default group
+std::vector<std::string> unpassed_arcs(const std::vector<ArcModel>& arcs, const std::vector<std::string>& expected) {
   std::vector<std::string> missed;
   for (const auto& name : expected) {
     auto arc = std::find_if(arcs.begin(), arcs.end(), [&](const ArcModel& planned) { return planned.name == name; });
@@ -215,6 +208,19 @@ std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
     else if (!arc->passed)
       missed.push_back(name);
   }
+  if (expected.empty()) missed.push_back("every arc, the netlist gives none");
+  return missed;
+}
+
+std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
+                                        const std::map<std::string, ArcTables>& tables, const std::string& cell,
+                                        const std::vector<std::string>& expected, const std::string& presence,
+                                        std::vector<std::string>& misses) {
+  // every arc of the netlist must be modelled and pass, and every pin keep a
+  // group a side state and its default group
+  std::vector<std::string> missed = unpassed_arcs(arcs, expected);
+  std::vector<TimingArc> written;
+  if (missed.empty()) written = timing_groups(arcs, tables, cell, misses);
   std::vector<std::string> pins;
   std::map<std::string, std::set<std::map<std::string, bool>>> states_of;
   for (const auto& arc : arcs) {
@@ -227,7 +233,6 @@ std::vector<TimingArc> whole_cell_groups(const std::vector<ArcModel>& arcs,
                                  [&](const TimingArc& group) { return group.related_pin == pin; });
     if (found < wanted && missed.empty()) missed.push_back("the timing groups of pin " + pin);
   }
-  if (expected.empty()) missed.push_back("every arc, the netlist gives none");
   if (missed.empty()) return written;
 
   std::string names;

@@ -138,6 +138,15 @@ std::string describe_interpolation(const Grid& grid) {
 }
 
 void build_tables(const Corner& corner, CellRun& run) {
+  // Run no grid for a cell that will be left out whole, because no table of
+  // it would be written.
+  auto missed = unpassed_arcs(run.arcs, arc_names(run.cell, run.stages));
+  if (!missed.empty()) {
+    std::cerr << "tables: " << short_cell(run.name) << " is left out whole (" << missed.front()
+              << (missed.size() > 1 ? " and more" : "") << " missed), so no grid is run\n";
+    return;
+  }
+
   std::vector<ArcRequest> requests;
   std::vector<std::tuple<size_t, size_t, size_t>> slots;  // arc, i, j
   for (size_t a = 0; a < run.arcs.size(); ++a) {
