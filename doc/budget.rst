@@ -1,18 +1,120 @@
 Run budget
 ==========
 
-CI must end within 60 minutes on a machine with 2 cores. Each part that adds to CI gives its time here, measured with the part pinned to two cores (``taskset -c 0,1``), and the run that measured it.
+CI must end within 60 minutes on a machine with 2 cores, and today's content should take at most 25 of them, so that the parts still to come fit. The budget is counted in ngspice runs and Levenberg-Marquardt steps, and each part that adds to CI gives its minutes here, measured with CI pinned to two cores (``taskset -c 0,1``). ``make`` prints each step's wall time (``make: characterise took … s``), and the fit log gives each arc's seconds and steps (``fit time:``), so every CI log carries the figures below.
+
+CI characterises the five default cells (inv_2, nand2_1, nand2_8, nor2_4 and a21oi_2). No smaller set keeps every stage kind, the fixed ramp-end case of nand2_8 and the arcs that the faults name on nand2_1, so CI runs no sample and ``make characterise`` builds the same library outside CI.
+
+Stages of CI
+------------
+
+The figures come from ``.ci/run`` on a clean clone of commit 51859a0 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while nothing else ran on the machine. The packages were already installed, so the setup took no time, and the ccache folder started empty.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Stage
      - Counted
      - 2-core time
-     - Run
-   * - ramp-end line of nand2_8 A-Y-fall in ``tests/flow/run.sh``
-     - 36 ngspice runs in one batch a worker
-     - 28 s
-     - ``zulu heldout --points`` on the build of commit 4ef290e, with other runs sharing the machine
+   * - setup and lock copies
+     - packages already installed
+     - 2 s
+   * - build (``make build``)
+     - every source, ccache empty
+     - 236 s
+   * - unit tests (``make unit``)
+     - 258 GoogleTest cases (one skipped as a listed miss), ngspice in the stack node and SPICE cases
+     - 202 s
+   * - ``make characterise``
+     - 1,826 ngspice runs and 24 fits (below)
+     - 831 s
+   * - flow checks (``tests/flow/run.sh`` and ``tests/flow/cases.sh``)
+     - 36 runs of the ramp-end line, 12 held-out runs, a refit of nand2_1 and of inv_2
+     - 83 s
+   * - ``signoff run signoff/plain.toml``
+     - lock, rebuilt, liberty, reference, arcs, logic, spec (five held-out benches) and three faults built through ccache, run two at a time
+     - 271 s
+   * - whole of CI
+     -
+     - 1,625 s (27.1 minutes)
 
-The whole of CI on 2 cores took 2,338 s (39 minutes) at commit b1d89e3. That figure predates the lone channel term, which made the stack fits slower and lets more arcs pass, so that more direct grid runs are made. A new 2-core figure for the whole of CI, with the minutes of each stage, comes with the run budget work (``zulu:part:run_budget`` on ``signoff/pending``).
+The same run at commit 56ec548, while other builds and ngspice runs shared the machine, took 1,760 s, and at commit ab5cb00, before the stack node runs shared the worker pool, 1,727 s.
+
+Counts of the characterisation
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fit, region and held-out runs
+     - Grid runs
+     - Stack node runs
+   * - inv_2
+     - 74
+     - 216
+     - 0
+   * - nand2_1
+     - 148
+     - 277
+     - 4
+   * - nand2_8
+     - 148
+     - 433
+     - 4
+   * - nor2_4
+     - 148
+     - 0 (left out of the Liberty whole)
+     - 4
+   * - a21oi_2
+     - 358
+     - 0 (left out of the Liberty whole)
+     - 12
+
+A run took about 0.9 s of CPU on average, against the 0.4 s that the plan assumed, because the heavy-load and slow-ramp runs outlast the ramp by far. A stack node run holds the charge run and the operating point of one node in one ngspice session, about 13 s of which 7 s load the device models. The 22 stack fits took 2.7 s to 10.5 s (median 5.9 s) with two fits on the two cores, and the two inverter fits 0.5 s and 2.0 s. On one core with nothing else running, ``scripts/fit_benchmark.sh`` refitted nand2_1's four stack arcs in 2.8 s to 6.7 s, and the offline harness refitted all 22 stack arcs in a median of 4.6 s and at most 8.4 s (nor2_4 A-Y-rise).
+
+A passing edge-arc may cost at most 150 runs. The report of the run gives each arc's runs (``runs ARC``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Grid runs
+     - Runs in all
+   * - inv_2 A-Y-fall
+     - 126
+     - 163
+   * - inv_2 A-Y-rise
+     - 90
+     - 127
+   * - nand2_1 A-Y-fall
+     - 117
+     - 154
+   * - nand2_1 A-Y-rise
+     - 33
+     - 70
+   * - nand2_1 B-Y-fall
+     - 72
+     - 109
+   * - nand2_1 B-Y-rise
+     - 55
+     - 92
+   * - nand2_8 A-Y-fall
+     - 155
+     - 192
+   * - nand2_8 A-Y-rise
+     - 110
+     - 147
+   * - nand2_8 B-Y-fall
+     - 84
+     - 121
+   * - nand2_8 B-Y-rise
+     - 84
+     - 121
+
+Three edge-arcs (inv_2 A-Y-fall, nand2_1 A-Y-fall and nand2_8 A-Y-fall) are over 150, and the ten average 130.
+
+Minutes left for the parts to come
+----------------------------------
+
+Of the 60 minutes, 32.9 remain. The plan's table gives 17 of them to the parts that are not built (the solver bench and device tables of one corner 3, paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1). The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 57 minutes, so a part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.

@@ -305,7 +305,7 @@ After the first library landed, the changed parts of the plan were reviewed by o
      - The budget's 12 minutes of characterisation held only because half of the edge-arcs miss and a missing arc runs no grid. With all 36 edge-arcs passing at about 270 runs each, tt plain alone takes about 34 minutes on 2 cores and the whole of CI about 79.
      - high
      - The budget is counted in runs, at most 150 a passing edge-arc, with an interpolation share per grid cell by the source of its entries. The shares are built (commit e862c53) and cut the grid runs of nand2_1 from 738 to 277 and of nand2_8 from 1,111 to 433, but both A-Y-fall arcs still take more than 150 runs, so the budget stays open as ``zulu:part:run_budget`` with the run counts of the last run.
-     - A 2-core CI run with the minutes of each stage in ``doc/budget.rst``, which comes with the budget work.
+     - The 2-core CI run of commit 51859a0, with the minutes of each stage and the runs of each passing edge-arc in ``doc/budget.rst``.
    * - 38
      - Fault builds that copy the clean CMake tree compile the unpatched sources or refuse to configure, because CMake names the source folder by absolute path.
      - high
@@ -399,7 +399,7 @@ The stack fit's sensitivities, start screen and early end, the interpolation sha
    * - 50
      - The parts of CI other than characterisation come to about 34 minutes on 2 cores in the plan's table, so 25 minutes for the whole of CI cannot hold with every part the specification asks for. The fit speed reached was also given above the issue's figures.
      - high
-     - The 2-core figures of the run of the final commit are in ``doc/budget.rst``, and ``zulu:part:run_budget`` stays on ``signoff/pending`` with them while CI takes more than 25 minutes or an edge-arc more than 150 runs. A later Newton change brought the fits of the 22 stack arcs to a median of 4.6 s and a slowest of 8.4 s on one core in the offline harness.
+     - The 2-core figures of the run of commit 51859a0 are in ``doc/budget.rst``: 27.1 minutes in all, of which 13.9 for the characterisation. ``zulu:part:run_budget`` stays on ``signoff/pending`` with them while CI takes more than 25 minutes or an edge-arc more than 150 runs. A later Newton change brought the fits of the 22 stack arcs to a median of 4.6 s and a slowest of 8.4 s on one core in the offline harness, and to 5.9 s and 10.5 s in that CI run, with two fits on the two cores.
      - ``doc/budget.rst`` and the ``fit time:`` lines of the CI log.
    * - 51
      - The gradient test covered the 50 % crossing at one point, so a wrong derivative of another crossing, of the overshoot time, of a crossing after the ramp or of the pMOS frame would pass. A capacitance at its floor gets a zero derivative and cannot leave it.
