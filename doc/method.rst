@@ -100,7 +100,7 @@ The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then s
 
 The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters, γ and CX are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CXg is held with a weight of 10. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time and Levenberg-Marquardt steps (``fit time:``).
 
-The Jacobian of the fit comes from sensitivities. Every parameter carries its derivative through the device laws, and after each Newton solve the gradient of both node voltages follows from the same 2 x 2 matrix that the solve ends on. A crossing's gradient comes from the cubic Hermite segment it lies on. ``StackModelGradient.EveryParameterAgainstCentralDifferences`` compares the 50 % crossing's derivative in each of the 20 parameters with a central difference, and all agree to the printed five digits. Each start first runs until a step gains less than 1e-4 of its cost. The two starts with the least sum of squared ratios then carry on, with the damping where they stopped, until a step gains less than 1e-6, so a carried start ends where it would have ended without the screen. The other three keep their screened parameters and can still win. An offline harness outside the repository refitted the 22 stack arcs of the five default cells from the saved fit runs of the build of commit 03e6f44. The cost after each step of each start showed that the start kept by the unscreened fit was among the two best of the screen on every arc, and the screened refit gave every arc the coverage of that build on its own region runs.
+The Jacobian of the fit comes from sensitivities. Every parameter carries its derivative through the device laws, and after each Newton solve the gradient of both node voltages follows from the same 2 x 2 matrix that the solve ends on. A crossing's gradient comes from the cubic Hermite segment it lies on. ``StackModelGradient.EveryParameterAgainstCentralDifferences`` compares the 50 % crossing's derivative in each of the 20 parameters with a central difference, and all agree to within one unit of the fifth printed digit. ``StackModelGradient.EveryCrossingInsideAndAfterTheRamp`` does the same for every crossing and the overshoot time of both cases and both frames, at a ramp that the output finishes inside and one it finishes after. Each start first runs until a step gains less than 1e-4 of its cost. The two starts with the least sum of squared ratios then carry on, with the damping where they stopped, until a step gains less than 1e-6, so a carried start ends where it would have ended without the screen. The other three keep their screened parameters and can still win. An offline harness outside the repository refitted the 22 stack arcs of the five default cells from the saved fit runs of the build of commit 03e6f44. The cost after each step of each start showed that the start kept by the unscreened fit was among the two best of the screen on every arc, and the screened refit gave every arc the coverage of that build on its own region runs.
 
 ``scripts/fit_benchmark.sh BUILD CORE`` refits the four stack arcs of nand2_1 on one core from the saved fit runs of a build and prints each arc's seconds and steps.
 
