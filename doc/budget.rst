@@ -38,7 +38,7 @@ The figures come from ``.ci/run`` on a clean clone of commit 51859a0 with an emp
      -
      - 1,625 s (27.1 minutes)
 
-The same run at commit 56ec548, while other builds and ngspice runs shared the machine, took 1,760 s, and at commit ab5cb00, before the stack node runs shared the worker pool, 1,727 s.
+The same run at commit 56ec548, while other builds and ngspice runs shared the machine, took 1,760 s. At commit ab5cb00, before the stack node runs shared the worker pool and while the committed Liberty sample was still the one of the old grids, it took 1,727 s and its signoff failed on that sample alone.
 
 Counts of the characterisation
 ------------------------------
