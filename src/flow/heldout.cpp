@@ -251,6 +251,39 @@ const ArcStage& bench_stage(const BenchCell& bench, const std::string& cell_name
   return bench.stages[found - bench.names.begin()];
 }
 
+// One characterised arc, with the build folder held for reading while
+// ngspice runs it at listed points
+struct ArcProbe {
+  std::string cell_name;
+  Corner corner;
+  BuildLock lock;
+  BenchCell bench;
+  const ArcStage& stage;
+  LoadedArc loaded;
+
+  ArcProbe(const FlowOptions& options, const std::string& cell_name, const std::string& arc,
+           const std::string& spice_header, const std::string& netlist, double temperature, const std::string& tag)
+      : cell_name(cell_name),
+        corner(bench_corner(options, spice_header, netlist, temperature, tag, tag)),
+        lock(options.build, LockMode::shared),
+        bench(runnable_bench(corner, cell_name)),
+        stage(bench_stage(bench, cell_name, arc)),
+        loaded(load_arc(corner, bench.folder, cell_name, arc)) {}
+
+  std::vector<Measurement> measure(const std::vector<Point>& points, const std::string& tag) const {
+    ArcRequest request{arc_drive(bench.subcircuit, bench.cell, stage, stack_of(bench.stages, stage)),
+                       loaded.conditions.thresholds, points, tag};
+    return measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_" + tag).front();
+  }
+
+ private:
+  static BenchCell runnable_bench(const Corner& corner, const std::string& cell_name) {
+    check_writable(corner.setup.run_root);
+    check_ngspice();
+    return bench_cell(corner, cell_name);
+  }
+};
+
 }  // namespace
 
 int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
@@ -259,20 +292,11 @@ int probe_points(const FlowOptions& options, const std::string& arc, const std::
   if (options.cells.size() != 1) throw Error("--points takes exactly one --cell");
   const std::string& cell_name = options.cells.front();
   auto points = read_points(read_text(points_file), points_file);
-  Corner corner = bench_corner(options, spice_header, netlist, temperature, "points", "points");
-  BuildLock lock(options.build, LockMode::shared);
-  check_writable(corner.setup.run_root);
-  check_ngspice();
-
-  // find the arc among the characterised ones
-  BenchCell bench = bench_cell(corner, cell_name);
-  const ArcStage& stage = bench_stage(bench, cell_name, arc);
-  LoadedArc loaded = load_arc(corner, bench.folder, cell_name, arc);
+  ArcProbe probe(options, cell_name, arc, spice_header, netlist, temperature, "points");
+  const LoadedArc& loaded = probe.loaded;
 
   // run every point, and judge those inside the region
-  ArcRequest request{arc_drive(bench.subcircuit, bench.cell, stage, stack_of(bench.stages, stage)),
-                     loaded.conditions.thresholds, points, "points"};
-  auto measured = measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_points").front();
+  auto measured = probe.measure(points, "points");
   auto labels = figure_labels(loaded.conditions.thresholds);
   std::vector<double> inside;
   size_t failed = 0;
@@ -304,7 +328,7 @@ int probe_points(const FlowOptions& options, const std::string& arc, const std::
   std::cout << figure << "_points_outside = " << measured.size() - inside.size() - failed << "\n";
   if (!inside.empty()) std::cout << figure << "_points_worst_ratio = " << format_number(worst_of(inside).value, 4) << "\n";
   std::error_code error;
-  std::filesystem::remove_all(corner.setup.run_root, error);
+  std::filesystem::remove_all(probe.corner.setup.run_root, error);
   return failed ? 1 : 0;
 }
 
@@ -315,15 +339,13 @@ int probe_table(const FlowOptions& options, const std::string& arc, const std::s
   const std::string& cell_name = options.cells.front();
   std::vector<Point> listed;
   if (!points_file.empty()) listed = read_points(read_text(points_file), points_file);
-  Corner corner = bench_corner(options, spice_header, netlist, temperature, "table", "table");
-  BuildLock lock(options.build, LockMode::shared);
-  check_writable(corner.setup.run_root);
-  check_ngspice();
+  ArcProbe probe(options, cell_name, arc, spice_header, netlist, temperature, "table");
+  const Corner& corner = probe.corner;
+  const BenchCell& bench = probe.bench;
+  const ArcStage& stage = probe.stage;
+  const LoadedArc& loaded = probe.loaded;
 
-  // read the arc's files and its tables from the written library
-  BenchCell bench = bench_cell(corner, cell_name);
-  const ArcStage& stage = bench_stage(bench, cell_name, arc);
-  LoadedArc loaded = load_arc(corner, bench.folder, cell_name, arc);
+  // read the arc's tables from the written library
   std::string library_file = library_path(options);
   auto library = liberty::parse_file(library_file);
   bool with_states = arc != arc_name(stage, bench.cell.output, false);
@@ -355,9 +377,7 @@ int probe_table(const FlowOptions& options, const std::string& arc, const std::s
   auto model_figures = [&](const Point& point) {
     return std::make_pair(loaded.model->tcp(point)[delay_index], loaded.model->slew(point));
   };
-  ArcRequest request{arc_drive(bench.subcircuit, bench.cell, stage, stack_of(bench.stages, stage)),
-                     loaded.conditions.thresholds, points, "table"};
-  auto measured = measure_arcs(corner.setup, {request}, short_cell(cell_name) + "_table").front();
+  auto measured = probe.measure(points, "table");
   std::vector<TableRatio> ratios;
   std::vector<EntrySource> judged;
   std::vector<Point> judged_points;

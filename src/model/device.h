@@ -111,11 +111,8 @@ typename BasicDeviceLaw<T>::Current BasicDeviceLaw<T>::forward(const T& vgs, con
 
 template <class T>
 T BasicDeviceLaw<T>::forward_value(const T& vgs, const T& vds) const {
-  using std::exp, std::log1p, std::pow;
-  T effective = vgs - threshold + dibl * vds;
-  T x = effective / smoothing;
-  T drive = x > 40 ? effective : T(smoothing * log1p(exp(x)));
-  T root = pow(drive, alpha / 2);
+  using std::pow;
+  T root = pow(overdrive(vgs + dibl * vds), alpha / 2);
   T saturated = gain * root * root;
   T vdsat = vdsat_gain * root;
   T modulation = 1 + length_modulation * vds;

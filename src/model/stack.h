@@ -54,6 +54,7 @@ class StackModel : public TcpModel {
   std::vector<int> held_parameters() const override;
   double held_weight(int parameter) const override;
   RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const override;
+  bool gives_gradients() const override { return true; }
   bool respond_gradient(const Eigen::VectorXd& parameters, const Point& point, RawResponse& raw,
                         Eigen::MatrixXd& gradient) const override;
   std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override;

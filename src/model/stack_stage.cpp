@@ -10,11 +10,10 @@ namespace zulu {
 
 namespace {
 
-template <class T>
 struct Flows {
-  T output = 0;   // net current into Y, A
-  T stack = 0;    // net current into X, A
-  T dyy = 0, dyx = 0, dxy = 0, dxx = 0;
+  double output = 0;   // net current into Y, A
+  double stack = 0;    // net current into X, A
+  double dyy = 0, dyx = 0, dxy = 0, dxx = 0;
 };
 
 template <class T>
@@ -53,26 +52,23 @@ struct Nodes {
 
   // Net currents alone, as at() gives them, for the gradients
   std::pair<T, T> currents(double vin, double y, double x) const {
-    using std::sqrt;
     T upper_gate = which == StackCase::upper ? vin : vdd;
     T lower_gate = which == StackCase::lower ? vin : vdd;
     T single = stage.single.conduct_value(vdd - vin, vdd - y);
-    double source = std::max(std::min(x, y), -0.5 * surface_potential);
-    T shift = stage.body * (std::sqrt(surface_potential + source) - std::sqrt(surface_potential));
-    T upper = stage.series.conduct_value(upper_gate - x - shift, y - x);
+    T upper = stage.series.conduct_value(upper_gate - x - upper_shift(stage.body, y, x), y - x);
     T lower = stage.series.conduct_value(lower_gate, x);
     return {single - upper, upper - lower - stack_leak * x};
   }
 
-  Flows<T> at(double vin, const T& y, const T& x) const {
-    T upper_gate = which == StackCase::upper ? vin : vdd;
-    T lower_gate = which == StackCase::lower ? vin : vdd;
+  Flows at(double vin, double y, double x) const {
+    double upper_gate = which == StackCase::upper ? vin : vdd;
+    double lower_gate = which == StackCase::lower ? vin : vdd;
     auto single = stage.single.conduct(vdd - vin, vdd - y);
-    T d_upper_stack = 0, d_upper_output = 0;
+    double d_upper_stack = 0, d_upper_output = 0;
     auto upper = upper_current(stage, upper_gate, y, x, &d_upper_stack, &d_upper_output);
     auto lower = stage.series.conduct(lower_gate, x);
 
-    Flows<T> flows;
+    Flows flows;
     flows.output = single.value - upper.value;
     flows.stack = upper.value - lower.value - stack_leak * x;
     flows.dyy = -single.d_vds - d_upper_output;
@@ -86,10 +82,10 @@ struct Nodes {
 // Solve Q(z) - charge - weight F(z) = 0 for both nodes by damped Newton. The
 // charge form keeps a node without capacitance algebraic.
 bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double charge_x, double weight, double& y,
-                double& x, Flows<double>& flows) {
+                double& x, Flows& flows) {
   double cy = nodes.output_cap();
   double cx = nodes.stack_cap();
-  auto residual = [&](double at_y, double at_x, Flows<double>& at) {
+  auto residual = [&](double at_y, double at_x, Flows& at) {
     at = nodes.at(vin, at_y, at_x);
     return std::make_pair(nodes.output_charge(at_y, vin) - charge_y - weight * at.output,
                           nodes.stack_charge(at_x, vin) - charge_x - weight * at.stack);
@@ -120,7 +116,7 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
     }
 
     double size = std::fabs(gy / a) + std::fabs(gx / d);
-    Flows<double> trial;
+    Flows trial;
     double next_y = y - step_y, next_x = x - step_x;
     auto [next_gy, next_gx] = residual(next_y, next_x, trial);
     for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
@@ -142,7 +138,7 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
 // V(X) before the edge, where the upper and lower currents balance
 double stack_start(const Nodes<double>& nodes, double vin, double y, bool* inside = nullptr) {
   auto balance = [&](double x) {
-    Flows<double> flows = nodes.at(vin, y, x);
+    Flows flows = nodes.at(vin, y, x);
     return flows.stack;
   };
   double low = 0;
@@ -174,7 +170,7 @@ struct Sensitivity {
   // Take the state's gradients from the implicit equation
   //   Q(z) - charge - weight F(z) = 0
   // whose Jacobian in z the plain Newton solve ends on.
-  void solve(double vin, double at_y, double at_x, const Flows<double>& flows, double cy, double cx,
+  void solve(double vin, double at_y, double at_x, const Flows& flows, double cy, double cx,
              const Gradient& target_y, const Gradient& target_x, double weight) {
     auto partial = nodes.currents(vin, at_y, at_x);
     Gradient own_y = nodes.output_charge(at_y, vin).gradient;
@@ -191,7 +187,7 @@ struct Sensitivity {
 
   // Total gradients of the currents and charges at the new state
   void settle(const std::pair<StackDual, StackDual>& partial, const Gradient& own_y, const Gradient& own_x,
-              const Flows<double>& flows, double cy, double cx) {
+              const Flows& flows, double cy, double cx) {
     flow_y = partial.first.gradient + flows.dyy * y + flows.dyx * x;
     flow_x = partial.second.gradient + flows.dxy * y + flows.dxx * x;
     charge_y = own_y + cy * y;
@@ -230,7 +226,7 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
   bool balanced = false;
   double x = stack_start(nodes, nodes.input(0), y, &balanced);
   response.stack_start = x;
-  Flows<double> flows = nodes.at(nodes.input(0), y, x);
+  Flows flows = nodes.at(nodes.input(0), y, x);
   const double cy = nodes.output_cap(), cx = nodes.stack_cap();
 
   // seed the gradients of the start, where the stack current balances
@@ -275,7 +271,7 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
     double half = 0.5 * gamma * step;
     double slope_y = nodes.output_slope(vin, nodes.input_slope(time), flows.output);
     double middle_y = y + gamma * step * slope_y, middle_x = x;
-    Flows<double> middle_flows;
+    Flows middle_flows;
     if (!solve_step(nodes, middle_vin, nodes.output_charge(y, vin) + half * flows.output,
                     nodes.stack_charge(x, vin) + half * flows.stack, half, middle_y, middle_x, middle_flows))
       return response;
@@ -290,7 +286,7 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
 
     // BDF2 stage
     double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x;
-    Flows<double> next_flows;
+    Flows next_flows;
     if (!solve_step(nodes, next_vin,
                     bdf_current * nodes.output_charge(middle_y, middle_vin) - bdf_previous * nodes.output_charge(y, vin),
                     bdf_current * nodes.stack_charge(middle_x, middle_vin) - bdf_previous * nodes.stack_charge(x, vin),
@@ -333,6 +329,17 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
 }
 
 }  // namespace
+
+DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
+                                 double* d_stack, double* d_output) {
+  bool stack_is_source = stack <= output;
+  double d_shift = 0;
+  double shift = upper_shift(stage.body, output, stack, &d_shift);
+  DeviceLaw::Current current = stage.series.conduct(gate - stack - shift, output - stack);
+  if (d_stack) *d_stack = current.d_vgs * (-1 - (stack_is_source ? d_shift : 0)) - current.d_vds;
+  if (d_output) *d_output = current.d_vds - (stack_is_source ? 0 : current.d_vgs * d_shift);
+  return current;
+}
 
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,

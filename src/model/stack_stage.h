@@ -1,6 +1,8 @@
 // Ramp response of an output node above a two-device stack
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <optional>
 #include <vector>
 
@@ -80,26 +82,19 @@ StackResponse simulate_stack(const StackStage& stage, const SensitiveStackStage&
                              const std::vector<double>& levels, const RampSettings& settings,
                              StackGradient& gradient);
 
+// Rise of the upper device's threshold with its source to body voltage. The
+// source is the lower of X and Y, limited where the junction would conduct.
+template <class T>
+T upper_shift(const T& body, double output, double stack, double* d_shift = nullptr) {
+  double low = std::min(stack, output);
+  double root = std::sqrt(surface_potential + std::max(low, -0.5 * surface_potential));
+  if (d_shift) *d_shift = low > -0.5 * surface_potential ? value_of(body) / (2 * root) : 0;
+  return body * (root - std::sqrt(surface_potential));
+}
+
 // Current from Y to X through the upper device, with its threshold raised
 // by the voltage of its source (the lower of X and Y)
-template <class T>
-typename BasicDeviceLaw<T>::Current upper_current(const BasicStackStage<T>& stage, const T& gate, const T& output,
-                                                  const T& stack, T* d_stack = nullptr, T* d_output = nullptr) {
-  using std::sqrt;
-
-  // raise the threshold with the source to body voltage, limited where the
-  // junction would conduct; the source is the lower of X and Y
-  bool stack_is_source = stack <= output;
-  T low = smaller(stack, output);
-  T source = larger(low, -0.5 * surface_potential);
-  T root = sqrt(surface_potential + source);
-  T shift = stage.body * (root - std::sqrt(surface_potential));
-  T d_shift = low > -0.5 * surface_potential ? T(stage.body / (2 * root)) : T(0);
-
-  auto current = stage.series.conduct(gate - stack - shift, output - stack);
-  if (d_stack) *d_stack = current.d_vgs * (-1 - (stack_is_source ? d_shift : T(0))) - current.d_vds;
-  if (d_output) *d_output = current.d_vds - (stack_is_source ? T(0) : T(current.d_vgs * d_shift));
-  return current;
-}
+DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
+                                 double* d_stack = nullptr, double* d_output = nullptr);
 
 }  // namespace zulu

@@ -342,10 +342,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   std::vector<int> held = held_parameters();
   auto candidates = start_vectors(start);
 
-  // ask once whether the model gives gradients
-  RawResponse probe;
-  Eigen::MatrixXd probe_gradient;
-  bool gradients = respond_gradient(candidates.front(), usable.front()->point, probe, probe_gradient);
+  bool gradients = gives_gradients();
 
   // Run Levenberg-Marquardt from one start, or carry on an earlier run of
   // it, for a number of steps. A start that cannot be evaluated gives none.

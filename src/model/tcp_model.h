@@ -109,8 +109,9 @@ class TcpModel {
   virtual double held_weight(int) const { return settings_.prior_weight; }
   virtual RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const = 0;
   // The response with the gradient of each crossing (rows in threshold
-  // order, then the overshoot time) over the parameters. A model without it
-  // returns false and the fit takes differences.
+  // order, then the overshoot time) over the parameters, for a model that
+  // gives gradients. A model without them is fitted by differences.
+  virtual bool gives_gradients() const { return false; }
   virtual bool respond_gradient(const Eigen::VectorXd&, const Point&, RawResponse&, Eigen::MatrixXd&) const {
     return false;
   }

@@ -1,9 +1,8 @@
 // ngspice process pool
 #include "spice/ngspice.h"
 
-#include <sched.h>
-
 #include <fcntl.h>
+#include <sched.h>
 #include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
