@@ -1,0 +1,31 @@
+// Solver elements
+#pragma once
+
+#include <array>
+#include <cstddef>
+
+namespace zulu::solver {
+
+constexpr size_t max_terminals = 4;
+
+// Currents and charges of a nonlinear element at its terminals, with their
+// derivatives by the terminal voltages. A current flows from the node into
+// the element. Derivatives are row-major: d(row terminal) / d(voltage of column terminal).
+struct TerminalState {
+  std::array<double, max_terminals> current{};
+  std::array<double, max_terminals> charge{};
+  std::array<double, max_terminals * max_terminals> dcurrent{};
+  std::array<double, max_terminals * max_terminals> dcharge{};
+};
+
+// A nonlinear element seen by the solver, such as a table-driven MOSFET
+// (terminals drain, gate, source, bulk). Currents and charges must each sum
+// to zero over the terminals, so that charge is conserved.
+class Element {
+ public:
+  virtual ~Element() = default;
+  virtual size_t terminal_count() const = 0;
+  virtual void evaluate(const double* voltages, TerminalState& state) const = 0;
+};
+
+}  // namespace zulu::solver
