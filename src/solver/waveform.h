@@ -1,0 +1,42 @@
+// Stage waveforms and their crossings
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+#include "model/tcp_model.h"
+
+namespace zulu::solver {
+
+// Sampled node voltage, seconds and volts, time increasing
+struct Trace {
+  std::vector<double> time, value;
+};
+
+// What a stage run records, from the solver or from ngspice
+struct StageWaveforms {
+  Trace input;               // the switching pin
+  Trace output;              // the cell's output pin
+  std::optional<Trace> far;  // far end of a pi load
+  std::vector<Trace> inner;  // stack nodes
+};
+
+// Figures of one run. Times are seconds from the input crossing its threshold.
+struct StageFigures {
+  std::vector<double> tcp;  // one a threshold of the conditions
+  double slew = 0;
+  std::optional<double> overshoot_time;
+  double overshoot_peak = 0;    // volts past the start rail, 0 when under least_overshoot
+  std::vector<double> far_tcp;  // empty without a far end
+  std::optional<double> far_slew;
+  std::optional<double> bump;       // inner node excursion outside its start and end levels, volts
+  std::optional<double> bump_time;  // when that excursion peaks
+};
+
+// Measure a run as the decks do. Throws Error naming what is missing or unsettled.
+StageFigures measure_stage(const StageWaveforms& waveforms, const StageConditions& conditions, Edge input_edge,
+                           double settle);
+
+}  // namespace zulu::solver
