@@ -1,0 +1,71 @@
+// Solver against ngspice
+#include "solver/compare.h"
+
+#include <cmath>
+#include <limits>
+
+#include "core/types.h"
+
+namespace zulu::solver {
+
+namespace {
+
+std::string threshold_label(double threshold) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3g", threshold);
+  return text;
+}
+
+}  // namespace
+
+std::vector<FigureRatio> compare_figures(const StageFigures& solver, const StageFigures& reference,
+                                         const std::vector<double>& thresholds) {
+  const Bound bound;
+  const double missing = std::numeric_limits<double>::infinity();
+  std::vector<FigureRatio> ratios;
+
+  // crossings at the output
+  if (solver.tcp.size() != thresholds.size() || reference.tcp.size() != thresholds.size())
+    throw Error("solver check: crossings and thresholds differ in count");
+  for (size_t k = 0; k < thresholds.size(); ++k)
+    ratios.push_back({"tcp " + threshold_label(thresholds[k]), bound.ratio(solver.tcp[k], reference.tcp[k])});
+  ratios.push_back({"slew", bound.ratio(solver.slew, reference.slew)});
+
+  // An overshoot on one side alone fails the point, as in the model checks.
+  if (solver.overshoot_time && reference.overshoot_time)
+    ratios.push_back({"overshoot time", bound.ratio(*solver.overshoot_time, *reference.overshoot_time)});
+  else if (solver.overshoot_time || reference.overshoot_time)
+    ratios.push_back({"overshoot time", missing});
+
+  // far end of a pi load
+  if (solver.far_tcp.empty() != reference.far_tcp.empty())
+    throw Error("solver check: one run has a far end and the other has none");
+  if (!reference.far_tcp.empty()) {
+    if (solver.far_tcp.size() != thresholds.size() || reference.far_tcp.size() != thresholds.size())
+      throw Error("solver check: far-end crossings and thresholds differ in count");
+    for (size_t k = 0; k < thresholds.size(); ++k)
+      ratios.push_back({"far tcp " + threshold_label(thresholds[k]), bound.ratio(solver.far_tcp[k], reference.far_tcp[k])});
+    if (!solver.far_slew || !reference.far_slew) throw Error("solver check: far-end slew missing");
+    ratios.push_back({"far slew", bound.ratio(*solver.far_slew, *reference.far_slew)});
+  }
+
+  // time of the stack node's bump
+  if (solver.bump_time && reference.bump_time)
+    ratios.push_back({"bump time", bound.ratio(*solver.bump_time, *reference.bump_time)});
+  else if (solver.bump_time || reference.bump_time)
+    ratios.push_back({"bump time", missing});
+
+  for (const auto& ratio : ratios)
+    if (std::isnan(ratio.ratio)) throw Error("solver check: " + ratio.figure + " is not a number");
+  return ratios;
+}
+
+FigureRatio worst_figure(const std::vector<FigureRatio>& ratios) {
+  if (ratios.empty()) throw Error("solver check: no figure to judge");
+  FigureRatio worst = ratios.front();
+  for (const auto& ratio : ratios)
+    if (ratio.ratio > worst.ratio) worst = ratio;
+  return worst;
+}
+
+}  // namespace zulu::solver
