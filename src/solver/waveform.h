@@ -35,6 +35,19 @@ struct StageFigures {
   std::optional<double> bump_time;  // when that excursion peaks
 };
 
+// Share of VDD within which a node counts as settled, as in the arc decks
+constexpr double settle_tolerance = 0.01;
+// The decks take the end level at this share of the stop time, here of the last sample
+constexpr double end_share = 0.999;
+
+// Check a trace holds samples at increasing times and finite values
+void check_trace(const Trace& trace, const std::string& name);
+// Level at a time, linear between samples; none outside the trace
+std::optional<double> level_at(const Trace& trace, double time);
+// First crossing of a level in an edge's direction, from the samples at or
+// after a time, as ngspice's meas when with td
+std::optional<double> crossing(const Trace& trace, double level, Edge edge, double from = 0);
+
 // Measure a run as the decks do. Throws Error naming what is missing or unsettled.
 StageFigures measure_stage(const StageWaveforms& waveforms, const StageConditions& conditions, Edge input_edge,
                            double settle);
