@@ -30,16 +30,6 @@ std::string point_lines(const SimulationSetup& setup, const std::string& point_t
                         const Point& point, int index, int attempt) {
   const ArcDrive& drive = request.drive;
   double stop = stop_time(setup, drive, point, attempt);
-  double ramp = point.transition * setup.ramp_factor;
-
-  // set every input's levels for this arc
-  std::string levels;
-  for (const auto& input : drive.inputs) {
-    levels += "alterparam " + parameter("start", input) + "=" +
-              spice_number(input_starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
-    levels += "alterparam " + parameter("end", input) + "=" +
-              spice_number(input_ends_high(drive, input) ? setup.vdd : 0.0) + "\n";
-  }
 
   // measure each threshold crossing of the output edge
   std::string crossings;
@@ -73,10 +63,10 @@ std::string point_lines(const SimulationSetup& setup, const std::string& point_t
       {"arc", drive.cell + " " + drive.name()},
       {"transition", spice_number(point.transition)},
       {"load", spice_number(point.load)},
-      {"drive", levels},
-      {"step", spice_number(stop / 4000)},
+      {"drive", input_levels(setup, drive)},
+      {"step", spice_number(print_step(stop))},
       {"stop", spice_number(stop)},
-      {"max_step", spice_number(std::min(stop / 1000, std::max(ramp / 20, 0.2e-12)))},
+      {"max_step", spice_number(max_step(setup, point.transition, stop))},
       {"pin", drive.pin},
       {"input_level", spice_number((drive.input_edge == Edge::rise ? setup.input_threshold_rise : setup.input_threshold_fall) * setup.vdd)},
       {"input_edge", edge_name(drive.input_edge)},
@@ -100,14 +90,7 @@ std::string batch_deck(const SimulationSetup& setup, const std::string& deck_tem
                        int attempt) {
   const ArcDrive& first = requests.front()->drive;
 
-  // give every input a ramp source whose levels each point sets
-  std::string parameters, sources;
-  for (const auto& input : first.inputs) {
-    parameters += ".param " + parameter("start", input) + "=0 " + parameter("end", input) + "=0\n";
-    sources += "v_" + input + " " + input + " 0 pwl(0 '" + parameter("start", input) + "' 'settle' '" +
-               parameter("start", input) + "' 'settle+transition*" + spice_number(setup.ramp_factor) + "' '" +
-               parameter("end", input) + "')\n";
-  }
+  InputLines inputs = input_lines(setup, first);
   std::string ports;
   for (const auto& port : first.ports) ports += rail_node(port) + " ";
 
@@ -121,9 +104,9 @@ std::string batch_deck(const SimulationSetup& setup, const std::string& deck_tem
       {"models", setup.models},
       {"netlist", setup.netlist},
       {"settle", spice_number(setup.settle)},
-      {"input_parameters", parameters},
+      {"input_parameters", inputs.parameters},
       {"vdd", spice_number(setup.vdd)},
-      {"input_sources", sources},
+      {"input_sources", inputs.sources},
       {"ports", ports},
       {"cell", first.cell},
       {"output", first.output},
@@ -160,6 +143,35 @@ bool input_starts_high(const ArcDrive& drive, const std::string& input) {
 bool input_ends_high(const ArcDrive& drive, const std::string& input) {
   if (input == drive.pin) return drive.input_edge == Edge::rise;
   return input_starts_high(drive, input);
+}
+
+InputLines input_lines(const SimulationSetup& setup, const ArcDrive& drive) {
+  // give every input a ramp source whose levels each point sets
+  InputLines lines;
+  for (const auto& input : drive.inputs) {
+    lines.parameters += ".param " + parameter("start", input) + "=0 " + parameter("end", input) + "=0\n";
+    lines.sources += "v_" + input + " " + input + " 0 pwl(0 '" + parameter("start", input) + "' 'settle' '" +
+                     parameter("start", input) + "' 'settle+transition*" + spice_number(setup.ramp_factor) +
+                     "' '" + parameter("end", input) + "')\n";
+  }
+  return lines;
+}
+
+std::string input_levels(const SimulationSetup& setup, const ArcDrive& drive) {
+  std::string levels;
+  for (const auto& input : drive.inputs) {
+    levels += "alterparam " + parameter("start", input) + "=" +
+              spice_number(input_starts_high(drive, input) ? setup.vdd : 0.0) + "\n";
+    levels += "alterparam " + parameter("end", input) + "=" +
+              spice_number(input_ends_high(drive, input) ? setup.vdd : 0.0) + "\n";
+  }
+  return levels;
+}
+
+double print_step(double stop) { return stop / 4000; }
+
+double max_step(const SimulationSetup& setup, double transition, double stop) {
+  return std::min(stop / 1000, std::max(transition * setup.ramp_factor / 20, 0.2e-12));
 }
 
 std::string ArcDrive::name() const { return pin + "-" + output + "-" + edge_name(output_edge); }

@@ -59,6 +59,18 @@ std::string rail_node(const std::string& port);
 bool input_starts_high(const ArcDrive& drive, const std::string& input);
 bool input_ends_high(const ArcDrive& drive, const std::string& input);
 
+// Deck pieces that the arc decks share with the solver reference: a .param
+// pair and a ramp source for every input, each point's input levels, and the
+// time steps of a transient
+struct InputLines {
+  std::string parameters;
+  std::string sources;
+};
+InputLines input_lines(const SimulationSetup& setup, const ArcDrive& drive);
+std::string input_levels(const SimulationSetup& setup, const ArcDrive& drive);
+double print_step(double stop);
+double max_step(const SimulationSetup& setup, double transition, double stop);
+
 // Pieces kept apart for the unit tests
 double stop_time(const SimulationSetup& setup, const ArcDrive& drive, const Point& point, int attempt);
 std::map<int, std::map<std::string, std::string>> parse_values(const std::string& log);
