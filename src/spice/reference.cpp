@@ -181,9 +181,9 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
   std::string folder = std::filesystem::absolute(setup.run_root + "/" + batch_name + "_waves").lexically_normal().string();
   if (std::any_of(folder.begin(), folder.end(), [](char letter) { return std::isspace(static_cast<unsigned char>(letter)); }))
     throw Error("waveform folder " + folder + " holds a space, which wrdata cannot take");
-  std::error_code made;
-  std::filesystem::create_directories(folder, made);
-  if (made) throw Error("cannot create waveform folder " + folder + ": " + made.message());
+  std::error_code error;
+  std::filesystem::create_directories(folder, error);
+  if (error) throw Error("cannot create waveform folder " + folder + ": " + error.message());
 
   const double final_rail = drive.output_edge == Edge::rise ? setup.vdd : 0.0;
   std::vector<size_t> pending(points.size());
@@ -213,8 +213,10 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
       for (size_t index : members[d]) {
         const ReferencePoint& point = points[index];
         results[index].stop = stop_time(setup, drive, Point{point.transition, point.load.total()}, attempt);
+        // clear a file left by an earlier batch of the same name, which would pass for this run's
         data[index] = folder + "/" + name + "_p" + std::to_string(index) + ".data";
-        std::filesystem::remove(data[index], made);
+        if (!std::filesystem::remove(data[index], error) && error)
+          throw Error("cannot remove the old waveform file " + data[index] + ": " + error.message());
         lines += point_lines(setup, point_template, drive, point, index, results[index].stop, data[index]);
       }
       jobs.push_back({name, deck_text(setup, deck_template, name, drive, pi_decks[d], lines)});
@@ -236,13 +238,14 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
           if (std::fabs(last - run.stop) > 1e-6 * run.stop)
             throw Error("transient ended at " + spice_number(last) + " s of " + spice_number(run.stop) + " s");
           run.waveforms = std::move(waveforms);
-        } catch (const Error& error) {
-          run.reason = error.what();
+        } catch (const Error& failure) {
+          run.reason = failure.what();
           if (output.exit_code != 0) run.reason = "ngspice exit " + std::to_string(output.exit_code) + ", " + run.reason;
           ++failed;
           continue;
         }
-        std::filesystem::remove(data[index], made);
+        std::error_code kept;
+        std::filesystem::remove(data[index], kept);
         if (!settled(*run.waveforms, final_rail, setup.vdd) && attempt < setup.retries) unsettled[d].push_back(index);
       }
       std::cerr << progress_line(batch_name, done, planned, failed) + "\n";
