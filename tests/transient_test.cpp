@@ -698,7 +698,8 @@ TEST(Transient, InverterAgainstFineReference) {
 
 TEST(OperatingPoint, GminSteppingAtAndJustPastItsLimit) {
   // -2 V through 1 kOhm into the cubic: x^3 - 2 x + 2 = 0, whose one real
-  // root is -1.76929 V, while Newton from 0 V cycles about +0.8 V
+  // root is -1.76929 V, while Newton from 0 V wanders about +0.8 V, where
+  // the residual has a local minimum
   Circuit circuit;
   circuit.add_voltage_source("v", "in", "0", -2.0);
   circuit.add_resistor("in", "x", 1e3);
