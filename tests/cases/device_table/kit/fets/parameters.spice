@@ -1,0 +1,2 @@
+* Sheet resistance of the fake diffusions
+.param fake_rsh=500
