@@ -666,8 +666,9 @@ TEST(DeviceTableRamps, TerminalCurrentsMatchTableCurrentPlusChargeRate) {
           << "circuit " << ramp.circuit << " terminal " << kTerminals[k];
 
       // A terminal with a current of its own also takes the table's current error, so only the gate of a conducting device is judged by charge.
-      if (ramp.gate_off || k == 1)
+      if (ramp.gate_off || k == 1) {
         EXPECT_LE(std::fabs(charge_error), kChargeBound) << "circuit " << ramp.circuit << " terminal " << kTerminals[k];
+      }
     }
   }
 }
@@ -749,7 +750,9 @@ TEST(DeviceTablePoints, InterpolationAgainstOperatingPointsOffTheGrid) {
       std::cerr << "    " << std::setw(15) << names[q] << ": worst " << std::setprecision(3)
                 << (volts ? worst * 1e3 : worst * 100) << (volts ? " mV" : "%") << ", 95th "
                 << (volts ? p95 * 1e3 : p95 * 100) << (volts ? " mV" : "%") << "\n";
-      if (!volts) EXPECT_LE(worst, q < 3 ? kPointCurrentBound : kPointChargeBound) << names[q];
+      if (!volts) {
+        EXPECT_LE(worst, q < 3 ? kPointCurrentBound : kPointChargeBound) << names[q];
+      }
     }
   }
 }
