@@ -785,3 +785,45 @@ TEST(DeviceTableCharges, DrainCapacitanceHoldsIntrinsicOverlapAndJunction) {
     EXPECT_NEAR(slope, junction, 0.01 * junction);
   }
 }
+
+TEST(DeviceTableCharges, BareFingerLosesItsSidewallInForwardBias) {
+  NEED_BENCH();
+  // With ad = pd = 0, as the kit's subcircuit passes when a netlist gives
+  // none, BSIM4 (permod = 1) takes a sidewall of PD - W = -W. It drops that
+  // sidewall in reverse bias and adds it, negative, in forward bias, so the
+  // bare finger's capacitance steps at zero bias by W times the sidewall
+  // capacitance, and the edge term (perimeter W against none) is the same
+  // step: nothing in reverse bias, W times the sidewall in forward bias.
+  std::cerr << "junctions: capacitances of the drain junction terms, reverse and forward by 0.3 V, and the bare\n"
+            << "           finger's step from 10 mV reverse to 10 mV forward\n";
+  for (Channel channel : {Channel::n, Channel::p}) {
+    auto table = bench_.tables.find(device("m", channel, 1));
+    double width_um = table->kind.width / 1e-6;
+    double forward = channel == Channel::n ? -1 : 1;
+    auto capacitance = [&](const Curve& curve, double x) {
+      double slope = 0;
+      curve.at(x, slope);
+      return slope;
+    };
+    const Junction& j = table->drain;
+    double side_forward = capacitance(j.side_charge, 0.3 * forward) * 1e-6;
+    double side_reverse = capacitance(j.side_charge, -0.3 * forward) * 1e-6;
+    double edge_forward = capacitance(j.edge_charge, 0.3 * forward);
+    double edge_reverse = capacitance(j.edge_charge, -0.3 * forward);
+    double step = capacitance(j.bare_charge, -0.01 * forward) - capacitance(j.bare_charge, 0.01 * forward);
+    EXPECT_GT(step, 0.5 * width_um * side_reverse);
+    std::cerr << "  " << channel_name(channel) << "fet, W " << width_um << " um: bare " << std::setprecision(4)
+              << capacitance(j.bare_charge, -0.3 * forward) * 1e15 << " fF reverse, "
+              << capacitance(j.bare_charge, 0.3 * forward) * 1e15 << " fF forward, step at zero " << step * 1e15
+              << " fF; edge " << edge_reverse * 1e15 << " / " << edge_forward * 1e15 << " fF; area "
+              << capacitance(j.area_charge, -0.3 * forward) * 1e3 << " / " << capacitance(j.area_charge, 0.3 * forward) * 1e3
+              << " fF/um2; side " << side_reverse * 1e15 << " / " << side_forward * 1e15 << " fF/um\n";
+    EXPECT_LE(std::fabs(edge_reverse), 0.01 * width_um * side_reverse);
+    EXPECT_NEAR(edge_forward, width_um * side_forward, 0.01 * width_um * side_forward);
+
+    // the edge term takes up the step, so bare and edge together change across zero only by their slope
+    double together = capacitance(j.bare_charge, -0.01 * forward) + capacitance(j.edge_charge, -0.01 * forward) -
+                      capacitance(j.bare_charge, 0.01 * forward) - capacitance(j.edge_charge, 0.01 * forward);
+    EXPECT_LE(std::fabs(together), 0.2 * step);
+  }
+}
