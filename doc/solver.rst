@@ -1,0 +1,238 @@
+Own transient solver
+====================
+
+Device tables
+-------------
+
+The solver looks up every MOSFET in a table of one finger. ``load_device_tables`` takes the devices of the cells you solve, finds the kinds among them (model, finger width and length), and builds every table that is missing or stale in one ngspice session of the corner, with one thread. ``make_device`` then gives the solver element of a merged device, with the terminals drain (``diffusion_a``), gate, source (``diffusion_b``) and bulk. A device of nf fingers carries nf times the finger's currents and charges, and its ``ad``/``pd`` and ``as``/``ps`` add junction terms of their own. Currents and charges sum to zero over the four terminals, and the element is looked up by the voltages over its bulk, so it holds for a bulk off its rail too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Holds
+     - From
+   * - grid
+     - drain, gate and source current, gate, drain and source charge, and the inner drain and source voltages over the bulk, at 61 x 61 x 61 points of source, gate and drain voltage from -0.6 V to VDD + 0.6 V, every 0.05 V
+     - DC sweeps of the finger with no ``ad`` or ``pd``, the bulk at its rail (0 V for an nfet, VDD for a pfet)
+   * - overlap
+     - gate-drain and gate-source overlap charge by gate voltage over the inner diffusion, every 5 mV, added to the grid's charges
+     - a sweep of the gate with drain and source at ground
+   * - junction curves
+     - for each diffusion, charge and current of the bare finger's junction and of its edge, area and sidewall terms, by inner diffusion voltage over the bulk, every 5 mV
+     - sweeps of each diffusion at four probe geometries, with the channel held off
+
+The grid's currents leave out the junctions, because a junction's forward current is exponential and its capacitance steps at zero bias (see below), both finer than the grid. The element adds the junctions from their curves at the inner voltage that the grid gives.
+
+Table files
+~~~~~~~~~~~
+
+Tables are written into the folder you give, under ``build/``, as ``MODEL_wW_lL_tT_CHECKSUM.table``. The checksum covers the models text, every file that it reaches through ``.include`` and ``.lib`` (only the named section of a library), the sweep deck ``decks/device_sweep.sp``, the temperature, VDD and the step. A file holds a header with that key and a count of its values, the values, and a checksum of all that comes before. A table that is missing, truncated, garbled or built for another key is rebuilt, and when ngspice cannot rebuild it the load fails, so such a table is never used. A file is written through a temporary and a rename. Tables are never committed. At 0.05 V a table takes 14.7 MB.
+
+The session checks what ngspice did: that it ran at the corner's temperature, that every instance took the finger's width and length (the kit's ``.option scale=1.0u`` must be in the models), that every sweep point sits at its voltage, and that the four terminal currents of each point balance.
+
+Queries
+~~~~~~~
+
+The grid is interpolated by tensor cubic Hermite polynomials whose node slopes are central differences (one-sided second-order differences at the ends), so values and first derivatives are continuous across every cell face and quadratics are exact. A query more than 1e-9 of a step outside the grid fails with an error that names the device and its voltages. It is not clamped, because past the sweep the table knows nothing of the channel or the junction's exponential current, and a clamped value would pass silently. The solver must therefore keep its Newton steps within 0.6 V of the rails.
+
+A diffusion whose perimeter is below its gate width (``pd`` under W x nf) is refused, because there BSIM4's sidewall turns negative in forward bias, which the probes do not cover. A diffusion with neither area nor perimeter is the bare finger of the table.
+
+What BSIM4 reports and what the tables add
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's ``qg``, ``qd``, ``qs`` and ``qb`` of a BSIM4 device hold the intrinsic charges alone. The gate overlap (``cgdo`` and ``cgso``, with the fringe, and ``cgbo``) and the junctions (``capbd``, ``capbs``) are reported as capacitances only. The junction charges are ngspice states that it does not expose, so the tables integrate both from their capacitances. Each junction charge is zero at zero bias, as BSIM4's is. BSIM4's overlap charge under ``capmod = 2`` has a constant at zero bias, which cancels in every current, and the table's is zero there.
+
+.. list-table:: One finger with the gate off, the nfet drain at VDD and the pfet drain at ground (``DeviceTableCharges``, commit 683e962)
+   :header-rows: 1
+
+   * - Device
+     - ``cdd`` (intrinsic)
+     - ``cgdo``
+     - ``capbd``
+     - table's dQd/dVd
+   * - nfet, W 0.65 um
+     - -2.75e-5 fF
+     - 0.160 fF
+     - 0.0664 fF
+     - 0.226 fF
+   * - pfet_hvt, W 1 um
+     - -2.24e-5 fF
+     - 0.0734 fF
+     - 0.138 fF
+     - 0.212 fF
+
+Note these further points of the reports:
+
+- When the drain falls below the source, BSIM4 reports ``qd`` and ``qs`` of the diffusion that acts as drain, so the tables swap them back.
+- A pfet's voltages and charges are reported negated, as BSIM4 computes them.
+- The pfet_hvt's overlap capacitance varies with the gate-drain voltage (``capmod = 2`` with ``cgdl``), so the overlap is integrated over a gate sweep and not taken as a constant.
+- The kit's devices have series resistances (``rsh`` x ``nrd`` with 0.14 / W squares) and a body network (``rbodymod = 1``). The tables hold the inner voltages at DC, so they lag ngspice when capacitive current flows through those resistances. This is the worst current error of the ramps below.
+
+A netlist that gives no ``ad`` or ``pd`` gets ``ad = pd = 0`` from the kit's device subcircuit, and these count as given. With ``permod = 1``, BSIM4 takes the sidewall as PD - W x nf, which is then -W. It drops that sidewall in reverse bias and adds it, negative, in forward bias, while the gate-edge term stays in both. Such a finger's junction capacitance therefore steps at zero bias, and a junction with neither area nor sidewall falls back to a fixed saturation current of 1e-14 A.
+
+.. list-table:: Drain junction terms, 0.3 V reverse and forward (``DeviceTableCharges``, commit 683e962)
+   :header-rows: 1
+
+   * - Device
+     - bare finger
+     - step at zero bias
+     - edge term
+     - area
+     - sidewall
+   * - nfet, W 0.65 um
+     - 0.1245 / 0.1698 fF
+     - 0.0213 fF
+     - 0 / 0.0239 fF
+     - 1.157 / 1.586 fF/um²
+     - 0.0367 / 0.0368 fF/um
+   * - pfet_hvt, W 1 um
+     - 0.2161 / 0.1827 fF
+     - 0.0906 fF
+     - 0 / 0.1029 fF
+     - 0.652 / 0.857 fF/um²
+     - 0.0847 / 0.1029 fF/um
+
+A diffusion of area A and perimeter P at least W x nf gets nf x (bare + edge) + A x area + (P - W x nf) x sidewall. The terms come from four probes of (A, P) beyond one finger width: (0, 0), (0, W + 1 um), (1 um², W + 1 um) and (1 um², W + 2 um). The sidewall is the difference of the last two, the area that of the middle two, and the edge term is the line through the second probe taken back to P = W, less the bare finger. The plan's three sweeps (A = P = 0, A = 1 um² with P = W, and P = W + 1 um) would fold the edge term into the area and scale it by A, which is wrong in forward bias. A probe at P = W with no area would rest its current on the fixed 1e-14 A, so every probe beyond the bare one has some sidewall.
+
+Checks against ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``DeviceTableRamps`` drives single devices in ngspice with 100 ps drain or source ramps from -0.5 V to 2.3 V (or back) and 50 ps gate ramps over the rails, and compares each terminal's current with the table's current plus dQ/dt. Near the points where the ramped diffusion crosses the other diffusion or the bulk, BSIM4's capacitances step (the 40/60 charge partition swaps sides at zero drain voltage, and the bare finger's junction steps at zero bias), so there the charge that each terminal takes over the ramp is compared instead. This covers every terminal of the ramps with the gate off and the gate of the others, whose drain and source also carry the DC current. Ramps 7 to 9 check the composed junctions at three geometries: an nfet drain of 0.27 um² and 2.1 um, the extracted inverter's nfet (``ad`` 0.08775, ``pd`` 0.92, ``as`` 0.169, ``ps`` 1.82) with its source ramped, and its pfet (``ad`` 0.26, ``pd`` 2.52, ``as`` 0.135, ``ps`` 1.27).
+
+.. list-table:: Ramps at a 0.05 V step, worst over the terminals, against the ramp's largest terminal current or charge (commit 683e962)
+   :header-rows: 1
+
+   * - Ramp
+     - current, within 0.2 V of the rails
+     - current, farther out
+     - current, near a step
+     - charge over the ramp
+   * - 1 nfet x2, drain, gate off
+     - 0.23%
+     - 0.65%
+     - 7.0%
+     - 0.013%
+   * - 2 nfet x2, gate
+     - 0.26%
+     -
+     -
+     - 0.0001% (gate)
+   * - 3 nfet x2, drain past the source, gate on
+     - 0.20%
+     - 0.22%
+     - 1.4%
+     - 0.0001% (gate)
+   * - 4 pfet x2, drain, gate off
+     - 0.36%
+     - 1.3%
+     - 27.6%
+     - 0.033%
+   * - 5 pfet x2, gate
+     - 0.86%
+     -
+     -
+     - 0.0002% (gate)
+   * - 6 pfet x2, drain past the source, gate on
+     - 0.58%
+     - 0.62%
+     - 4.8%
+     - 0.0003% (gate)
+   * - 7 nfet, drain 0.27 um², 2.1 um
+     - 0.38%
+     - 0.78%
+     - 0.72%
+     - 0.0040%
+   * - 8 nfet of the extracted inverter, source
+     - 0.32%
+     - 0.70%
+     - 0.88%
+     - 0.0045%
+   * - 9 pfet of the extracted inverter, drain
+     - 0.61%
+     - 1.6%
+     - 1.7%
+     - 0.0009%
+
+The test holds the current within 0.2 V of the rails to 1% and the charge to 0.1%, a fifth and a fiftieth of the solver's 5% bound on times. The 0.86% of ramp 5 is the lag in the series resistances, which no step removes.
+
+``DeviceTablePoints`` compares the interpolated grid, with the bare junctions added, with ngspice operating points at 300 random points (seed 2024) over the whole table. Errors are taken against the largest value of each quantity on the grid points between the rails.
+
+Choosing the step
+~~~~~~~~~~~~~~~~~
+
+The step was chosen from the points and ramps at four steps, set by ``ZULU_TABLE_STEP`` in the test bench (commit 2a12560). The sweep times are those of the table session alone in ngspice-45, each run on a core of its own beside the two reference sessions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Grid
+     - Sweep
+     - Points, current
+     - Points, charge
+     - Ramps, current
+     - Ramps, charge
+   * - 0.15 V
+     - 21³
+     - 10.3 s
+     - 0.44%
+     - 0.85%
+     - 1.9%
+     - 0.36%
+   * - 0.1 V
+     - 31³
+     - 12.4 s
+     - 0.18%
+     - 0.61%
+     - 1.1%
+     - 0.050%
+   * - 0.075 V
+     - 41³
+     - 15.1 s
+     - 0.069%
+     - 0.42%
+     - 0.86%
+     - 0.072%
+   * - 0.05 V
+     - 61³
+     - 23.4 s
+     - 0.022%
+     - 0.17%
+     - 0.86%
+     - 0.033%
+
+The points test bounds current at 0.1% and charge at 0.5%. Steps of 0.15 V and 0.1 V fail both tests, and 0.075 V passes with its points' charge near the bound. The tables use 0.05 V. On one core (``taskset -c 0``) the session for the nfet and the pfet_hvt took 25.1 s, about 10 s of it loading the models (commit 2a12560).
+
+.. list-table:: Points at 0.05 V, worst of 300 (commit 683e962)
+   :header-rows: 1
+
+   * - Quantity
+     - nfet (296 uA, charges 1.76 / 0.671 / 0.671 / 0.974 fC)
+     - pfet_hvt (134 uA, charges 2.25 / 0.761 / 0.761 / 1.69 fC)
+   * - drain current
+     - 0.022%
+     - 0.0092%
+   * - source current
+     - 0.022%
+     - 0.0091%
+   * - bulk current
+     - 0.0001%
+     - 0.0004%
+   * - gate charge
+     - 0.023%
+     - 0.014%
+   * - drain charge
+     - 0.15%
+     - 0.063%
+   * - source charge
+     - 0.14%
+     - 0.036%
+   * - bulk charge
+     - 0.17%
+     - 0.026%
+   * - inner drain voltage
+     - 0.008 mV
+     - 0.011 mV
+
+The bench of these tests runs its three ngspice sessions side by side when three cores are free, and took 28.5 s on three cores. On fewer cores it runs them one after another.
