@@ -65,20 +65,40 @@ TEST(SolverCompare, OvershootOnOneSideFails) {
   for (const auto& ratio : compare_figures(solver, reference, thresholds)) EXPECT_NE(ratio.figure, "overshoot time");
 }
 
-TEST(SolverCompare, FarEndAndBump) {
+TEST(SolverCompare, FarEnd) {
   StageFigures reference = falling(1.0);
   reference.far_tcp = {120e-12, 70e-12, 40e-12};
   reference.far_slew = 90e-12;
-  reference.bump_time = 30e-12;
   StageFigures solver = reference;
   solver.far_tcp[0] = 126e-12;
-  solver.bump_time = 31e-12;
   auto ratios = compare_figures(solver, reference, thresholds);
   EXPECT_NEAR(ratio_of(ratios, "far tcp 0.2"), 1.0, 1e-9);
   EXPECT_NEAR(ratio_of(ratios, "far slew"), 0.0, 1e-9);
-  EXPECT_NEAR(ratio_of(ratios, "bump time"), 0.5, 1e-9);
+}
+
+// the bump is compared beside the crossings and never among them
+TEST(SolverCompare, BumpComparedApart) {
+  StageFigures reference = falling(1.0);
+  reference.bump = 0.30;
+  reference.bump_time = 30e-12;
+  StageFigures solver = reference;
+  solver.bump = 0.32;
+  solver.bump_time = 31e-12;
+  for (const auto& ratio : compare_figures(solver, reference, thresholds)) EXPECT_EQ(ratio.figure.find("bump"), std::string::npos);
+  auto bump = zulu::solver::compare_bump(solver, reference);
+  ASSERT_TRUE(bump.has_value());
+  EXPECT_NEAR(bump->reference, 0.30, 1e-12);
+  EXPECT_NEAR(bump->error, 0.02, 1e-12);
+  ASSERT_TRUE(bump->time_ratio.has_value());
+  EXPECT_NEAR(*bump->time_ratio, 0.5, 1e-9);
+
+  // a peak on one side alone, and no stack node at all
   solver.bump_time.reset();
-  EXPECT_TRUE(std::isinf(ratio_of(compare_figures(solver, reference, thresholds), "bump time")));
+  EXPECT_TRUE(std::isinf(*zulu::solver::compare_bump(solver, reference)->time_ratio));
+  EXPECT_TRUE(std::isinf(*zulu::solver::compare_bump(reference, solver)->time_ratio));
+  StageFigures plain = falling(1.0);
+  EXPECT_FALSE(zulu::solver::compare_bump(plain, plain).has_value());
+  EXPECT_NE(error_of([&] { zulu::solver::compare_bump(plain, reference); }), "");
 }
 
 TEST(SolverCompare, WorstPicksTheLargestInEitherOrder) {

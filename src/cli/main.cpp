@@ -3,6 +3,8 @@
 
 #include <cstdlib>
 #include <iostream>
+#include <string>
+#include <vector>
 
 #include "core/types.h"
 #include "flow/flow.h"
@@ -82,6 +84,33 @@ int main(int argc, char** argv) {
   table_option->needs(arc_option);
   heldout->footer("Without --spice-header the runs use the kit models at the temperature of the corner.");
 
+  std::string solve_arc, solve_transition, solve_load, solve_pi, solve_header, solve_netlist;
+  double solve_temperature = 25;
+  bool solve_checked = false;
+  auto* solve = app.add_subcommand("solve", "one arc at one point in the own transient solver, or its check against ngspice");
+  cell_options(solve, options, "ngspice workers of --check");
+  solve->add_option("--arc", solve_arc, "arc, for example A-Y-fall");
+  solve->add_option("--transition", solve_transition, "input transition in s, or with a suffix (50p)");
+  auto* load_option = solve->add_option("--load", solve_load, "capacitor load in F, or with a suffix (10f)");
+  auto* pi_option = solve->add_option("--pi", solve_pi, "pi load Cnear,R,Cfar in F, ohms and F (5f,1000,20f)");
+  load_option->excludes(pi_option);
+  auto* check_option = solve->add_flag(
+      "--check", solve_checked, "run the fixed check points through the solver and through ngspice, and print the worst ratios");
+  auto* solve_header_option =
+      solve->add_option("--spice-header", solve_header, "model lines to include instead of the kit's (SIGNOFF_HEADER)");
+  solve->add_option("--netlist", solve_netlist, "cell netlist instead of the kit's (SIGNOFF_NETLIST)");
+  solve->add_option("--temperature", solve_temperature, ".temp of the runs with --spice-header (SIGNOFF_TEMP)")
+      ->capture_default_str()
+      ->needs(solve_header_option);
+  bool solve_benchmarked = false;
+  auto* benchmark_option = solve->add_flag(
+      "--benchmark", solve_benchmarked,
+      "time the check's capacitor points of inv_2 and nand2_1 in the solver and in ngspice, on one core");
+  benchmark_option->excludes(check_option)->excludes("--arc")->excludes("--transition")->excludes(load_option)->excludes(pi_option)->excludes(solve_header_option);
+  check_option->excludes("--arc")->excludes("--transition")->excludes(load_option)->excludes(pi_option);
+  solve->footer("Without --check, one --cell with --arc, --transition and --load or --pi. Device tables are kept under "
+                "BUILD/device_tables and rebuilt when the models or the temperature change.");
+
   // print help at status 0, and every usage error like the flow's errors
   try {
     app.parse(argc, argv);
@@ -101,6 +130,34 @@ int main(int argc, char** argv) {
       zulu::check_arc_name(arc);
       zulu::Point point{zulu::parse_quantity(transition, "transition"), zulu::parse_quantity(load, "load")};
       return zulu::query(options, cell, arc, point);
+    }
+    if (solve->parsed()) {
+      if (!(solve_temperature > -273.15 && solve_temperature < 1000))
+        throw zulu::Error("invalid --temperature: must be a temperature in C");
+      if (solve_benchmarked) return zulu::solve_benchmark(options);
+      if (solve_checked)
+        return zulu::solve_check(options, solve->count("--cell") > 0, solve_header, solve_netlist, solve_temperature);
+      if (!solve_header.empty() || !solve_netlist.empty())
+        throw zulu::Error("--spice-header and --netlist serve --check only");
+      if (solve->count("--cell") == 0) options.cells = {options.cells.front()};
+      if (solve_arc.empty() || solve_transition.empty() || (solve_load.empty() && solve_pi.empty()))
+        throw zulu::Error("solve needs --arc, --transition and --load or --pi, or else --check");
+      zulu::check_arc_name(solve_arc);
+      zulu::SolveLoad load;
+      if (!solve_load.empty()) {
+        load.near = zulu::parse_quantity(solve_load, "load");
+      } else {
+        std::vector<std::string> parts{""};
+        for (char letter : solve_pi) {
+          if (letter == ',') parts.emplace_back();
+          else parts.back() += letter;
+        }
+        if (parts.size() != 3) throw zulu::Error("--pi '" + solve_pi + "' must be Cnear,R,Cfar");
+        load.near = zulu::parse_quantity(parts[0], "pi near capacitance");
+        load.resistance = zulu::parse_quantity(parts[1], "pi resistance");
+        load.far = zulu::parse_quantity(parts[2], "pi far capacitance");
+      }
+      return zulu::solve(options, solve_arc, zulu::parse_quantity(solve_transition, "transition"), load);
     }
     if (heldout->parsed()) {
       if (!(temperature > -273.15 && temperature < 1000))

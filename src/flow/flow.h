@@ -314,6 +314,9 @@ std::string cell_report(const CellRun& run);
 int characterise(const FlowOptions& options);
 int refit(const FlowOptions& options);
 int query(const FlowOptions& options, const std::string& cell, const std::string& arc, const Point& point);
+// Corner of a bench under the given models, netlist and temperature, in a run folder of its own
+Corner bench_corner(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
+                    double temperature, const std::string& label, const std::string& runs);
 int heldout(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
             double temperature);
 // Points file: the line transition_s,load_f, then one point a line in
@@ -323,6 +326,27 @@ std::vector<Point> read_points(const std::string& text, const std::string& sourc
 // point, and of those inside the region
 int probe_points(const FlowOptions& options, const std::string& arc, const std::string& points_file,
                  const std::string& spice_header, const std::string& netlist, double temperature);
+
+// Own solver: one arc at one point, and the fixed check against ngspice
+struct SolveLoad {
+  double near = 0;        // F
+  double resistance = 0;  // ohms, 0 for a capacitor alone
+  double far = 0;         // F
+};
+int solve(const FlowOptions& options, const std::string& arc, double transition, const SolveLoad& load);
+// Fractions of the domain's log ranges (transition, load) that the check runs
+struct CheckPlace {
+  double transition = 0, load = 0;
+  bool pi = false;  // the load split evenly over the two ends of 1 kohm
+};
+const std::vector<CheckPlace>& check_places();
+// Arcs of each cell in the check
+const std::vector<std::pair<std::string, std::vector<std::string>>>& check_arcs();
+int solve_check(const FlowOptions& options, bool cells_given, const std::string& spice_header,
+                const std::string& netlist, double temperature);
+// Wall time a transient of the solver and of ngspice on one core, over the
+// check's capacitor points of inv_2 and nand2_1
+int solve_benchmark(const FlowOptions& options);
 
 // Table check: a written table judged by ngspice between its entries
 struct WrittenTables {

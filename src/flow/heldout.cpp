@@ -202,8 +202,6 @@ std::vector<Point> read_points(const std::string& text, const std::string& sourc
   return points;
 }
 
-namespace {
-
 // Open the corner for a bench under the given models and netlist, in a run
 // folder of its own so that benches can share the build folder
 Corner bench_corner(const FlowOptions& options, const std::string& spice_header, const std::string& netlist,
@@ -220,6 +218,8 @@ Corner bench_corner(const FlowOptions& options, const std::string& spice_header,
                           std::to_string(getpid());
   return corner;
 }
+
+namespace {
 
 // A characterised cell as the benches read it
 struct BenchCell {

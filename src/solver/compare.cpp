@@ -49,15 +49,26 @@ std::vector<FigureRatio> compare_figures(const StageFigures& solver, const Stage
     ratios.push_back({"far slew", bound.ratio(*solver.far_slew, *reference.far_slew)});
   }
 
-  // time of the stack node's bump
-  if (solver.bump_time && reference.bump_time)
-    ratios.push_back({"bump time", bound.ratio(*solver.bump_time, *reference.bump_time)});
-  else if (solver.bump_time || reference.bump_time)
-    ratios.push_back({"bump time", missing});
-
   for (const auto& ratio : ratios)
     if (std::isnan(ratio.ratio)) throw Error("solver check: " + ratio.figure + " is not a number");
   return ratios;
+}
+
+std::optional<BumpComparison> compare_bump(const StageFigures& solver, const StageFigures& reference) {
+  if (solver.bump.has_value() != reference.bump.has_value())
+    throw Error("solver check: one run has a stack node and the other has none");
+  if (!reference.bump) return std::nullopt;
+  BumpComparison bump;
+  bump.reference = *reference.bump;
+  bump.error = *solver.bump - *reference.bump;
+  const Bound bound;
+  if (solver.bump_time && reference.bump_time)
+    bump.time_ratio = bound.ratio(*solver.bump_time, *reference.bump_time);
+  else if (solver.bump_time || reference.bump_time)
+    bump.time_ratio = std::numeric_limits<double>::infinity();
+  if (!std::isfinite(bump.error) || (bump.time_ratio && std::isnan(*bump.time_ratio)))
+    throw Error("solver check: bump is not a number");
+  return bump;
 }
 
 FigureRatio worst_figure(const std::vector<FigureRatio>& ratios) {

@@ -1,8 +1,14 @@
 // Table-driven MOSFETs
 #include "solver/device_table.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
+
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
 #include <cstdint>
@@ -217,12 +223,29 @@ double hermite(const Samples& samples, size_t k, double x, double* derivative) {
   return (2 * t3 - 3 * t2 + 1) * f0 + (t3 - 2 * t2 + t) * s0 + (-2 * t3 + 3 * t2) * f1 + (t3 - t2) * s1;
 }
 
-// Resample onto a regular axis, which the samples must cover
-Curve resample(const Samples& samples, const Axis& axis, const std::string& what) {
-  for (size_t k = 1; k < samples.x.size(); ++k)
-    if (!(samples.x[k] > samples.x[k - 1])) throw Error(what + ": sweep voltages do not rise");
-  if (samples.x.size() < 2 || samples.x.front() > axis.start || samples.x.back() < axis.end())
+// Resample onto a regular axis, which one rising run of the samples must
+// cover. Far in forward bias the inner voltage of a junction can turn back
+// as the sweep goes on, so the run that covers the axis is taken alone.
+Curve resample(const Samples& swept, const Axis& axis, const std::string& what) {
+  Samples samples;
+  size_t begin = 0;
+  bool rising = swept.x.size() >= 2;
+  for (size_t end = 1; end <= swept.x.size() && rising; ++end) {
+    if (end < swept.x.size() && swept.x[end] > swept.x[end - 1]) continue;
+    if (end - begin >= 2 && swept.x[begin] <= axis.start && swept.x[end - 1] >= axis.end()) {
+      samples.x.assign(swept.x.begin() + begin, swept.x.begin() + end);
+      samples.value.assign(swept.value.begin() + begin, swept.value.begin() + end);
+      samples.slope.assign(swept.slope.begin() + begin, swept.slope.begin() + end);
+      break;
+    }
+    begin = end;
+  }
+  if (samples.x.empty()) {
+    bool monotonic = true;
+    for (size_t k = 1; k < swept.x.size(); ++k) monotonic = monotonic && swept.x[k] > swept.x[k - 1];
+    if (!monotonic && swept.x.size() >= 2) throw Error(what + ": no rising run of the sweep voltages covers " + brief(axis.start) + " V to " + brief(axis.end()) + " V");
     throw Error(what + ": sweep does not cover " + brief(axis.start) + " V to " + brief(axis.end()) + " V");
+  }
   Curve curve{axis, std::vector<double>(axis.count), std::vector<double>(axis.count)};
   size_t k = 0;
   for (size_t n = 0; n < axis.count; ++n) {
@@ -272,6 +295,8 @@ struct SweepPlan {
   std::vector<Axis> junction_axes;  // diffusion over bulk, one a kind
   std::vector<std::array<double, 3>> points;  // instead of the grid when given
 };
+
+constexpr double junction_reach = 0.6;  // V
 
 double rail_of(const DeviceKind& kind, double vdd) { return kind.channel == Channel::n ? 0.0 : vdd; }
 
@@ -334,10 +359,10 @@ Deck sweep_deck(const TableSetup& setup, const SweepPlan& plan, const std::strin
   }
 
   // The inner junction voltage trails the swept one by the junction
-  // current's drop in the series resistance, so the sweep reaches a little
-  // beyond the curves.
+  // current's drop in the series resistance, which reaches about 0.3 V at the
+  // grid's forward end, so the sweep reaches 0.6 V beyond the curves.
   std::string junction_runs;
-  double low = axis.start - 10 * curve_step, high = axis.end() + 10 * curve_step;
+  double low = axis.start - junction_reach, high = axis.end() + junction_reach;
 
   // Hold each channel off while a diffusion sweeps: the nfet gate at the
   // lowest voltage, the pfet gate at the highest, and the other diffusion at
@@ -356,14 +381,14 @@ Deck sweep_deck(const TableSetup& setup, const SweepPlan& plan, const std::strin
     for (int side = 0; side < 2; ++side) {
       std::string swept = side == 0 ? "vsweep_d" : "vsweep_s";
       std::string held = side == 0 ? "vsweep_s" : "vsweep_d";
-      junction_runs += "alter vsweep_g dc = " + exact(axis.start) + "\n";
+      junction_runs += "alter vsweep_g dc = " + exact(low) + "\n";
       junction_runs += "alter " + held + " dc = 0\n";
       for (size_t k = 0; k < plan.kinds.size(); ++k) {
         if (plan.kinds[k].channel == Channel::n) continue;
         std::string n = std::to_string(k);
         std::string held_source = side == 0 ? "vs_" + n : "vd_" + n;
         std::string swept_source = side == 0 ? "vd_" + n : "vs_" + n;
-        junction_runs += "alter vg_" + n + " dc = " + exact(axis.start - axis.end()) + "\n";
+        junction_runs += "alter vg_" + n + " dc = " + exact(low - high) + "\n";
         junction_runs += "alter " + held_source + " dc = " + exact(-setup.vdd) + "\n";
         junction_runs += "alter " + swept_source + " dc = 0\n";
       }
@@ -775,6 +800,7 @@ std::string header_text(const TableKey& key, const DeviceTable& table, size_t co
          << "vdd " << exact(key.vdd) << "\n"
          << "temperature " << exact(key.temperature) << "\n"
          << "step " << exact(key.step) << "\n"
+         << "margin " << exact(key.margin) << "\n"
          << "checksum " << key.checksum << "\n"
          << "rail " << exact(table.rail) << "\n"
          << "grid " << exact(grid.start) << " " << exact(grid.step) << " " << grid.count << "\n"
@@ -886,14 +912,15 @@ DeviceTable read_table(const std::string& path, const TableKey& expected) {
     key.vdd = std::stod(entry("vdd"));
     key.temperature = std::stod(entry("temperature"));
     key.step = std::stod(entry("step"));
+    key.margin = std::stod(entry("margin"));
   } catch (const std::exception&) {
     throw Error(path + " is garbled: unreadable key");
   }
   key.checksum = entry("checksum");
   if (!(key.kind == expected.kind) || key.vdd != expected.vdd || key.temperature != expected.temperature ||
-      key.step != expected.step || key.checksum != expected.checksum)
+      key.step != expected.step || key.margin != expected.margin || key.checksum != expected.checksum)
     throw Error(path + " is stale: built for " + kind_name(key.kind) + " at " + brief(key.temperature) + " C, " +
-                brief(key.vdd) + " V, step " + brief(key.step) + ", models " + key.checksum);
+                brief(key.vdd) + " V, step " + brief(key.step) + ", margin " + brief(key.margin) + ", models " + key.checksum);
 
   // split the payload
   size_t grid_size = grid.count * grid.count * grid.count * fields;
@@ -991,6 +1018,30 @@ std::vector<std::vector<std::array<double, field_count>>> sweep_points(
   return results;
 }
 
+namespace {
+
+// flock held from construction to destruction, waiting for other holders
+class FolderLock {
+ public:
+  explicit FolderLock(const std::string& path) {
+    descriptor_ = ::open(path.c_str(), O_CREAT | O_RDWR | O_CLOEXEC, 0644);
+    if (descriptor_ < 0) throw Error("cannot open " + path + ": " + std::strerror(errno));
+    while (::flock(descriptor_, LOCK_EX) != 0)
+      if (errno != EINTR) {
+        ::close(descriptor_);
+        throw Error("cannot lock " + path + ": " + std::strerror(errno));
+      }
+  }
+  ~FolderLock() { ::close(descriptor_); }
+  FolderLock(const FolderLock&) = delete;
+  FolderLock& operator=(const FolderLock&) = delete;
+
+ private:
+  int descriptor_ = -1;
+};
+
+}  // namespace
+
 DeviceTables load_device_tables(const TableSetup& setup, const std::vector<Device>& devices) {
   std::set<DeviceKind> wanted;
   for (const auto& device : devices) wanted.insert(kind_of(device));
@@ -1005,6 +1056,11 @@ DeviceTables load_device_tables(const TableSetup& setup, const std::vector<Devic
       throw Error("the models hold no subcircuit " + kind.model + " with a single device inside");
   std::string checksum = table_checksum(setup, scan);
   auto key_of = [&](const DeviceKind& kind) { return TableKey{kind, setup.vdd, setup.temperature, setup.step, checksum}; };
+
+  // Benches side by side wait here, so that each table is swept once and a
+  // table is never read while another process writes its sweep folder.
+  check_writable(setup.folder);
+  FolderLock lock(setup.folder + "/tables.lock");
 
   // keep every table that reads back whole and current
   std::vector<DeviceKind> missing;

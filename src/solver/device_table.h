@@ -23,9 +23,9 @@ struct TableSetup {
   double step = 0.05;  // grid step of the terminal voltages, volts
 };
 
-// Terminal voltages span the rails and this much beyond, because overshoot
-// drives a cell's output past them.
-constexpr double table_margin = 0.6;  // V
+// Terminal voltages span the rails and this much beyond. Overshoot drives a
+// cell's output past its rail, by 0.71 V for inv_2 at TR 2.5 ps and 0.5 fF.
+constexpr double table_margin = 0.8;  // V
 
 // Step of the junction and overlap curves
 constexpr double curve_step = 0.005;  // V
@@ -97,6 +97,7 @@ struct TableKey {
   double temperature = 0;
   double step = 0;
   std::string checksum;  // models, every file they reach, the deck and the corner
+  double margin = table_margin;
 };
 
 // The tables of one corner

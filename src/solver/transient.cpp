@@ -355,7 +355,10 @@ bool Engine::update_small(const Eigen::VectorXd& before, const Eigen::VectorXd& 
 }
 
 double Engine::merit(const Eigen::VectorXd& weights) const {
-  return (residual_.head(nodes_).array() / weights.array()).square().sum();
+  double sum = 0;
+  for (int i = 0; i < nodes_; ++i)
+    if (!pinned_[i]) sum += (residual_[i] / weights[i]) * (residual_[i] / weights[i]);
+  return sum;
 }
 
 bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int& updates, const std::string& where) {
@@ -398,8 +401,11 @@ bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int&
       }
     }
 
-    // Halve the update while the node residual grows. The sources' rows are
-    // linear, so once they are met they stay met along any part of the update.
+    // Halve the update of the free nodes while their residual grows, once
+    // the sources are met. The nodes that sources set and the source currents
+    // keep their full update, because the sources' rows are linear and must
+    // be met exactly. Met is judged within reltol, and a source's last move
+    // would otherwise raise the residual and be halved away, step after step.
     bool damped = !linear_ && sources_met(point);
     weights_ = (settings_.reltol * scale_.array() + settings_.abstol).matrix();
     double before = merit(weights_);
@@ -407,7 +413,8 @@ bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int&
     evaluate(trial_, point, !linear_);
     if (damped)
       for (int halving = 0; halving < settings_.damping_halvings && !(merit(weights_) <= before); ++halving) {
-        update_ *= 0.5;
+        for (int i = 0; i < nodes_; ++i)
+          if (!pinned_[i]) update_[i] *= 0.5;
         trial_ = x + update_;
         evaluate(trial_, point, true);
       }
@@ -509,6 +516,13 @@ TransientResult Engine::run(const Probes& probes) {
       !(std::isfinite(settings_.first_step) && settings_.first_step >= 0))
     throw Error(where + ": maximum and first step must not be negative");
   const double max_step = settings_.max_step > 0 ? settings_.max_step : stop / 50;
+  const bool window = settings_.fine_until > settings_.fine_from;
+  if (window && !(std::isfinite(settings_.fine_step) && settings_.fine_step > 0))
+    throw Error(where + ": the fine step window needs a positive step");
+  auto step_limit = [&](double at) {
+    return window && at >= settings_.fine_from && at < settings_.fine_until ? std::min(max_step, settings_.fine_step)
+                                                                           : max_step;
+  };
 
   // probes
   TransientResult result;
@@ -528,8 +542,11 @@ TransientResult Engine::run(const Probes& probes) {
     for (size_t p = 0; p < probe_sources.size(); ++p) result.current[p].push_back(x[nodes_ + probe_sources[p]]);
   };
 
-  // breakpoints, the stop time last
+  // breakpoints, the window's ends and the stop time among them
   std::vector<double> breaks;
+  if (window)
+    for (double time : {settings_.fine_from, settings_.fine_until})
+      if (time > 0 && time < stop) breaks.push_back(time);
   for (const auto& source : circuit_.sources())
     for (double time : source.waveform.time)
       if (time > 0 && time < stop) breaks.push_back(time);
@@ -586,7 +603,7 @@ TransientResult Engine::run(const Probes& probes) {
                   seconds(time) + " s");
 
     // land on the next breakpoint, without leaving a sliver before it
-    step = std::min(step, max_step);
+    step = std::min(step, step_limit(time));
     double target = breaks[next_break];
     double remaining = target - time;
     bool landing = step >= remaining * (1 - 1e-9);

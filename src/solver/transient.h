@@ -28,6 +28,9 @@ struct TransientSettings {
   // run
   double stop = 0;        // s, must be positive
   double max_step = 0;    // s, 0 takes stop / 50
+  double fine_from = 0;   // s, start of a window of finer steps, such as an input ramp
+  double fine_until = 0;  // s, its end; no window when not after fine_from
+  double fine_step = 0;   // s, largest step inside the window
   double first_step = 0;  // s, 0 takes a tenth of the maximum step or of the first breakpoint
 
   // tolerances
