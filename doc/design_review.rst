@@ -53,8 +53,8 @@ Findings of the first review
    * - 8
      - Junction charge scaled from unit sweeps came out 20 % high or 27 % low, because ``permod = 1`` counts only the perimeter beyond the gate edge.
      - medium
-     - The solver's junction charge will be composed from three sweeps and checked at two extracted geometries.
-     - Comes with the own solver (``zulu:part:solver``).
+     - ngspice showed that BSIM4's reported ``qd`` and ``qs`` hold the intrinsic charge alone, so the tables integrate the overlap and junction charges from the reported capacitances. Three sweeps would fold the gate-edge term into the area term and scale it by AD, which is wrong in forward bias, so four probe geometries are swept and a diffusion gets nf x (bare + edge) + AD x area + (PD - W x nf) x sidewall, exact where PD is at least W x nf; a smaller PD is refused. The composed junctions were checked against ngspice ramps at three geometries (an nfet drain of 0.27 um² and 2.1 um, and the nfet and pfet of an extracted inverter), where the charge each terminal takes over the ramp was within 0.0045 % of ngspice's.
+     - ``DeviceTableRamps.TerminalCurrentsMatchTableCurrentPlusChargeRate`` (ramps 7 to 9) and ``DeviceTableCharges``, and the figures in ``doc/solver.rst``.
    * - 9
      - The held-out check ran only after the Liberty was written, so a failing arc could not be left out, and a bench without ``.temp`` runs at 27 C.
      - medium

@@ -283,10 +283,14 @@ int solve_benchmark(const FlowOptions& options) {
   auto tables = solver::load_device_tables(tables_setup, devices);
   double table_build = seconds(start);
 
-  // model load alone, the fastest of three
+  // model load alone, with an operating point of the first cell, the fastest of three
+  std::string inputs, ports;
+  for (const auto& input : cells.front().cell.inputs) inputs += "v_" + input + " " + input + " 0 0\n";
+  for (const auto& port : cells.front().subcircuit.ports) ports += rail_node(port) + " ";
   std::string load_deck = fill_template(read_text(corner.setup.deck_folder + "/model_load.sp"),
                                         {{"batch", "benchmark"}, {"models", corner.setup.models},
-                                         {"netlist", corner.setup.netlist}},
+                                         {"netlist", corner.setup.netlist}, {"vdd", spice_number(corner.setup.vdd)},
+                                         {"input_sources", inputs}, {"ports", ports}, {"cell", cells.front().name}},
                                         "decks/model_load.sp");
   double model_load = std::numeric_limits<double>::infinity();
   for (int trial = 0; trial < 3; ++trial) {

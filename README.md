@@ -32,7 +32,7 @@ Every compile goes through ccache, and CMake stops when ccache is missing. Each 
 
 ## Commands
 
-The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of four commands:
+The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of five commands:
 
 | Command | Does |
 |---|---|
@@ -40,12 +40,13 @@ The binary is `build/zulu`, which `make characterise` and `make test` build. It 
 | `refit` | reruns the fit step alone on the fit runs of the last good results and replaces only their model files |
 | `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
 | `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc; with `--points`, runs one arc at the points of a file instead; with `--table`, judges one arc's written Liberty table between its entries |
+| `solve` | runs one arc at one point in the own transient solver and prints every TCP, the slew and the overshoot time, also at the far end of a pi load; with `--check`, runs the solver's fixed check against ngspice; with `--benchmark`, times the solver against ngspice |
 
 Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
 
 | Option | Default | Commands |
 |---|---|---|
-| `--cell` | `sky130_fd_sc_hd__inv_2`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand2_8`, `sky130_fd_sc_hd__nor2_4` and `sky130_fd_sc_hd__a21oi_2` (`query`: `sky130_fd_sc_hd__inv_2`) | all, repeatable except in `query` |
+| `--cell` | `sky130_fd_sc_hd__inv_2`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand2_8`, `sky130_fd_sc_hd__nor2_4` and `sky130_fd_sc_hd__a21oi_2` (`query` and `solve`: `sky130_fd_sc_hd__inv_2`; `solve --check`: inv_2, nand2_1 and nor2_4) | all, repeatable except in `query` and `solve` without `--check` |
 | `--corner` | `tt_025C_1v80` | all |
 | `--variant` | `plain` | all |
 | `--kit` | `sky130A` | all |
@@ -53,14 +54,16 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--build` | `build` | all |
 | `--jobs` | one a core | `characterise`, `refit`, `heldout` |
 | `--seed` | 1 | `characterise`, `heldout` |
-| `--arc` | none, required | `query`, and `heldout` with `--points` or `--table` |
+| `--arc` | none, required | `query`, `solve` without `--check`, and `heldout` with `--points` or `--table` |
 | `--points` | none | `heldout`, with one `--cell` and `--arc` |
 | `--table` | off | `heldout`, with one `--cell` and `--arc` |
-| `--transition` | none, required | `query` |
-| `--load` | none, required | `query` |
-| `--spice-header` | the kit models | `heldout` |
-| `--netlist` | the kit netlist | `heldout` |
-| `--temperature` | 25 | `heldout`, only with `--spice-header` |
+| `--transition` | none, required | `query`, `solve` without `--check` |
+| `--load` | none, required unless `--pi` | `query`, `solve` without `--check` |
+| `--pi` | none | `solve`: pi load `Cnear,R,Cfar` in farads, ohms and farads |
+| `--check`, `--benchmark` | off | `solve` |
+| `--spice-header` | the kit models | `heldout`, `solve --check` |
+| `--netlist` | the kit netlist | `heldout`, `solve --check` |
+| `--temperature` | 25 | `heldout` and `solve --check`, only with `--spice-header` |
 
 A cell is given by its full name, and a cell named twice is run once. The transition and load are numbers in seconds and farads, with an optional suffix f, p, n or u (`--transition 50p --load 10f`), and must be greater than zero. Without `--spice-header` the held-out runs use the kit models at the temperature of the corner. Bad input is refused before any run with exit status 2 and a message that names the option.
 
@@ -71,6 +74,8 @@ A cell is given by its full name, and a cell named twice is run once. The transi
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
 `zulu refit` fits fresh models on the fit rows of `measurements/ARC.csv` and takes the stack node capacitances from the old model files, so it starts no ngspice run. Regions, held-out runs, misses and the Liberty are left as they are, and `zulu heldout` then judges the refitted models at the held-out points of the old regions. An arc without a model file is named on stderr and not refitted. For an arc of a two-device stack whose cell has a characterised arc of the same output edge with the other case on the same stack node, the bench also prints `ARC_case_difference`. It is the largest difference between the two models at the arc's held-out runs, over every TCP, the slew and the overshoot time where both have one, divided by the bound of the arc's measured figure. The bench also runs the other-case arc in ngspice at the same points and prints the same figure between the two sets of runs as `ARC_measured_case_difference`.
+
+`zulu solve` builds the arc's stage from the cell's transistor netlist, looks every MOSFET up in the device tables of the corner, which the first run sweeps into `BUILD/device_tables/` with ngspice, and integrates it as the ngspice decks drive it. It needs no characterised model. `zulu solve --check` runs inv_2, nand2_1 and nor2_4 (or the cells of `--cell`) at fixed points with a capacitor and a pi load through the solver and through ngspice, prints a row a point and ends with `ARC_c_worst_ratio` and `ARC_pi_worst_ratio` for every arc, and for stack arcs the bump figures. It exits with status 1 when a run failed. `doc/solver.rst` describes the solver, its check and its speed.
 
 ## Side states in the Liberty
 
@@ -89,11 +94,11 @@ Before the first ngspice run, `zulu` checks that ngspice starts and that every o
 | Exit status | Meaning |
 |---|---|
 | 0 | done |
-| 1 | `heldout` had failed runs, or `--table` found a point over the bound |
+| 1 | `heldout` had failed runs, `--table` found a point over the bound, or a run of `solve --check` failed |
 | 2 | bad input, a missing tool or folder, a damaged model or measurements file, no cell characterised, a refit of a cell never characterised, or a failed refit fit; nothing was replaced |
 | 3 | `query` outside the validity region |
 | 130 | stopped by SIGINT or SIGTERM; the ngspice runs were killed and nothing was replaced (a refit starts none) |
 
 ## Documents
 
-The method, its point sets and figures are described in `doc/method.rst`, and the design review of the plan in `doc/design_review.rst`. `scripts/stack_table.sh BUILD` writes `doc/stack_cases.rst`, the held-out ratios of the NAND2 arcs with CX dropped and with the stack cases swapped, from the clean results in the build folder BUILD.
+The method, its point sets and figures are described in `doc/method.rst`, the own solver in `doc/solver.rst`, and the design review of the plan in `doc/design_review.rst`. `scripts/stack_table.sh BUILD` writes `doc/stack_cases.rst`, the held-out ratios of the NAND2 arcs with CX dropped and with the stack cases swapped, from the clean results in the build folder BUILD.
