@@ -192,7 +192,7 @@ The session checks what ngspice did: that it ran at the corner's temperature, th
 Queries
 ~~~~~~~
 
-The grid is interpolated by tensor cubic Hermite polynomials whose node slopes are central differences (one-sided second-order differences at the ends), so values and first derivatives are continuous across every cell face and quadratics are exact. A query more than 1e-9 of a step outside the grid fails with an error that names the device and its voltages. It is not clamped, because past the sweep the table knows nothing of the channel or the junction's exponential current, and a clamped value would pass silently. The solver must therefore keep its Newton steps within 0.8 V of the rails.
+The grid is interpolated by tensor cubic Hermite polynomials whose node slopes are central differences (one-sided second-order differences at the ends), so values and first derivatives are continuous across every cell face and quadratics are exact. A query more than 1e-9 of a step outside the grid fails with an error that names the device and its voltages. It is not clamped, because past the sweep the table knows nothing of the channel or the junction's exponential current, and a clamped value would pass silently. The error is of the kind ``ElementRange``, which the transient engine takes as a failed trial (see *Transient integration*), so only a solution past the sweep stops a run.
 
 A diffusion whose perimeter is below its gate width (``pd`` under W x nf) is refused, because there BSIM4's sidewall turns negative in forward bias, which the probes do not cover. A diffusion with neither area nor perimeter is the bare finger of the table.
 
@@ -410,7 +410,7 @@ Every corner of a source's waveform and the stop time are breakpoints. A step th
 
 The local truncation error of each node's charge is estimated by divided differences over the points of the segment alone, because the charge derivatives jump at a breakpoint. It is h\ :sup:`3` q''' / 12 for a trapezoidal step and h\ :sup:`2` q'' / 2 for a backward Euler step. A step is accepted when every node's error is at most C (reltol V + vntol) + chgtol, where C is the node's capacitance and V the largest node voltage of the run so far. Nodes that voltage sources tie to ground are not judged, because their voltage is exact and their charge error goes into the source's current. The first step of a segment can only be judged once the second has been taken, so the second step judges both, and when the first fails the segment starts again with a shorter first step. After every judged step the next one is 0.9 (tolerance / error)\ :sup:`1/(order+1)` times the step, from 0.1 to 2 times, and a rejected step is retried at that size.
 
-Each time point is solved by Newton from a linear extrapolation of the last two points. A solve has converged when its last update moved every node by at most reltol times its voltage plus vntol and every source current by at most reltol times the current plus abstol, and every node's residual current is at most reltol times the largest current into it plus abstol. At least one update is taken, so a linear circuit is solved exactly. An update that moves a node not held by a source by more than 0.5 V is scaled down to 0.5 V. Once the sources' rows are met within reltol, the update of the free nodes is halved while their residual grows, and the nodes that sources hold keep their full update. A source's row is met within reltol before it is met exactly, and when the whole update was halved, the input's last move of 0.9 mV at the start of nand2_8 A-Y-rise's ramp (TR 516 ps) was halved away at every update and Newton never converged (``SolverStage.Nand8RampStartConverges``). When a solve fails, the step is halved and the point solved again.
+Each time point is solved by Newton from a linear extrapolation of the last two points. A solve has converged when its last update moved every node by at most reltol times its voltage plus vntol and every source current by at most reltol times the current plus abstol, and every node's residual current is at most reltol times the largest current into it plus abstol. At least one update is taken, so a linear circuit is solved exactly. An update that moves a node not held by a source by more than 0.5 V is scaled down to 0.5 V. Once the sources' rows are met within reltol, the update of the free nodes is halved while their residual grows, and the nodes that sources hold keep their full update. A source's row is met within reltol before it is met exactly, and when the whole update was halved, the input's last move of 0.9 mV at the start of nand2_8 A-Y-rise's ramp (TR 516 ps) was halved away at every update and Newton never converged (``SolverStage.Nand8RampStartConverges``). An element that is asked outside its range throws ``ElementRange``, and a Newton trial that meets one is halved like one whose residual grows, and a solve whose start lies outside fails. A Newton iterate or a predicted point can stray past a device table while the solution stays inside it, as from 0 V the 0.5 V updates of ``OperatingPoint.IterateOutsideAnElementIsHalvedBack`` reach 1 V on the way to 0.658 V. When a solve fails, the step is halved and the point solved again, and the error that ends a run names the last element asked outside its range.
 
 Every limit is a count. A run that reaches one throws ``zulu::Error`` with one line that names the limit and the time, for example ``transient: Newton did not converge in 8 iterations at t = 2.696e-11 s``.
 

@@ -760,3 +760,65 @@ TEST(Transient, InverterDenseAndSparseAgree) {
   ASSERT_EQ(dense.time.size(), sparse.time.size());
   for (size_t i = 0; i < dense.time.size(); ++i) EXPECT_NEAR(dense.voltage[0][i], sparse.voltage[0][i], 1e-9);
 }
+
+namespace {
+
+// The diode of the tests, refusing voltages past a limit as a device table does past its sweep
+class GuardedDiode : public Diode {
+ public:
+  double limit = 0.9;  // V
+
+  void evaluate(const double* voltages, TerminalState& state) const override {
+    double v = voltages[0] - voltages[1];
+    if (v > limit) throw zulu::solver::ElementRange("diode at " + std::to_string(v) + " V, past its " + std::to_string(limit) + " V");
+    Diode::evaluate(voltages, state);
+  }
+};
+
+}  // namespace
+
+// From 0 V the updates limited to 0.5 V reach 1 V before they settle at 0.658 V
+TEST(OperatingPoint, IterateOutsideAnElementIsHalvedBack) {
+  auto guarded = std::make_shared<GuardedDiode>();
+  Circuit circuit;
+  circuit.add_voltage_source("v", "in", "0", 1.8);
+  circuit.add_resistor("in", "anode", 1e3);
+  circuit.add_element("d", guarded, {"anode", "0"});
+  TransientSettings settings;
+  settings.gmin_steps = 0;
+  settings.source_steps = 0;
+  auto point = zulu::solver::operating_point(circuit, settings);
+  std::cout << "  guarded diode: " << point.newton << " Newton updates, " << point.voltage[1] << " V\n";
+  EXPECT_NEAR(point.voltage[1], 0.658169, 1e-3 * 0.658169);
+
+  // a solution past the range fails and names the element's message
+  guarded->limit = 0.6;
+  std::string message = error_of([&] { zulu::solver::operating_point(circuit, settings); });
+  EXPECT_NE(message.find("did not converge"), std::string::npos) << message;
+  EXPECT_NE(message.find("past its 0.6"), std::string::npos) << message;
+}
+
+// A 1 ps step of 1.8 V through 1 kohm into the diode and 10 fF
+TEST(Transient, IterateOutsideAnElementIsHalvedBack) {
+  auto run = [](double limit) {
+    auto guarded = std::make_shared<GuardedDiode>();
+    guarded->limit = limit;
+    Circuit circuit;
+    circuit.add_voltage_source("v", "in", "0", zulu::solver::Trace{{0, 10e-12, 11e-12}, {0, 0, 1.8}});
+    circuit.add_resistor("in", "anode", 1e3);
+    circuit.add_capacitor("anode", "0", 10e-15);
+    circuit.add_element("d", guarded, {"anode", "0"});
+    TransientSettings settings;
+    settings.stop = 200e-12;
+    settings.max_step = 2e-12;
+    return zulu::solver::transient(circuit, settings, {{"anode"}, {}});
+  };
+  auto open = run(10.0);
+  auto guarded = run(0.9);
+  double peak = *std::max_element(open.voltage[0].begin(), open.voltage[0].end());
+  std::cout << "  diode step: peak " << peak << " V, guarded run " << guarded.counts.steps << " steps\n";
+  ASSERT_LT(peak, 0.9);
+  EXPECT_NEAR(guarded.voltage[0].back(), open.voltage[0].back(), 1e-4);
+  std::string message = error_of([&] { run(0.6); });
+  EXPECT_NE(message.find("outside an element's range"), std::string::npos) << message;
+}

@@ -728,7 +728,7 @@ double Curve::at(double x, double& derivative) const {
   double position = (x - axis.start) / axis.step;
   double last = static_cast<double>(axis.count - 1);
   if (!(position >= -1e-9 && position <= last + 1e-9))
-    throw Error("voltage " + brief(x) + " V lies outside the curve's " + brief(axis.start) + " V to " +
+    throw ElementRange("voltage " + brief(x) + " V lies outside the curve's " + brief(axis.start) + " V to " +
                 brief(axis.end()) + " V");
   position = std::fmin(std::fmax(position, 0.0), last);
   size_t k = std::min(static_cast<size_t>(position), axis.count - 2);
@@ -1143,7 +1143,7 @@ class TableDevice : public Element {
     std::array<double, 3> point = {voltages[source] + shift, voltages[gate] + shift, voltages[drain] + shift};
     if (!table_->grid.contains(point)) {
       const Axis& axis = table_->grid.axes()[0];
-      throw Error("device " + name_ + " has drain " + brief(point[2] - table_->rail) + " V, gate " +
+      throw ElementRange("device " + name_ + " has drain " + brief(point[2] - table_->rail) + " V, gate " +
                   brief(point[1] - table_->rail) + " V, source " + brief(point[0] - table_->rail) +
                   " V over its bulk, outside its table's " + brief(axis.start - table_->rail) + " V to " +
                   brief(axis.end() - table_->rail) + " V");

@@ -4,6 +4,8 @@
 #include <array>
 #include <cstddef>
 
+#include "core/types.h"
+
 namespace zulu::solver {
 
 constexpr size_t max_terminals = 4;
@@ -16,6 +18,15 @@ struct TerminalState {
   std::array<double, max_terminals> charge{};
   std::array<double, max_terminals * max_terminals> dcurrent{};
   std::array<double, max_terminals * max_terminals> dcharge{};
+};
+
+// Thrown by an element for voltages outside what it knows, such as past the
+// sweep of a device table. A Newton iterate or a predicted point can stray
+// there while the solution does not, so the solver takes the solve that asked
+// as failed and tries a smaller update or step.
+class ElementRange : public Error {
+ public:
+  using Error::Error;
 };
 
 // A nonlinear element seen by the solver, such as a table-driven MOSFET

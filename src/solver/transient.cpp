@@ -44,6 +44,7 @@ class Engine {
   void add_constant(std::vector<double>& values, int row, int column, double value) const;
   void assemble_constant(double a, double gmin);
   void evaluate(const Eigen::VectorXd& x, const SolvePoint& point, bool jacobian);
+  bool evaluate_inside(const Eigen::VectorXd& x, const SolvePoint& point, bool jacobian);
   void factor(const std::string& where, double time);
   bool residual_small(const SolvePoint& point) const;
   bool sources_met(const SolvePoint& point) const;
@@ -58,6 +59,7 @@ class Engine {
   bool linear_ = true;
   bool use_sparse_ = false;
   std::vector<bool> pinned_;
+  std::string range_message_;  // the last element asked outside its range, since the last converged solve
 
   // Jacobian storage, dense column-major or the values of a compressed sparse matrix
   Eigen::MatrixXd dense_;
@@ -364,13 +366,17 @@ double Engine::merit(const Eigen::VectorXd& weights) const {
 bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int& updates, const std::string& where) {
   // A linear circuit keeps one factorisation while the step and gmin stay.
   bool refactor = !linear_ || !factored_ || point.a != factored_a_ || point.gmin != factored_gmin_;
-  evaluate(x, point, !linear_);
+  updates = 0;
+  if (!evaluate_inside(x, point, !linear_)) return false;
   bool small = false;
   for (updates = 0;; ++updates) {
     // Converged on residual and, for a nonlinear circuit, on the update. One
     // update is always taken, so that a linear circuit is solved exactly
     // rather than left at a predictor that happens to meet the tolerance.
-    if (updates > 0 && residual_small(point) && (linear_ || small)) return true;
+    if (updates > 0 && residual_small(point) && (linear_ || small)) {
+      range_message_.clear();
+      return true;
+    }
     if (updates == limit) return false;
 
     // factor and solve
@@ -409,17 +415,29 @@ bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int&
     bool damped = !linear_ && sources_met(point);
     weights_ = (settings_.reltol * scale_.array() + settings_.abstol).matrix();
     double before = merit(weights_);
+    // A trial outside an element's range is halved in the same way.
     trial_ = x + update_;
-    evaluate(trial_, point, !linear_);
-    if (damped)
-      for (int halving = 0; halving < settings_.damping_halvings && !(merit(weights_) <= before); ++halving) {
-        for (int i = 0; i < nodes_; ++i)
-          if (!pinned_[i]) update_[i] *= 0.5;
-        trial_ = x + update_;
-        evaluate(trial_, point, true);
-      }
+    bool inside = evaluate_inside(trial_, point, !linear_);
+    for (int halving = 0;
+         halving < settings_.damping_halvings && (!inside || (damped && !(merit(weights_) <= before))); ++halving) {
+      for (int i = 0; i < nodes_; ++i)
+        if (!pinned_[i]) update_[i] *= 0.5;
+      trial_ = x + update_;
+      inside = evaluate_inside(trial_, point, true);
+    }
+    if (!inside) return false;
     small = update_small(x, trial_);
     x.swap(trial_);
+  }
+}
+
+bool Engine::evaluate_inside(const Eigen::VectorXd& x, const SolvePoint& point, bool jacobian) {
+  try {
+    evaluate(x, point, jacobian);
+    return true;
+  } catch (const ElementRange& range) {
+    range_message_ = range.what();
+    return false;
   }
 }
 
@@ -496,6 +514,7 @@ Eigen::VectorXd Engine::solve_dc(OperatingPoint& counts) {
   std::string message = where + ": Newton did not converge in " + std::to_string(settings_.dc_iterations) +
                         " iterations at t = 0 s";
   if (settings_.gmin_steps > 0 || settings_.source_steps > 0) message += ", nor with gmin or source stepping";
+  if (!range_message_.empty()) message += "; last outside an element's range: " + range_message_;
   throw Error(message);
 }
 
@@ -634,6 +653,7 @@ TransientResult Engine::run(const Probes& probes) {
         if (point_halvings > 0)
           message += " after " + std::to_string(point_halvings) +
                      (point_halvings == 1 ? " step halving" : " step halvings");
+        if (!range_message_.empty()) message += "; last outside an element's range: " + range_message_;
         throw Error(message);
       }
       ++point_halvings;
