@@ -426,3 +426,58 @@ The stack fit's sensitivities, start screen and early end, the interpolation sha
      - low
      - No change needed. A TCP is the first crossing of its level in the model as in the decks' measurement, before and after the change, and the bump is taken by the whole run, which goes on past the ramp until every crossing and the overshoot return are found.
      - ``StackModelGradient.EveryParameterAgainstCentralDifferences`` (the gradient run gives the plain run's crossings exactly) and the bump rows of ``report.txt``.
+
+Findings of the review of the own solver
+----------------------------------------
+
+The own solver (``doc/solver.rst``) changes the plan in these ways: device tables 0.8 V past the rails instead of 0.6 V, the junctions composed from four probe geometries instead of three, overlap and junction charges integrated from the capacitances that BSIM4 reports, the step limited to TR / 50 over the input ramp only, and a check whose gated ratio covers the TCPs, slews and overshoot times while the stack node's bump is compared apart. One reviewer who saw only the specification, the plan and a description of the change worked it by reading and counting, and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 56
+     - A Newton iterate or a predicted point that strays past a device table stops the whole run, though the solution lies inside, as inv_2 A-Y-fall's output peaks at 2.513 V with the table ending at 2.6 V and Newton moving a node by up to 0.5 V an update. The margin rests on one tt observation.
+     - high
+     - An element asked outside its range throws ``ElementRange``. The engine halves a Newton trial that meets one and fails a solve whose start lies outside, so the step is halved, and only a solution past the table ends a run, with the device and its voltages in the message. The margin at ss and ff is judged when those corners are characterised (``zulu:corner:ss_100C_1v60``, ``zulu:corner:ff_n40C_1v95``).
+     - ``OperatingPoint.IterateOutsideAnElementIsHalvedBack`` and ``Transient.IterateOutsideAnElementIsHalvedBack``, which fail when the range error ends the solve.
+   * - 57
+     - The truncation error control may be inert on small nodes, so that only the step limits set the step, and the probe of stop / 1000 to stop / 100 cannot tell.
+     - high
+     - chgtol is a floor of 1e-20 C, not SPICE's 1e-14 C, so the control acts on femtofarad nodes. A run of the check with the limits relaxed tenfold (TR / 5 over the ramp, stop / 20 after it, a build of commit 30691ef changed for the run) took 41 to 67 steps a point and missed on 17 of the 20 arc and load figures, worst 35.0 on nand2_1 A-Y-rise's overshoot return at TR 1.5 ns. Every one of the 38 points over 1 missed on its overshoot return time, which falls inside the ramp, between samples a fifth of the ramp apart, where the waveform is read linearly as in ngspice's ``meas``. The step limits therefore carry the time resolution of the crossings, as the maximum step of the arc decks does in ngspice, and they stay. The tolerance's scale is the largest node voltage of the run, not each node's own, which stands as a weakness of the bump, whose low peaks get about 1.8 mV a step.
+     - The check's rows in ``signoff/plain.toml`` at the limits as built, and the relaxed run above.
+   * - 58
+     - The check did not say that a failed solver or ngspice run, a run that has not settled, or a figure on one side only fails the arc, so a worst ratio over the figures that were measured could pass.
+     - medium
+     - A point where either run fails, where the output or far end has not settled, or where a crossing is missing on one side is printed as failed with its reason, the arc's figure for that load kind is not printed, so its ``[[spec]]`` row fails as a missing figure, and the bench exits with status 1. An overshoot on one side alone is an infinite ratio.
+     - ``SolverCompare.OvershootOnOneSideFails`` and ``SolverCompare.GarbledFiguresFail``, the ``Waveform`` tests of missing crossings and unsettled runs, ``SolverStage.UnsettledOutputFails``. No test runs ``zulu solve --check`` with a failing point.
+   * - 59
+     - The 1 mV floor of an overshoot lies within both engines' error, so on nor2_4 B-Y-rise at slow TR an overshoot could exist in one run and not in the other and fail a point that should pass.
+     - medium
+     - No change. The floor is the project's rule for runs and models alike, and at the 110 points of the check at tt the two engines agreed on every overshoot's existence. A line across the TR where ngspice's peak crosses 1 mV was not run.
+     - The check's rows under signoff.
+   * - 60
+     - The junction composition was read against BSIM4's source: a PD that is not given is computed from the geometry, a PD given as 0 has no sidewall, a PD below W x nf is clamped, and a device with no area and no perimeter has no junction current. Refusing a PD below W x nf rejects extracted devices, and the check at two extracted geometries was dropped.
+     - medium
+     - The kit's device subcircuits pass ``ad = pd = 0``, so the plain netlists' devices have them given, and ngspice showed the sidewall of -W dropped in reverse bias and subtracted in forward bias, with a fixed saturation current of 1e-14 A. The tables follow what ngspice does, and the bare fingers' ramps match its terminal currents. The composed charge was checked at three geometries, an nfet drain of 0.27 um² and 2.1 um and the nfet and pfet of an extracted inverter. A PD below W x nf stays refused until the extracted variant brings such devices (``zulu:part:extracted``). Every (model, W, L) gets a table of its own, swept when a cell first needs it.
+     - ``DeviceTableRamps.TerminalCurrentsMatchTableCurrentPlusChargeRate`` (ramps 7 to 9) and ``DeviceTableCharges.BareFingerLosesItsSidewallInForwardBias``.
+   * - 61
+     - The check covers single stages on a capacitor or a pi, so the sparse LU, RC trees, chains of stages, hanging nodes and nand2_8's merged fingers stay unchecked against ngspice.
+     - medium
+     - The check's list is that of issue 9. RC tree loads were added to the stage with their tests. The sparse LU is tested against the dense one on a 40-section ladder. Chains of stages and hanging nodes come with the multistage and complex-gate work (``zulu:part:multistage``), and a net from the paths with the delay calculator (``zulu:part:paths_report_dcalc``).
+     - ``Transient.LadderDenseAndSparseAgree`` and the RC tree tests of ``tests/solver_stage_test.cpp``.
+   * - 62
+     - A bench that waits on the table lock might not look for the table again and rebuild it. The table key leaves out the ngspice version, and the widened grid's sweep time was not measured again.
+     - low
+     - The lock is taken before any table is read, so a bench that waited reads the tables that the first one wrote. The sweep of both kinds took 35.5 s on one core at 0.8 V (``zulu solve --benchmark``). The ngspice version is not in the key, which stands as a weakness: an ngspice upgrade keeps old tables until the models, the deck, the temperature, VDD, the step or the margin change.
+     - ``doc/budget.rst`` and the CI log, where one sweep session runs for the three solver benches.
+   * - 63
+     - The 300-point comparison is not the interpolation test the project asks for, the last interval uses one-sided slopes, and errors taken against the scale hide relative error in subthreshold, which sets a case-2 stack node's start.
+     - low
+     - The tricubic interpolation has its own tests on a table whose corners all differ, off the grid in every axis and in the first and last interval, against a hand calculation, and the junction and overlap curves have theirs. The relative error in subthreshold was not measured, and the stack node's level before the edge is not compared between the two engines.
+     - ``tests/tricubic_test.cpp`` and the curve test of ``tests/device_table_test.cpp``.

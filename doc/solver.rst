@@ -22,7 +22,7 @@ Stages
 
 A stage is the arc as the ngspice arc decks drive it (``src/solver/stage.cpp``): VPWR and the n-well at VDD, VGND and the p-well at node 0, the pin's piecewise linear ramp from 100 ps over TR times the header's ramp factor, the side inputs held at the levels of the arc's side state, the cell's merged devices with their junction geometry, and the load. The netlist's own capacitors and resistors are kept. The stop time is that of the decks, from the pulling path's RC estimate, and a run whose output or far end is not within 1 % of VDD of its final rail is repeated with the stop time doubled, at most three times.
 
-The step is at most TR / 50 over the input ramp and stop / 200 elsewhere, and the truncation error control sets it below that. The first check runs held TR / 50 over the whole run, and a stage at TR 2.5 ps and the greatest load then reached the limit of 200,000 steps. The step after the ramp was chosen on a probe grid of the check's own kind, with the nine fit points of the TCP models (1/6, 1/2 and 5/6 of each log range) and one pi point at the centre, on every arc of inv_2, nand2_8 and nor2_4 (a build of the work after commit 8a28661 whose check list was changed for the probe). At stop / 1000, stop / 300 and stop / 100 the worst ratios were 0.352, 0.330 and 0.365, and the solver took 103,371, 35,414 and 17,557 steps over the 100 points. stop / 200 lies between.
+The step is at most TR / 50 over the input ramp and stop / 200 elsewhere, and the truncation error control sets it below that. The first check runs held TR / 50 over the whole run, and a stage at TR 2.5 ps and the greatest load then reached the limit of 200,000 steps. The step after the ramp was chosen on a probe grid of the check's own kind, with the nine fit points of the TCP models (1/6, 1/2 and 5/6 of each log range) and one pi point at the centre, on every arc of inv_2, nand2_8 and nor2_4 (a build of the work after commit 8a28661 whose check list was changed for the probe). At stop / 1000, stop / 300 and stop / 100 the worst ratios were 0.352, 0.330 and 0.365, and the solver took 103,371, 35,414 and 17,557 steps over the 100 points. stop / 200 lies between. The limits carry the time resolution of the crossings, which are read linearly between time points as ngspice's ``meas`` reads them. With both relaxed tenfold (TR / 5 and stop / 20) the truncation error control alone left 41 to 67 points a run, and the overshoot return times inside the ramp missed by up to 35 times the bound (row 57 of ``doc/design_review.rst``).
 
 Check against ngspice
 ---------------------
