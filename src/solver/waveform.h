@@ -21,6 +21,7 @@ struct StageWaveforms {
   Trace output;              // the cell's output pin
   std::optional<Trace> far;  // far end of a pi load
   std::vector<Trace> inner;  // stack nodes
+  std::vector<Trace> sinks;  // receiver pins of an RC tree
 };
 
 // Figures of one run. Times are seconds from the input crossing its threshold.
