@@ -24,6 +24,21 @@ A stage is the arc as the ngspice arc decks drive it (``src/solver/stage.cpp``):
 
 The step is at most TR / 50 over the input ramp and stop / 200 elsewhere, and the truncation error control sets it below that. The first check runs held TR / 50 over the whole run, and a stage at TR 2.5 ps and the greatest load then reached the limit of 200,000 steps. The step after the ramp was chosen on a probe grid of the check's own kind, with the nine fit points of the TCP models (1/6, 1/2 and 5/6 of each log range) and one pi point at the centre, on every arc of inv_2, nand2_8 and nor2_4 (a build of the work after commit 8a28661 whose check list was changed for the probe). At stop / 1000, stop / 300 and stop / 100 the worst ratios were 0.352, 0.330 and 0.365, and the solver took 103,371, 35,414 and 17,557 steps over the 100 points. stop / 200 lies between.
 
+RC tree loads
+~~~~~~~~~~~~~
+
+Besides a capacitor and a pi model, a stage can drive an RC tree (``RcTree`` in ``src/solver/stage.h``), which you pass to ``stage_circuit``, ``stage_settings`` and ``run_stage`` in place of a ``StageLoad``. Its resistors join named nodes into one tree whose root, ``root``, is placed on the cell's output pin. A capacitor joins two tree nodes, or a tree node and a rail (``0``, ``VGND`` or ``VPWR``). Each sink is a receiver pin on a tree node, and its pin capacitance goes to ground. ``run_stage`` records the sinks' waveforms in ``StageWaveforms::sinks`` in the tree's order, and a run is repeated until the output and every sink have settled. The stop time takes the sum of every capacitance of the tree as the load. A tree of one resistor whose far node is ``far`` builds exactly the circuit of the equal pi load.
+
+The tree is checked before it is built, and each of these faults fails with an error that names the node or branch:
+
+* a resistor that closes a loop, parallel resistors included
+* a node with no resistive path to the root, or a resistor that reaches a rail
+* a resistor that is not positive, or a capacitor or pin capacitance that is negative
+* a capacitor between two rails, or a sink that is not on the tree or is listed twice
+* a tree without capacitance, or a tree node that is already a node of the cell
+
+Tree loads are not yet part of ``zulu solve`` or of the check against ngspice. The solver's tests drive a tree of two equal branches joined by a coupling capacitor with a 20 ps ramp, and its ends follow the ramp response of the single pole (R0 + R / 2) 2C within 0.016 mV, and a tree with couplings within it and to VPWR takes from its source the charge that its grounded and rail capacitors hold, within 1e-28 C (commit c7e0e26).
+
 Check against ngspice
 ---------------------
 
