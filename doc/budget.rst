@@ -40,6 +40,38 @@ The figures come from ``.ci/run`` on a clean clone of commit 51859a0 with an emp
 
 The same run at commit 56ec548, while other builds and ngspice runs shared the machine, took 1,760 s. At commit ab5cb00, before the stack node runs shared the worker pool and while the committed Liberty sample was still the one of the old grids, it took 1,727 s and its signoff failed on that sample alone.
 
+The own solver
+--------------
+
+The own solver (``doc/solver.rst``) adds its sources to the build, its unit tests, and three signoff benches (``solver_inv_2``, ``solver_nand2_1`` and ``solver_nor2_4``) that sweep the device tables of signoff's header once and run 110 points through the solver and through ngspice. ``.ci/run`` on a clean clone of commit 0c27831 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while helpers' runs used other cores of the machine, passed in 1,588 s (26.5 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 2-core time at commit 0c27831
+     - At commit 51859a0
+   * - build, ccache empty
+     - 287 s
+     - 236 s
+   * - unit tests, 335 cases with the solver's (three skipped as listed misses)
+     - 249 s
+     - 202 s
+   * - ``make characterise``
+     - 642 s
+     - 831 s
+   * - flow checks
+     - 76 s
+     - 83 s
+   * - ``signoff run signoff/plain.toml``
+     - 332 s, with spec 227 s and faults 103 s
+     - 271 s
+   * - whole of CI
+     - 1,588 s
+     - 1,625 s
+
+The solver adds about 51 s to the build and 47 s to the unit tests. The first of the device table tests sweeps the tables into a folder that the later test processes share (about 35 s of a core), and the ramps and operating points against ngspice load the models once each. The three solver benches took 52 s (with the table sweep), 59 s and 55 s, and signoff runs them two benches at a time beside the held-out benches, so they add about 83 s to the spec check. The characterisation did not change, so its 189 s less is the spread between the two runs on the shared machine, and the two whole runs are not a measure of the solver's minutes.
+
 Counts of the characterisation
 ------------------------------
 
@@ -117,4 +149,4 @@ Three edge-arcs (inv_2 A-Y-fall, nand2_1 A-Y-fall and nand2_8 A-Y-fall) are over
 Minutes left for the parts to come
 ----------------------------------
 
-Of the 60 minutes, 32.9 remain. The plan's table gives 17 of them to the parts that are not built (the solver bench and device tables of one corner 3, paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1). The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 57 minutes, so a part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
+Of the 60 minutes, 32.9 remain. The plan's table gives 17 of them to the parts that are not built (the solver bench and device tables of one corner 3, now built and about 3 minutes, paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1). The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 57 minutes, so a part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
