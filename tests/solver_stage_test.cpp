@@ -141,7 +141,9 @@ TEST(SolverStage, Nand8RampStartConverges) {
   tables_setup.vdd = setup.vdd;
   tables_setup.temperature = nand.corner.header.temperature;
   auto tables = zulu::solver::load_device_tables(tables_setup, nand.cell.devices);
-  zulu::solver::DeviceMaker maker = [&](const zulu::Device& device) { return zulu::solver::make_device(tables, device); };
+  zulu::solver::DeviceMaker maker = [&](const zulu::Device& device) {
+    return zulu::solver::make_device(tables, device);
+  };
 
   zulu::StageLoad load{1.75464e-15, 0, 0};
   double transition = 516.495e-12;

@@ -770,7 +770,8 @@ class GuardedDiode : public Diode {
 
   void evaluate(const double* voltages, TerminalState& state) const override {
     double v = voltages[0] - voltages[1];
-    if (v > limit) throw zulu::solver::ElementRange("diode at " + std::to_string(v) + " V, past its " + std::to_string(limit) + " V");
+    if (v > limit)
+      throw zulu::solver::ElementRange("diode at " + std::to_string(v) + " V, past its " + std::to_string(limit) + " V");
     Diode::evaluate(voltages, state);
   }
 };

@@ -87,7 +87,8 @@ int main(int argc, char** argv) {
   std::string solve_arc, solve_transition, solve_load, solve_pi, solve_header, solve_netlist;
   double solve_temperature = 25;
   bool solve_checked = false;
-  auto* solve = app.add_subcommand("solve", "one arc at one point in the own transient solver, or its check against ngspice");
+  auto* solve =
+      app.add_subcommand("solve", "one arc at one point in the own transient solver, or its check against ngspice");
   cell_options(solve, options, "ngspice workers of --check");
   solve->add_option("--arc", solve_arc, "arc, for example A-Y-fall");
   solve->add_option("--transition", solve_transition, "input transition in s, or with a suffix (50p)");
@@ -95,7 +96,8 @@ int main(int argc, char** argv) {
   auto* pi_option = solve->add_option("--pi", solve_pi, "pi load Cnear,R,Cfar in F, ohms and F (5f,1000,20f)");
   load_option->excludes(pi_option);
   auto* check_option = solve->add_flag(
-      "--check", solve_checked, "run the fixed check points through the solver and through ngspice, and print the worst ratios");
+      "--check", solve_checked,
+      "run the fixed check points through the solver and through ngspice, and print the worst ratios");
   auto* solve_header_option =
       solve->add_option("--spice-header", solve_header, "model lines to include instead of the kit's (SIGNOFF_HEADER)");
   solve->add_option("--netlist", solve_netlist, "cell netlist instead of the kit's (SIGNOFF_NETLIST)");
@@ -106,7 +108,8 @@ int main(int argc, char** argv) {
   auto* benchmark_option = solve->add_flag(
       "--benchmark", solve_benchmarked,
       "time the check's capacitor points of inv_2 and nand2_1 in the solver and in ngspice, on one core");
-  benchmark_option->excludes(check_option)->excludes("--arc")->excludes("--transition")->excludes(load_option)->excludes(pi_option)->excludes(solve_header_option);
+  benchmark_option->excludes(check_option)->excludes("--arc")->excludes("--transition");
+  benchmark_option->excludes(load_option)->excludes(pi_option)->excludes(solve_header_option);
   check_option->excludes("--arc")->excludes("--transition")->excludes(load_option)->excludes(pi_option);
   solve->footer("Without --check, one --cell with --arc, --transition and --load or --pi. Device tables are kept under "
                 "BUILD/device_tables and rebuilt when the models or the temperature change.");

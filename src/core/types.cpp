@@ -1,4 +1,5 @@
 // Common types
+#include <cstdio>
 #include "core/types.h"
 
 #include <csignal>
@@ -21,6 +22,12 @@ std::string signal_name(int signal_number) {
 
 Interrupted::Interrupted(int signal_number)
     : Error("interrupted by " + signal_name(signal_number)), signal_number_(signal_number) {}
+
+std::string general_number(double value, int digits) {
+  char text[48];
+  std::snprintf(text, sizeof text, "%.*g", digits, value);
+  return text;
+}
 
 Edge parse_edge(const std::string& text) {
   if (text == "rise") return Edge::rise;

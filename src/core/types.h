@@ -32,6 +32,9 @@ inline const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "
 inline Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
 Edge parse_edge(const std::string& text);
 
+// A number with at most the given significant digits, as printf's %g writes it
+std::string general_number(double value, int digits);
+
 // Input transition in seconds (library slew definition) and load in farads
 struct Point {
   double transition = 0;

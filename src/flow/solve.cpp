@@ -189,7 +189,8 @@ int solve_check(const FlowOptions& options, bool cells_given, const std::string&
       std::vector<ReferencePoint> points;
       for (const auto& place : check_places()) {
         Point point = solved.domain.at(place.transition, place.load);
-        StageLoad load = place.pi ? StageLoad{point.load / 2, check_resistance, point.load / 2} : StageLoad{point.load, 0, 0};
+        StageLoad load =
+            place.pi ? StageLoad{point.load / 2, check_resistance, point.load / 2} : StageLoad{point.load, 0, 0};
         points.push_back({point.transition, load});
       }
       auto references = reference_waveforms(corner.setup, drive, points, short_cell(solved.name) + "_solve");

@@ -9,16 +9,6 @@
 
 namespace zulu::solver {
 
-namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
-}  // namespace
-
 double VoltageSource::at(double time) const {
   const auto& times = waveform.time;
   const auto& values = waveform.value;
@@ -48,14 +38,16 @@ std::pair<int, int> Circuit::add_branch(const std::string& kind, const std::stri
 
 void Circuit::add_resistor(const std::string& a, const std::string& b, double ohms) {
   if (!(std::isfinite(ohms) && ohms > 0))
-    throw Error("circuit: resistor between " + a + " and " + b + " must be positive, got " + number(ohms) + " ohm");
+    throw Error("circuit: resistor between " + a + " and " + b + " must be positive, got " + general_number(ohms, 6) +
+                " ohm");
   auto [first, second] = add_branch("resistor", a, b);
   resistors_.push_back({first, second, 1 / ohms});
 }
 
 void Circuit::add_capacitor(const std::string& a, const std::string& b, double farads) {
   if (!(std::isfinite(farads) && farads >= 0))
-    throw Error("circuit: capacitor between " + a + " and " + b + " must not be negative, got " + number(farads) +
+    throw Error("circuit: capacitor between " + a + " and " + b + " must not be negative, got " +
+                general_number(farads, 6) +
                 " F");
   auto [first, second] = add_branch("capacitor", a, b);
   capacitors_.push_back({first, second, farads});
@@ -82,8 +74,9 @@ void Circuit::add_voltage_source(const std::string& name, const std::string& plu
       throw Error("circuit: voltage source " + name + " has a value that is not a number at point " +
                   std::to_string(i + 1));
     if (i > 0 && !(times[i] > times[i - 1]))
-      throw Error("circuit: voltage source " + name + " times must increase, " + number(times[i]) + " s follows " +
-                  number(times[i - 1]) + " s");
+      throw Error("circuit: voltage source " + name + " times must increase, " + general_number(times[i], 6) +
+                  " s follows " +
+                  general_number(times[i - 1], 6) + " s");
   }
 
   auto [first, second] = add_branch("voltage source " + name, plus, minus);

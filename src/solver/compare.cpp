@@ -8,16 +8,6 @@
 
 namespace zulu::solver {
 
-namespace {
-
-std::string threshold_label(double threshold) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.3g", threshold);
-  return text;
-}
-
-}  // namespace
-
 std::vector<FigureRatio> compare_figures(const StageFigures& solver, const StageFigures& reference,
                                          const std::vector<double>& thresholds) {
   const Bound bound;
@@ -28,7 +18,7 @@ std::vector<FigureRatio> compare_figures(const StageFigures& solver, const Stage
   if (solver.tcp.size() != thresholds.size() || reference.tcp.size() != thresholds.size())
     throw Error("solver check: crossings and thresholds differ in count");
   for (size_t k = 0; k < thresholds.size(); ++k)
-    ratios.push_back({"tcp " + threshold_label(thresholds[k]), bound.ratio(solver.tcp[k], reference.tcp[k])});
+    ratios.push_back({"tcp " + general_number(thresholds[k], 3), bound.ratio(solver.tcp[k], reference.tcp[k])});
   ratios.push_back({"slew", bound.ratio(solver.slew, reference.slew)});
 
   // An overshoot on one side alone fails the point, as in the model checks.
@@ -44,7 +34,8 @@ std::vector<FigureRatio> compare_figures(const StageFigures& solver, const Stage
     if (solver.far_tcp.size() != thresholds.size() || reference.far_tcp.size() != thresholds.size())
       throw Error("solver check: far-end crossings and thresholds differ in count");
     for (size_t k = 0; k < thresholds.size(); ++k)
-      ratios.push_back({"far tcp " + threshold_label(thresholds[k]), bound.ratio(solver.far_tcp[k], reference.far_tcp[k])});
+      ratios.push_back(
+          {"far tcp " + general_number(thresholds[k], 3), bound.ratio(solver.far_tcp[k], reference.far_tcp[k])});
     if (!solver.far_slew || !reference.far_slew) throw Error("solver check: far-end slew missing");
     ratios.push_back({"far slew", bound.ratio(*solver.far_slew, *reference.far_slew)});
   }

@@ -243,7 +243,9 @@ Curve resample(const Samples& swept, const Axis& axis, const std::string& what) 
   if (samples.x.empty()) {
     bool monotonic = true;
     for (size_t k = 1; k < swept.x.size(); ++k) monotonic = monotonic && swept.x[k] > swept.x[k - 1];
-    if (!monotonic && swept.x.size() >= 2) throw Error(what + ": no rising run of the sweep voltages covers " + brief(axis.start) + " V to " + brief(axis.end()) + " V");
+    if (!monotonic && swept.x.size() >= 2)
+      throw Error(what + ": no rising run of the sweep voltages covers " + brief(axis.start) + " V to " +
+                  brief(axis.end()) + " V");
     throw Error(what + ": sweep does not cover " + brief(axis.start) + " V to " + brief(axis.end()) + " V");
   }
   Curve curve{axis, std::vector<double>(axis.count), std::vector<double>(axis.count)};

@@ -22,12 +22,6 @@ bool settled(const Trace& trace, double level, double vdd) {
   return !trace.value.empty() && std::fabs(trace.value.back() - level) <= settle_tolerance * vdd;
 }
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
 bool is_rail(const std::string& name) {
   std::string node = stage_node(name);
   return node == "0" || node == "vpwr";
@@ -140,7 +134,8 @@ void check_tree(const RcTree& tree) {
   // resistors join sets of nodes, and one that joins a set to itself closes a loop
   for (const auto& resistor : tree.resistors) {
     if (!(std::isfinite(resistor.value) && resistor.value > 0))
-      throw Error("stage: tree resistor " + between(resistor) + " must be positive, got " + number(resistor.value) +
+      throw Error("stage: tree resistor " + between(resistor) + " must be positive, got " +
+                  general_number(resistor.value, 6) +
                   " ohm");
     for (const auto& node : {resistor.a, resistor.b}) {
       if (node.empty()) throw Error("stage: tree resistor " + between(resistor) + " has an empty node name");
@@ -162,7 +157,7 @@ void check_tree(const RcTree& tree) {
   for (const auto& capacitor : tree.capacitors) {
     if (!(std::isfinite(capacitor.value) && capacitor.value >= 0))
       throw Error("stage: tree capacitor " + between(capacitor) + " must not be negative, got " +
-                  number(capacitor.value) + " F");
+                  general_number(capacitor.value, 6) + " F");
     if (capacitor.a == capacitor.b)
       throw Error("stage: tree capacitor connects node " + capacitor.a + " to itself");
     bool rail_a = is_rail(capacitor.a), rail_b = is_rail(capacitor.b);
@@ -179,7 +174,7 @@ void check_tree(const RcTree& tree) {
     if (!sinks.insert(sink.node).second) throw Error("stage: sink " + sink.node + " is listed twice");
     if (!(std::isfinite(sink.capacitance) && sink.capacitance >= 0))
       throw Error("stage: sink " + sink.node + " pin capacitance must not be negative, got " +
-                  number(sink.capacitance) + " F");
+                  general_number(sink.capacitance, 6) + " F");
   }
   if (!(tree.total() > 0)) throw Error("stage: the load must be a positive capacitance");
 }

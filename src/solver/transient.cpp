@@ -15,12 +15,6 @@ namespace zulu::solver {
 
 namespace {
 
-std::string seconds(double time) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.4g", time);
-  return text;
-}
-
 // Conditions of one Newton solve. The charge rule gives the charge current
 // of a node as a (q - q_previous) - b i_previous, with a = 0 at DC.
 struct SolvePoint {
@@ -329,7 +323,7 @@ void Engine::factor(const std::string& where, double time) {
     singular = !pivots.allFinite() || (pivots.array() == 0).any();
   }
   if (singular)
-    throw Error(where + ": singular matrix at t = " + seconds(time) +
+    throw Error(where + ": singular matrix at t = " + general_number(time, 4) +
                 " s, a node has no path to ground or voltage sources form a loop");
 }
 
@@ -393,7 +387,7 @@ bool Engine::newton(Eigen::VectorXd& x, const SolvePoint& point, int limit, int&
     else
       update_ = dense_lu_.solve(-residual_);
     if (!update_.allFinite())
-      throw Error(where + ": Newton update is not a number at t = " + seconds(point.time) + " s");
+      throw Error(where + ": Newton update is not a number at t = " + general_number(point.time, 4) + " s");
 
     // limit the update of the nodes that sources do not set
     if (!linear_) {
@@ -530,7 +524,7 @@ TransientResult Engine::run(const Probes& probes) {
   const std::string where = "transient";
   const double stop = settings_.stop;
   if (!(std::isfinite(stop) && stop > 0))
-    throw Error(where + ": stop time must be positive, got " + seconds(stop) + " s");
+    throw Error(where + ": stop time must be positive, got " + general_number(stop, 4) + " s");
   if (!(std::isfinite(settings_.max_step) && settings_.max_step >= 0) ||
       !(std::isfinite(settings_.first_step) && settings_.first_step >= 0))
     throw Error(where + ": maximum and first step must not be negative");
@@ -613,13 +607,13 @@ TransientResult Engine::run(const Probes& probes) {
   auto reject = [&](double at) {
     if (counts.rejections == settings_.max_rejections)
       throw Error(where + ": reached the limit of " + std::to_string(settings_.max_rejections) +
-                  " rejected steps at t = " + seconds(at) + " s");
+                  " rejected steps at t = " + general_number(at, 4) + " s");
     ++counts.rejections;
   };
   while (next_break < breaks.size()) {
     if (counts.steps >= settings_.max_steps)
       throw Error(where + ": reached the limit of " + std::to_string(settings_.max_steps) + " steps at t = " +
-                  seconds(time) + " s");
+                  general_number(time, 4) + " s");
 
     // land on the next breakpoint, without leaving a sliver before it
     step = std::min(step, step_limit(time));
@@ -629,7 +623,7 @@ TransientResult Engine::run(const Probes& probes) {
     if (!landing && remaining - step < 0.25 * step) step = 0.5 * remaining;
     double new_time = landing ? target : time + step;
     double h = new_time - time;
-    if (!(h > 0)) throw Error(where + ": time step underflow at t = " + seconds(time) + " s");
+    if (!(h > 0)) throw Error(where + ": time step underflow at t = " + general_number(time, 4) + " s");
 
     // solve the new point
     int order = segment_points < 2 ? 1 : 2;
@@ -649,7 +643,7 @@ TransientResult Engine::run(const Probes& probes) {
     if (!converged) {
       if (point_halvings == settings_.step_halvings) {
         std::string message = where + ": Newton did not converge in " + std::to_string(settings_.newton_iterations) +
-                              " iterations at t = " + seconds(new_time) + " s";
+                              " iterations at t = " + general_number(new_time, 4) + " s";
         if (point_halvings > 0)
           message += " after " + std::to_string(point_halvings) +
                      (point_halvings == 1 ? " step halving" : " step halvings");

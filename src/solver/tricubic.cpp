@@ -15,20 +15,15 @@ namespace {
 // Rounding slack at the grid's ends, as a share of the step
 constexpr double edge_slack = 1e-9;
 
-std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
-
 }  // namespace
 
 AxisWeights axis_weights(const Axis& axis, double coordinate) {
   double position = (coordinate - axis.start) / axis.step;
   double last = static_cast<double>(axis.count - 1);
   if (!(position >= -edge_slack && position <= last + edge_slack))
-    throw Error("coordinate " + number(coordinate) + " lies outside the table axis " + number(axis.start) + " to " +
-                number(axis.end()));
+    throw Error("coordinate " + general_number(coordinate, 9) + " lies outside the table axis " +
+                general_number(axis.start, 9) + " to " +
+                general_number(axis.end(), 9));
   position = std::fmin(std::fmax(position, 0.0), last);
 
   // locate the cell, the last one holding the axis end
