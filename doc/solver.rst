@@ -58,7 +58,7 @@ Check against ngspice
 
 Each point gives the error ratio of every TCP (0.1 to 0.9 of VDD and the header's thresholds), the slew and the overshoot time, and with a pi load of the far end's TCPs and slew, under the specification's bound of 5 % or 2 ps, whichever is larger. An overshoot that only one of the two runs has fails the point. The worst ratio of each arc and load kind is printed as ``ARC_c_worst_ratio`` or ``ARC_pi_worst_ratio``, and a point where either run fails leaves the figure out, so its ``[[spec]]`` row fails. signoff runs the check as the benches ``solver_inv_2``, ``solver_nand2_1`` and ``solver_nor2_4`` of ``signoff/plain.toml``, one a cell because its netlist holds one cell, under its own model header and ``.temp``, and its ``[[spec]]`` rows hold every worst ratio to at most 1.
 
-For the stack arcs the inner node's bump is compared too: the largest excursion of a stack node outside the span of its start and end levels, and the time of its peak. The check prints the largest bump that ngspice gave, the largest difference of the two runs in volts and the worst ratio of the peak's time under the same bound (``ARC_c_bump_ngspice_v``, ``ARC_c_bump_error_v``, ``ARC_c_bump_time_ratio``). The bump's time is not judged with the crossings. It was first taken into the worst ratio, and on the probe grid above its ratio reached 2.6 on nand2_8 A-Y-fall at TR 516 ps and Cl 1.75 fF, where the bump is 34 mV high and the two peaks agree within 0.14 mV. A low peak is flat over tens of picoseconds, so its time moves with any small change of the waveform.
+For the stack arcs the inner node's bump is compared too: the largest excursion of a stack node outside the span of its start and end levels, and the time of its peak. The check prints the largest bump that ngspice gave, the largest difference of the two runs in volts and the worst ratio of the peak's time under the same bound (``ARC_c_bump_ngspice_v``, ``ARC_c_bump_error_v``, ``ARC_c_bump_time_ratio``). The bump's time is not judged with the crossings, as issue 9 judges the TCPs, slews and overshoot times. It was first taken into the worst ratio. The first run of the check then gave 6.5 on nand2_1 A-Y-fall at TR 1.5 ns and 0.5 fF, on a bump of 21 mV whose peaks agreed within 0.05 mV, and the probe grid above gave 2.6 on nand2_8 A-Y-fall at TR 516 ps and Cl 1.75 fF, where the bump is 34 mV high and the two peaks agree within 0.14 mV. It was taken out of the gate after the first of these, which ran at the check's own points. A low peak is flat over tens of picoseconds, so its time moves with any small change of the waveform.
 
 .. list-table:: Worst ratios under signoff (``signoff run signoff/plain.toml --only spec``, commit ea65d28, tt_025C_1v80, signoff's header at 25 C)
    :header-rows: 1
