@@ -43,7 +43,7 @@ The same run at commit 56ec548, while other builds and ngspice runs shared the m
 The own solver
 --------------
 
-The own solver (``doc/solver.rst``) adds its sources to the build, its unit tests, and three signoff benches (``solver_inv_2``, ``solver_nand2_1`` and ``solver_nor2_4``) that sweep the device tables of signoff's header once and run 110 points through the solver and through ngspice. ``.ci/run`` on a clean clone of commit 0c27831 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while helpers' runs used other cores of the machine, passed in 1,588 s (26.5 minutes).
+The own solver (``doc/solver.rst``) adds its sources to the build, its unit tests, and three signoff benches (``solver_inv_2``, ``solver_nand2_1`` and ``solver_nor2_4``) that sweep the device tables of signoff's header once and run 110 points through the solver and through ngspice. ``.ci/run`` on a clean clone of commit 0c27831 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while other builds and ngspice runs used the machine's other cores, passed in 1,588 s (26.5 minutes).
 
 .. list-table::
    :header-rows: 1

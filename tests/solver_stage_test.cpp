@@ -133,17 +133,8 @@ TEST(SolverStage, Nand8RampStartConverges) {
   zulu::check_ngspice();
   Cell nand("sky130_fd_sc_hd__nand2_8", "A", zulu::Edge::rise);
   const auto& setup = nand.corner.setup;
-  zulu::solver::TableSetup tables_setup;
-  tables_setup.models = setup.models;
-  tables_setup.spiceinit = setup.spiceinit;
-  tables_setup.deck_folder = setup.deck_folder;
-  tables_setup.folder = (std::filesystem::temp_directory_path() / "zulu_device_table_test_tables").string();
-  tables_setup.vdd = setup.vdd;
-  tables_setup.temperature = nand.corner.header.temperature;
-  auto tables = zulu::solver::load_device_tables(tables_setup, nand.cell.devices);
-  zulu::solver::DeviceMaker maker = [&](const zulu::Device& device) {
-    return zulu::solver::make_device(tables, device);
-  };
+  auto tables = kit_tables(nand);
+  auto maker = table_devices(tables);
 
   zulu::StageLoad load{1.75464e-15, 0, 0};
   double transition = 516.495e-12;

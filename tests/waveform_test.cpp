@@ -288,3 +288,25 @@ TEST(Waveform, BrokenTracesFail) {
   short_run.output = trace({{60, 1.8}, {100, 1.8}, {160, 1.2}, {400, 0}});
   EXPECT_EQ(error_of([&] { measure(short_run, Edge::fall); }), "output level before the edge missing");
 }
+
+// The decks' rule for a run that needs a longer stop time, over every end
+TEST(Waveform, SettledAtEndJudgesEveryEnd) {
+  using zulu::solver::StageWaveforms;
+  using zulu::solver::Trace;
+  Trace done{{0, 0.5e-9, 1e-9}, {1.8, 0.0, 0.0}};       // a fall that reached ground
+  Trace late{{0, 0.5e-9, 1e-9}, {1.8, 0.02, 0.02}};     // 20 mV short, over 1 % of 1.8 V
+  Trace close{{0, 0.5e-9, 1e-9}, {1.8, 0.017, 0.017}};  // 17 mV short, inside it
+  StageWaveforms waveforms;
+  waveforms.output = done;
+  EXPECT_TRUE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::rise, 1.8));
+  waveforms.far = late;
+  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  waveforms.far = close;
+  EXPECT_TRUE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  waveforms.sinks = {done, late};
+  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  waveforms.sinks = {late, done};
+  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::solver::settled_at_end(StageWaveforms{}, zulu::Edge::fall, 1.8));
+}

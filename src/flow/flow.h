@@ -53,6 +53,17 @@ size_t threshold_index(const std::vector<double>& thresholds, double value);
 constexpr double table_limit = 0.8;
 constexpr double least_coverage = 0.5;
 constexpr double least_transition = 2.5e-12;
+// TR-Cl domain of a cell: from least_transition and the kit's first load to the kit's last index values
+Domain cell_domain(const CellIndex& index);
+
+// A cell's netlist with its timing arcs, as the netlist step reads it
+struct CellArcs {
+  Subcircuit subcircuit;
+  CellNetlist cell;
+  std::vector<ArcStage> stages;
+  std::vector<std::string> names;  // one a stage, in the same order
+};
+CellArcs read_cell_arcs(const std::string& netlist, const std::string& cell_name);
 
 struct HeldoutVerdict {
   double worst = 0;        // every TCP, slew and overshoot time

@@ -222,23 +222,14 @@ Corner bench_corner(const FlowOptions& options, const std::string& spice_header,
 namespace {
 
 // A characterised cell as the benches read it
-struct BenchCell {
+struct BenchCell : CellArcs {
   std::string folder;
-  Subcircuit subcircuit;
-  CellNetlist cell;
-  std::vector<ArcStage> stages;
-  std::vector<std::string> names;  // one a stage, in the same order
 };
 
 BenchCell bench_cell(const Corner& corner, const std::string& cell_name) {
-  BenchCell bench;
-  bench.folder = cell_folder(corner, cell_name);
-  if (!std::filesystem::is_directory(bench.folder)) throw Error(cell_name + " was not characterised in " + corner.out);
-  bench.subcircuit = read_subcircuit(corner.setup.netlist, cell_name);
-  bench.cell = make_cell(bench.subcircuit);
-  bench.stages = timing_arcs(bench.cell);
-  bench.names = arc_names(bench.cell, bench.stages);
-  return bench;
+  std::string folder = cell_folder(corner, cell_name);
+  if (!std::filesystem::is_directory(folder)) throw Error(cell_name + " was not characterised in " + corner.out);
+  return BenchCell{read_cell_arcs(corner.setup.netlist, cell_name), folder};
 }
 
 // The stage of an arc that has a model

@@ -95,19 +95,33 @@ ArcDrive arc_drive(const Subcircuit& subcircuit, const CellNetlist& cell, const 
   return drive;
 }
 
+Domain cell_domain(const CellIndex& index) {
+  return Domain{least_transition, index.transition.back(), index.load.front(), index.load.back()};
+}
+
+CellArcs read_cell_arcs(const std::string& netlist, const std::string& cell_name) {
+  CellArcs arcs;
+  arcs.subcircuit = read_subcircuit(netlist, cell_name);
+  arcs.cell = make_cell(arcs.subcircuit);
+  arcs.stages = timing_arcs(arcs.cell);
+  arcs.names = arc_names(arcs.cell, arcs.stages);
+  return arcs;
+}
+
 CellRun plan_cell(const Corner& corner, const liberty::Group& library, const std::string& cell_name) {
   std::cerr << "netlist: " << cell_name << "\n";
   CellRun run;
   run.name = cell_name;
-  run.subcircuit = read_subcircuit(corner.kit_netlist, cell_name);
-  run.cell = make_cell(run.subcircuit);
-  run.stages = timing_arcs(run.cell);
+  CellArcs arcs = read_cell_arcs(corner.kit_netlist, cell_name);
+  run.subcircuit = std::move(arcs.subcircuit);
+  run.cell = std::move(arcs.cell);
+  run.stages = std::move(arcs.stages);
   run.index = read_cell_index(library, cell_name);
-  run.domain = Domain{least_transition, run.index.transition.back(), run.index.load.front(), run.index.load.back()};
+  run.domain = cell_domain(run.index);
 
   // plan fit and region points of every arc this release models
   const Header& header = corner.header;
-  auto names = arc_names(run.cell, run.stages);
+  const auto& names = arcs.names;
   for (size_t a = 0; a < run.stages.size(); ++a) {
     const ArcStage& stage = run.stages[a];
     if (stage.stages != 1) {

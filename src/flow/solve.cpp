@@ -30,24 +30,13 @@ namespace {
 constexpr double check_resistance = 1e3;  // ohms between the ends of a pi load
 
 // A cell with the arcs and domain that the solver runs
-struct SolveCell {
+struct SolveCell : CellArcs {
   std::string name;
-  Subcircuit subcircuit;
-  CellNetlist cell;
-  std::vector<ArcStage> stages;
-  std::vector<std::string> names;
   Domain domain;
 };
 
 SolveCell solve_cell(const Corner& corner, const liberty::Group& library, const std::string& name) {
-  SolveCell solved;
-  solved.name = name;
-  solved.subcircuit = read_subcircuit(corner.setup.netlist, name);
-  solved.cell = make_cell(solved.subcircuit);
-  solved.stages = timing_arcs(solved.cell);
-  solved.names = arc_names(solved.cell, solved.stages);
-  CellIndex index = read_cell_index(library, name);
-  solved.domain = Domain{least_transition, index.transition.back(), index.load.front(), index.load.back()};
+  SolveCell solved{read_cell_arcs(corner.setup.netlist, name), name, cell_domain(read_cell_index(library, name))};
   solved.domain.check();
   return solved;
 }

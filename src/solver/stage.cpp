@@ -16,12 +16,6 @@ std::string stage_node(const std::string& name) {
   return node == "vgnd" ? "0" : node;
 }
 
-double final_level(const SimulationSetup& setup, Edge edge) { return edge == Edge::rise ? setup.vdd : 0.0; }
-
-bool settled(const Trace& trace, double level, double vdd) {
-  return !trace.value.empty() && std::fabs(trace.value.back() - level) <= settle_tolerance * vdd;
-}
-
 bool is_rail(const std::string& name) {
   std::string node = stage_node(name);
   return node == "0" || node == "vpwr";
@@ -94,7 +88,6 @@ StageRun solve(const Circuit& circuit, const ArcDrive& drive, const SimulationSe
   for (const auto& node : drive.inner_nodes) probes.nodes.push_back(node);
   for (const auto& node : sinks) probes.nodes.push_back(node);
 
-  double level = final_level(setup, drive.output_edge);
   StageRun run;
   for (int attempt = 0; attempt <= setup.retries; ++attempt) {
     TransientSettings settings = settings_for(setup, drive, transition, capacitance, attempt);
@@ -109,11 +102,7 @@ StageRun solve(const Circuit& circuit, const ArcDrive& drive, const SimulationSe
     for (const auto& node : drive.inner_nodes) run.waveforms.inner.push_back(result.node(node));
     for (const auto& node : sinks) run.waveforms.sinks.push_back(result.node(node));
 
-    // settled ends
-    bool done = settled(run.waveforms.output, level, setup.vdd) &&
-                (!run.waveforms.far || settled(*run.waveforms.far, level, setup.vdd));
-    for (const auto& sink : run.waveforms.sinks) done = done && settled(sink, level, setup.vdd);
-    if (done) return run;
+    if (settled_at_end(run.waveforms, drive.output_edge, setup.vdd)) return run;
   }
   throw Error(drive.cell + " " + drive.name() + ": solver output not settled after " +
               std::to_string(setup.retries + 1) + " tries");

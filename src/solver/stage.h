@@ -19,9 +19,6 @@ namespace zulu::solver {
 // The element of one merged device of the cell
 using DeviceMaker = std::function<std::shared_ptr<const Element>(const Device&)>;
 
-// Name of the far node of a pi load
-constexpr const char* far_node = "far";
-
 // Name of the root of an RC tree, which the stage places on the cell's output pin
 constexpr const char* tree_root = "root";
 

@@ -81,6 +81,19 @@ std::optional<double> crossing(const Trace& trace, double level, Edge edge, doub
   return std::nullopt;
 }
 
+bool settled_at_end(const StageWaveforms& waveforms, Edge output_edge, double vdd) {
+  if (waveforms.output.time.empty()) return false;
+  double end = end_share * waveforms.output.time.back();
+  double final_rail = output_edge == Edge::rise ? vdd : 0.0;
+  auto close = [&](const Trace& trace) {
+    auto level = level_at(trace, end);
+    return level && std::fabs(*level - final_rail) <= settle_tolerance * vdd;
+  };
+  bool settled = close(waveforms.output) && (!waveforms.far || close(*waveforms.far));
+  for (const auto& sink : waveforms.sinks) settled = settled && close(sink);
+  return settled;
+}
+
 StageFigures measure_stage(const StageWaveforms& waveforms, const StageConditions& conditions, Edge input_edge,
                            double settle) {
   if (!(settle > 0) || !std::isfinite(settle)) throw Error("settle time must be positive");

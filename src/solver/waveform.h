@@ -36,6 +36,9 @@ struct StageFigures {
   std::optional<double> bump_time;  // when that excursion peaks
 };
 
+// Name of the far node of a pi load, in the solver and in the ngspice reference
+constexpr const char* far_node = "far";
+
 // Share of VDD within which a node counts as settled, as in the arc decks
 constexpr double settle_tolerance = 0.01;
 // The decks take the end level at this share of the stop time, here of the last sample
@@ -48,6 +51,11 @@ std::optional<double> level_at(const Trace& trace, double time);
 // First crossing of a level in an edge's direction, from the samples at or
 // after a time, as ngspice's meas when with td
 std::optional<double> crossing(const Trace& trace, double level, Edge edge, double from = 0);
+
+// Whether the output, the far end and every sink are within settle_tolerance
+// of VDD of the edge's final rail at end_share of the output's last time, as
+// the decks judge a run that must be repeated with a longer stop time
+bool settled_at_end(const StageWaveforms& waveforms, Edge output_edge, double vdd);
 
 // Measure a run as the decks do. Throws Error naming what is missing or unsettled.
 StageFigures measure_stage(const StageWaveforms& waveforms, const StageConditions& conditions, Edge input_edge,

@@ -17,8 +17,6 @@ namespace zulu {
 
 namespace {
 
-const char* far_node = "far";
-
 std::string lower(std::string text) {
   for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
   return text;
@@ -37,7 +35,7 @@ void check_point(const ReferencePoint& point, size_t index) {
 
 std::vector<std::string> probe_names(const ArcDrive& drive, bool far) {
   std::vector<std::string> probes{"v(" + drive.pin + ")", "v(" + drive.output + ")"};
-  if (far) probes.push_back("v(" + std::string(far_node) + ")");
+  if (far) probes.push_back("v(" + std::string(solver::far_node) + ")");
   for (const auto& node : drive.inner_nodes) probes.push_back("v(xdut." + node + ")");
   return probes;
 }
@@ -83,7 +81,8 @@ std::string deck_text(const SimulationSetup& setup, const std::string& deck_temp
   std::string load = "cload " + drive.output + " 0 'load'\n";
   std::string load_parameters;
   if (pi) {
-    load += "rfar " + drive.output + " " + far_node + " 'resistance'\ncfar " + far_node + " 0 'far_load'\n";
+    load += "rfar " + drive.output + " " + solver::far_node + " 'resistance'\n";
+    load += "cfar " + std::string(solver::far_node) + " 0 'far_load'\n";
     load_parameters = ".param resistance=1k far_load=1f\n";
   }
 
@@ -102,16 +101,6 @@ std::string deck_text(const SimulationSetup& setup, const std::string& deck_temp
       {"points", points},
   };
   return fill_template(deck_template, values, "decks/solve_reference.sp");
-}
-
-// Whether the output, and the far end of a pi load, end within 1 % of VDD of the final rail
-bool settled(const solver::StageWaveforms& waveforms, double final_rail, double vdd) {
-  double end = solver::end_share * waveforms.output.time.back();
-  auto close = [&](const solver::Trace& trace) {
-    auto level = solver::level_at(trace, end);
-    return level && std::fabs(*level - final_rail) <= solver::settle_tolerance * vdd;
-  };
-  return close(waveforms.output) && (!waveforms.far || close(*waveforms.far));
 }
 
 }  // namespace
@@ -185,7 +174,6 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
   std::filesystem::create_directories(folder, error);
   if (error) throw Error("cannot create waveform folder " + folder + ": " + error.message());
 
-  const double final_rail = drive.output_edge == Edge::rise ? setup.vdd : 0.0;
   std::vector<size_t> pending(points.size());
   for (size_t k = 0; k < points.size(); ++k) pending[k] = k;
   size_t planned = 0, done = 0, failed = 0;
@@ -246,7 +234,8 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
         }
         std::error_code kept;
         std::filesystem::remove(data[index], kept);
-        if (!settled(*run.waveforms, final_rail, setup.vdd) && attempt < setup.retries) unsettled[d].push_back(index);
+        if (!solver::settled_at_end(*run.waveforms, drive.output_edge, setup.vdd) && attempt < setup.retries)
+          unsettled[d].push_back(index);
       }
       std::cerr << progress_line(batch_name, done, planned, failed) + "\n";
     };
