@@ -16,6 +16,7 @@
 
 #include "core/files.h"
 #include "solver/raw_file.h"
+#include "spice/models.h"
 #include "spice/ngspice.h"
 #include "spice/template.h"
 #include "support.h"
@@ -39,7 +40,7 @@ TableSetup kit_setup(const std::string& folder) {
   if (!root) throw Error("PDK_ROOT is not set");
   std::string combined = std::string(root) + "/sky130A/libs.tech/combined";
   TableSetup setup;
-  setup.models = ".lib " + combined + "/sky130.lib.spice tt\n.temp 25";
+  setup.models = corner_models(combined + "/sky130.lib.spice", "tt", "tt_025C_1v80").lines + ".temp 25";
   setup.spiceinit = combined + "/spinit";
   setup.deck_folder = source_dir() + "/decks";
   setup.folder = folder;

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "flow/flow.h"
+#include "spice/models.h"
 #include "spice/ngspice.h"
 
 namespace zulu {
@@ -98,8 +99,10 @@ Corner open_corner(const FlowOptions& options) {
   corner.kit_netlist = kit + "/libs.ref/" + options.library + "/spice/" + options.library + ".spice";
 
   SimulationSetup& setup = corner.setup;
-  setup.models = ".lib " + kit + "/libs.tech/combined/sky130.lib.spice " + process_of(options.corner) + "\n.temp " +
-                 format_number(corner.header.temperature, 6);
+  // Load the section's continuous models alone, because its legacy discrete
+  // models take most of an ngspice session to read and no cell uses them.
+  corner.models = corner_models(kit + "/libs.tech/combined/sky130.lib.spice", process_of(options.corner), options.corner);
+  setup.models = corner.models.lines + ".temp " + format_number(corner.header.temperature, 6);
   setup.netlist = corner.kit_netlist;
   setup.spiceinit = kit + "/libs.tech/combined/spinit";
   setup.deck_folder = (options.project_root.empty() ? std::string(ZULU_SOURCE_DIR) : options.project_root) + "/decks";

@@ -21,6 +21,7 @@
 #include "model/stack.h"
 #include "region/region.h"
 #include "spice/measure.h"
+#include "spice/models.h"
 #include "spice/stack_node.h"
 
 namespace zulu {
@@ -31,6 +32,7 @@ struct Corner {
   Header header;
   std::vector<double> thresholds;  // TCP thresholds, fractions of VDD
   SimulationSetup setup;
+  CornerModels models;  // the kit's section that the project's decks load
   std::string kit_liberty;
   std::string kit_netlist;
   std::string out;  // build/work/VARIANT/CORNER, the results of the last good run

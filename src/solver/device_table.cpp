@@ -574,6 +574,7 @@ Session run_session(const TableSetup& setup, const SweepPlan& plan, const std::s
   auto outputs = run_ngspice({{batch, deck.text}}, run_root, setup.spiceinit, 1);
   const SpiceOutput& output = outputs.at(0);
   std::string where = "device sweep " + batch + " (" + folder + ")";
+  check_circuit(output, where);
   if (output.exit_code != 0) throw Error(where + ": ngspice exit " + std::to_string(output.exit_code));
   check_log(output.log, setup, plan, where);
 

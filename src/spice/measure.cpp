@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -314,7 +315,9 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
 
     // read each deck back as soon as it finishes; an unsettled run goes round again
     std::vector<std::vector<std::pair<size_t, size_t>>> unsettled(decks);
+    std::optional<SpiceOutput> unbuilt;
     auto read_deck = [&](size_t d, const SpiceOutput& output) {
+      if (!unbuilt && output.exit_code != 0 && !circuit_error(output.log).empty()) unbuilt = output;
       auto values = parse_values(output.log);
       for (size_t k : members[d]) {
         auto [r, p] = pending[k];
@@ -340,6 +343,7 @@ std::vector<std::vector<Measurement>> measure_arcs(const SimulationSetup& setup,
       std::cerr << progress_line(batch_name, done, planned, failed) + "\n";
     };
     run_ngspice(jobs, setup.run_root, setup.spiceinit, setup.workers, read_deck);
+    if (unbuilt) check_circuit(*unbuilt, requests.front().drive.cell);
 
     // queue the retries in deck order
     std::vector<std::pair<size_t, size_t>> again;
@@ -386,6 +390,7 @@ PinCapacitance measure_pin_capacitance(const SimulationSetup& setup, const ArcDr
   auto outputs = run_ngspice({{name, deck}}, setup.run_root, setup.spiceinit, 1);
   auto parsed = parse_values(outputs[0].log);
   auto found = parsed.find(0);
+  check_circuit(outputs[0], drive.cell);
   if (outputs[0].exit_code != 0 || found == parsed.end())
     throw Error("pin capacitance run " + name + " failed (ngspice exit " + std::to_string(outputs[0].exit_code) + ")");
   auto rise = number(found->second, "charge_rise");

@@ -15,6 +15,7 @@
 #include <exception>
 #include <filesystem>
 #include <mutex>
+#include <sstream>
 #include <system_error>
 #include <thread>
 
@@ -207,6 +208,33 @@ std::vector<pid_t> running_children() {
     if (pid > 0) pids.push_back(pid);
   }
   return pids;
+}
+
+std::string circuit_error(const std::string& log) {
+  static const char* const signs[] = {"unknown subckt",          "could not find a valid modelname",
+                                      "can't find model",        "unable to find definition of model",
+                                      "could not find include file", "incomplete or empty netlist"};
+  std::istringstream lines(log);
+  std::string line, found;
+  while (std::getline(lines, line)) {
+    std::string lowered = line;
+    for (auto& c : lowered) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    for (const char* sign : signs)
+      if (lowered.find(sign) != std::string::npos) {
+        auto begin = line.find_first_not_of(" \t");
+        found += (found.empty() ? "" : " / ") + line.substr(begin == std::string::npos ? 0 : begin);
+        break;
+      }
+  }
+  return found;
+}
+
+void check_circuit(const SpiceOutput& output, const std::string& cell) {
+  if (output.exit_code == 0) return;
+  std::string message = circuit_error(output.log);
+  if (!message.empty())
+    throw Error(cell + ": ngspice could not build the circuit of run " + output.name + " (exit " +
+                std::to_string(output.exit_code) + "): " + message);
 }
 
 void check_ngspice() {

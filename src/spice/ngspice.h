@@ -32,6 +32,14 @@ std::vector<SpiceOutput> run_ngspice(const std::vector<SpiceJob>& jobs, const st
                                      const std::string& spiceinit, int workers,
                                      const SpiceProgress& progress = {});
 
+// ngspice's own lines where it could not build a deck's circuit (an unknown
+// subcircuit or model, a missing include), empty when the log holds none
+std::string circuit_error(const std::string& log);
+
+// Throw an Error naming the cell and quoting ngspice when a run ended in error
+// because its circuit could not be built
+void check_circuit(const SpiceOutput& output, const std::string& cell);
+
 // Throw a one-line Error unless `ngspice -v` starts and exits 0
 void check_ngspice();
 

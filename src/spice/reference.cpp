@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 
 #include "spice/ngspice.h"
@@ -213,7 +214,9 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
 
     // read each point's waveforms as its deck finishes; an unsettled run goes round again
     std::vector<std::vector<size_t>> unsettled(members.size());
+    std::optional<SpiceOutput> unbuilt;
     auto read_deck = [&](size_t d, const SpiceOutput& output) {
+      if (!unbuilt && output.exit_code != 0 && !circuit_error(output.log).empty()) unbuilt = output;
       for (size_t index : members[d]) {
         ReferenceRun& run = results[index];
         run.attempts = attempt + 1;
@@ -240,6 +243,7 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
       std::cerr << progress_line(batch_name, done, planned, failed) + "\n";
     };
     run_ngspice(jobs, setup.run_root, setup.spiceinit, setup.workers, read_deck);
+    if (unbuilt) check_circuit(*unbuilt, drive.cell);
 
     // queue the retries in deck order
     std::vector<size_t> again;

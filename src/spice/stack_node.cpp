@@ -337,6 +337,7 @@ StackNodeRuns plan_stack_nodes(const SimulationSetup& setup, const Subcircuit& s
   StackNodeRuns runs;
   runs.nodes = nodes;
   runs.name = run_name;
+  runs.cell = drive.cell;
   auto& fingers = runs.fingers;
   for (const auto& node : nodes) fingers.push_back(stack_fingers(subcircuit, written, drive, node));
 
@@ -361,6 +362,7 @@ StackNodeCapacitance read_stack_nodes(const StackNodeRuns& runs, const std::vect
   if (outputs.size() != runs.jobs.size())
     throw Error("stack node run " + run_name + ": " + std::to_string(outputs.size()) + " outputs for " +
                 std::to_string(runs.jobs.size()) + " runs");
+  for (const auto& output : outputs) check_circuit(output, runs.cell);
   for (const auto& output : outputs)
     if (output.exit_code != 0)
       throw Error("stack node run " + output.name + " failed (ngspice exit " + std::to_string(output.exit_code) + ")");

@@ -108,6 +108,7 @@ StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
 // the figures read from their outputs in the same order
 struct StackNodeRuns {
   std::string name;
+  std::string cell;
   std::vector<std::string> nodes;
   std::vector<std::vector<StackFinger>> fingers;
   std::vector<SpiceJob> jobs;

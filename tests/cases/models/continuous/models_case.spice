@@ -1,0 +1,2 @@
+* Models of the corner reader cases
+.model case_resistor r

@@ -1,0 +1,2 @@
+* Parameters of the corner reader cases
+.param case_parameter=1
