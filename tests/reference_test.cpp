@@ -40,8 +40,8 @@ struct Bench {
 };
 
 // Greatest excursion of a node from its level at the settle time, as read_measurement takes it
-double start_excursion(const zulu::solver::Trace& trace, double settle) {
-  double start = *zulu::solver::level_at(trace, settle);
+double start_excursion(const zulu::Trace& trace, double settle) {
+  double start = *zulu::level_at(trace, settle);
   double excursion = 0;
   for (size_t k = 0; k < trace.time.size(); ++k)
     if (trace.time[k] >= settle) excursion = std::max({excursion, trace.value[k] - start, start - trace.value[k]});
@@ -117,7 +117,7 @@ TEST(Reference, AgreesWithTheArcDeckAndLagsAtTheFarEnd) {
 
   // every figure of the capacitor point as the arc deck measured it
   auto conditions = zulu::stage_conditions(bench.corner, bench.drive.output_edge);
-  auto figures = zulu::solver::measure_stage(*runs[0].waveforms, conditions, bench.drive.input_edge, setup.settle);
+  auto figures = zulu::measure_stage(*runs[0].waveforms, conditions, bench.drive.input_edge, setup.settle);
   const double close = 0.1e-12;
   ASSERT_EQ(figures.tcp.size(), measured.tcp.size());
   for (size_t k = 0; k < figures.tcp.size(); ++k)
@@ -137,8 +137,8 @@ TEST(Reference, AgreesWithTheArcDeckAndLagsAtTheFarEnd) {
   // the arc deck's excursion from its start less any rise of its end level
   ASSERT_TRUE(figures.bump && measured.bump);
   const auto& node = runs[0].waveforms->inner.at(0);
-  double start = *zulu::solver::level_at(node, setup.settle);
-  double end = *zulu::solver::level_at(node, zulu::solver::end_share * runs[0].stop);
+  double start = *zulu::level_at(node, setup.settle);
+  double end = *zulu::level_at(node, zulu::end_share * runs[0].stop);
   double echoed = printed(start + *measured.bump) + printed(start);
   EXPECT_NEAR(start_excursion(node, setup.settle), *measured.bump, echoed);
   EXPECT_NEAR(*figures.bump, *measured.bump - std::max(end - start, 0.0), echoed);
@@ -147,7 +147,7 @@ TEST(Reference, AgreesWithTheArcDeckAndLagsAtTheFarEnd) {
             << *figures.bump_time * 1e12 << " ps, node from " << start << " V to " << end << " V\n";
 
   // the far end of the pi load crosses every threshold after the output
-  auto far = zulu::solver::measure_stage(*runs[1].waveforms, conditions, bench.drive.input_edge, setup.settle);
+  auto far = zulu::measure_stage(*runs[1].waveforms, conditions, bench.drive.input_edge, setup.settle);
   ASSERT_EQ(far.far_tcp.size(), far.tcp.size());
   for (size_t k = 0; k < far.tcp.size(); ++k)
     EXPECT_GT(far.far_tcp[k], far.tcp[k]) << "threshold " << bench.corner.thresholds[k];
@@ -206,7 +206,7 @@ TEST(Reference, RunsAgainUntilTheOutputSettles) {
   EXPECT_DOUBLE_EQ(runs[0].stop, zulu::stop_time(setup, ladder_drive(), {10e-12, 10e-15}, 3));
 
   // the inner node swings rail to rail without passing either rail
-  auto figures = zulu::solver::measure_stage(*runs[0].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
+  auto figures = zulu::measure_stage(*runs[0].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
   ASSERT_TRUE(figures.bump.has_value());
   EXPECT_LT(*figures.bump, zulu::least_overshoot);
   EXPECT_FALSE(figures.bump_time.has_value());
@@ -221,7 +221,7 @@ TEST(Reference, UnsettledAfterTheLastRetryFailsTheMeasurement) {
   ASSERT_TRUE(runs.at(0).waveforms) << runs[0].reason;
   EXPECT_EQ(runs[0].attempts, 2);
   EXPECT_EQ(error_of([&] {
-              zulu::solver::measure_stage(*runs[0].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
+              zulu::measure_stage(*runs[0].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
             }),
             "output not settled at the stop time");
 }
@@ -238,13 +238,13 @@ TEST(Reference, FarEndOfTheLadderRunsAgainAndLags) {
 
   // at the try before the last, the output had settled but the far end had not
   auto drive = ladder_drive();
-  double before = zulu::solver::end_share * zulu::stop_time(setup, drive, {10e-12, 1.5e-15}, runs[1].attempts - 2);
-  double output = *zulu::solver::level_at(runs[1].waveforms->output, before);
-  double far = *zulu::solver::level_at(*runs[1].waveforms->far, before);
+  double before = zulu::end_share * zulu::stop_time(setup, drive, {10e-12, 1.5e-15}, runs[1].attempts - 2);
+  double output = *zulu::level_at(runs[1].waveforms->output, before);
+  double far = *zulu::level_at(*runs[1].waveforms->far, before);
   std::cout << "ladder pi at " << before * 1e12 << " ps: output " << output << " V, far end " << far << " V\n";
-  EXPECT_LT(setup.vdd - output, zulu::solver::settle_tolerance * setup.vdd);
-  EXPECT_GT(setup.vdd - far, zulu::solver::settle_tolerance * setup.vdd);
-  auto figures = zulu::solver::measure_stage(*runs[1].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
+  EXPECT_LT(setup.vdd - output, zulu::settle_tolerance * setup.vdd);
+  EXPECT_GT(setup.vdd - far, zulu::settle_tolerance * setup.vdd);
+  auto figures = zulu::measure_stage(*runs[1].waveforms, ladder_conditions(), zulu::Edge::rise, setup.settle);
   ASSERT_EQ(figures.far_tcp.size(), 3u);
   for (size_t k = 0; k < 3; ++k) EXPECT_GT(figures.far_tcp[k], figures.tcp[k]);
 }

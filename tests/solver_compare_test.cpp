@@ -6,7 +6,7 @@
 
 using zulu::solver::compare_figures;
 using zulu::solver::FigureRatio;
-using zulu::solver::StageFigures;
+using zulu::StageFigures;
 using zulu::solver::worst_figure;
 
 namespace {

@@ -65,7 +65,7 @@ zulu::solver::DeviceMaker table_devices(const zulu::solver::DeviceTables& tables
   return [&tables](const zulu::Device& device) { return zulu::solver::make_device(tables, device); };
 }
 
-void expect_same_trace(const zulu::solver::Trace& a, const zulu::solver::Trace& b, const std::string& name) {
+void expect_same_trace(const zulu::Trace& a, const zulu::Trace& b, const std::string& name) {
   EXPECT_EQ(a.time, b.time) << name;
   EXPECT_EQ(a.value, b.value) << name;
 }
@@ -83,7 +83,7 @@ TEST(SolverStage, CircuitOfAnArcWithAPiLoad) {
   EXPECT_EQ(circuit.resistors().size(), 1u);
   EXPECT_EQ(circuit.capacitors().size(), 2u);
   EXPECT_NO_THROW(circuit.node("a_113_47#"));
-  EXPECT_NO_THROW(circuit.node(zulu::solver::far_node));
+  EXPECT_NO_THROW(circuit.node(zulu::far_node));
 
   // A rises for a falling output, over transition * ramp_factor from settle
   const auto& pin = circuit.sources()[circuit.source("v_A")];
@@ -156,9 +156,9 @@ TEST(SolverStage, TreeOfOneBranchIsThePiLoad) {
   double transition = 30e-12;
   zulu::StageLoad pi{2e-15, 500, 3e-15};
   zulu::solver::RcTree tree;
-  tree.resistors = {{zulu::solver::tree_root, zulu::solver::far_node, 500}};
+  tree.resistors = {{zulu::solver::tree_root, zulu::far_node, 500}};
   tree.capacitors = {{zulu::solver::tree_root, "0", 2e-15}};
-  tree.sinks = {{zulu::solver::far_node, 3e-15}};
+  tree.sinks = {{zulu::far_node, 3e-15}};
 
   // the circuits
   std::cout << "comparing the circuits of the tree and the pi load\n";
@@ -219,9 +219,9 @@ TEST(SolverStage, TwoSinksCrossAfterTheRoot) {
       zulu::solver::run_stage(nand.subcircuit, nand.cell, nand.drive, setup, 30e-12, tree, table_devices(tables));
   ASSERT_EQ(run.waveforms.sinks.size(), 2u);
   double half = 0.5 * setup.vdd;
-  auto root = zulu::solver::crossing(run.waveforms.output, half, zulu::Edge::fall);
-  auto near = zulu::solver::crossing(run.waveforms.sinks[0], half, zulu::Edge::fall);
-  auto far = zulu::solver::crossing(run.waveforms.sinks[1], half, zulu::Edge::fall);
+  auto root = zulu::crossing(run.waveforms.output, half, zulu::Edge::fall);
+  auto near = zulu::crossing(run.waveforms.sinks[0], half, zulu::Edge::fall);
+  auto far = zulu::crossing(run.waveforms.sinks[1], half, zulu::Edge::fall);
   ASSERT_TRUE(root && near && far);
   std::cout << "half VDD at the root " << *root * 1e12 << " ps, short sink " << *near * 1e12 << " ps, long sink "
             << *far * 1e12 << " ps\n";
@@ -241,7 +241,7 @@ TEST(SolverStage, SymmetricTreeFollowsOnePole) {
   tree.capacitors = {{"a", "0", c}, {"b", "0", c}, {"a", "b", coupling}};
   tree.sinks = {{"a", 0}, {"b", 0}};
   zulu::solver::Circuit circuit;
-  circuit.add_voltage_source("v_in", "in", "0", zulu::solver::Trace{{0, start, start + ramp}, {0, 0, vdd}});
+  circuit.add_voltage_source("v_in", "in", "0", zulu::Trace{{0, start, start + ramp}, {0, 0, vdd}});
   zulu::solver::add_tree(circuit, tree, "in");
 
   zulu::solver::TransientSettings settings;
@@ -276,7 +276,7 @@ TEST(SolverStage, TreeConservesCharge) {
   tree.sinks = {{"b", 4e-15}};
   zulu::solver::Circuit circuit;
   circuit.add_voltage_source("vpwr", "vpwr", "0", vdd);
-  circuit.add_voltage_source("v_in", "in", "0", zulu::solver::Trace{{0, 10e-12, 30e-12}, {0, 0, vdd}});
+  circuit.add_voltage_source("v_in", "in", "0", zulu::Trace{{0, 10e-12, 30e-12}, {0, 0, vdd}});
   zulu::solver::add_tree(circuit, tree, "in");
 
   zulu::solver::TransientSettings settings;

@@ -149,7 +149,7 @@ class Cubic : public zulu::solver::Element {
   }
 };
 
-zulu::solver::Trace ramp(double start, double duration, double low, double high) {
+zulu::Trace ramp(double start, double duration, double low, double high) {
   return {{0.0, start, start + duration}, {low, low, high}};
 }
 
@@ -163,7 +163,7 @@ double ramp_response(StepIntegral integral, double start, double duration, doubl
 }
 
 // First time a trace crosses a level, interpolated linearly
-double crossing(const zulu::solver::Trace& trace, double level) {
+double crossing(const zulu::Trace& trace, double level) {
   for (size_t i = 1; i < trace.time.size(); ++i) {
     double before = trace.value[i - 1] - level, after = trace.value[i] - level;
     if (before == 0) return trace.time[i - 1];
@@ -805,7 +805,7 @@ TEST(Transient, IterateOutsideAnElementIsHalvedBack) {
     auto guarded = std::make_shared<GuardedDiode>();
     guarded->limit = limit;
     Circuit circuit;
-    circuit.add_voltage_source("v", "in", "0", zulu::solver::Trace{{0, 10e-12, 11e-12}, {0, 0, 1.8}});
+    circuit.add_voltage_source("v", "in", "0", zulu::Trace{{0, 10e-12, 11e-12}, {0, 0, 1.8}});
     circuit.add_resistor("in", "anode", 1e3);
     circuit.add_capacitor("anode", "0", 10e-15);
     circuit.add_element("d", guarded, {"anode", "0"});

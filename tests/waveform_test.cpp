@@ -6,14 +6,14 @@
 #include <utility>
 #include <vector>
 
-#include "solver/waveform.h"
+#include "core/waveform.h"
 #include "support.h"
 
 namespace {
 
 using zulu::Edge;
-using zulu::solver::StageWaveforms;
-using zulu::solver::Trace;
+using zulu::StageWaveforms;
+using zulu::Trace;
 
 constexpr double ps = 1e-12;
 constexpr double settle = 100 * ps;
@@ -66,8 +66,8 @@ Trace swinging_node() {
   return trace({{0, 1.2}, {50, 1.2}, {100, 1.2}, {120, 1.65}, {170, -0.1}, {250, 0}, {400, 0}});
 }
 
-zulu::solver::StageFigures measure(const StageWaveforms& run, Edge output_edge) {
-  return zulu::solver::measure_stage(run, conditions(output_edge), zulu::opposite(output_edge), settle);
+zulu::StageFigures measure(const StageWaveforms& run, Edge output_edge) {
+  return zulu::measure_stage(run, conditions(output_edge), zulu::opposite(output_edge), settle);
 }
 
 }  // namespace
@@ -105,7 +105,7 @@ TEST(Waveform, RisingEdgeCrossingsBetweenSamples) {
 TEST(Waveform, SlewTakesTheDerate) {
   auto derated = conditions(Edge::fall);
   derated.slew_derate = 0.5;
-  auto figures = zulu::solver::measure_stage(falling_run(), derated, Edge::rise, settle);
+  auto figures = zulu::measure_stage(falling_run(), derated, Edge::rise, settle);
   EXPECT_NEAR(figures.slew, 2 * (20 + 0.84 * 40 / 0.9 - 0.31 * 20 / 0.55) * ps, exact);
 }
 
@@ -191,24 +191,24 @@ TEST(Waveform, FarEndOfAPiLoad) {
 // ngspice takes the side of the level at the second sample from the start
 TEST(Waveform, CrossingBetweenTheFirstTwoSamplesIsNotSeen) {
   auto ramp = trace({{0, 1}, {10, 0.4}, {20, 0.2}, {30, 0.8}});
-  EXPECT_FALSE(zulu::solver::crossing(ramp, 0.5, Edge::fall).has_value());
-  auto rise = zulu::solver::crossing(ramp, 0.5, Edge::rise);
+  EXPECT_FALSE(zulu::crossing(ramp, 0.5, Edge::fall).has_value());
+  auto rise = zulu::crossing(ramp, 0.5, Edge::rise);
   ASSERT_TRUE(rise.has_value());
   EXPECT_NEAR(*rise, (20 + 0.3 * 10 / 0.6) * ps, exact);
 
   // from 10 ps on the fall is missed, from before 10 ps it is seen
   auto later = trace({{0, 1}, {10, 1}, {20, 0.6}, {30, 0.4}});
-  EXPECT_FALSE(zulu::solver::crossing(later, 0.5, Edge::fall, 20 * ps).has_value());
-  auto seen = zulu::solver::crossing(later, 0.5, Edge::fall, 10 * ps);
+  EXPECT_FALSE(zulu::crossing(later, 0.5, Edge::fall, 20 * ps).has_value());
+  auto seen = zulu::crossing(later, 0.5, Edge::fall, 10 * ps);
   ASSERT_TRUE(seen.has_value());
   EXPECT_NEAR(*seen, 25 * ps, exact);
 }
 
 TEST(Waveform, LevelBetweenSamplesAndOutsideTheTrace) {
   auto ramp = trace({{10, 0}, {20, 1}});
-  EXPECT_NEAR(*zulu::solver::level_at(ramp, 12.5 * ps), 0.25, 1e-12);
-  EXPECT_FALSE(zulu::solver::level_at(ramp, 5 * ps).has_value());
-  EXPECT_FALSE(zulu::solver::level_at(ramp, 21 * ps).has_value());
+  EXPECT_NEAR(*zulu::level_at(ramp, 12.5 * ps), 0.25, 1e-12);
+  EXPECT_FALSE(zulu::level_at(ramp, 5 * ps).has_value());
+  EXPECT_FALSE(zulu::level_at(ramp, 21 * ps).has_value());
 }
 
 TEST(Waveform, MissingCrossingsFail) {
@@ -221,7 +221,7 @@ TEST(Waveform, MissingCrossingsFail) {
   resting.output = trace({{0, 1.79}, {50, 1.79}, {100, 1.79}, {160, 1.2}, {200, 0.3}, {300, 0.01}, {400, 0}});
   auto high = conditions(Edge::fall);
   high.thresholds = {0.2, 0.5, 0.8, 0.995};
-  EXPECT_EQ(error_of([&] { zulu::solver::measure_stage(resting, high, Edge::rise, settle); }),
+  EXPECT_EQ(error_of([&] { zulu::measure_stage(resting, high, Edge::rise, settle); }),
             "no crossing at 0.995 VDD");
 
   // resting 10 mV over VDD and falling at once, the return through VDD is
@@ -234,7 +234,7 @@ TEST(Waveform, MissingCrossingsFail) {
   // the far end rests 10 mV under VDD while the output starts at VDD
   auto far = falling_run();
   far.far = trace({{0, 1.79}, {50, 1.79}, {100, 1.79}, {170, 1.5}, {220, 0.6}, {260, 0.2}, {400, 0}});
-  EXPECT_EQ(error_of([&] { zulu::solver::measure_stage(far, high, Edge::rise, settle); }),
+  EXPECT_EQ(error_of([&] { zulu::measure_stage(far, high, Edge::rise, settle); }),
             "no far-end crossing at 0.995 VDD");
 }
 
@@ -291,22 +291,22 @@ TEST(Waveform, BrokenTracesFail) {
 
 // The decks' rule for a run that needs a longer stop time, over every end
 TEST(Waveform, SettledAtEndJudgesEveryEnd) {
-  using zulu::solver::StageWaveforms;
-  using zulu::solver::Trace;
+  using zulu::StageWaveforms;
+  using zulu::Trace;
   Trace done{{0, 0.5e-9, 1e-9}, {1.8, 0.0, 0.0}};       // a fall that reached ground
   Trace late{{0, 0.5e-9, 1e-9}, {1.8, 0.02, 0.02}};     // 20 mV short, over 1 % of 1.8 V
   Trace close{{0, 0.5e-9, 1e-9}, {1.8, 0.017, 0.017}};  // 17 mV short, inside it
   StageWaveforms waveforms;
   waveforms.output = done;
-  EXPECT_TRUE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
-  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::rise, 1.8));
+  EXPECT_TRUE(zulu::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::settled_at_end(waveforms, zulu::Edge::rise, 1.8));
   waveforms.far = late;
-  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
   waveforms.far = close;
-  EXPECT_TRUE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_TRUE(zulu::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
   waveforms.sinks = {done, late};
-  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
   waveforms.sinks = {late, done};
-  EXPECT_FALSE(zulu::solver::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
-  EXPECT_FALSE(zulu::solver::settled_at_end(StageWaveforms{}, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::settled_at_end(waveforms, zulu::Edge::fall, 1.8));
+  EXPECT_FALSE(zulu::settled_at_end(StageWaveforms{}, zulu::Edge::fall, 1.8));
 }

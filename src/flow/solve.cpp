@@ -75,7 +75,7 @@ std::string figure_prefix(const std::string& arc, bool pi) {
   return prefix + (pi ? "_pi" : "_c");
 }
 
-void print_figures(const StageConditions& conditions, const solver::StageFigures& figures) {
+void print_figures(const StageConditions& conditions, const StageFigures& figures) {
   std::cout << "threshold,time_s\n";
   for (size_t k = 0; k < figures.tcp.size(); ++k)
     std::cout << format_number(conditions.thresholds[k], 4) << "," << format_number(figures.tcp[k], 8) << "\n";
@@ -128,7 +128,7 @@ int solve(const FlowOptions& options, const std::string& arc, double transition,
   auto run = solver::run_stage(solved.subcircuit, solved.cell, drive, corner.setup, transition, stage_load(load),
                                device_maker(tables));
   StageConditions conditions = stage_conditions(corner, drive.output_edge);
-  auto figures = solver::measure_stage(run.waveforms, conditions, drive.input_edge, corner.setup.settle);
+  auto figures = measure_stage(run.waveforms, conditions, drive.input_edge, corner.setup.settle);
   print_figures(conditions, figures);
   std::cerr << "solve: " << run.counts.steps << " steps, " << run.counts.rejections << " rejected, "
             << run.counts.newton << " Newton updates, stop " << format_number(run.stop, 4) << " s\n";
@@ -196,11 +196,10 @@ int solve_check(const FlowOptions& options, bool cells_given, const std::string&
             << format_number(point.load.resistance, 6) << "," << format_number(point.load.far, 6) << ",";
         try {
           if (!references[k].waveforms) throw Error("ngspice run failed: " + references[k].reason);
-          auto reference =
-              solver::measure_stage(*references[k].waveforms, conditions, drive.input_edge, corner.setup.settle);
+          auto reference = measure_stage(*references[k].waveforms, conditions, drive.input_edge, corner.setup.settle);
           auto run = solver::run_stage(solved.subcircuit, solved.cell, drive, corner.setup, point.transition,
                                        point.load, device_maker(tables));
-          auto own = solver::measure_stage(run.waveforms, conditions, drive.input_edge, corner.setup.settle);
+          auto own = measure_stage(run.waveforms, conditions, drive.input_edge, corner.setup.settle);
           auto picked = solver::worst_figure(solver::compare_figures(own, reference, conditions.thresholds));
           worst[pi] = std::max(worst[pi].value_or(0), picked.ratio);
           row << format_number(picked.ratio, 4) << "," << picked.figure << ",";

@@ -6,8 +6,8 @@
 #include <unordered_map>
 #include <vector>
 
+#include "core/waveform.h"
 #include "solver/element.h"
-#include "solver/waveform.h"
 
 namespace zulu::solver {
 

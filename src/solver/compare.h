@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include "solver/waveform.h"
+#include "core/waveform.h"
 
 namespace zulu::solver {
 

@@ -7,10 +7,10 @@
 #include <vector>
 
 #include "cell/netlist.h"
+#include "core/waveform.h"
 #include "solver/circuit.h"
 #include "solver/element.h"
 #include "solver/transient.h"
-#include "solver/waveform.h"
 #include "spice/measure.h"
 #include "spice/reference.h"
 

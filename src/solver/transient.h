@@ -7,8 +7,8 @@
 
 #include <Eigen/Core>
 
+#include "core/waveform.h"
 #include "solver/circuit.h"
-#include "solver/waveform.h"
 
 namespace zulu::solver {
 

@@ -35,7 +35,7 @@ void check_point(const ReferencePoint& point, size_t index) {
 
 std::vector<std::string> probe_names(const ArcDrive& drive, bool far) {
   std::vector<std::string> probes{"v(" + drive.pin + ")", "v(" + drive.output + ")"};
-  if (far) probes.push_back("v(" + std::string(solver::far_node) + ")");
+  if (far) probes.push_back("v(" + std::string(far_node) + ")");
   for (const auto& node : drive.inner_nodes) probes.push_back("v(xdut." + node + ")");
   return probes;
 }
@@ -81,8 +81,8 @@ std::string deck_text(const SimulationSetup& setup, const std::string& deck_temp
   std::string load = "cload " + drive.output + " 0 'load'\n";
   std::string load_parameters;
   if (pi) {
-    load += "rfar " + drive.output + " " + solver::far_node + " 'resistance'\n";
-    load += "cfar " + std::string(solver::far_node) + " 0 'far_load'\n";
+    load += "rfar " + drive.output + " " + far_node + " 'resistance'\n";
+    load += "cfar " + std::string(far_node) + " 0 'far_load'\n";
     load_parameters = ".param resistance=1k far_load=1f\n";
   }
 
@@ -105,7 +105,7 @@ std::string deck_text(const SimulationSetup& setup, const std::string& deck_temp
 
 }  // namespace
 
-solver::StageWaveforms read_waveforms(const std::string& path, const std::vector<std::string>& probes, bool far) {
+StageWaveforms read_waveforms(const std::string& path, const std::vector<std::string>& probes, bool far) {
   if (probes.size() < (far ? 3u : 2u)) throw Error("waveform file " + path + ": the pin, output or far end is not probed");
   std::ifstream file(path);
   if (!file) throw Error("waveform file " + path + " missing");
@@ -121,7 +121,7 @@ solver::StageWaveforms read_waveforms(const std::string& path, const std::vector
   if (names != expected) throw Error("waveform file " + path + " does not name the probes in its header");
 
   // read one row a time point, every field a finite number
-  std::vector<solver::Trace> traces(probes.size());
+  std::vector<Trace> traces(probes.size());
   size_t row = 1;
   while (std::getline(file, line)) {
     ++row;
@@ -147,7 +147,7 @@ solver::StageWaveforms read_waveforms(const std::string& path, const std::vector
   }
   if (traces.empty() || traces[0].time.size() < 2) throw Error("waveform file " + path + " holds fewer than two time points");
 
-  solver::StageWaveforms waveforms;
+  StageWaveforms waveforms;
   waveforms.input = std::move(traces[0]);
   waveforms.output = std::move(traces[1]);
   size_t next = 2;
@@ -234,7 +234,7 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
         }
         std::error_code kept;
         std::filesystem::remove(data[index], kept);
-        if (!solver::settled_at_end(*run.waveforms, drive.output_edge, setup.vdd) && attempt < setup.retries)
+        if (!settled_at_end(*run.waveforms, drive.output_edge, setup.vdd) && attempt < setup.retries)
           unsettled[d].push_back(index);
       }
       std::cerr << progress_line(batch_name, done, planned, failed) + "\n";

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include "solver/waveform.h"
+#include "core/waveform.h"
 #include "spice/measure.h"
 
 namespace zulu {
@@ -26,7 +26,7 @@ struct ReferencePoint {
 };
 
 struct ReferenceRun {
-  std::optional<solver::StageWaveforms> waveforms;  // none when the run failed
+  std::optional<StageWaveforms> waveforms;  // none when the run failed
   std::string reason;
   double stop = 0;  // s, of the last try
   int attempts = 0;
@@ -43,6 +43,6 @@ std::vector<ReferenceRun> reference_waveforms(const SimulationSetup& setup, cons
 // Waveforms of a wrdata file written with one time column and the vector
 // names, whose probes are the pin, the output, the far end when there is one
 // and the inner nodes, in that order
-solver::StageWaveforms read_waveforms(const std::string& path, const std::vector<std::string>& probes, bool far);
+StageWaveforms read_waveforms(const std::string& path, const std::vector<std::string>& probes, bool far);
 
 }  // namespace zulu

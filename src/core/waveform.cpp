@@ -1,11 +1,11 @@
 // Stage waveforms and their crossings
-#include "solver/waveform.h"
+#include "core/waveform.h"
 
 #include <algorithm>
 #include <cmath>
 #include <sstream>
 
-namespace zulu::solver {
+namespace zulu {
 
 namespace {
 
@@ -192,4 +192,4 @@ StageFigures measure_stage(const StageWaveforms& waveforms, const StageCondition
   return figures;
 }
 
-}  // namespace zulu::solver
+}  // namespace zulu

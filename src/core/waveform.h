@@ -6,9 +6,9 @@
 #include <vector>
 
 #include "core/types.h"
-#include "model/tcp_model.h"
+#include "core/stage_conditions.h"
 
-namespace zulu::solver {
+namespace zulu {
 
 // Sampled node voltage, seconds and volts, time increasing
 struct Trace {
@@ -61,4 +61,4 @@ bool settled_at_end(const StageWaveforms& waveforms, Edge output_edge, double vd
 StageFigures measure_stage(const StageWaveforms& waveforms, const StageConditions& conditions, Edge input_edge,
                            double settle);
 
-}  // namespace zulu::solver
+}  // namespace zulu
