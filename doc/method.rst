@@ -44,7 +44,7 @@ Measurements
 
 One ngspice process serves one batch, which holds every point of one cell and step for one worker, so that the device models are read once a batch. Each point sets its parameters with ``alterparam`` and ``reset`` and runs one transient with one thread. The input is the header's driver waveform, a straight ramp whose full swing lasts TR / (slew upper − slew lower) × slew derate, after a settling time of 100 ps.
 
-The decks load the device models from the process corner's section of the kit's ``libs.tech/combined/sky130.lib.spice`` (``tt``, ``ss`` or ``ff``, the first part of the corner's name). They keep the section's ``.param`` lines and the files that it includes from ``continuous/``: the FET, resistor and capacitor parameters of the corner, the global models and the FET, BJT, diode, resistor and capacitor models. The section's other files (``corners/`` and ``rescap/``) hold the legacy discrete devices, the RF FETs, vpp capacitors, SONOS and SRAM cells, which no cell of the library instantiates. Reading them took most of each session: the same inv_2 deck (one transient to 400 ps) ran in 11.6 s with the whole section and 1.07 s with its ``continuous/`` files, at the same crossings to the last printed digit. ``CornerModels.ChosenFilesAgreeWithTheWholeSection`` runs one point of inv_2 A-Y-fall and of nand2_1 B-Y-fall both ways, and every TCP, the slew and the overshoot time agree to 1e-6 of their value. A corner whose section is missing, or names a file that cannot be read, fails with the corner's name. A netlist that names a device these files do not define fails its run with ngspice's message and the cell's name, and no figure is written. The benches under ``signoff`` still load the whole section through ``$SIGNOFF_HEADER``, so every held-out and solver figure there is a comparison with the kit's full models.
+The decks load the device models from the process corner's section of the kit's ``libs.tech/combined/sky130.lib.spice`` (``tt``, ``ss`` or ``ff``, the first part of the corner's name). They keep the section's ``.param`` lines and the files that it includes from ``continuous/``: the FET, resistor and capacitor parameters of the corner, the global models and the FET, BJT, diode, resistor and capacitor models. The section's other files (``corners/`` and ``rescap/``) hold the legacy discrete devices, the RF FETs, vpp capacitors, SONOS and SRAM cells, which no cell of the library instantiates. Reading them took most of each session. One inv_2 deck (a 50 ps ramp into 1 fF, one thread, a transient to 400 ps, ngspice-45) ran three times each way at commit c82d1c7, in 11.2 s to 11.5 s with the whole section and in 0.51 s to 0.56 s with its ``continuous/`` files, and the 10 % and 50 % delays agreed to all seven printed digits. ``CornerModels.ChosenFilesAgreeWithTheWholeSection`` runs one point of inv_2 A-Y-fall and of nand2_1 B-Y-fall both ways, and every TCP, the slew and the overshoot time agree to 1e-6 of their value. A corner whose section is missing, or names a file that cannot be read, fails with the corner's name. A netlist that names a device these files do not define fails its run with ngspice's message and the cell's name, and no figure is written. The benches under ``signoff`` still load the whole section through ``$SIGNOFF_HEADER``, so every held-out and solver figure there is a comparison with the kit's full models.
 
 .. list-table::
    :header-rows: 1

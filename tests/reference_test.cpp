@@ -249,11 +249,11 @@ TEST(Reference, FarEndOfTheLadderRunsAgainAndLags) {
   for (size_t k = 0; k < 3; ++k) EXPECT_GT(figures.far_tcp[k], figures.tcp[k]);
 }
 
-// A deck ngspice cannot run fails its points with the reason
+// A probe of a node that the cell lacks leaves its waveform file unwritten and fails the point
 TEST(Reference, NgspiceFailureFailsThePoint) {
   auto setup = ladder_setup("failure");
   auto drive = ladder_drive();
-  drive.cell = "no_such_cell";
+  drive.inner_nodes = {"no_such_node"};
   auto runs = zulu::reference_waveforms(setup, drive, {{10e-12, {10e-15}}}, "broken");
   ASSERT_EQ(runs.size(), 1u);
   EXPECT_FALSE(runs[0].waveforms.has_value());
@@ -261,4 +261,15 @@ TEST(Reference, NgspiceFailureFailsThePoint) {
   EXPECT_NE(runs[0].reason.find("waveform file"), std::string::npos) << runs[0].reason;
   EXPECT_NE(runs[0].reason.find("missing"), std::string::npos) << runs[0].reason;
   EXPECT_EQ(runs[0].attempts, 1);
+}
+
+// A deck whose cell ngspice cannot find fails the whole run with its message
+TEST(Reference, UnknownCellFailsTheRun) {
+  auto setup = ladder_setup("unknown");
+  auto drive = ladder_drive();
+  drive.cell = "no_such_cell";
+  std::string message = error_of([&] { zulu::reference_waveforms(setup, drive, {{10e-12, {10e-15}}}, "unknown"); });
+  std::cout << "unknown cell: " << message << "\n";
+  EXPECT_NE(message.find("no_such_cell: ngspice could not build"), std::string::npos) << message;
+  EXPECT_NE(message.find("unknown subckt"), std::string::npos) << message;
 }
