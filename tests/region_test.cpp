@@ -33,6 +33,18 @@ TEST(PointSets, FitPointsInsideRegionPointsOnTheEdges) {
     for (const auto& corner : region) EXPECT_FALSE(point.transition == corner.transition && point.load == corner.load);
 }
 
+// The last region point is the domain's upper edge exactly, where the
+// product of the lower edge and the range misses it by an ulp (1.3 ns)
+TEST(PointSets, UpperEdgesExactly) {
+  const zulu::Domain odd{2.5e-12, 1.3e-9, 0.5e-15, 331e-15};
+  ASSERT_NE(2.5e-12 * (1.3e-9 / 2.5e-12), 1.3e-9);
+  auto region = zulu::region_points(odd);
+  EXPECT_EQ(region.back().transition, 1.3e-9);
+  EXPECT_EQ(region.back().load, 331e-15);
+  EXPECT_EQ(region.front().transition, 2.5e-12);
+  EXPECT_EQ(region.front().load, 0.5e-15);
+}
+
 TEST(Region, CellRuleAtTheLimit) {
   auto values = ratios(0.5);
   values[0] = 0.8;

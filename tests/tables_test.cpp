@@ -288,3 +288,171 @@ TEST(Tables, OverTheBoundJustPast) {
   EXPECT_THROW(zulu::judge_table(direct, {{std::nan(""), 0.2}}), zulu::Error);
   EXPECT_THROW(zulu::judge_table(direct, {{0.1, 0.2}, {0.1, 0.2}}), zulu::Error);
 }
+
+namespace {
+
+// A stage with the same TCPs everywhere, so that its grid needs no split
+class FlatModel : public zulu::TcpModel {
+ public:
+  FlatModel() : TcpModel(flat_conditions(), zulu::FitSettings{}) {
+    std::vector<std::pair<std::string, double>> values{{"scale", 1.0}};
+    for (const char* figure : {"tcp_0.2", "tcp_0.5", "tcp_0.8", "overshoot"})
+      for (const char* term : {"offset", "log_transition", "log_load"})
+        values.emplace_back(std::string(figure) + "_" + term, 0.0);
+    set_coefficients(values);
+  }
+
+  std::string kind() const override { return "flat"; }
+  std::shared_ptr<zulu::TcpModel> blank() const override { return std::make_shared<FlatModel>(); }
+
+  static zulu::StageConditions flat_conditions() {
+    zulu::StageConditions result;
+    result.thresholds = {0.2, 0.5, 0.8};
+    result.output_edge = zulu::Edge::fall;
+    return result;
+  }
+
+ protected:
+  Eigen::VectorXd start_vector(const zulu::FitStart&) const override { return Eigen::VectorXd::Constant(1, 1.0); }
+  std::vector<int> held_parameters() const override { return {}; }
+  zulu::RawResponse respond(const Eigen::VectorXd& parameters, const zulu::Point&) const override {
+    double scale = parameters[0];
+    return zulu::raw_response({30e-12 * scale, 40e-12 * scale, 50e-12 * scale}, std::nullopt, 0, 10e-12);
+  }
+  std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override {
+    return {{"scale", parameters[0]}};
+  }
+  Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override {
+    return Eigen::VectorXd::Constant(1, zulu::named_value(values, "scale", kind()));
+  }
+};
+
+// Runs at the planned points, with TCPs that differ from point to point
+std::vector<zulu::Measurement> runs_at(const std::vector<zulu::Point>& points, const std::string& set, double base) {
+  std::vector<zulu::Measurement> rows;
+  for (size_t k = 0; k < points.size(); ++k) {
+    zulu::Measurement row;
+    row.point = points[k];
+    row.set = set;
+    row.ok = true;
+    row.attempts = 1;
+    double start = base + 1e-12 * k;
+    row.tcp = {start + 20e-12, start + 10e-12, start};
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+// inv_2 A-Y-fall on a grid of the domain's corners alone, 2.5 ps and 1.5 ns
+// by the kit's first and last load, with its region short of 1.5 ns
+zulu::CellRun corner_grid_run() {
+  zulu::CellRun run;
+  run.name = "sky130_fd_sc_hd__inv_2";
+  run.cell.output = "Y";
+  run.stages = {stage("A", zulu::Edge::fall)};
+  run.index.transition = {1.5 * 1e-9};
+  run.index.load = {0.0005 * 1e-12, 0.331431 * 1e-12};
+  run.domain = zulu::cell_domain(run.index);
+
+  zulu::ArcModel arc(run.name, run.stages.front(), "A-Y-fall", FlatModel::flat_conditions(), run.domain);
+  arc.model = std::make_shared<FlatModel>();
+  arc.passed = true;
+  arc.fit_runs = runs_at(zulu::fit_points(run.domain), "fit", 100e-12);
+  arc.region_runs = runs_at(zulu::region_points(run.domain), "region", 200e-12);
+  std::vector<double> ratios(16, 0.5);
+  for (size_t k = 12; k < 16; ++k) ratios[k] = 0.9;
+  arc.region = zulu::Region(run.domain, ratios);
+  run.arcs.push_back(arc);
+  return run;
+}
+
+}  // namespace
+
+// A grid entry at a region point outside the region takes that run
+TEST(Tables, PlannedRunStandsAsTheDirectEntry) {
+  auto run = corner_grid_run();
+  zulu::Corner corner;
+  corner.thresholds = {0.2, 0.5, 0.8};
+  std::cout << "  grid of the domain's corners, two outside the region\n";
+  zulu::build_tables(corner, run);
+
+  const auto& arc = run.arcs.front();
+  ASSERT_TRUE(arc.passed);
+  const auto& table = run.tables.at("A-Y-fall");
+  ASSERT_EQ(table.delay.transition.size(), 2u);
+  ASSERT_EQ(table.delay.load.size(), 2u);
+  EXPECT_EQ(table.model_entries, 2);
+  EXPECT_EQ(table.planned_entries, 2);
+  EXPECT_EQ(table.direct_entries, 2);
+  EXPECT_EQ(table.grid_runs, 0);
+  EXPECT_EQ(run.runs.count("grid"), 0u);
+
+  // the entries at 1.5 ns are the region runs at the first and last load
+  for (size_t j = 0; j < 2; ++j) {
+    const auto& planned = arc.region_runs[j == 0 ? 12 : 15];
+    std::cout << "  entry at 1.5 ns, load " << table.delay.load[j] << " F\n";
+    EXPECT_EQ(table.delay.values[1][j], planned.tcp[1]);
+    EXPECT_EQ(table.slew.values[1][j], zulu::table_slew(arc.conditions, planned.tcp));
+    EXPECT_EQ(table.ecsm.times[1][j], planned.tcp);
+  }
+  EXPECT_EQ(table.delay.values[0][0], arc.model->tcp({table.delay.transition[0], table.delay.load[0]})[1]);
+  EXPECT_NE(table.delay.values[0][0], table.delay.values[1][0]);
+}
+
+TEST(Tables, PlannedRunOnlyAtTheSamePoint) {
+  auto run = corner_grid_run();
+  auto& arc = run.arcs.front();
+  zulu::Point corner = arc.region_runs[15].point;
+  ASSERT_TRUE(zulu::planned_run(arc, corner).has_value());
+  EXPECT_EQ(zulu::planned_run(arc, corner)->tcp, arc.region_runs[15].tcp);
+  zulu::Point fit = arc.fit_runs[4].point;
+  ASSERT_TRUE(zulu::planned_run(arc, fit).has_value());
+  EXPECT_EQ(zulu::planned_run(arc, fit)->set, "fit");
+
+  // a point one ulp or 1e-7 off on either axis is another deck
+  std::cout << "  points near the corner\n";
+  EXPECT_FALSE(zulu::planned_run(arc, {std::nextafter(corner.transition, 1.0), corner.load}).has_value());
+  EXPECT_FALSE(zulu::planned_run(arc, {corner.transition, std::nextafter(corner.load, 0.0)}).has_value());
+  EXPECT_FALSE(zulu::planned_run(arc, {corner.transition * (1 + 1e-7), corner.load}).has_value());
+  EXPECT_FALSE(zulu::planned_run(arc, {corner.transition, corner.load * (1 - 1e-7)}).has_value());
+
+  // the region's third load is the kit's 4.35958 fF only to six digits
+  zulu::Point third = arc.region_runs[13].point;
+  EXPECT_FALSE(zulu::planned_run(arc, {third.transition, 4.35958e-15}).has_value());
+
+  // a held-out run at a grid entry is never taken
+  zulu::Measurement heldout = arc.region_runs[15];
+  heldout.set = "heldout";
+  heldout.point = {1e-9, 1e-13};
+  arc.heldout_runs.push_back(heldout);
+  EXPECT_FALSE(zulu::planned_run(arc, heldout.point).has_value());
+
+  // a run that failed is run again rather than taken
+  arc.region_runs[15].ok = false;
+  EXPECT_FALSE(zulu::planned_run(arc, corner).has_value());
+}
+
+TEST(Tables, MissingOrMisplacedPlannedRunsFail) {
+  auto run = corner_grid_run();
+  zulu::Point corner = run.arcs.front().region_runs[15].point;
+
+  auto short_region = run.arcs.front();
+  short_region.region_runs.pop_back();
+  EXPECT_NE(error_of([&] { zulu::planned_run(short_region, corner); }).find("15 region runs, 16 planned"),
+            std::string::npos);
+
+  auto no_fit = run.arcs.front();
+  no_fit.fit_runs.clear();
+  EXPECT_NE(error_of([&] { zulu::planned_run(no_fit, corner); }).find("0 fit runs, 9 planned"), std::string::npos);
+
+  auto moved = run.arcs.front();
+  moved.region_runs[3].point.load *= 1.01;
+  EXPECT_NE(error_of([&] { zulu::planned_run(moved, corner); }).find("region run 3 is not at its planned point"),
+            std::string::npos);
+
+  // build_tables stops on the same error rather than run the grid
+  zulu::Corner kit_corner;
+  kit_corner.thresholds = {0.2, 0.5, 0.8};
+  run.arcs.front().region_runs.pop_back();
+  EXPECT_THROW(zulu::build_tables(kit_corner, run), zulu::Error);
+}

@@ -105,8 +105,9 @@ struct ArcTables {
   Table delay, slew;
   EcsmSet ecsm;
   int model_entries = 0;
-  int direct_entries = 0;
-  int grid_runs = 0;  // direct runs asked for, failed ones included
+  int direct_entries = 0;   // from ngspice, planned_entries included
+  int planned_entries = 0;  // taken from the arc's fit and region runs
+  int grid_runs = 0;        // direct runs asked for, failed ones included
 };
 
 struct SetFigures {
@@ -246,6 +247,11 @@ std::optional<double> measured_case_difference(const StageConditions& conditions
 std::vector<std::string> figure_labels(const std::vector<double>& thresholds);
 
 // Tables
+// The arc's own fit or region run that came back at exactly this point, to
+// stand as a direct entry there, or none. Held-out runs are never taken. An
+// arc whose fit or region runs are missing or off their planned points is an
+// error.
+std::optional<Measurement> planned_run(const ArcModel& arc, const Point& point);
 void build_tables(const Corner& corner, CellRun& run);
 
 // Liberty: one timing group a pin and side state with both output edges; an

@@ -78,7 +78,8 @@ std::string cell_report(const CellRun& run) {
   for (const auto& [name, table] : run.tables) {
     report << "  table " << name << ": " << table.delay.transition.size() << " x " << table.delay.load.size()
            << " entries, " << table.model_entries << " from the model, " << table.direct_entries
-           << " from direct runs, interpolation against its share " << describe_interpolation(run.grids.at(name))
+           << " from direct runs (" << table.planned_entries
+           << " of them fit or region runs), interpolation against its share " << describe_interpolation(run.grids.at(name))
            << "\n";
     full_grid += static_cast<int>(table.delay.transition.size() * table.delay.load.size());
   }

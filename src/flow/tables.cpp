@@ -3,6 +3,7 @@
 #include <cmath>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <tuple>
 
@@ -17,7 +18,35 @@ const Bound bound;
 constexpr int refine_levels = 8;
 constexpr size_t most_grid_points = 40;
 
+void fill_direct(ArcTables& table, size_t i, size_t j, size_t delay_index, const StageConditions& conditions,
+                 const std::vector<double>& tcp) {
+  table.delay.values[i][j] = tcp[delay_index];
+  table.slew.values[i][j] = table_slew(conditions, tcp);
+  table.ecsm.times[i][j] = tcp;
+  table.direct_entries++;
+}
+
 }  // namespace
+
+std::optional<Measurement> planned_run(const ArcModel& arc, const Point& point) {
+  auto check = [&](const std::vector<Measurement>& runs, const std::vector<Point>& planned, const std::string& set) {
+    if (runs.size() != planned.size())
+      throw Error(arc.name + " has " + std::to_string(runs.size()) + " " + set + " runs, " +
+                  std::to_string(planned.size()) + " planned");
+    for (size_t k = 0; k < runs.size(); ++k)
+      if (runs[k].point.transition != planned[k].transition || runs[k].point.load != planned[k].load)
+        throw Error(arc.name + " " + set + " run " + std::to_string(k) + " is not at its planned point");
+  };
+  check(arc.fit_runs, fit_points(arc.domain), "fit");
+  check(arc.region_runs, region_points(arc.domain), "region");
+
+  // Take a run only at exactly the same point, because a near point is a
+  // different deck. Held-out runs are never taken.
+  for (const auto* runs : {&arc.fit_runs, &arc.region_runs})
+    for (const auto& row : *runs)
+      if (row.ok && row.point.transition == point.transition && row.point.load == point.load) return row;
+  return std::nullopt;
+}
 
 EntrySource entry_source(const std::vector<bool>& from_model) {
   if (from_model.empty()) throw Error("a grid cell or interval needs its entries");
@@ -191,6 +220,9 @@ void build_tables(const Corner& corner, CellRun& run) {
           table.slew.values[i][j] = arc.model->slew(point);
           table.ecsm.times[i][j] = tcp;
           table.model_entries++;
+        } else if (auto planned = planned_run(arc, point)) {
+          fill_direct(table, i, j, delay_index, arc.conditions, planned->tcp);
+          table.planned_entries++;
         } else {
           direct.points.push_back(point);
           slots.push_back({a, i, j});
@@ -219,12 +251,8 @@ void build_tables(const Corner& corner, CellRun& run) {
       broken.insert(a);
       continue;
     }
-    size_t delay_index = threshold_index(corner.thresholds, arc.delay_threshold);
-    ArcTables& table = run.tables[arc.name];
-    table.delay.values[i][j] = flat[k].tcp[delay_index];
-    table.slew.values[i][j] = table_slew(arc.conditions, flat[k].tcp);
-    table.ecsm.times[i][j] = flat[k].tcp;
-    table.direct_entries++;
+    fill_direct(run.tables[arc.name], i, j, threshold_index(corner.thresholds, arc.delay_threshold), arc.conditions,
+                flat[k].tcp);
   }
   for (size_t a : broken) run.arcs[a].passed = false;
 }

@@ -24,6 +24,8 @@ double log_fraction(double value, double low, double high) {
 }
 
 double log_position(double fraction, double low, double high) {
+  // return the upper edge itself, which the product can miss by an ulp
+  if (fraction == 1) return high;
   return low * std::pow(high / low, fraction);
 }
 
