@@ -146,6 +146,58 @@ A passing edge-arc may cost at most 150 runs. The report of the run gives each a
 
 Three edge-arcs (inv_2 A-Y-fall, nand2_1 A-Y-fall and nand2_8 A-Y-fall) are over 150, and the ten average 130.
 
+A grid entry at a fit or region point of its arc now takes that run (``doc/method.rst``, *Liberty tables*). ``zulu characterise --jobs 2`` of the three cells at commit b4b9609, pinned with ``taskset -c 4,5``, wrote Liberty tables and model, region and held-out files identical to those of commit 07aa637 run with the same options, with 19 grid runs fewer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Grid runs at commit 07aa637
+     - At commit b4b9609
+     - Runs in all at commit b4b9609
+   * - inv_2 A-Y-fall
+     - 126
+     - 124
+     - 161
+   * - inv_2 A-Y-rise
+     - 90
+     - 87
+     - 124
+   * - nand2_1 A-Y-fall
+     - 117
+     - 116
+     - 153
+   * - nand2_1 A-Y-rise
+     - 33
+     - 32
+     - 69
+   * - nand2_1 B-Y-fall
+     - 72
+     - 70
+     - 107
+   * - nand2_1 B-Y-rise
+     - 55
+     - 53
+     - 90
+   * - nand2_8 A-Y-fall
+     - 155
+     - 153
+     - 190
+   * - nand2_8 A-Y-rise
+     - 110
+     - 108
+     - 145
+   * - nand2_8 B-Y-fall
+     - 84
+     - 82
+     - 119
+   * - nand2_8 B-Y-rise
+     - 84
+     - 82
+     - 119
+
+The same three arcs stay over 150. No other grid entry lies on a fit or region point, and the region points at a third and two thirds of the load range agree with the kit's third and fifth loads only to the kit's six digits. A run measures one edge, because its deck ramps the input once from the DC operating point, so the two edges of a pin share no run.
+
 Minutes left for the parts to come
 ----------------------------------
 

@@ -235,6 +235,8 @@ The region's cell limit and the held-out limit of delay and slew let a model ent
 
 An interval that misses is split at its geometric middle, and a cell centre that misses splits both of its intervals. A Liberty grid is one set of rows and columns, so a split inside the region also adds direct entries along the rest of its row or column. Refinement stops after 8 rounds or at 40 points on an axis, and an arc whose grid still misses then is left out and listed with the worst miss and share of each source. The transition groups carry an ``ecsm_waveform_set`` with the TCP thresholds as index and one row of TCPs per table entry, in row-major order.
 
+A direct entry at exactly the point of one of the arc's own fit or region runs takes that run, because the grid run there would be the same deck. Only the region points at the domain's corners lie on the grid, so this saves at most four runs an arc. The region points at a third and two thirds of the load range agree with the kit's index only to its six digits (4.3595773 fF against 4.35958 fF on inv_2), so a grid entry there is a different deck and is run. A failed run is run again, and held-out runs are never taken, since nothing they give may reach a table. The report gives, for each table, how many of its direct entries are fit or region runs.
+
 The report gives each arc's runs by set (fit, region, held-out and grid) and their total. The table below compares the runs of ``zulu characterise --cell CELL --jobs 2`` on 2 cores (``taskset -c 2,3``) with 0.2 for every interval and cell (commit 03e6f44) and with the shares above (commit e862c53). Every arc passed in both runs with the same fit, region and held-out figures, so each arc also took 9 fit, 16 region and 12 held-out runs. The interpolation columns give the worst miss against the model over every check at 0.2, and over the model, mixed and direct checks with the shares, as the reports give them.
 
 .. list-table::
