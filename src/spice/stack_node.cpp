@@ -26,7 +26,29 @@ bool is_word(const std::string& text) {
          std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
 }
 
-// One copy of the cell with sources of its own on every input and the output
+// A value that the deck printed, named in errors as where says
+double printed_value(const std::map<std::string, std::string>& values, const std::string& name,
+                     const std::string& where) {
+  auto found = values.find(name);
+  if (found == values.end() || found->second.empty()) throw Error(where + " not printed");
+  const std::string& text = found->second;
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || *end != '\0') throw Error(where + " unreadable: '" + text + "'");
+  if (!std::isfinite(value)) throw Error(where + " is not finite: " + text);
+  return value;
+}
+
+double finger_value(const StackFinger& finger, const std::string& parameter,
+                    const std::map<std::string, std::string>& values, const std::string& run_name) {
+  std::string where = run_name + ": " + parameter + " of " + finger.name + " (" + finger.path + ")";
+  double value = printed_value(values, finger_value_name(finger, parameter), where);
+  if (value < 0) throw Error(where + " is negative: " + values.at(finger_value_name(finger, parameter)));
+  return value;
+}
+
+}  // namespace
+
 std::string cell_copy(const ArcDrive& drive, const std::string& tag,
                       const std::vector<std::pair<std::string, std::string>>& inputs, const std::string& output) {
   std::string lines;
@@ -47,33 +69,22 @@ std::string cell_copy(const ArcDrive& drive, const std::string& tag,
   return lines + "x" + tag + " " + ports + drive.cell + "\n";
 }
 
-// A value that the deck printed, named in errors as where says
-double printed_value(const std::map<std::string, std::string>& values, const std::string& name,
-                     const std::string& where) {
-  auto found = values.find(name);
-  if (found == values.end() || found->second.empty()) throw Error(where + " not printed");
-  const std::string& text = found->second;
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (end == text.c_str() || *end != '\0') throw Error(where + " unreadable: '" + text + "'");
-  if (!std::isfinite(value)) throw Error(where + " is not finite: " + text);
-  return value;
-}
-
 double printed_number(const std::map<std::string, std::string>& values, const std::string& name,
                       const std::string& run_name) {
   return printed_value(values, name, run_name + ": " + name);
 }
 
-double finger_value(const StackFinger& finger, const std::string& parameter,
-                    const std::map<std::string, std::string>& values, const std::string& run_name) {
-  std::string where = run_name + ": " + parameter + " of " + finger.name + " (" + finger.path + ")";
-  double value = printed_value(values, finger_value_name(finger, parameter), where);
-  if (value < 0) throw Error(where + " is negative: " + values.at(finger_value_name(finger, parameter)));
-  return value;
+double step_charge(const std::map<std::string, std::string>& values, const std::string& state,
+                   const std::string& run_name, const ChargeStep& step) {
+  // take the conduction current off the charge of one state
+  double charge = printed_number(values, state + "_charge", run_name);
+  double before = printed_number(values, state + "_before", run_name);
+  double after = printed_number(values, state + "_after", run_name);
+  double conduction = before * (step.ramp_start - step.before) +
+                      0.5 * (before + after) * (step.ramp_end - step.ramp_start) +
+                      after * (step.after - step.ramp_end);
+  return charge - conduction;
 }
-
-}  // namespace
 
 std::map<std::string, std::pair<std::string, std::string>> written_diffusions(const std::string& text,
                                                                               const std::string& cell,
@@ -250,16 +261,7 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
 
 StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
                                        const ChargeStep& step) {
-  // take the conduction current off the charge of one state
-  auto net_charge = [&](const std::string& state) {
-    double charge = printed_number(values, state + "_charge", run_name);
-    double before = printed_number(values, state + "_before", run_name);
-    double after = printed_number(values, state + "_after", run_name);
-    double conduction = before * (step.ramp_start - step.before) +
-                        0.5 * (before + after) * (step.ramp_end - step.ramp_start) +
-                        after * (step.after - step.ramp_end);
-    return charge - conduction;
-  };
+  auto net_charge = [&](const std::string& state) { return step_charge(values, state, run_name, step); };
   auto capacitance = [&](const std::string& what, double value) {
     std::string where = run_name + ": " + what;
     if (!std::isfinite(value)) throw Error(where + " is not finite");

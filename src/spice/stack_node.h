@@ -53,6 +53,21 @@ struct ChargeStep {
   double time_step = 0.02e-12;  // s, also the greatest step
 };
 
+// One copy of the cell with sources of its own on every input and on the
+// output, each given a level or a source value
+std::string cell_copy(const ArcDrive& drive, const std::string& tag,
+                      const std::vector<std::pair<std::string, std::string>>& inputs, const std::string& output);
+
+// A number that a deck printed, named in errors with the run
+double printed_number(const std::map<std::string, std::string>& values, const std::string& name,
+                      const std::string& run_name);
+
+// Charge through a holding source over a step (the printed STATE_charge),
+// less its current read at the window's edges (STATE_before, STATE_after)
+// and taken to move linearly over the ramp
+double step_charge(const std::map<std::string, std::string>& values, const std::string& state,
+                   const std::string& run_name, const ChargeStep& step);
+
 // Fill decks/stack_charge.sp for the arc's start, end and mid-edge states,
 // with a copy at the start state whose operating point the echoes print
 std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& drive, const std::string& node,
