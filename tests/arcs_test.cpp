@@ -3,7 +3,9 @@
 
 #include "support.h"
 
+#include <fstream>
 #include <functional>
+#include <regex>
 #include <iostream>
 #include <set>
 
@@ -225,4 +227,175 @@ TEST(SmallArcs, ParallelStacksGiveEveryNodeOnce) {
 
   auto three = arcs_of(zulu::make_cell(zulu::read_subcircuit(kSmall, "parallel_three_in_series")));
   expect_stack(three, "A", Edge::fall, StackPosition::upper, 3, 1, {"a_1#", "a_2#", "a_3#", "a_4#"});
+}
+
+// Conducting fingers of every role, against the kit lines read on their own
+
+namespace {
+
+// One line of the kit file: X name, drain, gate, source, bulk, model, w, l
+struct KitLine {
+  std::string name, drain, gate, source, model;
+  double width = 0;  // metres
+};
+
+// The lines of one subcircuit, read with a pattern and nothing of the netlist reader
+std::vector<KitLine> kit_lines(const std::string& short_name) {
+  std::ifstream file(kKit);
+  const std::regex device(R"(^(X\S+) (\S+) (\S+) (\S+) \S+ (\S+) w=(\S+)u l=\S+u$)");
+  std::vector<KitLine> lines;
+  bool inside = false;
+  std::smatch match;
+  for (std::string line; std::getline(file, line);) {
+    if (line.rfind(".subckt sky130_fd_sc_hd__" + short_name + " ", 0) == 0) inside = true;
+    else if (line.rfind(".ends", 0) == 0) inside = false;
+    else if (inside && std::regex_match(line, match, device))
+      // w=650000u is 0.65 in the kit's unit of 1 um
+      lines.push_back({match[1], match[2], match[3], match[4], match[5], std::stod(match[6].str()) * 1e-6 * 1e-6});
+  }
+  return lines;
+}
+
+// Widths of one network in one input state: devices that join the output to
+// the rail directly, devices on the output whose other end reaches the rail,
+// and devices on the rail whose other end reaches the output
+struct NetworkWidths {
+  double direct = 0, upper = 0, lower = 0;
+  int direct_lines = 0, upper_lines = 0, lower_lines = 0;
+};
+
+NetworkWidths network_widths(const std::vector<KitLine>& lines, const std::map<std::string, bool>& inputs, bool n_type) {
+  const std::string rail = n_type ? "VGND" : "VPWR";
+  std::vector<const KitLine*> on;
+  for (const auto& line : lines)
+    if ((line.model.find("nfet") != std::string::npos) == n_type && inputs.at(line.gate) == n_type) on.push_back(&line);
+
+  // nodes that reach `from` through devices that are on, never passing `avoid`
+  auto reach = [&](const std::string& from, const std::string& avoid) {
+    std::set<std::string> seen{from};
+    std::vector<std::string> frontier{from};
+    while (!frontier.empty()) {
+      std::string node = frontier.back();
+      frontier.pop_back();
+      for (const auto* line : on) {
+        std::string other = line->drain == node ? line->source : line->source == node ? line->drain : "";
+        if (other.empty() || other == avoid || !seen.insert(other).second) continue;
+        frontier.push_back(other);
+      }
+    }
+    return seen;
+  };
+  auto to_rail = reach(rail, "Y");
+  auto to_output = reach("Y", rail);
+
+  NetworkWidths widths;
+  for (const auto* line : on) {
+    bool at_output = line->drain == "Y" || line->source == "Y";
+    bool at_rail = line->drain == rail || line->source == rail;
+    std::string far_from_output = line->drain == "Y" ? line->source : line->drain;
+    std::string far_from_rail = line->drain == rail ? line->source : line->drain;
+    if (at_output && at_rail) {
+      widths.direct += line->width;
+      ++widths.direct_lines;
+    } else if (at_output && to_rail.count(far_from_output)) {
+      widths.upper += line->width;
+      ++widths.upper_lines;
+    } else if (at_rail && to_output.count(far_from_rail)) {
+      widths.lower += line->width;
+      ++widths.lower_lines;
+    }
+  }
+  return widths;
+}
+
+void expect_roles_match_lines(const std::string& short_name) {
+  auto lines = kit_lines(short_name);
+  ASSERT_FALSE(lines.empty()) << short_name;
+  auto cell = kit_cell(short_name);
+  for (const auto& arc : zulu::timing_arcs(cell)) {
+    // input vectors either side of the edge
+    auto after = arc.side_states, before = arc.side_states;
+    after[arc.pin] = arc.input_edge == Edge::rise;
+    before[arc.pin] = !after[arc.pin];
+    bool pull_n = arc.pulling == Channel::n;
+    NetworkWidths pulling = network_widths(lines, after, pull_n);
+    NetworkWidths opposing = network_widths(lines, before, !pull_n);
+
+    std::string label = short_name + " " + arc.pin + "-Y-" + zulu::edge_name(arc.output_edge);
+    for (const auto& [name, value] : arc.side_states) label += " " + name + "=" + (value ? "1" : "0");
+    for (const auto& role : zulu::device_roles(arc)) {
+      const NetworkWidths& widths = role.name.rfind("pull", 0) == 0 ? pulling : opposing;
+      double width = 0;
+      int count = 0;
+      if (role.name == "pull" || role.name == "oppose") {
+        width = widths.direct, count = widths.direct_lines;
+      } else if (role.name.find("_upper") != std::string::npos) {
+        width = widths.upper, count = widths.upper_lines;
+      } else if (role.name.find("_lower") != std::string::npos) {
+        width = widths.lower, count = widths.lower_lines;
+      } else {
+        ADD_FAILURE() << label << ": unexpected role " << role.name;
+      }
+      std::cout << "  " << label << " " << role.name << ": " << role.group.fingers << " fingers, "
+                << role.group.width * 1e6 << " um (kit lines " << count << ", " << width * 1e6 << " um)\n";
+      EXPECT_NEAR(role.group.width, width, 1e-12) << label << " " << role.name;
+      EXPECT_EQ(role.group.fingers, count) << label << " " << role.name;
+      EXPECT_GT(role.group.fingers, 0) << label << " " << role.name;
+    }
+  }
+}
+
+double role_width(const ArcStage& arc, const std::string& name) {
+  for (const auto& role : zulu::device_roles(arc))
+    if (role.name == name) return role.group.width;
+  ADD_FAILURE() << "no role " << name;
+  return 0;
+}
+
+}  // namespace
+
+TEST(ConductingFingers, AndOrInvertMatchesKitLines) { expect_roles_match_lines("a21oi_2"); }
+
+TEST(ConductingFingers, NorMatchesKitLines) { expect_roles_match_lines("nor2_4"); }
+
+TEST(ConductingFingers, NandAndInverterMatchKitLines) {
+  for (const char* name : {"inv_2", "nand2_1", "nand2_8"}) expect_roles_match_lines(name);
+}
+
+// B1-Y-rise pulls up through B1 (X4, X7) over A1 (X1, X6) and A2 (X2, X3):
+// both pairs conduct with A1 and A2 low, one pair otherwise
+TEST(ConductingFingers, AndOrInvertPullUpFollowsSideState) {
+  auto arcs = zulu::timing_arcs(kit_cell("a21oi_2"));
+  int seen = 0;
+  for (const auto& arc : select(arcs, "B1", Edge::rise)) {
+    bool both_low = !arc.side_states.at("A1") && !arc.side_states.at("A2");
+    EXPECT_NEAR(role_width(arc, "pull_upper"), 2e-6, 1e-12);
+    EXPECT_NEAR(role_width(arc, "pull_lower"), both_low ? 4e-6 : 2e-6, 1e-12);
+    EXPECT_NEAR(role_width(arc, "oppose"), 1.3e-6, 1e-12);
+    ++seen;
+  }
+  EXPECT_EQ(seen, 3);
+
+  // the lone B1 pull-down works against the same pMOS stack
+  for (const auto& arc : select(arcs, "B1", Edge::fall)) {
+    bool both_low = !arc.side_states.at("A1") && !arc.side_states.at("A2");
+    EXPECT_NEAR(role_width(arc, "pull"), 1.3e-6, 1e-12);
+    EXPECT_NEAR(role_width(arc, "oppose_lower"), both_low ? 4e-6 : 2e-6, 1e-12);
+  }
+}
+
+// nor2_4 holds four fingers in each of its four devices
+TEST(ConductingFingers, NorFourFingers) {
+  auto arcs = zulu::timing_arcs(kit_cell("nor2_4"));
+  for (const auto& arc : arcs)
+    for (const auto& role : zulu::device_roles(arc)) {
+      EXPECT_EQ(role.group.fingers, 4) << role.name;
+      EXPECT_EQ(role.group.devices.size(), 1u) << role.name;
+      EXPECT_NEAR(role.group.width, role.channel == Channel::n ? 2.6e-6 : 4e-6, 1e-12) << role.name;
+    }
+}
+
+TEST(ConductingFingers, RefusesUnevenHoldingNetwork) {
+  auto uneven = zulu::make_cell(zulu::read_subcircuit(kSmall, "uneven_hold"));
+  expect_error([&] { zulu::timing_arcs(uneven); }, "the opposing network's paths differ in depth (2 against 3)");
 }

@@ -67,6 +67,31 @@ std::vector<Path> conducting_paths(const CellNetlist& cell, Channel channel, con
   return paths;
 }
 
+// Group the devices of parallel paths of one depth by their place from the
+// output. a21oi_2 pulls down through two stacks side by side, so its upper
+// group holds the upper device of each.
+std::vector<DeviceGroup> place_groups(const CellNetlist& cell, const std::vector<Path>& paths,
+                                      const std::string& network, const std::string& label) {
+  const std::size_t depth = paths.front().devices.size();
+  for (const auto& path : paths)
+    if (path.devices.size() != depth)
+      throw Error("cell " + cell.name + ", " + label + ": the " + network + " network's paths differ in depth (" +
+                  std::to_string(depth) + " against " + std::to_string(path.devices.size()) + ")");
+
+  std::vector<DeviceGroup> groups(depth);
+  for (std::size_t place = 0; place < depth; ++place) {
+    std::set<std::size_t> members;
+    for (const auto& path : paths) members.insert(path.devices[place]);
+    for (auto index : members) {
+      const auto& device = cell.devices[index];
+      groups[place].devices.push_back(device.name);
+      groups[place].fingers += device.fingers;
+      groups[place].width += device.width;
+    }
+  }
+  return groups;
+}
+
 // Position, depth and driver of the one device on the path whose gate changed
 ArcStage stage_on_path(const CellNetlist& cell, const Path& path, const std::string& pin,
                        const std::map<std::string, bool>& before, const std::map<std::string, bool>& after,
@@ -140,6 +165,16 @@ ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge inpu
                   position_name(other.position) + " of " + std::to_string(other.depth) + ")");
   }
 
+  // count the conducting fingers of both networks
+  stage.pulling_groups = place_groups(cell, paths, "pulling", label);
+  const Channel opposing = output_after ? Channel::n : Channel::p;
+  const std::string& opposing_rail = output_after ? cell.ground : cell.power;
+  auto held = conducting_paths(cell, opposing, opposing_rail, before, label);
+  if (held.empty())
+    throw Error("cell " + cell.name + ", " + label + ": no " + channel_name(opposing) + " path from " + cell.output +
+                " to " + opposing_rail + " before the edge");
+  stage.opposing_groups = place_groups(cell, held, "opposing", label);
+
   // Collect the inner nodes of every parallel path, because a cell such as
   // a21oi_2 splits its pull-down into two stacks with a node each.
   std::set<std::string> nodes;
@@ -155,6 +190,21 @@ ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge inpu
 }
 
 }  // namespace
+
+std::vector<DeviceRole> device_roles(const ArcStage& stage) {
+  std::vector<DeviceRole> roles;
+  auto add = [&](const std::string& network, Channel channel, const std::vector<DeviceGroup>& groups) {
+    for (std::size_t place = 0; place < groups.size(); ++place) {
+      std::string name = network;
+      if (groups.size() == 2) name += place == 0 ? "_upper" : "_lower";
+      else if (groups.size() > 2) name += "_" + std::to_string(place + 1);
+      roles.push_back({name, channel, groups[place]});
+    }
+  };
+  add("pull", stage.pulling, stage.pulling_groups);
+  add("oppose", stage.pulling == Channel::n ? Channel::p : Channel::n, stage.opposing_groups);
+  return roles;
+}
 
 std::vector<ArcStage> timing_arcs(const CellNetlist& cell) {
   std::vector<ArcStage> arcs;

@@ -22,6 +22,14 @@ inline const char* position_name(StackPosition position) {
   }
 }
 
+// Devices at one place on every conducting path of a network, counted from
+// the output, with their fingers and width summed
+struct DeviceGroup {
+  std::vector<std::string> devices;  // merged devices of the cell, in netlist order
+  int fingers = 0;
+  double width = 0;  // metres
+};
+
 struct ArcStage {
   std::string pin;
   Edge input_edge = Edge::rise, output_edge = Edge::fall;
@@ -31,6 +39,9 @@ struct ArcStage {
   int depth = 1;                            // series devices on the path
   std::vector<std::string> path;            // devices of the first path, output to rail
   std::vector<std::string> stack_nodes;     // inner nodes of every parallel path, sorted
+  // Conducting fingers of the pulling network after the edge and of the
+  // opposing network before it, one group a place on the path, output to rail
+  std::vector<DeviceGroup> pulling_groups, opposing_groups;
   // With two stages the pin first drives an inner inverter whose output
   // (inner_input) gates the switching device described above.
   int stages = 1;
@@ -38,5 +49,16 @@ struct ArcStage {
 };
 
 std::vector<ArcStage> timing_arcs(const CellNetlist& cell);
+
+// Device roles of an arc and their conducting fingers. A network of one
+// device in series gives the role pull or oppose, a series pair gives
+// pull_upper and pull_lower (or oppose_...), and a deeper stack numbers its
+// places from the output (pull_1, pull_2, ...).
+struct DeviceRole {
+  std::string name;
+  Channel channel = Channel::n;
+  DeviceGroup group;
+};
+std::vector<DeviceRole> device_roles(const ArcStage& stage);
 
 }  // namespace zulu

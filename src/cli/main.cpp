@@ -52,6 +52,10 @@ int main(int argc, char** argv) {
   auto* refit = app.add_subcommand("refit", "refit the models of the last good run on its own fit runs");
   cell_options(refit, options, "fits side by side");
 
+  auto* laws = app.add_subcommand(
+      "laws", "fit the device law of every device kind to an ngspice sweep and print each role of every arc");
+  cell_options(laws, options, "ngspice workers");
+
   std::string cell = options.cells.front();
   std::string arc, transition, load;
   auto* query = app.add_subcommand("query", "TCPs of one arc at one point inside its validity region");
@@ -129,6 +133,7 @@ int main(int argc, char** argv) {
     zulu::check_options(options);
     if (characterise->parsed()) return zulu::characterise(options);
     if (refit->parsed()) return zulu::refit(options);
+    if (laws->parsed()) return zulu::device_laws(options);
     if (query->parsed()) {
       zulu::check_arc_name(arc);
       zulu::Point point{zulu::parse_quantity(transition, "transition"), zulu::parse_quantity(load, "load")};

@@ -20,6 +20,7 @@
 #include "model/inverter.h"
 #include "model/stack.h"
 #include "region/region.h"
+#include "spice/device_law.h"
 #include "spice/measure.h"
 #include "spice/models.h"
 #include "spice/stack_node.h"
@@ -360,6 +361,19 @@ int solve_check(const FlowOptions& options, bool cells_given, const std::string&
 // Wall time a transient of the solver and of ngspice on one core, over the
 // check's capacitor points of inv_2 and nand2_1
 int solve_benchmark(const FlowOptions& options);
+
+// Device laws: each role of an arc with the law of its conducting fingers,
+// the fit of one finger of its kind with the gain times the finger count
+struct ArcRoleLaw {
+  std::string arc;
+  DeviceRole role;
+  LawKind kind;
+  DeviceFit fit;  // of the role's fingers; residuals are those of one finger's fit
+};
+// A kind without a fit is an error
+std::vector<ArcRoleLaw> arc_role_laws(const CellArcs& arcs, const std::map<LawKind, DeviceFit>& fits);
+// Sweep and fit every kind of the cells' roles and print one row a role of an arc
+int device_laws(const FlowOptions& options);
 
 // Table check: a written table judged by ngspice between its entries
 struct WrittenTables {

@@ -101,3 +101,15 @@ X5 a_4# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X7 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+* A over B, or over C and D, to the supply: with B, C and D low the fall of
+* Y is held back by paths of two and three devices
+.subckt uneven_hold A B C D VGND VNB VPB VPWR Y
+X0 Y A a_1# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 a_1# B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 a_1# C a_2# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 a_2# D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 Y B a_3# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X6 a_3# C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X7 a_3# D VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

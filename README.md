@@ -32,7 +32,7 @@ Every compile goes through ccache, and CMake stops when ccache is missing. Each 
 
 ## Commands
 
-The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of five commands:
+The binary is `build/zulu`, which `make characterise` and `make test` build. It takes one of six commands:
 
 | Command | Does |
 |---|---|
@@ -40,6 +40,7 @@ The binary is `build/zulu`, which `make characterise` and `make test` build. It 
 | `refit` | reruns the fit step alone on the fit runs of the last good results and replaces only their model files |
 | `query` | prints every TCP, the slew and the overshoot time of one arc at one point, or exits with status 3 outside the validity region |
 | `heldout` | reruns the held-out points and prints the worst error ratio and coverage of each arc and edge, and the case difference of each stack arc; with `--points`, runs one arc at the points of a file instead; with `--table`, judges one arc's written Liberty table between its entries |
+| `laws` | fits the device law of every device kind of the cells to an ngspice sweep and prints each role of every arc with its conducting fingers and law |
 | `solve` | runs one arc at one point in the own transient solver and prints every TCP, the slew and the overshoot time, also at the far end of a pi load; with `--check`, runs the solver's fixed check against ngspice; with `--benchmark`, times the solver against ngspice |
 
 Each command takes only the options it uses, and `build/zulu COMMAND --help` lists them with their defaults:
@@ -52,7 +53,7 @@ Each command takes only the options it uses, and `build/zulu COMMAND --help` lis
 | `--kit` | `sky130A` | all |
 | `--pdk-root` | `$PDK_ROOT` | all |
 | `--build` | `build` | all |
-| `--jobs` | one a core | `characterise`, `refit`, `heldout` |
+| `--jobs` | one a core | `characterise`, `refit`, `heldout`, `laws` |
 | `--seed` | 1 | `characterise`, `heldout` |
 | `--arc` | none, required | `query`, `solve` without `--check`, and `heldout` with `--points` or `--table` |
 | `--points` | none | `heldout`, with one `--cell` and `--arc` |
@@ -74,6 +75,8 @@ A cell is given by its full name, and a cell named twice is run once. The transi
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
 `zulu refit` fits fresh models on the fit rows of `measurements/ARC.csv` and takes the stack node capacitances from the old model files, so it starts no ngspice run. Regions, held-out runs, misses and the Liberty are left as they are, and `zulu heldout` then judges the refitted models at the held-out points of the old regions. An arc without a model file is named on stderr and not refitted. For an arc of a two-device stack whose cell has a characterised arc of the same output edge with the other case on the same stack node, the bench also prints `ARC_case_difference`. It is the largest difference between the two models at the arc's held-out runs, over every TCP, the slew and the overshoot time where both have one, divided by the bound of the arc's measured figure. The bench also runs the other-case arc in ngspice at the same points and prints the same figure between the two sets of runs as `ARC_measured_case_difference`.
+
+`zulu laws` finds, for every arc and side state, the fingers that conduct in each device role: the pulling network after the edge and the opposing network before it, each as `pull` and `oppose` for one device in series or `_upper` and `_lower` for a series pair, counted from the output. It sweeps one finger of each device kind in ngspice, with its source and bulk at the rail and Vgs and Vds from 0 to the corner's VDD in 72 steps each, and fits the stage's own law (softplus, DIBL, λ and VDSAT terms) to BSIM4's channel current, weighted in log current. The drain junction's current, which holds ngspice's gmin of 1 pS, is left out because it is no part of the channel. A role's law is its kind's law with the gain times its finger count. The command prints a CSV row a role of an arc, with the residual of the kind's fit as the root mean square and the largest of ln(I_law / I), and keeps no file of its runs.
 
 `zulu solve` builds the arc's stage from the cell's transistor netlist, looks every MOSFET up in the device tables of the corner, which the first run sweeps into `BUILD/device_tables/` with ngspice, and integrates it as the ngspice decks drive it. It needs no characterised model. `zulu solve --check` runs inv_2, nand2_1 and nor2_4 (or the cells of `--cell`) at fixed points with a capacitor and a pi load through the solver and through ngspice, prints a row a point and ends with `ARC_c_worst_ratio` and `ARC_pi_worst_ratio` for every arc, and for stack arcs the bump figures. It exits with status 1 when a run failed. `doc/solver.rst` describes the solver, its check and its speed.
 
