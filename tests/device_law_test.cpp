@@ -325,6 +325,8 @@ const Bench& bench(size_t kind) {
     here.fit = fit_device_law(sweeps.at(0));
     std::cout << "  operating points\n";
     here.currents = operating_points(setup, kKinds[kind]);
+    std::error_code ignored;
+    std::filesystem::remove_all(std::filesystem::path(setup.run_root).parent_path(), ignored);
   } catch (const std::exception& failure) {
     here.error = failure.what();
   }
