@@ -102,6 +102,53 @@ struct Identity {
   }
 };
 
+// The measured figures of a stage as the model file names them
+std::vector<std::pair<std::string, double>> measured_figures(const std::string& kind, const MeasuredStage& stage) {
+  std::vector<std::pair<std::string, double>> values{{"output_cap", stage.output_cap},
+                                                     {"miller_cap", stage.miller_cap}};
+  if (kind == "stack") {
+    values.emplace_back("channel_cap", stage.channel_rail);
+    values.emplace_back("channel_cap_mid", stage.channel_mid);
+    name_device(stage.single, "single", values);
+    name_device(stage.series, "series", values);
+  } else {
+    name_device(stage.pull, "pull", values);
+    name_device(stage.oppose, "oppose", values);
+  }
+  for (auto& value : values) value.first += "_netlist";
+  return values;
+}
+
+MeasuredStage measured_from(const std::string& kind, const std::map<std::string, double>& given,
+                            const std::string& source) {
+  // every figure of the kind must be given, and nothing else
+  MeasuredStage blank;
+  std::vector<std::pair<std::string, double>> values;
+  for (auto [name, ignored] : measured_figures(kind, blank)) {
+    auto found = given.find(name);
+    if (found == given.end()) throw Error(source + ": " + kind + " model file has no " + name);
+    values.push_back({name.substr(0, name.size() - std::string("_netlist").size()), found->second});
+  }
+  if (given.size() != values.size())
+    for (const auto& [name, ignored] : given)
+      if (std::none_of(values.begin(), values.end(), [&](const auto& value) { return value.first + "_netlist" == name; }))
+        throw Error(source + ": " + name + " is not a figure of a " + kind + " model");
+
+  MeasuredStage stage;
+  stage.output_cap = named_value(values, "output_cap", kind);
+  stage.miller_cap = named_value(values, "miller_cap", kind);
+  if (kind == "stack") {
+    stage.channel_rail = named_value(values, "channel_cap", kind);
+    stage.channel_mid = named_value(values, "channel_cap_mid", kind);
+    stage.single = named_device(values, "single", kind);
+    stage.series = named_device(values, "series", kind);
+  } else {
+    stage.pull = named_device(values, "pull", kind);
+    stage.oppose = named_device(values, "oppose", kind);
+  }
+  return stage;
+}
+
 }  // namespace
 
 std::string write_model_file(const Corner& corner, const ArcModel& arc, const std::string& command) {
@@ -115,6 +162,13 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc, const st
     out << "stack_case " << stack_case_name(stack->stack_case()) << "\nstack_type " << (stack->p_type() ? "p" : "n")
         << std::setprecision(17) << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
         << stack->netlist().stack_coupling << std::setprecision(12) << "\n";
+  std::optional<MeasuredStage> measured;
+  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get())) measured = stack->netlist().stage;
+  if (const auto* inverter = dynamic_cast<const InverterModel*>(arc.model.get())) measured = inverter->measured();
+  if (!measured) throw Error(arc.cell + " " + arc.name + ": the model holds no measured stage to write");
+  out << std::setprecision(17);
+  for (const auto& [name, value] : measured_figures(arc.model->kind(), *measured)) out << name << " " << value << "\n";
+  out << std::setprecision(12);
   if (arc.stack_node) {
     std::vector<std::string> nodes = arc.stack ? arc.stack->stack_nodes : std::vector<std::string>{};
     out << "# stack node" << (nodes.size() > 1 ? "s" : "");
@@ -156,6 +210,7 @@ ModelFile read_model_file(const Corner& corner, const std::string& folder, const
   std::set<std::string> seen;
   std::string kind, stack_case, stack_type;
   StackNetlist netlist;
+  std::map<std::string, double> measured;
   double fit_residual = 0;
   for (const auto& [number, line] : complete_lines(read_text(model_path), model_path)) {
     std::string where = model_path + ":" + std::to_string(number);
@@ -184,6 +239,7 @@ ModelFile read_model_file(const Corner& corner, const std::string& folder, const
     else if (key == "stack_type") stack_type = word();
     else if (key == "stack_cap_netlist") netlist.stack_cap = value();
     else if (key == "stack_coupling_netlist") netlist.stack_coupling = value();
+    else if (key.size() > 8 && key.compare(key.size() - 8, 8, "_netlist") == 0) measured[key] = value();
     else if (key == "input_threshold") conditions.input_threshold = value();
     else if (key == "ramp_factor") conditions.ramp_factor = value();
     else if (key == "slew_lower") conditions.slew_lower = value();
@@ -214,8 +270,9 @@ ModelFile read_model_file(const Corner& corner, const std::string& folder, const
 
   std::shared_ptr<TcpModel> model;
   if (kind == "inverter") {
-    model = std::make_shared<InverterModel>(conditions);
+    model = std::make_shared<InverterModel>(conditions, FitSettings{}, measured_from(kind, measured, model_path));
   } else if (kind == "stack") {
+    netlist.stage = measured_from(kind, measured, model_path);
     for (const char* required : {"stack_case", "stack_type", "stack_cap_netlist", "stack_coupling_netlist"})
       if (!seen.count(required)) throw Error(model_path + ": stack model file has no " + required);
     if (stack_case != "upper" && stack_case != "lower")

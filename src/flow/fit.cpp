@@ -52,7 +52,11 @@ void fit_arcs(CellRun& run, int workers) {
   // record the misses in arc order, and print each fit's time for the budget
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
-    std::cerr << "fit time: " << arc.name << " " << format_number(seconds[a], 3) << " s, " << steps[a] << " steps\n";
+    std::cerr << "fit time: " << arc.name << " " << format_number(seconds[a], 3) << " s, " << steps[a] << " steps";
+    if (errors[a].empty())
+      std::cerr << ", " << arc.model->agreeing_starts() << " of " << arc.model->fit_starts()
+                << " starts within 1 % of the kept parameters";
+    std::cerr << "\n";
     arc.fitted = errors[a].empty();
     if (arc.fitted) continue;
     run.miss(arc.name, "fit failed: " + errors[a]);

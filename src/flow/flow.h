@@ -24,6 +24,7 @@
 #include "spice/measure.h"
 #include "spice/models.h"
 #include "spice/stack_node.h"
+#include "spice/stage_charge.h"
 
 namespace zulu {
 
@@ -100,6 +101,7 @@ struct ArcModel {
   ArcDrive drive;
   std::optional<ArcStage> stack;  // the series pair under the output, when the arc has one
   std::optional<StackNodeCapacitance> stack_node;  // as ngspice gave it, for the model file
+  std::optional<StageCharges> charges;             // the same for the rest of the stage
   std::vector<Measurement> fit_runs, region_runs, heldout_runs;
   bool fitted = false;
 };
@@ -380,6 +382,13 @@ struct ArcRoleLaw {
 std::vector<ArcRoleLaw> arc_role_laws(const CellArcs& arcs, const std::map<LawKind, DeviceFit>& fits);
 // Sweep and fit every kind of the cells' roles and print one row a role of an arc
 int device_laws(const FlowOptions& options);
+// Sweep each kind in ngspice and fit its law, one session a kind
+std::map<LawKind, DeviceFit> fit_kind_laws(const Corner& corner, const std::vector<LawKind>& kinds,
+                                           const std::string& run_root);
+// The stage of an arc as ngspice measured it: its charges, and each role's
+// law from the fits of its kinds
+MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const StageCharges& charges,
+                             const std::map<LawKind, DeviceFit>& fits);
 
 // Table check: a written table judged by ngspice between its entries
 struct WrittenTables {

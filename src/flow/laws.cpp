@@ -30,6 +30,29 @@ std::vector<ArcRoleLaw> arc_role_laws(const CellArcs& arcs, const std::map<LawKi
   return rows;
 }
 
+std::map<LawKind, DeviceFit> fit_kind_laws(const Corner& corner, const std::vector<LawKind>& kinds,
+                                           const std::string& run_root) {
+  LawSweepSetup setup;
+  setup.models = corner.setup.models;
+  setup.spiceinit = corner.setup.spiceinit;
+  setup.deck_folder = corner.setup.deck_folder;
+  setup.run_root = run_root;
+  setup.vdd = corner.setup.vdd;
+  setup.temperature = corner.header.temperature;
+  setup.workers = corner.setup.workers;
+  std::cerr << "laws: sweeping " << kinds.size() << " device kinds at " << format_number(setup.temperature) << " C, "
+            << setup.steps + 1 << " levels of Vgs and Vds\n";
+  auto sweeps = sweep_device_laws(setup, kinds);
+  std::map<LawKind, DeviceFit> fits;
+  for (size_t k = 0; k < kinds.size(); ++k) {
+    DeviceFit& fit = fits[kinds[k]] = fit_device_law(sweeps[k]);
+    std::cerr << "laws: " << law_kind_name(kinds[k]) << " " << fit.points << " points, " << fit.iterations
+              << " iterations, ln rms " << format_number(fit.log_rms) << ", worst " << format_number(fit.log_worst)
+              << "\n";
+  }
+  return fits;
+}
+
 int device_laws(const FlowOptions& options) {
   install_stop_handlers();
   Corner corner = open_corner(options);
@@ -48,25 +71,10 @@ int device_laws(const FlowOptions& options) {
   }
 
   // sweep and fit each kind once
-  LawSweepSetup setup;
-  setup.models = corner.setup.models;
-  setup.spiceinit = corner.setup.spiceinit;
-  setup.deck_folder = corner.setup.deck_folder;
-  setup.run_root = corner.out + "/runs_laws_" + std::to_string(getpid());
-  setup.vdd = corner.setup.vdd;
-  setup.temperature = corner.header.temperature;
-  setup.workers = corner.setup.workers;
   std::vector<LawKind> kinds;
   for (const auto& entry : fits) kinds.push_back(entry.first);
-  std::cerr << "laws: sweeping " << kinds.size() << " device kinds at " << format_number(setup.temperature) << " C, "
-            << setup.steps + 1 << " levels of Vgs and Vds\n";
-  auto sweeps = sweep_device_laws(setup, kinds);
-  for (size_t k = 0; k < kinds.size(); ++k) {
-    DeviceFit& fit = fits[kinds[k]] = fit_device_law(sweeps[k]);
-    std::cerr << "laws: " << law_kind_name(kinds[k]) << " " << fit.points << " points, " << fit.iterations
-              << " iterations, ln rms " << format_number(fit.log_rms) << ", worst " << format_number(fit.log_worst)
-              << "\n";
-  }
+  std::string run_root = corner.out + "/runs_laws_" + std::to_string(getpid());
+  fits = fit_kind_laws(corner, kinds, run_root);
 
   // one row a role of an arc
   std::cout << "cell,arc,role,channel,devices,fingers,width_um,kind,gain,threshold,alpha,vdsat_gain,"
@@ -86,7 +94,7 @@ int device_laws(const FlowOptions& options) {
     }
 
   std::error_code ignored;
-  std::filesystem::remove_all(setup.run_root, ignored);
+  std::filesystem::remove_all(run_root, ignored);
   return 0;
 }
 

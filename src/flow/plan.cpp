@@ -1,4 +1,6 @@
 // Plan and simulate
+#include <algorithm>
+#include <cmath>
 #include <iostream>
 #include <map>
 
@@ -99,6 +101,62 @@ Domain cell_domain(const CellIndex& index) {
   return Domain{least_transition, index.transition.back(), index.load.front(), index.load.back()};
 }
 
+MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const StageCharges& charges,
+                             const std::map<LawKind, DeviceFit>& fits) {
+  MeasuredStage measured;
+  measured.output_cap = 0.5 * (charges.output_cap_start + charges.output_cap_end);
+  measured.miller_cap = charges.miller_coupled ? charges.miller_cap : 0;
+  measured.channel_rail = charges.channel_cap_rail();
+  measured.channel_mid = charges.channel_cap_mid();
+
+  // each role's law from its conducting fingers
+  std::map<std::string, DeviceRole> roles;
+  for (const auto& role : device_roles(arc.stage)) roles[role.name] = role;
+  auto law_of = [&](const DeviceRole& role) {
+    LawKind kind = role_kind(run.cell, role.group, arc.name + " " + role.name);
+    auto fit = fits.find(kind);
+    if (fit == fits.end()) throw Error(run.name + " " + arc.name + ": no law of " + law_kind_name(kind));
+    return parallel_law(fit->second.law, role.group.fingers);
+  };
+  auto role = [&](const std::string& name) -> const DeviceRole& {
+    auto found = roles.find(name);
+    if (found == roles.end()) throw Error(run.name + " " + arc.name + ": no device role " + name);
+    return found->second;
+  };
+
+  // the pair of a stack as one law, at the mean drive of its two places
+  auto pair_law = [&](const std::string& network) {
+    DeviceLaw upper = law_of(role(network + "_upper")), lower = law_of(role(network + "_lower"));
+    upper.gain = std::sqrt(upper.gain * lower.gain);
+    return upper;
+  };
+
+  // the lone device of a network, or the place of a pair that the pin gates
+  auto lone_law = [&](const std::string& network) {
+    if (roles.count(network)) return law_of(role(network));
+    for (const char* place : {"_upper", "_lower"}) {
+      const DeviceRole& candidate = role(network + place);
+      for (const auto& device : run.cell.devices)
+        if (device.gate == arc.stage.pin &&
+            std::count(candidate.group.devices.begin(), candidate.group.devices.end(), device.name))
+          return law_of(candidate);
+    }
+    throw Error(run.name + " " + arc.name + ": the pin gates no place of the " + network + " network");
+  };
+
+  if (!arc.stack) {
+    measured.pull = law_of(role("pull"));
+    measured.oppose = law_of(role("oppose"));
+  } else if (arc.stage.depth > 1) {
+    measured.series = pair_law("pull");
+    measured.single = lone_law("oppose");
+  } else {
+    measured.series = pair_law("oppose");
+    measured.single = lone_law("pull");
+  }
+  return measured;
+}
+
 CellArcs read_cell_arcs(const std::string& netlist, const std::string& cell_name) {
   CellArcs arcs;
   arcs.subcircuit = read_subcircuit(netlist, cell_name);
@@ -153,16 +211,17 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     requests.push_back({arc.drive, corner.thresholds, region_points(run.domain), "region"});
   }
 
-  // read the capacitances of the stack nodes from ngspice, every arc's runs in one pool
+  // measure every arc's stage charges and the stack nodes of the stack arcs, every run in one pool
+  std::vector<StageChargeRuns> charge_runs;
   std::vector<size_t> stacked;
   std::vector<StackNodeRuns> planned;
   std::vector<SpiceJob> jobs;
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
-    if (!arc.stack) {
-      arc.model = make_arc_model(arc, std::nullopt);
-      continue;
-    }
+    charge_runs.push_back(plan_stage_charges(corner.setup, run.subcircuit, arc.drive, lone_channel(arc.stage, arc.stack),
+                                             short_cell(run.name) + "_" + arc.name + "_charge"));
+    jobs.insert(jobs.end(), charge_runs.back().jobs.begin(), charge_runs.back().jobs.end());
+    if (!arc.stack) continue;
     std::cerr << "stack node: " << arc.name;
     for (const auto& node : arc.stack->stack_nodes) std::cerr << " " << node;
     std::cerr << "\n";
@@ -173,11 +232,35 @@ void simulate_plan(const Corner& corner, CellRun& run) {
   }
   auto outputs = run_ngspice(jobs, corner.setup.run_root, corner.setup.spiceinit, corner.setup.workers);
   auto next = outputs.begin();
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    std::vector<SpiceOutput> own(next, next + charge_runs[a].jobs.size());
+    next += charge_runs[a].jobs.size();
+    run.arcs[a].charges = read_stage_charges(charge_runs[a], own);
+  }
+  std::vector<StackNodeCapacitance> nodes;
   for (size_t k = 0; k < stacked.size(); ++k) {
-    ArcModel& arc = run.arcs[stacked[k]];
     std::vector<SpiceOutput> own(next, next + planned[k].jobs.size());
     next += planned[k].jobs.size();
-    StackNodeCapacitance measured = read_stack_nodes(planned[k], own);
+    nodes.push_back(read_stack_nodes(planned[k], own));
+  }
+
+  // fit the law of every device kind of the cell
+  std::map<LawKind, DeviceFit> kind_fits;
+  for (const auto& arc : run.arcs)
+    for (const auto& role : device_roles(arc.stage))
+      kind_fits[role_kind(run.cell, role.group, arc.name + " " + role.name)] = DeviceFit{};
+  std::vector<LawKind> kinds;
+  for (const auto& entry : kind_fits) kinds.push_back(entry.first);
+  kind_fits = fit_kind_laws(corner, kinds, corner.setup.run_root + "/laws_" + short_cell(run.name));
+
+  for (auto& arc : run.arcs) {
+    if (arc.stack) continue;
+    arc.model = std::make_shared<InverterModel>(arc.conditions, FitSettings{},
+                                                measured_stage(run, arc, *arc.charges, kind_fits));
+  }
+  for (size_t k = 0; k < stacked.size(); ++k) {
+    ArcModel& arc = run.arcs[stacked[k]];
+    const StackNodeCapacitance& measured = nodes[k];
 
     // Seed CX and CXg from the charge at the edge's own states, because the
     // junction and overlap sums leave out the channel charge at X (0.63 fF
@@ -188,7 +271,8 @@ void simulate_plan(const Corner& corner, CellRun& run) {
                   format_number(measured.self_charge_cap * 1e15) + " fF is not above its gate coupling " +
                   format_number(measured.gate_charge_cap * 1e15) + " fF");
     arc.stack_node = measured;
-    arc.model = make_arc_model(arc, StackNetlist{fixed, measured.gate_charge_cap});
+    arc.model = make_arc_model(
+        arc, StackNetlist{fixed, measured.gate_charge_cap, measured_stage(run, arc, *arc.charges, kind_fits)});
   }
 
   std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";

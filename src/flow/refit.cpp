@@ -14,14 +14,17 @@ namespace zulu {
 
 namespace {
 
-// A fresh model of the planned kind and case. The stack node's capacitances
-// come from the old model file, so no ngspice run is needed.
+// A fresh model of the planned kind and case. The measured stage comes from
+// the old model file, so no ngspice run is needed.
 std::shared_ptr<TcpModel> fresh_model(const ArcModel& arc, const ModelFile& old, const std::string& path) {
   const auto* old_stack = dynamic_cast<const StackModel*>(old.model.get());
   if (!arc.stack && old_stack) throw Error(path + ": a stack model, but the arc is planned without a stack");
   if (arc.stack && !old_stack)
     throw Error(path + ": model " + old.model->kind() + ", but the arc is planned with a stack");
-  return make_arc_model(arc, old_stack ? std::optional<StackNetlist>(old_stack->netlist()) : std::nullopt);
+  if (old_stack) return make_arc_model(arc, old_stack->netlist());
+  const auto* old_inverter = dynamic_cast<const InverterModel*>(old.model.get());
+  if (!old_inverter) throw Error(path + ": model " + old.model->kind() + " is not an inverter or a stack");
+  return std::make_shared<InverterModel>(arc.conditions, FitSettings{}, old_inverter->measured());
 }
 
 }  // namespace

@@ -99,13 +99,28 @@ DeviceLaw start_device(double on_current, double vdd) {
   return device;
 }
 
-InverterModel::InverterModel(StageConditions conditions, FitSettings settings)
-    : TcpModel(std::move(conditions), std::move(settings)) {}
+HoldWeights measured_hold_weights() { return HoldWeights{}; }
+
+InverterModel::InverterModel(StageConditions conditions, FitSettings settings, std::optional<MeasuredStage> measured)
+    : TcpModel(std::move(conditions), std::move(settings)), measured_(std::move(measured)) {
+  if (measured_ && !(measured_->output_cap > 0 && measured_->miller_cap > 0))
+    throw Error("inverter model: the measured output and Miller capacitances must be positive");
+}
 
 Eigen::VectorXd InverterModel::start_vector(const FitStart& start) const {
-  // seed both devices alike, the opposing one at half the drive
   double vdd = conditions_.vdd;
   Eigen::VectorXd vector(physical_count);
+
+  // start from the measured stage where there is one
+  if (measured_) {
+    pack_device(measured_->pull, vdd, vector, 0);
+    pack_device(measured_->oppose, vdd, vector, device_fields);
+    vector[2 * device_fields] = std::log(measured_->output_cap);
+    vector[2 * device_fields + 1] = std::log(measured_->miller_cap);
+    return vector;
+  }
+
+  // seed both devices alike, the opposing one at half the drive
   DeviceLaw pull = start_device(start.on_current, vdd);
   DeviceLaw oppose = pull;
   oppose.gain = 0.5 * pull.gain;
@@ -117,10 +132,27 @@ Eigen::VectorXd InverterModel::start_vector(const FitStart& start) const {
 }
 
 std::vector<int> InverterModel::held_parameters() const {
+  // a measured stage holds every figure, gains and capacitances too
   std::vector<int> held;
+  int first = measured_ ? 0 : 1;
   for (int device = 0; device < 2; ++device)
-    for (int field = 1; field < device_fields; ++field) held.push_back(device * device_fields + field);
+    for (int field = first; field < device_fields; ++field) held.push_back(device * device_fields + field);
+  if (measured_) {
+    held.push_back(2 * device_fields);
+    held.push_back(2 * device_fields + 1);
+  }
   return held;
+}
+
+double InverterModel::held_weight(int parameter) const {
+  if (!measured_) return settings_.prior_weight;
+  HoldWeights weights = measured_hold_weights();
+  return parameter >= 2 * device_fields ? weights.capacitance : weights.device;
+}
+
+std::optional<Eigen::VectorXd> InverterModel::held_centre(const FitStart& start) const {
+  if (!measured_) return std::nullopt;
+  return start_vector(start);
 }
 
 RawResponse InverterModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {

@@ -15,17 +15,26 @@ namespace zulu {
 // capacitance CM from the input and the own output capacitance CO
 class InverterModel : public TcpModel {
  public:
-  explicit InverterModel(StageConditions conditions, FitSettings settings = {});
+  explicit InverterModel(StageConditions conditions, FitSettings settings = {},
+                         std::optional<MeasuredStage> measured = std::nullopt);
 
   std::string kind() const override { return "inverter"; }
-  std::shared_ptr<TcpModel> blank() const override { return std::make_shared<InverterModel>(conditions_, settings_); }
+  std::shared_ptr<TcpModel> blank() const override {
+    return std::make_shared<InverterModel>(conditions_, settings_, measured_);
+  }
+  const std::optional<MeasuredStage>& measured() const { return measured_; }
 
  protected:
   Eigen::VectorXd start_vector(const FitStart& start) const override;
   std::vector<int> held_parameters() const override;
+  double held_weight(int parameter) const override;
+  std::optional<Eigen::VectorXd> held_centre(const FitStart& start) const override;
   RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const override;
   std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override;
   Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override;
+
+ private:
+  std::optional<MeasuredStage> measured_;
 };
 
 // Device laws on the fit's real line, shared by every stage model

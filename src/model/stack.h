@@ -1,6 +1,7 @@
 // Stack TCP model
 #pragma once
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -15,6 +16,7 @@ namespace zulu {
 struct StackNetlist {
   double stack_cap = 0;       // F
   double stack_coupling = 0;  // F
+  std::optional<MeasuredStage> stage;  // the rest of the stage, where it was measured
 };
 
 // The stack's shape parameters are held five times more loosely than the
@@ -65,6 +67,9 @@ class StackModel : public TcpModel {
   template <class T, class Vector>
   BasicStackStage<T> unpack_as(const Vector& parameters) const;
   Eigen::VectorXd start_with(const FitStart& start, double body, double drive) const;
+  std::optional<Eigen::VectorXd> held_centre(const FitStart& start) const override;
+  // Bounds of the lone device's channel share, the two measured values
+  std::optional<Limits> channel_limits() const;
   bool input_rises_in_frame() const;
   std::vector<double> frame_levels() const;
 

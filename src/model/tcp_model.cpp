@@ -328,6 +328,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   // different body and drive starts.
   std::vector<int> held = held_parameters();
   auto candidates = start_vectors(start);
+  auto measured_centre = held_centre(start);
 
   bool gradients = gives_gradients();
 
@@ -335,9 +336,10 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   // it, for a number of steps. A start that cannot be evaluated gives none.
   auto run_start = [&](size_t candidate, const LevenbergResult* earlier, int steps,
                        double stop_gain) -> std::optional<LevenbergResult> {
-    // Shape parameters are held loosely near the start, because nine points
-    // leave some of them free to run to their limits.
-    const Eigen::VectorXd& centre = candidates[candidate];
+    // Held parameters are pulled towards the measured stage, or else towards
+    // the start, because nine points leave some of them free to run to their
+    // limits.
+    const Eigen::VectorXd& centre = measured_centre ? *measured_centre : candidates[candidate];
     ResidualFunction residual = [&](const Eigen::VectorXd& vector, Eigen::VectorXd& residuals) {
       std::vector<double> unused;
       Eigen::VectorXd ratios;
@@ -375,7 +377,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
         settings_.progress(line);
       };
     try {
-      LevenbergResult result = levenberg_marquardt(residual, earlier ? earlier->parameters : centre,
+      LevenbergResult result = levenberg_marquardt(residual, earlier ? earlier->parameters : candidates[candidate],
                                                    Eigen::VectorXd::Ones(centre.size()), levenberg, jacobian_of);
       result.iterations += done;
       return result;
@@ -436,6 +438,19 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
     }
   }
   if (!best) throw Error(name + ": no start gave a stage that can be evaluated at the fit points");
+
+  // count the starts that ended at the kept parameters
+  auto kept = physical(*best);
+  fit_starts_ = static_cast<int>(candidates.size());
+  agreeing_starts_ = 0;
+  for (const auto& run : runs) {
+    if (!run) continue;
+    auto ended = physical(run->parameters);
+    bool same = ended.size() == kept.size();
+    for (size_t k = 0; same && k < kept.size(); ++k)
+      same = std::fabs(ended[k].second - kept[k].second) <= 0.01 * std::fabs(kept[k].second);
+    agreeing_starts_ += same;
+  }
   parameters_ = *best;
   corrections_ = best_corrections;
   fit_residual_ = best_worst;
