@@ -72,6 +72,41 @@ The own solver (``doc/solver.rst``) adds its sources to the build, its unit test
 
 The solver adds about 51 s to the build and 47 s to the unit tests. The first of the device table tests sweeps the tables into a folder that the later test processes share (about 35 s of a core), and the ramps and operating points against ngspice load the models once each. The three solver benches took 52 s (with the table sweep), 59 s and 55 s, and signoff runs them two benches at a time beside the held-out benches, so they add about 83 s to the spec check. The characterisation did not change, so its 189 s less is the spread between the two runs on the shared machine, and the two whole runs are not a measure of the solver's minutes.
 
+The continuous models
+---------------------
+
+The decks load only the files of the corner's section under ``continuous/`` (``doc/method.rst``, Measurements). ``.ci/run`` on a clean clone of commit 2babcd4 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while helpers' builds and ngspice runs used four of the machine's other cores, passed in 1,332 s (22.2 minutes), with ``SIGNOFF OPEN`` on the two cells that stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 2-core time at commit 2babcd4
+     - At commit 0c27831
+   * - setup and lock copies, packages already installed
+     - 2 s
+     - 2 s
+   * - build, ccache empty
+     - 313 s
+     - 287 s
+   * - unit tests, 354 cases (three skipped as listed misses)
+     - 77 s
+     - 249 s
+   * - ``make characterise``, 1,783 runs of the method and 24 stack node sessions
+     - 517 s
+     - 642 s
+   * - flow checks
+     - 58 s
+     - 76 s
+   * - ``signoff run signoff/plain.toml``
+     - 365 s, with spec 254 s and faults 109 s
+     - 332 s, with spec 227 s and faults 103 s
+   * - whole of CI
+     - 1,332 s
+     - 1,588 s
+
+The unit tests lost most of their time, because each of their ngspice sessions had read the whole section before its first point. The characterisation lost less, because its batches already read the models once a worker and most of its time is now the runs themselves, at about 0.5 s of CPU a run (1,034 s of CPU for the 1,783 runs, 24 stack node sessions and 24 fits). The signoff benches still load the whole section through ``$SIGNOFF_HEADER``, so the spec check did not get faster. The build is now the second largest stage, because every run of CI starts with an empty ccache.
+
 Counts of the characterisation
 ------------------------------
 
@@ -201,4 +236,4 @@ The same three arcs stay over 150. No other grid entry lies on a fit or region p
 Minutes left for the parts to come
 ----------------------------------
 
-Of the 60 minutes, 32.9 remain. The plan's table gives 17 of them to the parts that are not built (the solver bench and device tables of one corner 3, now built and about 3 minutes, paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1). The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 57 minutes, so a part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
+Of the 60 minutes, 37.8 remain after the run of commit 2babcd4. The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 2.8 minutes inside its 25. The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 50 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.

@@ -481,3 +481,23 @@ The own solver (``doc/solver.rst``) changes the plan in these ways: device table
      - low
      - The tricubic interpolation has its own tests on a table whose corners all differ, off the grid in every axis and in the first and last interval, against a hand calculation, and the junction and overlap curves have theirs. The relative error in subthreshold was not measured, and the stack node's level before the edge is not compared between the two engines.
      - ``tests/tricubic_test.cpp`` and the curve test of ``tests/device_table_test.cpp``.
+
+Findings of the review of the continuous models and stage charges
+------------------------------------------------------------------
+
+The change that makes the decks read the corner's continuous models alone and holds every stage charge and device law to ngspice was reviewed by one reviewer who saw only the specification, the plan and the earlier rounds. The reviewer ran short ngspice decks of one thread at tt and 25 C. The model subset held at ss and ff, because no parameter of a left-out file is defined again in a kept one and a missing parameter stops ngspice. The review's findings 15 to 19 concern the stage charges and device laws and are taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 64
+     - A cell whose netlist names a device that only the legacy discrete files define would lose its model once the decks leave those files out.
+     - medium
+     - The run fails with ngspice's own message and the cell's name, and no figure is written. No cell of sky130_fd_sc_hd instantiates a device of those files. The benches under ``signoff`` keep the whole section through ``$SIGNOFF_HEADER``.
+     - ``CornerModels.UndefinedDeviceFailsTheRun``, ``CornerModels.ChosenFilesAgreeWithTheWholeSection`` and ``Reference.UnknownCellFailsTheRun``.
