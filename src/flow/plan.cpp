@@ -215,7 +215,7 @@ void simulate_plan(const Corner& corner, CellRun& run) {
   std::vector<StageChargeRuns> charge_runs;
   std::vector<size_t> stacked;
   std::vector<StackNodeRuns> planned;
-  std::vector<SpiceJob> jobs;
+  std::vector<SpiceJob> jobs, stack_jobs;
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
     charge_runs.push_back(plan_stage_charges(corner.setup, run.subcircuit, arc.drive, lone_channel(arc.stage, arc.stack),
@@ -228,8 +228,11 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     stacked.push_back(a);
     planned.push_back(plan_stack_nodes(corner.setup, run.subcircuit, arc.drive, arc.stack->stack_nodes,
                                        short_cell(run.name) + "_" + arc.name + "_stack"));
-    jobs.insert(jobs.end(), planned.back().jobs.begin(), planned.back().jobs.end());
+    stack_jobs.insert(stack_jobs.end(), planned.back().jobs.begin(), planned.back().jobs.end());
   }
+
+  // the charge runs first, then the stack nodes', read back in that order
+  jobs.insert(jobs.end(), stack_jobs.begin(), stack_jobs.end());
   auto outputs = run_ngspice(jobs, corner.setup.run_root, corner.setup.spiceinit, corner.setup.workers);
   auto next = outputs.begin();
   for (size_t a = 0; a < run.arcs.size(); ++a) {
