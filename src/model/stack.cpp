@@ -88,7 +88,7 @@ StackModel::StackModel(StageConditions conditions, StackCase which, bool p_type,
 }
 
 std::optional<Limits> StackModel::channel_limits() const {
-  if (!netlist_.stage) return std::nullopt;
+  if (!netlist_.stage || !measured_hold_weights().channel) return std::nullopt;
   return Limits{std::min(netlist_.stage->channel_rail, netlist_.stage->channel_mid),
                 std::max(netlist_.stage->channel_rail, netlist_.stage->channel_mid)};
 }
@@ -125,7 +125,7 @@ Eigen::VectorXd StackModel::start_vector(const FitStart& start) const { return s
 
 std::vector<Eigen::VectorXd> StackModel::start_vectors(const FitStart& start) const {
   std::vector<Eigen::VectorXd> starts;
-  if (netlist_.stage)
+  if (netlist_.stage && measured_hold_weights().laws)
     for (auto [body, drive] : measured_grid) starts.push_back(start_with(start, body, drive));
   else
     for (auto [body, drive] : start_grid) starts.push_back(start_with(start, body, drive));
@@ -133,46 +133,42 @@ std::vector<Eigen::VectorXd> StackModel::start_vectors(const FitStart& start) co
 }
 
 std::optional<Eigen::VectorXd> StackModel::held_centre(const FitStart& start) const {
-  if (!netlist_.stage) return std::nullopt;
+  if (!netlist_.stage || !measured_hold_weights().laws) return std::nullopt;
   return start_with(start, measured_grid[0].first, measured_grid[0].second);
 }
 
 Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, double drive) const {
   double vdd = conditions_.vdd;
-
-  // start from the measured stage, with the pair's drive scaled
-  if (netlist_.stage) {
-    const MeasuredStage& measured = *netlist_.stage;
-    DeviceLaw series = measured.series;
-    series.gain *= drive;
-    Eigen::VectorXd vector(physical_count);
-    pack_device(measured.single, vdd, vector, single_base);
-    pack_device(series, vdd, vector, series_base);
-    vector[body_index] = to_line(body, body_limits);
-    vector[output_cap_index] = cap_to_line(measured.output_cap);
-    vector[miller_cap_index] = cap_to_line(measured.miller_cap);
-    vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
-    vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
-    vector[channel_index] = channel_to_line(0.5 * (measured.channel_rail + measured.channel_mid), channel_limits());
-    return vector;
-  }
-
-  // A pair in series carries a little over half the current of one device,
-  // so the stack's devices start at drive times the current that swings the
-  // output when the stack pulls, and the lone device at half of it.
-  bool stack_pulls = input_rises_in_frame();
-  DeviceLaw series = start_device((stack_pulls ? drive : drive / 1.6) * start.on_current, vdd);
-  DeviceLaw single = start_device((stack_pulls ? 0.5 : 1.0) * start.on_current, vdd);
-
+  HoldWeights hold = measured_hold_weights();
+  const MeasuredStage* measured = netlist_.stage ? &*netlist_.stage : nullptr;
   Eigen::VectorXd vector(physical_count);
-  pack_device(single, vdd, vector, single_base);
-  pack_device(series, vdd, vector, series_base);
+
+  if (measured && hold.laws) {
+    // start from the measured laws, with the pair's drive scaled
+    DeviceLaw series = measured->series;
+    series.gain *= drive;
+    pack_device(measured->single, vdd, vector, single_base);
+    pack_device(series, vdd, vector, series_base);
+  } else {
+    // A pair in series carries a little over half the current of one device,
+    // so the stack's devices start at drive times the current that swings the
+    // output when the stack pulls, and the lone device at half of it.
+    bool stack_pulls = input_rises_in_frame();
+    DeviceLaw series = start_device((stack_pulls ? drive : drive / 1.6) * start.on_current, vdd);
+    DeviceLaw single = start_device((stack_pulls ? 0.5 : 1.0) * start.on_current, vdd);
+    pack_device(single, vdd, vector, single_base);
+    pack_device(series, vdd, vector, series_base);
+  }
   vector[body_index] = to_line(body, body_limits);
-  vector[output_cap_index] = cap_to_line(0.5 * start.self_cap);
-  vector[miller_cap_index] = cap_to_line(0.25 * start.self_cap);
+  bool caps = measured && hold.caps;
+  vector[output_cap_index] = cap_to_line(caps ? measured->output_cap : 0.5 * start.self_cap);
+  vector[miller_cap_index] = cap_to_line(caps ? measured->miller_cap : 0.25 * start.self_cap);
   vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
   vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
-  vector[channel_index] = cap_to_line(0.1 * start.self_cap);
+  if (auto limits = channel_limits())
+    vector[channel_index] = channel_to_line(0.5 * (limits->low + limits->high), limits);
+  else
+    vector[channel_index] = cap_to_line(0.1 * start.self_cap);
   return vector;
 }
 
@@ -181,11 +177,11 @@ std::vector<int> StackModel::held_parameters() const {
   // measured zero is left free, because the pin then couples into Y only
   // through inner nodes that the stage does not carry.
   std::vector<int> held;
-  int first = netlist_.stage ? 0 : 1;
+  int first = netlist_.stage && measured_hold_weights().laws ? 0 : 1;
   for (int base : {single_base, series_base})
     for (int field = first; field < device_fields; ++field) held.push_back(base + field);
   held.push_back(body_index);
-  if (netlist_.stage) {
+  if (netlist_.stage && measured_hold_weights().caps) {
     held.push_back(output_cap_index);
     if (netlist_.stage->miller_cap > 0) held.push_back(miller_cap_index);
   }
@@ -198,7 +194,8 @@ double StackModel::held_weight(int parameter) const {
   if (parameter == coupling_index) return coupling_weight;
   if (!netlist_.stage || parameter == body_index) return settings_.prior_weight;
   HoldWeights weights = measured_hold_weights();
-  return parameter < body_index ? weights.device : weights.capacitance;
+  if (parameter < body_index) return weights.laws ? weights.device : settings_.prior_weight;
+  return weights.caps ? weights.capacitance : settings_.prior_weight;
 }
 
 RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {

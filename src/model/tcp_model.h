@@ -68,6 +68,9 @@ struct MeasuredStage {
 struct HoldWeights {
   double capacitance = 1;
   double device = 1;
+  bool laws = false;     // the device laws start from and are held towards the measured ones
+  bool caps = false;     // CO and CM start from theirs and are held, and CX with the same weight
+  bool channel = false;  // Cch stays between its two measured values
 };
 HoldWeights measured_hold_weights();
 
