@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <iostream>
 #include <sstream>
+#include <tuple>
 
 #include "core/files.h"
 #include "core/measurements.h"
@@ -718,7 +719,20 @@ std::vector<zulu::Measurement> fit_case(const std::string& arc, const std::vecto
 }
 
 // Stack node capacitances that the same characterise run read for B-Y-fall
-const zulu::StackNetlist b_fall_netlist{3.10129e-16, 1.60104e-16};
+// The stack node's capacitances of nand2_1 B-Y-fall, and a stage with
+// unequal figures so that a swapped pair on reading shows
+zulu::MeasuredStage b_fall_stage() {
+  zulu::MeasuredStage stage;
+  stage.output_cap = 1.328e-15;
+  stage.miller_cap = 0.319e-15;
+  stage.channel_rail = 0.659e-15;
+  stage.channel_mid = 0.354e-15;
+  stage.single = zulu::start_device(1e-4, 1.8);
+  stage.series = zulu::start_device(3e-4, 1.8);
+  stage.series.threshold = 0.72;
+  return stage;
+}
+const zulu::StackNetlist b_fall_netlist{3.10129e-16, 1.60104e-16, b_fall_stage()};
 
 struct FileBench {
   zulu::Corner corner;
@@ -791,6 +805,16 @@ TEST(StackModelFile, WrittenAndReadBack) {
   EXPECT_FALSE(stack->p_type());
   EXPECT_NEAR(stack->netlist().stack_cap, b_fall_netlist.stack_cap, 1e-27);
   EXPECT_NEAR(stack->netlist().stack_coupling, b_fall_netlist.stack_coupling, 1e-27);
+  ASSERT_TRUE(stack->netlist().stage.has_value());
+  const zulu::MeasuredStage& read = *stack->netlist().stage;
+  const zulu::MeasuredStage& given = *b_fall_netlist.stage;
+  EXPECT_EQ(read.output_cap, given.output_cap);
+  EXPECT_EQ(read.miller_cap, given.miller_cap);
+  EXPECT_EQ(read.channel_rail, given.channel_rail);
+  EXPECT_EQ(read.channel_mid, given.channel_mid);
+  EXPECT_EQ(read.single.gain, given.single.gain);
+  EXPECT_EQ(read.series.gain, given.series.gain);
+  EXPECT_EQ(read.series.threshold, given.series.threshold);
   expect_same_prediction(*model, *loaded.model, 1e-9);
 
   // bad stack lines, each written alone over the good file
@@ -802,11 +826,58 @@ TEST(StackModelFile, WrittenAndReadBack) {
   for (const Bad& bad : {Bad{"stack_case", "", "stack model file has no stack_case"},
                          Bad{"stack_case", "stack_case middle", "stack_case is 'middle', expected upper or lower"},
                          Bad{"stack_type", "stack_type x", "stack_type is 'x', expected n or p"},
-                         Bad{"model", "model foo", "model 'foo' is not known"}}) {
+                         Bad{"model", "model foo", "model 'foo' is not known"},
+                         Bad{"output_cap_netlist", "", "stack model file has no output_cap_netlist"},
+                         Bad{"series_alpha_netlist", "", "stack model file has no series_alpha_netlist"},
+                         Bad{"channel_cap_mid_netlist", "channel_cap_mid_netlist 3.5e-16x", "3.5e-16x"},
+                         Bad{"miller_cap_netlist", "miller_cap_netlist", "bad line"},
+                         Bad{"output_cap_netlist", "output_cap_netlist 1.328e-15\npull_gain_netlist 1e-4",
+                             "pull_gain_netlist is not a figure of the stack model"}}) {
     bench.write(arc, replace_line(text, bad.key, bad.line));
     std::string message = error_of([&] { bench.load(); });
     std::cout << "  refused: " << message << "\n";
     EXPECT_NE(message.find(bad.fragment), std::string::npos) << message;
+  }
+}
+
+// An inverter's model file keeps its measured stage, and one without a
+// figure of it, or with a stack's figure, is refused
+TEST(InverterModelFile, MeasuredStageWrittenAndReadBack) {
+  FileBench bench("inverter_file");
+  auto conditions = zulu::stage_conditions(bench.corner, Edge::fall);
+  zulu::FitSettings settings;
+  settings.iterations = 2;
+  zulu::MeasuredStage measured = b_fall_stage();
+  measured.pull = zulu::start_device(4e-4, 1.8);
+  measured.oppose = zulu::start_device(1e-4, 1.8);
+  measured.oppose.alpha = 2.2;
+  auto model = std::make_shared<zulu::InverterModel>(conditions, settings, measured);
+  model->fit(fit_case("B-Y-fall", bench.corner.thresholds));
+  auto arc = bench.arc(model, conditions);
+  std::string text = zulu::write_model_file(bench.corner, arc, "characterise");
+  bench.write(arc, text);
+
+  auto loaded = bench.load();
+  auto* inverter = dynamic_cast<const zulu::InverterModel*>(loaded.model.get());
+  ASSERT_NE(inverter, nullptr);
+  ASSERT_TRUE(inverter->measured().has_value());
+  EXPECT_EQ(inverter->measured()->output_cap, measured.output_cap);
+  EXPECT_EQ(inverter->measured()->miller_cap, measured.miller_cap);
+  EXPECT_EQ(inverter->measured()->pull.gain, measured.pull.gain);
+  EXPECT_EQ(inverter->measured()->oppose.gain, measured.oppose.gain);
+  EXPECT_EQ(inverter->measured()->oppose.alpha, 2.2);
+  expect_same_prediction(*model, *loaded.model, 1e-9);
+
+  for (const auto& [key, line, fragment] :
+       std::vector<std::tuple<std::string, std::string, std::string>>{
+           {"pull_gain_netlist", "", "inverter model file has no pull_gain_netlist"},
+           {"miller_cap_netlist", "miller_cap_netlist nan", "'nan' is not a number"},
+           {"output_cap_netlist", "output_cap_netlist 1.328e-15\nchannel_cap_netlist 6e-16",
+            "channel_cap_netlist is not a figure of the inverter model"}}) {
+    bench.write(arc, replace_line(text, key, line));
+    std::string message = error_of([&] { bench.load(); });
+    std::cout << "  refused: " << message << "\n";
+    EXPECT_NE(message.find(fragment), std::string::npos) << message;
   }
 }
 

@@ -132,7 +132,7 @@ MeasuredStage measured_from(const std::string& kind, const std::map<std::string,
   if (given.size() != values.size())
     for (const auto& [name, ignored] : given)
       if (std::none_of(values.begin(), values.end(), [&](const auto& value) { return value.first + "_netlist" == name; }))
-        throw Error(source + ": " + name + " is not a figure of a " + kind + " model");
+        throw Error(source + ": " + name + " is not a figure of the " + kind + " model");
 
   MeasuredStage stage;
   stage.output_cap = named_value(values, "output_cap", kind);

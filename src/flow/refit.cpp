@@ -1,6 +1,5 @@
 // Fit step alone
 #include <algorithm>
-#include <cstdlib>
 #include <filesystem>
 #include <iostream>
 
@@ -81,22 +80,6 @@ int refit(const FlowOptions& options) {
     if (stop_requested()) throw Interrupted(stop_signal());
     for (const auto& miss : run.misses) std::cerr << "  " << miss << "\n";
     if (!run.misses.empty()) throw Error("a fit failed, so no model file was replaced");
-    if (std::getenv("ZULU_JUDGE")) {
-      for (auto& arc : run.arcs) {
-        std::string csv = folder + "/measurements/" + arc.name + ".csv";
-        for (auto& row : read_measurements(read_text(csv), corner.thresholds, csv))
-          if (row.set == "region") arc.region_runs.push_back(row);
-      }
-      find_regions(run);
-      for (const auto& arc : run.arcs) {
-        std::cout << "judge: " << short_cell(cell_name) << " " << arc.name << " coverage " << arc.region.coverage()
-                  << " residual " << arc.model->fit_residual();
-        for (const auto& [name, value] : arc.model->coefficients())
-          if (name.find("cap") != std::string::npos || name.find("gain") != std::string::npos || name.find("coupling") != std::string::npos) std::cout << " " << name << "=" << value;
-        std::cout << "\n";
-      }
-      continue;
-    }
 
     // stage the model files alone
     for (size_t a = 0; a < run.arcs.size(); ++a) {

@@ -2,8 +2,6 @@
 #include "model/inverter.h"
 
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
 
 namespace zulu {
 
@@ -101,70 +99,28 @@ DeviceLaw start_device(double on_current, double vdd) {
   return device;
 }
 
-HoldWeights measured_hold_weights() {
-  HoldWeights weights;
-  int laws = 0, caps = 0, channel = 0;
-  if (const char* text = std::getenv("ZULU_HOLD_WEIGHTS")) std::sscanf(text, "%lf,%lf,%d,%d,%d", &weights.capacitance, &weights.device, &laws, &caps, &channel);
-  weights.laws = laws != 0;
-  weights.caps = caps != 0;
-  weights.channel = channel != 0;
-  return weights;
-}
-
 InverterModel::InverterModel(StageConditions conditions, FitSettings settings, std::optional<MeasuredStage> measured)
-    : TcpModel(std::move(conditions), std::move(settings)), measured_(std::move(measured)) {
-  if (measured_ && !(measured_->output_cap > 0 && measured_->miller_cap > 0))
-    throw Error("inverter model: the measured output and Miller capacitances must be positive");
-}
+    : TcpModel(std::move(conditions), std::move(settings)), measured_(std::move(measured)) {}
 
 Eigen::VectorXd InverterModel::start_vector(const FitStart& start) const {
+  // seed both devices alike, the opposing one at half the drive
   double vdd = conditions_.vdd;
   Eigen::VectorXd vector(physical_count);
-
-  // start from the measured stage where there is one
-  if (measured_ && measured_hold_weights().laws) {
-    pack_device(measured_->pull, vdd, vector, 0);
-    pack_device(measured_->oppose, vdd, vector, device_fields);
-    vector[2 * device_fields] = std::log(measured_->output_cap);
-    vector[2 * device_fields + 1] = std::log(measured_->miller_cap);
-    return vector;
-  }
-
-  // seed both devices alike, the opposing one at half the drive
   DeviceLaw pull = start_device(start.on_current, vdd);
   DeviceLaw oppose = pull;
   oppose.gain = 0.5 * pull.gain;
   pack_device(pull, vdd, vector, 0);
   pack_device(oppose, vdd, vector, device_fields);
-  bool caps = measured_ && measured_hold_weights().caps;
-  vector[2 * device_fields] = std::log(caps ? measured_->output_cap : 0.5 * start.self_cap);
-  vector[2 * device_fields + 1] = std::log(caps ? measured_->miller_cap : 0.25 * start.self_cap);
+  vector[2 * device_fields] = std::log(0.5 * start.self_cap);
+  vector[2 * device_fields + 1] = std::log(0.25 * start.self_cap);
   return vector;
 }
 
 std::vector<int> InverterModel::held_parameters() const {
-  // a measured stage holds every figure, gains and capacitances too
   std::vector<int> held;
-  int first = measured_ && measured_hold_weights().laws ? 0 : 1;
   for (int device = 0; device < 2; ++device)
-    for (int field = first; field < device_fields; ++field) held.push_back(device * device_fields + field);
-  if (measured_ && measured_hold_weights().caps) {
-    held.push_back(2 * device_fields);
-    held.push_back(2 * device_fields + 1);
-  }
+    for (int field = 1; field < device_fields; ++field) held.push_back(device * device_fields + field);
   return held;
-}
-
-double InverterModel::held_weight(int parameter) const {
-  if (!measured_) return settings_.prior_weight;
-  HoldWeights weights = measured_hold_weights();
-  if (parameter >= 2 * device_fields) return weights.capacitance;
-  return weights.laws ? weights.device : settings_.prior_weight;
-}
-
-std::optional<Eigen::VectorXd> InverterModel::held_centre(const FitStart& start) const {
-  if (!measured_ || !measured_hold_weights().laws) return std::nullopt;
-  return start_vector(start);
 }
 
 RawResponse InverterModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {

@@ -27,8 +27,6 @@ class InverterModel : public TcpModel {
  protected:
   Eigen::VectorXd start_vector(const FitStart& start) const override;
   std::vector<int> held_parameters() const override;
-  double held_weight(int parameter) const override;
-  std::optional<Eigen::VectorXd> held_centre(const FitStart& start) const override;
   RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const override;
   std::vector<std::pair<std::string, double>> physical(const Eigen::VectorXd& parameters) const override;
   Eigen::VectorXd from_physical(const std::vector<std::pair<std::string, double>>& values) const override;

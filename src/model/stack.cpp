@@ -1,9 +1,7 @@
 // Stack TCP model
 #include "model/stack.h"
 
-#include <algorithm>
 #include <cmath>
-#include <sstream>
 
 #include "model/inverter.h"
 
@@ -41,25 +39,6 @@ T cap_from_line(const T& value) {
 // Body coefficient and series drive of each start of the fit
 constexpr std::pair<double, double> start_grid[] = {{0.4, 1.6}, {0.2, 1.2}, {0.8, 2.4}, {0.4, 1.0}, {0.6, 1.6}};
 
-// The same starts about a measured stage, the drive as a share of the measured pair's
-constexpr std::pair<double, double> measured_grid[] = {{0.4, 1.0}, {0.2, 0.75}, {0.8, 1.5}, {0.4, 0.625}, {0.6, 1.0}};
-
-// A channel share whose two measured values differ by less than this share is held at one value
-constexpr double channel_spread = 1e-3;
-
-template <class T>
-T channel_from_line(const T& value, const std::optional<Limits>& limits) {
-  if (!limits) return cap_from_line(value);
-  if (limits->high - limits->low <= channel_spread * limits->high) return T(limits->low) + 0 * value;
-  return from_line(value, *limits);
-}
-
-double channel_to_line(double value, const std::optional<Limits>& limits) {
-  if (!limits) return cap_to_line(value);
-  if (limits->high - limits->low <= channel_spread * limits->high) return 0;
-  return to_line(value, *limits);
-}
-
 }  // namespace
 
 FitSettings stack_fit_settings() {
@@ -77,20 +56,6 @@ StackModel::StackModel(StageConditions conditions, StackCase which, bool p_type,
   if (!(netlist_.stack_cap > 0 && netlist_.stack_coupling > 0 && std::isfinite(netlist_.stack_cap) &&
         std::isfinite(netlist_.stack_coupling)))
     throw Error("stack model: the netlist's stack node capacitance and coupling must be positive");
-  if (netlist_.stage) {
-    const MeasuredStage& measured = *netlist_.stage;
-    if (!(measured.output_cap > 0 && measured.miller_cap >= 0 && measured.channel_rail > 0 &&
-          measured.channel_mid > 0 && std::isfinite(measured.output_cap) && std::isfinite(measured.miller_cap) &&
-          std::isfinite(measured.channel_rail) && std::isfinite(measured.channel_mid)))
-      throw Error("stack model: the measured output capacitance and channel shares must be positive, the Miller "
-                  "coupling not negative");
-  }
-}
-
-std::optional<Limits> StackModel::channel_limits() const {
-  if (!netlist_.stage || !measured_hold_weights().channel) return std::nullopt;
-  return Limits{std::min(netlist_.stage->channel_rail, netlist_.stage->channel_mid),
-                std::max(netlist_.stage->channel_rail, netlist_.stage->channel_mid)};
 }
 
 bool StackModel::input_rises_in_frame() const { return (conditions_.output_edge == Edge::fall) != p_type_; }
@@ -113,7 +78,7 @@ BasicStackStage<T> StackModel::unpack_as(const Vector& parameters) const {
   stage.miller_cap = cap_from_line(parameters[miller_cap_index]);
   stage.stack_cap = cap_from_line(parameters[stack_cap_index]);
   stage.stack_coupling = cap_from_line(parameters[coupling_index]);
-  stage.channel_cap = channel_from_line(parameters[channel_index], channel_limits());
+  stage.channel_cap = cap_from_line(parameters[channel_index]);
   return stage;
 }
 
@@ -125,77 +90,43 @@ Eigen::VectorXd StackModel::start_vector(const FitStart& start) const { return s
 
 std::vector<Eigen::VectorXd> StackModel::start_vectors(const FitStart& start) const {
   std::vector<Eigen::VectorXd> starts;
-  if (netlist_.stage && measured_hold_weights().laws)
-    for (auto [body, drive] : measured_grid) starts.push_back(start_with(start, body, drive));
-  else
-    for (auto [body, drive] : start_grid) starts.push_back(start_with(start, body, drive));
+  for (auto [body, drive] : start_grid) starts.push_back(start_with(start, body, drive));
   return starts;
 }
 
-std::optional<Eigen::VectorXd> StackModel::held_centre(const FitStart& start) const {
-  if (!netlist_.stage || !measured_hold_weights().laws) return std::nullopt;
-  return start_with(start, measured_grid[0].first, measured_grid[0].second);
-}
-
 Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, double drive) const {
+  // A pair in series carries a little over half the current of one device,
+  // so the stack's devices start at drive times the current that swings the
+  // output when the stack pulls, and the lone device at half of it.
   double vdd = conditions_.vdd;
-  HoldWeights hold = measured_hold_weights();
-  const MeasuredStage* measured = netlist_.stage ? &*netlist_.stage : nullptr;
-  Eigen::VectorXd vector(physical_count);
+  bool stack_pulls = input_rises_in_frame();
+  DeviceLaw series = start_device((stack_pulls ? drive : drive / 1.6) * start.on_current, vdd);
+  DeviceLaw single = start_device((stack_pulls ? 0.5 : 1.0) * start.on_current, vdd);
 
-  if (measured && hold.laws) {
-    // start from the measured laws, with the pair's drive scaled
-    DeviceLaw series = measured->series;
-    series.gain *= drive;
-    pack_device(measured->single, vdd, vector, single_base);
-    pack_device(series, vdd, vector, series_base);
-  } else {
-    // A pair in series carries a little over half the current of one device,
-    // so the stack's devices start at drive times the current that swings the
-    // output when the stack pulls, and the lone device at half of it.
-    bool stack_pulls = input_rises_in_frame();
-    DeviceLaw series = start_device((stack_pulls ? drive : drive / 1.6) * start.on_current, vdd);
-    DeviceLaw single = start_device((stack_pulls ? 0.5 : 1.0) * start.on_current, vdd);
-    pack_device(single, vdd, vector, single_base);
-    pack_device(series, vdd, vector, series_base);
-  }
+  Eigen::VectorXd vector(physical_count);
+  pack_device(single, vdd, vector, single_base);
+  pack_device(series, vdd, vector, series_base);
   vector[body_index] = to_line(body, body_limits);
-  bool caps = measured && hold.caps;
-  vector[output_cap_index] = cap_to_line(caps ? measured->output_cap : 0.5 * start.self_cap);
-  vector[miller_cap_index] = cap_to_line(caps ? measured->miller_cap : 0.25 * start.self_cap);
+  vector[output_cap_index] = cap_to_line(0.5 * start.self_cap);
+  vector[miller_cap_index] = cap_to_line(0.25 * start.self_cap);
   vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
   vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
-  if (auto limits = channel_limits())
-    vector[channel_index] = channel_to_line(0.5 * (limits->low + limits->high), limits);
-  else
-    vector[channel_index] = cap_to_line(0.1 * start.self_cap);
+  vector[channel_index] = cap_to_line(0.1 * start.self_cap);
   return vector;
 }
 
 std::vector<int> StackModel::held_parameters() const {
-  // A measured stage holds the gains, CO and CM too. A Miller coupling that
-  // measured zero is left free, because the pin then couples into Y only
-  // through inner nodes that the stage does not carry.
   std::vector<int> held;
-  int first = netlist_.stage && measured_hold_weights().laws ? 0 : 1;
   for (int base : {single_base, series_base})
-    for (int field = first; field < device_fields; ++field) held.push_back(base + field);
+    for (int field = 1; field < device_fields; ++field) held.push_back(base + field);
   held.push_back(body_index);
-  if (netlist_.stage && measured_hold_weights().caps) {
-    held.push_back(output_cap_index);
-    if (netlist_.stage->miller_cap > 0) held.push_back(miller_cap_index);
-  }
   held.push_back(stack_cap_index);
   held.push_back(coupling_index);
   return held;
 }
 
 double StackModel::held_weight(int parameter) const {
-  if (parameter == coupling_index) return coupling_weight;
-  if (!netlist_.stage || parameter == body_index) return settings_.prior_weight;
-  HoldWeights weights = measured_hold_weights();
-  if (parameter < body_index) return weights.laws ? weights.device : settings_.prior_weight;
-  return weights.caps ? weights.capacitance : settings_.prior_weight;
+  return parameter == coupling_index ? coupling_weight : settings_.prior_weight;
 }
 
 RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {
@@ -257,20 +188,6 @@ Eigen::VectorXd StackModel::from_physical(const std::vector<std::pair<std::strin
     if (!(value >= least_cap && value <= 1e-9))
       throw Error(kind() + " model: " + name + " must lie between 1e-21 F and 1e-9 F");
     vector[index++] = cap_to_line(value);
-  }
-
-  // a measured channel share stays between its two measured values
-  if (auto limits = channel_limits()) {
-    double value = named_value(values, "channel_cap", kind());
-    double slack = 1e-9 * limits->high;
-    if (!(value >= limits->low - slack && value <= limits->high + slack))
-    {
-      std::ostringstream message;
-      message << kind() << " model: channel_cap " << value << " F/V lies outside its measured range " << limits->low
-              << " to " << limits->high << " F/V";
-      throw Error(message.str());
-    }
-    vector[channel_index] = channel_to_line(std::clamp(value, limits->low, limits->high), limits);
   }
   return vector;
 }

@@ -14,8 +14,8 @@ namespace zulu {
 // Capacitances at the stack node read from the netlist's devices, the fit's
 // start for CX and the coupling from the switching gate
 struct StackNetlist {
-  double stack_cap = 0;       // F
-  double stack_coupling = 0;  // F
+  double stack_cap = 0;                // F
+  double stack_coupling = 0;           // F
   std::optional<MeasuredStage> stage;  // the rest of the stage, where it was measured
 };
 
@@ -67,9 +67,6 @@ class StackModel : public TcpModel {
   template <class T, class Vector>
   BasicStackStage<T> unpack_as(const Vector& parameters) const;
   Eigen::VectorXd start_with(const FitStart& start, double body, double drive) const;
-  std::optional<Eigen::VectorXd> held_centre(const FitStart& start) const override;
-  // Bounds of the lone device's channel share, the two measured values
-  std::optional<Limits> channel_limits() const;
   bool input_rises_in_frame() const;
   std::vector<double> frame_levels() const;
 

@@ -328,7 +328,6 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   // different body and drive starts.
   std::vector<int> held = held_parameters();
   auto candidates = start_vectors(start);
-  auto measured_centre = held_centre(start);
 
   bool gradients = gives_gradients();
 
@@ -336,10 +335,9 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
   // it, for a number of steps. A start that cannot be evaluated gives none.
   auto run_start = [&](size_t candidate, const LevenbergResult* earlier, int steps,
                        double stop_gain) -> std::optional<LevenbergResult> {
-    // Held parameters are pulled towards the measured stage, or else towards
-    // the start, because nine points leave some of them free to run to their
-    // limits.
-    const Eigen::VectorXd& centre = measured_centre ? *measured_centre : candidates[candidate];
+    // Shape parameters are held loosely near the start, because nine points
+    // leave some of them free to run to their limits.
+    const Eigen::VectorXd& centre = candidates[candidate];
     ResidualFunction residual = [&](const Eigen::VectorXd& vector, Eigen::VectorXd& residuals) {
       std::vector<double> unused;
       Eigen::VectorXd ratios;
@@ -377,7 +375,7 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
         settings_.progress(line);
       };
     try {
-      LevenbergResult result = levenberg_marquardt(residual, earlier ? earlier->parameters : candidates[candidate],
+      LevenbergResult result = levenberg_marquardt(residual, earlier ? earlier->parameters : centre,
                                                    Eigen::VectorXd::Ones(centre.size()), levenberg, jacobian_of);
       result.iterations += done;
       return result;

@@ -51,28 +51,16 @@ struct FitStart {
   double on_current = 0;  // A
 };
 
-// A stage as ngspice measured it before any fit, which the fit holds its
-// figures towards
+// A stage as ngspice measured it before any fit. The model file keeps it
+// beside the fitted figures, and a refit carries it over.
 struct MeasuredStage {
-  double output_cap = 0;    // F, CO, mean of the charge steps at Y in the start and end states
-  double miller_cap = 0;    // F, CM from a step of the pin at the middle state, 0 when the pin gates no finger at Y
-  double channel_rail = 0;  // F/V, the lone device's drain share of its channel, Y at its start rail
-  double channel_mid = 0;   // F/V, the same with Y halfway
-  DeviceLaw pull, oppose;   // inverter stage
-  DeviceLaw single, series; // stack stage, the lone device and each device of the pair
+  double output_cap = 0;      // F, CO, mean of the charge steps at Y in the start and end states
+  double miller_cap = 0;      // F, CM from a step of the pin at the middle state, 0 when the pin gates no finger at Y
+  double channel_rail = 0;    // F/V, the lone device's drain share of its channel, Y at its start rail
+  double channel_mid = 0;     // F/V, the same with Y halfway
+  DeviceLaw pull, oppose;     // inverter stage
+  DeviceLaw single, series;   // stack stage, the lone device and each device of the pair
 };
-
-// Weights of the holds towards a measured stage, per unit on the real line
-// (the logarithm of a capacitance or of the current at full drive, and the
-// logistic of a shape figure inside its limits)
-struct HoldWeights {
-  double capacitance = 1;
-  double device = 1;
-  bool laws = false;     // the device laws start from and are held towards the measured ones
-  bool caps = false;     // CO and CM start from theirs and are held, and CX with the same weight
-  bool channel = false;  // Cch stays between its two measured values
-};
-HoldWeights measured_hold_weights();
 
 // A physical stage whose parameters the fit moves on the real line, with one
 // correction a + b ln TR + c ln Cl on every TCP and the overshoot time
@@ -117,12 +105,9 @@ class TcpModel {
   virtual Eigen::VectorXd start_vector(const FitStart& start) const = 0;
   // Starts of the fit, the first being start_vector
   virtual std::vector<Eigen::VectorXd> start_vectors(const FitStart& start) const { return {start_vector(start)}; }
-  virtual std::vector<int> held_parameters() const = 0;  // pulled towards their centre
-  // Pull of one held parameter towards its centre, per unit on the real line
+  virtual std::vector<int> held_parameters() const = 0;  // pulled towards their start
+  // Pull of one held parameter towards its start, per unit on the real line
   virtual double held_weight(int) const { return settings_.prior_weight; }
-  // What the held parameters are pulled towards: the measured stage where
-  // the model has one, else each start itself
-  virtual std::optional<Eigen::VectorXd> held_centre(const FitStart&) const { return std::nullopt; }
   virtual RawResponse respond(const Eigen::VectorXd& parameters, const Point& point) const = 0;
   // The response with the gradient of each crossing (rows in threshold
   // order, then the overshoot time) over the parameters, for a model that
