@@ -43,6 +43,10 @@ check $? "ramp-end judge cases"
 bash tests/flow/pending_test.sh
 check $? "pending list checker cases"
 
+# stage table of two runs
+bash tests/flow/stage_table_test.sh
+check $? "stage table cases"
+
 echo "flow: report of the characterisation"
 cat "$work/report.txt"
 echo "flow: $((checks - failures)) passed, $failures failed"

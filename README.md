@@ -104,4 +104,4 @@ Before the first ngspice run, `zulu` checks that ngspice starts and that every o
 
 ## Documents
 
-The method, its point sets and figures are described in `doc/method.rst`, the own solver in `doc/solver.rst`, and the design review of the plan in `doc/design_review.rst`. `scripts/stack_table.sh BUILD` writes `doc/stack_cases.rst`, the held-out ratios of the NAND2 arcs with CX dropped and with the stack cases swapped, from the clean results in the build folder BUILD.
+The method, its point sets and figures are described in `doc/method.rst`, the own solver in `doc/solver.rst`, and the design review of the plan in `doc/design_review.rst`. `scripts/stack_table.sh BUILD` writes `doc/stack_cases.rst`, the held-out ratios of the NAND2 arcs with CX dropped and with the stack cases swapped, from the clean results in the build folder BUILD. `scripts/stage_table.sh BEFORE AFTER COMMIT_BEFORE COMMIT_AFTER` writes `doc/stage_figures.rst`, every stage figure of every arc as ngspice measured it and as the fit kept it in the build folder AFTER, with the coverage and held-out worst ratio of both builds, each named by the commit that made it.
