@@ -12,4 +12,4 @@ Two small build folders for `scripts/stage_table.sh`, with `expected.rst` the pa
 | nand2_1 B-Y-fall | not in the run | model of the build of commit 2babcd4 with made-up `_netlist` lines and CO fitted set to 1.2 fF |
 | nand2_1 B-Y-rise | report row changed to coverage 0.333, worst 1.2, left out | no model file, report row not fitted, coverage 0, no held-out point, left out |
 
-The `_netlist` figures are round values in the range of the fitted ones, so that the page shows each scale (fF, fF per volt, µA/V^α) and each kind of cell.
+The `misses.txt` of each side is made up to match its report, and the script does not read it. The `_netlist` figures are round values in the range of the fitted ones, so that the page shows each scale (fF, fF per volt, µA/V^α) and each kind of cell.
