@@ -501,3 +501,28 @@ The change that makes the decks read the corner's continuous models alone and ho
      - medium
      - The run fails with ngspice's own message and the cell's name, and no figure is written. No cell of sky130_fd_sc_hd instantiates a device of those files. The benches under ``signoff`` keep the whole section through ``$SIGNOFF_HEADER``.
      - ``CornerModels.UndefinedDeviceFailsTheRun``, ``CornerModels.ChosenFilesAgreeWithTheWholeSection`` and ``Reference.UnknownCellFailsTheRun``.
+   * - 65 (review finding 15)
+     - A charge step at Y or at the input also charged the inner nodes that reach Y through devices that are on, so the measured CO and CM depended on the window (nand2_1 B-Y-fall CM 0.45 fF free over 14 ps, 1.30 fF free over 40 ps, 0.32 fF held).
+     - high
+     - Every inner net of the cell is held at its level in a free copy of the cell in the same state while Y or the pin is stepped. The step gives CM 0.3194 fF on nand2_1 B-Y-fall.
+     - ``StageCharge.DoubledWindowKeepsCapacitances`` (at most 0.21 % on nand2_1 B-Y-fall and a21oi_2 B1-Y-rise in state 10) and ``StageCharge.OutputCapAgreesWithAc``.
+   * - 66 (review finding 16)
+     - With X free in the step at Y, part of X's capacitance lands in CO, and a held CO could supply the load that the drop_cx fault removes, so the fault could pass.
+     - medium
+     - X is held in the step (row 65). The fit does not hold CO yet (``zulu:part:stage_holds``), so the fit and both stack faults are unchanged, and the arc named for drop_cx is chosen again when a hold of CO is built.
+     - The drop_cx ``[[fault]]`` entry, which still fails on nand2_1 B-Y-rise in the CI build.
+   * - 67 (review finding 17)
+     - A device law from an alpha-power fit at one Vds records its fitting window, not the device.
+     - high
+     - Each law is the stage's own law fitted to the channel current over Vgs and Vds from 0 to VDD in log current. It still misses ngspice by 6 % to 8 % in saturation and 12 % to 13 % in subthreshold, because its turn from exponential to power law is sharper than BSIM4's, so the laws are measured and written but not held.
+     - ``DeviceLawKit.*`` against ngspice operating points at a saturation, a linear and a subthreshold point for nfet_01v8 and pfet_01v8_hvt, four of them listed misses on ``signoff/pending``.
+   * - 68 (review finding 18)
+     - Cch depends on where Y sits when the lone device turns off (0.62 fC at the rail and 0.32 fC halfway for a 1 µm pfet_01v8_hvt), so one held value is off at one end of the TR axis.
+     - medium
+     - Both values are measured, from BSIM4's drain charge, which holds no overlap charge, so the figures 0.62 fC and 0.32 fC are the channel share alone (0.76 fC and 0.46 fC with the overlap). A Cch bounded between them gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556 but cost other arcs, so the bound is not built (``zulu:part:stage_holds``).
+     - ``StageCharge.ChannelChargeAgreesWithHand`` at both levels of Y, and the trials in ``doc/method.rst`` (Measured stage figures).
+   * - 69 (review finding 19)
+     - a21oi_2 B1-Y-rise pulls up through 4 µm in state 00 and 2 µm in states 01 and 10, so a law per device kind and size is a factor of 2 off in drive in some state.
+     - medium
+     - Every role of every arc and side state takes its conducting fingers, and its law is its kind's law with the gain times their count.
+     - ``ConductingFingers.AndOrInvertMatchesKitLines``, ``ConductingFingers.NorMatchesKitLines`` and ``ConductingFingers.AndOrInvertPullUpFollowsSideState``.

@@ -184,6 +184,45 @@ The arcs of a lone device (the falls of nor2_4 and the B1 falls of a21oi_2) take
 
 In the A1 and A2 arcs of a21oi_2 both networks are series stacks, while the stage's opposing network is one device. The B1 arcs in the state (A1, A2) = (1, 0) also carry the two nMOS stack nodes on Y through A1, which charge only up to about 1.41 V. Both are left to the fitted parameters and corrections of each arc and state.
 
+Measured stage figures
+----------------------
+
+Every arc's stage is also measured in ngspice before the fit, and the model file keeps each measured figure beside the fitted one with the suffix ``_netlist`` (``output_cap_netlist``, ``miller_cap_netlist``, ``channel_cap_netlist`` and ``channel_cap_mid_netlist`` for a stack, and one line per device figure, such as ``series_gain_netlist`` or ``pull_threshold_netlist``). A model file without one of them, with one that does not parse, or with a figure of the other stage kind is refused. The fit does not use them yet, for the reasons below.
+
+The charges come from ``decks/stage_charge.sp``, one ngspice session an arc in the same pool as the stack node runs. Every inner net of the cell (every net that is not a port) is held by a source at its level in a free copy of the cell in the same state, as Y is held while X is stepped, because a free node charges through the devices that are on and lands in the result by an amount that depends on the window. CO is the charge of a 10 mV step of Y from its rail into the rails, less the conducting current, in the arc's start state and in its end state, and the file gives their mean. CM is the charge into Y over a 10 mV step of the pin at the middle state (pin and Y at VDD / 2). Both use the stack node's window with a time step of 0.1 ps. The lone device's channel share comes from a DC sweep of the pin from 0 to VDD in 50 mV steps, once with Y at its start rail and once with Y halfway. It is the change of BSIM4's drain charge ``qd`` of the lone fingers between on and off, which holds no overlap charge, divided by their overdrive ``vgsteff`` when on, in F per V as the stage's Cch. The two values differ where the lone device turns off (0.659 fF/V and 0.354 fF/V on nand2_1 B-Y-fall) and agree where it turns on.
+
+Each device law is the stage's own law (softplus, DIBL, λ and VDSAT terms) fitted by Levenberg-Marquardt to the channel current of one finger of each kind over a grid of Vgs and Vds from 0 to VDD in 73 levels each, source and bulk at the rail, weighted in log current (``decks/device_law.sp``, one ngspice session a kind). The channel current is used rather than the drain terminal current, because ngspice's gmin of 1 pS across the drain junction sets a floor of about 0.9 pA at 0.9 V. A role's law is its kind's law with the gain times its conducting fingers in the arc's side state, so a21oi_2 B1-Y-rise pulls up through 4 µm below B1 in state 00 and 2 µm in states 01 and 10. A stack's pair takes one law at the geometric mean of its two places' gains, and where the lone network is itself a pair (a21oi_2 A1 and A2) the lone law is that of the place the pin gates. ``zulu laws`` prints the law of every role.
+
+The tests compare the figures with second measurements: CO of inv_2 A-Y-fall at its start state with an AC run (2.4927 fF against 2.4936 fF), CM of nand2_1 B-Y-fall with ramps of B with Y and X held (0.3194 fF against 0.3197 fF), the channel charge with a hand calculation from the model card's oxide and the operating point's ``vgsteff`` at both Y levels, and a doubled window, which moved no capacitance by more than 0.21 %. The device laws meet ngspice's channel current within 2.5 % at a linear point, but miss by 6.1 % and 7.7 % at a saturation point and by 12.9 % and 12.3 % in subthreshold for nfet_01v8 and pfet_01v8_hvt, against 5 % and 10 %. Those four cases are listed misses on ``signoff/pending``. The law turns from exponential to power law more sharply than BSIM4, and the pfet's α ends at the stage's limit of 2.2.
+
+Holding the fit to these figures was tried on the five default cells with ``make characterise`` builds of branch ``stage-hold`` (commit deba9c2, whose switches chose what is held). Each hold pulls a figure towards its measured value on the fit's real line (the logarithm of a capacitance or of the current at full drive, the logistic of a shape figure), and Cch was bounded between its two measured values. Against the build without holds (16 of 24 edge-arcs passing, coverage summed over the arcs 12.44), every variant lost arcs on region coverage or in the fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held towards the measured figures
+     - Edge-arcs passing
+     - Coverage summed over arcs whose fit ended
+     - What broke
+   * - laws, CO, CM and Cch, weights 1
+     - 9
+     - 8.89
+     - inv_2 A-Y-rise region empty (fit residual 1.22), nand2_8 B-Y-rise region empty, a21oi_2 B1-Y-fall state 10 fit failed
+   * - the same, weights 0.05
+     - 11
+     - 9.11
+     - inv_2 A-Y-rise 0.111 and the rises of nand2_1 and nand2_8 at 0.111, nand2_8 B-Y-rise region empty, a21oi_2 B1-Y-fall state 10 fit failed
+   * - CO, CM and Cch, weights 1, laws free as before
+     - 8
+     - 6.44
+     - 10 stack fits found no start that could be evaluated at the fit points
+   * - Cch alone, bounded
+     - 15
+     - 10.89
+     - the fits of nand2_1 A-Y-rise, B-Y-rise and a21oi_2 B1-Y-fall state 10 found no start that could be evaluated at the fit points, nand2_8 A-Y-fall coverage 0.333, nor2_4 B-Y-rise region empty
+
+Every variant that held Cch gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556, against 0.111 and 0.222 without holds. The stage as built folds into its figures what it does not carry: the series pair's two places as one law, the opposing pair of a21oi_2 as its gated place alone, the short-circuit current through a law fitted mostly below threshold, and the rise of the lone device's channel charge where it turns on (the NAND rises, whose Cch is fixed where its two values agree). The measured figures therefore stay in the model files and in ``doc/stage_figures.rst``, and the holds stay open on ``signoff/pending`` as ``zulu:part:stage_holds`` until the stage carries those terms.
+
 Side states
 -----------
 

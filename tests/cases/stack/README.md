@@ -16,7 +16,7 @@ The run was made at commit f111d29.
 
 ARC is one of A-Y-fall, A-Y-rise, B-Y-fall and B-Y-rise. A drives the nMOS next to Y (case 1) and B the one next to VGND (case 2). The stack node capacitances that the tests give to their own fits (`stack_cap_netlist` and `stack_coupling_netlist`) are read from the model files of the same run.
 
-The nand2_1 model and region files and `nor2_4/models/A-Y-rise.model` come from one run of `make characterise` (`zulu characterise --jobs 8`) at tt_025C_1v80 on the plain kit netlist, made on the code of commit 4ef290e, the first whose stack model carries `channel_cap`.
+The nand2_1 model and region files and `nor2_4/models/A-Y-rise.model` come from one run of `zulu characterise --cell sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__nor2_4 --jobs 6` at tt_025C_1v80 on the plain kit netlist, made on the code of commit 903a6a0, the first whose model files carry the measured stage (`output_cap_netlist` and the other `_netlist` figures).
 
 The nor2_4 region row comes from one run of `make characterise` on the code of commit 00729f6:
 
