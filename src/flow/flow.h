@@ -20,9 +20,11 @@
 #include "model/inverter.h"
 #include "model/stack.h"
 #include "region/region.h"
+#include "spice/device_law.h"
 #include "spice/measure.h"
 #include "spice/models.h"
 #include "spice/stack_node.h"
+#include "spice/stage_charge.h"
 
 namespace zulu {
 
@@ -99,6 +101,7 @@ struct ArcModel {
   ArcDrive drive;
   std::optional<ArcStage> stack;  // the series pair under the output, when the arc has one
   std::optional<StackNodeCapacitance> stack_node;  // as ngspice gave it, for the model file
+  std::optional<StageCharges> charges;             // the same for the rest of the stage
   std::vector<Measurement> fit_runs, region_runs, heldout_runs;
   bool fitted = false;
 };
@@ -366,6 +369,26 @@ int solve_check(const FlowOptions& options, bool cells_given, const std::string&
 // Wall time a transient of the solver and of ngspice on one core, over the
 // check's capacitor points of inv_2 and nand2_1
 int solve_benchmark(const FlowOptions& options);
+
+// Device laws: each role of an arc with the law of its conducting fingers,
+// the fit of one finger of its kind with the gain times the finger count
+struct ArcRoleLaw {
+  std::string arc;
+  DeviceRole role;
+  LawKind kind;
+  DeviceFit fit;  // of the role's fingers; residuals are those of one finger's fit
+};
+// A kind without a fit is an error
+std::vector<ArcRoleLaw> arc_role_laws(const CellArcs& arcs, const std::map<LawKind, DeviceFit>& fits);
+// Sweep and fit every kind of the cells' roles and print one row a role of an arc
+int device_laws(const FlowOptions& options);
+// Sweep each kind in ngspice and fit its law, one session a kind
+std::map<LawKind, DeviceFit> fit_kind_laws(const Corner& corner, const std::vector<LawKind>& kinds,
+                                           const std::string& run_root);
+// The stage of an arc as ngspice measured it: its charges, and each role's
+// law from the fits of its kinds
+MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const StageCharges& charges,
+                             const std::map<LawKind, DeviceFit>& fits);
 
 // Table check: a written table judged by ngspice between its entries
 struct WrittenTables {

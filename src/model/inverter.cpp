@@ -99,8 +99,8 @@ DeviceLaw start_device(double on_current, double vdd) {
   return device;
 }
 
-InverterModel::InverterModel(StageConditions conditions, FitSettings settings)
-    : TcpModel(std::move(conditions), std::move(settings)) {}
+InverterModel::InverterModel(StageConditions conditions, FitSettings settings, std::optional<MeasuredStage> measured)
+    : TcpModel(std::move(conditions), std::move(settings)), measured_(std::move(measured)) {}
 
 Eigen::VectorXd InverterModel::start_vector(const FitStart& start) const {
   // seed both devices alike, the opposing one at half the drive

@@ -1,6 +1,7 @@
 // Stack TCP model
 #pragma once
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -13,8 +14,9 @@ namespace zulu {
 // Capacitances at the stack node read from the netlist's devices, the fit's
 // start for CX and the coupling from the switching gate
 struct StackNetlist {
-  double stack_cap = 0;       // F
-  double stack_coupling = 0;  // F
+  double stack_cap = 0;                // F
+  double stack_coupling = 0;           // F
+  std::optional<MeasuredStage> stage;  // the rest of the stage, where it was measured
 };
 
 // The stack's shape parameters are held five times more loosely than the

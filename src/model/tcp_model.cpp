@@ -436,6 +436,19 @@ void TcpModel::fit(const std::vector<Measurement>& points) {
     }
   }
   if (!best) throw Error(name + ": no start gave a stage that can be evaluated at the fit points");
+
+  // count the starts that ended at the kept parameters
+  auto kept = physical(*best);
+  fit_starts_ = static_cast<int>(candidates.size());
+  agreeing_starts_ = 0;
+  for (const auto& run : runs) {
+    if (!run) continue;
+    auto ended = physical(run->parameters);
+    bool same = ended.size() == kept.size();
+    for (size_t k = 0; same && k < kept.size(); ++k)
+      same = std::fabs(ended[k].second - kept[k].second) <= 0.01 * std::fabs(kept[k].second);
+    agreeing_starts_ += same;
+  }
   parameters_ = *best;
   corrections_ = best_corrections;
   fit_residual_ = best_worst;

@@ -51,6 +51,17 @@ struct FitStart {
   double on_current = 0;  // A
 };
 
+// A stage as ngspice measured it before any fit. The model file keeps it
+// beside the fitted figures, and a refit carries it over.
+struct MeasuredStage {
+  double output_cap = 0;      // F, CO, mean of the charge steps at Y in the start and end states
+  double miller_cap = 0;      // F, CM from a step of the pin at the middle state, 0 when the pin gates no finger at Y
+  double channel_rail = 0;    // F/V, the lone device's drain share of its channel, Y at its start rail
+  double channel_mid = 0;     // F/V, the same with Y halfway
+  DeviceLaw pull, oppose;     // inverter stage
+  DeviceLaw single, series;   // stack stage, the lone device and each device of the pair
+};
+
 // A physical stage whose parameters the fit moves on the real line, with one
 // correction a + b ln TR + c ln Cl on every TCP and the overshoot time
 class TcpModel {
@@ -83,6 +94,10 @@ class TcpModel {
   double fit_residual() const;
   // Levenberg-Marquardt steps of the last fit over every start
   int fit_steps() const { return fit_steps_; }
+  // Starts of the last fit, and how many of them ended within 1 % of the
+  // kept parameters in every physical figure
+  int fit_starts() const { return fit_starts_; }
+  int agreeing_starts() const { return agreeing_starts_; }
   const StageConditions& conditions() const { return conditions_; }
 
  protected:
@@ -118,6 +133,8 @@ class TcpModel {
   bool fitted_ = false;
   std::optional<double> fit_residual_;
   int fit_steps_ = 0;
+  int fit_starts_ = 0;
+  int agreeing_starts_ = 0;
 };
 
 // Read one physical value by name, for from_physical
