@@ -107,6 +107,11 @@ The decks load only the files of the corner's section under ``continuous/`` (``d
 
 The unit tests lost most of their time, because each of their ngspice sessions had read the whole section before its first point. The characterisation lost less, because its batches already read the models once a worker and most of its time is now the runs themselves, at about 0.5 s of CPU a run (1,034 s of CPU for the 1,783 runs, 24 stack node sessions and 24 fits). The signoff benches still load the whole section through ``$SIGNOFF_HEADER``, so the spec check did not get faster. The build is now the second largest stage, because every run of CI starts with an empty ccache.
 
+The measured stage
+------------------
+
+Each arc's stage charges take one ngspice session (``decks/stage_charge.sp``) in the pool of the stack node runs, and each cell sweeps its device kinds once (``decks/device_law.sp``, two sessions a cell today), so the characterisation adds 24 charge sessions and 10 sweep sessions. The 24 charge sessions took 27 s on two workers (43 s of CPU) in ``StageCharge.FiveCellTable``, and ``zulu laws`` swept and fitted both kinds in 1.9 s. ``.ci/run`` on a clean clone of commit bb5fe55 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while other ngspice runs used four of the machine's other cores, passed in 1,247 s (20.8 minutes): build 295 s, unit tests 94 s (396 cases, eight skipped as listed misses), ``make characterise`` 494 s, flow checks 62 s and signoff 300 s (faults 92 s). The new runs add less than the spread between two runs of the same stage on the shared machine (517 s and 494 s for ``make characterise``), so their 2-core cost is given as the CPU time above, about half a minute.
+
 Counts of the characterisation
 ------------------------------
 
@@ -236,4 +241,4 @@ The same three arcs stay over 150. No other grid entry lies on a fit or region p
 Minutes left for the parts to come
 ----------------------------------
 
-Of the 60 minutes, 37.8 remain after the run of commit 2babcd4. The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 2.8 minutes inside its 25. The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 50 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
+Of the 60 minutes, 39.2 remain after the run of commit bb5fe55 (37.8 after that of commit 2babcd4). The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 4.2 minutes inside its 25. The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 48 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
