@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -143,6 +144,106 @@ TEST(DeviceLawFit, RefusesABrokenSweep) {
   expect_refused(DeviceSweep{"empty", kVdd, {}, {}, {}}, "the sweep is empty");
   DeviceSweep coarse = sweep_of(known_law(), 3);
   expect_refused(coarse, "4 levels of Vgs, at least 5 are needed");
+}
+
+// Turn-on voltage and regions of a sweep
+
+namespace {
+
+// A grid of steps intervals a voltage, whose column at Vds = vdd carries
+// `column` and whose other points carry a current that falls with Vgs
+template <class Column>
+DeviceSweep column_sweep(int steps, Column column) {
+  DeviceSweep sweep;
+  sweep.label = "made-up column";
+  sweep.vdd = kVdd;
+  for (int gate = 0; gate <= steps; ++gate)
+    for (int drain = 0; drain <= steps; ++drain) {
+      double vgs = kVdd * gate / steps, vds = kVdd * drain / steps;
+      sweep.vgs.push_back(vgs);
+      sweep.vds.push_back(vds);
+      sweep.current.push_back(drain == steps ? column(vgs) : 1e-3 * std::exp(-vgs) * (drain + 1));
+    }
+  return sweep;
+}
+
+}  // namespace
+
+TEST(DeviceLawRegions, TurnOnInterpolatesInLogCurrent) {
+  // exponential columns cross 1e-3 of full drive off the grid, once in the last interval
+  for (double slope : {20.0, 40.0}) {
+    DeviceSweep sweep = column_sweep(8, [&](double vgs) { return 1e-12 * std::exp(slope * vgs); });
+    double expected = kVdd + std::log(1e-3) / slope;
+    double turn_on = turn_on_voltage(sweep);
+    std::cout << "  slope " << slope << " /V: Von " << turn_on << " V, expected " << expected << " V\n";
+    EXPECT_NEAR(turn_on, expected, 1e-9);
+  }
+  double last = kVdd + std::log(1e-3) / 40.0;
+  EXPECT_GT(last, kVdd * 7 / 8);
+
+  // a column above the share from the first level turns on at 0
+  DeviceSweep early = column_sweep(8, [](double vgs) { return 1e-4 * (1 + vgs); });
+  EXPECT_EQ(turn_on_voltage(early), 0.0);
+}
+
+TEST(DeviceLawRegions, TurnOnTakesTheFirstCrossingInEitherOrder) {
+  // the column crosses the share near 0.3 V, falls back below it, and crosses again near 1.2 V
+  auto column = [](double vgs) {
+    if (vgs < 0.3) return 1e-9;
+    if (vgs < 0.7) return 1e-5;
+    if (vgs < 1.2) return 1e-9;
+    return vgs > kVdd - 1e-9 ? 1e-3 : 2e-6;
+  };
+  DeviceSweep forward = column_sweep(36, column);
+  DeviceSweep backward = forward;
+  std::reverse(backward.vgs.begin(), backward.vgs.end());
+  std::reverse(backward.vds.begin(), backward.vds.end());
+  std::reverse(backward.current.begin(), backward.current.end());
+  double first = turn_on_voltage(forward);
+  std::cout << "  Von " << first << " V forward, " << turn_on_voltage(backward) << " V backward\n";
+  EXPECT_GT(first, 0.25);
+  EXPECT_LE(first, 0.3);
+  EXPECT_DOUBLE_EQ(turn_on_voltage(backward), first);
+}
+
+TEST(DeviceLawRegions, BoundsOfEachRegion) {
+  const double turn_on = 0.6;
+  EXPECT_EQ(law_region(0.5 - 1e-6, turn_on), LawRegion::weak);
+  EXPECT_EQ(law_region(0.5 + 1e-6, turn_on), LawRegion::moderate);
+  EXPECT_EQ(law_region(0.8 - 1e-6, turn_on), LawRegion::moderate);
+  EXPECT_EQ(law_region(0.8 + 1e-6, turn_on), LawRegion::strong);
+  EXPECT_STREQ(region_name(LawRegion::weak), "weak");
+  EXPECT_STREQ(region_name(LawRegion::moderate), "moderate");
+  EXPECT_STREQ(region_name(LawRegion::strong), "strong");
+}
+
+TEST(DeviceLawRegions, BrokenSweepHasNoTurnOn) {
+  DeviceSweep whole = column_sweep(8, [](double vgs) { return 1e-12 * std::exp(20 * vgs); });
+  DeviceSweep garbled = whole;
+  garbled.current[80] = NAN;
+  std::string message = error_of([&] { turn_on_voltage(garbled); });
+  std::cout << "  refused: " << message << "\n";
+  EXPECT_NE(message.find("is not a number"), std::string::npos) << message;
+  DeviceSweep missing = whole;
+  missing.vgs.pop_back(), missing.vds.pop_back(), missing.current.pop_back();
+  EXPECT_NE(error_of([&] { turn_on_voltage(missing); }).find("a grid of 9 by 9 levels needs 81"), std::string::npos);
+}
+
+TEST(DeviceLawRegions, FitGivesEveryRegionsError) {
+  // an exact law leaves no error, and every fitted point falls in one region
+  DeviceLaw law = known_law();
+  DeviceFit fit = fit_device_law(sweep_of(law, 36));
+  int points = 0;
+  for (int region = 0; region < law_regions; ++region) {
+    const RegionError& error = fit.regions[region];
+    std::cout << "  " << region_name(static_cast<LawRegion>(region)) << ": " << error.points << " points, ln rms "
+              << error.log_rms << ", worst " << error.log_worst << "\n";
+    EXPECT_GT(error.points, 0);
+    EXPECT_LT(error.log_worst, 1e-4);
+    points += error.points;
+  }
+  EXPECT_EQ(points, fit.points);
+  EXPECT_NEAR(fit.turn_on, turn_on_voltage(sweep_of(law, 36)), 1e-12);
 }
 
 // Sweep files
@@ -340,7 +441,10 @@ void check_point(size_t kind, size_t point_index, const std::string& key) {
   const DeviceFit& fit = shared.fit;
   print_law(law_kind_name(kKinds[kind]), fit.law);
   std::cout << "  " << fit.points << " points, " << fit.iterations << " iterations, ln rms " << fit.log_rms
-            << ", worst " << fit.log_worst << "\n";
+            << ", worst " << fit.log_worst << ", Von " << fit.turn_on << " V\n";
+  for (int region = 0; region < law_regions; ++region)
+    std::cout << "  " << region_name(static_cast<LawRegion>(region)) << ": " << fit.regions[region].points
+              << " points, ln rms " << fit.regions[region].log_rms << ", worst " << fit.regions[region].log_worst << "\n";
 
   const CheckPoint& point = kPoints[point_index];
   const OperatingPoint& measured = shared.currents[point_index];

@@ -48,7 +48,11 @@ std::map<LawKind, DeviceFit> fit_kind_laws(const Corner& corner, const std::vect
     DeviceFit& fit = fits[kinds[k]] = fit_device_law(sweeps[k]);
     std::cerr << "laws: " << law_kind_name(kinds[k]) << " " << fit.points << " points, " << fit.iterations
               << " iterations, ln rms " << format_number(fit.log_rms) << ", worst " << format_number(fit.log_worst)
-              << "\n";
+              << ", Von " << format_number(fit.turn_on) << " V";
+    for (int region = 0; region < law_regions; ++region)
+      std::cerr << ", " << region_name(static_cast<LawRegion>(region)) << " " << format_number(fit.regions[region].log_rms)
+                << " / " << format_number(fit.regions[region].log_worst);
+    std::cerr << "\n";
   }
   return fits;
 }

@@ -25,6 +25,12 @@ constexpr std::pair<double, double> law_starts[] = {{0.2, 1.3}, {0.35, 1.3}, {0.
 
 constexpr int start_iterations = 300;
 
+// Share of the full-drive current that marks the turn-on voltage, and the
+// moderate region's reach below and above it, V
+constexpr double turn_on_share = 1e-3;
+constexpr double moderate_below = 0.1;
+constexpr double moderate_above = 0.2;
+
 std::string describe(const DeviceSweep& sweep, size_t point) {
   return sweep.label + ": point " + std::to_string(point) + " (Vgs " + std::to_string(sweep.vgs[point]) + " V, Vds " +
          std::to_string(sweep.vds[point]) + " V)";
@@ -79,6 +85,43 @@ void check_sweep(const DeviceSweep& sweep) {
   }
 }
 
+const char* region_name(LawRegion region) {
+  switch (region) {
+    case LawRegion::weak: return "weak";
+    case LawRegion::moderate: return "moderate";
+    case LawRegion::strong: return "strong";
+  }
+  return "?";
+}
+
+double turn_on_voltage(const DeviceSweep& sweep) {
+  check_sweep(sweep);
+
+  // the column at Vds = vdd, by rising Vgs
+  std::vector<std::pair<double, double>> column;
+  for (size_t point = 0; point < sweep.vgs.size(); ++point)
+    if (std::fabs(sweep.vds[point] - sweep.vdd) <= level_slack)
+      column.emplace_back(sweep.vgs[point], sweep.current[point]);
+  std::sort(column.begin(), column.end());
+
+  // first level at or above the share, and the crossing before it
+  double level = turn_on_share * column.back().second;
+  if (column.front().second >= level) return column.front().first;
+  for (size_t k = 1; k < column.size(); ++k) {
+    if (column[k].second < level) continue;
+    double low = std::log(column[k - 1].second), high = std::log(column[k].second);
+    double fraction = (std::log(level) - low) / (high - low);
+    return column[k - 1].first + fraction * (column[k].first - column[k - 1].first);
+  }
+  throw Error(sweep.label + ": the current at Vds = vdd never reaches its full-drive share");
+}
+
+LawRegion law_region(double vgs, double turn_on) {
+  if (vgs < turn_on - moderate_below) return LawRegion::weak;
+  if (vgs < turn_on + moderate_above) return LawRegion::moderate;
+  return LawRegion::strong;
+}
+
 double log_current(const DeviceLaw& law, double vgs, double vds) {
   // logarithm of the softplus overdrive
   double effective = vgs - law.threshold + law.dibl * vds;
@@ -100,25 +143,31 @@ double log_current(const DeviceLaw& law, double vgs, double vds) {
 }
 
 DeviceFit fit_device_law(const DeviceSweep& sweep) {
-  check_sweep(sweep);
   const double vdd = sweep.vdd;
+  const double turn_on = turn_on_voltage(sweep);
 
-  // fitted points, and the current at full drive for the starts
+  // fitted points, their regions, and the current at full drive for the starts
   std::vector<size_t> fitted;
+  std::vector<LawRegion> regions;
   double on_current = 0;
   for (size_t point = 0; point < sweep.vgs.size(); ++point) {
-    if (sweep.vds[point] > level_slack) fitted.push_back(point);
+    if (sweep.vds[point] > level_slack) {
+      fitted.push_back(point);
+      regions.push_back(law_region(sweep.vgs[point], turn_on));
+    }
     if (std::fabs(sweep.vgs[point] - vdd) <= level_slack && std::fabs(sweep.vds[point] - vdd) <= level_slack)
       on_current = sweep.current[point];
   }
   std::vector<double> log_measured;
   for (size_t point : fitted) log_measured.push_back(std::log(sweep.current[point]));
 
+  auto law_error = [&](const DeviceLaw& law, size_t k) {
+    return log_current(law, sweep.vgs[fitted[k]], sweep.vds[fitted[k]]) - log_measured[k];
+  };
   ResidualFunction residual = [&](const Eigen::VectorXd& parameters, Eigen::VectorXd& residuals) {
     DeviceLaw law = unpack_device(parameters, vdd, 0);
     residuals.resize(static_cast<Eigen::Index>(fitted.size()));
-    for (size_t k = 0; k < fitted.size(); ++k)
-      residuals[k] = log_current(law, sweep.vgs[fitted[k]], sweep.vds[fitted[k]]) - log_measured[k];
+    for (size_t k = 0; k < fitted.size(); ++k) residuals[k] = law_error(law, k);
     return residuals.allFinite();
   };
 
@@ -128,6 +177,7 @@ DeviceFit fit_device_law(const DeviceSweep& sweep) {
   settings.stop_gain = 1e-10;
   DeviceFit fit;
   fit.points = static_cast<int>(fitted.size());
+  fit.turn_on = turn_on;
   double best = INFINITY;
   for (auto [threshold, alpha] : law_starts) {
     DeviceLaw start = start_device(on_current, vdd);
@@ -144,11 +194,26 @@ DeviceFit fit_device_law(const DeviceSweep& sweep) {
     if (result.cost < best) {
       best = result.cost;
       fit.law = unpack_device(result.parameters, vdd, 0);
-      fit.log_rms = std::sqrt(result.cost / static_cast<double>(fitted.size()));
-      fit.log_worst = result.residuals.cwiseAbs().maxCoeff();
     }
   }
   if (!std::isfinite(best)) throw Error(sweep.label + ": the device law fit found no finite cost");
+
+  // errors of the kept law, over all and by region
+  double sum = 0;
+  double region_sums[law_regions] = {};
+  for (size_t k = 0; k < fitted.size(); ++k) {
+    double error = law_error(fit.law, k);
+    RegionError& region = fit.regions[static_cast<int>(regions[k])];
+    ++region.points;
+    region_sums[static_cast<int>(regions[k])] += error * error;
+    region.log_worst = std::max(region.log_worst, std::fabs(error));
+    sum += error * error;
+    fit.log_worst = std::max(fit.log_worst, std::fabs(error));
+  }
+  fit.log_rms = std::sqrt(sum / static_cast<double>(fitted.size()));
+  for (int region = 0; region < law_regions; ++region)
+    if (fit.regions[region].points > 0)
+      fit.regions[region].log_rms = std::sqrt(region_sums[region] / fit.regions[region].points);
   return fit;
 }
 

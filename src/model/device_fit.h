@@ -26,12 +26,31 @@ void check_sweep(const DeviceSweep& sweep);
 // underflow of the current itself far below threshold
 double log_current(const DeviceLaw& law, double vgs, double vds);
 
+// Parts of the sweep by gate voltage against the turn-on voltage Von:
+// weak below Von - 0.1 V, strong from Von + 0.2 V, moderate between
+enum class LawRegion { weak, moderate, strong };
+constexpr int law_regions = 3;
+const char* region_name(LawRegion region);
+
+// Gate voltage at which the current at Vds = vdd first reaches 1e-3 of the
+// current at full drive, interpolated in log current between levels. The
+// sweep is checked first.
+double turn_on_voltage(const DeviceSweep& sweep);
+LawRegion law_region(double vgs, double turn_on);
+
+struct RegionError {
+  int points = 0;
+  double log_rms = 0, log_worst = 0;
+};
+
 struct DeviceFit {
   DeviceLaw law;
   double log_rms = 0;    // root mean square of ln(I_law / I) over the fitted points
   double log_worst = 0;  // largest |ln(I_law / I)|
   int points = 0;        // fitted points, every one with Vds above zero
   int iterations = 0;    // over every start
+  double turn_on = 0;    // Von, V
+  RegionError regions[law_regions];  // by LawRegion
 };
 
 // Least squares of ln(I_law / I) over every point of the sweep with Vds
