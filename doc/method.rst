@@ -195,6 +195,32 @@ Each device law is the stage's own law (softplus, DIBL, λ and VDSAT terms) fitt
 
 The tests compare the figures with second measurements: CO of inv_2 A-Y-fall at its start state with an AC run (2.4927 fF against 2.4936 fF), CM of nand2_1 B-Y-fall with ramps of B with Y and X held (0.3194 fF against 0.3197 fF), the channel charge with a hand calculation from the model card's oxide and the operating point's ``vgsteff`` at both Y levels, and a doubled window, which moved no capacitance by more than 0.21 %. The device laws meet ngspice's channel current within 2.5 % at a linear point, but miss by 6.1 % and 7.7 % at a saturation point and by 12.9 % and 12.3 % in subthreshold for nfet_01v8 and pfet_01v8_hvt, against 5 % and 10 %. Those four cases are listed misses on ``signoff/pending``. The law turns from exponential to power law more sharply than BSIM4, and the pfet's α ends at the stage's limit of 2.2.
 
+The fit log and the kit tests also give the law's error in three regions of the sweep. They are split by Vgs against the turn-on voltage Von, the Vgs at which the current at Vds = VDD reaches 1e-3 of the full-drive current: weak below Von − 0.1 V, strong from Von + 0.2 V and moderate between. The kit tests at commit dbbf1f5 give these rms and worst values of ln(I_law / I):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Von
+     - Weak
+     - Moderate
+     - Strong
+     - Whole grid
+   * - nfet_01v8, 0.65 µm
+     - 0.581 V
+     - 0.167 / 0.992
+     - 0.162 / 0.825
+     - 0.073 / 0.413
+     - 0.123 / 0.992
+   * - pfet_01v8_hvt, 1 µm
+     - 0.663 V
+     - 0.357 / 1.066
+     - 0.439 / 1.192
+     - 0.156 / 0.748
+     - 0.291 / 1.192
+
+Weights, a wider α limit and more starts were tried on the same two sweeps with a probe program built against commit bb5fe55. The setting was chosen on the sweep alone, before the check points were run, by the largest region rms over both kinds. That score leaves out the weak points below 0.1 V of Vds, where the law has no kT/q term, and a setting that left any figure at one of its limits was refused. Sixteen starts, tried with the uniform and the region weights at α limits from 2.2 to 5.0, ended at the same minimum as the four starts. Equal total weight for each region with α up to 4.0 scored best. It lowered the largest region rms of pfet_01v8_hvt from 0.44 to 0.27, with α at 3.43, but raised its strong-inversion rms from 0.156 to 0.268. At the check points it met nfet saturation (−4.5 %) and pfet subthreshold (−7.6 %), still missed nfet subthreshold (−12.3 %), and missed pfet saturation (−19.7 %) and pfet linear (+12.7 %). It was therefore not adopted, and the fit stays unweighted with α up to 2.2. A mobility term 1 / (1 + θ Vov) and a free exponent of VDSAT, added in the probe alone, left the largest region rms of pfet_01v8_hvt at 0.24 or more, so the form of the law rather than its weights sets these misses.
+
 Holding the fit to these figures was tried on the five default cells with ``make characterise`` builds of branch ``stage-hold`` (commit deba9c2, whose switches chose what is held). Each hold pulls a figure towards its measured value on the fit's real line (the logarithm of a capacitance or of the current at full drive, the logistic of a shape figure), and Cch was bounded between its two measured values. Against the build without holds (16 of 24 edge-arcs passing, coverage summed over the arcs 12.44), every variant lost arcs on region coverage or in the fit:
 
 .. list-table::
