@@ -23,6 +23,10 @@ static_assert(physical_count == stack_parameter_count, "the sensitive stage carr
 
 constexpr double coupling_weight = 10;
 
+// Pull of CO, CM and CX towards their ngspice charge values, chosen on the
+// region coverage of refits from the fit runs of the five default cells
+constexpr double charge_weight = 0.25;
+
 constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
 
 // Capacitances travel as their logarithm. A fit that finds one of no use
@@ -107,8 +111,8 @@ Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, doubl
   pack_device(single, vdd, vector, single_base);
   pack_device(series, vdd, vector, series_base);
   vector[body_index] = to_line(body, body_limits);
-  vector[output_cap_index] = cap_to_line(0.5 * start.self_cap);
-  vector[miller_cap_index] = cap_to_line(0.25 * start.self_cap);
+  vector[output_cap_index] = cap_to_line(netlist_.stage ? netlist_.stage->output_cap : 0.5 * start.self_cap);
+  vector[miller_cap_index] = cap_to_line(netlist_.stage ? netlist_.stage->miller_cap : 0.25 * start.self_cap);
   vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
   vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
   vector[channel_index] = cap_to_line(0.1 * start.self_cap);
@@ -120,13 +124,22 @@ std::vector<int> StackModel::held_parameters() const {
   for (int base : {single_base, series_base})
     for (int field = 1; field < device_fields; ++field) held.push_back(base + field);
   held.push_back(body_index);
+
+  // A Miller coupling that measured zero is left free, because the pin then
+  // couples into Y only through inner nodes that the stage does not carry.
+  if (netlist_.stage) {
+    held.push_back(output_cap_index);
+    if (netlist_.stage->miller_cap > 0) held.push_back(miller_cap_index);
+  }
   held.push_back(stack_cap_index);
   held.push_back(coupling_index);
   return held;
 }
 
 double StackModel::held_weight(int parameter) const {
-  return parameter == coupling_index ? coupling_weight : settings_.prior_weight;
+  if (parameter == coupling_index) return coupling_weight;
+  bool charge = parameter == output_cap_index || parameter == miller_cap_index || parameter == stack_cap_index;
+  return netlist_.stage && charge ? charge_weight : settings_.prior_weight;
 }
 
 RawResponse StackModel::respond(const Eigen::VectorXd& parameters, const Point& point) const {

@@ -26,7 +26,9 @@ struct StackNetlist {
 // gate into X is held a hundred times more tightly than the other
 // parameters, because a loose coupling let the fit of nand2_8 A-Y-fall move
 // Y's own charge onto it, and its current, which stops at the ramp's end,
-// turned TCP 0.1 back as TR grew.
+// turned TCP 0.1 back as TR grew. Where the stage was measured, CO, CM
+// and CX start from their ngspice charge values and are held towards them
+// with a weight of 0.25.
 FitSettings stack_fit_settings();
 
 // Two-device stack under the output, case 1 when the input drives the upper
