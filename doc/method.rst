@@ -100,7 +100,7 @@ A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0
 
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual. An update below 1e-7 VDD ends the solve, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter. A fit and a prediction end the run once every crossing and the overshoot return are found, even inside the ramp. Only the stack node's bump, which the report compares with ngspice, needs the whole ramp.
 
-The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters, γ and CX are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CXg is held with a weight of 10. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time and Levenberg-Marquardt steps (``fit time:``).
+The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters and γ are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CO and CM start from their ngspice charge values (see *Measured stage figures* below) and are held towards them with a weight of 0.25, as CX is, and CXg is held with a weight of 10. A CM that measured zero (the A2 arcs of a21oi_2, whose pin gates no finger at Y) starts at the floor and is not held. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time, its Levenberg-Marquardt steps and how many of its starts ended within 1 % of the kept parameters in every figure (``fit time:``). In the ``make characterise`` run of commit f3db9b0 that was one of five on every stack arc.
 
 The Jacobian of the fit comes from sensitivities. Every parameter carries its derivative through the device laws, and after each Newton solve the gradient of both node voltages follows from the same 2 x 2 matrix that the solve ends on. A crossing's gradient comes from the cubic Hermite segment it lies on. ``StackModelGradient.EveryParameterAgainstCentralDifferences`` compares the 50 % crossing's derivative in each of the 20 parameters with a central difference, and all agree to within one unit of the fifth printed digit. ``StackModelGradient.EveryCrossingInsideAndAfterTheRamp`` does the same for every crossing and the overshoot time of both cases and both frames, at a ramp that the output finishes inside and one it finishes after. Each start first runs until a step gains less than 1e-4 of its cost. The two starts with the least sum of squared ratios then carry on, with the damping where they stopped, until a step gains less than 1e-6, so a carried start ends where it would have ended without the screen. The other three keep their screened parameters and can still win. An offline harness outside the repository refitted the 22 stack arcs of the five default cells from the saved fit runs of the build of commit 03e6f44. The cost after each step of each start showed that the start kept by the unscreened fit was among the two best of the screen on every arc, and the screened refit gave every arc the coverage of that build on its own region runs.
 
@@ -187,7 +187,7 @@ In the A1 and A2 arcs of a21oi_2 both networks are series stacks, while the stag
 Measured stage figures
 ----------------------
 
-Every arc's stage is also measured in ngspice before the fit, and the model file keeps each measured figure beside the fitted one with the suffix ``_netlist`` (``output_cap_netlist``, ``miller_cap_netlist``, ``channel_cap_netlist`` and ``channel_cap_mid_netlist`` for a stack, and one line per device figure, such as ``series_gain_netlist`` or ``pull_threshold_netlist``). A model file without one of them, with one that does not parse, or with a figure of the other stage kind is refused. The fit does not use them yet, for the reasons below.
+Every arc's stage is also measured in ngspice before the fit, and the model file keeps each measured figure beside the fitted one with the suffix ``_netlist`` (``output_cap_netlist``, ``miller_cap_netlist``, ``channel_cap_netlist`` and ``channel_cap_mid_netlist`` for a stack, and one line per device figure, such as ``series_gain_netlist`` or ``pull_threshold_netlist``). A model file without one of them, with one that does not parse, or with a figure of the other stage kind is refused. The stack fit holds CO, CM and CX towards them. The device laws, Cch and the inverter's CO and CM stay free, for the reasons below.
 
 The charges come from ``decks/stage_charge.sp``, one ngspice session an arc in the same pool as the stack node runs. Every inner net of the cell (every net that is not a port) is held by a source at its level in a free copy of the cell in the same state, as Y is held while X is stepped, because a free node charges through the devices that are on and lands in the result by an amount that depends on the window. CO is the charge of a 10 mV step of Y from its rail into the rails, less the conducting current, in the arc's start state and in its end state, and the file gives their mean. CM is the charge into Y over a 10 mV step of the pin at the middle state (pin and Y at VDD / 2). Both use the stack node's window with a time step of 0.1 ps. The lone device's channel share comes from a DC sweep of the pin from 0 to VDD in 50 mV steps, once with Y at its start rail and once with Y halfway. It is the change of BSIM4's drain charge ``qd`` of the lone fingers between on and off, which holds no overlap charge, divided by their overdrive ``vgsteff`` when on, in F per V as the stage's Cch. The two values differ where the lone device turns off (0.659 fF/V and 0.354 fF/V on nand2_1 B-Y-fall) and agree where it turns on.
 
@@ -247,7 +247,28 @@ Holding the fit to these figures was tried on the five default cells with ``make
      - 10.89
      - the fits of nand2_1 A-Y-rise, B-Y-rise and a21oi_2 B1-Y-fall state 10 found no start that could be evaluated at the fit points, nand2_8 A-Y-fall coverage 0.333, nor2_4 B-Y-rise region empty
 
-Every variant that held Cch gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556, against 0.111 and 0.222 without holds. The stage as built folds into its figures what it does not carry: the series pair's two places as one law, the opposing pair of a21oi_2 as its gated place alone, the short-circuit current through a law fitted mostly below threshold, and the rise of the lone device's channel charge where it turns on (the NAND rises, whose Cch is fixed where its two values agree). The measured figures therefore stay in the model files and in ``doc/stage_figures.rst``, and the holds stay open on ``signoff/pending`` as ``zulu:part:stage_holds`` until the stage carries those terms.
+Every variant that held Cch gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556, against 0.111 and 0.222 without holds. The stage as built folds into its figures what it does not carry: the series pair's two places as one law, the opposing pair of a21oi_2 as its gated place alone, the short-circuit current through a law fitted mostly below threshold, and the rise of the lone device's channel charge where it turns on (the NAND rises, whose Cch is fixed where its two values agree). The holds were then chosen on the region coverage of refits alone, without ngspice and without the held-out points. The fit step was rerun on the saved fit runs of the build of commit deba9c2 without holds, and each refit was judged on that build's region runs. Against the 12.44 of coverage summed over the 24 arcs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held towards the measured figures
+     - Coverage summed
+     - Arcs that lost coverage
+   * - CO, CM and CX of the stack stage and of the inverter, weight 0.25
+     - 13.56
+     - inv_2 A-Y-rise 0.556 to 0.444
+   * - CO, CM and CX of the stack stage, weights 0.25, 0.3 and 0.35
+     - 13.67, 13.67 and 13.22
+     - none at 0.25 and 0.3, nand2_8 A-Y-fall 0.556 to 0.333 at 0.35
+   * - the same at 0.25, and Cch towards the mean of its two values at 0.1 or 0.25
+     - 13.00 and 13.67
+     - nand2_8 A-Y-fall 0.556 to 0.333
+   * - the device laws at 0.1, capacitances and Cch free
+     - 8.00
+     - nine arcs, among them inv_2 A-Y-fall 0.667 to 0, and one fit that could not start
+
+CO, CM and CX of the stack stage held with a weight of 0.25 were kept, the lower of the two weights that lost no arc. In the ``make characterise`` run of commit f3db9b0 every arc that passed before still passed with at most one region cell less coverage (nand2_8 A-Y-rise 0.778 to 0.667), the coverage summed over those arcs rose from 10.67 to 10.89, and nor2_4 A-Y-rise, nor2_4 B-Y-rise and a21oi_2 B1-Y-rise in state 01 passed as well. nor2_4 A-Y-fall still misses at a coverage of 0.222, so nor2_4 stays out of the Liberty. ``doc/stage_figures.rst`` gives every measured and fitted figure of that run beside the coverage and held-out worst of the run of commit bb5fe55. ``StackMinimum.StartsEitherSideEndAtTheKeptParameters`` refits nand2_8 B-Y-rise from starts on either side of its kept minimum, and the free laws and Cch end up to 34 % apart, so the stack fits still have more than one minimum. That case is a listed miss, and the other holds stay open on ``signoff/pending`` as ``zulu:part:stage_holds``.
 
 Side states
 -----------
