@@ -48,9 +48,10 @@ TEST(CornerModels, KitSectionsGiveTheirOwnParameterFiles) {
       EXPECT_NE(file.find("/continuous/"), std::string::npos) << file;
       EXPECT_TRUE(std::filesystem::is_regular_file(file)) << file;
     }
-    for (const char* other : {"tt", "ss", "ff"})
-      if (std::string(other) != expected.section)
-        EXPECT_FALSE(holds(models.files, std::string("parameters_fet_") + other + ".spice")) << expected.corner;
+    for (const char* other : {"tt", "ss", "ff"}) {
+      if (std::string(other) == expected.section) continue;
+      EXPECT_FALSE(holds(models.files, std::string("parameters_fet_") + other + ".spice")) << expected.corner;
+    }
     EXPECT_NE(models.lines.find(".param corner_factor=1"), std::string::npos);
     EXPECT_EQ(models.lines.find("corners/"), std::string::npos);
     EXPECT_EQ(models.lines.find("rescap/"), std::string::npos);

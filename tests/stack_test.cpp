@@ -500,7 +500,7 @@ zulu::StageConditions fall_conditions() {
   return conditions;
 }
 
-const zulu::StackNetlist sample_netlist{3e-16, 1.6e-16};
+const zulu::StackNetlist sample_netlist{3e-16, 1.6e-16, std::nullopt};
 
 void add_device(const std::string& prefix, const DeviceLaw& device,
                 std::vector<std::pair<std::string, double>>& values) {
@@ -1018,7 +1018,7 @@ TEST(Duality, NorStackFitAgainstItsReflectionAndNgspice) {
   const std::string model_path = kCases + "nor2_4/models/A-Y-rise.model";
   const std::string runs_path = kCases + "nor2_4_tt_plain_A-Y-rise_region.csv";
   auto coefficients = file_coefficients(model_path);
-  const zulu::StackNetlist netlist{1.7200342501408636e-15, 1.2754900000000003e-15};
+  const zulu::StackNetlist netlist{1.7200342501408636e-15, 1.2754900000000003e-15, std::nullopt};
 
   zulu::StageConditions rising = rise_conditions();
   rising.thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};

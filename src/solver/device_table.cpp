@@ -423,28 +423,8 @@ Deck sweep_deck(const TableSetup& setup, const SweepPlan& plan, const std::strin
 // Reading the session
 
 void check_log(const std::string& log, const TableSetup& setup, const SweepPlan& plan, const std::string& where) {
-  std::istringstream lines(log);
-  std::string line;
-  bool analysed = false;
-  static const std::regex temperature(R"(Doing analysis at TEMP = ([-+0-9.eE]+))");
   static const std::regex size(R"(^@m\.xdev_(\d+)\.\S+\[(w|l)\] = (\S+))");
-  std::smatch match;
-  std::map<std::string, double> sizes;
-  while (std::getline(lines, line)) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    std::string low = lower(line);
-    size_t first = low.find_first_not_of(" \t");
-    if (first != std::string::npos && (low.compare(first, 5, "error") == 0 || low.find("-error") != std::string::npos))
-      throw Error(where + ": ngspice reported '" + line + "'");
-    if (std::regex_search(line, match, temperature)) {
-      analysed = true;
-      if (std::fabs(std::stod(match[1].str()) - setup.temperature) > 1e-6)
-        throw Error(where + ": ngspice ran at " + match[1].str() + " C, the corner is at " +
-                    brief(setup.temperature) + " C");
-    }
-    if (std::regex_search(line, match, size)) sizes[match[1].str() + match[2].str()] = std::stod(match[3].str());
-  }
-  if (!analysed) throw Error(where + ": ngspice ran no analysis");
+  auto sizes = read_session_log(log, setup.temperature, size, where);
 
   // the sizes must come back as the netlist reader reads them
   for (size_t k = 0; k < plan.kinds.size(); ++k)

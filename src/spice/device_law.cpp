@@ -93,28 +93,8 @@ std::string law_sweep_deck(const LawSweepSetup& setup, const LawKind& kind, cons
 }
 
 void check_law_log(const std::string& log, const LawSweepSetup& setup, const LawKind& kind, const std::string& where) {
-  static const std::regex temperature(R"(Doing analysis at TEMP = ([-+0-9.eE]+))");
   static const std::regex size(R"(^@m\.xdev\.\S+\[(w|l)\] = (\S+))");
-  std::istringstream lines(log);
-  std::string line;
-  std::smatch match;
-  bool analysed = false;
-  std::map<std::string, double> sizes;
-  while (std::getline(lines, line)) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    std::string low = lower(line);
-    size_t first = low.find_first_not_of(" \t");
-    if (first != std::string::npos && (low.compare(first, 5, "error") == 0 || low.find("-error") != std::string::npos))
-      throw Error(where + ": ngspice reported '" + line + "'");
-    if (std::regex_search(line, match, temperature)) {
-      analysed = true;
-      if (std::fabs(std::stod(match[1].str()) - setup.temperature) > 1e-6)
-        throw Error(where + ": ngspice ran at " + match[1].str() + " C, the corner is at " +
-                    spice_number(setup.temperature) + " C");
-    }
-    if (std::regex_search(line, match, size)) sizes[match[1].str()] = std::stod(match[2].str());
-  }
-  if (!analysed) throw Error(where + ": ngspice ran no analysis");
+  auto sizes = read_session_log(log, setup.temperature, size, where);
 
   // the size must come back as the netlist reader reads it
   for (const char* key : {"w", "l"}) {

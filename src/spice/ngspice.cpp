@@ -12,6 +12,7 @@
 #include <array>
 #include <atomic>
 #include <cerrno>
+#include <cmath>
 #include <exception>
 #include <filesystem>
 #include <mutex>
@@ -235,6 +236,37 @@ void check_circuit(const SpiceOutput& output, const std::string& cell) {
   if (!message.empty())
     throw Error(cell + ": ngspice could not build the circuit of run " + output.name + " (exit " +
                 std::to_string(output.exit_code) + "): " + message);
+}
+
+std::map<std::string, double> read_session_log(const std::string& log, double temperature, const std::regex& size,
+                                               const std::string& where) {
+  static const std::regex analysis(R"(Doing analysis at TEMP = ([-+0-9.eE]+))");
+  std::istringstream lines(log);
+  std::string line;
+  std::smatch match;
+  bool analysed = false;
+  std::map<std::string, double> sizes;
+  while (std::getline(lines, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::string low = line;
+    for (auto& c : low) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    size_t first = low.find_first_not_of(" \t");
+    if (first != std::string::npos && (low.compare(first, 5, "error") == 0 || low.find("-error") != std::string::npos))
+      throw Error(where + ": ngspice reported '" + line + "'");
+    if (std::regex_search(line, match, analysis)) {
+      analysed = true;
+      if (std::fabs(std::stod(match[1].str()) - temperature) > 1e-6)
+        throw Error(where + ": ngspice ran at " + match[1].str() + " C, the corner is at " + spice_number(temperature) +
+                    " C");
+    }
+    if (std::regex_search(line, match, size) && match.size() >= 2) {
+      std::string key;
+      for (size_t k = 1; k + 1 < match.size(); ++k) key += match[k].str();
+      sizes[key] = std::stod(match[match.size() - 1].str());
+    }
+  }
+  if (!analysed) throw Error(where + ": ngspice ran no analysis");
+  return sizes;
 }
 
 void check_ngspice() {

@@ -5,6 +5,8 @@
 
 #include <cstddef>
 #include <functional>
+#include <map>
+#include <regex>
 #include <string>
 #include <vector>
 
@@ -39,6 +41,13 @@ std::string circuit_error(const std::string& log);
 // Throw an Error naming the cell and quoting ngspice when a run ended in error
 // because its circuit could not be built
 void check_circuit(const SpiceOutput& output, const std::string& cell);
+
+// Read the log of a sweep session: throw when ngspice reported an error, ran
+// no analysis or ran at another temperature, and return the instance sizes
+// that the session printed, keyed by the captures of `size` before the last
+// one joined, the last capture being the value
+std::map<std::string, double> read_session_log(const std::string& log, double temperature, const std::regex& size,
+                                               const std::string& where);
 
 // Throw a one-line Error unless `ngspice -v` starts and exits 0
 void check_ngspice();

@@ -130,6 +130,19 @@ std::map<std::string, std::pair<std::string, std::string>> written_diffusions(co
   return written;
 }
 
+std::pair<std::string, std::string> written_pair(const std::map<std::string, std::pair<std::string, std::string>>& written,
+                                                 const Device& device, const std::string& at) {
+  auto line = written.find(device.name);
+  if (line == written.end()) throw Error(at + ": device " + device.name + " is not in the netlist text");
+  auto [drain, source] = line->second;
+  if (std::minmax(drain, source) != std::minmax(device.diffusion_a, device.diffusion_b))
+    throw Error(at + ": device " + device.name + " connects " + drain + " and " + source + " in the netlist text but " +
+                device.diffusion_a + " and " + device.diffusion_b + " in the subcircuit");
+  if (!is_word(device.name) || std::toupper(static_cast<unsigned char>(device.name[0])) != 'X')
+    throw Error(at + ": device name " + device.name + " is not an X instance name ngspice can be asked about");
+  return line->second;
+}
+
 std::vector<StackFinger> stack_fingers(const Subcircuit& subcircuit,
                                        const std::map<std::string, std::pair<std::string, std::string>>& written,
                                        const ArcDrive& drive, const std::string& node) {
@@ -150,15 +163,7 @@ std::vector<StackFinger> stack_fingers(const Subcircuit& subcircuit,
     if (device.diffusion_a != node && device.diffusion_b != node) continue;
 
     // orient the finger as the netlist writes it
-    auto line = written.find(device.name);
-    if (line == written.end()) throw Error(at + ": device " + device.name + " is not in the netlist text");
-    auto [drain, source] = line->second;
-    if (std::minmax(drain, source) != std::minmax(device.diffusion_a, device.diffusion_b))
-      throw Error(at + ": device " + device.name + " connects " + drain + " and " + source +
-                  " in the netlist text but " + device.diffusion_a + " and " + device.diffusion_b +
-                  " in the subcircuit");
-    if (!is_word(device.name) || std::toupper(static_cast<unsigned char>(device.name[0])) != 'X')
-      throw Error(at + ": device name " + device.name + " is not an X instance name ngspice can be asked about");
+    auto [drain, source] = written_pair(written, device, at);
 
     // The gate either switches or holds still. A gate on an inner node or on
     // the output moves during the edge by an amount this sum does not know.

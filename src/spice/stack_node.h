@@ -107,6 +107,12 @@ std::map<std::string, std::pair<std::string, std::string>> written_diffusions(co
                                                                               const std::string& cell,
                                                                               const std::string& source);
 
+// The drain and source of a finger as the netlist text writes them, after
+// checking that they are the subcircuit's and that ngspice can be asked
+// about the finger by its name
+std::pair<std::string, std::string> written_pair(const std::map<std::string, std::pair<std::string, std::string>>& written,
+                                                 const Device& device, const std::string& at);
+
 std::vector<StackFinger> stack_fingers(const Subcircuit& subcircuit,
                                        const std::map<std::string, std::pair<std::string, std::string>>& written,
                                        const ArcDrive& drive, const std::string& node);

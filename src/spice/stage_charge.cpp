@@ -22,11 +22,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-bool is_word(const std::string& text) {
-  return !text.empty() &&
-         std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
-}
-
 std::string rail_of(Channel channel) { return channel == Channel::n ? "VGND" : "VPWR"; }
 
 // ngspice path of a finger in one copy of the cell
@@ -114,15 +109,7 @@ std::vector<LoneFinger> lone_fingers(const Subcircuit& subcircuit,
     other = device.diffusion_a == node ? device.diffusion_b : device.diffusion_a;
     if (other == node) throw Error(at + ": finger " + device.name + " has both diffusions on " + node);
 
-    auto line = written.find(device.name);
-    if (line == written.end()) throw Error(at + ": device " + device.name + " is not in the netlist text");
-    auto [drain, source] = line->second;
-    if (std::minmax(drain, source) != std::minmax(device.diffusion_a, device.diffusion_b))
-      throw Error(at + ": device " + device.name + " connects " + drain + " and " + source +
-                  " in the netlist text but " + device.diffusion_a + " and " + device.diffusion_b +
-                  " in the subcircuit");
-    if (!is_word(device.name) || std::toupper(static_cast<unsigned char>(device.name[0])) != 'X')
-      throw Error(at + ": device name " + device.name + " is not an X instance name ngspice can be asked about");
+    auto [drain, source] = written_pair(written, device, at);
 
     LoneFinger finger;
     finger.name = device.name;
