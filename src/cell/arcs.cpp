@@ -141,6 +141,134 @@ ArcStage stage_on_path(const CellNetlist& cell, const Path& path, const std::str
   return stage;
 }
 
+std::vector<std::string> path_nodes(const std::vector<Path>& paths) {
+  std::set<std::string> nodes;
+  for (const auto& path : paths) nodes.insert(path.nodes.begin(), path.nodes.end());
+  return {nodes.begin(), nodes.end()};
+}
+
+// Nodes reached from the output through devices that are on in one state,
+// without passing a port
+struct StateWalk {
+  std::string name;  // start or end
+  std::vector<bool> on;
+  std::set<std::string> reached;
+};
+
+StateWalk walk_state(const CellNetlist& cell, const std::map<std::string, bool>& nodes, const std::string& name,
+                     const std::string& label) {
+  StateWalk walk;
+  walk.name = name;
+  walk.on.assign(cell.devices.size(), false);
+  walk.reached = {cell.output};
+  std::vector<std::string> frontier = {cell.output};
+  while (!frontier.empty()) {
+    std::string node = frontier.back();
+    frontier.pop_back();
+    for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+      const auto& device = cell.devices[i];
+      if (device.diffusion_a != node && device.diffusion_b != node) continue;
+
+      // A device whose gate floats may or may not join its far node, so it is
+      // refused rather than taken as off.
+      auto gate = nodes.find(device.gate);
+      if (gate == nodes.end())
+        throw Error("cell " + cell.name + ", " + label + ": device " + device.name + " on node " + node +
+                    " has gate " + device.gate + ", which does not settle in the " + name + " state");
+      walk.on[i] = gate->second == (device.channel == Channel::n);
+      if (!walk.on[i]) continue;
+
+      const std::string& other = device.diffusion_a == node ? device.diffusion_b : device.diffusion_a;
+      if (!is_port(cell, other) && walk.reached.insert(other).second) frontier.push_back(other);
+    }
+  }
+  return walk;
+}
+
+// Every inner node that is joined to the output in the start or the end state
+// and lies on neither path. Each must hang from exactly one nearer node, so a
+// stage can give it the resistance of the devices between the two.
+std::vector<HangingNode> hanging_nodes(const CellNetlist& cell, const ArcStage& stage,
+                                       const std::map<std::string, bool>& before,
+                                       const std::map<std::string, bool>& after, const std::string& label) {
+  const StateWalk walks[] = {walk_state(cell, before, "start", label), walk_state(cell, after, "end", label)};
+
+  // collect the nodes off both paths
+  std::set<std::string> on_path(stage.pulling_nodes.begin(), stage.pulling_nodes.end());
+  on_path.insert(stage.opposing_nodes.begin(), stage.opposing_nodes.end());
+  std::set<std::string> hanging;
+  for (const auto& walk : walks)
+    for (const auto& node : walk.reached)
+      if (node != cell.output && !on_path.count(node)) hanging.insert(node);
+  if (hanging.empty()) return {};
+
+  // refuse a hanging node that reaches a port, which is a path of its own
+  for (const auto& walk : walks)
+    for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+      if (!walk.on[i]) continue;
+      const auto& device = cell.devices[i];
+      for (const auto& [node, other] : {std::pair{device.diffusion_a, device.diffusion_b},
+                                        std::pair{device.diffusion_b, device.diffusion_a}})
+        if (hanging.count(node) && walk.reached.count(node) && is_port(cell, other) && other != cell.output)
+          throw Error("cell " + cell.name + ", " + label + ": node " + node + " is joined to " + cell.output +
+                      " and reaches " + other + " through " + device.name + " in the " + walk.name +
+                      " state, a path that neither network holds");
+    }
+
+  // join the reached nodes by every device that is on in either state
+  std::map<std::string, std::vector<std::pair<std::string, std::size_t>>> joins;
+  for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+    const auto& device = cell.devices[i];
+    bool joined = false;
+    for (const auto& walk : walks)
+      joined = joined || (walk.on[i] && walk.reached.count(device.diffusion_a) && walk.reached.count(device.diffusion_b));
+    if (!joined || device.diffusion_a == device.diffusion_b) continue;
+    joins[device.diffusion_a].push_back({device.diffusion_b, i});
+    joins[device.diffusion_b].push_back({device.diffusion_a, i});
+  }
+
+  // count steps from the output
+  std::map<std::string, int> steps = {{cell.output, 0}};
+  std::vector<std::string> level = {cell.output};
+  while (!level.empty()) {
+    std::vector<std::string> next;
+    for (const auto& node : level)
+      for (const auto& [other, index] : joins[node])
+        if (steps.emplace(other, steps[node] + 1).second) next.push_back(other);
+    level = next;
+  }
+
+  // hang each node from its nearest neighbour, and refuse any other route
+  std::map<std::string, std::string> joined_to;
+  for (const auto& node : hanging) {
+    const auto& neighbours = joins.at(node);
+    auto nearest = std::min_element(neighbours.begin(), neighbours.end(), [&](const auto& left, const auto& right) {
+      return steps.at(left.first) < steps.at(right.first);
+    });
+    joined_to[node] = nearest->first;
+  }
+  for (const auto& node : hanging)
+    for (const auto& [other, index] : joins[node]) {
+      bool parent = other == joined_to[node];
+      bool child = hanging.count(other) && joined_to[other] == node;
+      if (!parent && !child)
+        throw Error("cell " + cell.name + ", " + label + ": hanging node " + node + " is joined to " +
+                    joined_to[node] + " and also to " + other + " through " + cell.devices[index].name +
+                    ", a second route to " + cell.output);
+    }
+
+  std::vector<HangingNode> result;
+  for (const auto& node : hanging) {
+    HangingNode entry{node, joined_to[node], {}, walks[0].reached.count(node) > 0, walks[1].reached.count(node) > 0};
+    std::set<std::size_t> indices;
+    for (const auto& [other, index] : joins[node])
+      if (other == entry.joined_to) indices.insert(index);
+    for (auto index : indices) entry.devices.push_back(cell.devices[index].name);
+    result.push_back(entry);
+  }
+  return result;
+}
+
 ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge input_edge,
                       const std::map<std::string, bool>& side, bool output_after,
                       const std::map<std::string, bool>& before, const std::map<std::string, bool>& after) {
@@ -177,9 +305,10 @@ ArcStage describe_arc(const CellNetlist& cell, const std::string& pin, Edge inpu
 
   // Collect the inner nodes of every parallel path, because a cell such as
   // a21oi_2 splits its pull-down into two stacks with a node each.
-  std::set<std::string> nodes;
-  for (const auto& path : paths) nodes.insert(path.nodes.begin(), path.nodes.end());
-  stage.stack_nodes.assign(nodes.begin(), nodes.end());
+  stage.pulling_nodes = path_nodes(paths);
+  stage.opposing_nodes = path_nodes(held);
+  stage.stack_nodes = stage.pulling_nodes;
+  stage.hanging_nodes = hanging_nodes(cell, stage, before, after, label);
 
   stage.pin = pin;
   stage.input_edge = input_edge;

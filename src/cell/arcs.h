@@ -30,6 +30,17 @@ struct DeviceGroup {
   double width = 0;  // metres
 };
 
+// An inner node off both paths that stays joined to the output through
+// devices that are on, so it shares the output's charge through them. It is
+// joined to the output itself or to a node nearer it (a stack node or another
+// hanging node).
+struct HangingNode {
+  std::string node;
+  std::string joined_to;
+  std::vector<std::string> devices;  // merged devices between the two, in netlist order
+  bool before = false, after = false;  // joined in the start and in the end state
+};
+
 struct ArcStage {
   std::string pin;
   Edge input_edge = Edge::rise, output_edge = Edge::fall;
@@ -42,6 +53,9 @@ struct ArcStage {
   // Conducting fingers of the pulling network after the edge and of the
   // opposing network before it, one group a place on the path, output to rail
   std::vector<DeviceGroup> pulling_groups, opposing_groups;
+  // Inner nodes on the conducting paths of the same two networks, sorted
+  std::vector<std::string> pulling_nodes, opposing_nodes;
+  std::vector<HangingNode> hanging_nodes;  // sorted by node
   // With two stages the pin first drives an inner inverter whose output
   // (inner_input) gates the switching device described above.
   int stages = 1;
