@@ -448,7 +448,7 @@ No point reached the bound. With the shares, the worst ratio over the direct cel
 Results
 -------
 
-The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios.
+The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios. The coverage and held-out worst ratio of every arc with the held stage charges, from the run of commit f3db9b0, are in ``doc/stage_figures.rst``, and ``signoff/pending`` gives the arcs that still miss.
 
 .. list-table::
    :header-rows: 1
