@@ -6,6 +6,9 @@
 #include <tuple>
 #include <utility>
 
+#include "core/types.h"
+#include "model/device_fit.h"
+
 namespace zulu {
 
 namespace {
@@ -13,7 +16,9 @@ namespace {
 struct Flows {
   double output = 0;   // net current into Y, A
   double stack = 0;    // net current into X, A
+  double hanging = 0;  // net current into H, A
   double dyy = 0, dyx = 0, dxy = 0, dxx = 0;
+  double dyh = 0, dhy = 0, dhh = 0;
 };
 
 template <class T>
@@ -34,6 +39,8 @@ struct Nodes {
   T output_cap() const { return load + stage.output_cap + stage.miller_cap; }
   T stack_charge(const T& x, double vin) const { return stage.stack_cap * x + stage.stack_coupling * (x - vin); }
   T stack_cap() const { return stage.stack_cap + stage.stack_coupling; }
+  bool hung() const { return stage.hanging.has_value(); }
+  double hanging_cap() const { return stage.hanging ? stage.hanging->cap : 0; }
 
   // dY/dt from the net current into Y and the input's slope
   T output_slope(double vin, double slope, const T& current) const {
@@ -60,7 +67,7 @@ struct Nodes {
     return {single - upper, upper - lower - stack_leak * x};
   }
 
-  Flows at(double vin, double y, double x) const {
+  Flows at(double vin, double y, double x, double h = 0) const {
     double upper_gate = which == StackCase::upper ? vin : vdd;
     double lower_gate = which == StackCase::lower ? vin : vdd;
     auto single = stage.single.conduct(vdd - vin, vdd - y);
@@ -75,61 +82,102 @@ struct Nodes {
     flows.dyx = -d_upper_stack;
     flows.dxy = d_upper_output;
     flows.dxx = d_upper_stack - lower.d_vds - stack_leak;
+    if (stage.hanging) {
+      HangingFlow joined = hanging_current(*stage.hanging, vdd, y, h);
+      flows.output -= joined.joint;
+      flows.hanging = joined.joint + joined.leak;
+      flows.dyy -= joined.d_output;
+      flows.dyh = -joined.d_hanging;
+      flows.dhy = joined.d_output;
+      flows.dhh = joined.d_hanging - stack_leak;
+    }
     return flows;
   }
 };
 
-// Solve Q(z) - charge - weight F(z) = 0 for both nodes by damped Newton. The
+// H joins Y alone, so its row of the Jacobian folds into Y's. The folded
+// pivot and Y's residual are left alone without a hanging node.
+struct Fold {
+  double e = 0, f = 0, g = 1;  // Y's slope in H, H's in Y, H's own
+};
+
+// Solve Q(z) - charge - weight F(z) = 0 for every node by damped Newton. The
 // charge form keeps a node without capacitance algebraic.
-bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double charge_x, double weight, double& y,
-                double& x, Flows& flows) {
+bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double charge_x, double charge_h,
+                double weight, double& y, double& x, double& h, Flows& flows) {
   double cy = nodes.output_cap();
   double cx = nodes.stack_cap();
-  auto residual = [&](double at_y, double at_x, Flows& at) {
-    at = nodes.at(vin, at_y, at_x);
-    return std::make_pair(nodes.output_charge(at_y, vin) - charge_y - weight * at.output,
-                          nodes.stack_charge(at_x, vin) - charge_x - weight * at.stack);
+  double ch = nodes.hanging_cap();
+  const bool hung = nodes.hung();
+  auto residual = [&](double at_y, double at_x, double at_h, Flows& at) {
+    at = nodes.at(vin, at_y, at_x, at_h);
+    return std::make_tuple(nodes.output_charge(at_y, vin) - charge_y - weight * at.output,
+                           nodes.stack_charge(at_x, vin) - charge_x - weight * at.stack,
+                           hung ? ch * at_h - charge_h - weight * at.hanging : 0.0);
   };
-  auto [gy, gx] = residual(y, x, flows);
+  auto [gy, gx, gh] = residual(y, x, h, flows);
   for (int iteration = 0; iteration < 100; ++iteration) {
     double a = cy - weight * flows.dyy;
     double b = -weight * flows.dyx;
     double c = -weight * flows.dxy;
     double d = cx - weight * flows.dxx;
-    double determinant = a * d - b * c;
+    double folded = a, folded_gy = gy;
+    Fold fold;
+    if (hung) {
+      fold = {-weight * flows.dyh, -weight * flows.dhy, ch - weight * flows.dhh};
+      if (!(std::fabs(fold.g) > 0) || !std::isfinite(fold.g)) return false;
+      folded = a - fold.e * fold.f / fold.g;
+      folded_gy = gy - fold.e * gh / fold.g;
+    }
+    double determinant = folded * d - b * c;
     if (!(std::fabs(determinant) > 0) || !std::isfinite(determinant)) return false;
 
     // Limit each step as SPICE limits junction voltages, and halve it while
     // it does not reduce the residual, because the subthreshold currents are
     // exponential and a full step can overshoot the root.
-    double step_y = std::clamp((d * gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
-    double step_x = std::clamp((a * gx - c * gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
+    double step_y = std::clamp((d * folded_gy - b * gx) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
+    double step_x = std::clamp((folded * gx - c * folded_gy) / determinant, -0.1 * nodes.vdd, 0.1 * nodes.vdd);
+    double step_h = hung ? std::clamp((gh - fold.f * step_y) / fold.g, -0.1 * nodes.vdd, 0.1 * nodes.vdd) : 0.0;
     // Take a step below the tolerance and end the solve. The currents move
     // to the new point along their slopes, which is exact to the square of
     // the step, so the devices need not be evaluated again.
-    if (std::fabs(step_y) < 1e-7 * nodes.vdd && std::fabs(step_x) < 1e-7 * nodes.vdd) {
+    if (std::fabs(step_y) < 1e-7 * nodes.vdd && std::fabs(step_x) < 1e-7 * nodes.vdd &&
+        std::fabs(step_h) < 1e-7 * nodes.vdd) {
       y -= step_y;
       x -= step_x;
       flows.output -= flows.dyy * step_y + flows.dyx * step_x;
       flows.stack -= flows.dxy * step_y + flows.dxx * step_x;
+      if (hung) {
+        h -= step_h;
+        flows.output -= flows.dyh * step_h;
+        flows.hanging -= flows.dhy * step_y + flows.dhh * step_h;
+      }
       return true;
     }
 
-    double size = std::fabs(gy / a) + std::fabs(gx / d);
+    auto measure = [&](double at_gy, double at_gx, double at_gh) {
+      double size = std::fabs(at_gy / a) + std::fabs(at_gx / d);
+      return hung ? size + std::fabs(at_gh / fold.g) : size;
+    };
+    double size = measure(gy, gx, gh);
     Flows trial;
-    double next_y = y - step_y, next_x = x - step_x;
-    auto [next_gy, next_gx] = residual(next_y, next_x, trial);
-    for (int halving = 0; halving < 20 && !(std::fabs(next_gy / a) + std::fabs(next_gx / d) < size); ++halving) {
+    double next_y = y - step_y, next_x = x - step_x, next_h = h - step_h;
+    auto [next_gy, next_gx, next_gh] = residual(next_y, next_x, next_h, trial);
+    for (int halving = 0; halving < 20 && !(measure(next_gy, next_gx, next_gh) < size); ++halving) {
       step_y *= 0.5;
       step_x *= 0.5;
+      step_h *= 0.5;
       next_y = y - step_y;
       next_x = x - step_x;
-      std::tie(next_gy, next_gx) = residual(next_y, next_x, trial);
+      next_h = h - step_h;
+      std::tie(next_gy, next_gx, next_gh) = residual(next_y, next_x, next_h, trial);
     }
     y = next_y;
     x = next_x;
+    h = next_h;
     gy = next_gy;
     gx = next_gx;
+    gh = next_gh;
     flows = trial;
   }
   return false;
@@ -157,21 +205,42 @@ double stack_start(const Nodes<double>& nodes, double vin, double y, bool* insid
   return 0.5 * (low + high);
 }
 
+// V(H) before the edge, where the joining device's current meets the leak
+double hanging_start(const Nodes<double>& nodes, double vin, double y, double x) {
+  auto balance = [&](double h) { return nodes.at(vin, y, x, h).hanging; };
+  double low = 0;
+  double high = nodes.vdd;
+  if (balance(low) <= 0) return low;
+  if (balance(high) >= 0) return high;
+  for (int iteration = 0; iteration < 60; ++iteration) {
+    double middle = 0.5 * (low + high);
+    if (balance(middle) > 0)
+      low = middle;
+    else
+      high = middle;
+  }
+  return 0.5 * (low + high);
+}
+
 using Gradient = StackDual::Gradient;
 
 // Gradients of both nodes' voltages, net currents and charges over the
 // parameters, carried from step to step beside the plain values
+// H's figures are fixed, so its charge and current have no partial
+// gradient of their own and H's gradient comes through Y's alone. Whether
+// the stage has H is taken from the plain stage.
 struct Sensitivity {
   const Nodes<StackDual>& nodes;
-  Gradient y = Gradient::Zero(), x = Gradient::Zero();
-  Gradient flow_y = Gradient::Zero(), flow_x = Gradient::Zero();
-  Gradient charge_y = Gradient::Zero(), charge_x = Gradient::Zero();
+  bool hung = false;
+  Gradient y = Gradient::Zero(), x = Gradient::Zero(), h = Gradient::Zero();
+  Gradient flow_y = Gradient::Zero(), flow_x = Gradient::Zero(), flow_h = Gradient::Zero();
+  Gradient charge_y = Gradient::Zero(), charge_x = Gradient::Zero(), charge_h = Gradient::Zero();
 
   // Take the state's gradients from the implicit equation
   //   Q(z) - charge - weight F(z) = 0
   // whose Jacobian in z the plain Newton solve ends on.
-  void solve(double vin, double at_y, double at_x, const Flows& flows, double cy, double cx,
-             const Gradient& target_y, const Gradient& target_x, double weight) {
+  void solve(double vin, double at_y, double at_x, const Flows& flows, double cy, double cx, double ch,
+             const Gradient& target_y, const Gradient& target_x, const Gradient& target_h, double weight) {
     auto partial = nodes.currents(vin, at_y, at_x);
     Gradient own_y = nodes.output_charge(at_y, vin).gradient;
     Gradient own_x = nodes.stack_charge(at_x, vin).gradient;
@@ -179,19 +248,32 @@ struct Sensitivity {
     Gradient equation_x = own_x - target_x - weight * partial.second.gradient;
     double a = cy - weight * flows.dyy, b = -weight * flows.dyx;
     double c = -weight * flows.dxy, d = cx - weight * flows.dxx;
+    Fold fold;
+    Gradient equation_h = -target_h;
+    if (hung) {
+      fold = {-weight * flows.dyh, -weight * flows.dhy, ch - weight * flows.dhh};
+      a -= fold.e * fold.f / fold.g;
+      equation_y -= fold.e / fold.g * equation_h;
+    }
     double determinant = a * d - b * c;
     y = -(d * equation_y - b * equation_x) / determinant;
     x = -(a * equation_x - c * equation_y) / determinant;
-    settle(partial, own_y, own_x, flows, cy, cx);
+    if (hung) h = -(equation_h + fold.f * y) / fold.g;
+    settle(partial, own_y, own_x, flows, cy, cx, ch);
   }
 
   // Total gradients of the currents and charges at the new state
   void settle(const std::pair<StackDual, StackDual>& partial, const Gradient& own_y, const Gradient& own_x,
-              const Flows& flows, double cy, double cx) {
+              const Flows& flows, double cy, double cx, double ch) {
     flow_y = partial.first.gradient + flows.dyy * y + flows.dyx * x;
     flow_x = partial.second.gradient + flows.dxy * y + flows.dxx * x;
     charge_y = own_y + cy * y;
     charge_x = own_x + cx * x;
+    if (hung) {
+      flow_y += flows.dyh * h;
+      flow_h = flows.dhy * y + flows.dhh * h;
+      charge_h = ch * h;
+    }
   }
 
   Gradient slope(double vin, double input_slope, double current) const {
@@ -214,7 +296,7 @@ Gradient crossing_gradient(double time, double step, double crossing, double y0,
 StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sensitive, StackCase which,
                         bool input_rises, double vdd, double ramp_time, double load,
                         const std::vector<double>& levels, const RampSettings& settings, bool whole_ramp,
-                        StackGradient* gradient) {
+                        StackGradient* gradient, std::vector<StackSample>* trace) {
   Nodes<double> nodes{stage, which, input_rises, vdd, ramp_time, load};
   StackResponse response;
   response.crossings.assign(levels.size(), std::nullopt);
@@ -226,21 +308,24 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
   bool balanced = false;
   double x = stack_start(nodes, nodes.input(0), y, &balanced);
   response.stack_start = x;
-  Flows flows = nodes.at(nodes.input(0), y, x);
-  const double cy = nodes.output_cap(), cx = nodes.stack_cap();
+  double h = nodes.hung() ? hanging_start(nodes, nodes.input(0), y, x) : 0.0;
+  response.hanging_start = h;
+  Flows flows = nodes.at(nodes.input(0), y, x, h);
+  const double cy = nodes.output_cap(), cx = nodes.stack_cap(), ch = nodes.hanging_cap();
+  if (trace) trace->push_back({0, nodes.input(0), y, x, h});
 
   // seed the gradients of the start, where the stack current balances
   std::optional<Nodes<StackDual>> sensitive_nodes;
   std::optional<Sensitivity> sense;
   if (sensitive) {
     sensitive_nodes.emplace(Nodes<StackDual>{*sensitive, which, input_rises, vdd, ramp_time, load});
-    sense.emplace(Sensitivity{*sensitive_nodes});
+    sense.emplace(Sensitivity{*sensitive_nodes, nodes.hung()});
     gradient->crossings.assign(levels.size(), Gradient::Zero());
     gradient->overshoot = Gradient::Zero();
     auto partial = sensitive_nodes->currents(nodes.input(0), y, x);
     if (balanced && std::fabs(flows.dxx) > 0) sense->x = -partial.second.gradient / flows.dxx;
     sense->settle(partial, sensitive_nodes->output_charge(y, nodes.input(0)).gradient,
-                  sensitive_nodes->stack_charge(x, nodes.input(0)).gradient, flows, cy, cx);
+                  sensitive_nodes->stack_charge(x, nodes.input(0)).gradient, flows, cy, cx, ch);
   }
 
   // Integrate with TR-BDF2 on both nodes, in equal steps across the ramp and
@@ -270,32 +355,35 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
     // trapezoidal stage
     double half = 0.5 * gamma * step;
     double slope_y = nodes.output_slope(vin, nodes.input_slope(time), flows.output);
-    double middle_y = y + gamma * step * slope_y, middle_x = x;
+    double middle_y = y + gamma * step * slope_y, middle_x = x, middle_h = h;
     Flows middle_flows;
     if (!solve_step(nodes, middle_vin, nodes.output_charge(y, vin) + half * flows.output,
-                    nodes.stack_charge(x, vin) + half * flows.stack, half, middle_y, middle_x, middle_flows))
+                    nodes.stack_charge(x, vin) + half * flows.stack, ch * h + half * flows.hanging, half, middle_y,
+                    middle_x, middle_h, middle_flows))
       return response;
     std::optional<Sensitivity> before;
     Gradient slope_gradient;
     if (sense) {
       before.emplace(*sense);
       slope_gradient = sense->slope(vin, nodes.input_slope(time), flows.output);
-      sense->solve(middle_vin, middle_y, middle_x, middle_flows, cy, cx, before->charge_y + half * before->flow_y,
-                   before->charge_x + half * before->flow_x, half);
+      sense->solve(middle_vin, middle_y, middle_x, middle_flows, cy, cx, ch, before->charge_y + half * before->flow_y,
+                   before->charge_x + half * before->flow_x, before->charge_h + half * before->flow_h, half);
     }
 
     // BDF2 stage
-    double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x;
+    double next_y = 2 * middle_y - y, next_x = 2 * middle_x - x, next_h = 2 * middle_h - h;
     Flows next_flows;
     if (!solve_step(nodes, next_vin,
                     bdf_current * nodes.output_charge(middle_y, middle_vin) - bdf_previous * nodes.output_charge(y, vin),
                     bdf_current * nodes.stack_charge(middle_x, middle_vin) - bdf_previous * nodes.stack_charge(x, vin),
-                    bdf_weight * step, next_y, next_x, next_flows))
+                    bdf_current * ch * middle_h - bdf_previous * ch * h, bdf_weight * step, next_y, next_x, next_h,
+                    next_flows))
       return response;
     if (sense)
-      sense->solve(next_vin, next_y, next_x, next_flows, cy, cx,
+      sense->solve(next_vin, next_y, next_x, next_flows, cy, cx, ch,
                    bdf_current * sense->charge_y - bdf_previous * before->charge_y,
-                   bdf_current * sense->charge_x - bdf_previous * before->charge_x, bdf_weight * step);
+                   bdf_current * sense->charge_x - bdf_previous * before->charge_x,
+                   bdf_current * sense->charge_h - bdf_previous * before->charge_h, bdf_weight * step);
 
     // Record crossings inside this step. No step straddles the ramp's end,
     // so the input's slope inside the step holds at its end as well.
@@ -319,16 +407,50 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
       if (sense) gradient->overshoot = gradient_at(*response.overshoot);
     }
     response.stack_peak = std::max(response.stack_peak, std::fabs(next_x - response.stack_start));
+    if (trace) trace->push_back({next_time, next_vin, next_y, next_x, next_h});
 
     time = next_time;
     y = next_y;
     x = next_x;
+    h = next_h;
     flows = next_flows;
   }
   return response;
 }
 
 }  // namespace
+
+HangingLoad lump_hanging(const std::vector<HangingPart>& parts, const DeviceLaw& finger, bool gate_high) {
+  if (parts.empty()) throw Error("hanging node: no node to lump");
+  HangingLoad lumped;
+  lumped.gate_high = gate_high;
+  int fingers = 0;
+  for (const auto& part : parts) {
+    if (!(part.cap >= 0 && std::isfinite(part.cap))) throw Error("hanging node: capacitance must be finite and not negative");
+    if (part.fingers < 1) throw Error("hanging node: a joint needs at least one finger");
+    lumped.cap += part.cap;
+    fingers += part.fingers;
+  }
+  if (!(finger.gain > 0 && std::isfinite(finger.gain))) throw Error("hanging node: the joining finger has no drive");
+  lumped.joint = parallel_law(finger, fingers);
+  return lumped;
+}
+
+// Work in the joint's own frame, where its gate sits at vdd. A joint with
+// its gate low is the mirror of one with it high, so the slopes carry over
+// unchanged and the currents change sign.
+HangingFlow hanging_current(const HangingLoad& hanging, double vdd, double output, double level) {
+  double sign = hanging.gate_high ? 1 : -1;
+  double own_output = hanging.gate_high ? output : vdd - output;
+  double own_level = hanging.gate_high ? level : vdd - level;
+  auto current = hanging.joint.conduct(vdd - own_level, own_output - own_level);
+  HangingFlow flow;
+  flow.joint = sign * current.value;
+  flow.d_output = current.d_vds;
+  flow.d_hanging = -current.d_vgs - current.d_vds;
+  flow.leak = -sign * stack_leak * own_level;
+  return flow;
+}
 
 DeviceLaw::Current upper_current(const StackStage& stage, double gate, double output, double stack,
                                  double* d_stack, double* d_output) {
@@ -343,15 +465,17 @@ DeviceLaw::Current upper_current(const StackStage& stage, double gate, double ou
 
 StackResponse simulate_stack(const StackStage& stage, StackCase which, bool input_rises, double vdd,
                              double ramp_time, double load, const std::vector<double>& levels,
-                             const RampSettings& settings, bool whole_ramp) {
-  return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, whole_ramp, nullptr);
+                             const RampSettings& settings, bool whole_ramp, std::vector<StackSample>* trace) {
+  return integrate(stage, nullptr, which, input_rises, vdd, ramp_time, load, levels, settings, whole_ramp, nullptr,
+                   trace);
 }
 
 StackResponse simulate_stack(const StackStage& stage, const SensitiveStackStage& sensitive, StackCase which,
                              bool input_rises, double vdd, double ramp_time, double load,
                              const std::vector<double>& levels, const RampSettings& settings,
                              StackGradient& gradient) {
-  return integrate(stage, &sensitive, which, input_rises, vdd, ramp_time, load, levels, settings, false, &gradient);
+  return integrate(stage, &sensitive, which, input_rises, vdd, ramp_time, load, levels, settings, false, &gradient,
+                   nullptr);
 }
 
 }  // namespace zulu
