@@ -236,7 +236,7 @@ A grid entry at a fit or region point of its arc now takes that run (``doc/metho
      - 82
      - 119
 
-The same three arcs stay over 150. No other grid entry lies on a fit or region point, and the region points at a third and two thirds of the load range agree with the kit's third and fifth loads only to the kit's six digits. A run measures one edge, because its deck ramps the input once from the DC operating point, so the two edges of a pin share no run.
+The same three arcs stay over 150. With the stage charges held (commit f3db9b0) nand2_8 A-Y-fall's region grew from 0.556 to 0.667 of the domain, and in the CI build of commit f60d87e the three arcs took 161, 153 and 161 runs (124, 116 and 124 grid runs). ``.ci/run`` on two cores at commit 28f41f0, the first with the held charges, passed in 1,247 s, as at commit bb5fe55. No other grid entry lies on a fit or region point, and the region points at a third and two thirds of the load range agree with the kit's third and fifth loads only to the kit's six digits. A run measures one edge, because its deck ramps the input once from the DC operating point, so the two edges of a pin share no run.
 
 Minutes left for the parts to come
 ----------------------------------
