@@ -290,8 +290,8 @@ TEST(Characterise, FitArcsSameOnOneAndThreeWorkers) {
     zulu::StackNetlist netlist;
   };
   // stack node capacitances of the characterise run that wrote the fit runs
-  const Arc arcs[] = {{"A-Y-fall", zulu::StackCase::upper, {4.69806e-16, 1.60104e-16, std::nullopt}},
-                      {"B-Y-fall", zulu::StackCase::lower, {3.10129e-16, 1.60104e-16, std::nullopt}}};
+  const Arc arcs[] = {{"A-Y-fall", zulu::StackCase::upper, {4.69806e-16, 1.60104e-16, std::nullopt, std::nullopt}},
+                      {"B-Y-fall", zulu::StackCase::lower, {3.10129e-16, 1.60104e-16, std::nullopt, std::nullopt}}};
   auto fitted = [&](int workers) {
     zulu::CellRun run;
     run.name = "sky130_fd_sc_hd__nand2_1";

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <iomanip>
 #include <iostream>
+#include <sstream>
 
 #include "core/files.h"
 #include "flow/flow.h"
@@ -423,6 +424,29 @@ TEST(StackNode, GarbledOrMissingChargeFails) {
   values["end_charge"] = "5.55972E-17";
   EXPECT_NE(error_of([&] { zulu::read_stack_node_charge(values, "nand2_1 B"); }).find("end state self"),
             std::string::npos);
+}
+
+// A node that the switching gate does not reach takes no coupling, and one
+// that moves more than the printed resolution with the gate is refused
+TEST(StackNode, UncoupledNodeTakesNoCoupling) {
+  zulu::ChargeStep step;
+  for (double charge : {0.9e-18, -0.9e-18, 1.1e-18, -1.1e-18}) {
+    auto values = charge_values();
+    std::ostringstream text;
+    text << charge * step.size;
+    values["mid_charge"] = text.str();
+    values["mid_before"] = "0";
+    values["mid_after"] = "0";
+    std::cout << "uncoupled node, mid-edge coupling " << charge << " F\n";
+    if (std::fabs(charge) <= zulu::uncoupled_limit) {
+      auto read = zulu::read_stack_node_charge(values, "a21oi_2 B1 hanging", step, false);
+      EXPECT_EQ(read.mid_gate, 0);
+      EXPECT_NEAR(read.start_self, 0.477869e-15, 1e-21);
+    } else {
+      std::string message = error_of([&] { zulu::read_stack_node_charge(values, "a21oi_2 B1 hanging", step, false); });
+      EXPECT_NE(message.find("does not reach"), std::string::npos) << message;
+    }
+  }
 }
 
 // Every arc of nand2_1, the rise arcs with the stack node of the pull-down

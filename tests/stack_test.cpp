@@ -500,7 +500,7 @@ zulu::StageConditions fall_conditions() {
   return conditions;
 }
 
-const zulu::StackNetlist sample_netlist{3e-16, 1.6e-16, std::nullopt};
+const zulu::StackNetlist sample_netlist{3e-16, 1.6e-16, std::nullopt, std::nullopt};
 
 void add_device(const std::string& prefix, const DeviceLaw& device,
                 std::vector<std::pair<std::string, double>>& values) {
@@ -732,7 +732,7 @@ zulu::MeasuredStage b_fall_stage() {
   stage.series.threshold = 0.72;
   return stage;
 }
-const zulu::StackNetlist b_fall_netlist{3.10129e-16, 1.60104e-16, b_fall_stage()};
+const zulu::StackNetlist b_fall_netlist{3.10129e-16, 1.60104e-16, b_fall_stage(), std::nullopt};
 
 struct FileBench {
   zulu::Corner corner;
@@ -837,6 +837,45 @@ TEST(StackModelFile, WrittenAndReadBack) {
     std::string message = error_of([&] { bench.load(); });
     std::cout << "  refused: " << message << "\n";
     EXPECT_NE(message.find(bad.fragment), std::string::npos) << message;
+  }
+}
+
+// A stack model file keeps its hanging node, and one that gives part of it,
+// or a gate flag other than 0 or 1, is refused
+TEST(StackModelFile, HangingNodeWrittenAndReadBack) {
+  FileBench bench("hanging_file");
+  auto conditions = zulu::stage_conditions(bench.corner, Edge::fall);
+  zulu::FitSettings settings = zulu::stack_fit_settings();
+  settings.iterations = 2;
+  zulu::StackNetlist netlist = b_fall_netlist;
+  zulu::HangingLoad hanging;
+  hanging.cap = 2.1e-15;
+  hanging.joint = zulu::start_device(2e-4, 1.8);
+  hanging.gate_high = false;
+  netlist.hanging = hanging;
+  auto model = std::make_shared<StackModel>(conditions, StackCase::lower, false, netlist, settings);
+  model->fit(fit_case("B-Y-fall", bench.corner.thresholds));
+  auto arc = bench.arc(model, conditions);
+  std::string text = zulu::write_model_file(bench.corner, arc, "characterise");
+  bench.write(arc, text);
+
+  auto loaded = bench.load();
+  auto* stack = dynamic_cast<const StackModel*>(loaded.model.get());
+  ASSERT_NE(stack, nullptr);
+  ASSERT_TRUE(stack->netlist().hanging.has_value());
+  EXPECT_EQ(stack->netlist().hanging->cap, hanging.cap);
+  EXPECT_EQ(stack->netlist().hanging->joint.gain, hanging.joint.gain);
+  EXPECT_FALSE(stack->netlist().hanging->gate_high);
+  expect_same_prediction(*model, *loaded.model, 1e-9);
+
+  for (const auto& [key, line, fragment] : std::vector<std::tuple<std::string, std::string, std::string>>{
+           {"joint_dibl_netlist", "", "the hanging node is given by 8 of its 9 figures"},
+           {"hanging_gate_high_netlist", "hanging_gate_high_netlist 0.5", "must be 0 or 1"},
+           {"hanging_cap_netlist", "hanging_cap_netlist 2.1e-15x", "2.1e-15x"}}) {
+    bench.write(arc, replace_line(text, key, line));
+    std::string message = error_of([&] { bench.load(); });
+    std::cout << "  refused: " << message << "\n";
+    EXPECT_NE(message.find(fragment), std::string::npos) << message;
   }
 }
 
@@ -1018,7 +1057,7 @@ TEST(Duality, NorStackFitAgainstItsReflectionAndNgspice) {
   const std::string model_path = kCases + "nor2_4/models/A-Y-rise.model";
   const std::string runs_path = kCases + "nor2_4_tt_plain_A-Y-rise_region.csv";
   auto coefficients = file_coefficients(model_path);
-  const zulu::StackNetlist netlist{1.7200342501408636e-15, 1.2754900000000003e-15, std::nullopt};
+  const zulu::StackNetlist netlist{1.7200342501408636e-15, 1.2754900000000003e-15, std::nullopt, std::nullopt};
 
   zulu::StageConditions rising = rise_conditions();
   rising.thresholds = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};

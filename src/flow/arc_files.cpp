@@ -149,6 +149,39 @@ MeasuredStage measured_from(const std::string& kind, const std::map<std::string,
   return stage;
 }
 
+// The hanging node of a stack as the model file names it
+std::vector<std::pair<std::string, double>> hanging_figures(const HangingLoad& hanging) {
+  std::vector<std::pair<std::string, double>> values{{"hanging_cap", hanging.cap},
+                                                     {"hanging_gate_high", hanging.gate_high ? 1.0 : 0.0}};
+  name_device(hanging.joint, "joint", values);
+  for (auto& value : values) value.first += "_netlist";
+  return values;
+}
+
+// A hanging node from the model file's lines, none when it names none
+std::optional<HangingLoad> hanging_from(std::map<std::string, double>& given, const std::string& source) {
+  std::vector<std::pair<std::string, double>> values;
+  size_t found = 0;
+  for (auto [name, ignored] : hanging_figures(HangingLoad{})) {
+    auto entry = given.find(name);
+    if (entry == given.end()) continue;
+    ++found;
+    values.push_back({name.substr(0, name.size() - std::string("_netlist").size()), entry->second});
+    given.erase(entry);
+  }
+  if (found == 0) return std::nullopt;
+  if (found != hanging_figures(HangingLoad{}).size())
+    throw Error(source + ": the hanging node is given by " + std::to_string(found) + " of its " +
+                std::to_string(hanging_figures(HangingLoad{}).size()) + " figures");
+  HangingLoad hanging;
+  hanging.cap = named_value(values, "hanging_cap", "stack");
+  double gate = named_value(values, "hanging_gate_high", "stack");
+  if (gate != 0 && gate != 1) throw Error(source + ": hanging_gate_high_netlist must be 0 or 1");
+  hanging.gate_high = gate == 1;
+  hanging.joint = named_device(values, "joint", "stack");
+  return hanging;
+}
+
 }  // namespace
 
 std::string write_model_file(const Corner& corner, const ArcModel& arc, const std::string& command) {
@@ -168,6 +201,8 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc, const st
   if (!measured) throw Error(arc.cell + " " + arc.name + ": the model holds no measured stage to write");
   out << std::setprecision(17);
   for (const auto& [name, value] : measured_figures(arc.model->kind(), *measured)) out << name << " " << value << "\n";
+  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()); stack && stack->netlist().hanging)
+    for (const auto& [name, value] : hanging_figures(*stack->netlist().hanging)) out << name << " " << value << "\n";
   out << std::setprecision(12);
   if (arc.stack_node) {
     std::vector<std::string> nodes = arc.stack ? arc.stack->stack_nodes : std::vector<std::string>{};
@@ -272,6 +307,7 @@ ModelFile read_model_file(const Corner& corner, const std::string& folder, const
   if (kind == "inverter") {
     model = std::make_shared<InverterModel>(conditions, FitSettings{}, measured_from(kind, measured, model_path));
   } else if (kind == "stack") {
+    netlist.hanging = hanging_from(measured, model_path);
     netlist.stage = measured_from(kind, measured, model_path);
     for (const char* required : {"stack_case", "stack_type", "stack_cap_netlist", "stack_coupling_netlist"})
       if (!seen.count(required)) throw Error(model_path + ": stack model file has no " + required);

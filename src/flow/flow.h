@@ -387,6 +387,8 @@ std::map<LawKind, DeviceFit> fit_kind_laws(const Corner& corner, const std::vect
                                            const std::string& run_root);
 // The stage of an arc as ngspice measured it: its charges, and each role's
 // law from the fits of its kinds
+// Every finger that joins a hanging node of the arc to Y, as one group
+DeviceGroup hanging_group(const CellNetlist& cell, const ArcModel& arc);
 MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const StageCharges& charges,
                              const std::map<LawKind, DeviceFit>& fits);
 

@@ -101,6 +101,26 @@ Domain cell_domain(const CellIndex& index) {
   return Domain{least_transition, index.transition.back(), index.load.front(), index.load.back()};
 }
 
+DeviceGroup hanging_group(const CellNetlist& cell, const ArcModel& arc) {
+  DeviceGroup group;
+  for (const auto& node : arc.stage.hanging_nodes) {
+    if (node.joined_to != cell.output)
+      throw Error(cell.name + " " + arc.name + ": hanging node " + node.node + " hangs from " + node.joined_to +
+                  ", and the stage carries only nodes that hang on " + cell.output);
+    for (const auto& name : node.devices) {
+      auto device = std::find_if(cell.devices.begin(), cell.devices.end(), [&](const Device& d) { return d.name == name; });
+      if (device == cell.devices.end()) throw Error(cell.name + " " + arc.name + ": no device " + name);
+      if (device->gate == arc.stage.pin)
+        throw Error(cell.name + " " + arc.name + ": hanging node " + node.node + " joins Y through " + name +
+                    ", whose gate is the switching pin");
+      group.devices.push_back(name);
+      group.fingers += device->fingers;
+      group.width += device->width;
+    }
+  }
+  return group;
+}
+
 MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const StageCharges& charges,
                              const std::map<LawKind, DeviceFit>& fits) {
   MeasuredStage measured;
@@ -216,6 +236,7 @@ void simulate_plan(const Corner& corner, CellRun& run) {
   std::vector<size_t> stacked;
   std::vector<StackNodeRuns> planned;
   std::vector<SpiceJob> jobs, stack_jobs;
+  std::vector<std::optional<StackNodeRuns>> hanging_runs;
   for (size_t a = 0; a < run.arcs.size(); ++a) {
     ArcModel& arc = run.arcs[a];
     charge_runs.push_back(plan_stage_charges(corner.setup, run.subcircuit, arc.drive, lone_channel(arc.stage, arc.stack),
@@ -229,6 +250,21 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     planned.push_back(plan_stack_nodes(corner.setup, run.subcircuit, arc.drive, arc.stack->stack_nodes,
                                        short_cell(run.name) + "_" + arc.name + "_stack"));
     stack_jobs.insert(stack_jobs.end(), planned.back().jobs.begin(), planned.back().jobs.end());
+
+    // measure the nodes that hang on Y as stack nodes are measured
+    std::vector<std::string> hanging;
+    for (const auto& node : arc.stage.hanging_nodes) hanging.push_back(node.node);
+    if (hanging.empty()) {
+      hanging_runs.emplace_back();
+      continue;
+    }
+    std::cerr << "hanging node: " << arc.name;
+    for (const auto& node : hanging) std::cerr << " " << node;
+    std::cerr << "\n";
+    hanging_runs.push_back(plan_stack_nodes(corner.setup, run.subcircuit, arc.drive, hanging,
+                                            short_cell(run.name) + "_" + arc.name + "_hanging"));
+    hanging_runs.back()->gate_coupled = false;
+    stack_jobs.insert(stack_jobs.end(), hanging_runs.back()->jobs.begin(), hanging_runs.back()->jobs.end());
   }
 
   // the charge runs first, then the stack nodes', read back in that order
@@ -241,17 +277,26 @@ void simulate_plan(const Corner& corner, CellRun& run) {
     run.arcs[a].charges = read_stage_charges(charge_runs[a], own);
   }
   std::vector<StackNodeCapacitance> nodes;
+  std::vector<std::optional<StackNodeCapacitance>> hanging_caps;
   for (size_t k = 0; k < stacked.size(); ++k) {
     std::vector<SpiceOutput> own(next, next + planned[k].jobs.size());
     next += planned[k].jobs.size();
     nodes.push_back(read_stack_nodes(planned[k], own));
+    hanging_caps.emplace_back();
+    if (!hanging_runs[k]) continue;
+    std::vector<SpiceOutput> hung(next, next + hanging_runs[k]->jobs.size());
+    next += hanging_runs[k]->jobs.size();
+    hanging_caps.back() = read_stack_nodes(*hanging_runs[k], hung);
   }
 
   // fit the law of every device kind of the cell
   std::map<LawKind, DeviceFit> kind_fits;
-  for (const auto& arc : run.arcs)
+  for (const auto& arc : run.arcs) {
     for (const auto& role : device_roles(arc.stage))
       kind_fits[role_kind(run.cell, role.group, arc.name + " " + role.name)] = DeviceFit{};
+    if (arc.stack && !arc.stage.hanging_nodes.empty())
+      kind_fits[role_kind(run.cell, hanging_group(run.cell, arc), arc.name + " hanging")] = DeviceFit{};
+  }
   std::vector<LawKind> kinds;
   for (const auto& entry : kind_fits) kinds.push_back(entry.first);
   kind_fits = fit_kind_laws(corner, kinds, corner.setup.run_root + "/laws_" + short_cell(run.name));
@@ -274,8 +319,21 @@ void simulate_plan(const Corner& corner, CellRun& run) {
                   format_number(measured.self_charge_cap * 1e15) + " fF is not above its gate coupling " +
                   format_number(measured.gate_charge_cap * 1e15) + " fF");
     arc.stack_node = measured;
-    arc.model = make_arc_model(
-        arc, StackNetlist{fixed, measured.gate_charge_cap, measured_stage(run, arc, *arc.charges, kind_fits)});
+    StackNetlist netlist{fixed, measured.gate_charge_cap, measured_stage(run, arc, *arc.charges, kind_fits),
+                         std::nullopt};
+
+    // The hanging nodes join Y through fingers whose gate holds still, so
+    // each finger is on in the frame where its channel matches the stack's.
+    if (hanging_caps[k]) {
+      DeviceGroup group = hanging_group(run.cell, arc);
+      LawKind kind = role_kind(run.cell, group, arc.name + " hanging");
+      HangingLoad load;
+      load.cap = hanging_caps[k]->self_charge_cap;
+      load.joint = parallel_law(kind_fits.at(kind).law, group.fingers);
+      load.gate_high = (kind.channel == Channel::n) != (arc.stack->pulling == Channel::p);
+      netlist.hanging = load;
+    }
+    arc.model = make_arc_model(arc, netlist);
   }
 
   std::cerr << "simulate: " << short_cell(run.name) << " fit and region points\n";

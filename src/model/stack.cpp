@@ -60,6 +60,9 @@ StackModel::StackModel(StageConditions conditions, StackCase which, bool p_type,
   if (!(netlist_.stack_cap > 0 && netlist_.stack_coupling > 0 && std::isfinite(netlist_.stack_cap) &&
         std::isfinite(netlist_.stack_coupling)))
     throw Error("stack model: the netlist's stack node capacitance and coupling must be positive");
+  if (netlist_.hanging && !(netlist_.hanging->cap > 0 && std::isfinite(netlist_.hanging->cap) &&
+                            netlist_.hanging->joint.gain > 0))
+    throw Error("stack model: the hanging node's capacitance and its joint's gain must be positive");
 }
 
 bool StackModel::input_rises_in_frame() const { return (conditions_.output_edge == Edge::fall) != p_type_; }
@@ -83,6 +86,7 @@ BasicStackStage<T> StackModel::unpack_as(const Vector& parameters) const {
   stage.stack_cap = cap_from_line(parameters[stack_cap_index]);
   stage.stack_coupling = cap_from_line(parameters[coupling_index]);
   stage.channel_cap = cap_from_line(parameters[channel_index]);
+  stage.hanging = netlist_.hanging;
   return stage;
 }
 

@@ -17,6 +17,7 @@ struct StackNetlist {
   double stack_cap = 0;                // F
   double stack_coupling = 0;           // F
   std::optional<MeasuredStage> stage;  // the rest of the stage, where it was measured
+  std::optional<HangingLoad> hanging;  // a node off both paths that hangs on Y
 };
 
 // The stack's shape parameters are held five times more loosely than the

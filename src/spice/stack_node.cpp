@@ -265,7 +265,7 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
 }
 
 StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
-                                       const ChargeStep& step) {
+                                       const ChargeStep& step, bool gate_coupled) {
   auto net_charge = [&](const std::string& state) { return step_charge(values, state, run_name, step); };
   auto capacitance = [&](const std::string& what, double value) {
     std::string where = run_name + ": " + what;
@@ -283,7 +283,15 @@ StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>&
   // current is negative then. A rising gate pushes charge out into the source.
   charge.start_self = capacitance("start state self capacitance", -net_charge("start") / step.size);
   charge.end_self = capacitance("end state self capacitance", -net_charge("end") / step.size);
-  charge.mid_gate = capacitance("mid-edge gate coupling", net_charge("mid") / step.size);
+  if (gate_coupled) {
+    charge.mid_gate = capacitance("mid-edge gate coupling", net_charge("mid") / step.size);
+    return charge;
+  }
+  double coupling = net_charge("mid") / step.size;
+  if (!(std::fabs(coupling) <= uncoupled_limit))
+    throw Error(run_name + ": a node that the switching gate does not reach takes " + spice_number(coupling) +
+                " F of coupling from it");
+  charge.mid_gate = 0;
   return charge;
 }
 
@@ -382,7 +390,7 @@ StackNodeCapacitance read_stack_nodes(const StackNodeRuns& runs, const std::vect
     auto found = parsed.find(0);
     if (found == parsed.end()) throw Error("stack node run " + output.name + " printed no values");
     StackNodeCapacitance result = read_stack_node(fingers[k], found->second, "stack node run " + output.name);
-    result.charge = read_stack_node_charge(found->second, "stack node run " + output.name);
+    result.charge = read_stack_node_charge(found->second, "stack node run " + output.name, {}, runs.gate_coupled);
     result.self_charge_cap = 0.5 * (result.charge.start_self + result.charge.end_self);
     result.gate_charge_cap = result.charge.mid_gate;
     measured.push_back(result);

@@ -75,7 +75,11 @@ std::string stack_charge_deck(const SimulationSetup& setup, const ArcDrive& driv
 
 // Read the values printed by decks/stack_charge.sp
 StackNodeCharge read_stack_node_charge(const std::map<std::string, std::string>& values, const std::string& run_name,
-                                       const ChargeStep& step = {});
+                                       const ChargeStep& step = {}, bool gate_coupled = true);
+
+// Largest gate coupling of a node that the switching gate does not reach,
+// the resolution of the printed charge over the step
+constexpr double uncoupled_limit = 1e-18;  // F
 
 // Every node of a stack measured as above, each figure summed over the
 // nodes. Parallel stacks such as the pull-down of a21oi_2 hold a node each,
@@ -130,6 +134,9 @@ StackNodeCapacitance read_stack_node(const std::vector<StackFinger>& fingers,
 struct StackNodeRuns {
   std::string name;
   std::string cell;
+  // A node that the switching gate does not reach (a node hanging on Y)
+  // has no coupling, and its step of the gate must move no charge.
+  bool gate_coupled = true;
   std::vector<std::string> nodes;
   std::vector<std::vector<StackFinger>> fingers;
   std::vector<SpiceJob> jobs;
