@@ -27,6 +27,16 @@ constexpr double coupling_weight = 10;
 // region coverage of refits from the fit runs of the five default cells
 constexpr double charge_weight = 0.25;
 
+// The lone device's two measured channel shares agree within this where it
+// turns on (0.5 % apart on the default cells) and differ by about a factor of
+// 2 where it turns off with Y near mid-rail. Only the first is held.
+constexpr double turn_on_spread = 0.05;
+
+bool turns_on(const MeasuredStage& stage) {
+  return std::fabs(stage.channel_rail - stage.channel_mid) <=
+         turn_on_spread * std::max(stage.channel_rail, stage.channel_mid);
+}
+
 constexpr Limits body_limits = {0.0, 1.5};  // V^0.5
 
 // Capacitances travel as their logarithm. A fit that finds one of no use
@@ -120,6 +130,8 @@ Eigen::VectorXd StackModel::start_with(const FitStart& start, double body, doubl
   vector[stack_cap_index] = cap_to_line(netlist_.stack_cap);
   vector[coupling_index] = cap_to_line(netlist_.stack_coupling);
   vector[channel_index] = cap_to_line(0.1 * start.self_cap);
+  if (netlist_.stage && turns_on(*netlist_.stage))
+    vector[channel_index] = cap_to_line(0.5 * (netlist_.stage->channel_rail + netlist_.stage->channel_mid));
   return vector;
 }
 
@@ -137,12 +149,14 @@ std::vector<int> StackModel::held_parameters() const {
   }
   held.push_back(stack_cap_index);
   held.push_back(coupling_index);
+  if (netlist_.stage && turns_on(*netlist_.stage)) held.push_back(channel_index);
   return held;
 }
 
 double StackModel::held_weight(int parameter) const {
   if (parameter == coupling_index) return coupling_weight;
-  bool charge = parameter == output_cap_index || parameter == miller_cap_index || parameter == stack_cap_index;
+  bool charge = parameter == output_cap_index || parameter == miller_cap_index || parameter == stack_cap_index ||
+                parameter == channel_index;
   return netlist_.stage && charge ? charge_weight : settings_.prior_weight;
 }
 

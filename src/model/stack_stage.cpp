@@ -308,7 +308,8 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
   bool balanced = false;
   double x = stack_start(nodes, nodes.input(0), y, &balanced);
   response.stack_start = x;
-  double h = nodes.hung() ? hanging_start(nodes, nodes.input(0), y, x) : 0.0;
+  double h = 0;
+  if (nodes.hung()) h = stage.hanging->start ? *stage.hanging->start : hanging_start(nodes, nodes.input(0), y, x);
   response.hanging_start = h;
   Flows flows = nodes.at(nodes.input(0), y, x, h);
   const double cy = nodes.output_cap(), cx = nodes.stack_cap(), ch = nodes.hanging_cap();
