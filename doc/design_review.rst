@@ -519,7 +519,7 @@ The change that makes the decks read the corner's continuous models alone and ho
    * - 68 (review finding 18)
      - Cch depends on where Y sits when the lone device turns off (0.62 fC at the rail and 0.32 fC halfway for a 1 µm pfet_01v8_hvt), so one held value is off at one end of the TR axis.
      - medium
-     - Both values are measured, from BSIM4's drain charge, which holds no overlap charge, so the figures 0.62 fC and 0.32 fC are the channel share alone (0.76 fC and 0.46 fC with the overlap). A Cch bounded between them gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556 but cost other arcs, so the bound is not built (``zulu:part:stage_holds``).
+     - Both values are measured, from BSIM4's drain charge, which holds no overlap charge, so the figures 0.62 fC and 0.32 fC are the channel share alone (0.76 fC and 0.46 fC with the overlap). A Cch bounded between them gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667 and 0.556 but cost other arcs. Where the lone device turns on the two values agree to about 0.5 %, and Cch is held there towards their mean with a weight of 0.25 (commit efccc65), which brought nor2_4 A-Y-fall to a coverage of 0.778 in refits and lost no arc. Where it turns off Cch stays free (``zulu:part:stage_holds``).
      - ``StageCharge.ChannelChargeAgreesWithHand`` at both levels of Y, and the trials in ``doc/method.rst`` (Measured stage figures).
    * - 69 (review finding 19)
      - a21oi_2 B1-Y-rise pulls up through 4 µm in state 00 and 2 µm in states 01 and 10, so a law per device kind and size is a factor of 2 off in drive in some state.

@@ -100,7 +100,7 @@ A cell can hold two stacks in parallel. The pull-down of a21oi_2 has X10 over X0
 
 The charges are integrated with TR-BDF2: 200 equal steps across the ramp, then steps that grow by 3 % each until every threshold and the overshoot return are crossed, at most 2,000. Each step solves both nodes by Newton, with every update limited to 0.1 VDD and halved while it does not lower the residual. An update below 1e-7 VDD ends the solve, and a step that does not converge in 100 iterations fails the point. The time steps depend on the ramp alone, so the crossings move smoothly with every parameter. A fit and a prediction end the run once every crossing and the overshoot return are found, even inside the ramp. Only the stack node's bump, which the report compares with ngspice, needs the whole ramp.
 
-The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters and γ are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CO and CM start from their ngspice charge values (see *Measured stage figures* below) and are held towards them with a weight of 0.25, as CX is, and CXg is held with a weight of 10. A CM that measured zero (the A2 arcs of a21oi_2, whose pin gates no finger at Y) starts at the floor and is not held. Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time, its Levenberg-Marquardt steps and how many of its starts ended within 1 % of the kept parameters in every figure (``fit time:``). In the ``make characterise`` run of commit f3db9b0 that was one of five on every stack arc.
+The fit is the inverter's, with 20 physical parameters and the same corrections. Shape parameters and γ are held towards their start with a weight of 0.1 instead of 0.5, because the stack's arcs reached their light loads only so. CO and CM start from their ngspice charge values (see *Measured stage figures* below) and are held towards them with a weight of 0.25, as CX is, and CXg is held with a weight of 10. A CM that measured zero (the A2 arcs of a21oi_2, whose pin gates no finger at Y) starts at the floor and is not held. Where the lone device turns on, Cch starts from the mean of its two ngspice values and is held towards it with the same weight of 0.25. Where it turns off, Cch starts at a tenth of the self-capacitance estimate and is not held. The fit runs from five starts of γ and of the series drive, at most 150 steps each, and keeps the one with the least sum of squared ratios at the fit points, because the stack's fits end in different minima from different starts. The arcs of a cell are fitted on parallel threads, and the log gives each arc's fit time, its Levenberg-Marquardt steps and how many of its starts ended within 1 % of the kept parameters in every figure (``fit time:``). In the ``make characterise`` runs of commits f3db9b0 and efccc65 that was one of five on every stack arc.
 
 The Jacobian of the fit comes from sensitivities. Every parameter carries its derivative through the device laws, and after each Newton solve the gradient of both node voltages follows from the same 2 x 2 matrix that the solve ends on. A crossing's gradient comes from the cubic Hermite segment it lies on. ``StackModelGradient.EveryParameterAgainstCentralDifferences`` compares the 50 % crossing's derivative in each of the 20 parameters with a central difference, and all agree to within one unit of the fifth printed digit. ``StackModelGradient.EveryCrossingInsideAndAfterTheRamp`` does the same for every crossing and the overshoot time of both cases and both frames, at a ramp that the output finishes inside and one it finishes after. Each start first runs until a step gains less than 1e-4 of its cost. The two starts with the least sum of squared ratios then carry on, with the damping where they stopped, until a step gains less than 1e-6, so a carried start ends where it would have ended without the screen. The other three keep their screened parameters and can still win. An offline harness outside the repository refitted the 22 stack arcs of the five default cells from the saved fit runs of the build of commit 03e6f44. The cost after each step of each start showed that the start kept by the unscreened fit was among the two best of the screen on every arc, and the screened refit gave every arc the coverage of that build on its own region runs.
 
@@ -184,7 +184,7 @@ The arcs of a lone device (the falls of nor2_4 and the B1 falls of a21oi_2) take
 
 In the A1 and A2 arcs of a21oi_2 both networks are series stacks, while the stage's opposing network is one device. The B1 arcs in the state (A1, A2) = (1, 0) also carry the two nMOS stack nodes on Y through A1, which charge only up to about 1.41 V. Both are left to the fitted parameters and corrections of each arc and state.
 
-nor2_4 B drives the pMOS next to Y, and its rise missed mostly on the overshoot time, at excursions of 1 mV to 15 mV for TR of 178 ps and above, in the runs that the plan's section on complex gates reports. The free fit of commit bb5fe55 left CM of B-Y-rise at its floor of 1e-21 F and put the coupling into CO and Cch instead (2.72 fF and 2.80 fF/V), although a step of B at the middle state moves 2.56 fF of charge into Y. With CO, CM and CX held towards their charge values (commit f3db9b0) the fit kept a CM of 0.94 fF, the coverage of B-Y-rise rose from 0.333 to 0.667 at a held-out worst ratio of 0.406, and B-Y-fall kept its 0.667 at 0.524, so nor2_4 B passes on both edges. The netlist step also lists the inner nodes of both networks and the nodes that hang on Y through devices that are on (``tests/hanging_test.cpp``): both nMOS stack nodes of a21oi_2 in B1's state 10, and one node on every data arc of mux2i_1.
+nor2_4 B drives the pMOS next to Y, and its rise missed mostly on the overshoot time, at excursions of 1 mV to 15 mV for TR of 178 ps and above, in the runs that the plan's section on complex gates reports. The free fit of commit bb5fe55 left CM of B-Y-rise at its floor of 1e-21 F and put the coupling into CO and Cch instead (2.72 fF and 2.80 fF/V), although a step of B at the middle state moves 2.56 fF of charge into Y. With CO, CM and CX held towards their charge values (commit f3db9b0) the fit kept a CM of 0.94 fF, the coverage of B-Y-rise rose from 0.333 to 0.667 at a held-out worst ratio of 0.406, and B-Y-fall kept its 0.667 at 0.524, so nor2_4 B passes on both edges. nor2_4 A-Y-fall, whose lone nMOS turns on, passed once its Cch was held too (commit efccc65). The netlist step also lists the inner nodes of both networks and the nodes that hang on Y through devices that are on (``tests/hanging_test.cpp``): both nMOS stack nodes of a21oi_2 in B1's state 10, and one node on every data arc of mux2i_1.
 
 The stack stage carries the nodes that hang on Y as a third node H, whose figures are measured and never fitted. Its capacitance CH comes from the same charge steps as the stack node's (``decks/stack_charge.sp``), with the two nodes of a21oi_2 summed, and the switching gate must move no charge at H (at most 1e-18 F, the resolution of the printed charge). The joining fingers (X10 and X11, gated by A1) take their kind's law times their count, and conduct only while the lower of Y and H is below VDD less their threshold. H starts where the joint's current meets the leak of 1 pS that X also has. The model file gives ``hanging_cap_netlist``, ``hanging_gate_high_netlist`` and the joint's law (``joint_gain_netlist`` and the rest), all or none. With H, a21oi_2 B1 in state 10 reached coverages of 0.444 on both edges in a ``zulu characterise`` run of that cell on commit 68efe96 (0.222 and 0.111 without it), at held-out worst ratios of 0.700 (fall) and 0.424 (rise), so both still miss by one region cell. Every other arc of the cell gave the figures of the run without H. The off A2 fingers, which also pull on H, and the joint's body effect are not in the stage.
 
@@ -268,11 +268,14 @@ Every variant that held Cch gave nor2_4 A-Y-fall and A-Y-rise coverages of 0.667
    * - the same at 0.25, and Cch towards the mean of its two values at 0.1 or 0.25
      - 13.00 and 13.67
      - nand2_8 A-Y-fall 0.556 to 0.333
+   * - the same at 0.25, and Cch at 0.25, 0.35 or 0.5 only where the lone device turns on (its two measured values within 5 %)
+     - 14.11, 14.22 and 14.22
+     - none, and nor2_4 A-Y-fall rose from 0.111 to 0.778
    * - the device laws at 0.1, capacitances and Cch free
      - 8.00
      - nine arcs, among them inv_2 A-Y-fall 0.667 to 0, and one fit that could not start
 
-CO, CM and CX of the stack stage held with a weight of 0.25 were kept, the lower of the two weights that lost no arc. In the ``make characterise`` run of commit f3db9b0 every arc that passed before still passed with at most one region cell less coverage (nand2_8 A-Y-rise 0.778 to 0.667), the coverage summed over those arcs rose from 10.67 to 10.89, and nor2_4 A-Y-rise, nor2_4 B-Y-rise and a21oi_2 B1-Y-rise in state 01 passed as well. nor2_4 A-Y-fall still misses at a coverage of 0.222, so nor2_4 stays out of the Liberty. ``doc/stage_figures.rst`` gives every measured and fitted figure of that run beside the coverage and held-out worst of the run of commit bb5fe55. ``StackMinimum.StartsEitherSideEndAtTheKeptParameters`` refits nand2_8 B-Y-rise from starts on either side of its kept minimum, and the free laws and Cch end up to 34 % apart, so the stack fits still have more than one minimum. That case is a listed miss, and the other holds stay open on ``signoff/pending`` as ``zulu:part:stage_holds``.
+CO, CM and CX of the stack stage held with a weight of 0.25 were kept, the lower of the two weights that lost no arc (commit f3db9b0), and Cch is held with the same weight towards the mean of its two measured values where they agree within 5 %, that is where the lone device turns on (commit efccc65). Where it turns off the two values differ by about a factor of 2 and Cch stays free, because holding it there cost nand2_8 A-Y-fall its coverage. In the ``make characterise`` run of commit efccc65 every arc that passed at commit bb5fe55 still passed with at most one region cell less coverage (nand2_8 A-Y-rise 0.778 to 0.667 and nor2_4 B-Y-fall 0.667 to 0.556), the coverage summed over those arcs rose from 10.67 to 10.78, and nor2_4 A-Y-fall (0.778, held-out worst 0.295), A-Y-rise and B-Y-rise and a21oi_2 B1-Y-rise in state 01 passed as well, so nor2_4 is written to the Liberty whole. ``doc/stage_figures.rst`` gives every measured and fitted figure of that run beside the coverage and held-out worst of the run of commit bb5fe55. ``StackMinimum.StartsEitherSideEndAtTheKeptParameters`` refits nand2_8 B-Y-rise from starts on either side of its kept minimum, and the free laws end up far apart, so the stack fits still have more than one minimum. That case is a listed miss, and the other holds stay open on ``signoff/pending`` as ``zulu:part:stage_holds``.
 
 Side states
 -----------

@@ -1,6 +1,7 @@
 // Stack TCP model
 #include "model/stack.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "model/inverter.h"
@@ -28,7 +29,7 @@ constexpr double coupling_weight = 10;
 constexpr double charge_weight = 0.25;
 
 // The lone device's two measured channel shares agree within this where it
-// turns on (0.5 % apart on the default cells) and differ by about a factor of
+// turns on (about 0.5 % apart on the default cells) and differ by about a factor of
 // 2 where it turns off with Y near mid-rail. Only the first is held.
 constexpr double turn_on_spread = 0.05;
 
