@@ -509,7 +509,7 @@ The change that makes the decks read the corner's continuous models alone and ho
    * - 66 (review finding 16)
      - With X free in the step at Y, part of X's capacitance lands in CO, and a held CO could supply the load that the drop_cx fault removes, so the fault could pass.
      - medium
-     - X is held in the step (row 65). With CO, CM and CX held (commit f3db9b0), every NAND arc was refitted with each fault patch (``scripts/stack_table.sh``). CX dropped moved nand2_1 B-Y-rise to a held-out worst ratio of 1.31 (1.186 before the hold), so drop_cx keeps that arc, and the swapped cases moved nand2_1 B-Y-fall to 2.416, so swap_stack_cases keeps its arc too.
+     - X is held in the step (row 65). With CO, CM and CX held (commit f3db9b0), every NAND arc was refitted with each fault patch (``scripts/stack_table.sh``). CX dropped moved nand2_1 B-Y-rise to a held-out worst ratio of 1.31 (1.186 before the hold), so drop_cx keeps that arc, and the swapped cases moved nand2_1 B-Y-fall to 2.416, so swap_stack_cases keeps its arc too. With Cch also held where the lone device turns on (commit efccc65) the two figures are 1.184 and 2.416, and ``tests/faults/drop_cx.patch`` was written again on the stage that carries a hanging node.
      - The drop_cx and swap_stack_cases ``[[fault]]`` entries and ``doc/stack_cases.rst``.
    * - 67 (review finding 17)
      - A device law from an alpha-power fit at one Vds records its fitting window, not the device.
