@@ -183,14 +183,12 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
   return false;
 }
 
-// V(X) before the edge, where the upper and lower currents balance
-double stack_start(const Nodes<double>& nodes, double vin, double y, bool* inside = nullptr) {
-  auto balance = [&](double x) {
-    Flows flows = nodes.at(vin, y, x);
-    return flows.stack;
-  };
+// The level between the rails where a node's net current, falling with the
+// level, crosses zero, or the rail where it keeps one sign
+template <class Balance>
+double balance_level(const Balance& balance, double vdd, bool* inside) {
   double low = 0;
-  double high = nodes.vdd;
+  double high = vdd;
   if (inside) *inside = false;
   if (balance(low) <= 0) return low;
   if (balance(high) >= 0) return high;
@@ -205,21 +203,14 @@ double stack_start(const Nodes<double>& nodes, double vin, double y, bool* insid
   return 0.5 * (low + high);
 }
 
+// V(X) before the edge, where the upper and lower currents balance
+double stack_start(const Nodes<double>& nodes, double vin, double y, bool* inside = nullptr) {
+  return balance_level([&](double x) { return nodes.at(vin, y, x).stack; }, nodes.vdd, inside);
+}
+
 // V(H) before the edge, where the joining device's current meets the leak
 double hanging_start(const Nodes<double>& nodes, double vin, double y, double x) {
-  auto balance = [&](double h) { return nodes.at(vin, y, x, h).hanging; };
-  double low = 0;
-  double high = nodes.vdd;
-  if (balance(low) <= 0) return low;
-  if (balance(high) >= 0) return high;
-  for (int iteration = 0; iteration < 60; ++iteration) {
-    double middle = 0.5 * (low + high);
-    if (balance(middle) > 0)
-      low = middle;
-    else
-      high = middle;
-  }
-  return 0.5 * (low + high);
+  return balance_level([&](double h) { return nodes.at(vin, y, x, h).hanging; }, nodes.vdd, nullptr);
 }
 
 using Gradient = StackDual::Gradient;
