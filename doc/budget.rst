@@ -112,6 +112,11 @@ The measured stage
 
 Each arc's stage charges take one ngspice session (``decks/stage_charge.sp``) in the pool of the stack node runs, and each cell sweeps its device kinds once (``decks/device_law.sp``, two sessions a cell today), so the characterisation adds 24 charge sessions and 10 sweep sessions. The 24 charge sessions took 27 s on two workers (43 s of CPU) in ``StageCharge.FiveCellTable``, and ``zulu laws`` swept and fitted both kinds in 1.9 s. ``.ci/run`` on a clean clone of commit bb5fe55 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while other ngspice runs used four of the machine's other cores, passed in 1,247 s (20.8 minutes): build 295 s, unit tests 94 s (396 cases, eight skipped as listed misses), ``make characterise`` 494 s, flow checks 62 s and signoff 300 s (faults 92 s). The new runs add less than the spread between two runs of the same stage on the shared machine (517 s and 494 s for ``make characterise``), so their 2-core cost is given as the CPU time above, about half a minute.
 
+nor2_4 in the Liberty
+---------------------
+
+With the stage charges held (``doc/method.rst``, Measured stage figures) every arc of nor2_4 passes, so the cell runs its grid and signoff's arcs and logic checks simulate it. ``.ci/run`` on a clean clone of commit 1009746 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while builds and unit tests ran on the machine's other cores, passed in 1,462 s (24.4 minutes): build 381 s, unit tests 117 s, ``make characterise`` 580 s, flow checks 59 s and signoff 323 s (arcs 80 s, spec 232 s and faults 88 s, partly side by side). Against the run of commit 28f41f0 the characterisation took 86 s more, most of it nor2_4's 414 grid runs, and the arcs check 64 s more. The build and the unit tests took 123 s more without a change of that size in their content, which is the spread of the shared machine. Today's content is therefore 0.6 minutes inside its 25, and a21oi_2's grid, about 450 runs when it passes, will take it over unless the runs get cheaper.
+
 Counts of the characterisation
 ------------------------------
 
@@ -241,4 +246,4 @@ The same three arcs stay over 150. With the stage charges held (commit f3db9b0) 
 Minutes left for the parts to come
 ----------------------------------
 
-Of the 60 minutes, 39.2 remain after the run of commit bb5fe55 (37.8 after that of commit 2babcd4). The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 4.2 minutes inside its 25. The arcs that miss today run no grid, and nor2_4 and a21oi_2 run none while they are left out whole. Once they pass they add their grid runs, 126 for nor2_4 B-Y-fall and 446 for the five passing arcs of a21oi_2 in the run of commit 56ec548, about 4 minutes on 2 cores, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 9 minutes at 0.9 s a run. That comes to about 48 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
+Of the 60 minutes, 35.6 remain after the run of commit 1009746 (39.2 after that of commit bb5fe55). The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 0.6 minutes inside its 25. a21oi_2 runs no grid while it is left out whole. Once it passes it adds its grid runs, 446 for its five passing arcs in the run of commit 56ec548, about 2 minutes on 2 cores at the half second of CPU that a run now takes, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 5 minutes. That comes to about 46 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
