@@ -129,10 +129,9 @@ MeasuredStage measured_from(const std::string& kind, const std::map<std::string,
     if (found == given.end()) throw Error(source + ": " + kind + " model file has no " + name);
     values.push_back({name.substr(0, name.size() - std::string("_netlist").size()), found->second});
   }
-  if (given.size() != values.size())
-    for (const auto& [name, ignored] : given)
-      if (std::none_of(values.begin(), values.end(), [&](const auto& value) { return value.first + "_netlist" == name; }))
-        throw Error(source + ": " + name + " is not a figure of the " + kind + " model");
+  for (const auto& [name, ignored] : given)
+    if (std::none_of(values.begin(), values.end(), [&](const auto& value) { return value.first + "_netlist" == name; }))
+      throw Error(source + ": " + name + " is not a figure of the " + kind + " model");
 
   MeasuredStage stage;
   stage.output_cap = named_value(values, "output_cap", kind);
@@ -191,18 +190,21 @@ std::string write_model_file(const Corner& corner, const ArcModel& arc, const st
   out << identity(corner, arc);
   out << "model " << arc.model->kind() << "\n";
   // The fit's starts carry every bit, so that a refit from this file repeats the fit exactly
-  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()))
+  const auto* stack = dynamic_cast<const StackModel*>(arc.model.get());
+  const auto* inverter = dynamic_cast<const InverterModel*>(arc.model.get());
+  if (stack)
     out << "stack_case " << stack_case_name(stack->stack_case()) << "\nstack_type " << (stack->p_type() ? "p" : "n")
         << std::setprecision(17) << "\nstack_cap_netlist " << stack->netlist().stack_cap << "\nstack_coupling_netlist "
         << stack->netlist().stack_coupling << std::setprecision(12) << "\n";
-  std::optional<MeasuredStage> measured;
-  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get())) measured = stack->netlist().stage;
-  if (const auto* inverter = dynamic_cast<const InverterModel*>(arc.model.get())) measured = inverter->measured();
+  std::optional<MeasuredStage> measured = stack ? stack->netlist().stage : inverter ? inverter->measured() : std::nullopt;
   if (!measured) throw Error(arc.cell + " " + arc.name + ": the model holds no measured stage to write");
+  std::vector<std::pair<std::string, double>> figures = measured_figures(arc.model->kind(), *measured);
+  if (stack && stack->netlist().hanging) {
+    auto hanging = hanging_figures(*stack->netlist().hanging);
+    figures.insert(figures.end(), hanging.begin(), hanging.end());
+  }
   out << std::setprecision(17);
-  for (const auto& [name, value] : measured_figures(arc.model->kind(), *measured)) out << name << " " << value << "\n";
-  if (const auto* stack = dynamic_cast<const StackModel*>(arc.model.get()); stack && stack->netlist().hanging)
-    for (const auto& [name, value] : hanging_figures(*stack->netlist().hanging)) out << name << " " << value << "\n";
+  for (const auto& [name, value] : figures) out << name << " " << value << "\n";
   out << std::setprecision(12);
   if (arc.stack_node) {
     std::vector<std::string> nodes = arc.stack ? arc.stack->stack_nodes : std::vector<std::string>{};

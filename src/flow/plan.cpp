@@ -331,8 +331,6 @@ void simulate_plan(const Corner& corner, CellRun& run) {
       load.cap = hanging_caps[k]->self_charge_cap;
       load.joint = parallel_law(kind_fits.at(kind).law, group.fingers);
       load.gate_high = (kind.channel == Channel::n) != (arc.stack->pulling == Channel::p);
-      double level = hanging_caps[k]->charge.start_level;
-      load.start = arc.stack->pulling == Channel::p ? corner.setup.vdd - level : level;
       netlist.hanging = load;
     }
     arc.model = make_arc_model(arc, netlist);

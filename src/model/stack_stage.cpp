@@ -99,6 +99,11 @@ struct Nodes {
 // pivot and Y's residual are left alone without a hanging node.
 struct Fold {
   double e = 0, f = 0, g = 1;  // Y's slope in H, H's in Y, H's own
+
+  // The step's Jacobian entries of H, for the charge balance Q - weight F
+  static Fold of(const Flows& flows, double ch, double weight) {
+    return {-weight * flows.dyh, -weight * flows.dhy, ch - weight * flows.dhh};
+  }
 };
 
 // Solve Q(z) - charge - weight F(z) = 0 for every node by damped Newton. The
@@ -124,7 +129,7 @@ bool solve_step(const Nodes<double>& nodes, double vin, double charge_y, double 
     double folded = a, folded_gy = gy;
     Fold fold;
     if (hung) {
-      fold = {-weight * flows.dyh, -weight * flows.dhy, ch - weight * flows.dhh};
+      fold = Fold::of(flows, ch, weight);
       if (!(std::fabs(fold.g) > 0) || !std::isfinite(fold.g)) return false;
       folded = a - fold.e * fold.f / fold.g;
       folded_gy = gy - fold.e * gh / fold.g;
@@ -242,7 +247,7 @@ struct Sensitivity {
     Fold fold;
     Gradient equation_h = -target_h;
     if (hung) {
-      fold = {-weight * flows.dyh, -weight * flows.dhy, ch - weight * flows.dhh};
+      fold = Fold::of(flows, ch, weight);
       a -= fold.e * fold.f / fold.g;
       equation_y -= fold.e / fold.g * equation_h;
     }
@@ -299,8 +304,7 @@ StackResponse integrate(const StackStage& stage, const SensitiveStackStage* sens
   bool balanced = false;
   double x = stack_start(nodes, nodes.input(0), y, &balanced);
   response.stack_start = x;
-  double h = 0;
-  if (nodes.hung()) h = stage.hanging->start ? *stage.hanging->start : hanging_start(nodes, nodes.input(0), y, x);
+  double h = nodes.hung() ? hanging_start(nodes, nodes.input(0), y, x) : 0.0;
   response.hanging_start = h;
   Flows flows = nodes.at(nodes.input(0), y, x, h);
   const double cy = nodes.output_cap(), cx = nodes.stack_cap(), ch = nodes.hanging_cap();

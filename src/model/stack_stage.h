@@ -27,7 +27,6 @@ struct HangingLoad {
   double cap = 0;          // CH, F
   DeviceLaw joint;         // every joining finger in parallel, own frame
   bool gate_high = true;   // gate at the frame's vdd, else at its 0
-  std::optional<double> start;  // V in the frame, the free level before the edge where it was measured
 };
 
 // One hanging node as the netlist step gives it, with its joining fingers
