@@ -186,7 +186,7 @@ In the A1 and A2 arcs of a21oi_2 both networks are series stacks, while the stag
 
 nor2_4 B drives the pMOS next to Y, and its rise missed mostly on the overshoot time, at excursions of 1 mV to 15 mV for TR of 178 ps and above, in the runs that the plan's section on complex gates reports. The free fit of commit bb5fe55 left CM of B-Y-rise at its floor of 1e-21 F and put the coupling into CO and Cch instead (2.72 fF and 2.80 fF/V), although a step of B at the middle state moves 2.56 fF of charge into Y. With CO, CM and CX held towards their charge values (commit f3db9b0) the fit kept a CM of 0.94 fF, the coverage of B-Y-rise rose from 0.333 to 0.667 at a held-out worst ratio of 0.406, and B-Y-fall kept its 0.667 at 0.524, so nor2_4 B passes on both edges. nor2_4 A-Y-fall, whose lone nMOS turns on, passed once its Cch was held too (commit efccc65). The netlist step also lists the inner nodes of both networks and the nodes that hang on Y through devices that are on (``tests/hanging_test.cpp``): both nMOS stack nodes of a21oi_2 in B1's state 10, and one node on every data arc of mux2i_1.
 
-The stack stage carries the nodes that hang on Y as a third node H, whose figures are measured and never fitted. Its capacitance CH comes from the same charge steps as the stack node's (``decks/stack_charge.sp``), with the two nodes of a21oi_2 summed, and the switching gate must move no charge at H (at most 1e-18 F, the resolution of the printed charge). The joining fingers (X10 and X11, gated by A1) take their kind's law times their count, and conduct only while the lower of Y and H is below VDD less their threshold. H starts where the joint's current meets the leak of 1 pS that X also has. The model file gives ``hanging_cap_netlist``, ``hanging_gate_high_netlist`` and the joint's law (``joint_gain_netlist`` and the rest), all or none. With H, a21oi_2 B1 in state 10 reached coverages of 0.444 on both edges in a ``zulu characterise`` run of that cell on commit 68efe96 (0.222 and 0.111 without it), at held-out worst ratios of 0.700 (fall) and 0.424 (rise), so both still miss by one region cell. Every other arc of the cell gave the figures of the run without H. The off A2 fingers, which also pull on H, and the joint's body effect are not in the stage.
+The stack stage carries the nodes that hang on Y as a third node H, whose figures are measured and never fitted. Its capacitance CH comes from the same charge steps as the stack node's (``decks/stack_charge.sp``), with the two nodes of a21oi_2 summed, and the switching gate must move no charge at H (at most 1e-18 F, the resolution of the printed charge). The joining fingers (X10 and X11, gated by A1) take their kind's law times their count, and conduct only while the lower of Y and H is below VDD less their threshold. H starts where the joint's current meets the leak of 1 pS that X also has. The model file gives ``hanging_cap_netlist``, ``hanging_gate_high_netlist`` and the joint's law (``joint_gain_netlist`` and the rest), all or none. With H, a21oi_2 B1 in state 10 reached coverages of 0.444 on both edges in a ``zulu characterise`` run of that cell on commit 68efe96 (0.222 and 0.111 without it), at held-out worst ratios of 0.700 (fall) and 0.424 (rise), so both still miss by one region cell. With Cch also held where the lone device turns on, the fall went back to 0.222 (held-out worst 0.708) and the rise kept 0.444 in the same run on commit 558cd17. A start of H at the free level that the charge run measures, in place of the balance with the leak, gave the fall 0.222 instead of 0.444 on the code of commit 68efe96 and was not kept. It was left in the code of commit efccc65 by mistake, and commit 558cd17 removed it, so the two state-10 rows of ``doc/stage_figures.rst`` come from that start, while every other arc is the same with either start. Every other arc of the cell gave the figures of the run without H. The off A2 fingers, which also pull on H, and the joint's body effect are not in the stage.
 
 Measured stage figures
 ----------------------
