@@ -75,7 +75,7 @@ The solver adds about 51 s to the build and 47 s to the unit tests. The first of
 The continuous models
 ---------------------
 
-The decks load only the files of the corner's section under ``continuous/`` (``doc/method.rst``, Measurements). ``.ci/run`` on a clean clone of commit 2babcd4 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while helpers' builds and ngspice runs used four of the machine's other cores, passed in 1,332 s (22.2 minutes), with ``SIGNOFF OPEN`` on the two cells that stand on ``signoff/pending``.
+The decks load only the files of the corner's section under ``continuous/`` (``doc/method.rst``, Measurements). ``.ci/run`` on a clean clone of commit 2babcd4 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while other builds and ngspice runs used four of the machine's other cores, passed in 1,332 s (22.2 minutes), with ``SIGNOFF OPEN`` on the two cells that stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
