@@ -212,7 +212,7 @@ TEST(Characterise, HistogramBinsAgainstAHandCount) {
 TEST(Characterise, GridOfABilinearSurfaceStays) {
   auto grid = zulu::refine_grid({1e-11, 1e-10, 1e-9}, {1e-15, 1e-13}, [](const zulu::Point& point) {
     double value = 1e-11 + 3e2 * point.transition * point.load / 1e-15 * 1e-3 + 2 * point.transition;
-    return std::make_pair(value, 0.5 * value);
+    return std::vector<double>{value, 0.5 * value};
   });
   EXPECT_EQ(grid.transitions.size(), 3u);
   EXPECT_EQ(grid.loads.size(), 2u);
@@ -227,7 +227,7 @@ TEST(Characterise, GridRefinedAtTheCellCentre) {
     double x = std::log(point.transition / 1e-11) / std::log(10.0);
     double y = std::log(point.load / 1e-15) / std::log(10.0);
     double value = 100e-12 + 40e-12 * std::sin(pi * x) * std::sin(pi * y);
-    return std::make_pair(value, value);
+    return std::vector<double>{value, value};
   };
   auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, bulge);
   std::cout << "refined to " << grid.transitions.size() << " x " << grid.loads.size() << " in " << grid.rounds
@@ -241,7 +241,7 @@ TEST(Characterise, GridRefinedAtTheCellCentre) {
 TEST(Characterise, GridStopsAtItsLimitWithTheMissNamed) {
   auto rough = [](const zulu::Point& point) {
     double value = 100e-12 * (1 + 0.5 * std::sin(1e12 * point.transition));
-    return std::make_pair(value, value);
+    return std::vector<double>{value, value};
   };
   auto grid = zulu::refine_grid({1e-11, 1e-9}, {1e-15, 1e-13}, rough);
   EXPECT_LE(grid.transitions.size(), 40u);

@@ -26,21 +26,21 @@ double bump_for(double ratio) { return 5e-12 * ratio / (1 - 0.05 * ratio); }
 
 // 100 ps on every grid line of the 2 x 2 grid, with a bump at the cell's
 // centre that only the centre check sees
-std::function<std::pair<double, double>(const zulu::Point&)> cell_bump(double ratio) {
+zulu::EntryFigures cell_bump(double ratio) {
   double height = bump_for(ratio);
   return [height](const zulu::Point& point) {
     double x = std::log10(point.transition / 1e-11), y = std::log10(point.load / 1e-15);
     double value = 100e-12 + height * std::sin(pi * x) * std::sin(pi * y);
-    return std::make_pair(value, value);
+    return std::vector<double>{value, value};
   };
 }
 
 // 100 ps at both ends of one interval in TR, with a bump at its middle
-std::function<std::pair<double, double>(const zulu::Point&)> interval_bump(double ratio) {
+zulu::EntryFigures interval_bump(double ratio) {
   double height = bump_for(ratio);
   return [height](const zulu::Point& point) {
     double value = 100e-12 + height * std::sin(pi * std::log10(point.transition / 1e-11));
-    return std::make_pair(value, value);
+    return std::vector<double>{value, value};
   };
 }
 
@@ -148,7 +148,7 @@ TEST(Tables, NoRegionKeepsTheModelShare) {
 TEST(Tables, FigureThatIsNotANumberFailsTheGrid) {
   auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, [](const zulu::Point& point) {
     double value = point.transition > 2e-11 && point.transition < 5e-11 ? std::nan("") : 100e-12;
-    return std::make_pair(value, value);
+    return std::vector<double>{value, value};
   }, model_where(false));
   EXPECT_GT(grid.share_used, 1.0);
 }
@@ -196,14 +196,67 @@ TEST(Tables, MissingOrGarbledTableFails) {
 // 0.25 x 95 + 0.75 x 145 = 132.5 ps.
 TEST(Tables, BilinearRatioOffTheGridAgainstAHandCalculation) {
   auto tables = nand_fall();
-  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, 27.5e-12, 32.5e-12).delay, 0, 1e-9);
-  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, 25e-12, 32.5e-12).delay, 2.5 / 2, 1e-9);
-  EXPECT_NEAR(zulu::table_ratio(tables, {12.5e-12, 1.5e-15}, 18.125e-12, 1e-12).delay, 0, 1e-9);
+  auto figures = [](double delay, double slew) { return std::vector<double>{delay, slew, 0, 0, 0}; };
+  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, figures(27.5e-12, 32.5e-12)).delay, 0, 1e-9);
+  EXPECT_NEAR(zulu::table_ratio(tables, {15e-12, 2e-15}, figures(25e-12, 32.5e-12)).delay, 2.5 / 2, 1e-9);
+  EXPECT_NEAR(zulu::table_ratio(tables, {12.5e-12, 1.5e-15}, figures(18.125e-12, 1e-12)).delay, 0, 1e-9);
 
-  auto last = zulu::table_ratio(tables, {30e-12, 3.75e-15}, 120e-12, 140e-12);
+  auto last = zulu::table_ratio(tables, {30e-12, 3.75e-15}, figures(120e-12, 140e-12));
   EXPECT_NEAR(last.delay, 7.5 / 6, 1e-9);
   EXPECT_NEAR(last.slew, 7.5 / 7, 1e-9);
-  EXPECT_THROW(zulu::table_ratio(tables, {30e-12, 3.75e-15}, std::nan(""), 140e-12), zulu::Error);
+  EXPECT_THROW(zulu::table_ratio(tables, {30e-12, 3.75e-15}, figures(std::nan(""), 140e-12)), zulu::Error);
+  EXPECT_THROW(zulu::table_ratio(tables, {30e-12, 3.75e-15}, {127.5e-12, 132.5e-12}), zulu::Error);
+}
+
+// Hand values of the ECSM set, thresholds 0.2, 0.5 and 0.8. At TR 30 ps and
+// Cl 3.75 fF (last intervals, weights 0.125, 0.125, 0.375, 0.375 on the
+// entries at 20/3, 40/3, 20/4 and 40/4) TCP(0.2) is 0.125 x 63 + 0.125 x 149
+// + 0.375 x 137 + 0.375 x 204 = 154.375 ps and TCP(0.8) is 0.125 x 42 +
+// 0.125 x 119 + 0.375 x 98 + 0.375 x 154 = 114.625 ps. At TR 12.5 ps and
+// Cl 1.5 fF (first intervals, a quarter in) TCP(0.2) is 0.5625 x 16 +
+// 0.1875 x 38 + 0.1875 x 30 + 0.0625 x 63 = 25.6875 ps.
+TEST(Tables, EcsmSetOffTheGridAgainstAHandCalculation) {
+  auto tables = nand_fall();
+  ASSERT_EQ(tables.crossings.thresholds, (std::vector<double>{0.2, 0.5, 0.8}));
+  auto last = zulu::table_figures(tables, {30e-12, 3.75e-15});
+  ASSERT_EQ(last.size(), 5u);
+  EXPECT_NEAR(last[0], 127.5e-12, 1e-21);
+  EXPECT_NEAR(last[1], 132.5e-12, 1e-21);
+  EXPECT_NEAR(last[2], 154.375e-12, 1e-21);
+  EXPECT_NEAR(last[3], 127.5e-12, 1e-21);
+  EXPECT_NEAR(last[4], 114.625e-12, 1e-21);
+  EXPECT_NEAR(zulu::table_figures(tables, {12.5e-12, 1.5e-15})[2], 25.6875e-12, 1e-21);
+
+  // the worst TCP of the set and its threshold, with the larger miss on either end of the set
+  auto early = zulu::table_ratio(tables, {30e-12, 3.75e-15}, {127.5e-12, 132.5e-12, 150e-12, 127.5e-12, 114e-12});
+  EXPECT_NEAR(early.crossing, 4.375 / 7.5, 1e-9);
+  EXPECT_EQ(early.threshold, 0.2);
+  EXPECT_NEAR(early.delay, 0, 1e-9);
+  auto late = zulu::table_ratio(tables, {30e-12, 3.75e-15}, {127.5e-12, 132.5e-12, 154e-12, 127.5e-12, 110e-12});
+  EXPECT_NEAR(late.crossing, 4.625 / 5.5, 1e-9);
+  EXPECT_EQ(late.threshold, 0.8);
+  EXPECT_NEAR(zulu::largest(late), 4.625 / 5.5, 1e-9);
+}
+
+TEST(Tables, MissingOrGarbledEcsmSetFails) {
+  auto fall = stage("A", zulu::Edge::fall);
+  auto read = [&](const zulu::liberty::Group& library) {
+    return error_of([&] { zulu::read_arc_table(library, "demo_nand", "Y", fall, false); });
+  };
+  std::vector<std::pair<std::string, std::string>> faults{
+      {"ecsm_waveform_set (ecsm_3) {\n            index_1 (\"0.2, 0.5, 0.8\");\n            values (\"0.016",
+       "ecsm_waveform_gone (ecsm_3) {\n            index_1 (\"0.2, 0.5, 0.8\");\n            values (\"0.016"},
+      {"\"0.016, 0.01, 0.006\", ", ""},
+      {"\"0.016, 0.01, 0.006\"", "\"0.016, 0.01\""},
+      {"\"0.016, 0.01, 0.006\"", "\"0.016, 0.0x1, 0.006\""},
+      {"index_1 (\"0.2, 0.5, 0.8\");\n            values (\"0.016", "index_1 (\"0.5, 0.2, 0.8\");\n            values (\"0.016"},
+      {"index_1 (\"0.2, 0.5, 0.8\");\n            values (\"0.016", "index_1 (\"0.2, 0.5, 1.2\");\n            values (\"0.016"},
+  };
+  for (const auto& [from, to] : faults) {
+    std::string message = read(written(from, to));
+    std::cout << "  " << message << "\n";
+    EXPECT_FALSE(message.empty()) << to;
+  }
 }
 
 TEST(Tables, CellCentresAndTheirSources) {
@@ -227,38 +280,50 @@ TEST(Tables, CellCentresAndTheirSources) {
   EXPECT_THROW(zulu::table_cells({{1e-11}, {1e-15, 2e-15}, {{1, 2}}}, model_where(true)), zulu::Error);
 }
 
-// 100 ps at the corners and 110 ps at the centre: the model's own miss is
-// 10 ps over 5.5 ps of bound
+// 100 ps at the corners and 110 ps at the centre, in the delay and in the
+// last TCP of the set: the model's own miss is 10 ps over 5.5 ps of bound
 TEST(Tables, ModelMissAsRefinementSawIt) {
   auto tables = nand_fall();
   zulu::Point centre{std::sqrt(20e-12 * 40e-12), std::sqrt(3e-15 * 4e-15)};
-  auto miss = zulu::interpolation_miss(tables.delay, centre, [&](const zulu::Point& point) {
+  auto miss = zulu::interpolation_miss(tables, centre, [&](const zulu::Point& point) {
     double value = point.transition == centre.transition ? 110e-12 : 100e-12;
-    return std::make_pair(value, 100e-12);
+    return std::vector<double>{value, 100e-12, 100e-12, 100e-12, value};
   });
   EXPECT_NEAR(miss.delay, 10.0 / 5.5, 1e-9);
   EXPECT_NEAR(miss.slew, 0, 1e-12);
+  EXPECT_NEAR(miss.crossing, 10.0 / 5.5, 1e-9);
+  EXPECT_EQ(miss.threshold, 0.8);
+  EXPECT_THROW(zulu::interpolation_miss(tables, centre, [](const zulu::Point&) {
+                 return std::vector<double>{100e-12, 100e-12};
+               }),
+               zulu::Error);
 }
 
-// The table meets the measured delay at the centre while the model, equal
-// to the table at the corners, sits 2 ps above it there: the model saw a
-// miss of 2 ps that ngspice does not have
+// The table meets the measured figures at the centre while the model, equal
+// to the table at the corners, sits 2 ps above it there in the delay and
+// 3 ps in TCP(0.2): the model saw misses that ngspice does not have
 TEST(Tables, StandInDifferenceOfTableAndModel) {
   auto tables = nand_fall();
   zulu::Point centre{std::sqrt(20e-12 * 40e-12), std::sqrt(3e-15 * 4e-15)};
-  double delay = zulu::bilinear(tables.delay.transition, tables.delay.load, tables.delay.values, centre.transition,
-                                centre.load);
-  double slew = zulu::bilinear(tables.slew.transition, tables.slew.load, tables.slew.values, centre.transition,
-                               centre.load);
+  std::vector<double> measured = zulu::table_figures(tables, centre);
   auto model = [&](const zulu::Point& point) {
-    if (point.transition == centre.transition) return std::make_pair(delay + 2e-12, slew);
+    if (point.transition == centre.transition) {
+      std::vector<double> shifted = measured;
+      shifted[0] += 2e-12;
+      shifted[2] += 3e-12;
+      return shifted;
+    }
     size_t i = point.transition < 30e-12 ? 1 : 2, j = point.load < 3.5e-15 ? 1 : 2;
-    return std::make_pair(tables.delay.values[i][j], tables.slew.values[i][j]);
+    std::vector<double> entry{tables.delay.values[i][j], tables.slew.values[i][j]};
+    for (const auto& times : tables.crossings.times) entry.push_back(times.values[i][j]);
+    return entry;
   };
-  auto difference = zulu::stand_in_difference(tables, centre, delay, slew, model);
-  EXPECT_NEAR(difference.delay, 2e-12 / (0.05 * (delay + 2e-12)), 1e-9);
+  auto difference = zulu::stand_in_difference(tables, centre, measured, model);
+  EXPECT_NEAR(difference.delay, 2e-12 / (0.05 * (measured[0] + 2e-12)), 1e-9);
   EXPECT_NEAR(difference.slew, 0, 1e-9);
-  EXPECT_NEAR(zulu::table_ratio(tables, centre, delay, slew).delay, 0, 1e-9);
+  EXPECT_NEAR(difference.crossing, 3e-12 / (0.05 * (measured[2] + 3e-12)), 1e-9);
+  EXPECT_EQ(difference.threshold, 0.2);
+  EXPECT_NEAR(zulu::largest(zulu::table_ratio(tables, centre, measured)), 0, 1e-9);
 }
 
 TEST(Tables, WorstOfEachSourceInBothOrders) {
@@ -284,9 +349,49 @@ TEST(Tables, OverTheBoundJustPast) {
   EXPECT_EQ(zulu::judge_table(direct, {{1.0, 0.2}}).over, 0u);
   EXPECT_EQ(zulu::judge_table(direct, {{0.2, 1.0001}}).over, 1u);
   EXPECT_EQ(zulu::judge_table(direct, {{1.0001, 0.2}}).over, 1u);
+  EXPECT_EQ(zulu::judge_table(direct, {{0.2, 0.2, 1.0, 0.9}}).over, 0u);
+  EXPECT_EQ(zulu::judge_table(direct, {{0.2, 0.2, 1.0001, 0.9}}).over, 1u);
   EXPECT_THROW(zulu::judge_table({}, {}), zulu::Error);
   EXPECT_THROW(zulu::judge_table(direct, {{std::nan(""), 0.2}}), zulu::Error);
+  EXPECT_THROW(zulu::judge_table(direct, {{0.1, 0.2, std::nan(""), 0.9}}), zulu::Error);
   EXPECT_THROW(zulu::judge_table(direct, {{0.1, 0.2}, {0.1, 0.2}}), zulu::Error);
+}
+
+// Delay and slew flat, with a bump at the cell's centre in one TCP of the
+// set, first or last: refinement splits the cell just past the share and
+// leaves it just inside
+TEST(Tables, EveryFigureOfAnEntryIsJudged) {
+  for (size_t bumped : {size_t(2), size_t(4)})
+    for (double step : {-1e-3, 1e-3}) {
+      auto bump = cell_bump(zulu::direct_share + step);
+      auto figures = [&](const zulu::Point& point) {
+        std::vector<double> entry(5, 100e-12);
+        entry[bumped] = bump(point)[0];
+        return entry;
+      };
+      auto grid = zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, figures, model_where(false));
+      std::cout << "  figure " << bumped << ", share " << zulu::direct_share + step << ": " << grid.transitions.size()
+                << " x " << grid.loads.size() << "\n";
+      if (step < 0) {
+        EXPECT_EQ(grid.transitions.size(), 2u) << bumped;
+        EXPECT_NEAR(grid.worst.at(EntrySource::direct), zulu::direct_share + step, 1e-6) << bumped;
+      } else {
+        EXPECT_GT(grid.transitions.size(), 2u) << bumped;
+        EXPECT_GT(grid.loads.size(), 2u) << bumped;
+      }
+    }
+
+  // entries that differ in their count of figures are an error
+  EXPECT_THROW(zulu::refine_grid({1e-11, 1e-10}, {1e-15, 1e-14}, [](const zulu::Point& point) {
+                 return std::vector<double>(point.transition > 5e-11 ? 5 : 4, 100e-12);
+               }),
+               zulu::Error);
+}
+
+TEST(Tables, EntryFiguresPutDelayAndSlewFirst) {
+  auto figures = zulu::entry_figures({30e-12, 20e-12, 10e-12}, 1, 55e-12);
+  EXPECT_EQ(figures, (std::vector<double>{20e-12, 55e-12, 30e-12, 20e-12, 10e-12}));
+  EXPECT_THROW(zulu::entry_figures({30e-12, 20e-12}, 2, 55e-12), zulu::Error);
 }
 
 namespace {

@@ -82,8 +82,8 @@ int main(int argc, char** argv) {
   auto* arc_option = heldout->add_option("--arc", points_arc, "arc of --points or --table, for example A-Y-fall");
   auto* table_option = heldout->add_flag(
       "--table", table,
-      "judge the arc's written Liberty table instead of its model, at --points or else at the centre of every table "
-      "cell that holds a direct entry");
+      "judge the arc's written Liberty tables (delay, slew and every ECSM threshold) instead of its model, at "
+      "--points or else at the centre of every table cell");
   points_option->needs(arc_option);
   table_option->needs(arc_option);
   heldout->footer("Without --spice-header the runs use the kit models at the temperature of the corner.");

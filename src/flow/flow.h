@@ -121,11 +121,16 @@ struct SetFigures {
 };
 
 // Tables: the Liberty grid is refined on the model until linear
-// interpolation of delay and slew, at the middle of every interval and the
-// centre of every cell, misses the model by at most the share of the bound
-// that the entries of that interval or cell leave free. Entries inside the
-// region come from the model and the others from direct runs.
+// interpolation of every figure of an entry, at the middle of every interval
+// and the centre of every cell, misses the model by at most the share of the
+// bound that the entries of that interval or cell leave free. Entries inside
+// the region come from the model and the others from direct runs.
 enum class EntrySource { model, mixed, direct };
+
+// Figures of a table entry: the delay, the slew, then the TCP of every ECSM
+// threshold in the order of the set
+std::vector<double> entry_figures(const std::vector<double>& tcp, size_t delay_index, double slew);
+using EntryFigures = std::function<std::vector<double>(const Point&)>;
 // model when every entry is a model entry, direct when none is; no entry is an error
 EntrySource entry_source(const std::vector<bool>& from_model);
 std::string source_name(EntrySource source);
@@ -151,8 +156,7 @@ struct Grid {
   int rounds = 0;
 };
 // Without model_entry every entry counts as a model entry
-Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
-                 const std::function<std::pair<double, double>(const Point&)>& figures,
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads, const EntryFigures& figures,
                  const std::function<bool(const Point&)>& model_entry = {});
 // Worst miss and share of each source, e.g. "model 0.17 / 0.2, direct 0.71 / 0.8"
 std::string describe_interpolation(const Grid& grid);
@@ -395,13 +399,18 @@ MeasuredStage measured_stage(const CellRun& run, const ArcModel& arc, const Stag
 // Table check: a written table judged by ngspice between its entries
 struct WrittenTables {
   Table delay, slew;
+  EcsmTables crossings;  // the ECSM set of the transition table
 };
 // The delay and transition tables of an arc's output edge in a written
-// library: the timing group of the pin, with the when of the side states
-// when the arc's name carries them. A missing cell, pin, group or table, or
-// two groups that match, is an error.
+// library, with the ECSM set of the transition table: the timing group of
+// the pin, with the when of the side states when the arc's name carries
+// them. A missing cell, pin, group, table or set, or two groups that match,
+// is an error.
 WrittenTables read_arc_table(const liberty::Group& library, const std::string& cell, const std::string& output,
                              const ArcStage& stage, bool with_states);
+// The figures of the tables' bilinear interpolation at a point, as STA reads
+// them, in the order of entry_figures
+std::vector<double> table_figures(const WrittenTables& tables, const Point& point);
 // Every cell of a table with its centre in log TR and log Cl, the points
 // that refinement checks, and where its four entries come from
 struct TableCell {
@@ -411,30 +420,33 @@ struct TableCell {
 std::vector<TableCell> table_cells(const Table& table, const std::function<bool(const Point&)>& model_entry);
 // Source of the cell that holds a point, or of the nearest edge cell outside the table
 EntrySource source_at(const Table& table, const Point& point, const std::function<bool(const Point&)>& model_entry);
-// Ratios to the bound of the tables' bilinear interpolation, as STA reads
-// them, at one point against a measured delay and slew
+// Ratios to the bound of the tables' bilinear interpolation at one point
+// against figures in the order of entry_figures. crossing is the worst TCP
+// of the ECSM set and threshold the fraction of VDD where it lies.
 struct TableRatio {
-  double delay = 0, slew = 0;
+  double delay = 0, slew = 0, crossing = 0, threshold = 0;
 };
-TableRatio table_ratio(const WrittenTables& tables, const Point& point, double delay, double slew);
-// The miss of figures (delay, slew) interpolated bilinearly from the corners
-// of the index cell that holds the point, as refinement saw it on the model
-TableRatio interpolation_miss(const Table& index, const Point& point,
-                              const std::function<std::pair<double, double>(const Point&)>& figures);
+// Worst of delay, slew and crossing; a ratio that is not a number is an error
+double largest(const TableRatio& ratio);
+TableRatio table_ratio(const WrittenTables& tables, const Point& point, const std::vector<double>& measured);
+// The miss of the figures interpolated bilinearly from the corners of the
+// index cell that holds the point, as refinement saw it on the model
+TableRatio interpolation_miss(const WrittenTables& index, const Point& point, const EntryFigures& figures);
 // How far the table's signed miss against measured figures differs from the
-// model's signed interpolation miss at the same point. In a cell of direct
-// entries it is how well the model's curvature stood in for ngspice's.
-TableRatio stand_in_difference(const WrittenTables& tables, const Point& point, double delay, double slew,
-                               const std::function<std::pair<double, double>(const Point&)>& figures);
-// Worst of delay and slew at each point, the worst point of each source
+// model's signed interpolation miss at the same point, figure by figure. In
+// a cell of direct entries it is how well the model's curvature stood in for
+// ngspice's.
+TableRatio stand_in_difference(const WrittenTables& tables, const Point& point, const std::vector<double>& measured,
+                               const EntryFigures& figures);
+// Worst figure at each point, the worst point of each source
 // (value and index into the list) and the count over the bound
 struct TableVerdict {
   std::map<EntrySource, Worst> worst;
   size_t over = 0;
 };
 TableVerdict judge_table(const std::vector<EntrySource>& sources, const std::vector<TableRatio>& ratios);
-// Run one arc at the centres of the cells of its written table that hold a
-// direct entry, or at the points of a file, and judge the table there
+// Run one arc at the centre of every cell of its written table, or at the
+// points of a file, and judge the table there
 int probe_table(const FlowOptions& options, const std::string& arc, const std::string& points_file,
                 const std::string& spice_header, const std::string& netlist, double temperature);
 // The written library of a run, e.g. build/lib/plain/CORNER/zulu_CORNER.lib

@@ -343,37 +343,40 @@ int probe_table(const FlowOptions& options, const std::string& arc, const std::s
   WrittenTables tables = read_arc_table(library, cell_name, bench.cell.output, stage, with_states);
   auto model_entry = [&](const Point& point) { return loaded.region.contains(point); };
 
-  // take the centres of the cells that hold a direct entry, or the listed points
+  if (tables.crossings.thresholds != loaded.conditions.thresholds)
+    throw Error(cell_name + " " + arc + ": the ECSM set of " + library_file +
+                " holds other thresholds than the arc measures");
+
+  // take the centre of every cell, or the listed points
   std::vector<Point> points;
   std::vector<EntrySource> sources;
   if (listed.empty()) {
-    for (const auto& cell : table_cells(tables.delay, model_entry))
-      if (cell.source != EntrySource::model) {
-        points.push_back(cell.centre);
-        sources.push_back(cell.source);
-      }
-    if (points.empty()) throw Error(cell_name + " " + arc + ": no cell of the written table holds a direct entry");
+    for (const auto& cell : table_cells(tables.delay, model_entry)) {
+      points.push_back(cell.centre);
+      sources.push_back(cell.source);
+    }
   } else {
     points = listed;
     for (const auto& point : points) sources.push_back(source_at(tables.delay, point, model_entry));
   }
   std::cerr << "table: " << cell_name << " " << arc << " from " << library_file << ", "
-            << tables.delay.transition.size() << " x " << tables.delay.load.size() << " entries, " << points.size()
-            << " points\n";
+            << tables.delay.transition.size() << " x " << tables.delay.load.size() << " entries, "
+            << tables.crossings.thresholds.size() << " ECSM thresholds, " << points.size() << " points\n";
 
   // run every point and judge the table's interpolation there
   double delay_threshold =
       stage.output_edge == Edge::rise ? corner.header.output_threshold_rise : corner.header.output_threshold_fall;
   size_t delay_index = threshold_index(loaded.conditions.thresholds, delay_threshold);
   auto model_figures = [&](const Point& point) {
-    return std::make_pair(loaded.model->tcp(point)[delay_index], loaded.model->slew(point));
+    return entry_figures(loaded.model->tcp(point), delay_index, loaded.model->slew(point));
   };
   auto measured = probe.measure(points, "table");
   std::vector<TableRatio> ratios;
   std::vector<EntrySource> judged;
   std::vector<Point> judged_points;
   size_t failed = 0;
-  std::cout << "transition_s,load_f,source,delay_ratio,slew_ratio,model_interpolation,stand_in_difference\n";
+  std::cout << "transition_s,load_f,source,delay_ratio,slew_ratio,crossing_ratio,crossing_threshold,"
+               "model_interpolation,stand_in_difference\n";
   for (size_t k = 0; k < measured.size(); ++k) {
     const Measurement& row = measured[k];
     std::string line = format_number(row.point.transition, 6) + "," + format_number(row.point.load, 6) + "," +
@@ -382,19 +385,19 @@ int probe_table(const FlowOptions& options, const std::string& arc, const std::s
       failed++;
       std::cerr << "table: run failed at TR " << row.point.transition << " Cl " << row.point.load << ": " << row.reason
                 << "\n";
-      std::cout << line << "failed,failed,,\n";
+      std::cout << line << "failed,failed,failed,,,\n";
       continue;
     }
-    TableRatio ratio = table_ratio(tables, row.point, row.tcp[delay_index], table_slew(loaded.conditions, row.tcp));
-    TableRatio seen = interpolation_miss(tables.delay, row.point, model_figures);
-    TableRatio difference = stand_in_difference(tables, row.point, row.tcp[delay_index],
-                                                table_slew(loaded.conditions, row.tcp), model_figures);
+    std::vector<double> figures = entry_figures(row.tcp, delay_index, table_slew(loaded.conditions, row.tcp));
+    TableRatio ratio = table_ratio(tables, row.point, figures);
+    TableRatio seen = interpolation_miss(tables, row.point, model_figures);
+    TableRatio difference = stand_in_difference(tables, row.point, figures, model_figures);
     ratios.push_back(ratio);
     judged.push_back(sources[k]);
     judged_points.push_back(row.point);
     std::cout << line << format_number(ratio.delay, 4) << "," << format_number(ratio.slew, 4) << ","
-              << format_number(std::max(seen.delay, seen.slew), 4) << ","
-              << format_number(std::max(difference.delay, difference.slew), 4) << "\n";
+              << format_number(ratio.crossing, 4) << "," << format_number(ratio.threshold, 3) << ","
+              << format_number(largest(seen), 4) << "," << format_number(largest(difference), 4) << "\n";
   }
 
   // summary lines: the worst point of each source and the count over the bound

@@ -47,13 +47,16 @@ WrittenTables read_arc_table(const liberty::Group& library, const std::string& c
 
   // the delay and transition tables of the output edge
   bool rise = stage.output_edge == Edge::rise;
-  auto table = [&](const std::string& type) {
+  auto only = [&](const std::string& type) -> const liberty::Group& {
     auto found = timing->children(type);
     if (found.empty()) throw Error(label + " has no " + type + " table");
     if (found.size() > 1) throw Error(label + " has " + std::to_string(found.size()) + " " + type + " tables");
-    return read_timing_table(library, *found.front());
+    return *found.front();
   };
-  WrittenTables result{table(rise ? "cell_rise" : "cell_fall"), table(rise ? "rise_transition" : "fall_transition")};
+  const liberty::Group& delay = only(rise ? "cell_rise" : "cell_fall");
+  const liberty::Group& transition = only(rise ? "rise_transition" : "fall_transition");
+  WrittenTables result{read_timing_table(library, delay), read_timing_table(library, transition),
+                       read_ecsm_set(library, transition)};
   if (!same_shape(result.delay, result.slew)) throw Error(label + ": delay and transition tables differ in index");
   return result;
 }
@@ -78,54 +81,89 @@ EntrySource source_at(const Table& table, const Point& point, const std::functio
   return entry_source({model_entry({t0, l0}), model_entry({t1, l0}), model_entry({t0, l1}), model_entry({t1, l1})});
 }
 
+std::vector<double> table_figures(const WrittenTables& tables, const Point& point) {
+  if (!same_shape(tables.delay, tables.slew)) throw Error("delay and transition tables differ in index");
+  auto at = [&](const Table& table) {
+    if (!same_shape(table, tables.delay)) throw Error("an ECSM table differs in index from its transition table");
+    return bilinear(table.transition, table.load, table.values, point.transition, point.load);
+  };
+  std::vector<double> figures{at(tables.delay), at(tables.slew)};
+  for (const Table& times : tables.crossings.times) figures.push_back(at(times));
+  return figures;
+}
+
 namespace {
 
 // Signed misses of the tables' interpolation at a point, in bounds of the reference figures
-TableRatio signed_miss(const WrittenTables& tables, const Point& point, double delay, double slew) {
-  if (!same_shape(tables.delay, tables.slew)) throw Error("delay and transition tables differ in index");
-  if (!std::isfinite(delay) || !std::isfinite(slew)) throw Error("a delay or slew to judge is not a number");
-  auto at = [&](const Table& table) {
-    return bilinear(table.transition, table.load, table.values, point.transition, point.load);
-  };
-  return {(at(tables.delay) - delay) / bound.of(delay), (at(tables.slew) - slew) / bound.of(slew)};
+std::vector<double> signed_miss(const WrittenTables& tables, const Point& point, const std::vector<double>& reference) {
+  std::vector<double> table = table_figures(tables, point);
+  if (reference.size() != table.size())
+    throw Error("table check: " + std::to_string(reference.size()) + " figures to judge, the table holds " +
+                std::to_string(table.size()));
+  std::vector<double> misses;
+  for (size_t k = 0; k < table.size(); ++k) {
+    if (!std::isfinite(reference[k])) throw Error("table check: a figure to judge is not a number");
+    misses.push_back((table[k] - reference[k]) / bound.of(reference[k]));
+  }
+  return misses;
 }
 
 // Figures at the four corners of the index cell that holds a point
-WrittenTables corner_tables(const Table& index, const Point& point,
-                            const std::function<std::pair<double, double>(const Point&)>& figures) {
-  size_t i = interval_of(index.transition, point.transition), j = interval_of(index.load, point.load);
-  std::vector<double> transitions{index.transition[i], index.transition[i + 1]};
-  std::vector<double> loads{index.load[j], index.load[j + 1]};
-  WrittenTables corners{{transitions, loads, {{0, 0}, {0, 0}}}, {transitions, loads, {{0, 0}, {0, 0}}}};
+WrittenTables corner_tables(const WrittenTables& index, const Point& point, const EntryFigures& figures) {
+  const Table& grid = index.delay;
+  size_t i = interval_of(grid.transition, point.transition), j = interval_of(grid.load, point.load);
+  Table corner{{grid.transition[i], grid.transition[i + 1]}, {grid.load[j], grid.load[j + 1]}, {{0, 0}, {0, 0}}};
+  WrittenTables corners{corner, corner, {index.crossings.thresholds, {}}};
   for (size_t a = 0; a < 2; ++a)
     for (size_t b = 0; b < 2; ++b) {
-      auto [delay, slew] = figures({transitions[a], loads[b]});
-      corners.delay.values[a][b] = delay;
-      corners.slew.values[a][b] = slew;
+      std::vector<double> entry = figures({corner.transition[a], corner.load[b]});
+      if (entry.size() != index.crossings.thresholds.size() + 2)
+        throw Error("table check: the model gives " + std::to_string(entry.size()) + " figures, the table holds " +
+                    std::to_string(index.crossings.thresholds.size() + 2));
+      corners.crossings.times.resize(entry.size() - 2, corner);
+      corners.delay.values[a][b] = entry[0];
+      corners.slew.values[a][b] = entry[1];
+      for (size_t k = 2; k < entry.size(); ++k) corners.crossings.times[k - 2].values[a][b] = entry[k];
     }
   return corners;
 }
 
-TableRatio magnitude(const TableRatio& ratio) { return {std::fabs(ratio.delay), std::fabs(ratio.slew)}; }
+// Magnitudes, with the worst TCP of the set and its threshold
+TableRatio magnitude(const std::vector<double>& misses, const std::vector<double>& thresholds) {
+  if (misses.size() != thresholds.size() + 2) throw Error("table check: figures and thresholds differ in count");
+  TableRatio ratio{std::fabs(misses[0]), std::fabs(misses[1]), 0, 0};
+  for (size_t k = 2; k < misses.size(); ++k)
+    if (std::isnan(misses[k]) || std::fabs(misses[k]) > ratio.crossing) {
+      ratio.crossing = std::fabs(misses[k]);
+      ratio.threshold = thresholds[k - 2];
+      if (std::isnan(misses[k])) break;
+    }
+  return ratio;
+}
 
 }  // namespace
 
-TableRatio table_ratio(const WrittenTables& tables, const Point& point, double delay, double slew) {
-  return magnitude(signed_miss(tables, point, delay, slew));
+double largest(const TableRatio& ratio) {
+  if (std::isnan(ratio.delay) || std::isnan(ratio.slew) || std::isnan(ratio.crossing))
+    throw Error("table check: a ratio is not a number");
+  return std::max({ratio.delay, ratio.slew, ratio.crossing});
 }
 
-TableRatio interpolation_miss(const Table& index, const Point& point,
-                              const std::function<std::pair<double, double>(const Point&)>& figures) {
-  auto [delay, slew] = figures(point);
-  return magnitude(signed_miss(corner_tables(index, point, figures), point, delay, slew));
+TableRatio table_ratio(const WrittenTables& tables, const Point& point, const std::vector<double>& measured) {
+  return magnitude(signed_miss(tables, point, measured), tables.crossings.thresholds);
 }
 
-TableRatio stand_in_difference(const WrittenTables& tables, const Point& point, double delay, double slew,
-                               const std::function<std::pair<double, double>(const Point&)>& figures) {
-  TableRatio table = signed_miss(tables, point, delay, slew);
-  auto [model_delay, model_slew] = figures(point);
-  TableRatio model = signed_miss(corner_tables(tables.delay, point, figures), point, model_delay, model_slew);
-  return magnitude({table.delay - model.delay, table.slew - model.slew});
+TableRatio interpolation_miss(const WrittenTables& index, const Point& point, const EntryFigures& figures) {
+  return magnitude(signed_miss(corner_tables(index, point, figures), point, figures(point)),
+                   index.crossings.thresholds);
+}
+
+TableRatio stand_in_difference(const WrittenTables& tables, const Point& point, const std::vector<double>& measured,
+                               const EntryFigures& figures) {
+  std::vector<double> table = signed_miss(tables, point, measured);
+  std::vector<double> model = signed_miss(corner_tables(tables, point, figures), point, figures(point));
+  for (size_t k = 0; k < table.size(); ++k) table[k] -= model[k];
+  return magnitude(table, tables.crossings.thresholds);
 }
 
 TableVerdict judge_table(const std::vector<EntrySource>& sources, const std::vector<TableRatio>& ratios) {
@@ -135,8 +173,7 @@ TableVerdict judge_table(const std::vector<EntrySource>& sources, const std::vec
   std::map<EntrySource, std::vector<double>> by_source;
   std::map<EntrySource, std::vector<size_t>> places;
   for (size_t k = 0; k < ratios.size(); ++k) {
-    double worst = std::max(ratios[k].delay, ratios[k].slew);
-    if (std::isnan(ratios[k].delay) || std::isnan(ratios[k].slew)) throw Error("table check: a ratio is not a number");
+    double worst = largest(ratios[k]);
     by_source[sources[k]].push_back(worst);
     places[sources[k]].push_back(k);
     if (worst > 1.0) verdict.over++;

@@ -73,22 +73,41 @@ std::string source_name(EntrySource source) {
   throw Error("unknown entry source");
 }
 
-Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
-                 const std::function<std::pair<double, double>(const Point&)>& figures,
+std::vector<double> entry_figures(const std::vector<double>& tcp, size_t delay_index, double slew) {
+  if (delay_index >= tcp.size()) throw Error("the delay threshold is not among the TCPs of an entry");
+  std::vector<double> figures{tcp[delay_index], slew};
+  figures.insert(figures.end(), tcp.begin(), tcp.end());
+  return figures;
+}
+
+Grid refine_grid(std::vector<double> transitions, std::vector<double> loads, const EntryFigures& figures,
                  const std::function<bool(const Point&)>& model_entry) {
-  std::map<std::pair<double, double>, std::pair<double, double>> cache;
-  auto at = [&](double transition, double load) {
+  std::map<std::pair<double, double>, std::vector<double>> cache;
+  auto at = [&](double transition, double load) -> const std::vector<double>& {
     auto key = std::make_pair(transition, load);
     auto found = cache.find(key);
     if (found != cache.end()) return found->second;
-    return cache[key] = figures({transition, load});
+    std::vector<double> entry = figures({transition, load});
+    if (!cache.empty() && entry.size() != cache.begin()->second.size())
+      throw Error("grid entries differ in their count of figures");
+    return cache[key] = entry;
   };
   auto modelled = [&](double transition, double load) {
     return !model_entry || model_entry({transition, load});
   };
-  auto miss = [&](std::pair<double, double> line, std::pair<double, double> exact) {
-    return std::max(std::fabs(line.first - exact.first) / bound.of(exact.first),
-                    std::fabs(line.second - exact.second) / bound.of(exact.second));
+
+  // worst figure of a bilinear blend of entries against the exact one
+  auto miss = [&](const std::vector<std::pair<double, const std::vector<double>*>>& blend,
+                  const std::vector<double>& exact) {
+    double worst = 0;
+    for (size_t k = 0; k < exact.size(); ++k) {
+      double line = 0;
+      for (const auto& [weight, entry] : blend) line += weight * (*entry)[k];
+      double ratio = std::fabs(line - exact[k]) / bound.of(exact[k]);
+      if (!(ratio <= worst)) worst = ratio;
+      if (std::isnan(worst)) break;
+    }
+    return worst;
   };
 
   Grid grid;
@@ -109,16 +128,14 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
     for (size_t i = 0; i + 1 < transitions.size(); ++i) {
       double t0 = transitions[i], t1 = transitions[i + 1], tm = std::sqrt(t0 * t1), u = (tm - t0) / (t1 - t0);
       for (size_t j = 0; j < loads.size(); ++j) {
-        auto a = at(t0, loads[j]), b = at(t1, loads[j]);
-        double ratio = miss({a.first + u * (b.first - a.first), a.second + u * (b.second - a.second)}, at(tm, loads[j]));
+        double ratio = miss({{1 - u, &at(t0, loads[j])}, {u, &at(t1, loads[j])}}, at(tm, loads[j]));
         if (!holds(ratio, entry_source({modelled(t0, loads[j]), modelled(t1, loads[j])}))) split_transition.insert(i);
       }
     }
     for (size_t j = 0; j + 1 < loads.size(); ++j) {
       double l0 = loads[j], l1 = loads[j + 1], lm = std::sqrt(l0 * l1), v = (lm - l0) / (l1 - l0);
       for (size_t i = 0; i < transitions.size(); ++i) {
-        auto a = at(transitions[i], l0), b = at(transitions[i], l1);
-        double ratio = miss({a.first + v * (b.first - a.first), a.second + v * (b.second - a.second)}, at(transitions[i], lm));
+        double ratio = miss({{1 - v, &at(transitions[i], l0)}, {v, &at(transitions[i], l1)}}, at(transitions[i], lm));
         if (!holds(ratio, entry_source({modelled(transitions[i], l0), modelled(transitions[i], l1)})))
           split_load.insert(j);
       }
@@ -128,12 +145,10 @@ Grid refine_grid(std::vector<double> transitions, std::vector<double> loads,
         double t0 = transitions[i], t1 = transitions[i + 1], l0 = loads[j], l1 = loads[j + 1];
         double tm = std::sqrt(t0 * t1), lm = std::sqrt(l0 * l1);
         double u = (tm - t0) / (t1 - t0), v = (lm - l0) / (l1 - l0);
-        auto p00 = at(t0, l0), p10 = at(t1, l0), p01 = at(t0, l1), p11 = at(t1, l1);
-        auto blend = [&](double a, double b, double c, double d) {
-          return (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d;
-        };
-        double ratio = miss({blend(p00.first, p10.first, p01.first, p11.first),
-                             blend(p00.second, p10.second, p01.second, p11.second)},
+        double ratio = miss({{(1 - u) * (1 - v), &at(t0, l0)},
+                             {u * (1 - v), &at(t1, l0)},
+                             {(1 - u) * v, &at(t0, l1)},
+                             {u * v, &at(t1, l1)}},
                             at(tm, lm));
         auto source = entry_source({modelled(t0, l0), modelled(t1, l0), modelled(t0, l1), modelled(t1, l1)});
         if (!holds(ratio, source)) {
@@ -190,7 +205,7 @@ void build_tables(const Corner& corner, CellRun& run) {
     Grid grid = refine_grid(
         transitions, run.index.load,
         [&](const Point& point) {
-          return std::make_pair(arc.model->tcp(point)[delay_index], arc.model->slew(point));
+          return std::vector<double>{arc.model->tcp(point)[delay_index], arc.model->slew(point)};
         },
         [&](const Point& point) { return arc.region.contains(point); });
     transitions = grid.transitions;

@@ -420,6 +420,46 @@ Table read_timing_table(const Group& library, const Group& table) {
   });
 }
 
+EcsmTables read_ecsm_set(const Group& library, const Group& transition_table) {
+  Table index = read_timing_table(library, transition_table);
+  return with_source(library, [&] {
+    auto sets = transition_table.children("ecsm_waveform_set");
+    if (sets.size() != 1)
+      throw Error(where(transition_table.line) + transition_table.type + " has " + std::to_string(sets.size()) +
+                  " ecsm_waveform_set groups, expected one");
+    const Group& set = *sets.front();
+    std::string ignored;
+    double time_unit = read_time_unit(library, ignored);
+
+    // thresholds from the set or its template
+    const Attribute& index_1 = table_index(library, set, "index_1");
+    EcsmTables result;
+    result.thresholds = liberty::numbers(index_1);
+    check_increasing(result.thresholds, index_1);
+    if (!(result.thresholds.front() > 0 && result.thresholds.back() < 1))
+      throw Error(where(index_1.line) + "ecsm_waveform_set thresholds must lie between 0 and 1");
+
+    // one row of times an entry, transitions outer
+    const Attribute& values = need(set, "values");
+    size_t entries = index.transition.size() * index.load.size();
+    if (values.values.size() != entries)
+      throw Error(where(values.line) + "ecsm_waveform_set has " + std::to_string(values.values.size()) +
+                  " rows, expected " + std::to_string(entries));
+    Table empty{index.transition, index.load,
+                std::vector<std::vector<double>>(index.transition.size(), std::vector<double>(index.load.size()))};
+    result.times.assign(result.thresholds.size(), empty);
+    for (size_t row = 0; row < entries; ++row) {
+      std::vector<double> items = liberty::numbers({values.name, {values.values[row]}, false, values.line});
+      if (items.size() != result.thresholds.size())
+        throw Error(where(values.line) + "ecsm_waveform_set has a row of " + std::to_string(items.size()) +
+                    " times, expected " + std::to_string(result.thresholds.size()));
+      for (size_t k = 0; k < items.size(); ++k)
+        result.times[k].values[row / index.load.size()][row % index.load.size()] = items[k] * time_unit;
+    }
+    return result;
+  });
+}
+
 std::string kit_liberty_path(const std::string& pdk_root, const std::string& kit, const std::string& library,
                              const std::string& corner) {
   if (kit != "sky130A") throw Error("unknown kit '" + kit + "' (the only kit is sky130A)");

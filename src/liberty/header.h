@@ -70,6 +70,16 @@ struct Table {
 // its values must fill its index exactly.
 Table read_timing_table(const liberty::Group& library, const liberty::Group& table);
 
+// The ecsm_waveform_set of a transition table read back: its thresholds, as
+// fractions of the supply, and one table of crossing times a threshold on the
+// transition table's own index. The set must hold one row of times a
+// (transition, load) entry in row-major order, each with every threshold.
+struct EcsmTables {
+  std::vector<double> thresholds;
+  std::vector<Table> times;
+};
+EcsmTables read_ecsm_set(const liberty::Group& library, const liberty::Group& transition_table);
+
 std::string kit_liberty_path(const std::string& pdk_root, const std::string& kit, const std::string& library,
                              const std::string& corner);
 

@@ -3,6 +3,7 @@
 # every point inside the region is within the bound, or the miss is listed
 set -u
 output=$1 arc=$2 points=$3 key=$4 pending=${5:-signoff/pending}
+source "$(dirname "${BASH_SOURCE[0]}")/listed.sh" || exit 1
 for file in "$output" "$points" "$pending"; do
   [ -f "$file" ] || { echo "ramp-end line: $file is missing" >&2; exit 1; }
 done
@@ -25,32 +26,20 @@ fi
 
 # A line with no point inside the region checks nothing, so it counts as a
 # miss: the region must not shed the line in place of a repaired model.
-listed=$(grep -vE '^\s*(#|$)' "$pending" | awk '{print $1}' | grep -cxF -- "$key" || true)
 if [ "$inside" = 0 ]; then
-  if [ "$listed" != 0 ]; then
-    echo "ramp-end line: $arc, no point inside the region, listed as $key"
-    exit 0
-  fi
-  echo "ramp-end line: $arc, no point inside the region and $key is not on the pending list" >&2
-  exit 1
+  verdict "ramp-end line" line "$key" "$pending" 1 "$arc, no point inside the region"
+  exit $?
 fi
 if ! [[ $worst =~ ^[0-9]+(\.[0-9]+)?(e-?[0-9]+)?$ ]]; then
   echo "ramp-end line: worst ratio '$worst' is not a number" >&2
   exit 1
 fi
 
-# a miss passes only as a listed row
+# judge the worst ratio against the bound
 if awk -v worst="$worst" 'BEGIN {exit !(worst <= 1)}'; then
   echo "ramp-end line: $arc worst ratio $worst over $inside points inside the region"
-  if [ "$listed" != 0 ]; then
-    echo "ramp-end line: $key is on the pending list but the line passes" >&2
-    exit 1
-  fi
-  exit 0
+  verdict "ramp-end line" line "$key" "$pending" 0 ""
+  exit $?
 fi
-if [ "$listed" != 0 ]; then
-  echo "ramp-end line: $arc worst ratio $worst over 1, listed as $key"
-  exit 0
-fi
-echo "ramp-end line: $arc worst ratio $worst over 1 and $key is not on the pending list" >&2
-exit 1
+verdict "ramp-end line" line "$key" "$pending" 1 "$arc worst ratio $worst over 1"
+exit $?

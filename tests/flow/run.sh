@@ -39,6 +39,24 @@ check $? "ramp-end line of nand2_8 A-Y-fall within the bound inside the region, 
 bash tests/flow/ramp_end_test.sh
 check $? "ramp-end judge cases"
 
+# the fixed table centres, each arc's Liberty tables rerun in ngspice
+shopt -s nullglob
+centres=(tests/cases/table_centres/*/*.csv)
+shopt -u nullglob
+[ ${#centres[@]} != 0 ]
+check $? "table centre cases in tests/cases/table_centres"
+for points in "${centres[@]}"; do
+  short=$(basename "$(dirname "$points")") arc=$(basename "$points" .csv)
+  stem=build/flow_table_${short}_$arc
+  echo "flow: table centres of $short $arc, $(($(grep -c . "$points") - 1)) ngspice runs"
+  build/zulu heldout --cell sky130_fd_sc_hd__$short --arc $arc --table --points "$points" --jobs ${JOBS:-$(nproc)} > $stem.log 2> $stem.err
+  cat $stem.log
+  bash tests/flow/table_case.sh $stem.log $arc "$points" zulu:case:$short/$arc/ecsm_table
+  check $? "table centres of $short $arc within the bound, or listed"
+done
+bash tests/flow/table_case_test.sh
+check $? "table case judge cases"
+
 # pending list rules
 bash tests/flow/pending_test.sh
 check $? "pending list checker cases"

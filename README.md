@@ -70,7 +70,7 @@ A cell is given by its full name, and a cell named twice is run once. The transi
 
 `zulu heldout --points FILE` reads a CSV whose first line is `transition_s,load_f`, with one point a line in seconds and farads. It runs the arc at every point in ngspice and prints, for each point, whether it lies inside the region and its worst error ratio over every TCP, the slew and the overshoot time, then `ARC_points_inside`, `ARC_points_outside` and `ARC_points_worst_ratio` over the points inside. `tests/cases/ramp_end/` holds such a line.
 
-`zulu heldout --table` reads the arc's delay and transition tables from the written Liberty (`BUILD/lib/VARIANT/CORNER/zulu_CORNER.lib`) and its region, and runs ngspice at the centre, in log TR and log Cl, of every table cell with at least one entry from a direct run, or at the points of `--points` when it is given. For each point it prints the cell's source (`direct` when all four entries come from direct runs, `mixed` when some come from the model), the ratios to the bound of the table's bilinear interpolation of delay and slew, as STA reads the table, the model's own interpolation miss there, which refinement saw, and how far the two signed misses differ. It ends with `ARC_table_SOURCE_worst_ratio` for each source and `ARC_table_over_bound`, the count of points over the bound.
+`zulu heldout --table` reads the arc's delay and transition tables, with the `ecsm_waveform_set` of the transition table, from the written Liberty (`BUILD/lib/VARIANT/CORNER/zulu_CORNER.lib`) and its region, and runs ngspice at the centre, in log TR and log Cl, of every table cell, or at the points of `--points` when it is given. For each point it prints the cell's source (`model`, `mixed` when some entries come from the model, `direct` when none do), the ratios to the bound of the table's bilinear interpolation of the delay, the slew and the worst TCP of the ECSM set with its threshold, as STA reads the tables, the model's own interpolation miss there, which refinement saw, and how far the two signed misses differ, each over every figure. It ends with `ARC_table_SOURCE_worst_ratio` for each source and `ARC_table_over_bound`, the count of points over the bound. `tests/cases/table_centres/` holds fixed points of this kind.
 
 A run with `--seed` other than 1 draws a new held-out set. Its result is a score and gates nothing.
 
