@@ -201,12 +201,10 @@ void build_tables(const Corner& corner, CellRun& run) {
     for (double value : run.index.transition)
       if (value > least_transition * (1 + 1e-9)) transitions.push_back(value);
 
-    // refine on the model, which also stands in for the direct runs outside the region
+    // refine on every figure of the model, which also stands in for the direct runs outside the region
     Grid grid = refine_grid(
         transitions, run.index.load,
-        [&](const Point& point) {
-          return std::vector<double>{arc.model->tcp(point)[delay_index], arc.model->slew(point)};
-        },
+        [&](const Point& point) { return entry_figures(arc.model->tcp(point), delay_index, arc.model->slew(point)); },
         [&](const Point& point) { return arc.region.contains(point); });
     transitions = grid.transitions;
     std::vector<double> loads = grid.loads;
