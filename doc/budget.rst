@@ -117,8 +117,42 @@ nor2_4 in the Liberty
 
 With the stage charges held (``doc/method.rst``, Measured stage figures) every arc of nor2_4 passes, so the cell runs its grid and signoff's arcs and logic checks simulate it. ``.ci/run`` on a clean clone of commit 1009746 with an empty ``HOME``, pinned with ``taskset -c 0,1`` while builds and unit tests ran on the machine's other cores, passed in 1,462 s (24.4 minutes): build 381 s, unit tests 117 s, ``make characterise`` 580 s, flow checks 59 s and signoff 323 s (arcs 80 s, spec 232 s and faults 88 s, partly side by side). Against the run of commit 28f41f0 the characterisation took 86 s more, most of it nor2_4's 414 grid runs, and the arcs check 64 s more. The build and the unit tests took 123 s more without a change of that size in their content, which is the spread of the shared machine. Today's content is therefore 0.6 minutes inside its 25, and a21oi_2's grid, about 450 runs when it passes, will take it over unless the runs get cheaper.
 
+ECSM thresholds in the refinement
+---------------------------------
+
+The grid is refined on every TCP of the ECSM set as well as the delay and slew (``doc/method.rst``, *Liberty tables*), so the four written cells run 1,843 grid runs instead of 1,272. ``.ci/run`` on clean clones of commit 126d61d, refined on the delay and slew alone, and of commit 6a419c5, each with an empty ``HOME`` and pinned with ``taskset -c 0,1`` while the machine's other cores ran short ngspice jobs or nothing, passed in 998 s and 1,040 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 2-core time at commit 6a419c5
+     - At commit 126d61d
+   * - build, ccache empty
+     - 275 s
+     - 244 s
+   * - unit tests (421 cases, eight skipped as listed misses)
+     - 71 s
+     - 74 s
+   * - ``make characterise``
+     - 423 s
+     - 400 s
+   * - flow checks, with the three table centres at commit 6a419c5
+     - 39 s
+     - 41 s
+   * - ``signoff run signoff/plain.toml``
+     - 231 s (arcs 65 s, spec 165 s and faults 65 s, partly side by side)
+     - 238 s (arcs 16 s, spec 174 s and faults 62 s)
+   * - whole of CI
+     - 1,040 s (17.3 minutes)
+     - 998 s (16.6 minutes)
+
+The 571 grid runs added cost little, because they are short runs in batches whose models are already loaded. ``zulu characterise --cell sky130_fd_sc_hd__nor2_4 --jobs 2`` on two cores of their own took 92 s and 151 s of CPU with the binary of commit 126d61d (414 grid runs) and 109 s and 185 s with that of commit 6a419c5 (628 grid runs), about 0.16 s of CPU a run added. The build moved by more than the characterisation, with no change of its content that size, so the two whole runs differ by about the spread of one stage. Both runs are faster than the run of commit 1009746 (1,462 s), which shared the machine with builds and unit tests on its other cores.
+
 Counts of the characterisation
 ------------------------------
+
+The counts below are those of the CI run of commit 6a419c5, which ``make characterise`` with 8 workers gave alike.
 
 .. list-table::
    :header-rows: 1
@@ -129,67 +163,109 @@ Counts of the characterisation
      - Stack node runs
    * - inv_2
      - 74
-     - 216
+     - 291
      - 0
    * - nand2_1
      - 148
-     - 277
+     - 400
      - 4
    * - nand2_8
      - 148
-     - 433
+     - 524
      - 4
    * - nor2_4
      - 148
-     - 0 (left out of the Liberty whole)
+     - 628
      - 4
    * - a21oi_2
      - 358
      - 0 (left out of the Liberty whole)
      - 12
 
-A run took about 0.9 s of CPU on average, against the 0.4 s that the plan assumed, because the heavy-load and slow-ramp runs outlast the ramp by far. A stack node run holds the charge run and the operating point of one node in one ngspice session, about 13 s of which 7 s load the device models. The 22 stack fits took 2.7 s to 10.5 s (median 5.9 s) with two fits on the two cores, and the two inverter fits 0.5 s and 2.0 s. On one core with nothing else running, ``scripts/fit_benchmark.sh`` refitted nand2_1's four stack arcs in 2.8 s to 6.7 s, and the offline harness refitted all 22 stack arcs in a median of 4.6 s and at most 8.4 s (nor2_4 A-Y-rise).
+A stack node run holds the charge run and the operating point of one node in one ngspice session, about 13 s of which 7 s load the device models. The 22 stack fits took 2.7 s to 10.5 s (median 5.9 s) with two fits on the two cores, and the two inverter fits 0.5 s and 2.0 s, in the CI run of commit 51859a0. On one core with nothing else running, ``scripts/fit_benchmark.sh`` refitted nand2_1's four stack arcs in 2.8 s to 6.7 s, and the offline harness refitted all 22 stack arcs in a median of 4.6 s and at most 8.4 s (nor2_4 A-Y-rise).
 
-A passing edge-arc may cost at most 150 runs. The report of the run gives each arc's runs (``runs ARC``):
+A passing edge-arc may cost at most 150 runs. The report of the run gives each arc's runs (``runs ARC``), each with 9 fit, 16 region and 12 held-out runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
-     - Grid runs
+     - Grid runs at commit 126d61d
+     - Runs in all
+     - Grid runs at commit 6a419c5
      - Runs in all
    * - inv_2 A-Y-fall
-     - 126
-     - 163
+     - 124
+     - 161
+     - 174
+     - 211
    * - inv_2 A-Y-rise
-     - 90
-     - 127
-   * - nand2_1 A-Y-fall
+     - 87
+     - 124
      - 117
      - 154
+   * - nand2_1 A-Y-fall
+     - 116
+     - 153
+     - 164
+     - 201
    * - nand2_1 A-Y-rise
-     - 33
-     - 70
+     - 32
+     - 69
+     - 43
+     - 80
    * - nand2_1 B-Y-fall
-     - 72
-     - 109
+     - 70
+     - 107
+     - 117
+     - 154
    * - nand2_1 B-Y-rise
-     - 55
-     - 92
+     - 53
+     - 90
+     - 76
+     - 113
    * - nand2_8 A-Y-fall
-     - 155
-     - 192
+     - 124
+     - 161
+     - 166
+     - 203
    * - nand2_8 A-Y-rise
-     - 110
-     - 147
+     - 94
+     - 131
+     - 124
+     - 161
    * - nand2_8 B-Y-fall
-     - 84
-     - 121
+     - 76
+     - 113
+     - 134
+     - 171
    * - nand2_8 B-Y-rise
-     - 84
-     - 121
+     - 82
+     - 119
+     - 100
+     - 137
+   * - nor2_4 A-Y-fall
+     - 109
+     - 146
+     - 194
+     - 231
+   * - nor2_4 A-Y-rise
+     - 63
+     - 100
+     - 94
+     - 131
+   * - nor2_4 B-Y-fall
+     - 152
+     - 189
+     - 202
+     - 239
+   * - nor2_4 B-Y-rise
+     - 90
+     - 127
+     - 138
+     - 175
 
-Three edge-arcs (inv_2 A-Y-fall, nand2_1 A-Y-fall and nand2_8 A-Y-fall) are over 150, and the ten average 130.
+With the ECSM thresholds judged, ten of the 14 edge-arcs are over 150 (four before), and the 14 average 169 runs (128 before). a21oi_2 runs no grid while it is left out whole.
 
 A grid entry at a fit or region point of its arc now takes that run (``doc/method.rst``, *Liberty tables*). ``zulu characterise --jobs 2`` of the three cells at commit b4b9609, pinned with ``taskset -c 4,5``, wrote Liberty tables and model, region and held-out files identical to those of commit 07aa637 run with the same options, with 19 grid runs fewer:
 
@@ -246,4 +322,4 @@ The same three arcs stay over 150. With the stage charges held (commit f3db9b0) 
 Minutes left for the parts to come
 ----------------------------------
 
-Of the 60 minutes, 35.6 remain after the run of commit 1009746 (39.2 after that of commit bb5fe55). The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 0.6 minutes inside its 25. a21oi_2 runs no grid while it is left out whole. Once it passes it adds its grid runs, 446 for its five passing arcs in the run of commit 56ec548, about 2 minutes on 2 cores at the half second of CPU that a run now takes, and more for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 5 minutes. That comes to about 46 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.
+Of the 60 minutes, 42.7 remain after the run of commit 6a419c5. The plan's table gives 14 of them to the parts that are not built (paths 4, the extracted variant 5, the corner sample 4 and the playback bench 1), so today's content is 7.7 minutes inside its 25 in that run, against 0.6 minutes in the run of commit 1009746 on a shared machine. a21oi_2 runs no grid while it is left out whole. Once it passes it adds its grid runs, 446 for its five passing arcs in the run of commit 56ec548, which refined on the delay and slew alone, more now that the ECSM thresholds are judged, and more again for the arcs that still miss. mux2i_1, with 8 edge-arcs at up to 150 runs each, adds up to about 5 minutes. A part that adds more than planned makes the corner sample shrink first, as the plan says, unless the runs get cheaper.

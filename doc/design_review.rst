@@ -389,8 +389,8 @@ The stack fit's sensitivities, start screen and early end, the interpolation sha
    * - 48
      - Interpolation between direct entries may use most of the bound, while the grid is still refined on the model's curvature outside the region, where the model can miss by far (nor2_4 B-Y-rise has an empty region, so every entry is direct). The refinement and the table check judge the delay and the slew, and the ECSM entries at the other thresholds are not judged between grid points.
      - high
-     - Partly fixed. A direct cell may use 0.8 and a mixed cell 0.3, so 0.2 is held back for the stand-in in both, and ``zulu heldout --table`` measures the stand-in against ngspice at the centre of every direct and mixed cell. On the eight NAND2 tables it differed by at most 0.062 (commit e862c53). The check is a measurement and not a gate, it covers cell centres only, and nor2_4 and a21oi_2 were not measured. ECSM entries at the other thresholds are not judged between grid points.
-     - ``Tables.CellSharesJustInsideAndPast``, ``Tables.IntervalSharesJustInsideAndPast`` and the table in *Curvature of direct entries* of ``doc/method.rst``.
+     - Partly fixed. A direct cell may use 0.8 and a mixed cell 0.3, so 0.2 is held back for the stand-in in both. Refinement judges the delay, the slew and every TCP of the ECSM set, and ``zulu heldout --table`` measures all of them against ngspice at the centre of every cell. Over the 14 written tables of commit 6a419c5 no point reached the bound, and the stand-in differed by more than 0.2 on nor2_4 A-Y-rise alone (up to 0.320, with the table at most 0.158 off there). The check is a measurement and not a gate, and it covers cell centres only.
+     - ``Tables.CellSharesJustInsideAndPast``, ``Tables.IntervalSharesJustInsideAndPast``, ``Tables.EveryFigureOfAnEntryIsJudged``, the fixed centres of ``tests/cases/table_centres/`` in ``tests/flow/run.sh`` and the table in *Curvature of direct entries* of ``doc/method.rst``.
    * - 49
      - The screen or the new Jacobian can end in another minimum with the same coverage but a worse held-out ratio, and a near tie between the second and third start of the screen can fall either way on another machine.
      - high

@@ -312,7 +312,7 @@ An arc passes when every held-out run succeeded, every figure at every held-out 
 Liberty tables
 --------------
 
-Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. A cell that is left out of the Liberty whole, because an arc of its netlist was not modelled or missed, runs no grid at all, since none of its tables would be written. Entries inside the region, boundary included, come from the model, and entries outside it from direct ngspice runs. The grid is refined until linear interpolation of the model's delay and slew, at the geometric middle of every interval on the grid lines and at the centre of every cell, misses the model by at most a share of the bound. The share depends on where the entries of that interval or cell come from.
+Each arc's grid starts from the kit's index of the cell with 2.5 ps added below its first transition. A cell that is left out of the Liberty whole, because an arc of its netlist was not modelled or missed, runs no grid at all, since none of its tables would be written. Entries inside the region, boundary included, come from the model, and entries outside it from direct ngspice runs. The grid is refined until linear interpolation of every figure of the model's entries, that is the delay, the slew and the TCP at every threshold of the ECSM set, misses the model by at most a share of the bound at the geometric middle of every interval on the grid lines and at the centre of every cell. At slow inputs the early TCPs of an edge lie near zero, where the bound is the 2 ps floor, so they can need grid points that the delay and slew do not. The share depends on where the entries of that interval or cell come from.
 
 .. list-table::
    :header-rows: 1
@@ -397,63 +397,95 @@ At 0.2 the runs took 7 min 32 s for nand2_1, while a build at the lowest priorit
 Curvature of direct entries
 ---------------------------
 
-The direct runs are made once the grid is fixed, so while the grid is refined the model stands in for the curvature of the direct entries too, outside the region, where it may miss ngspice by more than 0.8. ``zulu heldout --table`` measures how well it stands in (see the README). It runs ngspice at the centre, in log TR and log Cl, of every cell of the written table that holds a direct entry, the point that refinement checks, and compares the table's bilinear interpolation there with the run, as STA interpolates the table. In a cell of direct entries the table's miss is the miss of ngspice's own curvature, and its difference from the model's interpolation miss at the same point is the error of the stand-in. In a mixed cell the model entries add their own error. The table gives each figure for the tables made at 0.2 (commit 03e6f44) and then with the shares (commit e862c53), both measured with ``zulu heldout --table --jobs 2`` at commit e862c53.
+The direct runs are made once the grid is fixed, so while the grid is refined the model stands in for the curvature of the direct entries too, outside the region, where it may miss ngspice by more than 0.8. ``zulu heldout --table`` measures the written tables between their entries (see the README). It runs ngspice at the centre, in log TR and log Cl, of every cell of an arc's tables, the point that refinement checks, and compares the bilinear interpolation of the delay, the slew and every TCP of the ECSM set there with the run, as STA interpolates a table. In a cell of direct entries the table's miss is the miss of ngspice's own curvature, and its difference from the model's interpolation miss at the same point is the error of the stand-in. In a model or mixed cell the model entries add their own error, which the region and the held-out check bound.
+
+The table gives the figures of the 14 written tables of the build of commit 6a419c5 (``zulu characterise --jobs 8``, then ``zulu heldout --table --jobs 8`` on each arc, 4,623 ngspice runs, none failed). Each worst ratio is taken over every figure, and the ECSM column gives the worst TCP of the set with its threshold.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
-     - Direct cells
-     - Worst ratio, direct cells
-     - Worst ratio, mixed cells
+     - Cells (model, mixed, direct)
+     - Worst ratio (model, mixed, direct cells)
+     - Worst ECSM TCP
      - Largest stand-in difference, direct cells
+   * - inv_2 A-Y-fall
+     - 231, 21, 147
+     - 0.568, 0.333, 0.472
+     - 0.568 at 0.9
+     - 0.049
+   * - inv_2 A-Y-rise
+     - 158, 23, 91
+     - 0.472, 0.345, 0.292
+     - 0.472 at 0.9
+     - 0.038
    * - nand2_1 A-Y-fall
-     - 198, 96
-     - 0.149, 0.287
-     - 0.243, 0.263
-     - 0.017, 0.033
+     - 319, 25, 140
+     - 0.542, 0.276, 0.354
+     - 0.354 at 0.9
+     - 0.036
    * - nand2_1 A-Y-rise
-     - 60, 20
-     - 0.115, 0.458
-     - 0.093, 0.192
-     - 0.008, 0.013
+     - 313, 14, 30
+     - 0.617, 0.194, 0.174
+     - 0.617 at 0.9
+     - 0.013
    * - nand2_1 B-Y-fall
-     - 220, 55
-     - 0.186, 0.585
-     - 0.410, 0.416
-     - 0.023, 0.041
+     - 112, 16, 96
+     - 0.308, 0.344, 0.563
+     - 0.563 at 0.7
+     - 0.042
    * - nand2_1 B-Y-rise
-     - 153, 40
-     - 0.199, 0.567
-     - 0.227, 0.227
-     - 0.022, 0.058
+     - 72, 12, 60
+     - 0.347, 0.248, 0.252
+     - 0.347 at 0.1
+     - 0.032
    * - nand2_8 A-Y-fall
-     - 387, 123
-     - 0.140, 0.450
-     - 0.130, 0.217
-     - 0.010, 0.036
+     - 220, 20, 140
+     - 0.463, 0.231, 0.495
+     - 0.495 at 0.9
+     - 0.043
    * - nand2_8 A-Y-rise
-     - 110, 80
-     - 0.083, 0.250
-     - 0.277, 0.277
-     - 0.011, 0.029
+     - 220, 20, 100
+     - 0.447, 0.255, 0.353
+     - 0.447 at 0.1
+     - 0.036
    * - nand2_8 B-Y-fall
-     - 275, 65
-     - 0.162, 0.711
-     - 0.374, 0.451
-     - 0.062, 0.061
+     - 128, 16, 112
+     - 0.352, 0.239, 0.651
+     - 0.651 at 0.9
+     - 0.051
    * - nand2_8 B-Y-rise
-     - 190, 65
-     - 0.088, 0.297
-     - 0.174, 0.230
-     - 0.012, 0.037
+     - 128, 16, 80
+     - 0.354, 0.256, 0.346
+     - 0.346 at 0.1
+     - 0.041
+   * - nor2_4 A-Y-fall
+     - 507, 27, 168
+     - 0.663, 0.241, 0.258
+     - 0.663 at 0.9
+     - 0.030
+   * - nor2_4 A-Y-rise
+     - 105, 15, 75
+     - 0.489, 0.164, 0.230
+     - 0.489 at 0.1
+     - 0.320
+   * - nor2_4 B-Y-fall
+     - 184, 29, 167
+     - 0.562, 0.254, 0.476
+     - 0.562 at 0.9
+     - 0.118
+   * - nor2_4 B-Y-rise
+     - 126, 36, 104
+     - 0.720, 0.612, 0.223
+     - 0.650 at 0.2
+     - 0.029
 
-No point reached the bound. With the shares, the worst ratio over the direct cells of the eight tables was 0.711 (nand2_8 B-Y-fall at TR 1,217 ps and Cl 8.43 fF, commit e862c53). Over both sets of tables the model's interpolation miss in a direct cell differed from the table's by at most 0.062, under a third of the 0.2 held back. A probe build of commit 2a65747 with nothing held back (1 for direct and 0.52 for mixed cells) made 260 grid runs on nand2_1 (117, 33, 66 and 44) against 277, with a worst direct ratio of 0.695 and a largest stand-in difference of 0.058 over its 196 direct cells, so holding back 0.2 cost 17 runs on nand2_1. In mixed cells the difference also holds the model entries' own error, up to 0.339, and the worst mixed ratio was 0.451 (nand2_8 B-Y-fall at TR 151 ps and Cl 4.50 fF). The check covers the cell centres alone, where refinement looks too, and no other point between the entries.
+No point reached the bound. The worst ratio was 0.720, the slew of nor2_4 B-Y-rise in a model cell, and the worst TCP of a direct cell was TCP(0.9) of nand2_8 B-Y-fall at 0.651 (TR 1,351 ps, Cl 194 fF). The stand-in differed by at most 0.118 in the direct cells of every table but nor2_4 A-Y-rise. There it differed by more than the 0.2 held back at 11 direct cells between TR 348 ps and 1,217 ps with loads under 15 fF, by up to 0.320, while the table missed ngspice by at most 0.158 at those cells. A probe build of commit 2a65747, which refined on the delay and slew alone, with nothing held back (1 for direct and 0.52 for mixed cells) made 260 grid runs on nand2_1 against 277, with a worst direct ratio of 0.695 and a largest stand-in difference of 0.058 over its 196 direct cells, so holding back 0.2 cost 17 runs on nand2_1 then. The check covers the cell centres alone, where refinement looks too, and no other point between the entries. ``tests/cases/table_centres/`` holds three centres of earlier grids at which TCP(0.9) missed the bound, and ``tests/flow/run.sh`` judges the tables there after every characterisation.
 
 Results
 -------
 
-The figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios. The coverage and held-out worst ratio of every arc with the held stage charges, from the run of commit f3db9b0, are in ``doc/stage_figures.rst``, and ``signoff/pending`` gives the arcs that still miss.
+The inverter figures below were made by ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 6a419c5, and by the bench of ``signoff run signoff/plain.toml``, which reran the same held-out points under signoff's header at 25 C and printed the same ratios. The fit, coverage and held-out figures are those of the run of commit 4ef290e. The interpolation column gives the worst miss of refinement against the model over the model, mixed and direct checks, each against its share. The coverage and held-out worst ratio of every arc with the held stage charges, from the run of commit f3db9b0, are in ``doc/stage_figures.rst``, and ``signoff/pending`` gives the arcs that still miss.
 
 .. list-table::
    :header-rows: 1
@@ -464,23 +496,23 @@ The figures below were made by ``make characterise`` (``zulu characterise --jobs
      - Held-out worst ratio
      - Held-out delay and slew
      - Table entries (model, direct)
-     - Interpolation
+     - Interpolation (model, mixed, direct)
    * - inv_2 A-Y-fall
      - 0.281
      - 0.667
      - 0.589
      - 0.480
-     - 26 × 30 (360, 420)
-     - 0.131
+     - 20 × 22 (264, 176)
+     - 0.184, 0.106, 0.448
    * - inv_2 A-Y-rise
      - 0.267
      - 0.556
      - 0.588
      - 0.502
-     - 21 × 21 (196, 245)
-     - 0.157
+     - 17 × 18 (186, 120)
+     - 0.155, 0.271, 0.295
 
-The run took 18 fit, 32 region, 24 held-out and 665 direct grid runs, 739 in all, against 1,221 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
+The run took 18 fit, 32 region, 24 held-out and 291 direct grid runs, 365 in all, against 746 for a direct run at every entry of the same tables. None failed. The cells that reach TR = 1.5 ns are outside both regions. There the falling output follows the DC transfer curve and its TCPs lie near zero, so the 2 ps floor asks for millivolt accuracy of the transfer curve, and the rising output's overshoot time is set by about 1 µA of pMOS current.
 
 The stack arcs below come from ``make characterise`` (``zulu characterise --jobs 8``, ngspice-45) on the code of commit 4ef290e, which added the lone channel term and held CXg (see *Ramp's end*). Every NAND2 arc passed, so both cells stand in the Liberty with both pins and edges. The bump is the largest excursion of X during the edge that ngspice measured over the arc's 37 fit, region and held-out runs. It is reported and not gated.
 
@@ -551,7 +583,7 @@ The stack arcs below come from ``make characterise`` (``zulu characterise --jobs
      - 4.53, 8.37
      - 1.10 to 1.22
 
-In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, with 738 direct grid runs for nand2_1 and 1,111 for nand2_8, none failed. Against the run of commit 00729f6, coverage rose on nand2_1 A-Y-fall (0.556 to 0.778) and fell on nand2_8 A-Y-fall (0.667 to 0.556) and A-Y-rise (0.889 to 0.778). ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped, from the build of this run.
+In case 2 before a fall, X sits at 1.41 V and discharges fully, so its excursion is the whole 1.41 V. Each cell took 36 fit, 64 region and 48 held-out runs, none failed. ``doc/budget.rst`` gives the grid runs of today's build. Against the run of commit 00729f6, coverage rose on nand2_1 A-Y-fall (0.556 to 0.778) and fell on nand2_8 A-Y-fall (0.667 to 0.556) and A-Y-rise (0.889 to 0.778). ``doc/stack_cases.rst`` gives the held-out ratios of the models with CX dropped and with the cases swapped, from the build of this run.
 
 The pull-up stacks and the side states come from the same run. Case and stack node are those of the stage that each arc uses, which for a lone device (nor2_4 falls, a21oi_2 B1 falls) is the opposing stack. An arc left out misses the coverage floor of 0.5, and its held-out ratio is taken inside its region. A cell is written only when every arc passed, so nor2_4 and a21oi_2 are both left out, and every arc and pin that missed stands on ``signoff/pending`` with these figures.
 
@@ -649,7 +681,7 @@ The pull-up stacks and the side states come from the same run. Case and stack no
      - 0.317
      - no
 
-nor2_4 took 36 fit, 64 region, 48 held-out and 377 direct grid runs, and a21oi_2 90 fit, 160 region, 108 held-out and 1,184 direct grid runs, none failed. An arc with an empty region has no held-out point. ``make characterise`` of the five cells took 26 min 6 s on 8 workers and 4,942 s of CPU, while other ngspice runs shared the cores, with stack fits of 38 s to 211 s an arc (``fit time:`` in the log).
+nor2_4 took 36 fit, 64 region and 48 held-out runs, and a21oi_2 90 fit, 160 region and 108 held-out runs, none failed. An arc with an empty region has no held-out point. ``make characterise`` of the five cells took 26 min 6 s on 8 workers and 4,942 s of CPU, while other ngspice runs shared the cores, with stack fits of 38 s to 211 s an arc (``fit time:`` in the log).
 
 Against the run of commit 00729f6 the lone channel term and the held coupling lifted a21oi_2 A1-Y-rise (0.222 to 0.667) and the B1 falls in the states 00 (0.333 to 0.556) and 01 (0.333 to 0.667), and nor2_4 B-Y-fall (0.333 to 0.667). They cost nor2_4 A-Y-fall (0.667 to 0.111) and A-Y-rise (0.556 to 0.222), whose region points miss at TR 21 ps and 178 ps (up to 1.11 and 0.91 on A-Y-rise at Cl 0.5 fF). The other misses share two causes. The overshoot time of the pMOS-stack rise arcs misses at TR = 178 ps and 1.5 ns, where the output dips about 1 mV to 15 mV below VGND and its return to the rail is set by a few microamperes of pMOS current. In the a21oi_2 A1 and A2 arcs both networks are stacks, and the stage's opposing network is one device, so the contention of a slow input is modelled by a single alpha-power law.
 

@@ -24,7 +24,7 @@ The library is written to `build/lib/plain/tt_025C_1v80/zulu_tt_025C_1v80.lib`, 
 | sky130A in `$PDK_ROOT` | kit Liberty headers, SPICE netlists, LEF and device models |
 | cmake, g++, ccache, Eigen 3, GoogleTest, CLI11 | the build, installed by `scripts/setup.sh` from Debian's packages |
 
-CI (`.ci/run`) installs the packages, runs `make test` on the five default cells and then `signoff run signoff/plain.toml` on what it built. It characterises all five cells rather than a sample, because no smaller set keeps every stage kind, the fixed ramp-end case of nand2_8 and the arcs that the faults name on nand2_1. On 2 cores it took 22.2 minutes at commit 2babcd4, once the decks loaded the corner's continuous models alone, 20.8 minutes at commit 28f41f0 and 24.4 minutes at commit 1009746 with nor2_4 in the Liberty, inside the 25 minutes that the run budget allows today's content, and `doc/budget.rst` gives each stage's minutes.
+CI (`.ci/run`) installs the packages, runs `make test` on the five default cells and then `signoff run signoff/plain.toml` on what it built. It characterises all five cells rather than a sample, because no smaller set keeps every stage kind, the fixed ramp-end case of nand2_8 and the arcs that the faults name on nand2_1. On 2 cores it took 17.3 minutes at commit 6a419c5, whose grids are refined on every TCP of the ECSM set, against 16.6 minutes at commit 126d61d in the same conditions, inside the 25 minutes that the run budget allows today's content, and `doc/budget.rst` gives each stage's minutes.
 
 `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
