@@ -343,9 +343,14 @@ int probe_table(const FlowOptions& options, const std::string& arc, const std::s
   WrittenTables tables = read_arc_table(library, cell_name, bench.cell.output, stage, with_states);
   auto model_entry = [&](const Point& point) { return loaded.region.contains(point); };
 
-  if (tables.crossings.thresholds != loaded.conditions.thresholds)
-    throw Error(cell_name + " " + arc + ": the ECSM set of " + library_file +
-                " holds other thresholds than the arc measures");
+  // match the set's thresholds to the measured ones, in the same order
+  const std::vector<double>& set = tables.crossings.thresholds;
+  if (set.size() != loaded.conditions.thresholds.size())
+    throw Error(cell_name + " " + arc + ": the ECSM set of " + library_file + " holds " + std::to_string(set.size()) +
+                " thresholds, the arc measures " + std::to_string(loaded.conditions.thresholds.size()));
+  for (size_t k = 0; k < set.size(); ++k)
+    if (threshold_index(loaded.conditions.thresholds, set[k]) != k)
+      throw Error(cell_name + " " + arc + ": the ECSM set of " + library_file + " holds its thresholds in another order");
 
   // take the centre of every cell, or the listed points
   std::vector<Point> points;
